@@ -1,0 +1,36 @@
+SHELL := bash
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all check signoff test lock tuning behavioural clean
+
+all: check
+
+# Everything here is SPICE and Python, so building is checking that each deck and circuit reads.
+check: signoff test
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run -j $(JOBS) $$config || status=1; \
+	done; \
+	cat signoff/pending; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+lock:
+	signoff sim signoff/lobrin.toml lock --corner tt
+	$(PYTHON) benches/plot_lock.py build/signoff/lobrin.sim.lock/spec/lock/tt doc/plots/lock_transient.png
+
+tuning:
+	signoff sim signoff/lobrin.toml ring --corner tt
+	$(PYTHON) benches/plot_tuning.py build/signoff/lobrin.sim.ring/spec/ring/tt doc/plots/ring_tuning.png
+
+behavioural:
+	mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp | tee run.log | grep -E '^[a-z_]+ = '
+
+clean:
+	rm -rf build
