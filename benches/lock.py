@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+FREF = 125e6
+RATIO = 8
+TARGET = FREF * RATIO
+TREF = 1 / FREF
+TOUT = 1 / TARGET
+
+PHASE_ERROR = 1e-9       # reference lags feedback at the first comparison
+SETTLE = 1.4e-6          # from the first reference edge to the lock window's end
+RIPPLE = 600e-9          # 20 mV pp, 20 MHz on vdd after the lock window
+RIPPLE_TAIL = 400e-9     # ripple jitter is taken over the end of the ripple
+STEP = "4p"              # 250 points a cycle at 1 GHz
+
+ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|singular matrix|timestep too small|no convergence", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# NGSPICE
+
+class Corner:
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise BenchError(f"environment variable {missing} is not set") from missing
+        for path in (self.header, self.netlist):
+            if not Path(path).is_file():
+                raise BenchError(f"missing {path}")
+
+    def preamble(self, title):
+        return f"{title}\n.include {self.header}\n.include {self.netlist}\n"
+
+    def run(self, name, deck):
+        path = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        path.write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=self.folder,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                                stderr=subprocess.STDOUT, check=False)
+        text = log.read_text(errors="replace") if log.exists() else ""
+        bad = ERROR_PATTERN.search(text)
+        if result.returncode != 0 or bad:
+            where = bad.group(0) if bad else f"exit {result.returncode}"
+            raise BenchError(f"{name}: ngspice failed ({where}), see {log}")
+        return text
+
+
+def logic(name, level):
+    return f"V{name} {name} 0 {'{vdd}' if level else 0}\n"
+
+
+def codes(prefix, value, width):
+    return "".join(logic(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width))
+
+
+def ring_fixture(band, inject=False):
+    """Ring, bias, injection pair and both buffers with the divider, as loaded in the top."""
+    return (
+        logic("pd", 0) + codes("band", band, 3) + logic("inj_en", 1 if inject else 0)
+        + logic("div0", 0) + logic("div1", 1)
+        + "Xbias vdd 0 vctrl vbn vbp pd lobrin_bias\n"
+        + "Xring vdd 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring\n"
+        + "Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj\n"
+        + "Vpulse pulse 0 0\nVpulseb pulseb 0 {vdd}\n"
+        + "Xd2c_clk vdd 0 o2p o2n clk_out lobrin_d2c\nCclk clk_out 0 100f\n"
+        + "Xd2c_div vdd 0 o3p o3n div_clk lobrin_d2c\n"
+        + "Xdiv vdd 0 div_clk div0 div1 fb pd lobrin_div\nCfb fb 0 5f\n"
+        + ".ic v(o1p)={vdd} v(o1n)={vdd-0.6}\n"
+    )
+
+
+# PRESETS FROM SHORT BLOCK RUNS
+
+def preset_level(corner):
+    """vctrl held by the pump's preset switch, as the band search sees it."""
+    deck = corner.preamble("preset level") + "Vdd vdd 0 {vdd}\n" + logic("pd", 0) + logic("preset", 1) \
+        + logic("up", 0) + logic("upb", 1) + logic("dn", 0) + logic("dnb", 1) \
+        + codes("band", 4, 3) + logic("div0", 0) + logic("div1", 1) \
+        + "Xcp vdd 0 up upb dn dnb vctrl vbp vbn band0 band1 band2 div0 div1 preset pd lobrin_cp\n" \
+        + "Xlf vdd vctrl lobrin_lf\nXbias vdd 0 vctrl vbn vbp pd lobrin_bias\n" \
+        + ".control\nset num_threads=1\nop\nlet level = v(vctrl)\necho \"preset_level = $&level\"\n.endc\n.end\n"
+    text = corner.run("preset", deck)
+    return _number(text, "preset_level")
+
+
+def ring_frequencies(corner, points):
+    """Frequency of the loaded ring at each (band, vctrl) point, all from one ngspice run."""
+    body = "Vdd vdd 0 {vdd}\n.param vc=0.8 b0=0 b1=0 b2=0\nVctrl vctrl 0 {vc}\n" + ring_fixture(0)
+    for bit in range(3):
+        body = body.replace(f"Vband{bit} band{bit} 0 0\n", f"Vband{bit} band{bit} 0 {{vdd*b{bit}}}\n")
+    lines = ["set num_threads=1"]
+    for k, (band, vctrl) in enumerate(points):
+        bits = " ".join(f"b{bit}={(band >> bit) & 1}" for bit in range(3))
+        lines += [f"alterparam vc={vctrl}", *[f"alterparam {bit}" for bit in bits.split()], "reset",
+                  "tran 5p 28n 0 5p",
+                  "let a = v(o1p) - v(o1n)",
+                  "meas tran t_a when a=0 rise=6",
+                  "meas tran t_b when a=0 rise=14",
+                  "let freq = 8/(t_b - t_a)", f'echo "freq_{k} = $&freq"']
+    deck = corner.preamble("ring frequency") + body + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    text = corner.run("ring", deck)
+    return {point: _number(text, f"freq_{k}") for k, point in enumerate(points)}
+
+
+def choose_band(corner, level):
+    """Band whose preset frequency is nearest the target, then vctrl for the target by secant steps."""
+    at_preset = ring_frequencies(corner, [(band, level) for band in range(8)])
+    band = min(range(8), key=lambda b: abs(at_preset[(b, level)] - TARGET))
+    low, high = level - 0.1, level + 0.1
+    table = ring_frequencies(corner, [(band, low), (band, high)])
+    f_low, f_high = table[(band, low)], table[(band, high)]
+    vctrl = level
+    for step in range(3):
+        vctrl = low + (TARGET - f_low) * (high - low) / (f_high - f_low)
+        vctrl = float(np.clip(vctrl, level - 0.5, level + 0.5))
+        frequency = ring_frequencies(corner, [(band, vctrl)])[(band, vctrl)]
+        if abs(frequency - TARGET) < 0.5e-3 * TARGET:
+            break
+        low, f_low, high, f_high = high, f_high, vctrl, frequency
+    return band, vctrl, at_preset
+
+
+def feedback_path(corner, band, vctrl):
+    """Time from A's falling crossing to the divider's rising edge, folded into one ring period."""
+    deck = corner.preamble("feedback path") + "Vdd vdd 0 {vdd}\n" + f"Vctrl vctrl 0 {vctrl}\n" \
+        + ring_fixture(band) + ".control\nset num_threads=1\ntran 4p 40n 0 4p\n" \
+        + "let a = v(o1p) - v(o1n)\nwrdata path.dat a v(fb)\n.endc\n.end\n"
+    corner.run("path", deck)
+    time, wave = measure.read_wrdata(corner.folder / "path.dat", ["a", "fb"])
+    falls = measure.crossings(time, wave["a"], 0.0, "fall")
+    falls = falls[falls > 10e-9]
+    feedback = measure.crossings(time, wave["fb"], corner.vdd / 2, "rise")
+    feedback = feedback[feedback > 20e-9]
+    if falls.size < 4 or feedback.size < 1:
+        raise BenchError("feedback path run: ring or divider did not run")
+    period = float(np.mean(np.diff(falls)))
+    before = falls[falls < feedback[0]][-1]
+    return float((feedback[0] - before) % period), period
+
+
+def injection_path(corner, band, vctrl):
+    """Pulse centre after the reference at several delay codes, and the PFD input's delay."""
+    probes = [0, 64, 128, 192, 255]
+    lines = ["set num_threads=1"]
+    for k, code in enumerate(probes):
+        lines += [f"alterparam code={code}", "reset", "tran 4p 16n 0 4p",
+                  "meas tran t_ref when v(ref)={vdd/2} rise=1",
+                  "meas tran t_pfd when v(ref_pfd)={vdd/2} rise=1",
+                  "meas tran t_up when v(pulse)={vdd/2} rise=1",
+                  "meas tran t_down when v(pulse)={vdd/2} fall=1",
+                  "let centre = (t_up + t_down)/2 - t_ref",
+                  "let pfd = t_pfd - t_ref",
+                  f'echo "centre_{k} = $&centre"', f'echo "pfd_{k} = $&pfd"']
+    dly_bits = "".join(
+        f"Vdly{bit} dly{bit} 0 {{vdd*floor(code/{2 ** bit}-2*floor(code/{2 ** (bit + 1)}))}}\n" for bit in range(8))
+    body = ("Vdd vdd 0 {vdd}\n" + f"Vctrl vctrl 0 {vctrl}\n.param code=0\n" + dly_bits
+            + logic("pd", 0) + codes("band", band, 3) + logic("inj_en", 0)
+            + "Vref ref_src 0 pulse(0 {vdd} 2n 60p 60p 3.94n 8n)\nRref ref_src ref 50\n"
+            + "Xrail vdd 0 vdd_inj lobrin_rail\nXrefbuf vdd_inj 0 ref ref_pfd ref_dly lobrin_refbuf\n"
+            + "Xpfd vdd 0 ref_pfd fb up upb dn dnb lobrin_pfd\nVfb fb 0 0\n"
+            + "Xbias vdd 0 vctrl vbn vbp pd lobrin_bias\n"
+            + "Xdly vdd_inj 0 ref_dly dly_out vbn band0 band1 band2 dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 pd lobrin_dly\n"
+            + "Xpgen vdd vdd_inj 0 dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen\n"
+            + "Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj\n"
+            + "Ro1p o1p vdd 2k\nRo1n o1n vdd 2k\n")
+    deck = corner.preamble("injection path") + body + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    text = corner.run("inject", deck)
+    centre = np.array([_number(text, f"centre_{k}") for k in range(len(probes))])
+    pfd = _number(text, "pfd_0")
+    if np.any(np.diff(centre) <= 0):
+        raise BenchError(f"pulse centre is not monotonic in code: {centre}")
+    return np.array(probes), centre, pfd
+
+
+def choose_code(path, period, probes, centre, pfd):
+    """Delay code that puts the pulse centre a quarter period after A's falling crossing at lock."""
+    codes_all = np.arange(256)
+    delay = np.interp(codes_all, probes, centre)
+    wanted = period / 4 + pfd - path
+    error = measure.wrap(delay - wanted, period)
+    middle = np.abs(codes_all - 127.5)
+    best = min(codes_all, key=lambda code: (round(abs(error[code]) / 2e-12), middle[code]))
+    return int(best), float(error[best])
+
+
+# CLOSED LOOP
+
+def loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start):
+    edge = "60p"
+    ripple = "" if ripple_start is None else f"Vripple vdd vdd_dc sin(0 10m 20meg {ripple_start})\n"
+    supply = "Vdd vdd_dc 0 {vdd}\n" + (ripple or "Vtie vdd vdd_dc 0\n")
+    reference = (f"Vref ref_src 0 pulse(0 {{vdd}} {first_edge} {edge} {edge} {TREF / 2 - 60e-12} {TREF})\n"
+                 "Rref ref_src ref 50\n")
+    controls = (codes("band", band, 3) + codes("dly", code, 8) + logic("inj_en", 1) + logic("div0", 0)
+                + logic("div1", 1) + logic("preset", 0) + logic("pd", 0))
+    top = ("Xpll vdd 0 ref clk_out fb det vlow vhigh band0 band1 band2 dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 "
+           "inj_en div0 div1 preset pd lobrin_pll\n"
+           "Cclk clk_out 0 100f\nCfb fb 0 5f\nRdet det 0 1meg\nCvlow vlow 0 2f\nCvhigh vhigh 0 2f\n")
+    start = f".ic v(xpll.vctrl)={vctrl} v(xpll.o1p)={{vdd}} v(xpll.o1n)={{vdd-0.6}}\n"
+    control = (".control\nset num_threads=1\n"
+               f"tran {STEP} {stop} 0 {STEP}\n"
+               "wrdata loop.dat v(ref) v(xpll.ref_pfd) v(fb) v(clk_out) v(xpll.vctrl) i(Vdd) v(vdd)\n"
+               ".endc\n.end\n")
+    return corner.preamble("Lobrin loop") + supply + reference + controls + top + start + control
+
+
+def first_feedback_edge(corner, band, vctrl, code):
+    """Feedback's first rising edge with the reference held low, so the real run can place its own."""
+    deck = loop_deck(corner, band, vctrl, code, first_edge=1, stop="20n", ripple_start=None)
+    deck = deck.replace("wrdata loop.dat", "wrdata first.dat")
+    corner.run("first", deck)
+    time, wave = measure.read_wrdata(corner.folder / "first.dat", ["ref", "ref_pfd", "fb", "clk", "vctrl", "i", "v"])
+    edges = measure.crossings(time, wave["fb"], corner.vdd / 2, "rise")
+    if edges.size == 0:
+        raise BenchError("no feedback edge in the first 20 ns")
+    return float(edges[0])
+
+
+def _number(text, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise BenchError(f"{name} was not printed")
+    value = float(found[-1])
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    return value
+
+
+def main():
+    corner = Corner()
+    notes = []
+
+    level = preset_level(corner)
+    band, vctrl, at_preset = choose_band(corner, level)
+    path, period = feedback_path(corner, band, vctrl)
+    probes, centre, pfd = injection_path(corner, band, vctrl)
+    code, residual = choose_code(path, period, probes, centre, pfd)
+    notes.append(f"preset {level:.3f} V, band {band}, vctrl {vctrl:.4f} V, code {code}, "
+                 f"predicted residual {residual * 1e12:.1f} ps, ring period {period * 1e12:.1f} ps")
+    notes.append("band frequencies at preset (MHz): "
+                 + " ".join(f"{at_preset[(b, level)] / 1e6:.0f}" for b in range(8)))
+
+    # the pulse generator's and refbuf's delay are the same in both runs, so the first fb edge is exact
+    fb_edge = first_feedback_edge(corner, band, vctrl, code)
+    first_edge = fb_edge + PHASE_ERROR - pfd
+    window_end = first_edge + SETTLE
+    ripple_start = window_end
+    stop = ripple_start + RIPPLE
+    corner.run("loop", loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start))
+
+    names = ["ref", "ref_pfd", "fb", "clk", "vctrl", "i", "v"]
+    time, wave = measure.read_wrdata(corner.folder / "loop.dat", names)
+    half = corner.vdd / 2
+    reference = measure.crossings(time, wave["ref_pfd"], half, "rise")
+    feedback = measure.crossings(time, wave["fb"], half, "rise")
+    output = measure.crossings(time, wave["clk"], half, "rise")
+    np.savetxt(corner.folder / "edges_ref.txt", reference)
+    np.savetxt(corner.folder / "edges_fb.txt", feedback)
+
+    window = reference[reference <= window_end + 1e-12][-17:]
+    start_offset = measure.offsets(reference[:1], feedback)[0]
+    quiet = output[(output >= window[0]) & (output < window[-1])]
+    ripple = output[output >= stop - RIPPLE_TAIL]
+    power = measure.average_power(time, wave["v"], -wave["i"], window[0], window[-1])
+
+    print(f"start_offset_ps = {start_offset * 1e12:.1f}")
+    print(f"output_cycles = {quiet.size}")
+    try:
+        error = measure.lock_error(reference, feedback, output, RATIO, stop=window_end + 1e-12)
+        print(f"lock_error_ps = {error * 1e12:.2f}")
+    except measure.MeasureError as failure:
+        notes.append(f"not locked: {failure}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"quiet_jitter_pp_ps = {measure.peak_to_peak(measure.tie(quiet, TOUT)) * 1e12:.2f}")
+    print(f"ripple_jitter_pp_ps = {measure.peak_to_peak(measure.tie(ripple, TOUT)) * 1e12:.2f}")
+    print(f"band = {band}")
+    print(f"delay_code = {code}")
+    (corner.folder / "lock_notes.txt").write_text("\n".join(notes) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as failure:
+        print(f"lock bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who took part in neither the plan nor the design. Each finding is a failing case worked by hand. The table gives the fix taken into the design and the run that covers it. Where that run comes with a later part of the work, the row says so, and the part stands on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A ring that moves 0.15 %/% with supply, under 20 mV pp at 20 MHz, wanders 11 to 14 ps pp between reference edges. The ripple period is too close to the reference period for injection to remove it, so the ripple jitter budget is broken.
+     - high
+     - Ring tail at four times minimum length, bias loop gain of at least 20 at 20 MHz, ring sensitivity held to 0.06 %/% with the tone. A regulated ring rail is the fallback.
+     - ring bench ``supply_pct_per_pct`` and bias bench ``loop_gain_20mhz`` at every corner, lock bench ``ripple_jitter_pp_ps``.
+   * - R2
+     - A starved delay whose current is fixed by the bias scales with the supply, about 1 ps/mV, so 20 mV pp moves the pulse 15 to 26 ps pp.
+     - high
+     - Reference buffer, delay and pulse generator on vdd_inj, a poly resistor and MIM capacitor filter at least 20 dB down at 20 MHz. Path at most 0.1 ps/mV at full code.
+     - rail bench attenuation and corner, dly bench peak-to-peak delay with the tone at codes 0 and 255.
+   * - R3
+     - A binary current code gives delay as 1/I, with steps near 66 ps at the slow corner, and a coarse scan that stops at code 112 leaves offsets that no code reaches.
+     - high
+     - Eight-bit code on capacitance with a copied ring tail current, so delay is linear in code. Span at least 1.5 ns at the fast corner, step at most 12 ps at the slow corner. The scan includes the last code.
+     - dly bench span, largest step and monotonicity. The scan is part of the logic, not built yet.
+   * - R4
+     - A target above one band's top and below the next band's preset frequency ends on the lower band, 1 % short, and every restart picks it again.
+     - high
+     - vctrl comparators at 15 % and 85 % of the window, band steps after settling, lock needs vctrl inside the window.
+     - vmon bench trip points, ring bench margin of the picked band. The logic's band sweep is not built yet.
+   * - R5
+     - A pulse centred on A's crossing pushes hardest and leaves 48 ps to the window's edge at 1 GHz, so the loop detunes and the output carries a 40 to 50 ps sawtooth.
+     - high
+     - The target is the zero-push point a quarter period after A's falling crossing. The lock bench places the pulse there from block runs.
+     - lock bench ``quiet_jitter_pp_ps``. The detector, push_ps and timing_error_ps come with the injcal bench, not built yet.
+   * - R6
+     - A calibration residual leaves a sawtooth of about 48·sin(2πδ/T) ps, 17.9 ps at the 60 ps limit, with no line in the budget.
+     - high
+     - Aim at a 15 ps residual and carry it in the deterministic jitter budget.
+     - lock bench ``quiet_jitter_pp_ps``. injcal is not built yet.
+   * - R7
+     - After calibration at room temperature the die warms and the starved delay moves about 210 ps, while the count still reads locked.
+     - high
+     - Tracking stays on after injection, one step per 64 voted samples, and calibration runs again at a code end.
+     - Logic bench and a model run across temperature, not built yet.
+   * - R8
+     - If ref stops while locked, locked stays asserted and dn drives vctrl out of the band. A runt clocks the logic short.
+     - medium
+     - A monitor on fb drops locked and injection and asserts preset. The loop restarts from settle when ref returns.
+     - Logic bench cases, not built yet.
+   * - R9
+     - The planned fault, pump 2 ratio doubled, raises damping and passes the peaking row, so the fault is never caught.
+     - high
+     - The fault is pump 2 ratio halved, with ζ near 0.5 and about 3.6 dB of peaking.
+     - Fault entry on the model's peaking row, not built yet.
+   * - R10
+     - A whole calibration on transistors in injcal costs 3 to 25 minutes a sample, which breaks the CI budget.
+     - high
+     - Calibration runs on the model. The transistor run covers the chosen code and its neighbours for 24 reference cycles.
+     - injcal bench, not built yet. Measured times are recorded in the README.
