@@ -20,7 +20,7 @@ PHASE_ERROR = 1e-9       # reference lags feedback at the first comparison
 SETTLE = 1.4e-6          # from the first reference edge to the lock window's end
 RIPPLE = 600e-9          # 20 mV pp, 20 MHz on vdd after the lock window
 RIPPLE_TAIL = 400e-9     # ripple jitter is taken over the end of the ripple
-STEP = "4p"              # 250 points a cycle at 1 GHz
+STEP = "5p"              # 200 points a cycle at 1 GHz
 
 ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|singular matrix|timestep too small|no convergence", re.I | re.M)
 
@@ -176,7 +176,7 @@ def injection_path(corner, band, vctrl):
             + "Xrail vdd 0 vdd_inj lobrin_rail\nXrefbuf vdd_inj 0 ref ref_pfd ref_dly lobrin_refbuf\n"
             + "Xpfd vdd 0 ref_pfd fb up upb dn dnb lobrin_pfd\nVfb fb 0 0\n"
             + "Xbias vdd 0 vctrl vbn vbp pd lobrin_bias\n"
-            + "Xdly vdd_inj 0 ref_dly dly_out vbn band0 band1 band2 dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 pd lobrin_dly\n"
+            + "Xdly vdd_inj 0 ref_dly dly_out vbn dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 pd lobrin_dly\n"
             + "Xpgen vdd vdd_inj 0 dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen\n"
             + "Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj\n"
             + "Ro1p o1p vdd 2k\nRo1n o1n vdd 2k\n")
@@ -214,7 +214,8 @@ def loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start):
            "inj_en div0 div1 preset pd lobrin_pll\n"
            "Cclk clk_out 0 100f\nCfb fb 0 5f\nRdet det 0 1meg\nCvlow vlow 0 2f\nCvhigh vhigh 0 2f\n")
     start = f".ic v(xpll.vctrl)={vctrl} v(xpll.o1p)={{vdd}} v(xpll.o1n)={{vdd-0.6}}\n"
-    control = (".control\nset num_threads=1\n"
+    # bypass skips the evaluation of devices whose terminals did not move, about 1.7 times faster here
+    control = (".options bypass=1\n.control\nset num_threads=1\n"
                f"tran {STEP} {stop} 0 {STEP}\n"
                "wrdata loop.dat v(ref) v(xpll.ref_pfd) v(fb) v(clk_out) v(xpll.vctrl) i(Vdd) v(vdd)\n"
                ".endc\n.end\n")

@@ -1,0 +1,186 @@
+"""Tuning window, up/dn mismatch, pump currents and offset from the cp bench."""
+
+import os
+import sys
+import warnings
+
+import numpy as np
+
+HOLD = 0.9
+RING_CELLS = 3
+
+
+class WindowError(ValueError):
+    pass
+
+
+# INPUT
+
+def _load(path):
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WindowError(f"cannot read {path}: {error}") from error
+    if data.size == 0 or not np.all(np.isfinite(data)):
+        raise WindowError(f"{path}: empty or non-finite")
+    return data
+
+
+def read_sweep(path):
+    """Read a wrdata file of i(vring), i(vam1) and i(vam2) against vctrl.
+
+    Returns vctrl (increasing), the tail current of one ring cell, and the currents
+    out of pump 1 and pump 2.
+    """
+    data = _load(path)
+    if data.shape[0] < 3 or data.shape[1] != 6:
+        raise WindowError(f"{path}: expected 6 columns and 3 or more rows, found {data.shape}")
+    if np.all(np.diff(data[:, 0]) < 0):
+        data = data[::-1]
+    vctrl = data[:, 0]
+    if np.any(np.diff(vctrl) <= 0):
+        raise WindowError(f"{path}: vctrl is not monotonic")
+    return vctrl, -data[:, 1] / RING_CELLS, data[:, 3], data[:, 5]
+
+
+def read_first(path):
+    """Read the value in the first row of a two-column wrdata file."""
+    data = _load(path)
+    if data.shape[1] != 2:
+        raise WindowError(f"{path}: expected 2 columns, found {data.shape[1]}")
+    return float(data[0, 1])
+
+
+# WINDOW
+
+def hold_window(vctrl, ratios, centre, hold=HOLD):
+    """Interval around centre where every ratio stays at or above hold.
+
+    Edges are interpolated between sweep points. An edge that no ratio reaches inside
+    the sweep is the end of the sweep, and its flag is False.
+    Returns (low, high, low_found, high_found).
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    if not vctrl[0] < centre < vctrl[-1]:
+        raise WindowError(f"centre {centre} V lies outside the sweep {vctrl[0]} to {vctrl[-1]} V")
+    ratios = [np.asarray(ratio, dtype=float) for ratio in ratios]
+    for ratio in ratios:
+        if ratio.shape != vctrl.shape:
+            raise WindowError("every ratio must be sampled on vctrl")
+        if not np.interp(centre, vctrl, ratio) >= hold:
+            raise WindowError(f"a ratio is below {hold} at the centre {centre} V")
+
+    above = int(np.searchsorted(vctrl, centre))
+    edges = []
+    for indices in (range(above, len(vctrl)), range(above - 1, -1, -1)):
+        edge = None
+        inside = centre
+        for index in indices:
+            crossings = []
+            for ratio in ratios:
+                if ratio[index] < hold:
+                    r_inside = np.interp(inside, vctrl, ratio)
+                    crossings.append(inside + (hold - r_inside) * (vctrl[index] - inside) / (ratio[index] - r_inside))
+            if crossings:
+                edge = min(crossings, key=lambda v: abs(v - centre))
+                break
+            inside = vctrl[index]
+        edges.append(edge)
+    high, low = edges
+    return (vctrl[0] if low is None else low, vctrl[-1] if high is None else high,
+            low is not None, high is not None)
+
+
+def worst_mismatch(vctrl, up, dn, low, high):
+    """Largest |up - dn| over their mean, in percent, at the sweep points within [low, high]."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    up = np.abs(np.asarray(up, dtype=float))
+    dn = np.abs(np.asarray(dn, dtype=float))
+    inside = (vctrl >= low) & (vctrl <= high)
+    if not np.any(inside):
+        raise WindowError(f"no sweep point between {low} and {high} V")
+    mean = (up[inside] + dn[inside]) / 2
+    if np.any(mean <= 0):
+        raise WindowError("pump current is zero inside the window")
+    return float(np.max(np.abs(up[inside] - dn[inside]) / mean) * 100)
+
+
+# REPORT
+
+def pump_window(folder, centre):
+    """Tuning window around centre from the six sweeps that the cp and vmon benches write.
+
+    The window is where every pump current holds 90% of the current it gives with its output
+    held at a comfortable level. Returns vctrl, the ring tail current, the four pump currents
+    with their outputs on vctrl, and (low, high, low_found, high_found) as hold_window gives them.
+    """
+    sweeps = {}
+    for name in ("off", "up", "dn", "off_held", "up_held", "dn_held"):
+        sweeps[name] = read_sweep(os.path.join(folder, f"cp_{name}.txt"))
+    vctrl = sweeps["up"][0]
+    for name, sweep in sweeps.items():
+        if sweep[0].shape != vctrl.shape or np.any(sweep[0] != vctrl):
+            raise WindowError(f"the {name} sweep differs in vctrl")
+
+    # The idle output current is taken off both directions. Up sinks current, so it reads negative.
+    def pumps(off, up, dn):
+        return {"up1": off[2] - up[2], "dn1": dn[2] - off[2], "up2": off[3] - up[3], "dn2": dn[3] - off[3]}
+
+    on_vctrl = pumps(sweeps["off"], sweeps["up"], sweeps["dn"])
+    on_held = pumps(sweeps["off_held"], sweeps["up_held"], sweeps["dn_held"])
+    for name, current in on_held.items():
+        if np.any(current <= 0):
+            raise WindowError(f"{name} carries no current with its output held")
+    ratios = [on_vctrl[name] / on_held[name] for name in on_vctrl]
+    return vctrl, sweeps["up"][1], on_vctrl, hold_window(vctrl, ratios, centre)
+
+
+def report(folder):
+    preset = read_first(os.path.join(folder, "cp_preset.txt"))
+    charge = read_first(os.path.join(folder, "cp_charge.txt")) * 1e-15
+    held = read_first(os.path.join(folder, "cp_held.txt"))
+    vctrl, tail, on_vctrl, (low, high, low_found, high_found) = pump_window(folder, preset)
+    middle = (low + high) / 2
+
+    i1 = (on_vctrl["up1"] + on_vctrl["dn1"]) / 2
+    i2 = (on_vctrl["up2"] + on_vctrl["dn2"]) / 2
+    figures = {
+        "window_low_v": low,
+        "window_high_v": high,
+        "preset_pct": (preset - low) / (high - low) * 100,
+        "mismatch1_pct": worst_mismatch(vctrl, on_vctrl["up1"], on_vctrl["dn1"], low, high),
+        "mismatch2_pct": worst_mismatch(vctrl, on_vctrl["up2"], on_vctrl["dn2"], low, high),
+        "i1_ua": np.interp(middle, vctrl, i1) * 1e6,
+        "i2_ua": np.interp(middle, vctrl, i2) * 1e6,
+        "tail_ua": np.interp(middle, vctrl, tail) * 1e6,
+        "offset_ps": charge / np.interp(held, vctrl, i1) * 1e12,
+    }
+    figures["mismatch_pct"] = max(figures["mismatch1_pct"], figures["mismatch2_pct"])
+    return figures, edge_notes(low, high, low_found, high_found)
+
+
+def edge_notes(low, high, low_found, high_found):
+    notes = []
+    for side, edge, found in (("low", low, low_found), ("high", high, high_found)):
+        if not found:
+            notes.append(f"no pump limits the {side} side, so its edge is the end of the sweep at {edge:.3f} V")
+    return notes
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    figures, notes = report(folder)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(f"note: {note}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except WindowError as error:
+        print(f"cpwindow: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,207 @@
+Lobrin ring tuning curves, tuning window and supply sensitivity
+
+* SUPPLY
+* The ring has its own 0 V sense source so that its power can be read apart from the loads.
+Vdd vdd 0 dc {vdd} sin({vdd} 0 20meg)
+Vring vdd vddr 0
+
+* BAND CODE AND STATIC CONTROLS
+Vb0 band0 0 0
+Vb1 band1 0 0
+Vb2 band2 0 0
+Vlow low 0 0
+Vpd pd 0 0
+* The resistor carries the corner temperature to the control block.
+Vtemp tsense 0 1
+Rtemp tsense 0 1k
+
+* CONTROL VOLTAGE
+* For the ripple run vctrl is set through 100 kohm onto C1, which is 2 us against the 50 ns ripple period, so vctrl
+* follows vdd as in the loop. For the sweeps Rc is 1 ohm and vctrl steps through nine levels 6 ns apart.
+Vc vcs 0 dc 0.8 pwl(0n 0.45 5.9n 0.45 6n 0.55 11.9n 0.55 12n 0.65 17.9n 0.65 18n 0.75 23.9n 0.75 24n 0.85 29.9n 0.85 30n 0.95 35.9n 0.95 36n 1.05 41.9n 1.05 42n 1.15 47.9n 1.15 48n 1.25 53.9n 1.25)
+Rc vcs vctrl 100k
+Xlf vdd vctrl lobrin_lf
+* lobrin_vmon is replaced by the gate load of its two comparators, because its resistor ladder triples the CPU time
+* of this bench while it changes nothing that the bench measures.
+Cvmon vctrl 0 60f $ vmon comparator gates and wire, estimate
+
+* PUMPS
+* The outputs reach vctrl and vbp through 1 ohm. For the window sweep the bench moves them onto the forced
+* vctrl or onto vdd/2 by changing these resistors, and reads the currents in the 0 V sources.
+Vmid mid 0 {vdd/2}
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Xcp vdd 0 up upb dn dnb p1 p2 vbn band0 band1 band2 low low low pd lobrin_cp
+Vp1 p1 q1 0
+Vp2 p2 q2 0
+Rp1a q1 vctrl 1
+Rp1m q1 mid 1e9
+Rp2a q2 vbp 1
+Rp2f q2 vcs 1e9
+Rp2m q2 mid 1e9
+
+* BIAS AND RING
+* The ring tail gates hang on vbn through 1 ohm, so the window sweep can switch the ring off and keep the bias running.
+Xbias vdd 0 vctrl vbn vbp pd lobrin_bias
+Rvbn vbn rvbn 1
+Rtail rvbn 0 1e12
+Xring vddr 0 rvbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring
+
+* LOADS OF THE TOP
+* Injection is off during the band search, so the pair is a load here.
+Xinj vdd 0 o1p o1n low vdd rvbn low lobrin_inj
+Xclk vdd 0 o2p o2n clk_out lobrin_d2c
+Xdivb vdd 0 o3p o3n div_clk lobrin_d2c
+Cclk clk_out 0 100f
+Cdiv div_clk 0 5f $ divider clock input, estimate
+Cdet2p o2p 0 2f $ detector latch input, estimate
+Cdet2n o2n 0 2f $ detector latch input, estimate
+Cdet3p o3p 0 2f $ detector latch input, estimate
+Cdet3n o3n 0 2f $ detector latch input, estimate
+
+.ic v(o1p)=1.6 v(o1n)=1.0
+
+* START-UP KICK
+* 20 fC into o1p at the start of every step restarts a ring that stopped on the step before.
+Ikick o1p 0 pwl(0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 12.1n 0 12.15n 200u 12.25n 200u 12.3n 0 18.1n 0 18.15n 200u 18.25n 200u 18.3n 0 24.1n 0 24.15n 200u 24.25n 200u 24.3n 0 30.1n 0 30.15n 200u 30.25n 200u 30.3n 0 36.1n 0 36.15n 200u 36.25n 200u 36.3n 0 42.1n 0 42.15n 200u 42.25n 200u 42.3n 0 48.1n 0 48.15n 200u 48.25n 200u 48.3n 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+
+* WINDOW SWEEP
+* Each pump side is swept with its output on the forced vctrl and again on vdd/2.
+alter Rc = 1
+alter Rvbn = 1e9
+alter Rtail = 1
+alter Rp2a = 1e9
+alter Rp2f = 1
+op
+let vsupply = v(vdd)
+set supply = $&vsupply
+alter Vup dc=$supply
+alter Vupb dc=0
+dc Vc 0.3 1.6 0.025
+wrdata ring_window_sink_at.txt i(Vp1) i(Vp2)
+alter Rp1a = 1e9
+alter Rp1m = 1
+alter Rp2f = 1e9
+alter Rp2m = 1
+dc Vc 0.3 1.6 0.025
+wrdata ring_window_sink_mid.txt i(Vp1) i(Vp2)
+alter Vup dc=0
+alter Vupb dc=$supply
+alter Vdn dc=$supply
+alter Vdnb dc=0
+dc Vc 0.3 1.6 0.025
+wrdata ring_window_source_mid.txt i(Vp1) i(Vp2)
+alter Rp1a = 1
+alter Rp1m = 1e9
+alter Rp2f = 1
+alter Rp2m = 1e9
+dc Vc 0.3 1.6 0.025
+wrdata ring_window_source_at.txt i(Vp1) i(Vp2)
+
+* LOOP AS IN THE TOP
+alter Vdn dc=0
+alter Vdnb dc=$supply
+alter Rp2f = 1e9
+alter Rp2a = 1
+alter Rc = 100k
+alter Rtail = 1e12
+alter Rvbn = 1
+destroy all
+
+* TEMPERATURES
+* The corner temperature first, then whichever extremes it is not.
+let tc = @rtemp[temp]
+set tcorner = $&tc
+if $tcorner < -39
+  set temps = ( -40 125 )
+else
+  if $tcorner > 124
+    set temps = ( 125 -40 )
+  else
+    set temps = ( $tcorner -40 125 )
+  end
+end
+destroy all
+
+* BAND SWEEPS
+* One run per band and temperature. For the ripple run the point nearest 1 GHz at the corner temperature is kept,
+* on the 0.85 and 0.95 V levels, either side of the preset level (vdd/2) where the band search runs.
+set appendwrite
+set best_error = 1e12
+set best_band = 0
+set best_vc = 0.8
+set first = 1
+alter Rc = 1
+save v(o1p) v(o1n) v(vcs)
+foreach t $temps
+  option temp=$t
+  foreach band 0 1 2 3 4 5 6 7
+    let k = $band
+    let bit0 = $supply*(k - 2*floor(k/2))
+    let bit1 = $supply*(floor(k/2) - 2*floor(k/4))
+    let bit2 = $supply*floor(k/4)
+    alter Vb0 dc=$&bit0
+    alter Vb1 dc=$&bit1
+    alter Vb2 dc=$&bit2
+    tran 20p 54n
+    let diff = v(o1p) - v(o1n)
+    let tempc = 0*time + $t
+    let bandc = 0*time + $band
+    wrdata ring_sweep.txt diff v(vcs) tempc bandc
+    if $first = 1
+      foreach step 0 1 2 3 4 5 6 7 8
+        let t0 = $step*6n + 1.5n
+        let t1 = $step*6n + 5.9n
+        let tr1 = 0
+        let tr2 = 0
+        meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
+        meas tran tr2 when diff=0 rise=3 from=$&t0 to=$&t1 > /dev/null
+        let level = 0.45 + 0.1*$step
+        if tr2 > tr1 and abs(level - 0.9) < 0.06
+          let miss = abs(2/(tr2 - tr1) - 1e9)
+          if miss < $best_error
+            set best_error = $&miss
+            set best_band = $band
+            set best_vc = $&level
+          end
+        end
+      end
+    end
+    destroy all
+  end
+  set first = 0
+end
+unset appendwrite
+
+* SUPPLY RIPPLE
+* 20 mV pp at 20 MHz on vdd near 1 GHz. The first 20 ns are left for the bias to settle.
+option temp=$tcorner
+let k = $best_band
+let bit0 = $supply*(k - 2*floor(k/2))
+let bit1 = $supply*(floor(k/2) - 2*floor(k/4))
+let bit2 = $supply*floor(k/4)
+alter Vb0 dc=$&bit0
+alter Vb1 dc=$&bit1
+alter Vb2 dc=$&bit2
+alter Rc = 100k
+alter @vc[pwl] = [ 0 $best_vc 1 $best_vc ]
+alter @ikick[pwl] = [ 0 0 1 0 ]
+alter @vdd[sin] = [ $supply 0.01 20meg ]
+save v(o1p) v(o1n) i(vring)
+tran 20p 120n
+let diff = v(o1p) - v(o1n)
+wrdata ring_ripple.txt diff
+meas tran ring_current avg i(vring) from=20n to=120n > /dev/null
+let ring_power_mw = ring_current * $supply * 1e3
+echo "ring_power_mw = $&ring_power_mw"
+echo "ripple point: band $best_band, vctrl $best_vc V"
+.endc
+.end

@@ -1,0 +1,126 @@
+.subckt lobrin_cp vdd vss up upb dn dnb vctrl vbp vbn band0 band1 band2 div0 div1 preset pd
+
+* MODE DECODE
+xnrun vdd vss preset pd run lobrin_cp_nor2
+xirun vdd vss run runb lobrin_cp_inv
+xipd vdd vss pd pdb lobrin_cp_inv
+xnpre vdd vss preset pdb presetb_on lobrin_cp_nand2
+xipre vdd vss presetb_on preset_on lobrin_cp_inv
+
+* GROUP ENABLES
+* Pump 1 carries 1 unit, plus 1 in the upper four bands and 1 at N = 6 or 7. Pump 2 carries
+* 12 units, 16 at N = 6 or 7. band0, band1 and div0 are not needed.
+xnb vdd vss run band2 enb_b lobrin_cp_nand2
+xib vdd vss enb_b en_b lobrin_cp_inv
+xidv vdd vss div1 div1b lobrin_cp_inv
+xnn vdd vss run div1b enb_n lobrin_cp_nand2
+xin vdd vss enb_n en_n lobrin_cp_inv
+
+* GROUP GATES
+xga vdd vss vbn run runb gn_a lobrin_cp_gate
+xgb vdd vss vbn en_b enb_b gn_b lobrin_cp_gate
+xgn vdd vss vbn en_n enb_n gn_n lobrin_cp_gate
+
+* SWITCH DRIVERS
+* up and dnb are left unused, since one inverter from upb and one from dn give equal delays.
+XMuin son upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, as the dn side
+XMuip son upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdin sopb dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, as the up side
+XMdip sopb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cwson son vss 3f $ wire, estimate
+Cwsopb sopb vss 3f $ wire, estimate
+
+* PUMP 1 SINK
+* One unit is 0.00875 of a ring tail (0.42 um against 48 um at 0.6 um length).
+xs1a vss vctrl s1n gn_a lobrin_cp_unit k=1 $ base
+xs1b vss vctrl s1n gn_b lobrin_cp_unit k=1 $ bands 4 to 7
+xs1n vss vctrl s1n gn_n lobrin_cp_unit k=1 $ N = 6 or 7
+XMs1n s1n son vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard threshold, since an lvt switch leaks into vctrl when hot
+
+* PUMP 1 SOURCE
+* The reference legs copy the sink legs, and fixed-on switches copy the pump switches, so the mirror sees the same drops.
+* XMk1 holds the reference drains at vbp, which follows vctrl, so at low vctrl the source current falls with the sink current.
+xr1a vss x1 r1n gn_a lobrin_cp_unit k=1
+xr1b vss x1 r1n gn_b lobrin_cp_unit k=1
+xr1n vss x1 r1n gn_n lobrin_cp_unit k=1
+XMk1 pm1 g1 x1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, saturated with 0.2 V across it
+XMj1 g1 g1 vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of XMk1 at a quarter of its current
+XMg1 g1 pm1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference
+XMr1n r1n vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the sink switch
+XMr1p q1 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the source switch
+XMd1 pm1 pm1 q1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ keeps pm1 above the sink compliance at 40 uA
+XMo1 vctrl pm1 s1p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ equal to XMd1
+XMs1p s1p sopb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source switch, drop copied by XMr1p
+* s1p is pulled to ground while the pump is off. Left floating, it bleeds its charge through XMo1 into vctrl after every pulse.
+XMc1p s1p sopb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls s1p down within the dn fall time
+XCpm1 pm1 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the mirror gate against switch kicks
+
+* PUMP 2 SINK
+xs2a vss vbp s2n gn_a lobrin_cp_unit k=12 $ damping 1.2 at N = 8 with vbp at 1.25 kOhm
+xs2n vss vbp s2n gn_n lobrin_cp_unit k=4 $ holds damping at N = 6 and 7
+XMs2n s2n son vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ four times the pump 1 switch
+
+* PUMP 2 SOURCE
+* The reference runs at a quarter of the pump current and the mirror gains four.
+xr2a vss x2 r2n gn_a lobrin_cp_unit k=3
+xr2n vss x2 r2n gn_n lobrin_cp_unit k=1
+XMk2 pm2 g2 x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice XMk1 for up to twice the current
+XMj2 g2 g2 vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of XMk2
+XMg2 g2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of XMd2
+XMr2n r2n vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sink switch
+XMr2p q2 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ quarter of the source switch
+XMd2 pm2 pm2 q2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ keeps pm2 above the sink compliance at 60 uA
+XMo2 vbp pm2 s2p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 nf=16 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ four times XMd2
+XMs2p s2p sopb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ eight times the pump 1 switch
+XMc2p s2p sopb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XMc1p
+XCpm2 pm2 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as XCpm1
+
+* PRESET LADDER
+* Seven equal segments of about 22 kOhm put the tap at 3/7 of vdd, 38 kOhm seen from vctrl.
+XRl1 vdd l1 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
+XRl2 l1 l2 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
+XRl3 l2 l3 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
+XRl4 l3 tap vss sky130_fd_pr__res_xhigh_po_0p35 l=3
+XRl5 tap l5 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
+XRl6 l5 l6 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
+XRl7 l6 lb vss sky130_fd_pr__res_xhigh_po_0p35 l=3
+XMle lb preset_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ladder off outside preset
+XMtn vctrl preset_on tap vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transmission gate, far below the 38 kOhm ladder
+XMtp vctrl presetb_on tap vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRES
+Cw1 vctrl vss 5f $ wire, estimate
+Cw2 vbp vss 5f $ wire, estimate
+Cw3 pm1 vss 3f $ wire, estimate
+Cw4 pm2 vss 3f $ wire, estimate
+Cw5 tap vss 2f $ wire, estimate
+.ends lobrin_cp
+
+.subckt lobrin_cp_unit vss out src gn k=1
+XMa out gn src vss sky130_fd_pr__nfet_01v8 L=0.6 W={0.42*k} nf={k} ad={0.122*k} as={0.122*k} pd={1.42*k} ps={1.42*k} $ ring tail length and current density
+.ends lobrin_cp_unit
+
+.subckt lobrin_cp_gate vdd vss vbn en enb gn
+XMp gn en vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes vbn to an enabled group
+XMd gn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds a disabled group off
+Cw gn vss 1f $ wire, estimate
+.ends lobrin_cp_gate
+
+.subckt lobrin_cp_inv vdd vss a y
+XMn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic size
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends lobrin_cp_inv
+
+.subckt lobrin_cp_nand2 vdd vss a b y
+XMna y a x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked pair at twice the minimum
+XMnb x b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends lobrin_cp_nand2
+
+.subckt lobrin_cp_nor2 vdd vss a b y
+XMna y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS stack at four times the minimum
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpa x a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMpb y b x vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends lobrin_cp_nor2

@@ -1,0 +1,277 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import ring_post as rp  # noqa: E402
+
+
+def sine(freq, stop=10e-9, step=5e-12, amplitude=0.3, phase=0.0):
+    t = np.arange(0.0, stop, step)
+    return t, amplitude * np.sin(2 * np.pi * freq * t + phase)
+
+
+# WAVEFORMS
+
+def test_frequency_of_known_sine():
+    t, x = sine(1.25e9)
+    assert rp.oscillation_mhz(t, x) == pytest.approx(1250.0, rel=1e-3)
+
+
+def test_inverted_signal_gives_same_frequency_but_shifted_edges():
+    t, x = sine(1e9)
+    rising = rp.rising_crossings(t, x)
+    falling = rp.rising_crossings(t, -x)
+    assert rising[0] == pytest.approx(0.0, abs=1e-12) or rising[0] == pytest.approx(1e-9, rel=1e-3)
+    assert falling[0] == pytest.approx(0.5e-9, rel=1e-3)
+
+
+def test_stopped_ring_reads_zero():
+    t, x = sine(1e9)
+    decay = x * np.exp(-t / 0.5e-9)
+    assert rp.oscillation_mhz(t, decay) == 0.0
+    assert rp.oscillation_mhz(t, np.full_like(t, 0.4)) == 0.0
+
+
+def test_garbled_waveform_raises():
+    t, x = sine(1e9)
+    with pytest.raises(rp.DataError):
+        rp.rising_crossings(t, x[:-1])
+    with pytest.raises(rp.DataError):
+        rp.rising_crossings(t[::-1], x)
+    bad = x.copy()
+    bad[10] = np.nan
+    with pytest.raises(rp.DataError):
+        rp.rising_crossings(t, bad)
+
+
+def test_supply_sensitivity_of_known_modulation():
+    # 1 GHz carrier whose frequency moves 0.1 % pp at 20 MHz, against 20 mV pp on 1.8 V
+    f0, hz, dev = 1e9, 20e6, 0.0005
+    t = np.arange(0.0, 120e-9, 2e-12)
+    phase = 2 * np.pi * f0 * t - (f0 * dev / hz) * np.cos(2 * np.pi * hz * t)
+    x = np.sin(phase)
+    expected = (2 * dev) / (0.02 / 1.8)
+    assert rp.supply_sensitivity(t, x, 1.8) == pytest.approx(expected, rel=0.03)
+
+
+def test_supply_sensitivity_needs_a_full_tone_period():
+    t, x = sine(1e9, stop=40e-9)
+    with pytest.raises(rp.DataError):
+        rp.supply_sensitivity(t, x, 1.8)
+
+
+# WINDOW
+
+def window_data(low_edge, high_edge):
+    v = np.arange(0.2, 1.7, 0.01)
+    sink = np.clip((v - (low_edge - 0.1)) / 0.1 * 0.9, 0, 1.0)
+    source = np.clip(((high_edge + 0.1) - v) / 0.1 * 0.9, 0, 1.0)
+    return np.column_stack([v, sink, np.ones_like(v), source, np.ones_like(v)])
+
+
+def test_window_edges():
+    low, high = rp.tuning_window(window_data(0.5, 1.4), 0.9)
+    assert low == pytest.approx(0.5, abs=0.002)
+    assert high == pytest.approx(1.4, abs=0.002)
+
+
+def test_window_uses_the_worst_pump():
+    data = window_data(0.5, 1.4)
+    data[:, 2] = np.where(data[:, 0] < 0.6, 0.5, 1.0)
+    low, _ = rp.tuning_window(data, 0.9)
+    assert low == pytest.approx(0.6, abs=0.011)
+
+
+def test_window_ratios_of_known_currents():
+    v = np.arange(0.2, 1.7, 0.02)
+    mid = np.column_stack([v, np.full_like(v, -2e-6), np.full_like(v, -16e-6)])
+    at = np.column_stack([v, -2e-6 * np.clip(v / 0.5, 0, 1), np.full_like(v, -16e-6)])
+    ratios = rp.window_ratios(at, mid, mid, mid)
+    assert ratios[0, 1] == pytest.approx(0.4)
+    assert ratios[-1, 1] == pytest.approx(1.0)
+    assert np.allclose(ratios[:, 2:], 1.0)
+
+
+def test_window_ratios_mismatched_sweeps_raise():
+    v = np.arange(0.2, 1.7, 0.02)
+    good = np.column_stack([v, np.ones_like(v), np.ones_like(v)])
+    with pytest.raises(rp.DataError):
+        rp.window_ratios(good, good[:-1], good, good)
+    with pytest.raises(rp.DataError):
+        rp.window_ratios(good, good, good[:, :2], good)
+
+
+def test_window_garbled_raises():
+    data = window_data(0.5, 1.4)
+    with pytest.raises(rp.DataError):
+        rp.tuning_window(data[:, :4], 0.9)
+    data[:, 1] = 0.2
+    with pytest.raises(rp.DataError):
+        rp.tuning_window(data, 0.9)
+
+
+# BANDS
+
+def linear_curves(temp, tops, slope=-1000.0, vctrl=np.arange(0.4, 1.31, 0.1)):
+    """Band b runs at tops[b] MHz at 0.4 V and falls by slope MHz/V."""
+    return {(temp, b): (vctrl.copy(), np.maximum(top + slope * (vctrl - 0.4), 0.0))
+            for b, top in enumerate(tops)}
+
+
+def test_cover_and_overlap_of_known_bands():
+    # spans over 0.5..1.0 V are [top-600, top-100]
+    tops = [900 + 100 * b for b in range(8)]
+    spans = rp.band_spans(linear_curves(27.0, tops), 27.0, 0.5, 1.0)
+    assert spans[0] == pytest.approx((300.0, 800.0), abs=1.0)
+    # 1000 MHz is best centred in band 4 (span 700..1200, margin 200 of 500)
+    assert rp.cover_margin(spans, targets=(1000.0,)) == pytest.approx(40.0, abs=0.5)
+    # adjacent bands overlap by 400 of 500
+    assert rp.least_adjacent_overlap(spans) == pytest.approx(80.0, abs=0.5)
+
+
+def test_uncovered_target_is_negative():
+    tops = [900 + 100 * b for b in range(8)]
+    spans = rp.band_spans(linear_curves(27.0, tops), 27.0, 0.5, 1.0)
+    assert rp.cover_margin(spans, targets=(2000.0,)) < 0
+
+
+def test_least_overlap_is_found_in_either_order():
+    spans = {0: (100.0, 200.0), 1: (190.0, 300.0), 2: (250.0, 400.0)}
+    assert rp.least_adjacent_overlap(spans) == pytest.approx(10.0)
+    spans = {0: (100.0, 200.0), 1: (150.0, 300.0), 2: (290.0, 390.0)}
+    assert rp.least_adjacent_overlap(spans) == pytest.approx(10.0)
+
+
+def test_swapped_band_order_fails_overlap():
+    spans = {0: (100.0, 200.0), 1: (400.0, 500.0), 2: (150.0, 300.0)}
+    assert rp.least_adjacent_overlap(spans) < 0
+
+
+def test_stopped_points_are_left_out_of_the_span():
+    v = np.arange(0.4, 1.31, 0.1)
+    f = np.array([1500, 1300, 1100, 900, 700, 0, 0, 0, 0, 0], dtype=float)
+    assert rp.frequency_range(v, f, 0.5, 1.2) == pytest.approx((700.0, 1300.0))
+
+
+def test_range_past_the_sweep_raises():
+    v = np.arange(0.4, 1.31, 0.1)
+    with pytest.raises(rp.DataError):
+        rp.frequency_range(v, 1000 - v, 0.3, 1.0)
+    with pytest.raises(rp.DataError):
+        rp.frequency_range(v, 1000 - v, 0.5, 1.4)
+
+
+def test_range_past_a_stopped_end_is_stopped():
+    v = np.arange(0.4, 1.31, 0.1)
+    f = np.array([1500, 1300, 1100, 900, 700, 0, 0, 0, 0, 0], dtype=float)
+    assert rp.frequency_range(v, f, 0.5, 1.4) == pytest.approx((700.0, 1300.0))
+
+
+def test_search_pick_and_held_margin():
+    tops = [900 + 100 * b for b in range(8)]
+    curves = linear_curves(27.0, tops)
+    # mid-window (0.75 V) frequencies are top-350, so 1000 MHz picks band 4 (950)
+    assert rp.search_pick(curves, 27.0, 0.5, 1.0, 1000.0) == 4
+    # monitor range 0.585..0.915 V gives 785..1115 MHz, 1000 sits 115 inside of a 500 span
+    assert rp.held_margin(curves, 27.0, 4, 0.5, 1.0, 1000.0) == pytest.approx(23.0, abs=0.5)
+
+
+def test_temp_hold_margin_takes_the_worse_direction():
+    tops = [900 + 100 * b for b in range(8)]
+    cold = linear_curves(-40.0, tops)
+    hot = linear_curves(125.0, [t - 150 for t in tops])
+    curves = {**cold, **hot}
+    forward = rp.temp_hold_margin(curves, 0.5, 1.0, targets=(1000.0,))
+    shifted = {**linear_curves(-40.0, [t - 150 for t in tops]), **linear_curves(125.0, tops)}
+    backward = rp.temp_hold_margin(shifted, 0.5, 1.0, targets=(1000.0,))
+    assert forward == pytest.approx(backward, abs=0.5)
+    assert forward < rp.temp_hold_margin({**cold, **linear_curves(125.0, tops)}, 0.5, 1.0, targets=(1000.0,))
+
+
+def test_missing_band_raises():
+    curves = linear_curves(27.0, [900 + 100 * b for b in range(7)])
+    with pytest.raises(rp.DataError):
+        rp.band_spans(curves, 27.0, 0.5, 1.0)
+
+
+def test_gain_sign_and_size():
+    curves = linear_curves(27.0, [900 + 100 * b for b in range(8)], slope=-2000.0)
+    assert rp.gain_near(curves, 27.0, 3, 1000.0) == pytest.approx(-2000.0, rel=1e-6)
+
+
+# FILES
+
+def test_read_columns_skips_repeated_headers(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("time diff\n0 1\n1 2\ntime diff\n2 3\n")
+    assert rp.read_columns(str(path)).shape == (3, 2)
+
+
+def test_read_columns_garbled_raises(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("time diff\n0 1\n1 2.3.4\n")
+    with pytest.raises(rp.DataError):
+        rp.read_columns(str(path))
+    path.write_text("")
+    with pytest.raises(rp.DataError):
+        rp.read_columns(str(path))
+    with pytest.raises(FileNotFoundError):
+        rp.read_columns(str(tmp_path / "missing.txt"))
+
+
+def staircase(temp, band, freqs, step=6e-9, dt=5e-12):
+    """A run whose vctrl steps through 0.45, 0.55, ... with the given frequency on each level."""
+    rows = []
+    for k, f in enumerate(freqs):
+        t = np.arange(k * step, (k + 1) * step - dt / 2, dt)
+        level = np.where(t < (k + 1) * step - 0.1e-9, 0.45 + 0.1 * k, 0.5 + 0.1 * k)
+        x = 0.3 * np.sin(2 * np.pi * f * t) if f > 0 else np.full_like(t, 0.2)
+        rows.append(np.column_stack([t, x, level, np.full_like(t, temp), np.full_like(t, band)]))
+    return np.vstack(rows)
+
+
+def test_sweep_curves_reads_each_level():
+    data = np.vstack([staircase(27.0, 0, [1500e6, 1200e6, 900e6, 0.0]),
+                      staircase(27.0, 1, [1800e6, 1400e6, 1100e6, 700e6])])
+    curves = rp.sweep_curves(data)
+    vctrl, mhz = curves[(27.0, 0)]
+    assert vctrl == pytest.approx([0.45, 0.55, 0.65, 0.75])
+    assert mhz == pytest.approx([1500, 1200, 900, 0], rel=2e-3)
+    assert curves[(27.0, 1)][1][3] == pytest.approx(700, rel=2e-3)
+
+
+def test_sweep_curves_garbled_raise():
+    data = staircase(27.0, 0, [1500e6, 1200e6])
+    with pytest.raises(rp.DataError):
+        rp.sweep_curves(data[:, :4])
+    with pytest.raises(rp.DataError):
+        rp.sweep_curves(np.vstack([data, data]))
+
+
+def test_curves_round_trip(tmp_path):
+    curves = linear_curves(27.0, [900 + 100 * b for b in range(8)])
+    path = str(tmp_path / "curves.csv")
+    rp.write_curves(path, curves)
+    back = rp.read_curves(path)
+    assert np.allclose(back[(27.0, 5)][1], curves[(27.0, 5)][1], atol=0.01)
+
+
+def test_mid_overlap_counts_only_bands_near_a_target():
+    spans = {0: (100.0, 300.0), 1: (250.0, 500.0), 2: (700.0, 1100.0), 3: (900.0, 1300.0)}
+    mids = {0: None, 1: (300.0, 450.0), 2: (760.0, 1040.0), 3: (960.0, 1240.0)}
+    # pair 1-2 counts through band 2; first it does not overlap, then 40 of 400 against 80 of 400 for pair 2-3
+    assert rp.least_mid_overlap(spans, mids, targets=(1000.0,)) < 0
+    spans[1] = (250.0, 690.0)
+    mids[1] = (300.0, 800.0)
+    assert rp.least_mid_overlap(spans, mids, targets=(1000.0,)) == pytest.approx(10.0)
+    assert rp.least_mid_overlap({0: spans[0], 1: spans[1]}, {0: None, 1: mids[1]}, targets=(600.0,)) == -100.0
+
+
+def test_mid_overlap_without_any_target_raises():
+    spans = {0: (100.0, 300.0), 1: (250.0, 500.0)}
+    with pytest.raises(rp.DataError):
+        rp.least_mid_overlap(spans, {0: spans[0], 1: spans[1]}, targets=(1000.0,))

@@ -13,7 +13,7 @@ Each analog block is one SPICE subcircuit in `circuits/NAME.sp`, named as in the
 | lobrin_vmon | vdd vss vctrl vlow vhigh pd | comparators at 15% and 85% of the tuning window |
 | lobrin_ring | vdd vss vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n | three cells, A is o1p |
 | lobrin_inj | vdd vss o1p o1n pulse pulseb vbn inj_en | pulls A (o1p) down while pulse is high |
-| lobrin_dly | vdd_inj vss in out vbn band0 band1 band2 dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 pd | delay rises with code |
+| lobrin_dly | vdd_inj vss in out vbn dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 pd | delay rises with code |
 | lobrin_pgen | vdd vdd_inj vss in pulse pulseb vbn vbp band0 band1 band2 pd | pulse on each rising edge of in |
 | lobrin_div | vdd vss clk div0 div1 fb pd | divide by 6, 7 or 8 on rising edges of clk |
 | lobrin_d2c | vdd vss inp inn out | ring levels in, CMOS out |
