@@ -26,7 +26,7 @@ lock:
 
 tuning:
 	signoff sim signoff/lobrin.toml ring --corner tt
-	$(PYTHON) benches/plot_tuning.py build/signoff/lobrin.sim.ring/spec/ring/tt doc/plots/ring_tuning.png
+	$(PYTHON) benches/ring_post.py plot build/signoff/lobrin.sim.ring/spec/ring/tt/ring_curves.csv --out doc/plots/ring_tuning.png
 
 behavioural:
 	mkdir -p build/behavioural

@@ -18,11 +18,11 @@ cip inp 0 20f $ ring cell output
 cin inn 0 20f
 
 * CLOCK OUTPUT BUFFER
-xclk vclk 0 inp inn clk_out lobrin_d2c
+xclk vclk 0 inp inn clk_out 0 lobrin_d2c
 cload clk_out 0 100f
 
 * DIVIDER BUFFER AND DIVIDER
-xbuf vbuf 0 inp inn clk lobrin_d2c
+xbuf vbuf 0 inp inn clk 0 lobrin_d2c
 xdiv vlogic 0 clk 0 vlogic fb 0 lobrin_div
 Cw1 clk 0 8f $ wire, estimate
 cfb fb 0 20f $ PFD, logic and route

@@ -14,7 +14,7 @@ rsp sp inp 2k
 rsn sn inn 2k
 cip inp 0 20f $ ring cell output
 cin inn 0 20f
-xbuf vbuf 0 inp inn clk lobrin_d2c
+xbuf vbuf 0 inp inn clk 0 lobrin_d2c
 
 * CONTROLS
 * Power-down for the first 10 cycles, then 6, 7 and 8 in turn.

@@ -47,8 +47,8 @@ Vring vdd_ring 0 {ring * vdd}
 Xbias vdd 0 vctrl vbn vbp pd lobrin_bias
 Xring vdd_ring 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring
 Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj
-Xd2c1 vdd_ring 0 o2p o2n clk_out lobrin_d2c
-Xd2c2 vdd_ring 0 o3p o3n div_clk lobrin_d2c
+Xd2c1 vdd_ring 0 o2p o2n clk_out 0 lobrin_d2c
+Xd2c2 vdd_ring 0 o3p o3n div_clk 0 lobrin_d2c
 Cclk clk_out 0 100f
 Cdiv div_clk 0 10f $ divider input, estimate
 
@@ -106,7 +106,7 @@ let pgen_mw_0 = 0
 let pgen_mw_255 = 0
 
 * CONTROL VOLTAGE FOR 1 GHZ
-* Secant search on the ring's own frequency, two steps from two guesses
+* Secant search on the ring's own frequency, three steps from two guesses
 op
 let vca = 0.86
 let vcb = 0.92

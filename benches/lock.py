@@ -79,8 +79,8 @@ def ring_fixture(band, inject=False):
         + "Xring vdd 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring\n"
         + "Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj\n"
         + "Vpulse pulse 0 0\nVpulseb pulseb 0 {vdd}\n"
-        + "Xd2c_clk vdd 0 o2p o2n clk_out lobrin_d2c\nCclk clk_out 0 100f\n"
-        + "Xd2c_div vdd 0 o3p o3n div_clk lobrin_d2c\n"
+        + "Xd2c_clk vdd 0 o2p o2n clk_out pd lobrin_d2c\nCclk clk_out 0 100f\n"
+        + "Xd2c_div vdd 0 o3p o3n div_clk pd lobrin_d2c\n"
         + "Xdiv vdd 0 div_clk div0 div1 fb pd lobrin_div\nCfb fb 0 5f\n"
         + ".ic v(o1p)={vdd} v(o1n)={vdd-0.6}\n"
     )

@@ -52,8 +52,8 @@ Xring vddr 0 rvbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring
 * LOADS OF THE TOP
 * Injection is off during the band search, so the pair is a load here.
 Xinj vdd 0 o1p o1n low vdd rvbn low lobrin_inj
-Xclk vdd 0 o2p o2n clk_out lobrin_d2c
-Xdivb vdd 0 o3p o3n div_clk lobrin_d2c
+Xclk vdd 0 o2p o2n clk_out 0 lobrin_d2c
+Xdivb vdd 0 o3p o3n div_clk 0 lobrin_d2c
 Cclk clk_out 0 100f
 Cdiv div_clk 0 5f $ divider clock input, estimate
 Cdet2p o2p 0 2f $ detector latch input, estimate

@@ -454,6 +454,7 @@ def main(argv=None):
             ax.set_ylabel("frequency (MHz)")
             ax.grid(True)
         axes[0][0].legend(fontsize=7)
+        fig.suptitle("Ring tuning curves, schematic with estimated wire loads, ring bench")
         fig.tight_layout()
         fig.savefig(args.out)
         return 0

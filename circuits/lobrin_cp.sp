@@ -22,31 +22,45 @@ xgb vdd vss vbn en_b enb_b gn_b lobrin_cp_gate
 xgn vdd vss vbn en_n enb_n gn_n lobrin_cp_gate
 
 * SWITCH DRIVERS
-* up and dnb are left unused, since one inverter from upb and one from dn give equal delays.
+* dnb is left unused, since one inverter from upb, up or dn gives equal delays.
 XMuin son upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, as the dn side
 XMuip son upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdin sopb dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, as the up side
-XMdip sopb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdin sopb dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.87 ps=7.74 $ three times son for its heavier load
+XMdip sopb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
+XMubn sonb up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement of son, one stage from up
+XMubp sonb up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwson son vss 3f $ wire, estimate
+Cwsonb sonb vss 3f $ wire, estimate
 Cwsopb sopb vss 3f $ wire, estimate
 
 * PUMP 1 SINK
-* One unit is 0.00875 of a ring tail (0.42 um against 48 um at 0.6 um length).
-xs1a vss vctrl s1n gn_a lobrin_cp_unit k=1 $ base
-xs1b vss vctrl s1n gn_b lobrin_cp_unit k=1 $ bands 4 to 7
-xs1n vss vctrl s1n gn_n lobrin_cp_unit k=1 $ N = 6 or 7
-XMs1n s1n son vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard threshold, since an lvt switch leaks into vctrl when hot
+* One unit carries about 0.0044 of a ring tail (0.42 um in a series pair against 48 um, both at 0.6 um length).
+* The sink current is steered, not switched. Between pulses it flows into y1, which XMk1d holds at vbp
+* like the reference drains, so d1n stays at the vctrl level and shares no charge with vctrl at the next pulse.
+xs1a vss d1n vss gn_a lobrin_cp_unit k=1 $ base
+xs1b vss d1n vss gn_b lobrin_cp_unit k=1 $ bands 4 to 7
+xs1n vss d1n vss gn_n lobrin_cp_unit k=1 $ N = 6 or 7
+XMs1n vctrl son d1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard threshold, since an lvt switch leaks into vctrl when hot
+XMs1d y1 sonb d1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMs1n
+XMk1d vdd g1 y1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice XMk1 at twice its current
+* The legs below draw a second I1 from y1 at all times. Without them y1 floats up during every up pulse
+* and is still settling at the next one, so d1n starts above vctrl and kicks charge into it.
+xy1a vss y1 vss gn_a lobrin_cp_unit k=1
+xy1b vss y1 vss gn_b lobrin_cp_unit k=1
+xy1n vss y1 vss gn_n lobrin_cp_unit k=1
+Cwy1 y1 vss 3f $ wire, estimate
+XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, since the XMj1 diode alone lets the y1 steps move g1
+Cwd1n d1n vss 2f $ wire, estimate
 
 * PUMP 1 SOURCE
-* The reference legs copy the sink legs, and fixed-on switches copy the pump switches, so the mirror sees the same drops.
+* The reference legs copy the sink legs, and XMr1p copies the source switch, so the mirror sees the same drops.
 * XMk1 holds the reference drains at vbp, which follows vctrl, so at low vctrl the source current falls with the sink current.
-xr1a vss x1 r1n gn_a lobrin_cp_unit k=1
-xr1b vss x1 r1n gn_b lobrin_cp_unit k=1
-xr1n vss x1 r1n gn_n lobrin_cp_unit k=1
+xr1a vss x1 vss gn_a lobrin_cp_unit k=1
+xr1b vss x1 vss gn_b lobrin_cp_unit k=1
+xr1n vss x1 vss gn_n lobrin_cp_unit k=1
 XMk1 pm1 g1 x1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, saturated with 0.2 V across it
 XMj1 g1 g1 vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of XMk1 at a quarter of its current
 XMg1 g1 pm1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference
-XMr1n r1n vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the sink switch
 XMr1p q1 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the source switch
 XMd1 pm1 pm1 q1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ keeps pm1 above the sink compliance at 40 uA
 XMo1 vctrl pm1 s1p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ equal to XMd1
@@ -56,7 +70,7 @@ XMc1p s1p sopb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XCpm1 pm1 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the mirror gate against switch kicks
 
 * PUMP 2 SINK
-xs2a vss vbp s2n gn_a lobrin_cp_unit k=12 $ damping 1.2 at N = 8 with vbp at 1.25 kOhm
+xs2a vss vbp s2n gn_a lobrin_cp_unit k=12 $ damping 1.3 at N = 8 with vbp at 1.6 kOhm
 xs2n vss vbp s2n gn_n lobrin_cp_unit k=4 $ holds damping at N = 6 and 7
 XMs2n s2n son vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ four times the pump 1 switch
 
@@ -97,7 +111,9 @@ Cw5 tap vss 2f $ wire, estimate
 .ends lobrin_cp
 
 .subckt lobrin_cp_unit vss out src gn k=1
-XMa out gn src vss sky130_fd_pr__nfet_01v8 L=0.6 W={0.42*k} nf={k} ad={0.122*k} as={0.122*k} pd={1.42*k} ps={1.42*k} $ ring tail length and current density
+* Two ring tail devices in series give half the tail current density.
+XMa out gn mid vss sky130_fd_pr__nfet_01v8 L=0.6 W={0.42*k} nf={k} ad={0.122*k} as={0.122*k} pd={1.42*k} ps={1.42*k} $ ring tail length
+XMb mid gn src vss sky130_fd_pr__nfet_01v8 L=0.6 W={0.42*k} nf={k} ad={0.122*k} as={0.122*k} pd={1.42*k} ps={1.42*k}
 .ends lobrin_cp_unit
 
 .subckt lobrin_cp_gate vdd vss vbn en enb gn

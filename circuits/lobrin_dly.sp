@@ -18,7 +18,7 @@ XMcp pm vbf cs vss sky130_fd_pr__nfet_01v8 l=0.6 w=2 ad=0.58 as=0.58 pd=4.58 ps=
 XMce cs pdb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd pm pm vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpo vbd pm vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMda vbd vbd vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=4.8 ad=1.39 as=1.39 pd=10.18 ps=10.18 $ sets the ramp current to 0.42 of a ring tail
+XMda vbd vbd vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=5.8 ad=1.68 as=1.68 pd=12.18 ps=12.18 $ sets the ramp current to 0.34 of a ring tail
 XMdc vss vbd vss vss sky130_fd_pr__nfet_01v8 l=8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF, holds vbd against the kick from the ramp stack
 Cw1 vbd vss 5f $ wire, estimate
 
@@ -64,7 +64,7 @@ XMn7 b7 dly7 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.
 * THRESHOLD
 * The ramp trips a PMOS against a sink of a few uA, so the trip point is set from vdd_inj and
 * not from vss. The sink alone is too slow to clear det, so det is also cleared while in is low.
-XMtp det ramp vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtp det ramp vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ wide, so det clears the buffer soon after the trip
 XMtn det vbd vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtr det inb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMibp inb in vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -22,8 +22,8 @@ Xdly vdd_inj vss ref_dly dly_out vbn dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 pd 
 Xpgen vdd vdd_inj vss dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen
 
 * OUTPUT BUFFERS AND DIVIDER
-Xd2c_clk vdd vss o2p o2n clk_out lobrin_d2c
-Xd2c_div vdd vss o3p o3n div_clk lobrin_d2c
+Xd2c_clk vdd vss o2p o2n clk_out pd lobrin_d2c
+Xd2c_div vdd vss o3p o3n div_clk pd lobrin_d2c
 Xdiv vdd vss div_clk div0 div1 fb pd lobrin_div
 
 * WIRES BETWEEN BLOCKS

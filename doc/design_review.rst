@@ -62,3 +62,40 @@ The plan was reviewed before design work by reviewers who took part in neither t
      - high
      - Calibration runs on the model. The transistor run covers the chosen code and its neighbours for 24 reference cycles.
      - injcal bench, not built yet. Measured times are recorded in the README.
+
+A second reading of the plan found five more cases. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Bands that overlap by 10 % can leave a target at 95 % of one band and 5 % of the next. The monitor accepts only 15 % to 85 % of the window, so the logic steps between the two bands, sets band_fail and never asserts locked.
+     - high
+     - The 15 % to 85 % ranges of adjacent bands must overlap at every corner, with 2 points of comparator error. The band steps are sized for it.
+     - ring bench ``mid_overlap_pct`` (row ring_mid_overlap). The monitor's own trip error is still larger than the 2 points assumed (rows vmon_low_error and vmon_high_error, pending).
+   * - S2
+     - Tracking moves the delay code about 1 ns after a reference edge, while that edge still ramps on the starved node. A capacitor bit that switches mid-ramp can move that pulse by hundreds of picoseconds.
+     - high
+     - The code changes only after the pulse ends and before the next reference edge.
+     - Logic and a lock case with a 127-to-128 change, not built yet.
+   * - S3
+     - The injcal transistor run has no loop, so injection alone walks the ring onto the pulse and a wrong code reads as a small error.
+     - high
+     - The timing run keeps the PFD, pumps, filter and bias and starts in lock.
+     - injcal bench, not built yet.
+   * - S4
+     - A detector change between codes 0 and 1 makes calibration choose a code end. Tracking then reaches the end, calibration repeats and locked never holds.
+     - medium
+     - Calibration ignores changes within 8 codes of either end.
+     - Logic bench, not built yet.
+   * - S5
+     - The band is held after lock while the die heats from -40 to 125 C, and vctrl can run out of the window, so lost is set under a running clock.
+     - high
+     - Bands are chosen with vctrl margin for the whole temperature range.
+     - ring bench ``temp_hold_margin_pct`` (row ring_temp_hold), not met yet and pending.

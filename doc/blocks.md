@@ -16,7 +16,7 @@ Each analog block is one SPICE subcircuit in `circuits/NAME.sp`, named as in the
 | lobrin_dly | vdd_inj vss in out vbn dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 pd | delay rises with code |
 | lobrin_pgen | vdd vdd_inj vss in pulse pulseb vbn vbp band0 band1 band2 pd | pulse on each rising edge of in |
 | lobrin_div | vdd vss clk div0 div1 fb pd | divide by 6, 7 or 8 on rising edges of clk |
-| lobrin_d2c | vdd vss inp inn out | ring levels in, CMOS out |
+| lobrin_d2c | vdd vss inp inn out pd | ring levels in, CMOS out |
 | lobrin_pll | vdd vss ref clk_out fb det vlow vhigh band0 band1 band2 dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 inj_en div0 div1 preset pd | the analog top |
 
 Up pulls vctrl down. The loads of the ring are referred to vdd, so a lower vctrl gives more load overdrive, more tail current and a higher frequency.
