@@ -283,16 +283,21 @@ def main():
 
     print(f"start_offset_ps = {start_offset * 1e12:.1f}")
     print(f"output_cycles = {quiet.size}")
-    try:
-        error = measure.lock_error(reference, feedback, output, RATIO, stop=window_end + 1e-12)
-        print(f"lock_error_ps = {error * 1e12:.2f}")
-    except measure.MeasureError as failure:
-        notes.append(f"not locked: {failure}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"quiet_jitter_pp_ps = {measure.peak_to_peak(measure.tie(quiet, TOUT)) * 1e12:.2f}")
-    print(f"ripple_jitter_pp_ps = {measure.peak_to_peak(measure.tie(ripple, TOUT)) * 1e12:.2f}")
     print(f"band = {band}")
     print(f"delay_code = {code}")
+
+    # a figure that cannot be taken is left out, so its row reads as not measured
+    figures = {
+        "lock_error_ps": lambda: measure.lock_error(reference, feedback, output, RATIO, stop=window_end + 1e-12),
+        "quiet_jitter_pp_ps": lambda: measure.peak_to_peak(measure.tie(quiet, TOUT)),
+        "ripple_jitter_pp_ps": lambda: measure.peak_to_peak(measure.tie(ripple, TOUT)),
+    }
+    for name, figure in figures.items():
+        try:
+            print(f"{name} = {figure() * 1e12:.2f}")
+        except measure.MeasureError as failure:
+            notes.append(f"{name} not taken: {failure}")
     (corner.folder / "lock_notes.txt").write_text("\n".join(notes) + "\n")
     return 0
 
