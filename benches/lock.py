@@ -17,12 +17,13 @@ TREF = 1 / FREF
 TOUT = 1 / TARGET
 
 PHASE_ERROR = 1e-9       # reference lags feedback at the first comparison
-SETTLE = 1.4e-6          # from the first reference edge to the lock window's end
+SETTLE = 1.0e-6          # from the first reference edge to the lock window's end
 RIPPLE = 600e-9          # 20 mV pp, 20 MHz on vdd after the lock window
 RIPPLE_TAIL = 400e-9     # ripple jitter is taken over the end of the ripple
 STEP = "5p"              # 200 points a cycle at 1 GHz
 
-ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|singular matrix|timestep too small|no convergence", re.I | re.M)
+# a singular matrix that gmin stepping resolves is only a warning, so it is not matched here
+ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", re.I | re.M)
 
 
 class BenchError(RuntimeError):

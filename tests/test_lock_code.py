@@ -36,3 +36,11 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(lock.BenchError):
         lock.Corner()
+
+
+def test_log_errors_are_found_and_recovered_warnings_are_not():
+    assert lock.ERROR_PATTERN.search("Circuit: x\nError: no such vector\n")
+    assert lock.ERROR_PATTERN.search("Fatal error: detected during BSIM4 parameter checking\n")
+    assert lock.ERROR_PATTERN.search("doAnalyses: TRAN:  Timestep too small\n")
+    assert lock.ERROR_PATTERN.search("tran simulation(s) aborted\n")
+    assert not lock.ERROR_PATTERN.search("Warning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\n")
