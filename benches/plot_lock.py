@@ -28,7 +28,8 @@ def main(folder, target):
     bottom.axhline(-50, color="grey", lw=0.5, ls="--")
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
-    bottom.set_ylim(-1200, 1200)
+    span = min(5000, max(1200, 1.1 * float(np.max(np.abs(offset))) * 1e12))
+    bottom.set_ylim(-span, span)
     title = (folder / "lock_notes.txt").read_text().splitlines()[0] if (folder / "lock_notes.txt").exists() else ""
     figure.suptitle(f"Lock transient, schematic, tt\n{title}", fontsize=8)
     figure.tight_layout()
