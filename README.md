@@ -69,7 +69,7 @@ The table below is written by `scripts/results_table.py` from the table of the r
 
 ### Lock run
 
-The lock bench (`benches/lock.py`) picks the band and vctrl from short ring runs at the corner, places the injection pulse a quarter period after A's falling crossing from runs of the feedback and injection paths, and then runs the whole `lobrin_pll` on transistors from a 1 ns phase error with injection on. The loop does not lock yet. In a development run of the same script at tt (band 4, delay code 241, 0.6 us, schematic), the reference-to-feedback offset rings between -3.6 and +3.9 ns at about 2 MHz, and runs with injection off and with the pulse moved by a quarter or half period ring the same way. Pump 2 on vbp moves the ring about ten times less than the loop design assumed, so the loop has almost no damping (see [doc/failures.md](doc/failures.md)). The rows lock_typical, lock_corners and ripple_jitter stand in `signoff/pending`. Supply power in the lock window was 8.7 to 9.1 mW at tt in the development runs (schematic), against the 12 mW limit.
+The lock bench (`benches/lock.py`) picks the band and vctrl from short ring runs at the corner, places the injection pulse a quarter period after A's falling crossing from runs of the feedback and injection paths, and then runs the whole `lobrin_pll` on transistors from a 1 ns phase error with injection on. The loop does not lock yet. In a development run of the same script at tt (band 4, delay code 241, 0.6 us, schematic), the reference-to-feedback offset rings between -3.6 and +3.9 ns at about 2 MHz, and runs with injection off and with the pulse moved by a quarter or half period ring the same way. Pump 2 on vbp moves the ring about ten times less than the loop design assumed, so the loop has almost no damping (see [doc/failures.md](doc/failures.md)). With a 10 kohm resistor in series with C1 (an ideal resistor, development run only) the same run settles with a time constant of about 160 ns. The rows lock_typical, lock_corners and ripple_jitter stand in `signoff/pending`. Supply power in the lock window was 8.7 to 9.1 mW at tt in the development runs (schematic), against the 12 mW limit.
 
 ![Lock transient, development run at tt, schematic](doc/plots/lock_transient.png)
 

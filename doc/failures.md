@@ -7,7 +7,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Behavioural loop slipped a whole reference cycle at start.** The behavioural divider began at mid-level, so the PFD took t = 0 as a feedback edge and saw a 9 ns error. Fix: the divider's phase starts half a cycle on, so its first rising edge comes 1 ns ahead of the reference as intended.
 - **Behavioural C1 started at 2.7 V.** An `.ic` on vctrl with `uic` left the capacitor to vdd uncharged. Fix: the initial voltage is set on C1 itself.
 - **Ring stopped in the closed loop.** The injection pair steered its tail onto o1n whenever the pulse was low, which loaded cell 1 with an extra third of a tail current for seven cycles in eight. In the first closed-loop run the ring died within 10 ns at band 4. Fix: the off side of the pair drains to vdd, with an off dummy on o1n to keep the two outputs' loads equal.
-- **Closed loop does not settle (open).** With the transistor blocks at tt, band 4 and N = 8, the reference-to-feedback offset rings between -3.6 and +3.9 ns at about 2 MHz and does not decay within 1.4 us, with injection on or off and with the pulse moved by a quarter or half period. The ring frequency was kicked with pump 2 alone: a 2 ns up pulse moved vbp down by 35 mV but shortened the ring period by only 10 ps (1 %), about a tenth of what the ring gain on vctrl (2.7 GHz/V) gives. With vbn held by the bias, vbp alone barely moves the ring, so the proportional path is about ten times weaker than the loop design assumed and the damping is near 0.1. Attempts: pump ratios set from the vctrl gain (ζ 0.9 estimated, ringing seen), pump units halved with the same ratio (still ringing), injection off (still ringing). Next attempt: a series resistor of about 10 kohm with C1, or pump 2 fed where it moves vbn too. A development run with an ideal 10 kohm in series with C1 and 1 pF across was started to check this.
+- **Closed loop does not settle (open).** With the transistor blocks at tt, band 4 and N = 8, the reference-to-feedback offset rings between -3.6 and +3.9 ns at about 2 MHz and does not decay within 0.6 to 1.4 us of simulation, with injection on or off and with the pulse moved by a quarter or half period. The ring frequency was kicked with pump 2 alone: a 2 ns up pulse moved vbp down by 35 mV but shortened the ring period by only 10 ps (1 %), about a tenth of what the ring gain on vctrl (2.7 GHz/V) gives. With vbn held by the bias, vbp alone barely moves the ring, so the proportional path is about ten times weaker than the loop design assumed and the damping is near 0.1. Attempts: pump ratios set from the vctrl gain (ζ 0.9 estimated, ringing seen), pump units halved with the same ratio (still ringing), injection off (still ringing). Next attempt: a series resistor of about 10 kohm with C1. Development runs at tt with an ideal 10 kohm in series with C1 and 1 pF across vctrl settled with a time constant of about 160 ns, from 3.2 ns to 0.25 ns of offset over 0.4 us, with injection on and off alike, so the loop itself is then damped. This was found too late in the round to run at every corner, so the filter is unchanged here and the next round takes it up with a kit poly resistor.
 - **Lock run too slow.** The whole loop ran at about 3.2 s of CPU a nanosecond. Fix: `bypass` in the lock decks (1.7 times faster) and a 5 ps step.
 
 ## Ring and bias
