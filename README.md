@@ -104,3 +104,4 @@ The project needs `signoff`, the sign-off command installed on the design machin
 - [doc/blocks.md](doc/blocks.md): subcircuits and ports
 - [doc/design_review.rst](doc/design_review.rst): findings of the design review and the runs that cover them
 - [doc/failures.md](doc/failures.md): design failures met, with cause and fix
+- [doc/next_parts.md](doc/next_parts.md): rules for the parts not built yet
