@@ -20,6 +20,7 @@ PHASE_ERROR = 1e-9       # reference lags feedback at the first comparison
 SETTLE = 1.0e-6          # from the first reference edge to the lock window's end
 RIPPLE = 600e-9          # 20 mV pp, 20 MHz on vdd after the lock window
 RIPPLE_TAIL = 400e-9     # ripple jitter is taken over the end of the ripple
+WAVES = ["ref", "ref_pfd", "fb", "clk", "vctrl", "i", "v"]  # columns of the loop decks' wrdata
 STEP = "5p"              # 200 points a cycle at 1 GHz
 
 # a singular matrix that gmin stepping resolves is only a warning, so it is not matched here
@@ -71,10 +72,10 @@ def codes(prefix, value, width):
     return "".join(logic(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width))
 
 
-def ring_fixture(band, inject=False):
+def ring_fixture(band):
     """Ring, bias, injection pair and both buffers with the divider, as loaded in the top."""
     return (
-        logic("pd", 0) + codes("band", band, 3) + logic("inj_en", 1 if inject else 0)
+        logic("pd", 0) + codes("band", band, 3) + logic("inj_en", 0)
         + logic("div0", 0) + logic("div1", 1)
         + "Xbias vdd 0 vctrl vbn vbp pd lobrin_bias\n"
         + "Xring vdd 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring\n"
@@ -228,7 +229,7 @@ def first_feedback_edge(corner, band, vctrl, code):
     deck = loop_deck(corner, band, vctrl, code, first_edge=1, stop="20n", ripple_start=None)
     deck = deck.replace("wrdata loop.dat", "wrdata first.dat")
     corner.run("first", deck)
-    time, wave = measure.read_wrdata(corner.folder / "first.dat", ["ref", "ref_pfd", "fb", "clk", "vctrl", "i", "v"])
+    time, wave = measure.read_wrdata(corner.folder / "first.dat", WAVES)
     edges = measure.crossings(time, wave["fb"], corner.vdd / 2, "rise")
     if edges.size == 0:
         raise BenchError("no feedback edge in the first 20 ns")
@@ -267,8 +268,7 @@ def main():
     stop = ripple_start + RIPPLE
     corner.run("loop", loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start))
 
-    names = ["ref", "ref_pfd", "fb", "clk", "vctrl", "i", "v"]
-    time, wave = measure.read_wrdata(corner.folder / "loop.dat", names)
+    time, wave = measure.read_wrdata(corner.folder / "loop.dat", WAVES)
     half = corner.vdd / 2
     reference = measure.crossings(time, wave["ref_pfd"], half, "rise")
     feedback = measure.crossings(time, wave["fb"], half, "rise")
