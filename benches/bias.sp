@@ -10,15 +10,15 @@ Vc vctrl 0 0.75
 
 * CLOSED BIAS
 * vbp is fed a small-signal current to read its resistance, the loop resistor of the pumps.
-Xbias vddb 0 vctrl vbn vbp low lobrin_bias
+Xbias vddb 0 vctrl vbn vbp crep low lobrin_bias
 Izbp 0 vbp dc 0 ac 0
 
 * OPEN LOOP
 * The same parts as inside lobrin_bias, with the loop broken at the amplifier input by 1 H and 1 F.
 Xref vdd 0 high ibias lobrin_bias_ref
 Xamp vdd 0 ampin vctrl obn ibias lobrin_bias_amp
-Xrep vdd 0 vctrl obn rep lobrin_bias_half m=1
-Xbuf vdd 0 obp obn obp lobrin_bias_half m=2
+Xrep vdd 0 vctrl obn rep lobrin_bias_half
+Xbuf vdd 0 obp obn obp lobrin_bias_half
 Lbreak rep ampin 1
 Cbreak ampin inject 1
 Vinject inject 0 dc 0 ac 0
@@ -31,7 +31,7 @@ Cwr rep 0 2f $ wire, estimate
 * Every block of the top that hangs on the bias, in its running state.
 Xring vdd 0 obn obp low low low o1p o1n o2p o2n o3p o3n lobrin_ring
 Xinj vdd 0 o1p o1n low high obn low lobrin_inj
-Xcp vdd 0 low high low high vctrl obp obn low low low low low low low lobrin_cp
+Xcp vdd 0 low high low high vctrl obp obn rep low low low low low low low lobrin_cp
 Xdly vdd 0 low dout obn low low low low low low low low low lobrin_dly
 Xpgen vdd vdd 0 low pulse pulseb obn obp low low low low lobrin_pgen
 Cwbn obn 0 20f $ route across the macro, estimate

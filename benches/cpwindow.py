@@ -124,9 +124,10 @@ def pump_window(folder, centre):
         if sweep[0].shape != vctrl.shape or np.any(sweep[0] != vctrl):
             raise WindowError(f"the {name} sweep differs in vctrl")
 
-    # The idle output current is taken off both directions. Up sinks current, so it reads negative.
+    # The idle output current is taken off both directions. Pump 1 sinks on up, so up1 reads negative.
+    # Pump 2 drives the inverting bias replica, so it sources on up and sinks on dn.
     def pumps(off, up, dn):
-        return {"up1": off[2] - up[2], "dn1": dn[2] - off[2], "up2": off[3] - up[3], "dn2": dn[3] - off[3]}
+        return {"up1": off[2] - up[2], "dn1": dn[2] - off[2], "up2": up[3] - off[3], "dn2": off[3] - dn[3]}
 
     on_vctrl = pumps(sweeps["off"], sweeps["up"], sweeps["dn"])
     on_held = pumps(sweeps["off_held"], sweeps["up_held"], sweeps["dn_held"])

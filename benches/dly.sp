@@ -1,34 +1,37 @@
 Lobrin injection delay and pulse generator
 
-* BAND FOR 1 GHZ
-* Corners are told apart by their supply. Each band is the one whose frequency at the middle of
-* the tuning window is nearest 1 GHz at that corner, as the band search picks it. The table
-* follows the ring and must be redone when the ring changes.
-.param band = {vdd < 1.75 ? 7 : (vdd > 1.85 ? 2 : 6)}
-.param vc = 0.8
-.param tone = 0
-.param ring = 1
-.param c0 = 0 c1 = 0 c2 = 0 c3 = 0 c4 = 0 c5 = 0 c6 = 0 c7 = 0
-
 * SUPPLY
 * The tone starts 3.25 degrees early, so the rail filter starts on its steady state at 20 MHz.
-Vdd vdd 0 dc {vdd} sin({vdd} {tone} 20meg 0 0 -3.25)
-Vc vdd vctrl {vdd - vc}
+Vdd vdd 0 dc {vdd} sin({vdd} 0 20meg 0 0 -3.25)
 Vpd pd 0 0
 Vinj inj_en 0 0
-Vb0 band0 0 {vdd * (band - 2 * floor(band / 2))}
-Vb1 band1 0 {vdd * (floor(band / 2) - 2 * floor(band / 4))}
-Vb2 band2 0 {vdd * floor(band / 4)}
+Vb0 band0 0 0
+Vb1 band1 0 0
+Vb2 band2 0 0
+
+* CONTROL VOLTAGE
+* The first operating point leaves vctrl to the pump's preset ladder, with the pumps off. Rc then
+* closes and Vc holds vctrl, referred to vdd as C1 holds it. Preset stays high, because the idle
+* ladder has no DC path and its resistor model overflows on the way to each operating point.
+Vc vdd vcs 0
+Rc vcs vctrl 1e12
+Vpre preset 0 {vdd}
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vdiv div 0 0
+Xcp vdd 0 up upb dn dnb vctrl vbp vbn rep band0 band1 band2 div div preset pd lobrin_cp
 
 * DELAY CODE
-Vd0 dly0 0 {c0 * vdd}
-Vd1 dly1 0 {c1 * vdd}
-Vd2 dly2 0 {c2 * vdd}
-Vd3 dly3 0 {c3 * vdd}
-Vd4 dly4 0 {c4 * vdd}
-Vd5 dly5 0 {c5 * vdd}
-Vd6 dly6 0 {c6 * vdd}
-Vd7 dly7 0 {c7 * vdd}
+Vd0 dly0 0 0
+Vd1 dly1 0 0
+Vd2 dly2 0 0
+Vd3 dly3 0 0
+Vd4 dly4 0 0
+Vd5 dly5 0 0
+Vd6 dly6 0 0
+Vd7 dly7 0 0
 
 * REFERENCE
 * 80 ps edges through an inverter of kit devices, first rising edge at 1.1 ns. The driver has its
@@ -43,8 +46,8 @@ Cwr ref 0 10f $ wire, estimate
 * The ring sets vctrl and is then stopped for the timing runs, which saves most of the run time.
 * It reaches the delay path only through vbn, which both blocks filter, and through the gates of
 * the injection pair, and a trial with it running moved the figures by under 0.3 ps.
-Vring vdd_ring 0 {ring * vdd}
-Xbias vdd 0 vctrl vbn vbp pd lobrin_bias
+Vring vdd_ring 0 {vdd}
+Xbias vdd 0 vctrl vbn vbp rep pd lobrin_bias
 Xring vdd_ring 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring
 Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj
 Xd2c1 vdd_ring 0 o2p o2n clk_out 0 lobrin_d2c
@@ -56,7 +59,7 @@ Cdiv div_clk 0 10f $ divider input, estimate
 * Zero-volt sources are current probes for the power figures.
 Xrail vdd 0 vdd_inj lobrin_rail
 Xrefbuf vdd_inj 0 ref ref_pfd ref_dly lobrin_refbuf
-Xpfd vdd 0 ref_pfd 0 up upb dn dnb lobrin_pfd
+Xpfd vdd 0 ref_pfd 0 pfd_up pfd_upb pfd_dn pfd_dnb lobrin_pfd
 Vmd vdd_inj vinj_dly 0
 Xdly vinj_dly 0 ref_dly dly_out vbn dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 pd lobrin_dly
 Vmp vdd vdd_pgen 0
@@ -74,13 +77,18 @@ Cw_pulse pulse 0 8f $ wire, estimate
 Cw_pulseb pulseb 0 8f $ wire, estimate
 
 .ic v(o1p)={vdd - 0.2} v(o1n)={vdd - 0.6}
-.options method=trap
+.options klu method=trap noinit
+.save v(vctrl) v(vdd) v(o1p) v(o1n) v(ref) v(pulse) v(vdd_inj) i(vmd) i(vmp) i(vmpi)
 
 .control
 set num_threads=1
 
 * Vectors made after a run belong to that run's plot, so every one kept across runs is made here
+let supply = 1.8
 let half = 0.9
+let level = 0
+let target = 0
+let band1g = 6
 let vca = 0
 let vcb = 0
 let vnow = 0
@@ -93,9 +101,16 @@ let j = 0
 let b = 0
 let bit = 0
 let edge = 0
+let pick = 0
 let width_ps = 0
+let at_preset = vector(8)
+let vctrl_for = vector(2)
+let mhz_at = vector(2)
+let band_for = vector(2)
 compose codes values 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 254 255
 let delays = codes * 0
+compose span_codes values 8 247
+let span_delays = span_codes * 0
 let centres = vector(13)
 let quiet = vector(13)
 let pp_code0_ps = 0
@@ -105,58 +120,159 @@ let dly_mw_255 = 0
 let pgen_mw_0 = 0
 let pgen_mw_255 = 0
 
-* CONTROL VOLTAGE FOR 1 GHZ
-* Secant search on the ring's own frequency, three steps from two guesses
+* Every change below is an alter of a source or resistor, so the circuit is read only once.
+
+* PRESET LEVEL
 op
-let vca = 0.86
-let vcb = 0.92
-while n < 5
-  if n = 0
-    let vnow = vca
-  end
-  if n = 1
-    let vnow = vcb
-  end
-  if n gt 1
-    let vnow = vcb + (1e9 - fb) * (vcb - vca) / (fb - fa)
-    let vnow = vnow * (vnow lt 1.2) + 1.2 * (vnow ge 1.2)
-    let vca = vcb
-    let fa = fb
-    let vcb = vnow
-  end
-  alterparam vc = $&vnow
-  reset
-  tran 10p 9n 0 10p
-  meas tran ta_$&n when v(o1p)=v(o1n) rise=3 > /dev/null
-  meas tran tb_$&n when v(o1p)=v(o1n) rise=7 > /dev/null
-  let fnow = 4 / (tb_$&n - ta_$&n)
-  let half = v(vdd)[0] / 2
-  if n = 0
-    let fa = fnow
-  else
-    let fb = fnow
-  end
-  let n = n + 1
+let supply = v(vdd)
+let level = v(vctrl)
+let half = supply / 2
+echo "preset_level = $&level"
+alter rc = 1
+let vnow = supply - level
+alter vc dc=$&vnow
+
+* BAND FOR 1 GHZ
+* Corners are told apart by their supply. Each band is the one whose frequency at the middle of
+* the tuning window was nearest 1 GHz at that corner. The table follows the ring and must be
+* redone when the ring changes.
+if half lt 0.875
+  let band1g = 7
 end
-alterparam ring = 0
-let ring_mhz = fb / 1e6
-let vctrl_v = vcb
+if half gt 0.925
+  let band1g = 2
+end
+
+* BAND SEARCH
+* Each band runs at the preset level. The frequency counts the rising crossings after the first
+* 3 ns, and a ring that has stopped or swings under 50 mV reads as 0.
+let k = 0
+while k < 8
+  let b = k
+  let j = 0
+  while j < 3
+    let bit = supply * (b - 2 * floor(b / 2))
+    alter vb$&j dc=$&bit
+    let b = floor(b / 2)
+    let j = j + 1
+  end
+  tran 20p 12n 0 20p
+  let a = v(o1p) - v(o1n)
+  let m = length(a)
+  let a0 = a[0,m - 2]
+  let a1 = a[1,m - 1]
+  let t0 = time[0,m - 2]
+  let t1 = time[1,m - 1]
+  let rises = (a0 lt 0) * (a1 ge 0) * (t0 gt 3n)
+  let cross = t0 - a0 * (t1 - t0) / (a1 - a0 + (a1 eq a0))
+  let count = mean(rises) * length(rises)
+  let swing = vecmax(abs(a) * (time gt 10n))
+  let fnow = 0
+  if (count gt 2.5) and (swing gt 0.025)
+    let fnow = (count - 1) / (vecmax(cross * rises) - vecmin(cross * rises + (1 - rises)))
+  end
+  let at_preset[k] = fnow
+  echo "band $&k at the preset level: $&fnow Hz"
+  let k = k + 1
+end
+
+* CONTROL VOLTAGE FOR EACH TARGET
+* 1 GHz in the band of the table, 750 MHz in the band whose preset frequency is nearest. Secant
+* steps on the ring's own frequency start from the band's preset point and a second point 50 mV
+* toward the target, since the ring slows as vctrl rises.
+let pick = 0
+let k = 1
+while k < 8
+  if abs(at_preset[k] - 750e6) < abs(at_preset[pick] - 750e6)
+    let pick = k
+  end
+  let k = k + 1
+end
+let band_for[0] = band1g
+let band_for[1] = pick
+let j = 0
+while j < 2
+  let target = 1e9 - 250e6 * j
+  let b = band_for[j]
+  let k = 0
+  while k < 3
+    let bit = supply * (b - 2 * floor(b / 2))
+    alter vb$&k dc=$&bit
+    let b = floor(b / 2)
+    let k = k + 1
+  end
+  let b = band_for[j]
+  let vca = level
+  let fa = at_preset[b]
+  let vcb = level + 0.05 * (2 * (fa gt target) - 1)
+  let n = 0
+  while n < 4
+    if n gt 0
+      let vnow = vcb + (target - fb) * (vcb - vca) / (fb - fa + (fb eq fa))
+      let vnow = vnow * (vnow lt 1.2) + 1.2 * (vnow ge 1.2)
+      let vnow = vnow * (vnow gt 0.3) + 0.3 * (vnow le 0.3)
+      let vca = vcb
+      let fa = fb
+      let vcb = vnow
+    end
+    let vnow = supply - vcb
+    alter vc dc=$&vnow
+    tran 20p 10n 0 20p
+    let a = v(o1p) - v(o1n)
+    let m = length(a)
+    let a0 = a[0,m - 2]
+    let a1 = a[1,m - 1]
+    let t0 = time[0,m - 2]
+    let t1 = time[1,m - 1]
+    let rises = (a0 lt 0) * (a1 ge 0) * (t0 gt 3n)
+    let cross = t0 - a0 * (t1 - t0) / (a1 - a0 + (a1 eq a0))
+    let count = mean(rises) * length(rises)
+    let fb = (count - 1) / (vecmax(cross * rises) - vecmin(cross * rises + (1 - rises)))
+    let n = n + 1
+    if abs(fb - target) lt 2e-4 * target
+      break
+    end
+  end
+  let vctrl_for[j] = vcb
+  let mhz_at[j] = fb / 1e6
+  let j = j + 1
+end
+let ring_mhz = mhz_at[0]
+let vctrl_v = vctrl_for[0]
+let band_750 = pick
+let ring750_mhz = mhz_at[1]
+let vctrl750_v = vctrl_for[1]
 echo "ring_mhz = $&ring_mhz"
 echo "vctrl_v = $&vctrl_v"
+echo "band_750 = $&band_750"
+echo "ring750_mhz = $&ring750_mhz"
+echo "vctrl750_v = $&vctrl750_v"
 
-* CODE SWEEP
+* The ring sets vctrl and is then stopped for the timing runs.
+alter vring dc=0
+
+* CODE SWEEP AT 1 GHZ
 * Every carry of the binary code and both ends, each from its own operating point
+let b = band1g
+let k = 0
+while k < 3
+  let bit = supply * (b - 2 * floor(b / 2))
+  alter vb$&k dc=$&bit
+  let b = floor(b / 2)
+  let k = k + 1
+end
+let vnow = supply - vctrl_for[0]
+alter vc dc=$&vnow
 let k = 0
 while k < length(codes)
   let b = codes[$&k]
   let j = 0
   while j < 8
-    let bit = b - 2 * floor(b / 2)
-    alterparam c$&j = $&bit
+    let bit = supply * (b - 2 * floor(b / 2))
+    alter vd$&j dc=$&bit
     let b = floor(b / 2)
     let j = j + 1
   end
-  reset
   tran 5p 7.5n 0 10p
   meas tran tr_$&k when v(ref)=$&half rise=1 > /dev/null
   meas tran pr_$&k when v(pulse)=$&half rise=1 > /dev/null
@@ -167,14 +283,12 @@ while k < length(codes)
   end
   let k = k + 1
 end
-let span_ps = (delays[length(codes) - 1] - delays[0]) * 1e12
 let full_ps = delays[length(codes) - 1] * 1e12
 let steps = (delays[1,length(codes) - 1] - delays[0,length(codes) - 2]) * 1e12
 let pairs = codes[1,length(codes) - 1] - codes[0,length(codes) - 2]
 let unit = pairs eq 1
 let max_step_ps = vecmax(steps * unit)
 let monotonic = vecmin(steps) gt 0
-echo "span_ps = $&span_ps"
 echo "full_ps = $&full_ps"
 echo "max_step_ps = $&max_step_ps"
 echo "monotonic = $&monotonic"
@@ -187,14 +301,13 @@ foreach code 0 255
   let b = $code
   let j = 0
   while j < 8
-    let bit = b - 2 * floor(b / 2)
-    alterparam c$&j = $&bit
+    let bit = supply * (b - 2 * floor(b / 2))
+    alter vd$&j dc=$&bit
     let b = floor(b / 2)
     let j = j + 1
   end
   foreach amp 0 0.01
-    alterparam tone = $amp
-    reset
+    alter @vdd[sin] = [ $&supply $amp 20meg 0 0 -3.25 ]
     tran 5p 115n 0 20p
     let edge = 2
     while edge < 15
@@ -229,5 +342,38 @@ let pgen_mw = pgen_mw_255
 echo "power_mw = $&power_mw"
 echo "dly_mw = $&dly_mw"
 echo "pgen_mw = $&pgen_mw"
+
+* SPAN AT 750 MHZ
+* Codes 8 and 247, the ends that calibration uses, in the band picked for N = 6
+alter @vdd[sin] = [ $&supply 0 20meg 0 0 -3.25 ]
+let b = pick
+let k = 0
+while k < 3
+  let bit = supply * (b - 2 * floor(b / 2))
+  alter vb$&k dc=$&bit
+  let b = floor(b / 2)
+  let k = k + 1
+end
+let vnow = supply - vctrl_for[1]
+alter vc dc=$&vnow
+let k = 0
+while k < 2
+  let b = span_codes[$&k]
+  let j = 0
+  while j < 8
+    let bit = supply * (b - 2 * floor(b / 2))
+    alter vd$&j dc=$&bit
+    let b = floor(b / 2)
+    let j = j + 1
+  end
+  tran 5p 7.5n 0 10p
+  meas tran lr_$&k when v(ref)=$&half rise=1 > /dev/null
+  meas tran lp_$&k when v(pulse)=$&half rise=1 > /dev/null
+  meas tran lf_$&k when v(pulse)=$&half fall=1 > /dev/null
+  let span_delays[$&k] = (lp_$&k + lf_$&k) / 2 - lr_$&k
+  let k = k + 1
+end
+let span_ps = (span_delays[1] - span_delays[0]) * 1e12
+echo "span_ps = $&span_ps"
 .endc
 .end

@@ -17,14 +17,19 @@ TREF = 1 / FREF
 TOUT = 1 / TARGET
 
 PHASE_ERROR = 1e-9       # reference lags feedback at the first comparison
-SETTLE = 1.0e-6          # from the first reference edge to the lock window's end
-RIPPLE = 600e-9          # 20 mV pp, 20 MHz on vdd after the lock window
-RIPPLE_TAIL = 400e-9     # ripple jitter is taken over the end of the ripple
-WAVES = ["ref", "ref_pfd", "fb", "clk", "vctrl", "i", "v"]  # columns of the loop decks' wrdata
-STEP = "5p"              # 200 points a cycle at 1 GHz
+SETTLE = 1.7e-6          # from the first reference edge to the lock window's end
+RIPPLE = 400e-9          # 20 mV pp, 20 MHz on vdd after the lock window
+RIPPLE_TAIL = 300e-9     # ripple jitter is taken over the end of the ripple
+WAVES = ["ref", "ref_pfd", "fb", "clk", "vctrl", "vbp", "vdd_inj", "i", "v"]  # columns of the loop decks' wrdata
+STEP = "20p"             # 50 points a cycle at 1 GHz while settling
+RING_RUN = 40e-9         # long enough for eight cycles of the slowest band at ss
+BIAS_PART = 10e-3        # vbp and vctrl may part by this much at the start
+RAIL_DROP = 0.3          # vdd_inj below vdd by more than this at the start means the rail is off
 
 # a singular matrix that gmin stepping resolves is only a warning, so it is not matched here
 ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", re.I | re.M)
+# the loop must start from a physical operating point, which these fall-backs do not give
+HARD_START = re.compile(r"starting true gmin stepping|starting source stepping|transient op started", re.I)
 
 
 class BenchError(RuntimeError):
@@ -49,7 +54,7 @@ class Corner:
     def preamble(self, title):
         return f"{title}\n.include {self.header}\n.include {self.netlist}\n"
 
-    def run(self, name, deck):
+    def run(self, name, deck, physical_start=False):
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         path.write_text(deck)
@@ -61,6 +66,8 @@ class Corner:
         if result.returncode != 0 or bad:
             where = bad.group(0) if bad else f"exit {result.returncode}"
             raise BenchError(f"{name}: ngspice failed ({where}), see {log}")
+        if physical_start and HARD_START.search(text):
+            raise BenchError(f"{name}: the operating point needed {HARD_START.search(text).group(0).lower()}")
         return text
 
 
@@ -77,7 +84,7 @@ def ring_fixture(band):
     return (
         logic("pd", 0) + codes("band", band, 3) + logic("inj_en", 0)
         + logic("div0", 0) + logic("div1", 1)
-        + "Xbias vdd 0 vctrl vbn vbp pd lobrin_bias\n"
+        + "Xbias vdd 0 vctrl vbn vbp rep pd lobrin_bias\n"
         + "Xring vdd 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring\n"
         + "Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj\n"
         + "Vpulse pulse 0 0\nVpulseb pulseb 0 {vdd}\n"
@@ -95,30 +102,35 @@ def preset_level(corner):
     deck = corner.preamble("preset level") + "Vdd vdd 0 {vdd}\n" + logic("pd", 0) + logic("preset", 1) \
         + logic("up", 0) + logic("upb", 1) + logic("dn", 0) + logic("dnb", 1) \
         + codes("band", 4, 3) + logic("div0", 0) + logic("div1", 1) \
-        + "Xcp vdd 0 up upb dn dnb vctrl vbp vbn band0 band1 band2 div0 div1 preset pd lobrin_cp\n" \
-        + "Xlf vdd vctrl lobrin_lf\nXbias vdd 0 vctrl vbn vbp pd lobrin_bias\n" \
+        + "Xcp vdd 0 up upb dn dnb vctrl vbp vbn rep band0 band1 band2 div0 div1 preset pd lobrin_cp\n" \
+        + "Xlf vdd vctrl lobrin_lf\nXbias vdd 0 vctrl vbn vbp rep pd lobrin_bias\n" \
         + ".control\nset num_threads=1\nop\nlet level = v(vctrl)\necho \"preset_level = $&level\"\n.endc\n.end\n"
     text = corner.run("preset", deck)
     return _number(text, "preset_level")
 
 
 def ring_frequencies(corner, points):
-    """Frequency of the loaded ring at each (band, vctrl) point, all from one ngspice run."""
-    body = "Vdd vdd 0 {vdd}\n.param vc=0.8 b0=0 b1=0 b2=0\nVctrl vctrl 0 {vc}\n" + ring_fixture(0)
-    for bit in range(3):
-        body = body.replace(f"Vband{bit} band{bit} 0 0\n", f"Vband{bit} band{bit} 0 {{vdd*b{bit}}}\n")
-    lines = ["set num_threads=1"]
+    """Frequency of the loaded ring at each (band, vctrl) point, all from one ngspice run.
+
+    A band too slow to give eight cycles after the first 10 ns reads 0 Hz, far from any target.
+    """
+    body = "Vdd vdd 0 {vdd}\nVctrl vctrl 0 0.8\n" + ring_fixture(0)
+    lines = ["set num_threads=1", "option method=trap"]
     for k, (band, vctrl) in enumerate(points):
-        bits = " ".join(f"b{bit}={(band >> bit) & 1}" for bit in range(3))
-        lines += [f"alterparam vc={vctrl}", *[f"alterparam {bit}" for bit in bits.split()], "reset",
-                  "tran 5p 28n 0 5p",
-                  "let a = v(o1p) - v(o1n)",
-                  "meas tran t_a when a=0 rise=6",
-                  "meas tran t_b when a=0 rise=14",
-                  "let freq = 8/(t_b - t_a)", f'echo "freq_{k} = $&freq"']
-    deck = corner.preamble("ring frequency") + body + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
-    text = corner.run("ring", deck)
-    return {point: _number(text, f"freq_{k}") for k, point in enumerate(points)}
+        lines += [f"alter vctrl dc={vctrl}"]
+        lines += [f"alter vband{bit} dc={corner.vdd * ((band >> bit) & 1)}" for bit in range(3)]
+        lines += [f"tran 20p {RING_RUN * 1e9:g}n 0 20p", "let a = v(o1p) - v(o1n)", f"wrdata ring_{k}.dat a",
+                  "destroy all"]
+    deck = (corner.preamble("ring frequency") + body + ".options klu\n.save v(o1p) v(o1n)\n"
+            + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    corner.run("ring", deck)
+    table = {}
+    for k, point in enumerate(points):
+        time, wave = measure.read_wrdata(corner.folder / f"ring_{k}.dat", ["a"])
+        falls = measure.crossings(time, wave["a"], 0.0, "fall")
+        falls = falls[falls > 10e-9]
+        table[point] = measure.frequency(falls) if falls.size >= 9 else 0.0
+    return table
 
 
 def choose_band(corner, level):
@@ -128,6 +140,8 @@ def choose_band(corner, level):
     low, high = level - 0.1, level + 0.1
     table = ring_frequencies(corner, [(band, low), (band, high)])
     f_low, f_high = table[(band, low)], table[(band, high)]
+    if not (f_low > 0 and f_high > 0 and f_low != f_high):
+        raise BenchError(f"band {band} does not run on both sides of the preset: {f_low:.4g}, {f_high:.4g} Hz")
     vctrl = level
     for step in range(3):
         vctrl = low + (TARGET - f_low) * (high - low) / (f_high - f_low)
@@ -177,7 +191,7 @@ def injection_path(corner, band, vctrl):
             + "Vref ref_src 0 pulse(0 {vdd} 2n 60p 60p 3.94n 8n)\nRref ref_src ref 50\n"
             + "Xrail vdd 0 vdd_inj lobrin_rail\nXrefbuf vdd_inj 0 ref ref_pfd ref_dly lobrin_refbuf\n"
             + "Xpfd vdd 0 ref_pfd fb up upb dn dnb lobrin_pfd\nVfb fb 0 0\n"
-            + "Xbias vdd 0 vctrl vbn vbp pd lobrin_bias\n"
+            + "Xbias vdd 0 vctrl vbn vbp rep pd lobrin_bias\n"
             + "Xdly vdd_inj 0 ref_dly dly_out vbn dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 pd lobrin_dly\n"
             + "Xpgen vdd vdd_inj 0 dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen\n"
             + "Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj\n"
@@ -215,11 +229,18 @@ def loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start):
     top = ("Xpll vdd 0 ref clk_out fb det vlow vhigh band0 band1 band2 dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 "
            "inj_en div0 div1 preset pd lobrin_pll\n"
            "Cclk clk_out 0 100f\nCfb fb 0 5f\nRdet det 0 1meg\nCvlow vlow 0 2f\nCvhigh vhigh 0 2f\n")
-    start = f".ic v(xpll.vctrl)={vctrl} v(xpll.o1p)={{vdd}} v(xpll.o1n)={{vdd-0.6}}\n"
-    # bypass skips the evaluation of devices whose terminals did not move, about 1.7 times faster here
-    control = (".options bypass=1\n.control\nset num_threads=1\n"
+    # PFD reset, ring started, bias nodes at vctrl and the filtered rail charged. Without the last two the
+    # operating point at ss and ff needs true gmin stepping and lands with vdd_inj near ground.
+    start = (f".ic v(xpll.vctrl)={vctrl} v(xpll.vbp)={vctrl} v(xpll.rep)={vctrl} v(xpll.vdd_inj)={{vdd-0.1}}"
+             " v(xpll.o1p)={vdd} v(xpll.o1n)={vdd-0.6} v(xpll.o2p)={vdd-0.6} v(xpll.o2n)={vdd}"
+             " v(xpll.o3p)={vdd} v(xpll.o3n)={vdd-0.6}"
+             " v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={vdd} v(xpll.dnb)={vdd}\n")
+    probes = "v(ref) v(xpll.ref_pfd) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.vbp) v(xpll.vdd_inj) i(Vdd) v(vdd)"
+    control = (".options klu bypass=1\n"
+               f".save {probes}\n"
+               ".control\nset num_threads=1\noption method=trap\n"
                f"tran {STEP} {stop} 0 {STEP}\n"
-               "wrdata loop.dat v(ref) v(xpll.ref_pfd) v(fb) v(clk_out) v(xpll.vctrl) i(Vdd) v(vdd)\n"
+               f"wrdata loop.dat {probes}\n"
                ".endc\n.end\n")
     return corner.preamble("Lobrin loop") + supply + reference + controls + top + start + control
 
@@ -228,12 +249,25 @@ def first_feedback_edge(corner, band, vctrl, code):
     """Feedback's first rising edge with the reference held low, so the real run can place its own."""
     deck = loop_deck(corner, band, vctrl, code, first_edge=1, stop="20n", ripple_start=None)
     deck = deck.replace("wrdata loop.dat", "wrdata first.dat")
-    corner.run("first", deck)
+    corner.run("first", deck, physical_start=True)
     time, wave = measure.read_wrdata(corner.folder / "first.dat", WAVES)
     edges = measure.crossings(time, wave["fb"], corner.vdd / 2, "rise")
     if edges.size == 0:
         raise BenchError("no feedback edge in the first 20 ns")
     return float(edges[0])
+
+
+def check_start(corner, time, wave, at):
+    """Just before the first reference edge the bias replicas must agree and the filtered rail be up.
+
+    The initial conditions set these nodes at t = 0, so they are read once the bias has settled.
+    """
+    part = abs(np.interp(at, time, wave["vbp"]) - np.interp(at, time, wave["vctrl"]))
+    if part > BIAS_PART:
+        raise BenchError(f"vbp and vctrl part by {part * 1e3:.1f} mV at the start")
+    rail = np.interp(at, time, wave["vdd_inj"])
+    if rail < corner.vdd - RAIL_DROP:
+        raise BenchError(f"vdd_inj is {rail:.3f} V at the start")
 
 
 def _number(text, name):
@@ -266,9 +300,10 @@ def main():
     window_end = first_edge + SETTLE
     ripple_start = window_end
     stop = ripple_start + RIPPLE
-    corner.run("loop", loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start))
+    corner.run("loop", loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start), physical_start=True)
 
     time, wave = measure.read_wrdata(corner.folder / "loop.dat", WAVES)
+    check_start(corner, time, wave, first_edge - 1e-9)
     half = corner.vdd / 2
     reference = measure.crossings(time, wave["ref_pfd"], half, "rise")
     feedback = measure.crossings(time, wave["fb"], half, "rise")

@@ -37,7 +37,7 @@ Vcp vdd_cp 0 {vdd}
 Vctrl vctrl 0 0.9
 Vvbp vbp 0 0.9
 Vvbn vbn 0 0.75
-Xcp vdd_cp 0 up upb dn dnb vctrl vbp vbn 0 0 vdd_cp vdd_cp 0 0 0 lobrin_cp
+Xcp vdd_cp 0 up upb dn dnb vctrl vbp vbn vbp 0 0 vdd_cp vdd_cp 0 0 0 lobrin_cp
 
 .option method=trap
 .tran 2p 50n 0 2p

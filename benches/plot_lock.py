@@ -9,13 +9,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lock  # noqa: E402
 import measure  # noqa: E402
 
 
 def main(folder, target):
     folder = Path(folder)
-    names = ["ref", "ref_pfd", "fb", "clk", "vctrl", "i", "v"]
-    time, wave = measure.read_wrdata(folder / "loop.dat", names)
+    time, wave = measure.read_wrdata(folder / "loop.dat", lock.WAVES)
     reference = np.loadtxt(folder / "edges_ref.txt", ndmin=1)
     offset = measure.offsets(reference, np.loadtxt(folder / "edges_fb.txt", ndmin=1))
 

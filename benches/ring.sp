@@ -11,6 +11,7 @@ Vb1 band1 0 0
 Vb2 band2 0 0
 Vlow low 0 0
 Vpd pd 0 0
+Vpre preset 0 {vdd}
 * The resistor carries the corner temperature to the control block.
 Vtemp tsense 0 1
 Rtemp tsense 0 1k
@@ -27,24 +28,25 @@ Cvmon vctrl 0 60f $ vmon comparator gates and wire, estimate
 
 * PUMPS
 * The outputs reach vctrl and vbp through 1 ohm. For the window sweep the bench moves them onto the forced
-* vctrl or onto vdd/2 by changing these resistors, and reads the currents in the 0 V sources.
+* vctrl or onto vdd/2 by changing these resistors, and reads the currents in the 0 V sources. The first
+* operating point is taken with preset high, as the band search holds it in the top.
 Vmid mid 0 {vdd/2}
 Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
-Xcp vdd 0 up upb dn dnb p1 p2 vbn band0 band1 band2 low low low pd lobrin_cp
+Xcp vdd 0 up upb dn dnb p1 vbp vbn p2 band0 band1 band2 low low preset pd lobrin_cp
 Vp1 p1 q1 0
 Vp2 p2 q2 0
 Rp1a q1 vctrl 1
 Rp1m q1 mid 1e9
-Rp2a q2 vbp 1
+Rp2a q2 rep 1
 Rp2f q2 vcs 1e9
 Rp2m q2 mid 1e9
 
 * BIAS AND RING
 * The ring tail gates hang on vbn through 1 ohm, so the window sweep can switch the ring off and keep the bias running.
-Xbias vdd 0 vctrl vbn vbp pd lobrin_bias
+Xbias vdd 0 vctrl vbn vbp rep pd lobrin_bias
 Rvbn vbn rvbn 1
 Rtail rvbn 0 1e12
 Xring vddr 0 rvbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring
@@ -73,8 +75,19 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
+* PRESET LEVEL
+* vctrl is left to the pump's preset switch, with C1 and the bias on it as in the top.
+alter Rc = 1e12
+op
+let preset_v = v(vctrl)
+echo "preset_v = $&preset_v"
+wrdata ring_preset.txt v(vctrl)
+set preset = $&preset_v
+alter Vpre dc=0
+
 * WINDOW SWEEP
-* Each pump side is swept with its output on the forced vctrl and again on vdd/2.
+* Each pump side is swept with its output on the forced vctrl and again on vdd/2. The sweep starts one
+* step below the lowest vctrl level, since a window edge lower down fails the bench in any case.
 alter Rc = 1
 alter Rvbn = 1e9
 alter Rtail = 1
@@ -85,25 +98,25 @@ let vsupply = v(vdd)
 set supply = $&vsupply
 alter Vup dc=$supply
 alter Vupb dc=0
-dc Vc 0.3 1.6 0.025
+dc Vc 0.425 1.6 0.025
 wrdata ring_window_sink_at.txt i(Vp1) i(Vp2)
 alter Rp1a = 1e9
 alter Rp1m = 1
 alter Rp2f = 1e9
 alter Rp2m = 1
-dc Vc 0.3 1.6 0.025
+dc Vc 0.425 1.6 0.025
 wrdata ring_window_sink_mid.txt i(Vp1) i(Vp2)
 alter Vup dc=0
 alter Vupb dc=$supply
 alter Vdn dc=$supply
 alter Vdnb dc=0
-dc Vc 0.3 1.6 0.025
+dc Vc 0.425 1.6 0.025
 wrdata ring_window_source_mid.txt i(Vp1) i(Vp2)
 alter Rp1a = 1
 alter Rp1m = 1e9
 alter Rp2f = 1
 alter Rp2m = 1e9
-dc Vc 0.3 1.6 0.025
+dc Vc 0.425 1.6 0.025
 wrdata ring_window_source_at.txt i(Vp1) i(Vp2)
 
 * LOOP AS IN THE TOP
@@ -132,17 +145,36 @@ end
 destroy all
 
 * BAND SWEEPS
-* One run per band and temperature. For the ripple run the point nearest 1 GHz at the corner temperature is kept,
-* on the 0.85 and 0.95 V levels, either side of the preset level (vdd/2) where the band search runs.
+* At the corner temperature every band steps through the nine vctrl levels, 0.45 to 1.25 V, 6 ns each.
+* At the other extremes every band first runs only the two levels either side of the preset level, which
+* is all that the band search reads. The two bands nearest each target at one extreme then run their
+* other levels at the opposite extreme, for the temperature hold. For the ripple run the point nearest
+* 1 GHz at the corner temperature is kept, on the levels either side of the preset level. KLU is not used,
+* because at ss and -40 C its first iterations overflow a kit resistor expression, and ngspice reports that
+* as an error even though gmin stepping then finds the operating point.
 set appendwrite
 set best_error = 1e12
 set best_band = 0
 set best_vc = 0.8
+let below = floor(($preset - 0.45)/0.1)
+let below = (below lt 0) ? 0 : below
+let below = (below gt 7) ? 7 : below
+set level_below = $&below
+let above = below + 1
+set level_above = $&above
+set cold = ( )
+set hot = ( )
 set first = 1
 alter Rc = 1
 save v(o1p) v(o1n) v(vcs)
 foreach t $temps
   option temp=$t
+  if $first = 0
+    let low_level = 0.45 + 0.1*below
+    let high_level = low_level + 0.1
+    alter @vc[pwl] = [ 0 $&low_level 5.9n $&low_level 6n $&high_level 11.9n $&high_level ]
+    alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 ]
+  end
   foreach band 0 1 2 3 4 5 6 7
     let k = $band
     let bit0 = $supply*(k - 2*floor(k/2))
@@ -151,22 +183,40 @@ foreach t $temps
     alter Vb0 dc=$&bit0
     alter Vb1 dc=$&bit1
     alter Vb2 dc=$&bit2
-    tran 20p 54n
+    if $first = 1
+      tran 20p 54n
+    else
+      tran 20p 12n
+    end
     let diff = v(o1p) - v(o1n)
     let tempc = 0*time + $t
     let bandc = 0*time + $band
     wrdata ring_sweep.txt diff v(vcs) tempc bandc
-    if $first = 1
-      foreach step 0 1 2 3 4 5 6 7 8
+
+    * levels either side of the preset, and the one nearest 1 GHz
+    let at_preset = vector(2)
+    foreach step 0 1 2 3 4 5 6 7 8
+      if $first = 1
+        let level = 0.45 + 0.1*$step
+      else
+        let level = 0.45 + 0.1*(below + $step)
+      end
+      if $step < 9 - 7*(1 - $first)
         let t0 = $step*6n + 1.5n
         let t1 = $step*6n + 5.9n
         let tr1 = 0
         let tr2 = 0
         meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
         meas tran tr2 when diff=0 rise=3 from=$&t0 to=$&t1 > /dev/null
-        let level = 0.45 + 0.1*$step
-        if tr2 > tr1 and abs(level - 0.9) < 0.06
-          let miss = abs(2/(tr2 - tr1) - 1e9)
+        let mhz = (tr2 gt tr1) ? 2e-6/(tr2 - tr1) : 0
+        if abs(level - 0.45 - 0.1*below) < 1e-6
+          let at_preset[0] = mhz
+        end
+        if abs(level - 0.55 - 0.1*below) < 1e-6
+          let at_preset[1] = mhz
+        end
+        if $first = 1 and mhz > 0 and abs(level - $preset) < 0.1
+          let miss = abs(mhz - 1000)
           if miss < $best_error
             set best_error = $&miss
             set best_band = $band
@@ -175,9 +225,109 @@ foreach t $temps
         end
       end
     end
+    let share = ($preset - 0.45 - 0.1*below)/0.1
+    let mhz = (at_preset[0] gt 0 and at_preset[1] gt 0) ? at_preset[0] + share*(at_preset[1] - at_preset[0]) : 0
+    if $t < 0
+      set cold = ( $cold $&mhz )
+    end
+    if $t > 100
+      set hot = ( $hot $&mhz )
+    end
     destroy all
   end
   set first = 0
+end
+
+* BANDS THE SEARCH COULD PICK AT EACH EXTREME
+* The band nearest each target counts, and so does the next one when it is within 3 % of the target
+* as near, because the frequencies read here come from two cycles a level and not from every edge.
+set picked_cold = ( )
+set picked_hot = ( )
+foreach side 1 2
+  if $side = 1
+    set found = ( $cold )
+  else
+    set found = ( $hot )
+  end
+  set picked = ( )
+  let band = 0
+  foreach mhz $found
+    let counts = 0
+    foreach target 750 875 1000
+      let own = abs($mhz - $target)
+      let count = 0
+      let best = 1e12
+      foreach other $found
+        if abs($other - $target) < own
+          let count = count + 1
+        end
+        if abs($other - $target) < best
+          let best = abs($other - $target)
+        end
+      end
+      if count = 0 or (count = 1 and own - best < 0.03*$target)
+        let counts = 1
+      end
+    end
+    if counts = 1
+      set picked = ( $picked $&band )
+    end
+    let band = band + 1
+  end
+  if $side = 1
+    set picked_cold = ( $picked )
+  else
+    set picked_hot = ( $picked )
+  end
+end
+
+* OTHER LEVELS OF THOSE BANDS AT THE OPPOSITE EXTREME
+set others = ( )
+set kicks = ( )
+let slot = 0
+foreach step 0 1 2 3 4 5 6 7 8
+  if $step < $level_below or $step > $level_above
+    let level = 0.45 + 0.1*$step
+    let t0 = slot*6n
+    let t1 = slot*6n + 5.9n
+    set others = ( $others $&t0 $&level $&t1 $&level )
+    let k0 = t0 + 0.1n
+    let k1 = t0 + 0.15n
+    let k2 = t0 + 0.25n
+    let k3 = t0 + 0.3n
+    set kicks = ( $kicks $&k0 0 $&k1 200u $&k2 200u $&k3 0 )
+    let slot = slot + 1
+  end
+end
+let stop = slot*6n
+set others_stop = $&stop
+alter @vc[pwl] = [ $others ]
+alter @ikick[pwl] = [ 0 0 $kicks ]
+foreach t -40 125
+  if $t < 0
+    set bands = ( $picked_hot )
+  else
+    set bands = ( $picked_cold )
+  end
+  if $t = $tcorner
+    set bands = ( )
+  end
+  option temp=$t
+  foreach band $bands
+    let k = $band
+    let bit0 = $supply*(k - 2*floor(k/2))
+    let bit1 = $supply*(floor(k/2) - 2*floor(k/4))
+    let bit2 = $supply*floor(k/4)
+    alter Vb0 dc=$&bit0
+    alter Vb1 dc=$&bit1
+    alter Vb2 dc=$&bit2
+    tran 20p $others_stop
+    let diff = v(o1p) - v(o1n)
+    let tempc = 0*time + $t
+    let bandc = 0*time + $band
+    wrdata ring_sweep.txt diff v(vcs) tempc bandc
+    destroy all
+  end
 end
 unset appendwrite
 

@@ -118,7 +118,8 @@ def read_columns(path):
 def sweep_curves(data, settle=SETTLE_S):
     """(temp, band) -> (vctrl, MHz) from the columns time, diff, vctrl, temp, band.
 
-    Each run steps vctrl through flat levels; the frequency of a level is taken after settle.
+    Each run steps vctrl through flat levels; the frequency of a level is taken after settle. A band
+    may take its levels from more than one run at a temperature, but never the same level twice.
     """
     if data.ndim != 2 or data.shape[1] != 5:
         raise DataError("sweep needs five columns")
@@ -126,14 +127,12 @@ def sweep_curves(data, settle=SETTLE_S):
     restart = np.diff(data[:, 0]) <= 0
     change = np.any(np.diff(keys, axis=0) != 0, axis=1) | restart
     starts = np.concatenate([[0], np.where(change)[0] + 1, [len(data)]])
-    curves = {}
+    found = {}
     for a, b in zip(starts[:-1], starts[1:]):
         temp, band = float(keys[a, 0]), int(keys[a, 1])
-        if (temp, band) in curves:
-            raise DataError(f"band {band} at {temp:g} C appears twice")
         time, diff, level = data[a:b, 0], data[a:b, 1], data[a:b, 2]
         flat = np.concatenate([[False], np.abs(np.diff(level)) < 1e-9])
-        points = []
+        points = found.setdefault((temp, band), [])
         j = 0
         while j < len(level):
             if not flat[j] and (j + 1 >= len(level) or not flat[j + 1]):
@@ -144,8 +143,12 @@ def sweep_curves(data, settle=SETTLE_S):
                 k += 1
             begin = time[j]
             if time[k - 1] - begin > settle + 1e-9:
+                if any(abs(p[0] - level[j]) < 1e-6 for p in points):
+                    raise DataError(f"band {band} at {temp:g} C has {level[j]:.3f} V twice")
                 points.append((float(level[j]), oscillation_mhz(time[j:k], diff[j:k], begin + settle)))
             j = k
+    curves = {}
+    for (temp, band), points in found.items():
         if not points:
             raise DataError(f"no vctrl levels for band {band} at {temp:g} C")
         points.sort()
@@ -168,7 +171,7 @@ def window_ratios(at_sink, mid_sink, at_source, mid_source):
 
 
 def tuning_window(data, vmid, share=HELD_SHARE):
-    """vctrl range around vmid where every pump keeps share of its current."""
+    """vctrl range around vmid (the preset level) where every pump keeps share of its current."""
     if data.shape[1] != 5:
         raise DataError("window needs five columns")
     vctrl = data[:, 0]
@@ -177,7 +180,7 @@ def tuning_window(data, vmid, share=HELD_SHARE):
         raise DataError("window ratios are not finite")
     centre = int(np.argmin(abs(vctrl - vmid)))
     if worst[centre] < share:
-        raise DataError("the pumps do not hold their current at vdd/2")
+        raise DataError(f"the pumps do not hold their current at {vmid:.3f} V")
     low = centre
     while low > 0 and worst[low - 1] >= share:
         low -= 1
@@ -296,19 +299,18 @@ def least_mid_overlap(spans, mids, targets=TARGETS_MHZ):
     return min(found)
 
 
-def mid_window_mhz(curves, temp, band, low, high):
+def preset_mhz(curves, temp, band, level):
     vctrl, mhz = curves[(temp, band)]
-    middle = 0.5 * (low + high)
-    found = frequency_range(vctrl, mhz, middle - 1e-4, middle + 1e-4, steps=3)
+    found = frequency_range(vctrl, mhz, level - 1e-4, level + 1e-4, steps=3)
     return 0.0 if found is None else 0.5 * (found[0] + found[1])
 
 
-def search_pick(curves, temp, low, high, target):
-    """Band whose mid-window frequency is nearest the target."""
+def search_pick(curves, temp, level, target):
+    """Band whose frequency at the preset level is nearest the target, as the band search picks it."""
     bands = sorted(b for t, b in curves if t == temp)
     if not bands:
         raise DataError(f"no bands at {temp} C")
-    return min(bands, key=lambda b: abs(mid_window_mhz(curves, temp, b, low, high) - target))
+    return min(bands, key=lambda b: abs(preset_mhz(curves, temp, b, level) - target))
 
 
 def held_margin(curves, temp, band, low, high, target):
@@ -319,11 +321,13 @@ def held_margin(curves, temp, band, low, high, target):
     return inside_margin(target, frequency_range(vctrl, mhz, mlow, mhigh), span)
 
 
-def temp_hold_margin(curves, low, high, extremes=(-40.0, 125.0), targets=TARGETS_MHZ):
+def temp_hold_margin(curves, low, high, level, extremes=(-40.0, 125.0), targets=TARGETS_MHZ):
     worst = math.inf
     for picked_at, held_at in (extremes, extremes[::-1]):
         for target in targets:
-            band = search_pick(curves, picked_at, low, high, target)
+            band = search_pick(curves, picked_at, level, target)
+            if (held_at, band) not in curves or curves[(held_at, band)][0][0] > low + 1e-9:
+                raise DataError(f"band {band}, picked at {picked_at:g} C, was not swept over the window at {held_at:g} C")
             worst = min(worst, held_margin(curves, held_at, band, low, high, target))
     return worst
 
@@ -349,7 +353,7 @@ def vctrl_for(curves, temp, band, target):
 
 # REPORT
 
-def figures(curves, low, high, temp):
+def figures(curves, low, high, temp, level):
     spans = band_spans(curves, temp, low, high)
     mids = {}
     mlow, mhigh = monitor_range(low, high)
@@ -357,14 +361,14 @@ def figures(curves, low, high, temp):
         vctrl, mhz = curves[(temp, band)]
         mids[band] = frequency_range(vctrl, mhz, mlow, mhigh)
     mid_overlap = least_mid_overlap(spans, mids)
-    picks = {t: search_pick(curves, temp, low, high, t) for t in TARGETS_MHZ}
+    picks = {t: search_pick(curves, temp, level, t) for t in TARGETS_MHZ}
     search = min(held_margin(curves, temp, picks[t], low, high, t) for t in TARGETS_MHZ)
     out = {
         "cover_margin_pct": cover_margin(spans),
         "overlap_pct": least_adjacent_overlap(spans),
         "mid_overlap_pct": mid_overlap,
         "search_margin_pct": search,
-        "temp_hold_margin_pct": temp_hold_margin(curves, low, high),
+        "temp_hold_margin_pct": temp_hold_margin(curves, low, high, level),
         "window_low_v": low,
         "window_high_v": high,
         "gain_mhz_per_v": gain_near(curves, temp, picks[1000.0], 1000.0),
@@ -393,19 +397,31 @@ def read_curves(path):
             for k, v in curves.items()}
 
 
+def read_preset(path, vdd):
+    """vctrl that the pump's preset switch holds, from the bench's operating point."""
+    data = read_columns(path)
+    if data.shape != (1, 2):
+        raise DataError(f"{path} must hold one row of two columns")
+    level = float(data[0, 1])
+    if not 0 < level < vdd:
+        raise DataError(f"preset level {level} V lies outside the supply")
+    return level
+
+
 def post(folder, vdd, corner_temp):
+    level = read_preset(os.path.join(folder, "ring_preset.txt"), vdd)
     sweeps = [read_columns(os.path.join(folder, f"ring_window_{name}.txt"))
               for name in ("sink_at", "sink_mid", "source_at", "source_mid")]
-    low, high = tuning_window(window_ratios(*sweeps), vdd / 2)
+    low, high = tuning_window(window_ratios(*sweeps), level)
     curves = sweep_curves(read_columns(os.path.join(folder, "ring_sweep.txt")))
     temps = sorted({t for t, _ in curves})
     if corner_temp not in temps or -40.0 not in temps or 125.0 not in temps:
         raise DataError(f"sweeps at {temps} C, the corner and both extremes are needed")
     write_curves(os.path.join(folder, "ring_curves.csv"), curves)
     with open(os.path.join(folder, "ring_window.csv"), "w") as handle:
-        handle.write("window_low_v,window_high_v\n")
-        handle.write(f"{low:.4f},{high:.4f}\n")
-    found, picks = figures(curves, low, high, corner_temp)
+        handle.write("window_low_v,window_high_v,preset_v\n")
+        handle.write(f"{low:.4f},{high:.4f},{level:.4f}\n")
+    found, picks = figures(curves, low, high, corner_temp, level)
     ripple = read_columns(os.path.join(folder, "ring_ripple.txt"))
     if ripple.shape[1] != 2:
         raise DataError("ripple needs two columns")
@@ -425,7 +441,7 @@ def main(argv=None):
     pick.add_argument("csv")
     pick.add_argument("--target", type=float, required=True, help="MHz")
     pick.add_argument("--temp", type=float, required=True, help="C")
-    pick.add_argument("--window", type=float, nargs=2, required=True, metavar=("LOW", "HIGH"))
+    pick.add_argument("--preset", type=float, required=True, help="preset level of vctrl, V")
     plot = sub.add_parser("plot", help="tuning curves to an image")
     plot.add_argument("csv")
     plot.add_argument("--out", required=True)
@@ -433,8 +449,7 @@ def main(argv=None):
 
     if args.command == "pick":
         curves = read_curves(args.csv)
-        low, high = args.window
-        band = search_pick(curves, args.temp, low, high, args.target)
+        band = search_pick(curves, args.temp, args.preset, args.target)
         v = vctrl_for(curves, args.temp, band, args.target)
         where = "out of reach" if v is None else f"vctrl {v:.3f} V"
         print(f"band {band}, {where}")

@@ -32,8 +32,8 @@ XMd2p dn dnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377
 * PUMPS, BIAS AND MONITOR
 * The pumps and bias are here to find the tuning window, as in the cp bench. The ring only
 * loads vbn and vbp with gates, which a DC sweep does not see, so it is left out.
-Xcp vdd 0 up upb dn dnb p1 p2 vbn band0 band1 band2 div0 div1 preset pd lobrin_cp
-Xbias vdd 0 vctrl vbn vbp pd lobrin_bias
+Xcp vdd 0 up upb dn dnb p1 vbp vbn p2 band0 band1 band2 div0 div1 preset pd lobrin_cp
+Xbias vdd 0 vctrl vbn vbp rep pd lobrin_bias
 Xvmon vdd_vm 0 vctrl vlow vhigh pdvm lobrin_vmon
 
 * LOGIC LOADS
@@ -64,6 +64,8 @@ set num_threads=1
 op
 let power_mw = -i(vvm) * v(vdd_vm) * 1e3
 echo "power_mw = $&power_mw"
+let vsupply = v(vdd)
+set supply = $&vsupply
 alter vpdvm dc=1.8
 op
 let pd_ua = -i(vvm) * 1e6
@@ -71,10 +73,26 @@ echo "pd_ua = $&pd_ua"
 alter vpdvm dc=0
 
 * TRIP POINTS
-* A DC sweep in 3 mV steps stands for a slow ramp. The comparators have no positive feedback,
-* so a downward sweep would give the same points.
-dc vforce 0.46 1.15 0.003
+* A DC sweep stands for a slow ramp. The comparators have no positive feedback, so a downward sweep
+* would give the same points. A 15 mV sweep finds each trip, and a 3 mV sweep over that interval and a
+* step either side places it, on the grid of a 3 mV sweep from 0.46 V.
+dc vforce 0.46 1.15 0.015
 wrdata vmon_sweep.txt v(vlow) v(vhigh)
+let half = $supply/2
+meas dc low_coarse when v(vlow)=$&half fall=1
+meas dc high_coarse when v(vhigh)=$&half rise=1
+let low_start = 0.46 + 0.015*floor((low_coarse - 0.46)/0.015) - 0.003
+let low_stop = low_start + 0.022
+let high_start = 0.46 + 0.015*floor((high_coarse - 0.46)/0.015) - 0.003
+let high_stop = high_start + 0.022
+set low_from = $&low_start
+set low_to = $&low_stop
+set high_from = $&high_start
+set high_to = $&high_stop
+dc vforce $low_from $low_to 0.003
+wrdata vmon_fine_low.txt v(vlow) v(vhigh)
+dc vforce $high_from $high_to 0.003
+wrdata vmon_fine_high.txt v(vlow) v(vhigh)
 
 * TUNING WINDOW
 * The same sweeps as in the cp bench. The monitor is powered down for them, since its

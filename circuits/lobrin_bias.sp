@@ -1,8 +1,8 @@
-.subckt lobrin_bias vdd vss vctrl vbn vbp pd
+.subckt lobrin_bias vdd vss vctrl vbn vbp rep pd
 
 * REPLICAS
-xrep vdd vss vctrl vbn rep lobrin_bias_half m=1
-xbuf vdd vss vbp vbn vbp lobrin_bias_half m=2 $ twice the replica, for the loop resistor seen by the second pump
+xrep vdd vss vctrl vbn rep lobrin_bias_half
+xbuf vdd vss vbp vbn vbp lobrin_bias_half
 Cwr rep vss 2f $ wire, estimate
 
 * AMPLIFIER
@@ -40,7 +40,7 @@ XMa mir inp src vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 nf=16 ad=11.6 as=12.
 XMb out inn src vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 nf=16 ad=11.6 as=12.47 pd=49.28 ps=52.98
 XMpa mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=4 ad=3.48 as=5.22 pd=14.32 ps=21.48 $ lvt puts the mirror node near vbn, which removes most of the systematic offset
 XMpb out mir vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=4 ad=3.48 as=5.22 pd=14.32 ps=21.48
-XMt src ibias vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=32 nf=8 ad=4.64 as=5.22 pd=20.64 ps=25.16 $ four times the reference, short for headroom at low vctrl
+XMt src ibias vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=48 nf=12 ad=6.96 as=7.54 pd=30.96 ps=35.48 $ six times the reference, short for headroom at low vctrl
 Cwm mir vss 2f $ wire, estimate
 .ends lobrin_bias_amp
 

@@ -1,4 +1,4 @@
-.subckt lobrin_cp vdd vss up upb dn dnb vctrl vbp vbn band0 band1 band2 div0 div1 preset pd
+.subckt lobrin_cp vdd vss up upb dn dnb vctrl vbp vbn p2 band0 band1 band2 div0 div1 preset pd
 
 * MODE DECODE
 xnrun vdd vss preset pd run lobrin_cp_nor2
@@ -22,14 +22,17 @@ xgb vdd vss vbn en_b enb_b gn_b lobrin_cp_gate
 xgn vdd vss vbn en_n enb_n gn_n lobrin_cp_gate
 
 * SWITCH DRIVERS
-* dnb is left unused, since one inverter from upb, up or dn gives equal delays.
+* Every switch gate is one inverter from a PFD output, so the four delays match.
 XMuin son upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, as the dn side
 XMuip son upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdin sopb dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.87 ps=7.74 $ three times son for its heavier load
 XMdip sopb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
 XMubn sonb up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement of son, one stage from up
 XMubp sonb up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdbn son2 dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pump 2 sink, one stage from dnb
+XMdbp son2 dnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwson son vss 3f $ wire, estimate
+Cwson2 son2 vss 3f $ wire, estimate
 Cwsonb sonb vss 3f $ wire, estimate
 Cwsopb sopb vss 3f $ wire, estimate
 
@@ -60,7 +63,9 @@ xr1b vss x1 vss gn_b lobrin_cp_unit k=1
 xr1n vss x1 vss gn_n lobrin_cp_unit k=1
 XMk1 pm1 g1 x1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, saturated with 0.2 V across it
 XMj1 g1 g1 vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of XMk1 at a quarter of its current
-XMg1 g1 pm1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference
+XMg1 g1 pm1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixteenth of the reference, since its current flows into vbp
+* Without XMz1 the mirror keeps the zero-current state it holds during preset, with g1 at ground.
+XMz1 vdd pm1 g1 vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up, off once pm1 falls below g1
 XMr1p q1 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the source switch
 XMd1 pm1 pm1 q1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ keeps pm1 above the sink compliance at 40 uA
 XMo1 vctrl pm1 s1p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ equal to XMd1
@@ -70,41 +75,45 @@ XMc1p s1p sopb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XCpm1 pm1 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the mirror gate against switch kicks
 
 * PUMP 2 SINK
-xs2a vss vbp s2n gn_a lobrin_cp_unit k=12 $ damping 1.3 at N = 8 with vbp at 1.6 kOhm
-xs2n vss vbp s2n gn_n lobrin_cp_unit k=4 $ holds damping at N = 6 and 7
-XMs2n s2n son vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ four times the pump 1 switch
+* Pump 2 drives the bias replica's output, which the amplifier holds at vctrl, so its charge reaches vbn.
+* The replica is inverting, so pump 2 sinks on dn and sources on up.
+xs2a vss p2 s2n gn_a lobrin_cp_unit k=32 $ damping near 1 at N = 8
+xs2n vss p2 s2n gn_n lobrin_cp_unit k=4 $ holds damping at N = 6 and 7
+XMs2n s2n son2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ eight times the pump 1 switch for the larger current
 
 * PUMP 2 SOURCE
 * The reference runs at a quarter of the pump current and the mirror gains four.
-xr2a vss x2 r2n gn_a lobrin_cp_unit k=3
+xr2a vss x2 r2n gn_a lobrin_cp_unit k=8
 xr2n vss x2 r2n gn_n lobrin_cp_unit k=1
 XMk2 pm2 g2 x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice XMk1 for up to twice the current
 XMj2 g2 g2 vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of XMk2
-XMg2 g2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of XMd2
-XMr2n r2n vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sink switch
+XMg2 g2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixteenth of XMd2, as XMg1
+XMz2 vdd pm2 g2 vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up, as XMz1
+XMr2n r2n vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the sink switch
 XMr2p q2 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ quarter of the source switch
 XMd2 pm2 pm2 q2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ keeps pm2 above the sink compliance at 60 uA
-XMo2 vbp pm2 s2p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 nf=16 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ four times XMd2
-XMs2p s2p sopb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ eight times the pump 1 switch
-XMc2p s2p sopb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XMc1p
+XMo2 p2 pm2 s2p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 nf=16 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ four times XMd2
+XMs2p s2p sonb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ eight times the pump 1 switch
+XMc2p s2p sonb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XMc1p
 XCpm2 pm2 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as XCpm1
 
 * PRESET LADDER
-* Seven equal segments of about 22 kOhm put the tap at 3/7 of vdd, 38 kOhm seen from vctrl.
-XRl1 vdd l1 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl2 l1 l2 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl3 l2 l3 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl4 l3 tap vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl5 tap l5 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl6 l5 l6 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl7 l6 lb vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XMle lb preset_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ladder off outside preset
-XMtn vctrl preset_on tap vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transmission gate, far below the 38 kOhm ladder
-XMtp vctrl presetb_on tap vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The tap sits at 0.45 of vdd, the middle of the tuning window over the corners, and drives C1
+* through about 9 kOhm, so vctrl settles to 1 % in 0.74 to 1.31 us after pd falls. The ladder draws
+* 40 to 60 uA over the corners, and only while preset is held.
+XRl1 vdd l1 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.96 $ about 7 kOhm
+XRl2 l1 l2 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.96
+XRl3 l2 tap vss sky130_fd_pr__res_xhigh_po_0p35 l=0.96
+XRl4 tap l4 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.78 $ about 5.7 kOhm
+XRl5 l4 l5 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.78
+XRl6 l5 lb vss sky130_fd_pr__res_xhigh_po_0p35 l=0.78
+XMle lb preset_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ ladder off outside preset, under 1 % of the lower leg
+XMtn vctrl preset_on tap vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74 $ 1 to 2 kOhm near mid-rail at ss, wider leaks more into vctrl when hot
+XMtp vctrl presetb_on tap vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
 
 * WIRES
 Cw1 vctrl vss 5f $ wire, estimate
-Cw2 vbp vss 5f $ wire, estimate
+Cw2 p2 vss 5f $ wire, estimate
 Cw3 pm1 vss 3f $ wire, estimate
 Cw4 pm2 vss 3f $ wire, estimate
 Cw5 tap vss 2f $ wire, estimate

@@ -6,11 +6,11 @@ Xrefbuf vdd_inj vss ref ref_pfd ref_dly lobrin_refbuf
 
 * PHASE DETECTOR AND PUMPS
 Xpfd vdd vss ref_pfd fb up upb dn dnb lobrin_pfd
-Xcp vdd vss up upb dn dnb vctrl vbp vbn band0 band1 band2 div0 div1 preset pd lobrin_cp
+Xcp vdd vss up upb dn dnb vctrl vbp vbn rep band0 band1 band2 div0 div1 preset pd lobrin_cp
 Xlf vdd vctrl lobrin_lf
 
 * BIAS AND MONITOR
-Xbias vdd vss vctrl vbn vbp pd lobrin_bias
+Xbias vdd vss vctrl vbn vbp rep pd lobrin_bias
 Xvmon vdd vss vctrl vlow vhigh pd lobrin_vmon
 
 * RING AND INJECTION

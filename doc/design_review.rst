@@ -99,3 +99,55 @@ A second reading of the plan found five more cases. Each held for the plan as wr
      - high
      - Bands are chosen with vctrl margin for the whole temperature range.
      - ring bench ``temp_hold_margin_pct`` (row ring_temp_hold), not met yet and pending.
+
+A review of the first transistor loop found eight more cases, from the circuits, the benches and the logs of a whole sign-off run. The repairs below are in the design, each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - Pump 2 kicks vbp, but the replica's load gate sits on vctrl, so the amplifier never moves vbn. A vbp step moves the ring about a tenth as much as the same step on vctrl, the damping is near 0.1 and the loop rings and slips cycles.
+     - critical
+     - Pump 2 drives the output of the bias replica, which the amplifier holds at vctrl, so the amplifier carries the pump 2 charge onto vbn. The replica's load gate on vbp was tried first and met the kick, but halved the bias loop gain (17.6 at ss). The poly resistor was not needed.
+     - kick bench ``zeta`` at every corner (row kick_damping: 1.13 tt, 0.57 ss, 1.10 ff, ss pending), bias bench loop gain, lock bench rows lock_typical and lock_corners.
+   * - R12
+     - ``m=2`` on the vbp buffer instance reached its kit nfet only in decks that also multiply nfet_01v8 directly, so vbp sat at 0.515 V in the top against 0.753 V in the bias bench.
+     - critical
+     - Multipliers only on kit devices, the buffer drawn at its own widths.
+     - ``tests/test_multipliers.py`` fails on ``m=`` on an instance of a ``lobrin_*`` subcircuit. The lock bench fails when vbp and vctrl part by more than 10 mV at its start, and the kick bench prints the same part (8 to 10 mV).
+   * - R13
+     - At ss the ring runs of the lock bench count too few edges in the slowest band, the measure fails and the bench stops before the loop runs.
+     - high
+     - Ring runs of 40 ns, read in Python. A band with fewer than nine edges after 10 ns reads 0 Hz, far from every target.
+     - lock bench at ss.
+   * - R14
+     - At ff the loop's operating point needed true gmin stepping and started with vdd_inj at 0.03 V and up and dn half high. At tt the first dn pulse was 7.9 ns.
+     - high
+     - Initial conditions reset the PFD outputs. The bench fails when the operating point of its loop runs needed true gmin stepping, source stepping or a transient operating point, or when vdd_inj starts more than 0.3 V below vdd.
+     - lock bench at every corner.
+   * - R15
+     - The pump's preset was 3/7 of vdd while the ring and delay benches assumed vdd/2, and the delay span was measured in another band than the loop picks.
+     - high
+     - One preset level, at the centre of the tuning window, read from the pump by every bench. The span is measured in the band the search picks at N = 6, codes 8 to 247.
+     - dly bench row dly_span, ring bench search margin, lock bench.
+   * - R16
+     - The injection pair's idle side drained to vdd, Iinj,eff/Iosc was about 0.17, and one pulse removed about 0.2 of a small offset.
+     - high
+     - A pair whose tail is switched by the pulse, at a quarter of a ring tail, with no idle path.
+     - inj bench row inj_share (0.75, 0.62 and 0.78 at tt, ss and ff).
+   * - R17
+     - The preset ladder drove C1 through 37.7 kΩ, τ = 0.75 µs, and vctrl was still 71 mV high at the band search's first decision.
+     - medium
+     - A lower ladder at the window centre, which settles within 1 % before the band search.
+     - cp bench row cp_preset_settle.
+   * - R18
+     - The lock run took about 2 s of CPU a nanosecond and held 4.3 GB a corner, and CI passed its time limit.
+     - high
+     - KLU, 50 steps a cycle while settling, only the vectors read are saved, and the block benches cut to a few minutes a corner.
+     - bench minutes in the README, CI wall time.

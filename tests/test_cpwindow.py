@@ -98,7 +98,8 @@ def synthetic_bench(folder, charge_fc=-1.0, knee_source=KNEE_SOURCE):
 
     Sinks fall below 0.505 V and reach 90% at 0.455 V, sources fall above 1.105 V and reach
     90% at 1.155 V. The ring tail is exp(-4 v), 1 mA at 0.3 V. Pump 1 sinks 1% and sources
-    1.02% of the tail, pump 2 10% each way, and pump 2 has 2 uA of idle current into its output.
+    1.02% of the tail, pump 2 sources on up and sinks on dn at 10% each way, and pump 2 has 2 uA of
+    idle current into its output.
     """
     tail = tail_at(VCTRL)
     sink = falling_below(VCTRL, KNEE_SINK)
@@ -107,11 +108,11 @@ def synthetic_bench(folder, charge_fc=-1.0, knee_source=KNEE_SOURCE):
     idle2 = np.full_like(VCTRL, 2e-6)
     ring = -3 * tail
     write_sweep(folder / "cp_off.txt", VCTRL, ring, idle1, idle2)
-    write_sweep(folder / "cp_up.txt", VCTRL, ring, idle1 - 0.01 * tail * sink, idle2 - 0.1 * tail * sink)
-    write_sweep(folder / "cp_dn.txt", VCTRL, ring, idle1 + 0.0102 * tail * source, idle2 + 0.1 * tail * source)
+    write_sweep(folder / "cp_up.txt", VCTRL, ring, idle1 - 0.01 * tail * sink, idle2 + 0.1 * tail * source)
+    write_sweep(folder / "cp_dn.txt", VCTRL, ring, idle1 + 0.0102 * tail * source, idle2 - 0.1 * tail * sink)
     write_sweep(folder / "cp_off_held.txt", VCTRL, ring, idle1, idle2)
-    write_sweep(folder / "cp_up_held.txt", VCTRL, ring, idle1 - 0.01 * tail, idle2 - 0.1 * tail)
-    write_sweep(folder / "cp_dn_held.txt", VCTRL, ring, idle1 + 0.0102 * tail, idle2 + 0.1 * tail)
+    write_sweep(folder / "cp_up_held.txt", VCTRL, ring, idle1 - 0.01 * tail, idle2 + 0.1 * tail)
+    write_sweep(folder / "cp_dn_held.txt", VCTRL, ring, idle1 + 0.0102 * tail, idle2 - 0.1 * tail)
     write_level(folder / "cp_preset.txt", PRESET)
     write_level(folder / "cp_held.txt", PRESET)
     write_level(folder / "cp_charge.txt", charge_fc)

@@ -44,3 +44,35 @@ def test_log_errors_are_found_and_recovered_warnings_are_not():
     assert lock.ERROR_PATTERN.search("doAnalyses: TRAN:  Timestep too small\n")
     assert lock.ERROR_PATTERN.search("tran simulation(s) aborted\n")
     assert not lock.ERROR_PATTERN.search("Warning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\n")
+
+
+class _Corner:
+    vdd = 1.8
+
+
+def _start_wave(vbp=0.80, rail=1.70):
+    time = np.linspace(0, 10e-9, 11)
+    return time, {"vctrl": np.full(11, 0.80), "vbp": np.full(11, vbp), "vdd_inj": np.full(11, rail)}
+
+
+def test_start_check_passes_a_settled_bias_and_a_charged_rail():
+    time, wave = _start_wave()
+    lock.check_start(_Corner(), time, wave, 8e-9)
+
+
+@pytest.mark.parametrize("vbp", [0.815, 0.785])
+def test_start_check_fails_when_vbp_and_vctrl_part(vbp):
+    time, wave = _start_wave(vbp=vbp)
+    with pytest.raises(lock.BenchError):
+        lock.check_start(_Corner(), time, wave, 8e-9)
+
+
+def test_start_check_fails_with_the_rail_off():
+    time, wave = _start_wave(rail=0.04)
+    with pytest.raises(lock.BenchError):
+        lock.check_start(_Corner(), time, wave, 8e-9)
+
+
+def test_hard_start_is_recognised_in_an_ngspice_log():
+    assert lock.HARD_START.search("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n")
+    assert not lock.HARD_START.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")

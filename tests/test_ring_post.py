@@ -174,10 +174,32 @@ def test_range_past_a_stopped_end_is_stopped():
 def test_search_pick_and_held_margin():
     tops = [900 + 100 * b for b in range(8)]
     curves = linear_curves(27.0, tops)
-    # mid-window (0.75 V) frequencies are top-350, so 1000 MHz picks band 4 (950)
-    assert rp.search_pick(curves, 27.0, 0.5, 1.0, 1000.0) == 4
+    # frequencies at a 0.75 V preset are top-350, so 1000 MHz picks band 4 (950)
+    assert rp.search_pick(curves, 27.0, 0.75, 1000.0) == 4
     # monitor range 0.585..0.915 V gives 785..1115 MHz, 1000 sits 115 inside of a 500 span
     assert rp.held_margin(curves, 27.0, 4, 0.5, 1.0, 1000.0) == pytest.approx(23.0, abs=0.5)
+
+
+def test_search_pick_follows_the_preset_level():
+    # frequency falls as vctrl rises, so a lower preset picks a slower band and a higher one a faster band
+    curves = linear_curves(27.0, [900 + 100 * b for b in range(8)])
+    assert rp.search_pick(curves, 27.0, 0.6, 1000.0) == 3
+    assert rp.search_pick(curves, 27.0, 0.9, 1000.0) == 6
+    assert rp.preset_mhz(curves, 27.0, 3, 0.6) == pytest.approx(1000.0, abs=0.5)
+
+
+def test_preset_level_file(tmp_path):
+    path = tmp_path / "ring_preset.txt"
+    path.write_text(" vdd             v(vctrl)\n 1.80000000e+00  7.71400000e-01\n")
+    assert rp.read_preset(str(path), 1.8) == pytest.approx(0.7714)
+    path.write_text(" vdd             v(vctrl)\n 1.80000000e+00  2.1\n")
+    with pytest.raises(rp.DataError):
+        rp.read_preset(str(path), 1.8)
+    path.write_text(" vdd             v(vctrl)\n 1.8 0.7\n 1.8 0.8\n")
+    with pytest.raises(rp.DataError):
+        rp.read_preset(str(path), 1.8)
+    with pytest.raises(FileNotFoundError):
+        rp.read_preset(str(tmp_path / "missing.txt"), 1.8)
 
 
 def test_temp_hold_margin_takes_the_worse_direction():
@@ -185,11 +207,26 @@ def test_temp_hold_margin_takes_the_worse_direction():
     cold = linear_curves(-40.0, tops)
     hot = linear_curves(125.0, [t - 150 for t in tops])
     curves = {**cold, **hot}
-    forward = rp.temp_hold_margin(curves, 0.5, 1.0, targets=(1000.0,))
+    forward = rp.temp_hold_margin(curves, 0.5, 1.0, 0.75, targets=(1000.0,))
     shifted = {**linear_curves(-40.0, [t - 150 for t in tops]), **linear_curves(125.0, tops)}
-    backward = rp.temp_hold_margin(shifted, 0.5, 1.0, targets=(1000.0,))
+    backward = rp.temp_hold_margin(shifted, 0.5, 1.0, 0.75, targets=(1000.0,))
     assert forward == pytest.approx(backward, abs=0.5)
-    assert forward < rp.temp_hold_margin({**cold, **linear_curves(125.0, tops)}, 0.5, 1.0, targets=(1000.0,))
+    assert forward < rp.temp_hold_margin({**cold, **linear_curves(125.0, tops)}, 0.5, 1.0, 0.75,
+                                          targets=(1000.0,))
+
+
+def test_temp_hold_needs_the_held_band_over_the_window():
+    tops = [900 + 100 * b for b in range(8)]
+    curves = {**linear_curves(-40.0, tops), **linear_curves(125.0, tops)}
+    vctrl, mhz = curves[(125.0, 4)]
+    curves[(125.0, 4)] = (vctrl[3:5], mhz[3:5])
+    with pytest.raises(rp.DataError):
+        rp.temp_hold_margin(curves, 0.5, 1.0, 0.75, targets=(1000.0,))
+    # a band that no extreme picks may keep only its levels at the preset
+    curves[(125.0, 4)] = (vctrl, mhz)
+    curves[(125.0, 6)] = (vctrl[3:5], curves[(125.0, 6)][1][3:5])
+    assert rp.temp_hold_margin(curves, 0.5, 1.0, 0.75, targets=(1000.0,)) == pytest.approx(
+        rp.held_margin(curves, 125.0, 4, 0.5, 1.0, 1000.0), abs=1e-9)
 
 
 def test_missing_band_raises():
@@ -242,6 +279,19 @@ def test_sweep_curves_reads_each_level():
     assert vctrl == pytest.approx([0.45, 0.55, 0.65, 0.75])
     assert mhz == pytest.approx([1500, 1200, 900, 0], rel=2e-3)
     assert curves[(27.0, 1)][1][3] == pytest.approx(700, rel=2e-3)
+
+
+def test_sweep_curves_joins_runs_of_one_band():
+    whole = staircase(27.0, 2, [1500e6, 1200e6, 900e6, 700e6])
+    levels = np.round(whole[:, 2], 3)
+    middle = (levels == 0.65) | (levels == 0.75) | (levels == 0.6) | (levels == 0.7)
+    part_a, part_b = whole[middle], whole[~middle]
+    part_a[:, 0] -= part_a[0, 0]
+    for runs in ((part_a, part_b), (part_b, part_a)):
+        curves = rp.sweep_curves(np.vstack(runs))
+        vctrl, mhz = curves[(27.0, 2)]
+        assert vctrl == pytest.approx([0.45, 0.55, 0.65, 0.75])
+        assert mhz == pytest.approx([1500, 1200, 900, 700], rel=2e-3)
 
 
 def test_sweep_curves_garbled_raise():

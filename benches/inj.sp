@@ -1,0 +1,356 @@
+Lobrin injection strength, share of a small phase offset that one pulse removes
+
+* TUNING WINDOW HALF-WIDTH
+* Corners are told apart by their supply. The half-width of the window where both pumps hold 90 %
+* of their current is taken from the ring bench at each corner and must be redone when the ring or
+* the pumps change. The window is placed on the pump's own preset level, read below.
+.param half_width = {vdd < 1.75 ? 0.274 : (vdd > 1.85 ? 0.290 : 0.272)}
+
+* SUPPLY AND STATIC CONTROLS
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vpre preset 0 {vdd}
+Vlow low 0 0
+Ven inj_en 0 {vdd}
+Vb0 band0 0 0
+Vb1 band1 0 0
+Vb2 band2 0 0
+Vhw hw 0 {half_width}
+
+* CONTROL VOLTAGE
+* Rc is opened for the operating point that reads the preset level, and is 1 ohm for every transient.
+* The pump stays in preset, with its pumps off, because its ladder floats when preset is low and
+* the kit's resistor model then overflows.
+Vc vcs 0 0.8
+Rc vcs vctrl 1
+Xlf vdd vctrl lobrin_lf
+Xcp vdd 0 low vdd low vdd vctrl vbp vbn rep band0 band1 band2 low low preset pd lobrin_cp
+
+* BIAS, RING AND INJECTION
+Xbias vdd 0 vctrl vbn vbp rep pd lobrin_bias
+Xring vdd 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring
+Xinj vdd vss_inj o1p o1n pulse pulseb vbn inj_en lobrin_inj
+Vinj vss_inj 0 0
+
+* LOADS OF THE TOP
+Xclk vdd 0 o2p o2n clk_out 0 lobrin_d2c
+Xdivb vdd 0 o3p o3n div_clk 0 lobrin_d2c
+Cclk clk_out 0 100f
+Cdiv div_clk 0 5f $ divider clock input, estimate
+Cdet2p o2p 0 2f $ detector latch input, estimate
+Cdet2n o2n 0 2f $ detector latch input, estimate
+Cdet3p o3p 0 2f $ detector latch input, estimate
+Cdet3n o3n 0 2f $ detector latch input, estimate
+
+* PULSE GENERATOR
+* The delay line is replaced by a kit inverter on its own quiet supply, which gives the pulse
+* generator a real edge. The edge times are set by the search below.
+Xrail vdd 0 vdd_inj lobrin_rail
+Vrs vdd_edge 0 {vdd}
+Vedge edges 0 pwl(0 {vdd} 1 {vdd})
+XMep dly_out edges vdd_edge vdd_edge sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMen dly_out edges 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Cwe dly_out 0 5f $ wire, estimate
+Xpgen vdd vdd_inj 0 dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen
+
+* WIRES BETWEEN BLOCKS
+Cw_vctrl vctrl 0 15f $ wire, estimate
+Cw_vbn vbn 0 20f $ wire, estimate
+Cw_vbp vbp 0 20f $ wire, estimate
+Cw_pulse pulse 0 8f $ wire, estimate
+Cw_pulseb pulseb 0 8f $ wire, estimate
+
+* RING START
+* Every output starts on the ring's own phase pattern, cells 60 degrees apart.
+.ic v(o1p)={vdd} v(o1n)={vdd - 0.5} v(o2p)={vdd - 0.125} v(o2n)={vdd - 0.375} v(o3p)={vdd - 0.375} v(o3n)={vdd - 0.125}
+.options klu method=trap
+
+* The kit's resistor model overflows on the first Newton steps of the transient operating point at
+* the slow end of the window at ss, unless the filtered bias of the pulse generator starts near vbn.
+.nodeset v(xpgen.vbf)=0.7
+
+.control
+set num_threads=1
+
+* PRESET LEVEL AND WINDOW
+alter Rc = 1e12
+op
+let supply = v(vdd)
+set supply = $&supply
+let level = v(vctrl)
+set preset = $&level
+let level = v(hw)
+set half_width = $&level
+alter Rc = 1
+destroy all
+echo "preset_v = $preset"
+let level = $preset - $half_width
+set vctrl_low = $&level
+let level = $preset + $half_width
+set vctrl_high = $&level
+echo "vctrl_low_v = $vctrl_low"
+echo "vctrl_high_v = $vctrl_high"
+destroy all
+
+* BAND NEAREST 1 GHZ AT THE PRESET LEVEL
+* Successive approximation on the band code as the band search does it, then the nearer of the two
+* bands either side of 1 GHz. Frequency rises with the code. Each run is long enough for 450 MHz,
+* below the slowest band that the search visits at ss.
+save v(o1p) v(o1n)
+alter Vc dc=$preset
+set below = 0
+set above = 8
+set mhz_below = 0
+set mhz_above = 0
+foreach pass 1 2 3 4 5
+  let code = $below + 4*($pass eq 1) + 2*($pass eq 2) + ($pass eq 3) + ($pass eq 5)
+  set code = $&code
+  if $code lt 8
+    let bit = $supply*(code - 2*floor(code/2))
+    alter Vb0 dc=$&bit
+    let bit = $supply*(floor(code/2) - 2*floor(code/4))
+    alter Vb1 dc=$&bit
+    let bit = $supply*floor(code/4)
+    alter Vb2 dc=$&bit
+    tran 20p 10n 0 20p
+    meas tran band_ta when v(o1p)=v(o1n) rise=2 > /dev/null
+    meas tran band_tb when v(o1p)=v(o1n) rise=4 > /dev/null
+    let mhz = 2e-6/(band_tb - band_ta)
+    if $pass lt 4
+      if mhz le 1000
+        set below = $code
+      end
+    end
+    if $pass eq 4
+      set mhz_below = $&mhz
+    end
+    if $pass eq 5
+      set mhz_above = $&mhz
+      set above = $code
+    end
+    destroy all
+  end
+end
+let miss_below = abs($mhz_below - 1000)
+let miss_above = abs($mhz_above - 1000)
+set band = $below
+set band_mhz = $mhz_below
+if $above lt 8
+  if miss_above lt miss_below
+    set band = $above
+    set band_mhz = $mhz_above
+  end
+end
+echo "band = $band"
+echo "band_mhz = $band_mhz"
+let code = $band
+let bit = $supply*(code - 2*floor(code/2))
+alter Vb0 dc=$&bit
+let bit = $supply*(floor(code/2) - 2*floor(code/4))
+alter Vb1 dc=$&bit
+let bit = $supply*floor(code/4)
+alter Vb2 dc=$&bit
+destroy all
+
+* ZERO PUSH AND SHARE AT THREE POINTS
+* A reference run, with the pair enabled and no pulse until settle_end, gives the period, the last
+* falling crossing of A and the pulse generator's delay and width. The nominal window centre is a
+* pulse centred a quarter period after a falling crossing of A. The first probe run places one
+* pulse there and one an eighth of a period early, and the phase step of each, read from the
+* crossings either side, gives the zero-push position by a secant. Two more probe runs, a
+* sixteenth and then a thirty-second of a period either side of it, refine the secant. Three
+* pulse runs then place one pulse each, at that position and late and early by offset, and the
+* post script reads each pulse's offset and phase step against a baseline run without a pulse.
+* The input edge falls a cycle after the pulse, inside the recovery that the post script leaves out.
+*
+* The first probe pulse also corrects the grid and the period taken from the reference run. At the
+* slow end of the window the ring is still slowing down at settle_end, and the reference period put
+* later pulses a quarter period off. Probe runs use 50 steps a cycle and the pulse runs 100. In a
+* trial at tt, 100 steps a cycle read the share within 0.5 % of 200, and 50 within 2 %.
+set settle_end = 10n
+set spacing = 7
+set steps_per_cycle = 100
+set offset = 0.05
+set names = ( centre low high )
+set levels = ( $preset $vctrl_low $vctrl_high )
+save v(o1p) v(o1n) v(pulse) vinj#branch
+foreach k 1 2 3
+  set point = $names[$k]
+  alter Vc dc=$levels[$k]
+
+  * reference run
+  let late = $settle_end
+  let late_end = late + 80p
+  let back = late + 1.2n
+  let back_end = back + 80p
+  alter @vedge[pwl] = [ 0 $supply $&late $supply $&late_end 0 $&back 0 $&back_end $supply ]
+  let stop = late + 2n
+  tran 20p $&stop 0 20p
+  meas tran tf when v(o1p)=v(o1n) fall=last from=1n to=$settle_end > /dev/null
+  let limit = tf - 1p
+  meas tran tb when v(o1p)=v(o1n) fall=last from=1n to=$&limit > /dev/null
+  let limit = tb - 1p
+  meas tran ta when v(o1p)=v(o1n) fall=last from=1n to=$&limit > /dev/null
+  let half = $supply/2
+  meas tran pr when v(pulse)=half rise=1 > /dev/null
+  meas tran pf when v(pulse)=half fall=1 > /dev/null
+  let period = (tf - ta)/2
+  let mhz = 1e-6/period
+  let delay = (pr + pf)/2 - late
+  let width = pf - pr
+  let width_ps = width*1e12
+  echo "mhz_$point = $&mhz"
+  echo "pulse_width_ps_$point = $&width_ps"
+  set period = $&period
+  set delay = $&delay
+  set width = $&width
+  let settled = 7.5*period - tf
+  let centre = tf + period*(1.25 + ceil(settled/period)*(settled gt 0))
+  set centre = $&centre
+  destroy all
+
+  * probe runs
+  * Each pulse is placed against the grid of the reference run, moved by the phase steps that the
+  * pulses before it are expected to cause.
+  set zero = 0
+  set slope = 0
+  foreach pass 1 2 3
+    if $pass eq 1
+      let target = -$period/8
+      set targets = ( 0 $&target )
+    end
+    if $pass eq 2
+      let early = $zero - $period/16
+      let late = $zero + $period/16
+      set targets = ( $&early $&late )
+    end
+    if $pass eq 3
+      let early = $zero - $period/32
+      let late = $zero + $period/32
+      set targets = ( $&early $&late )
+    end
+    set edges = ( 0 $supply )
+    let moved = 0
+    let index = 0
+    set first = $targets[1]
+    foreach target $targets
+      let edge = $centre + index*$spacing*$period + ($target) + moved - $delay
+      let edge_end = edge + 80p
+      let back = edge + $delay + $width/2 + $period
+      let back_end = back + 80p
+      set edges = ( $edges $&edge $supply $&edge_end 0 $&back 0 $&back_end $supply )
+      let moved = moved + $slope*(($target) - ($zero))
+      let index = index + 1
+    end
+    alter @vedge[pwl] = [ $edges ]
+    let stop = $centre + ((index - 1)*$spacing + 6.5)*$period
+    let step = $period/50
+    tran $&step $&stop 0 $&step
+    let half = $supply/2
+    foreach pulse 1 2
+      meas tran pr when v(pulse)=half rise=$pulse > /dev/null
+      meas tran pf when v(pulse)=half fall=$pulse > /dev/null
+      let before = pr - $period/4
+      let after = pf + 2.5*$period
+      meas tran fb when v(o1p)=v(o1n) fall=last to=$&before > /dev/null
+      meas tran fa when v(o1p)=v(o1n) fall=1 from=$&after > /dev/null
+      meas tran fc when v(o1p)=v(o1n) fall=2 from=$&after > /dev/null
+      let local_$pulse = fc - fa
+      let local = local_$pulse
+      let cycles = floor((fa - fb)/local + 0.5)
+      let step_$pulse = fa - fb - cycles*local
+      let lag = (pr + pf)/2 - fb - local/4
+      let offset_$pulse = lag - local*floor(lag/local + 0.5)
+    end
+    let miss = offset_1 - ($first)
+    let miss = miss - $period*floor(miss/$period + 0.5)
+    let centre = $centre - miss
+    set centre = $&centre
+    let period = local_1
+    set period = $&period
+    let slope = (step_1 - step_2)/(offset_1 - offset_2)
+    let zero = offset_1 - step_1/slope
+    if slope gt 0
+      if abs(zero) lt $period/3
+        set zero = $&zero
+        set slope = $&slope
+      end
+    end
+    if $pass eq 1
+      let push_ps = step_1*1e12
+      let nominal_pct = offset_1/$period*100
+      echo "probe_push_ps_$point = $&push_ps"
+      echo "probe_offset_pct_$point = $&nominal_pct"
+    end
+    destroy all
+  end
+
+  * baseline and pulse runs
+  * One pulse a run, so no pulse is moved by the step of the one before it. Each is read against the
+  * baseline run without a pulse, because at ss the period still drifts by 1 % over the cycles read.
+  * The step of the first, at the zero-push estimate and read against the baseline over four
+  * cycles, corrects the estimate and the grid once more with the probe slope, because the probes
+  * still placed it up to 9 % of a period off at ss, where the phase rings for several cycles after
+  * a pulse.
+  let step = $period/$steps_per_cycle
+  let stop = $centre + 7.5*$period
+  alter @vedge[pwl] = [ 0 $supply 1 $supply ]
+  tran $&step $&stop 0 $&step
+  let a = v(o1p) - v(o1n)
+  let p = v(pulse)
+  wrdata inj_{$point}_0.txt a p
+  let after = $centre + $zero + $width/2 + 2.5*$period
+  set after = $&after
+  set bases = ( )
+  foreach cross 1 2 3 4
+    meas tran base when v(o1p)=v(o1n) fall=$cross from=$after > /dev/null
+    set bases = ( $bases $&base )
+  end
+  destroy all
+  foreach run 1 2 3
+    let target = $zero + $offset*$period*(($run eq 2) - ($run eq 3))
+    let edge = $centre + target - $delay
+    set quiet_end = $&edge
+    let edge_end = edge + 80p
+    let back = edge + $delay + $width/2 + $period
+    let back_end = back + 80p
+    alter @vedge[pwl] = [ 0 $supply $&edge $supply $&edge_end 0 $&back 0 $&back_end $supply ]
+    let stop = $centre + 7*$period
+    set stop = $&stop
+    let step = $period/$steps_per_cycle
+    tran $&step $stop 0 $&step
+    let a = v(o1p) - v(o1n)
+    let p = v(pulse)
+    wrdata inj_{$point}_{$run}.txt a p
+    if $run eq 1
+      meas tran idle avg i(vinj) from=2n to=$quiet_end > /dev/null
+      meas tran charge integ i(vinj) from=0 to=$stop > /dev/null
+      let pair_uw = $supply*(idle + (charge - idle*$stop)*125e6)*1e6
+      echo "pair_power_uw_$point = $&pair_uw"
+      let half = $supply/2
+      meas tran pr when v(pulse)=half rise=1 > /dev/null
+      meas tran pf when v(pulse)=half fall=1 > /dev/null
+      let before = pr - $period/4
+      meas tran fb when v(o1p)=v(o1n) fall=last to=$&before > /dev/null
+      let moved = 0
+      foreach cross 1 2 3 4
+        meas tran ours when v(o1p)=v(o1n) fall=$cross from=$after > /dev/null
+        let moved = moved + (ours - $bases[$cross])/4
+      end
+      let local = $period
+      let lag = (pr + pf)/2 - fb - local/4
+      let placed = lag - local*floor(lag/local + 0.5)
+      let centre = $centre - (placed - $zero)
+      let zero = placed - moved/$slope
+      set centre = $&centre
+      set zero = $&zero
+    end
+    destroy all
+  end
+  let zero_pct = $zero/$period*100
+  echo "probe_zero_pct_$point = $&zero_pct"
+  destroy all
+end
+rusage
+.endc
+.end

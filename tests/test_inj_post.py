@@ -1,0 +1,163 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import inj_post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 1e-9
+WIDTH = 0.45e-9
+VDD = 1.8
+
+
+def ring_run(offsets, share, zero=-0.1 * PERIOD, period=PERIOD, spacing=7, step=5e-12):
+    """A = cos of the ring phase, and pulses at the given offsets from the nominal window centre.
+
+    Each pulse moves the ring by share * (offset - zero), spread over the cycle after the pulse.
+    A slow drift of the period, as the ring shows at ss, is in the run and in its baseline alike.
+    """
+    def drift(t):
+        return 2e-3 * period * (t / period) ** 2 / 30
+
+    centres, delays = [], []
+    delay = 0.0
+    for index, offset in enumerate(offsets):
+        centre = (8 + index * spacing) * period + period / 2 + delay + offset
+        centre += drift(centre + drift(centre))
+        delay += share * (offset - zero)
+        centres.append(centre)
+        delays.append(delay)
+    time = np.arange(0, centres[-1] + 7.5 * period, step)
+    lag = np.zeros_like(time)
+    before = 0.0
+    for centre, after in zip(centres, delays):
+        start, stop = centre - WIDTH / 2, centre + WIDTH / 2 + period
+        ramp = np.clip((time - start) / (stop - start), 0, 1)
+        lag += (after - before) * ramp
+        before = after
+    a = 0.25 * np.cos(2 * np.pi * (time - lag - drift(time)) / period)
+    pulse = np.zeros_like(time)
+    for centre in centres:
+        pulse += VDD * np.clip((WIDTH / 2 + 25e-12 - np.abs(time - centre)) / 50e-12, 0, 1)
+    base = 0.25 * np.cos(2 * np.pi * (time - drift(time)) / period)
+    return time, a, pulse, base
+
+
+def steps_of(run):
+    time, a, pulse, base = run
+    return inj_post.pulse_steps(time, a, pulse, VDD / 2, time, base)
+
+
+def write_point(folder, point, offsets, share, zero=0.0):
+    for number, offset in enumerate(offsets, 1):
+        time, a, pulse, base = ring_run([offset], share, zero=zero)
+        np.savetxt(folder / f"inj_{point}_{number}.txt", np.column_stack([time, a, time, pulse]))
+    time, a, pulse, base = ring_run([0.0], share, zero=zero)
+    np.savetxt(folder / f"inj_{point}_0.txt", np.column_stack([time, base, time, 0 * pulse]))
+
+
+# KNOWN ANSWERS
+
+def test_share_and_zero_push_recovered():
+    zero = -0.1 * PERIOD
+    offsets = [zero, zero + 0.05 * PERIOD, zero - 0.05 * PERIOD]
+    figures = inj_post.share(steps_of(ring_run(offsets, 0.6)))
+    assert figures["beta_{}"] == pytest.approx(0.6, abs=0.01)
+    assert figures["beta_{}_late"] == pytest.approx(0.6, abs=0.01)
+    assert figures["beta_{}_early"] == pytest.approx(0.6, abs=0.01)
+    assert figures["zero_push_{}_pct"] == pytest.approx(-10, abs=0.3)
+    assert figures["push_{}_ps"] == pytest.approx(0, abs=1)
+    assert figures["delta_{}_late_pct"] == pytest.approx(5, abs=0.3)
+
+
+def test_offsets_and_steps_have_their_signs():
+    offsets = [0.0, 0.05 * PERIOD, -0.05 * PERIOD]
+    steps = steps_of(ring_run(offsets, 0.5, zero=0.0))
+    late, early = steps[1], steps[2]
+    assert late[0] == pytest.approx(50e-12, abs=2e-12)
+    assert late[1] == pytest.approx(25e-12, abs=1e-12)
+    assert early[0] == pytest.approx(-50e-12, abs=2e-12)
+    assert early[1] == pytest.approx(-25e-12, abs=1e-12)
+    assert late[3] == pytest.approx(WIDTH, abs=10e-12)
+
+
+def test_unstable_point_fails():
+    offsets = [0.0, 0.05 * PERIOD, -0.05 * PERIOD]
+    with pytest.raises(MeasureError):
+        inj_post.share(steps_of(ring_run(offsets, -0.5, zero=0.0)))
+
+
+def test_pulses_on_one_side_fail():
+    offsets = [0.1 * PERIOD, 0.15 * PERIOD, 0.2 * PERIOD]
+    with pytest.raises(MeasureError):
+        inj_post.share(steps_of(ring_run(offsets, 0.5, zero=0.0)))
+
+
+# LEAST OF THE THREE POINTS
+
+@pytest.mark.parametrize("shares", [(0.9, 0.5, 0.7), (0.5, 0.7, 0.9), (0.7, 0.9, 0.5)])
+def test_least_share_is_reported(tmp_path, shares):
+    for point, value in zip(inj_post.POINTS, shares):
+        write_point(tmp_path, point, [0.0, 0.05 * PERIOD, -0.05 * PERIOD], value)
+    figures = inj_post.report(str(tmp_path), VDD)
+    assert figures["beta_min"] == pytest.approx(0.5, abs=0.01)
+    for point, value in zip(inj_post.POINTS, shares):
+        assert figures[f"beta_{point}"] == pytest.approx(value, abs=0.01)
+
+
+# BAD INPUT
+
+def test_missing_run_fails(tmp_path):
+    for point in inj_post.POINTS:
+        write_point(tmp_path, point, [0.0, 0.05 * PERIOD], 0.6)
+    with pytest.raises(MeasureError):
+        inj_post.report(str(tmp_path), VDD)
+
+
+def test_run_with_two_pulses_fails(tmp_path):
+    for point in inj_post.POINTS:
+        write_point(tmp_path, point, [0.0, 0.05 * PERIOD, -0.05 * PERIOD], 0.6)
+    time, a, pulse, base = ring_run([0.0, 0.05 * PERIOD], 0.6, zero=0.0)
+    np.savetxt(tmp_path / "inj_low_2.txt", np.column_stack([time, a, time, pulse]))
+    with pytest.raises(MeasureError):
+        inj_post.report(str(tmp_path), VDD)
+
+
+def test_garbled_run_fails(tmp_path):
+    for point in inj_post.POINTS:
+        for run in range(4):
+            (tmp_path / f"inj_{point}_{run}.txt").write_text("time a\n0 1 0 x\n")
+    with pytest.raises(MeasureError):
+        inj_post.report(str(tmp_path), VDD)
+
+
+def test_run_without_pulses_fails():
+    time, a, pulse, base = ring_run([0.0, 0.05 * PERIOD, -0.05 * PERIOD], 0.6, zero=0.0)
+    with pytest.raises(MeasureError):
+        inj_post.pulse_steps(time, a, np.zeros_like(pulse), VDD / 2, time, base)
+
+
+def test_stopped_ring_fails():
+    time, a, pulse, base = ring_run([0.0, 0.05 * PERIOD, -0.05 * PERIOD], 0.6, zero=0.0)
+    with pytest.raises(MeasureError):
+        inj_post.pulse_steps(time, np.full_like(a, 0.1), pulse, VDD / 2, time, base)
+
+
+def test_baseline_that_parts_before_the_pulse_fails():
+    time, a, pulse, base = ring_run([0.0], 0.6, zero=0.0)
+    late = 0.25 * np.cos(2 * np.pi * (time - 0.02 * PERIOD) / PERIOD)
+    with pytest.raises(MeasureError):
+        inj_post.pulse_steps(time, a, pulse, VDD / 2, time, late)
+
+
+def test_script_exits_non_zero_without_runs(tmp_path):
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "inj_post.py")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "beta_min" not in result.stdout

@@ -69,7 +69,9 @@ The table below is written by `scripts/results_table.py` from the table of the r
 
 ### Lock run
 
-The lock bench (`benches/lock.py`) picks the band and vctrl from short ring runs at the corner, places the injection pulse a quarter period after A's falling crossing from runs of the feedback and injection paths, and then runs the whole `lobrin_pll` on transistors from a 1 ns phase error with injection on. The loop does not lock yet. In a development run of the same script at tt (band 4, delay code 241, 0.6 us, schematic), the reference-to-feedback offset rings between -3.6 and +3.9 ns at about 2 MHz, and runs with injection off and with the pulse moved by a quarter or half period ring the same way. Pump 2 on vbp moves the ring about ten times less than the loop design assumed, so the loop has almost no damping (see [doc/failures.md](doc/failures.md)). With a 10 kohm resistor in series with C1 (an ideal resistor, development run only) the same run settles with a time constant of about 160 ns. The rows lock_typical, lock_corners and ripple_jitter stand in `signoff/pending`. Supply power in the lock window was 8.7 to 9.1 mW at tt in the development runs (schematic), against the 12 mW limit.
+The lock bench (`benches/lock.py`) reads the preset level from the pump, picks the band nearest 1 GHz at that level and the vctrl for 1 GHz from short ring runs at the corner, places the injection pulse a quarter period after A's falling crossing from runs of the feedback and injection paths, and then runs the whole `lobrin_pll` on transistors from a 1 ns phase error with injection on. It stops with an error when the loop's operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV before the first reference edge, or when vdd_inj is more than 0.3 V below vdd there. Settling runs use KLU and 50 steps a cycle, and only the vectors that the bench reads are saved.
+
+The figures of the lock rows are in the table above. In the development run of the same script at tt (schematic, `signoff sim signoff/lobrin.toml lock --corner tt`), the loop picked band 5 and delay code 184, overshot to +0.4 ns within 60 ns and settled to a worst offset of 9.6 ps over the last 16 reference cycles of a 1.7 us window, with 7.39 mW of supply power. The offset decays slowly because, with injection on, the ring's phase follows the pulses and only pump 1 walks vctrl, which ended 14 mV below the vctrl that the ring runs had predicted for 1 GHz. The clock's time interval error over the same window is 159 ps pp, so quiet_jitter_pp_ps and ripple_jitter_pp_ps are not met, and the pulse sits where it still pushes the ring (see [doc/failures.md](doc/failures.md), injection pair).
 
 ![Lock transient, development run at tt, schematic](doc/plots/lock_transient.png)
 
@@ -77,14 +79,9 @@ The lock bench (`benches/lock.py`) picks the band and vctrl from short ring runs
 
 ### Run times
 
-Measured on this 8-core machine, one ngspice thread a run:
+CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8-core machine with other runs beside it:
 
-| Run | Time |
-|---|---|
-| lock bench, one corner, 0.6 us of loop | about 22 minutes (five such runs side by side) |
-| lock bench, one corner, 1.4 us of loop with a 4 ps step | 61 minutes |
-| block benches at three corners, `-j 8` | 14 minutes |
-| whole CI (`.ci/run`) | not measured yet: the one CI run started in this round was stopped after a bench fault, and the lock bench alone is expected to take about an hour a corner in parallel |
+BENCH_TABLE
 
 ## Use
 

@@ -7,8 +7,14 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Behavioural loop slipped a whole reference cycle at start.** The behavioural divider began at mid-level, so the PFD took t = 0 as a feedback edge and saw a 9 ns error. Fix: the divider's phase starts half a cycle on, so its first rising edge comes 1 ns ahead of the reference as intended.
 - **Behavioural C1 started at 2.7 V.** An `.ic` on vctrl with `uic` left the capacitor to vdd uncharged. Fix: the initial voltage is set on C1 itself.
 - **Ring stopped in the closed loop.** The injection pair steered its tail onto o1n whenever the pulse was low, which loaded cell 1 with an extra third of a tail current for seven cycles in eight. In the first closed-loop run the ring died within 10 ns at band 4. Fix: the off side of the pair drains to vdd, with an off dummy on o1n to keep the two outputs' loads equal.
-- **Closed loop does not settle (open).** With the transistor blocks at tt, band 4 and N = 8, the reference-to-feedback offset rings between -3.6 and +3.9 ns at about 2 MHz and does not decay within 0.6 to 1.4 us of simulation, with injection on or off and with the pulse moved by a quarter or half period. The ring frequency was kicked with pump 2 alone: a 2 ns up pulse moved vbp down by 35 mV but shortened the ring period by only 10 ps (1 %), about a tenth of what the ring gain on vctrl (2.7 GHz/V) gives. With vbn held by the bias, vbp alone barely moves the ring, so the proportional path is about ten times weaker than the loop design assumed and the damping is near 0.1. Attempts: pump ratios set from the vctrl gain (ζ 0.9 estimated, ringing seen), pump units halved with the same ratio (still ringing), injection off (still ringing). Next attempt: a series resistor of about 10 kohm with C1. Development runs at tt with an ideal 10 kohm in series with C1 and 1 pF across vctrl settled with a time constant of about 160 ns, from 3.2 ns to 0.25 ns of offset over 0.4 us, with injection on and off alike, so the loop itself is then damped. This was found too late in the round to run at every corner, so the filter is unchanged here and the next round takes it up with a kit poly resistor.
-- **Lock run too slow.** The whole loop ran at about 3.2 s of CPU a nanosecond. Fix: `bypass` in the lock decks (1.7 times faster) and a 5 ps step.
+- **Closed loop did not settle: pump 2 on vbp alone.** With the transistor blocks at tt, band 4 and N = 8, the reference-to-feedback offset rang between -3.6 and +3.9 ns at about 2 MHz. A 2 ns pump 2 pulse moved vbp by 35 mV but the ring period by only 1 %, because vbn and the tail current stayed put, so the damping was near 0.1. Attempts: pump ratios set from the vctrl gain, pump units halved, injection off, all still ringing. The kick bench (`benches/kick.sp`) now measures it: ζ = 0.01 for this arrangement at tt. Fix, after the two attempts below: pump 2 drives the output of the bias replica, which the amplifier holds at vctrl, so the amplifier carries the pump 2 charge onto vbn. ζ from the kick bench is 1.13 at tt and 1.10 at ff, and 0.57 at ss, which stays pending.
+  - Attempt 1, the replica's load gate on vbp with pump 2 on vbp: ζ = 0.75 at tt with 12 units and 1.0 with 20. The replica and the vbp buffer then form a second path from vbn back to the amplifier input with the opposite sign, which halves the bias loop gain. It fell to 17.6 at ss against the 20 of the bias loop gain row, and 19.0 with the amplifier current raised to the power budget.
+  - Attempt 2, pump 2 into the replica output: ζ = 0.76 at tt with 20 units. The pump needed 32 units (8 in its reference) for ζ near 1. The bias loop gain with the amplifier at six times its reference is 36, 29 and 38 at tt, ss and ff.
+- **Pump sources dead after preset.** During preset the pump units are off, the mirror gate g1 of each pump's source falls to ground, and the loop through XMg1, XMj1 and XMk1 has a second stable state with no current. In a 40 ns kick run the source of pump 2 was still off 20 ns after preset was released. Fix: a long NMOS from vdd to the cascode gate, driven from the mirror gate, which conducts only while the mirror is off.
+- **vbp parted from vctrl by 19 mV.** The cascode gate diodes of both pumps return their current to vbp, and the larger pump 2 reference raised that current to about 7 uA. Fix: the gate current is a sixteenth of each reference, leaving 8 to 10 mV at the three corners.
+- **Loop settled slowly.** With the kick fix in, the tt lock run started 1.05 ns late, overshot to +0.4 ns and came down at about 0.3 ps a nanosecond, with 146 ps left at the end of a 1 us window. With injection on, the ring's phase follows the pulses and the offset decays only as pump 1 walks vctrl. Fix for now: the lock window ends 1.7 us after the first reference edge. A faster integral path is left for the model's bandwidth work.
+- **Lock run too slow.** The whole loop ran at about 3.2 s of CPU a nanosecond, and kept every node (4.3 GB a corner). Fix: `bypass`, KLU and 50 steps a cycle in the loop decks, and only the vectors that the bench reads are saved. The loop now runs at about 1.05 s of CPU a nanosecond at tt.
+- **Multiplier on our own subcircuit.** The vbp buffer in lobrin_bias was an instance of the replica half with `m=2`. ngspice applied it to the kit nfet_01v8 inside only in decks that also multiply nfet_01v8 directly (any deck with lobrin_dly), and never to the lvt loads, so vbp sat at 0.515 V in the top against 0.753 V in the bias bench. Fix: the buffer is drawn at its own widths, and `tests/test_multipliers.py` fails on `m=` or `mult=` on any instance of a `lobrin_*` subcircuit.
 
 ## Ring and bias
 
@@ -25,6 +31,12 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Pump offset from the pass gate.** The widths that the pump uses (upb low, dn high) differed by 7.5 ps at tt. Fix: a 2 um pass-gate PMOS, leaving -0.5 ps at tt.
 - **Slow edge on ref_pfd.** The first driver gave a 106 ps rise with the 10 fF route. Fix: n2/p4 driver, 57 ps.
 - **refbuf bench read a false supply sensitivity.** The reference's crossing was taken at the raised half supply. Fix: measure the reference at its own threshold.
+
+## Injection pair
+
+- **One pulse removed too little of a phase offset.** The pair steered a third of a ring tail to vdd between pulses, so output A saw a 0-to-Iinj step and one pulse removed 0.64 of a small offset at the window centre, 0.42 at the fast end and 0.56 at the slow end (inj bench, tt), against 0.5 at every point. It also drew its tail all the time. Fix: the tail is switched by the pulse and has no idle path, at a quarter of a ring tail. A full and a half ring tail removed more than the whole offset (1.41 and 1.22 at the centre). The least share is now 0.75, 0.62 and 0.78 at tt, ss and ff.
+- **Zero-push point earlier than planned.** A pulse centred a quarter period after A's falling crossing still pushes the ring late, by about 73 ps at the window centre at tt and about 200 ps at the slow end. The pulse position with no push is 9 to 14 % of a period earlier with the new pair. The inj bench measures the share around the position it finds. The lock bench still places the pulse at the planned position, and the detector and the calibration must target the position that pushes nothing, which the injcal bench is to confirm.
+- **Phase rings after a pulse at ss.** Switching the tail kicks vbn, and at ss the ring's phase rings for several cycles after a pulse, about ±7 ps at the centre and ±25 ps at the slow end. The inj bench averages three cycles after skipping 2.5. An RC filter on the tail gate, as in the pulse generator, is the next attempt.
 
 ## Delay and pulse generator
 
