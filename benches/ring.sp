@@ -27,7 +27,7 @@ Xlf vdd vctrl lobrin_lf
 Cvmon vctrl 0 60f $ vmon comparator gates and wire, estimate
 
 * PUMPS
-* The outputs reach vctrl and vbp through 1 ohm. For the window sweep the bench moves them onto the forced
+* The outputs reach vctrl and the bias replica output rep through 1 ohm. For the window sweep the bench moves them onto the forced
 * vctrl or onto vdd/2 by changing these resistors, and reads the currents in the 0 V sources. The first
 * operating point is taken with preset high, as the band search holds it in the top.
 Vmid mid 0 {vdd/2}
