@@ -125,17 +125,17 @@ A review of the first transistor loop found eight more cases, from the circuits,
      - At ss the ring runs of the lock bench count too few edges in the slowest band, the measure fails and the bench stops before the loop runs.
      - high
      - Ring runs of 40 ns, read in Python. A band with fewer than nine edges after 10 ns reads 0 Hz, far from every target.
-     - lock bench at ss.
+     - lock bench at ss, whose ring runs now measure every band.
    * - R14
      - At ff the loop's operating point needed true gmin stepping and started with vdd_inj at 0.03 V and up and dn half high. At tt the first dn pulse was 7.9 ns.
      - high
      - Initial conditions reset the PFD outputs. The bench fails when the operating point of its loop runs needed true gmin stepping, source stepping or a transient operating point, or when vdd_inj starts more than 0.3 V below vdd.
-     - lock bench at every corner.
+     - lock bench at every corner. At ss and ff the operating point still needs true gmin stepping, so the bench stops there and lock_corners is pending.
    * - R15
      - The pump's preset was 3/7 of vdd while the ring and delay benches assumed vdd/2, and the delay span was measured in another band than the loop picks.
      - high
      - One preset level, at the centre of the tuning window, read from the pump by every bench. The span is measured in the band the search picks at N = 6, codes 8 to 247.
-     - dly bench row dly_span, ring bench search margin, lock bench.
+     - dly bench row dly_span (1129, 1249 and 980 ps at tt, ss and ff against 1500, pending), ring bench search margin, lock bench.
    * - R16
      - The injection pair's idle side drained to vdd, Iinj,eff/Iosc was about 0.17, and one pulse removed about 0.2 of a small offset.
      - high
@@ -145,7 +145,7 @@ A review of the first transistor loop found eight more cases, from the circuits,
      - The preset ladder drove C1 through 37.7 kΩ, τ = 0.75 µs, and vctrl was still 71 mV high at the band search's first decision.
      - medium
      - A lower ladder at the window centre, which settles within 1 % before the band search.
-     - cp bench row cp_preset_settle.
+     - cp bench row cp_preset_settle (1.01, 1.31 and 0.74 µs at tt, ss and ff against 1.5).
    * - R18
      - The lock run took about 2 s of CPU a nanosecond and held 4.3 GB a corner, and CI passed its time limit.
      - high

@@ -81,7 +81,19 @@ The figures of the lock rows are in the table above. In the development run of t
 
 CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8-core machine with other runs beside it:
 
-BENCH_TABLE
+| Bench | CPU minutes a corner |
+|---|---|
+| lock | about 38 at tt (2.1 us of loop at 50 steps a cycle); about 5 at ss and ff, where it stops at the operating point |
+| ring | 4.3 to 6.7 |
+| vmon | 2.7 to 8.9 |
+| dly | 6.1 to 6.8 |
+| inj | 3.6 to 3.7 |
+| cp | 1.8 to 3.6 |
+| kick | 2.1 to 2.8 |
+| rail, refbuf, pfd, bias, div, d2c | under 1 each |
+| whole CI (`.ci/run`, 8 cores) | CI_WALL |
+
+The ring and vmon figures were taken on the circuits before the pump 2 change, the others on the circuits as committed.
 
 ## Use
 

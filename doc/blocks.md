@@ -7,9 +7,9 @@ Each analog block is one SPICE subcircuit in `circuits/NAME.sp`, named as in the
 | lobrin_rail | vdd vss vdd_inj | poly resistor and MIM capacitor, feeds refbuf, delay and pulse generator |
 | lobrin_refbuf | vdd_inj vss ref ref_pfd ref_dly | two inverter chains |
 | lobrin_pfd | vdd vss ref fb up upb dn dnb | NAND tri-state PFD, up raises the ring frequency |
-| lobrin_cp | vdd vss up upb dn dnb vctrl vbp vbn band0 band1 band2 div0 div1 preset pd | cp1 into vctrl, cp2 into vbp, preset holds vctrl at its preset level |
+| lobrin_cp | vdd vss up upb dn dnb vctrl vbp vbn p2 band0 band1 band2 div0 div1 preset pd | cp1 into vctrl, cp2 into p2 (the bias replica output), vbp sets the mirror drains, preset holds vctrl at the tuning window centre (0.45 of vdd) |
 | lobrin_lf | vdd vctrl | C1 from vctrl to vdd |
-| lobrin_bias | vdd vss vctrl vbn vbp pd | replica bias, vbp buffers vctrl |
+| lobrin_bias | vdd vss vctrl vbn vbp rep pd | replica bias, vbp buffers vctrl, rep is the replica output that pump 2 drives |
 | lobrin_vmon | vdd vss vctrl vlow vhigh pd | comparators at 15% and 85% of the tuning window |
 | lobrin_ring | vdd vss vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n | three cells, A is o1p |
 | lobrin_inj | vdd vss o1p o1n pulse pulseb vbn inj_en | pulls A (o1p) down while pulse is high |
