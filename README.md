@@ -18,20 +18,37 @@ The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file
 ## Results
 
 <!-- results begin -->
-The table below is written by `scripts/results_table.py` from the table of the run `signoff sim -j 8 signoff/lobrin.toml ring bias cp vmon dly rail refbuf pfd div d2c` at commit 393bc2c. Every figure is from the schematic with estimated wire loads, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`, so `signoff run signoff/lobrin.toml`) in a fresh clone at commit 9d6336a, 2415 s on 8 cores. Every figure is from the schematic with estimated wire loads, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 750, 875 and 1000 MHz each inside a band: least distance to that band's nearer edge, in % of its span | at least 0 | 34.44 | % | ff | 34.44 | 43.26 | met on the schematic |
-| overlap of adjacent bands, in % of the narrower band's span | at least 10 | 65 | % | ss | 65 | 86.48 | met on the schematic |
+| 750, 875 and 1000 MHz each inside a band: least distance to that band's nearer edge, in % of its span | at least 0 |  | % |  |  |  | not measured |
+| overlap of adjacent bands, in % of the narrower band's span | at least 10 |  | % |  |  |  | not measured |
+| injection timing error after calibration, transistors with mismatch | at most 60 |  | ps |  |  |  | not measured |
+| locked on transistors at typical: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 9.64 | ps | tt | 9.64 | 9.64 | met on the schematic |
+| locked on transistors: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 |  | ps |  |  |  | not measured |
+| deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 |  | ps |  |  |  | not measured |
+| the same ripple test, stretch | at most 10 |  | ps |  |  |  | not measured (stretch) |
+| supply power at 1 GHz, locked, transistors | at most 12 | 7.393 | mW | tt | 7.393 | 7.393 | met on the schematic |
+| model against transistors on the response to a reference phase step | at most 20 |  | % |  |  |  | not measured |
+| reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 |  | MHz |  |  |  | not measured |
+| reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 |  | dB |  |  |  | not measured |
+| integrated rms jitter at 1 GHz, 10 kHz to 62.5 MHz, injection on, estimate from the ISF and .noise | at most 8 |  | ps |  |  |  | not measured |
+| the same estimate, stretch | at most 6 |  | ps |  |  |  | not measured (stretch) |
+| lock from power-up with band search and timing calibration, worst of N = 6, 7 and 8 | at most 25 |  | us |  |  |  | not measured |
+| failed checks of the logic bench, the case where calibration can't succeed included | at most 0 |  |  |  |  |  | not measured |
+| unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| violations left after detailed routing of the logic | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | -3 dB corner of the filtered rail vdd_inj, loaded by its DC current | at most 2 | 1.6301 | MHz | ff | 0.90661 | 1.6301 | met on the schematic |
 | attenuation from vdd to vdd_inj at 20 MHz | at least 20 | 22.299 | dB | ff | 22.299 | 27.382 | met on the schematic |
 | DC drop of vdd_inj at the 0.35 mA drawn by refbuf, delay and pulse generator | at most 150 | 124.65 | mV | ss | 87.879 | 124.65 | met on the schematic |
 | reference buffer power at 125 MHz, both chains loaded | at most 0.1 | 0.024577 | mW | tt | 0.024577 | 0.024577 | met on the schematic |
-| narrower of the up and dn pulses at zero phase error, at half supply | at least 150 | 305.17 | ps | ff | 305.17 | 517.95 | met on the schematic |
-| least peak of up, dn, upb and dnb at zero phase error, in % of vdd | at least 95 | 100.97 | % | ss | 100.97 | 101.2 | met on the schematic |
-| error of the up-minus-dn width slope over +-20 and +-100 ps, so no dead zone and the right sign | at most 10 | 3.561 | % | ss | 1.934 | 3.561 | met on the schematic |
-| PFD power at 125 MHz driving the pump | at most 0.1 | 0.075731 | mW | tt | 0.075731 | 0.075731 | met on the schematic |
+| narrower of the up and dn pulses at zero phase error, at half supply | at least 150 | 304.35 | ps | ff | 304.35 | 517.42 | met on the schematic |
+| least peak of up, dn, upb and dnb at zero phase error, in % of vdd | at least 95 | 100.98 | % | ss | 100.98 | 101.21 | met on the schematic |
+| error of the up-minus-dn width slope over +-20 and +-100 ps, so no dead zone and the right sign | at most 10 | 3.6145 | % | ss | 1.9805 | 3.6145 | met on the schematic |
+| PFD power at 125 MHz driving the pump | at most 0.1 | 0.077308 | mW | tt | 0.077308 | 0.077308 | met on the schematic |
 | clk cycles per fb cycle with div1 div0 = 00, over five fb cycles at 1 GHz | at least 6, at most 6 | 6 | cycles | tt | 6 | 6 | met on the schematic |
 | clk cycles per fb cycle with div1 div0 = 01, over five fb cycles at 1 GHz | at least 7, at most 7 | 7 | cycles | tt | 7 | 7 | met on the schematic |
 | clk cycles per fb cycle with div1 div0 = 10, over five fb cycles at 1 GHz | at least 8, at most 8 | 8 | cycles | tt | 8 | 8 | met on the schematic |
@@ -43,28 +60,31 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | duty cycle of the copy that clocks the divider, at 1 GHz | at least 45, at most 55 | 48.93 | % | ff | 48.93 | 50.601 | met on the schematic |
 | supply power of the clk_out buffer at 1 GHz, its 100 fF load included | at most 0.75 | 0.59387 | mW | tt | 0.59387 | 0.59387 | met on the schematic |
 | clock buffer delay change per mV of vdd, so that 20 mV pp stays within the 3 ps output buffer line of the jitter budget | at most 0.15 | 0.31 | ps/mV | ss | 0.179 | 0.31 | missed on the schematic |
-| largest up/dn mismatch of either pump over the tuning window, idle output current removed | at most 5 | 10.29 | % | ss | 6.2528 | 10.29 | missed on the schematic |
-| pump power with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at most 0.25 | 0.19822 | mW | ff | 0.086459 | 0.19822 | met on the schematic |
-| pump 1 net charge per period over I1, with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at least -10, at most 10 | 16.746 | ps | tt | -5.6691 | 16.746 | missed on the schematic |
-| vlow trip point less 15, in points of the tuning window | at least -2, at most 2 | -9.6903 | % | ss | -9.6903 | 0.55877 | missed on the schematic |
-| vhigh trip point less 85, in points of the tuning window | at least -2, at most 2 | 7.9329 | % | ff | -7.6853 | 7.9329 | missed on the schematic |
-| monitor supply power, pumps idle | at most 0.06 | 0.023398 | mW | ff | 0.01489 | 0.023398 | met on the schematic |
-| ring frequency change for 1 % of supply, 20 mV pp at 20 MHz on vdd, vctrl on C1, near 1 GHz | at most 0.06 | 0.2115 | %/% | ss | 0.09772 | 0.2115 | missed on the schematic |
-| least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 | 45.1 | % | tt | 45.1 | 55.4 | met on the schematic |
-| band picked at one temperature extreme holds each target inside its vmon range at the other, least margin in % of span | at least 0 | -14.66 | % | ss | -14.66 | 4.493 | missed on the schematic |
-| target inside the vmon range of the band the search picks (mid-window frequency nearest), in % of span | at least 0 | 20.9 | % | ff | 20.9 | 28.65 | met on the schematic |
-| ring supply power near 1 GHz in the band nearest 1 GHz | at most 4.5 | 4.3087 | mW | tt | 4.3087 | 4.3087 | met on the schematic |
-| replica bias loop gain at 20 MHz, least over vctrl 0.7 to 1.0 V | at least 20 | 21.744 |  | ss | 21.744 | 33.78 | met on the schematic |
-| replica bias supply power at vctrl 0.75 V | at most 1.1 | 1.0246 | mW | tt | 1.0246 | 1.0246 | met on the schematic |
-| pulse delay at code 255 less code 0, band and vctrl for 1 GHz, at every corner because calibration needs it there | at least 1500 | 1374.5 | ps | ff | 1374.5 | 2196.4 | missed on the schematic |
-| delay at code 255, which must end before the reference falls and recharges the ramp | at most 3800 | 3649.2 | ps | ss | 2395.2 | 3649.2 | met on the schematic |
-| largest step between adjacent codes, at every binary carry and both ends, 1 GHz | at most 12 | 8.96 | ps | tt | 5.693 | 8.96 | met on the schematic |
+| largest up/dn mismatch of either pump over the tuning window, idle output current removed | at most 5 | 11.155 | % | ff | 7.3975 | 11.155 | missed on the schematic |
+| pump power with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at most 0.25 | 0.20542 | mW | ff | 0.10652 | 0.20542 | met on the schematic |
+| pump 1 net charge per period over I1, with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at least -10, at most 10 | -32.425 | ps | ss | -32.425 | -2.8907 | missed on the schematic |
+| time for vctrl to settle within 1 % of the preset level from power-up, before the band search | at most 1.5 | 1.3085 | us | ss | 0.74254 | 1.3085 | met on the schematic |
+| vlow trip point less 15, in points of the tuning window | at least -2, at most 2 |  | % |  |  |  | not measured |
+| vhigh trip point less 85, in points of the tuning window | at least -2, at most 2 |  | % |  |  |  | not measured |
+| monitor supply power, pumps idle | at most 0.06 |  | mW |  |  |  | not measured |
+| damping of the loop at N = 8 from the ring's phase step and frequency step after one 0.5 ns up pulse, band nearest 1 GHz at the preset | at least 1 | 0.5692 |  | ss | 0.5692 | 1.127 | missed on the schematic |
+| ring frequency change for 1 % of supply, 20 mV pp at 20 MHz on vdd, vctrl on C1, near 1 GHz | at most 0.06 |  | %/% |  |  |  | not measured |
+| least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 |  | % |  |  |  | not measured |
+| band picked at one temperature extreme holds each target inside its vmon range at the other, least margin in % of span | at least 0 |  | % |  |  |  | not measured |
+| target inside the vmon range of the band the search picks (mid-window frequency nearest), in % of span | at least 0 |  | % |  |  |  | not measured |
+| ring supply power near 1 GHz in the band nearest 1 GHz | at most 4.5 | 5.752 | mW | tt | 5.752 | 5.752 | missed on the schematic |
+| replica bias loop gain at 20 MHz, least over vctrl 0.7 to 1.0 V | at least 20 | 29.252 |  | ss | 29.252 | 37.958 | met on the schematic |
+| replica bias supply power at vctrl 0.75 V | at most 1.1 | 0.98295 | mW | tt | 0.98295 | 0.98295 | met on the schematic |
+| share of a small phase offset that one injection pulse removes, least of the window centre and both ends | at least 0.5 | 0.6152 |  | ss | 0.6152 | 0.776 | met on the schematic |
+| pulse delay at code 247 less code 8, in the band the search picks at N = 6, at every corner because calibration needs it there | at least 1500 | 980.43 | ps | ff | 980.43 | 1249 | missed on the schematic |
+| delay at code 255, which must end before the reference falls and recharges the ramp | at most 3800 | 3070.3 | ps | ss | 1894.9 | 3070.3 | met on the schematic |
+| largest step between adjacent codes, at every binary carry and both ends, 1 GHz | at most 12 | 6.414 | ps | ss | 4.0535 | 6.414 | met on the schematic |
 | 1 when every measured step between adjacent codes is positive | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| peak-to-peak movement of the pulse centre against ref with 20 mV pp at 20 MHz on vdd, code 0 | at most 2 | 4.615 | ps | ff | 2.81 | 4.615 | missed on the schematic |
-| the same at code 255 | at most 2 | 5.365 | ps | ff | 2.45 | 5.365 | missed on the schematic |
-| pulse width at 1 GHz, code 0 | at least 400, at most 600 | 433.42 | ps | ff | 433.42 | 555.4 | met on the schematic |
-| delay power at code 255 with the 125 MHz reference | at most 0.3 | 0.18089 | mW | tt | 0.18089 | 0.18089 | met on the schematic |
-| pulse generator power at 1 GHz, vdd and vdd_inj | at most 0.2 | 0.14439 | mW | tt | 0.14439 | 0.14439 | met on the schematic |
+| peak-to-peak movement of the pulse centre against ref with 20 mV pp at 20 MHz on vdd, code 0 | at most 2 | 2.175 | ps | tt | 1.914 | 2.175 | missed on the schematic |
+| the same at code 255 | at most 2 | 2.63 | ps | ff | 1.745 | 2.63 | missed on the schematic |
+| pulse width at 1 GHz, code 0 | at least 400, at most 600 | 380.28 | ps | ff | 380.28 | 523.14 | missed on the schematic |
+| delay power at code 255 with the 125 MHz reference | at most 0.3 | 0.2503 | mW | tt | 0.2503 | 0.2503 | met on the schematic |
+| pulse generator power at 1 GHz, vdd and vdd_inj | at most 0.2 | 0.20492 | mW | tt | 0.20492 | 0.20492 | missed on the schematic |
 <!-- results end -->
 
 ### Lock run
@@ -75,7 +95,7 @@ The figures of the lock rows are in the table above. In the development run of t
 
 ![Lock transient, development run at tt, schematic](doc/plots/lock_transient.png)
 
-![Ring tuning curves at tt process, schematic with estimated wire loads](doc/plots/ring_tuning.png)
+![Ring tuning curves at tt process, schematic with estimated wire loads, from the ring bench at commit 393bc2c, before the pump 2 change](doc/plots/ring_tuning.png)
 
 ### Run times
 
@@ -91,7 +111,7 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 | cp | 1.8 to 3.6 |
 | kick | 2.1 to 2.8 |
 | rail, refbuf, pfd, bias, div, d2c | under 1 each |
-| whole CI (`.ci/run`, 8 cores) | CI_WALL |
+| whole CI (`.ci/run`, 8 cores) | 40 minutes of wall time (2415 s) at commit 9d6336a |
 
 The ring and vmon figures were taken on the circuits before the pump 2 change, the others on the circuits as committed.
 
