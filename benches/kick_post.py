@@ -47,8 +47,9 @@ def kick(reference, pulsed, ratio=RATIO, pulse=PULSE, settled=SETTLED):
     if frequency_step <= 0:
         raise measure.MeasureError(f"pump 1 moved the ring the wrong way ({frequency_step:.3g} Hz)")
 
-    grid = time_r[(time_r > pulse - 1e-9) & (time_r < pulse + 5e-9)]
-    extra = np.interp(grid, time_p, wave_p["i"]) - wave_r["i"][(time_r > pulse - 1e-9) & (time_r < pulse + 5e-9)]
+    near = (time_r > pulse - 1e-9) & (time_r < pulse + 5e-9)
+    grid = time_r[near]
+    extra = np.interp(grid, time_p, wave_p["i"]) - wave_r["i"][near]
     charge = abs(float(np.sum((extra[1:] + extra[:-1]) / 2 * np.diff(grid))))
     # plateau of the driven pulse, so the switch spikes at its edges do not count
     middle = (grid > pulse + 0.2e-9) & (grid < pulse + 0.4e-9)
@@ -66,10 +67,11 @@ def kick(reference, pulsed, ratio=RATIO, pulse=PULSE, settled=SETTLED):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = kick(ring_edges(folder / "kick_ref.txt"), ring_edges(folder / "kick_pulse.txt"))
-        time, wave = measure.read_wrdata(folder / "kick_ref.txt", COLUMNS)
-        start = time < PULSE
-        part = np.max(np.abs(wave["vbp"][start & (time > 10e-9)] - wave["vctrl"][start & (time > 10e-9)]))
+        reference = ring_edges(folder / "kick_ref.txt")
+        figures = kick(reference, ring_edges(folder / "kick_pulse.txt"))
+        time, wave, _ = reference
+        before = (time > 10e-9) & (time < PULSE)
+        part = np.max(np.abs(wave["vbp"][before] - wave["vctrl"][before]))
     except measure.MeasureError as failure:
         print(f"kick post failed: {failure}", file=sys.stderr)
         return 1

@@ -61,7 +61,7 @@ Cwd1n d1n vss 2f $ wire, estimate
 xr1a vss x1 vss gn_a lobrin_cp_unit k=1
 xr1b vss x1 vss gn_b lobrin_cp_unit k=1
 xr1n vss x1 vss gn_n lobrin_cp_unit k=1
-XMk1 pm1 g1 x1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, saturated with 0.2 V across it
+XMk1 pm1 g1 x1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, in triode with a few tens of mV across it, since pm1 sits about 1.1 V below vdd
 XMj1 g1 g1 vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of XMk1 at a quarter of its current
 XMg1 g1 pm1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixteenth of the reference, since its current flows into vbp
 * Without XMz1 the mirror keeps the zero-current state it holds during preset, with g1 at ground.
