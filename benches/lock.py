@@ -218,7 +218,7 @@ def choose_code(path, period, probes, centre, pfd):
 
 # CLOSED LOOP
 
-def loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start):
+def loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start, guess="", guess_run=False):
     edge = "60p"
     ripple = "" if ripple_start is None else f"Vripple vdd vdd_dc sin(0 10m 20meg {ripple_start})\n"
     supply = "Vdd vdd_dc 0 {vdd}\n" + (ripple or "Vtie vdd vdd_dc 0\n")
@@ -234,18 +234,61 @@ def loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start):
     start = (f".ic v(xpll.vctrl)={vctrl} v(xpll.o1p)={{vdd}} v(xpll.o1n)={{vdd-0.6}}"
              " v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={vdd} v(xpll.dnb)={vdd}\n")
     probes = "v(ref) v(xpll.ref_pfd) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.vbp) v(xpll.vdd_inj) i(Vdd) v(vdd)"
-    control = (".options klu bypass=1\n"
-               f".save {probes}\n"
-               ".control\nset num_threads=1\noption method=trap\n"
-               f"tran {STEP} {stop} 0 {STEP}\n"
-               f"wrdata loop.dat {probes}\n"
-               ".endc\n.end\n")
-    return corner.preamble("Lobrin loop") + supply + reference + controls + top + start + control
+    if guess_run:
+        # bypass sends the gmin steps at ff onto a point with every gate at mid-rail
+        control = (".options klu\n.control\nset num_threads=1\nset wr_vecnames\n"
+                   f"tran {STEP} 40p 0 {STEP}\nwrdata guess.dat all\n.endc\n.end\n")
+    else:
+        control = (".options klu bypass=1\n"
+                   f".save {probes}\n"
+                   ".control\nset num_threads=1\noption method=trap\n"
+                   f"tran {STEP} {stop} 0 {STEP}\n"
+                   f"wrdata loop.dat {probes}\n"
+                   ".endc\n.end\n")
+    return corner.preamble("Lobrin loop") + supply + reference + controls + top + start + guess + control
 
 
-def first_feedback_edge(corner, band, vctrl, code):
+def operating_guess(corner, band, vctrl, code):
+    """Every node of the top at a first operating point, as .nodeset lines for the loop runs.
+
+    From ngspice's zero start the loop's operating point needs true gmin stepping at ss and ff.
+    This run may use it. Its point must be the physical one, and the loop runs that start from
+    it must then converge without any stepping.
+    """
+    deck = loop_deck(corner, band, vctrl, code, first_edge=1, stop="40p", ripple_start=None, guess_run=True)
+    corner.run("guess", deck)
+    names, values = read_first_row(corner.folder / "guess.dat")
+    point = dict(zip(names, values))
+    for node in ("xpll.vdd_inj", "xpll.up", "xpll.dn", "xpll.vbp", "xpll.vctrl"):
+        if node not in point:
+            raise BenchError(f"guess run: {node} was not written")
+    if point["xpll.vdd_inj"] < corner.vdd - RAIL_DROP:
+        raise BenchError(f"guess run: vdd_inj is {point['xpll.vdd_inj']:.3f} V")
+    if max(point["xpll.up"], point["xpll.dn"]) > 0.1 * corner.vdd:
+        raise BenchError("guess run: the PFD is not reset")
+    return "".join(f".nodeset v({name})={value:.6g}\n" for name, value in point.items()
+                   if name.startswith("xpll.") and "#" not in name)
+
+
+def read_first_row(path):
+    """Vector names and first values of an ngspice wrdata file with a time column before every vector."""
+    try:
+        lines = Path(path).read_text().splitlines()
+        header, row = lines[0].split(), lines[1].split()
+    except (OSError, IndexError) as missing:
+        raise BenchError(f"{path} is missing or empty") from missing
+    if len(header) != len(row) or len(header) % 2:
+        raise BenchError(f"{path}: header and first row do not pair up")
+    try:
+        values = [float(row[k]) for k in range(1, len(row), 2)]
+    except ValueError as garbled:
+        raise BenchError(f"{path}: {garbled}") from garbled
+    return header[1::2], values
+
+
+def first_feedback_edge(corner, band, vctrl, code, guess):
     """Feedback's first rising edge with the reference held low, so the real run can place its own."""
-    deck = loop_deck(corner, band, vctrl, code, first_edge=1, stop="20n", ripple_start=None)
+    deck = loop_deck(corner, band, vctrl, code, first_edge=1, stop="20n", ripple_start=None, guess=guess)
     deck = deck.replace("wrdata loop.dat", "wrdata first.dat")
     corner.run("first", deck, physical_start=True)
     time, wave = measure.read_wrdata(corner.folder / "first.dat", WAVES)
@@ -296,12 +339,14 @@ def main():
                  + " ".join(f"{at_preset[(b, level)] / 1e6:.0f}" for b in range(8)))
 
     # the pulse generator's and refbuf's delay are the same in both runs, so the first fb edge is exact
-    fb_edge = first_feedback_edge(corner, band, vctrl, code)
+    guess = operating_guess(corner, band, vctrl, code)
+    fb_edge = first_feedback_edge(corner, band, vctrl, code, guess)
     first_edge = fb_edge + PHASE_ERROR - pfd
     window_end = first_edge + SETTLE
     ripple_start = window_end
     stop = ripple_start + RIPPLE
-    corner.run("loop", loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start), physical_start=True)
+    corner.run("loop", loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start, guess=guess),
+               physical_start=True)
 
     time, wave = measure.read_wrdata(corner.folder / "loop.dat", WAVES)
     half = corner.vdd / 2

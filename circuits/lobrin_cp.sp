@@ -86,8 +86,8 @@ XMs2n s2n son2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 p
 xr2a vss x2 r2n gn_a lobrin_cp_unit k=8
 xr2n vss x2 r2n gn_n lobrin_cp_unit k=1
 XMk2 pm2 g2 x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice XMk1 for up to twice the current
-XMj2 g2 g2 vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of XMk2
-XMg2 g2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixteenth of XMd2, as XMg1
+XMj2 g2 g2 vbp vss sky130_fd_pr__nfet_01v8 L=0.6 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its gate sits as far above vbp as XMk2 sits above x2 at the small XMg2 current
+XMg2 g2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixty-fourth of XMd2, because its current flows into vbp
 XMz2 vdd pm2 g2 vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up, as XMz1
 XMr2n r2n vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the sink switch
 XMr2p q2 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ quarter of the source switch

@@ -76,3 +76,20 @@ def test_start_check_fails_with_the_rail_off():
 def test_hard_start_is_recognised_in_an_ngspice_log():
     assert lock.HARD_START.search("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n")
     assert not lock.HARD_START.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_first_row_pairs_names_with_values(tmp_path):
+    path = tmp_path / "guess.dat"
+    path.write_text("time xpll.vbp time xpll.vdd_inj\n 0 0.75 0 1.7\n 2e-11 0.76 2e-11 1.69\n")
+    names, values = lock.read_first_row(path)
+    assert names == ["xpll.vbp", "xpll.vdd_inj"]
+    assert values == [0.75, 1.7]
+
+
+@pytest.mark.parametrize("text", ["", "time a time b\n 0 1 0\n", "time a\n 0 x\n"])
+def test_garbled_or_missing_guess_fails(tmp_path, text):
+    path = tmp_path / "guess.dat"
+    if text:
+        path.write_text(text)
+    with pytest.raises(lock.BenchError):
+        lock.read_first_row(path)

@@ -13,7 +13,8 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Pump sources dead after preset.** During preset the pump units are off, the mirror gate g1 of each pump's source falls to ground, and the loop through XMg1, XMj1 and XMk1 has a second stable state with no current. In a 40 ns kick run the source of pump 2 was still off 20 ns after preset was released. Fix: a long NMOS from vdd to the cascode gate, driven from the mirror gate, which conducts only while the mirror is off.
 - **vbp parted from vctrl by 19 mV.** The cascode gate diodes of both pumps return their current to vbp, and the larger pump 2 reference raised that current to about 7 uA. Fix: the gate current is a sixteenth of each reference, leaving 8 to 10 mV at the three corners.
 - **Loop settled slowly.** With the kick fix in, the tt lock run started 1.05 ns late, overshot to +0.4 ns and came down at about 0.3 ps a nanosecond, with 146 ps left at the end of a 1 us window. With injection on, the ring's phase follows the pulses and the offset decays only as pump 1 walks vctrl. Fix for now: the lock window ends 1.7 us after the first reference edge. A faster integral path is left for the model's bandwidth work.
-- **Operating point of the loop at ss and ff (open).** The lock bench's loop deck needs true gmin stepping at ss and ff, and the point it then finds has vdd_inj near 0.04 V and vbn in a low state, so the bench stops there as it must. Initial conditions on vdd_inj, vbp, the replica output and all six ring outputs gave dynamic gmin stepping at ss, but forced vbp to vctrl at the start, so the start check read nothing, and the ring's start-up then moved vbp by up to 0.2 V before the first reference edge. Without the pump start-up devices the tt operating point needs true gmin stepping too. Next attempt: initial conditions for the whole bias from an operating point of the bias alone at the loop's vctrl.
+- **Operating point of the loop at ss and ff.** From ngspice's zero start the lock bench's loop deck needed true gmin stepping at ss and ff, and the point it found had every gate of the logic blocks near mid-rail, 0.1 A from the supply and vdd_inj near 0.04 V. Attempts: initial conditions on vdd_inj, vbp, the replica output and all six ring outputs gave dynamic gmin stepping at ss but forced vbp at the start, and ff still needed true gmin stepping. Node sets on vdd_inj and the bias alone, `rshunt`, source stepping, and initial conditions on every net between the blocks did not converge at ff. With `bypass` off the gmin steps reach the physical point at ff. Fix: a first 40 ps run without `bypass` finds the point, is checked for a charged vdd_inj and a reset PFD, and gives every node of the top as a `.nodeset` to the loop runs, whose own operating point then converges with no stepping at every corner. The loop runs still fail on true gmin or source stepping.
+- **vbp parted from vctrl by 12.4 mV at ff.** With the loop's operating point found at ff, the start check read 12.4 mV against 10 mV. The pump 2 cascode gate current gave 9.7 mV of it. A buffer twice the replica took the part to 4.4 mV but raised the bias power to 1.21 mW at tt, against 1.1. Cutting both gate currents to a sixty-fourth moved the pump offset at tt from -13 to -55 ps. Fix: the pump 2 gate current alone is a sixty-fourth of its reference, with the diode at four times its length so the cascode gate keeps its height, which leaves 3.4 mV at ss and 4.4 mV at ff in the loop deck.
 - **Window sweeps land on false DC points (open).** Since the pump start-up devices went in, the DC sweeps that find the tuning window in the ring and vmon benches read pump 1 currents of 0.4 to 13 mA at single points, where a few uA flow. The window then comes out at 0.70 to 0.83 V at tt, and every ring figure taken over it (band_overlap, ring_mid_overlap, ring_search_margin, ring_temp_hold) is not trusted. At ss both benches stop on an overflow in the kit's resistor model in the idle preset ladder, whose nodes float while preset is low. Next attempts: a DC path for the ladder while it is idle, and sweeps that step from the previous point's solution.
 - **Lock run too slow.** The whole loop ran at about 3.2 s of CPU a nanosecond, and kept every node (4.3 GB a corner). Fix: `bypass`, KLU and 50 steps a cycle in the loop decks, and only the vectors that the bench reads are saved. The loop now runs at about 1.05 s of CPU a nanosecond at tt.
 - **Multiplier on our own subcircuit.** The vbp buffer in lobrin_bias was an instance of the replica half with `m=2`. ngspice applied it to the kit nfet_01v8 inside only in decks that also multiply nfet_01v8 directly (any deck with lobrin_dly), and never to the lvt loads, so vbp sat at 0.515 V in the top against 0.753 V in the bias bench. Fix: the buffer is drawn at its own widths, and `tests/test_multipliers.py` fails on `m=` or `mult=` on any instance of a `lobrin_*` subcircuit.
