@@ -64,6 +64,9 @@ Vforce vforce 0 {vhold}
 Rforce vforce vctrl 1
 .ic v(vctrl)={vhold}
 .nodeset v(vctrl)={vhold}
+* The kit's poly resistor model lets the idle preset ladder converge far outside the rails, which drives
+* mA into vctrl through the off preset switch, so every solve starts with the ladder at the supply.
+.nodeset v(xcp.l1)={vdd} v(xcp.l2)={vdd} v(xcp.tap)={vdd} v(xcp.l4)={vdd} v(xcp.l5)={vdd} v(xcp.lb)={vdd}
 
 .control
 set num_threads=1

@@ -8,6 +8,9 @@ import numpy as np
 
 HOLD = 0.9
 RING_CELLS = 3
+LADDER_TOLERANCE = 0.01   # V, idle preset tap against the supply
+SETTLE_REL = 1e-3         # last step of a level against its value
+SETTLE_FLOOR = 1e-10      # A, added to the settling limit
 
 
 class WindowError(ValueError):
@@ -29,7 +32,7 @@ def _load(path):
 
 
 def read_sweep(path):
-    """Read a wrdata file of i(vring), i(vam1) and i(vam2) against vctrl.
+    """Read a wrdata file of i(vring), i(vam1) and i(vam2) against vctrl from a DC sweep.
 
     Returns vctrl (increasing), the tail current of one ring cell, and the currents
     out of pump 1 and pump 2.
@@ -43,6 +46,72 @@ def read_sweep(path):
     if np.any(np.diff(vctrl) <= 0):
         raise WindowError(f"{path}: vctrl is not monotonic")
     return vctrl, -data[:, 1] / RING_CELLS, data[:, 3], data[:, 5]
+
+
+def check_idle_ladder(vctrl, tap, supply, tolerance=LADDER_TOLERANCE):
+    """Fail on a sample where the idle preset ladder has left the supply.
+
+    The ladder carries no current while preset is low, so its tap sits at the supply. A tap anywhere
+    else marks a false operating point, whose pump currents are not the pump's.
+    """
+    away = np.abs(np.asarray(tap, dtype=float) - supply)
+    worst = int(np.argmax(away))
+    if not away[worst] <= tolerance:
+        raise WindowError(f"false operating point at {vctrl[worst]:.3f} V: "
+                          f"the idle preset tap sits at {tap[worst]:.3f} V")
+
+
+def settled_levels(data, watch, level=1, rel=SETTLE_REL, floor=SETTLE_FLOOR):
+    """The last row of each flat level of column level in a slow transient, time in column 0.
+
+    A level needs three samples or more, and over its last step every column in watch must move
+    by no more than rel of its value plus floor, or the level has not settled and the record fails.
+    Levels must rise.
+    """
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[0] < 3 or not np.all(np.isfinite(data)):
+        raise WindowError("a level record needs three finite rows or more")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise WindowError("time does not increase")
+    flat = np.abs(np.diff(data[:, level])) < 1e-9
+    ends = []
+    start = 0
+    for index in range(len(data)):
+        if index < len(flat) and flat[index]:
+            continue
+        if index - start >= 2:
+            ends.append((start, index))
+        start = index + 1
+    if len(ends) < 2:
+        raise WindowError("fewer than two levels")
+    rows = []
+    for first, last in ends:
+        before, after = data[last - 1], data[last]
+        for column in watch:
+            if abs(after[column] - before[column]) > rel * abs(after[column]) + floor:
+                raise WindowError(f"the level at {after[level]:.3f} V has not settled")
+        rows.append(after)
+    rows = np.array(rows)
+    if np.any(np.diff(rows[:, level]) <= 0):
+        raise WindowError("the levels do not rise")
+    return rows
+
+
+def read_levels(path, supply):
+    """Read a slow transient of the forced vctrl, i(vdd), i(vam1), i(vam2) and the ladder tap.
+
+    Every sample must have the idle ladder at the supply. Returns vctrl at each settled level,
+    the tail current of one ring cell, and the currents out of pump 1 and pump 2, as read_sweep.
+    """
+    data = _load(path)
+    if data.shape[1] != 6:
+        raise WindowError(f"{path}: expected 6 columns, found {data.shape[1]}")
+    try:
+        check_idle_ladder(data[:, 1], data[:, 5], supply)
+        rows = settled_levels(data, watch=(3, 4))
+    except WindowError as error:
+        raise WindowError(f"{path}: {error}") from error
+    return rows[:, 1], -rows[:, 2] / RING_CELLS, rows[:, 3], rows[:, 4]
 
 
 def read_first(path):
@@ -109,19 +178,20 @@ def worst_mismatch(vctrl, up, dn, low, high):
 
 # REPORT
 
-def pump_window(folder, centre):
+def pump_window(folder, centre, reader=read_sweep):
     """Tuning window around centre from the six sweeps that the cp and vmon benches write.
 
     The window is where every pump current holds 90% of the current it gives with its output
-    held at a comfortable level. Returns vctrl, the ring tail current, the four pump currents
+    held at a comfortable level. reader takes a path and returns what read_sweep returns; the vmon
+    bench's records need read_levels. Returns vctrl, the ring tail current, the four pump currents
     with their outputs on vctrl, and (low, high, low_found, high_found) as hold_window gives them.
     """
     sweeps = {}
     for name in ("off", "up", "dn", "off_held", "up_held", "dn_held"):
-        sweeps[name] = read_sweep(os.path.join(folder, f"cp_{name}.txt"))
+        sweeps[name] = reader(os.path.join(folder, f"cp_{name}.txt"))
     vctrl = sweeps["up"][0]
     for name, sweep in sweeps.items():
-        if sweep[0].shape != vctrl.shape or np.any(sweep[0] != vctrl):
+        if sweep[0].shape != vctrl.shape or np.any(np.abs(sweep[0] - vctrl) > 1e-6):
             raise WindowError(f"the {name} sweep differs in vctrl")
 
     # The idle output current is taken off both directions. Pump 1 sinks on up, so up1 reads negative.

@@ -18,8 +18,8 @@ Rtemp tsense 0 1k
 
 * CONTROL VOLTAGE
 * For the ripple run vctrl is set through 100 kohm onto C1, which is 2 us against the 50 ns ripple period, so vctrl
-* follows vdd as in the loop. For the sweeps Rc is 1 ohm and vctrl steps through nine levels 6 ns apart.
-Vc vcs 0 dc 0.8 pwl(0n 0.45 5.9n 0.45 6n 0.55 11.9n 0.55 12n 0.65 17.9n 0.65 18n 0.75 23.9n 0.75 24n 0.85 29.9n 0.85 30n 0.95 35.9n 0.95 36n 1.05 41.9n 1.05 42n 1.15 47.9n 1.15 48n 1.25 53.9n 1.25)
+* follows vdd as in the loop. For the sweeps Rc is 1 ohm and the control section steps vctrl through levels.
+Vc vcs 0 dc 0.8 pwl(0 0.45 1 0.45)
 Rc vcs vctrl 100k
 Xlf vdd vctrl lobrin_lf
 * lobrin_vmon is replaced by the gate load of its two comparators, because its resistor ladder triples the CPU time
@@ -44,6 +44,12 @@ Rp2a q2 rep 1
 Rp2f q2 vcs 1e9
 Rp2m q2 mid 1e9
 
+* IDLE PRESET LADDER
+* Every operating point here is solved from a cold start, and the kit's poly resistor model lets the
+* idle ladder converge far outside the rails, which drives mA into vctrl through the off preset switch.
+* Each solve therefore starts with the ladder at the supply, where it sits while preset is low.
+.nodeset v(xcp.l1)={vdd} v(xcp.l2)={vdd} v(xcp.tap)={vdd} v(xcp.l4)={vdd} v(xcp.l5)={vdd} v(xcp.lb)={vdd}
+
 * BIAS AND RING
 * The ring tail gates hang on vbn through 1 ohm, so the window sweep can switch the ring off and keep the bias running.
 Xbias vdd 0 vctrl vbn vbp rep pd lobrin_bias
@@ -66,8 +72,9 @@ Cdet3n o3n 0 2f $ detector latch input, estimate
 .ic v(o1p)=1.6 v(o1n)=1.0
 
 * START-UP KICK
-* 20 fC into o1p at the start of every step restarts a ring that stopped on the step before.
-Ikick o1p 0 pwl(0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 12.1n 0 12.15n 200u 12.25n 200u 12.3n 0 18.1n 0 18.15n 200u 18.25n 200u 18.3n 0 24.1n 0 24.15n 200u 24.25n 200u 24.3n 0 30.1n 0 30.15n 200u 30.25n 200u 30.3n 0 36.1n 0 36.15n 200u 36.25n 200u 36.3n 0 42.1n 0 42.15n 200u 42.25n 200u 42.3n 0 48.1n 0 48.15n 200u 48.25n 200u 48.3n 0)
+* 20 fC into o1p at the start of every step restarts a ring that stopped on the step before. The control
+* section sets it with the steps.
+Ikick o1p 0 pwl(0 0 1 0)
 
 .control
 set num_threads=1
@@ -83,41 +90,62 @@ let preset_v = v(vctrl)
 echo "preset_v = $&preset_v"
 wrdata ring_preset.txt v(vctrl)
 set preset = $&preset_v
+let vsupply = v(vdd)
+set supply = $&vsupply
+let top = 0.425 + 0.025*floor((vsupply - 0.525)/0.025 + 1e-6)
+set window_top = $&top
 alter Vpre dc=0
 
 * WINDOW SWEEP
-* Each pump side is swept with its output on the forced vctrl and again on vdd/2. The sweep starts one
-* step below the lowest vctrl level, since a window edge lower down fails the bench in any case.
+* Each pump side steps vctrl with its output on the forced vctrl and again on vdd/2, from just below the
+* lowest vctrl level to about 0.1 V under the supply, in 25 mV levels of 10 ms, and the post takes the
+* end of each level. This is a slow transient rather than a DC sweep, because every DC point here is
+* a cold operating point, which costs ten times as long. The pump mirror gates settle with time
+* constants up to about 1.5 ms below the low edge, and the post fails a level that has not settled.
+* Gear integration keeps the long steps free of ringing.
+option method=gear
+set levels = ( )
+let k = 0
+while 0.425 + 0.025*k < top + 1e-6
+  let level = 0.425 + 0.025*k
+  let t0 = k*10m
+  let t1 = t0 + 9.9m
+  set levels = ( $levels $&t0 $&level $&t1 $&level )
+  let k = k + 1
+end
+let stop = k*10m
+set window_stop = $&stop
+alter @vc[pwl] = [ $levels ]
+alter @ikick[pwl] = [ 0 0 1 0 ]
 alter Rc = 1
 alter Rvbn = 1e9
 alter Rtail = 1
 alter Rp2a = 1e9
 alter Rp2f = 1
-op
-let vsupply = v(vdd)
-set supply = $&vsupply
 alter Vup dc=$supply
 alter Vupb dc=0
-dc Vc 0.425 1.6 0.025
-wrdata ring_window_sink_at.txt i(Vp1) i(Vp2)
+save v(vcs) i(Vp1) i(Vp2) v(xcp.tap)
+tran 100u $window_stop 0 2m
+wrdata ring_window_sink_at.txt v(vcs) i(Vp1) i(Vp2) v(xcp.tap)
 alter Rp1a = 1e9
 alter Rp1m = 1
 alter Rp2f = 1e9
 alter Rp2m = 1
-dc Vc 0.425 1.6 0.025
-wrdata ring_window_sink_mid.txt i(Vp1) i(Vp2)
+tran 100u $window_stop 0 2m
+wrdata ring_window_sink_mid.txt v(vcs) i(Vp1) i(Vp2) v(xcp.tap)
 alter Vup dc=0
 alter Vupb dc=$supply
 alter Vdn dc=$supply
 alter Vdnb dc=0
-dc Vc 0.425 1.6 0.025
-wrdata ring_window_source_mid.txt i(Vp1) i(Vp2)
+tran 100u $window_stop 0 2m
+wrdata ring_window_source_mid.txt v(vcs) i(Vp1) i(Vp2) v(xcp.tap)
 alter Rp1a = 1
 alter Rp1m = 1e9
 alter Rp2f = 1
 alter Rp2m = 1e9
-dc Vc 0.425 1.6 0.025
-wrdata ring_window_source_at.txt i(Vp1) i(Vp2)
+tran 100u $window_stop 0 2m
+wrdata ring_window_source_at.txt v(vcs) i(Vp1) i(Vp2) v(xcp.tap)
+option method=trap
 
 * LOOP AS IN THE TOP
 alter Vdn dc=0
@@ -148,11 +176,12 @@ destroy all
 * At the corner temperature every band steps through the nine vctrl levels, 0.45 to 1.25 V, 6 ns each.
 * At the other extremes every band first runs only the two levels either side of the preset level, which
 * is all that the band search reads. The two bands nearest each target at one extreme then run their
-* other levels at the opposite extreme, for the temperature hold. For the ripple run the point nearest
-* 1 GHz at the corner temperature is kept, on the levels either side of the preset level. KLU is not used,
-* because at ss and -40 C its first iterations overflow a kit resistor expression, and ngspice reports that
-* as an error even though gmin stepping then finds the operating point.
+* other levels at the opposite extreme, for the temperature hold. A band that still runs at 1.25 V is
+* listed in extend, as (temperature + 100)*10 + band, for the further levels below. For the ripple run
+* the point nearest 1 GHz at the corner temperature is kept, on the levels either side of the preset level.
+* Every run also writes the idle ladder tap against the supply, for the same check as the window sweep.
 set appendwrite
+set extend = ( )
 set best_error = 1e12
 set best_band = 0
 set best_vc = 0.8
@@ -166,7 +195,9 @@ set cold = ( )
 set hot = ( )
 set first = 1
 alter Rc = 1
-save v(o1p) v(o1n) v(vcs)
+alter @vc[pwl] = [ 0n 0.45 5.9n 0.45 6n 0.55 11.9n 0.55 12n 0.65 17.9n 0.65 18n 0.75 23.9n 0.75 24n 0.85 29.9n 0.85 30n 0.95 35.9n 0.95 36n 1.05 41.9n 1.05 42n 1.15 47.9n 1.15 48n 1.25 53.9n 1.25 ]
+alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 12.1n 0 12.15n 200u 12.25n 200u 12.3n 0 18.1n 0 18.15n 200u 18.25n 200u 18.3n 0 24.1n 0 24.15n 200u 24.25n 200u 24.3n 0 30.1n 0 30.15n 200u 30.25n 200u 30.3n 0 36.1n 0 36.15n 200u 36.25n 200u 36.3n 0 42.1n 0 42.15n 200u 42.25n 200u 42.3n 0 48.1n 0 48.15n 200u 48.25n 200u 48.3n 0 ]
+save v(o1p) v(o1n) v(vcs) v(xcp.tap) v(vdd)
 foreach t $temps
   option temp=$t
   if $first = 0
@@ -191,7 +222,8 @@ foreach t $temps
     let diff = v(o1p) - v(o1n)
     let tempc = 0*time + $t
     let bandc = 0*time + $band
-    wrdata ring_sweep.txt diff v(vcs) tempc bandc
+    let ladder = v(xcp.tap) - v(vdd)
+    wrdata ring_sweep.txt diff v(vcs) tempc bandc ladder
 
     * levels either side of the preset, and the one nearest 1 GHz
     let at_preset = vector(2)
@@ -223,6 +255,18 @@ foreach t $temps
             set best_vc = $&level
           end
         end
+      end
+    end
+    if $first = 1
+      let t0 = 8*6n + 1.5n
+      let t1 = 8*6n + 5.9n
+      let tr1 = 0
+      let tr2 = 0
+      meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
+      meas tran tr2 when diff=0 rise=2 from=$&t0 to=$&t1 > /dev/null
+      if tr2 > tr1
+        let key = ($t + 100)*10 + $band
+        set extend = ( $extend $&key )
       end
     end
     let share = ($preset - 0.45 - 0.1*below)/0.1
@@ -301,6 +345,8 @@ foreach step 0 1 2 3 4 5 6 7 8
 end
 let stop = slot*6n
 set others_stop = $&stop
+let last = slot - 1
+set last_slot = $&last
 alter @vc[pwl] = [ $others ]
 alter @ikick[pwl] = [ 0 0 $kicks ]
 foreach t -40 125
@@ -325,7 +371,68 @@ foreach t -40 125
     let diff = v(o1p) - v(o1n)
     let tempc = 0*time + $t
     let bandc = 0*time + $band
-    wrdata ring_sweep.txt diff v(vcs) tempc bandc
+    let ladder = v(xcp.tap) - v(vdd)
+    wrdata ring_sweep.txt diff v(vcs) tempc bandc ladder
+    let t0 = $last_slot*6n + 1.5n
+    let t1 = $last_slot*6n + 5.9n
+    let tr1 = 0
+    let tr2 = 0
+    meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
+    meas tran tr2 when diff=0 rise=2 from=$&t0 to=$&t1 > /dev/null
+    if tr2 > tr1
+      let key = ($t + 100)*10 + $band
+      set extend = ( $extend $&key )
+    end
+    destroy all
+  end
+end
+
+* FURTHER LEVELS
+* Levels above 1.25 V go on two at a time, while the ring still runs at the last one and until a level
+* reaches the top of the window sweep.
+foreach key $extend
+  let k = $key
+  let tk = floor(k/10) - 100
+  let band = k - 10*floor(k/10)
+  set t = $&tk
+  set band = $&band
+  option temp=$t
+  let bit0 = $supply*(band - 2*floor(band/2))
+  let bit1 = $supply*(floor(band/2) - 2*floor(band/4))
+  let bit2 = $supply*floor(band/4)
+  alter Vb0 dc=$&bit0
+  alter Vb1 dc=$&bit1
+  alter Vb2 dc=$&bit2
+  set next = 1.35
+  set running = 1
+  while $running = 1 and $next < $window_top + 0.1 - 1e-6
+    if $next < $window_top
+      let second = $next + 0.1
+      alter @vc[pwl] = [ 0 $next 5.9n $next 6n $&second 11.9n $&second ]
+      alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 ]
+      set last_slot = 1
+      tran 20p 12n
+    else
+      alter @vc[pwl] = [ 0 $next 1 $next ]
+      alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 ]
+      set last_slot = 0
+      tran 20p 6n
+    end
+    let diff = v(o1p) - v(o1n)
+    let tempc = 0*time + $t
+    let bandc = 0*time + $band
+    let ladder = v(xcp.tap) - v(vdd)
+    wrdata ring_sweep.txt diff v(vcs) tempc bandc ladder
+    let t0 = $last_slot*6n + 1.5n
+    let t1 = $last_slot*6n + 5.9n
+    let tr1 = 0
+    let tr2 = 0
+    meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
+    meas tran tr2 when diff=0 rise=2 from=$&t0 to=$&t1 > /dev/null
+    let still = (tr2 gt tr1) ? 1 : 0
+    set running = $&still
+    let after = $next + 0.2
+    set next = $&after
     destroy all
   end
 end
@@ -345,10 +452,11 @@ alter Rc = 100k
 alter @vc[pwl] = [ 0 $best_vc 1 $best_vc ]
 alter @ikick[pwl] = [ 0 0 1 0 ]
 alter @vdd[sin] = [ $supply 0.01 20meg ]
-save v(o1p) v(o1n) i(vring)
+save v(o1p) v(o1n) i(vring) v(xcp.tap) v(vdd)
 tran 20p 120n
 let diff = v(o1p) - v(o1n)
-wrdata ring_ripple.txt diff
+let ladder = v(xcp.tap) - v(vdd)
+wrdata ring_ripple.txt diff ladder
 meas tran ring_current avg i(vring) from=20n to=120n > /dev/null
 let ring_power_mw = ring_current * $supply * 1e3
 echo "ring_power_mw = $&ring_power_mw"

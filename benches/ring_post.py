@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from cpwindow import LADDER_TOLERANCE, WindowError, check_idle_ladder, settled_levels
+
 TARGETS_MHZ = (750.0, 875.0, 1000.0)
 HELD_SHARE = 0.9          # pump current kept at a window edge
 MONITOR_LOW = 0.15        # vmon thresholds, share of the window
@@ -115,14 +117,24 @@ def read_columns(path):
     return np.array(rows)
 
 
+def check_ladder_offset(time, offset, tolerance=LADDER_TOLERANCE):
+    """Fail where the idle preset tap departs from the supply during a run (offset = tap - vdd)."""
+    away = np.abs(np.asarray(offset, dtype=float))
+    worst = int(np.argmax(away))
+    if not away[worst] <= tolerance:
+        raise DataError(f"false operating point: the idle preset tap sits {offset[worst]:.3f} V "
+                        f"from the supply at {time[worst] * 1e9:.2f} ns")
+
+
 def sweep_curves(data, settle=SETTLE_S):
-    """(temp, band) -> (vctrl, MHz) from the columns time, diff, vctrl, temp, band.
+    """(temp, band) -> (vctrl, MHz) from the columns time, diff, vctrl, temp, band, ladder offset.
 
     Each run steps vctrl through flat levels; the frequency of a level is taken after settle. A band
     may take its levels from more than one run at a temperature, but never the same level twice.
     """
-    if data.ndim != 2 or data.shape[1] != 5:
-        raise DataError("sweep needs five columns")
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise DataError("sweep needs six columns")
+    check_ladder_offset(data[:, 0], data[:, 5])
     keys = data[:, 3:5]
     restart = np.diff(data[:, 0]) <= 0
     change = np.any(np.diff(keys, axis=0) != 0, axis=1) | restart
@@ -156,11 +168,30 @@ def sweep_curves(data, settle=SETTLE_S):
     return curves
 
 
+def window_levels(record, vdd):
+    """vctrl, pump 1 and pump 2 currents and the ladder tap at the end of each level of a window record.
+
+    The record is a slow transient of time, the forced vctrl, the two pump currents and the preset
+    ladder's tap. Every sample must have the idle ladder at the supply, and every level must settle.
+    """
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 2 or record.shape[1] != 5:
+        raise DataError("window records need five columns")
+    try:
+        check_idle_ladder(record[:, 1], record[:, 4], vdd)
+        return settled_levels(record, watch=(2, 3))[:, 1:]
+    except WindowError as error:
+        raise DataError(str(error)) from error
+
+
 def window_ratios(at_sink, mid_sink, at_source, mid_source):
-    """Columns vctrl, sink 1, sink 2, source 1, source 2: current on vctrl over current on vdd/2."""
+    """Columns vctrl, sink 1, sink 2, source 1, source 2: current on vctrl over current on vdd/2.
+
+    Each sweep holds vctrl, the currents of pump 1 and pump 2, and the preset ladder's tap.
+    """
     parts = (at_sink, mid_sink, at_source, mid_source)
-    if any(p.ndim != 2 or p.shape[1] != 3 for p in parts):
-        raise DataError("window sweeps need three columns")
+    if any(p.ndim != 2 or p.shape[1] != 4 for p in parts):
+        raise DataError("window sweeps need four columns")
     if any(p.shape != at_sink.shape or not np.allclose(p[:, 0], at_sink[:, 0]) for p in parts):
         raise DataError("window sweeps differ in vctrl")
     with np.errstate(divide="ignore", invalid="ignore"):
@@ -187,14 +218,14 @@ def tuning_window(data, vmid, share=HELD_SHARE):
     high = centre
     while high < len(vctrl) - 1 and worst[high + 1] >= share:
         high += 1
+    if low == 0 or high == len(vctrl) - 1:
+        raise DataError("a window edge lies outside the sweep")
 
     def edge(inside, outside):
-        if inside == outside:
-            return vctrl[inside]
         a, b = worst[inside], worst[outside]
         return vctrl[inside] + (share - a) * (vctrl[outside] - vctrl[inside]) / (b - a)
 
-    return edge(low, max(low - 1, 0)), edge(high, min(high + 1, len(vctrl) - 1))
+    return edge(low, low - 1), edge(high, high + 1)
 
 
 # BANDS
@@ -410,7 +441,7 @@ def read_preset(path, vdd):
 
 def post(folder, vdd, corner_temp):
     level = read_preset(os.path.join(folder, "ring_preset.txt"), vdd)
-    sweeps = [read_columns(os.path.join(folder, f"ring_window_{name}.txt"))
+    sweeps = [window_levels(read_columns(os.path.join(folder, f"ring_window_{name}.txt")), vdd)
               for name in ("sink_at", "sink_mid", "source_at", "source_mid")]
     low, high = tuning_window(window_ratios(*sweeps), level)
     curves = sweep_curves(read_columns(os.path.join(folder, "ring_sweep.txt")))
@@ -423,8 +454,9 @@ def post(folder, vdd, corner_temp):
         handle.write(f"{low:.4f},{high:.4f},{level:.4f}\n")
     found, picks = figures(curves, low, high, corner_temp, level)
     ripple = read_columns(os.path.join(folder, "ring_ripple.txt"))
-    if ripple.shape[1] != 2:
-        raise DataError("ripple needs two columns")
+    if ripple.shape[1] != 3:
+        raise DataError("ripple needs three columns")
+    check_ladder_offset(ripple[:, 0], ripple[:, 2])
     found["supply_pct_per_pct"] = supply_sensitivity(ripple[:, 0], ripple[:, 1], vdd)
     for target, band in picks.items():
         v = vctrl_for(curves, corner_temp, band, target)

@@ -1,15 +1,15 @@
 Lobrin vctrl monitor, trip points against the pump tuning window
-.param vhold=0.77 b0=1 b1=1 b2=0 d0=1 d1=0
+.param b0=1 b1=1 b2=0 d0=1 d1=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vvm vdd_vm 0 {vdd}
 
 * CONTROLS
-* Band 3 and N = 7, preset off
+* Band 3 and N = 7, preset held for the first operating point
 Vpd pd 0 0
 Vpdvm pdvm 0 0
-Vpre preset 0 0
+Vpre preset 0 {vdd}
 Vb0 band0 0 {b0*vdd}
 Vb1 band1 0 {b1*vdd}
 Vb2 band2 0 {b2*vdd}
@@ -45,79 +45,114 @@ XMlhp vlh vhigh vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0
 
 * OUTPUT ROUTING
 * As in the cp bench: Vam1 and Vam2 read the pump outputs, and the resistor pairs are swapped
-* with alter to put the outputs on the forced vctrl or on the fixed level vheld.
+* with alter to put the outputs on the forced vctrl, on the fixed level vheld or, for pump 2 while
+* the preset level is read, on the bias replica's output rep. Rsource opens the forcing for that read.
 Vam1 p1 q1 0
 Vam2 p2 q2 0
 R1a q1 vforce 1
 R1b q1 vheld 1e12
 R2a q2 vforce 1
 R2b q2 vheld 1e12
-Vheld vheld 0 {vhold}
-Vforce vforce 0 {vhold}
+R2c q2 rep 1e12
+Vheld vheld 0 {vdd/2}
+Vforce vsource 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})
+Rsource vsource vforce 1
 Rforce vforce vctrl 1
+
+* IDLE PRESET LADDER
+* Every operating point here is solved from a cold start, and the kit's poly resistor model lets the
+* idle ladder converge far outside the rails, which drives mA into vctrl through the off preset switch.
+* Each solve therefore starts with the ladder at the supply, where it sits while preset is low.
+.nodeset v(xcp.l1)={vdd} v(xcp.l2)={vdd} v(xcp.tap)={vdd} v(xcp.l4)={vdd} v(xcp.l5)={vdd} v(xcp.lb)={vdd}
 
 .control
 set num_threads=1
 
+* PRESET LEVEL
+* vctrl is left to the pump's preset switch, with pump 2 on rep as in the top. The held level and the
+* forced vctrl start from it.
+alter rsource 1e12
+alter r2a 1e12
+alter r2c 1
+op
+let preset_level = v(vctrl)
+echo "preset_level = $&preset_level"
+wrdata vmon_preset.txt v(vctrl)
+set preset = $&preset_level
+let vsupply = v(vdd)
+set supply = $&vsupply
+let top = 0.42 + 0.02*floor((vsupply - 0.52)/0.02 + 1e-6)
+set window_top = $&top
+alter vpre dc=0
+alter r2c 1e12
+alter r2a 1
+alter rsource 1
+alter vheld dc=$preset
+alter vforce dc=$preset
+
 * MONITOR POWER
-* Taken at vhold with the pumps idle, then with pd high
+* Taken at the preset level with the pumps idle, then with pd high
 op
 let power_mw = -i(vvm) * v(vdd_vm) * 1e3
 echo "power_mw = $&power_mw"
-let vsupply = v(vdd)
-set supply = $&vsupply
-alter vpdvm dc=1.8
+alter vpdvm dc=$supply
 op
 let pd_ua = -i(vvm) * 1e6
 echo "pd_ua = $&pd_ua"
 alter vpdvm dc=0
 
 * TRIP POINTS
-* A DC sweep stands for a slow ramp. The comparators have no positive feedback, so a downward sweep
-* would give the same points. A 15 mV sweep finds each trip, and a 3 mV sweep over that interval and a
-* step either side places it, on the grid of a 3 mV sweep from 0.46 V.
-dc vforce 0.46 1.15 0.015
-wrdata vmon_sweep.txt v(vlow) v(vhigh)
-let half = $supply/2
-meas dc low_coarse when v(vlow)=$&half fall=1
-meas dc high_coarse when v(vhigh)=$&half rise=1
-let low_start = 0.46 + 0.015*floor((low_coarse - 0.46)/0.015) - 0.003
-let low_stop = low_start + 0.022
-let high_start = 0.46 + 0.015*floor((high_coarse - 0.46)/0.015) - 0.003
-let high_stop = high_start + 0.022
-set low_from = $&low_start
-set low_to = $&low_stop
-set high_from = $&high_start
-set high_to = $&high_stop
-dc vforce $low_from $low_to 0.003
-wrdata vmon_fine_low.txt v(vlow) v(vhigh)
-dc vforce $high_from $high_to 0.003
-wrdata vmon_fine_high.txt v(vlow) v(vhigh)
+* vctrl ramps from 0.46 V to 1.15 V over 23 ms, slow enough to stand for a DC sweep, in steps of at
+* most 1.5 mV, so that each trip falls between close samples. The comparators have no positive
+* feedback, so a falling ramp would give the same points. The pump outputs sit on the forced vctrl
+* here too, so the ladder tap is written for the same check as in the window sweeps.
+set wr_singlescale
+option method=gear
+alter @vforce[pwl] = [ 0 0.46 23m 1.15 ]
+save v(vsource) v(vlow) v(vhigh) v(xcp.tap) i(vdd) i(vam1) i(vam2)
+tran 10u 23m 0 50u
+wrdata vmon_ramp.txt v(vsource) v(vlow) v(vhigh) v(xcp.tap)
 
 * TUNING WINDOW
-* The same sweeps as in the cp bench. The monitor is powered down for them, since its
-* comparators slow every DC point and the window does not depend on them.
-alter vpdvm dc=1.8
-dc vforce 1.2 0.46 -0.02
-wrdata cp_off.txt i(vdd) i(vam1) i(vam2)
-alter vusrc dc=1.8
-dc vforce 1.2 0.46 -0.02
-wrdata cp_up.txt i(vdd) i(vam1) i(vam2)
+* The sweeps of the cp bench as a slow transient. vctrl rises from 0.42 V to about 0.1 V under the
+* supply in 20 mV levels of 10 ms, and the post takes the end of each level. Every DC point here would
+* be a cold operating point, which costs ten times as long. The pump mirror gates settle with time
+* constants up to about 1.5 ms below the low edge, and the post fails a level that has not settled.
+* Gear integration keeps the long steps free of ringing. The monitor stays on, as the window does not
+* depend on it. The ladder tap goes into each file, so that the post can reject a sample where the
+* pump's idle ladder has left the supply.
+set levels = ( )
+let k = 0
+while 0.42 + 0.02*k < $window_top + 1e-6
+  let level = 0.42 + 0.02*k
+  let t0 = k*10m
+  let t1 = t0 + 9.9m
+  set levels = ( $levels $&t0 $&level $&t1 $&level )
+  let k = k + 1
+end
+let stop = k*10m
+set window_stop = $&stop
+alter @vforce[pwl] = [ $levels ]
+tran 100u $window_stop 0 2m
+wrdata cp_off.txt v(vsource) i(vdd) i(vam1) i(vam2) v(xcp.tap)
+alter vusrc dc=$supply
+tran 100u $window_stop 0 2m
+wrdata cp_up.txt v(vsource) i(vdd) i(vam1) i(vam2) v(xcp.tap)
 alter vusrc dc=0
-alter vdsrc dc=1.8
-dc vforce 1.2 0.46 -0.02
-wrdata cp_dn.txt i(vdd) i(vam1) i(vam2)
+alter vdsrc dc=$supply
+tran 100u $window_stop 0 2m
+wrdata cp_dn.txt v(vsource) i(vdd) i(vam1) i(vam2) v(xcp.tap)
 alter r1a 1e12
 alter r1b 1
 alter r2a 1e12
 alter r2b 1
-dc vforce 1.2 0.46 -0.02
-wrdata cp_dn_held.txt i(vdd) i(vam1) i(vam2)
+tran 100u $window_stop 0 2m
+wrdata cp_dn_held.txt v(vsource) i(vdd) i(vam1) i(vam2) v(xcp.tap)
 alter vdsrc dc=0
-dc vforce 1.2 0.46 -0.02
-wrdata cp_off_held.txt i(vdd) i(vam1) i(vam2)
-alter vusrc dc=1.8
-dc vforce 1.2 0.46 -0.02
-wrdata cp_up_held.txt i(vdd) i(vam1) i(vam2)
+tran 100u $window_stop 0 2m
+wrdata cp_off_held.txt v(vsource) i(vdd) i(vam1) i(vam2) v(xcp.tap)
+alter vusrc dc=$supply
+tran 100u $window_stop 0 2m
+wrdata cp_up_held.txt v(vsource) i(vdd) i(vam1) i(vam2) v(xcp.tap)
 .endc
 .end

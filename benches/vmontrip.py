@@ -5,40 +5,28 @@ import sys
 
 import numpy as np
 
-from cpwindow import WindowError, edge_notes, pump_window, read_first
+from cpwindow import WindowError, check_idle_ladder, pump_window, read_first, read_levels
 
-CENTRE = 0.77
+PRESET = "vmon_preset.txt"
+RAMP = "vmon_ramp.txt"
 TARGETS = {"low": 15.0, "high": 85.0}
-SWEEPS = ("vmon_sweep.txt", "vmon_fine_low.txt", "vmon_fine_high.txt")
-FINE_STEP = 0.003       # V, grid of the sweeps around each trip
+FINE_STEP = 0.003       # V, widest sample spacing allowed around a trip
 
 
-def read_flags(path):
-    """Read a wrdata file of v(vlow) and v(vhigh) against vctrl, returned with vctrl increasing."""
+def read_ramp(path):
+    """Read a slow transient of the forced vctrl, v(vlow), v(vhigh) and the pump's ladder tap.
+
+    Returns vctrl, which must rise, vlow, vhigh and the tap.
+    """
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise WindowError(f"cannot read {path}: {error}") from error
-    if data.shape[0] < 3 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
-        raise WindowError(f"{path}: expected 4 finite columns and 3 or more rows, found {data.shape}")
-    if np.all(np.diff(data[:, 0]) < 0):
-        data = data[::-1]
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise WindowError(f"{path}: vctrl is not monotonic")
-    return data[:, 0], data[:, 1], data[:, 3]
-
-
-def merge_flags(parts):
-    """One sweep from several (vctrl, vlow, vhigh) sweeps, sorted by vctrl, with repeated points dropped."""
-    if not parts:
-        raise WindowError("no sweeps to merge")
-    vctrl = np.concatenate([part[0] for part in parts])
-    vlow = np.concatenate([part[1] for part in parts])
-    vhigh = np.concatenate([part[2] for part in parts])
-    order = np.argsort(vctrl, kind="stable")
-    vctrl, vlow, vhigh = vctrl[order], vlow[order], vhigh[order]
-    keep = np.concatenate([[True], np.diff(vctrl) > 1e-6])
-    return vctrl[keep], vlow[keep], vhigh[keep]
+    if data.shape[0] < 3 or data.shape[1] != 5 or not np.all(np.isfinite(data)):
+        raise WindowError(f"{path}: expected 5 finite columns and 3 or more rows, found {data.shape}")
+    if np.any(np.diff(data[:, 0]) <= 0) or np.any(np.diff(data[:, 1]) <= 0):
+        raise WindowError(f"{path}: time or vctrl does not rise")
+    return data[:, 1], data[:, 2], data[:, 3], data[:, 4]
 
 
 def crossing(vctrl, flag, level, rising):
@@ -71,19 +59,35 @@ def fine_trip(vctrl, flag, level, rising, step=FINE_STEP):
     return trip(vctrl, flag, level, rising)
 
 
+def read_preset(path, supply):
+    """The vctrl that the pump's preset switch holds, from the bench's first operating point."""
+    level = read_first(path)
+    if not 0 < level < supply:
+        raise WindowError(f"{path}: preset level {level} V lies outside the supply")
+    return level
+
+
 def report(folder, supply):
-    vctrl, _, _, (low, high, low_found, high_found) = pump_window(folder, CENTRE)
+    preset = read_preset(os.path.join(folder, PRESET), supply)
+    _, _, _, (low, high, low_found, high_found) = pump_window(
+        folder, preset, reader=lambda path: read_levels(path, supply))
+    if not (low_found and high_found):
+        raise WindowError("a window edge lies outside the sweep")
     level = supply / 2
-    v, vlow, vhigh = merge_flags([read_flags(os.path.join(folder, name)) for name in SWEEPS])
+    v, vlow, vhigh, tap = read_ramp(os.path.join(folder, RAMP))
+    try:
+        check_idle_ladder(v, tap, supply)
+    except WindowError as error:
+        raise WindowError(f"{RAMP}: {error}") from error
     trips = {"low": fine_trip(v, vlow, level, rising=False), "high": fine_trip(v, vhigh, level, rising=True)}
 
-    figures = {"window_low_v": low, "window_high_v": high}
+    figures = {"window_low_v": low, "window_high_v": high, "preset_pct": (preset - low) / (high - low) * 100}
     for name, target in TARGETS.items():
         share = (trips[name] - low) / (high - low) * 100
         figures[f"{name}_trip_v"] = trips[name]
         figures[f"{name}_trip_pct"] = share
         figures[f"{name}_error_pct"] = share - target
-    return figures, edge_notes(low, high, low_found, high_found)
+    return figures
 
 
 def main():
@@ -91,11 +95,8 @@ def main():
     supply = os.environ.get("SIGNOFF_VDD")
     if supply is None:
         raise WindowError("SIGNOFF_VDD is not set")
-    figures, notes = report(folder, float(supply))
-    for name, value in figures.items():
+    for name, value in report(folder, float(supply)).items():
         print(f"{name} = {value:.6g}")
-    for note in notes:
-        print(f"note: {note}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ xipre vdd vss presetb_on preset_on lobrin_cp_inv
 
 * GROUP ENABLES
 * Pump 1 carries 1 unit, plus 1 in the upper four bands and 1 at N = 6 or 7. Pump 2 carries
-* 12 units, 16 at N = 6 or 7. band0, band1 and div0 are not needed.
+* 8 units, 9 at N = 6 or 7. band0, band1 and div0 are not needed.
 xnb vdd vss run band2 enb_b lobrin_cp_nand2
 xib vdd vss enb_b en_b lobrin_cp_inv
 xidv vdd vss div1 div1b lobrin_cp_inv
@@ -77,22 +77,22 @@ XCpm1 pm1 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the mirror gat
 * PUMP 2 SINK
 * Pump 2 drives the bias replica's output, which the amplifier holds at vctrl, so its charge reaches vbn.
 * The replica is inverting, so pump 2 sinks on dn and sources on up.
-xs2a vss p2 s2n gn_a lobrin_cp_unit k=32 $ damping near 1 at N = 8
-xs2n vss p2 s2n gn_n lobrin_cp_unit k=4 $ holds damping at N = 6 and 7
+xs2a vss p2 s2n gn_a lobrin_cp_unit k=8 $ damping near 1 at N = 8
+xs2n vss p2 s2n gn_n lobrin_cp_unit k=1 $ holds damping at N = 6 and 7
 XMs2n s2n son2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ eight times the pump 1 switch for the larger current
 
 * PUMP 2 SOURCE
-* The reference runs at a quarter of the pump current and the mirror gains four.
+* The reference runs at the pump current.
 xr2a vss x2 r2n gn_a lobrin_cp_unit k=8
 xr2n vss x2 r2n gn_n lobrin_cp_unit k=1
 XMk2 pm2 g2 x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice XMk1 for up to twice the current
 XMj2 g2 g2 vbp vss sky130_fd_pr__nfet_01v8 L=0.6 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its gate sits as far above vbp as XMk2 sits above x2 at the small XMg2 current
 XMg2 g2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixty-fourth of XMd2, because its current flows into vbp
 XMz2 vdd pm2 g2 vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up, as XMz1
-XMr2n r2n vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the sink switch
-XMr2p q2 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ quarter of the source switch
+XMr2n r2n vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ copy of the sink switch
+XMr2p q2 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ copy of the source switch
 XMd2 pm2 pm2 q2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ keeps pm2 above the sink compliance at 60 uA
-XMo2 p2 pm2 s2p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 nf=16 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ four times XMd2
+XMo2 p2 pm2 s2p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ equal to XMd2
 XMs2p s2p sonb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ eight times the pump 1 switch
 XMc2p s2p sonb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XMc1p
 XCpm2 pm2 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as XCpm1

@@ -20,6 +20,7 @@ Xinj vdd vss o1p o1n pulse pulseb vbn inj_en lobrin_inj
 * INJECTION TIMING
 Xdly vdd_inj vss ref_dly dly_out vbn dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 pd lobrin_dly
 Xpgen vdd vdd_inj vss dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen
+Xdet vdd vss o2p o2n o3p o3n pulse pulseb det pd lobrin_det
 
 * OUTPUT BUFFERS AND DIVIDER
 Xd2c_clk vdd vss o2p o2n clk_out pd lobrin_d2c
@@ -37,6 +38,4 @@ Cw_fb fb vss 15f $ wire, estimate
 Cw_pulse pulse vss 8f $ wire, estimate
 Cw_pulseb pulseb vss 8f $ wire, estimate
 Cw_div_clk div_clk vss 8f $ wire, estimate
-
-* The detector (det) is not built yet, so det is left open here and tied low by the testbench.
 .ends lobrin_pll

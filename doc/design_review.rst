@@ -26,12 +26,12 @@ The plan was reviewed before design work by reviewers who took part in neither t
      - A binary current code gives delay as 1/I, with steps near 66 ps at the slow corner, and a coarse scan that stops at code 112 leaves offsets that no code reaches.
      - high
      - Eight-bit code on capacitance with a copied ring tail current, so delay is linear in code. Span at least 1.5 ns at the fast corner, step at most 12 ps at the slow corner. The scan includes the last code.
-     - dly bench span, largest step and monotonicity. The scan is part of the logic, not built yet.
+     - dly bench span, largest step and monotonicity. The logic bench sweeps the detector crossing over one period at N = 6 in 8 steps (sweep_0 to sweep_7), and two of them end in cal_fail while the span misses.
    * - R4
      - A target above one band's top and below the next band's preset frequency ends on the lower band, 1 % short, and every restart picks it again.
      - high
      - vctrl comparators at 15 % and 85 % of the window, band steps after settling, lock needs vctrl inside the window.
-     - vmon bench trip points, ring bench margin of the picked band. The logic's band sweep is not built yet.
+     - vmon bench trip points, ring bench margin of the picked band, logic bench cases band_edge_n6 to band_edge_n8, band_step_up, band_step_down (failing) and band_fail.
    * - R5
      - A pulse centred on A's crossing pushes hardest and leaves 48 ps to the window's edge at 1 GHz, so the loop detunes and the output carries a 40 to 50 ps sawtooth.
      - high
@@ -46,17 +46,17 @@ The plan was reviewed before design work by reviewers who took part in neither t
      - After calibration at room temperature the die warms and the starved delay moves about 210 ps, while the count still reads locked.
      - high
      - Tracking stays on after injection, one step per 64 voted samples, and calibration runs again at a code end.
-     - Logic bench and a model run across temperature, not built yet.
+     - logic bench case drift (delay scaled by 0.75 while locked), failing. The model run across temperature is not built yet.
    * - R8
      - If ref stops while locked, locked stays asserted and dn drives vctrl out of the band. A runt clocks the logic short.
      - medium
      - A monitor on fb drops locked and injection and asserts preset. The loop restarts from settle when ref returns.
-     - Logic bench cases, not built yet.
+     - logic bench cases ref_stop (5 us) and ref_runt (0.5 ns), and unused_state.
    * - R9
      - The planned fault, pump 2 ratio doubled, raises damping and passes the peaking row, so the fault is never caught.
      - high
      - The fault is pump 2 ratio halved, with ζ near 0.5 and about 3.6 dB of peaking.
-     - Fault entry on the model's peaking row, not built yet.
+     - fault entry pump2_ratio on the model's peaking row (2.42 dB at tt). It waits on the clean ff peaking, which misses.
    * - R10
      - A whole calibration on transistors in injcal costs 3 to 25 minutes a sample, which breaks the CI budget.
      - high
@@ -83,7 +83,7 @@ A second reading of the plan found five more cases. Each held for the plan as wr
      - Tracking moves the delay code about 1 ns after a reference edge, while that edge still ramps on the starved node. A capacitor bit that switches mid-ramp can move that pulse by hundreds of picoseconds.
      - high
      - The code changes only after the pulse ends and before the next reference edge.
-     - Logic and a lock case with a 127-to-128 change, not built yet.
+     - logic bench case code_slot, which checks every code change against the pulse and the next reference edge. The transistor case with a 127-to-128 change is not built yet.
    * - S3
      - The injcal transistor run has no loop, so injection alone walks the ring onto the pulse and a wrong code reads as a small error.
      - high
@@ -93,7 +93,7 @@ A second reading of the plan found five more cases. Each held for the plan as wr
      - A detector change between codes 0 and 1 makes calibration choose a code end. Tracking then reaches the end, calibration repeats and locked never holds.
      - medium
      - Calibration ignores changes within 8 codes of either end.
-     - Logic bench, not built yet.
+     - logic bench cases code_end_reject and code_end_track (failing).
    * - S5
      - The band is held after lock while the die heats from -40 to 125 C, and vctrl can run out of the window, so lost is set under a running clock.
      - high
@@ -114,8 +114,8 @@ A review of the first transistor loop found eight more cases, from the circuits,
    * - R11
      - Pump 2 kicks vbp, but the replica's load gate sits on vctrl, so the amplifier never moves vbn. A vbp step moves the ring about a tenth as much as the same step on vctrl, the damping is near 0.1 and the loop rings and slips cycles.
      - critical
-     - Pump 2 drives the output of the bias replica, which the amplifier holds at vctrl, so the amplifier carries the pump 2 charge onto vbn. The replica's load gate on vbp was tried first and met the kick, but halved the bias loop gain (17.6 at ss). The poly resistor was not needed.
-     - kick bench ``zeta`` at every corner (row kick_damping: 1.13 tt, 0.57 ss, 1.10 ff, ss pending), bias bench loop gain, lock bench rows lock_typical and lock_corners.
+     - Pump 2 drives the output of the bias replica, which the amplifier holds at vctrl, so the amplifier carries the pump 2 charge onto vbn. The replica's load gate on vbp was tried first and met the kick, but halved the bias loop gain (17.6 at ss). The poly resistor was not needed. The model bench then found the kick of 32 units twice too large (16.8 to 23 MHz), and pump 2 now has 8 units.
+     - model bench rows bandwidth (5.8, 4.4 and 3.9 MHz at tt, ss and ff) and peaking (1.09, 0.65 and 2.02 dB, ff pending), with the kick fitted from the transistors. The kick bench's own damping reads low and is pending. Bias bench loop gain, lock bench rows lock_typical and lock_corners.
    * - R12
      - ``m=2`` on the vbp buffer instance reached its kit nfet only in decks that also multiply nfet_01v8 directly, so vbp sat at 0.515 V in the top against 0.753 V in the bias bench.
      - critical
@@ -129,8 +129,8 @@ A review of the first transistor loop found eight more cases, from the circuits,
    * - R14
      - At ff the loop's operating point needed true gmin stepping and started with vdd_inj at 0.03 V and up and dn half high. At tt the first dn pulse was 7.9 ns.
      - high
-     - Initial conditions reset the PFD outputs. The bench fails when the operating point of its loop runs needed true gmin stepping, source stepping or a transient operating point, or when vdd_inj starts more than 0.3 V below vdd.
-     - lock bench at every corner. At ss and ff the operating point still needs true gmin stepping, so the bench stops there and lock_corners is pending.
+     - Initial conditions reset the PFD outputs. A first 40 ps run finds the operating point, which must have vdd_inj charged and the PFD reset, and gives every node to the loop runs as a node set. The bench fails when the operating point of a loop run needed true gmin stepping, source stepping or a transient operating point, or when vdd_inj starts more than 0.3 V below vdd.
+     - lock bench at every corner. The loop runs now start at tt, ss and ff, and lock_corners is pending on the loop's settling (305 ps at ss and 159 ps at ff in development runs).
    * - R15
      - The pump's preset was 3/7 of vdd while the ring and delay benches assumed vdd/2, and the delay span was measured in another band than the loop picks.
      - high

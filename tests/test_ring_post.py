@@ -79,6 +79,13 @@ def test_window_edges():
     assert high == pytest.approx(1.4, abs=0.002)
 
 
+def test_window_edge_outside_the_sweep_raises():
+    with pytest.raises(rp.DataError):
+        rp.tuning_window(window_data(0.1, 1.4), 0.9)
+    with pytest.raises(rp.DataError):
+        rp.tuning_window(window_data(0.5, 1.8), 0.9)
+
+
 def test_window_uses_the_worst_pump():
     data = window_data(0.5, 1.4)
     data[:, 2] = np.where(data[:, 0] < 0.6, 0.5, 1.0)
@@ -88,8 +95,9 @@ def test_window_uses_the_worst_pump():
 
 def test_window_ratios_of_known_currents():
     v = np.arange(0.2, 1.7, 0.02)
-    mid = np.column_stack([v, np.full_like(v, -2e-6), np.full_like(v, -16e-6)])
-    at = np.column_stack([v, -2e-6 * np.clip(v / 0.5, 0, 1), np.full_like(v, -16e-6)])
+    tap = np.full_like(v, 1.8)
+    mid = np.column_stack([v, np.full_like(v, -2e-6), np.full_like(v, -16e-6), tap])
+    at = np.column_stack([v, -2e-6 * np.clip(v / 0.5, 0, 1), np.full_like(v, -16e-6), tap])
     ratios = rp.window_ratios(at, mid, mid, mid)
     assert ratios[0, 1] == pytest.approx(0.4)
     assert ratios[-1, 1] == pytest.approx(1.0)
@@ -98,11 +106,61 @@ def test_window_ratios_of_known_currents():
 
 def test_window_ratios_mismatched_sweeps_raise():
     v = np.arange(0.2, 1.7, 0.02)
-    good = np.column_stack([v, np.ones_like(v), np.ones_like(v)])
+    good = np.column_stack([v, np.ones_like(v), np.ones_like(v), np.full_like(v, 1.8)])
     with pytest.raises(rp.DataError):
         rp.window_ratios(good, good[:-1], good, good)
     with pytest.raises(rp.DataError):
-        rp.window_ratios(good, good, good[:, :2], good)
+        rp.window_ratios(good, good, good[:, :3], good)
+
+
+def window_record(levels, pump1, pump2, taps, samples=8):
+    """A slow transient holding each vctrl level 1 ms, with two ramp samples between levels."""
+    rows = []
+    for index, level in enumerate(levels):
+        for k in range(samples):
+            rows.append([index * 1e-3 + k * 0.99e-3 / (samples - 1), level, pump1[index], pump2[index], taps[index]])
+        if index + 1 < len(levels):
+            ramp = 0.5 * (level + levels[index + 1])
+            rows.append([index * 1e-3 + 0.995e-3, ramp, pump1[index], pump2[index], taps[index]])
+    return np.array(rows)
+
+
+LEVELS = np.arange(0.425, 1.7, 0.025)
+
+
+def test_window_levels_give_the_level_ends():
+    pump1 = -5e-6 * np.exp(-2 * (LEVELS - 0.425))
+    pump2 = 80e-6 * np.exp(-2 * (LEVELS - 0.425))
+    # 125 C leakage leaves the idle tap a few mV under the supply
+    levels = rp.window_levels(window_record(LEVELS, pump1, pump2, np.full_like(LEVELS, 1.71 - 0.004)), 1.71)
+    assert levels.shape == (len(LEVELS), 4)
+    assert levels[:, 0] == pytest.approx(LEVELS)
+    assert levels[:, 1] == pytest.approx(pump1)
+    assert levels[:, 2] == pytest.approx(pump2)
+
+
+def test_false_ladder_sample_fails_and_names_the_worst():
+    pump = np.full_like(LEVELS, 1e-6)
+    # false points seen at tt: the tap at -4.81 V (0.675 V) and at 2.97 V (0.85 V)
+    for first, second, worst in ((-4.81, 2.97, "0.675 V"), (2.97, -4.81, "0.850 V")):
+        taps = np.full_like(LEVELS, 1.8)
+        taps[np.isclose(LEVELS, 0.675)] = first
+        taps[np.isclose(LEVELS, 0.85)] = second
+        with pytest.raises(rp.DataError, match=worst):
+            rp.window_levels(window_record(LEVELS, pump, pump, taps), 1.8)
+    with pytest.raises(rp.DataError):
+        rp.window_levels(window_record(LEVELS, pump, pump, np.full_like(LEVELS, 1.78)), 1.8)
+
+
+def test_window_level_that_has_not_settled_fails():
+    pump = np.full_like(LEVELS, 1e-6)
+    record = window_record(LEVELS, pump, pump, np.full_like(LEVELS, 1.8))
+    last = np.where(np.isclose(record[:, 1], 0.5))[0][-1]
+    record[last, 3] *= 1.01
+    with pytest.raises(rp.DataError, match="0.500 V"):
+        rp.window_levels(record, 1.8)
+    with pytest.raises(rp.DataError):
+        rp.window_levels(record[:, :4], 1.8)
 
 
 def test_window_garbled_raises():
@@ -260,14 +318,15 @@ def test_read_columns_garbled_raises(tmp_path):
         rp.read_columns(str(tmp_path / "missing.txt"))
 
 
-def staircase(temp, band, freqs, step=6e-9, dt=5e-12):
+def staircase(temp, band, freqs, step=6e-9, dt=5e-12, ladder=-1e-5):
     """A run whose vctrl steps through 0.45, 0.55, ... with the given frequency on each level."""
     rows = []
     for k, f in enumerate(freqs):
         t = np.arange(k * step, (k + 1) * step - dt / 2, dt)
         level = np.where(t < (k + 1) * step - 0.1e-9, 0.45 + 0.1 * k, 0.5 + 0.1 * k)
         x = 0.3 * np.sin(2 * np.pi * f * t) if f > 0 else np.full_like(t, 0.2)
-        rows.append(np.column_stack([t, x, level, np.full_like(t, temp), np.full_like(t, band)]))
+        rows.append(np.column_stack([t, x, level, np.full_like(t, temp), np.full_like(t, band),
+                                     np.full_like(t, ladder)]))
     return np.vstack(rows)
 
 
@@ -297,9 +356,29 @@ def test_sweep_curves_joins_runs_of_one_band():
 def test_sweep_curves_garbled_raise():
     data = staircase(27.0, 0, [1500e6, 1200e6])
     with pytest.raises(rp.DataError):
-        rp.sweep_curves(data[:, :4])
+        rp.sweep_curves(data[:, :5])
     with pytest.raises(rp.DataError):
         rp.sweep_curves(np.vstack([data, data]))
+
+
+def test_sweep_with_the_ladder_off_the_supply_fails():
+    good = staircase(27.0, 0, [1500e6, 1200e6])
+    # a run whose idle tap sits 12 mV off the supply for a while, in either direction
+    for offset in (0.012, -0.012):
+        bad = staircase(27.0, 1, [1400e6, 1100e6])
+        bad[100:200, 5] = offset
+        with pytest.raises(rp.DataError, match="false operating point"):
+            rp.sweep_curves(np.vstack([good, bad]))
+    assert set(rp.sweep_curves(np.vstack([good, staircase(27.0, 1, [1400e6], ladder=0.008)]))) == {
+        (27.0, 0), (27.0, 1)}
+
+
+def test_ladder_offset_names_the_worst_sample():
+    time = np.arange(6) * 1e-9
+    for offset, worst in (([0, 0.02, 0, -4.8, 0, 0], "3.00 ns"), ([0, -4.8, 0, 0.02, 0, 0], "1.00 ns")):
+        with pytest.raises(rp.DataError, match=worst):
+            rp.check_ladder_offset(time, np.array(offset))
+    rp.check_ladder_offset(time, np.full(6, -0.009))
 
 
 def test_curves_round_trip(tmp_path):

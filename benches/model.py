@@ -1,0 +1,1260 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from kick_post import kick as kick_figures  # noqa: E402
+from lock import BenchError, Corner, codes, logic  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model" / "lobrin_pll_model.sv"
+CONTROL = ROOT / "rtl" / "lobrin_ctrl.sv"
+
+FREF = 125e6
+TREF = 1 / FREF
+RATIOS = (6, 7, 8)
+DIV_CODE = {6: 0, 7: 1, 8: 2}
+STEP = 20e-12                    # 50 steps a cycle at 1 GHz
+HELD_SHARE = 0.9                 # pump current kept at a window edge
+SWEEP = (0.45, 1.5, 0.05)        # pump and tail sweeps, V
+RING_LEVEL = 7e-9                # each vctrl level of a band run
+RING_SETTLE = 1.5e-9             # left out at the start of each level
+KICK_PULSE = 15e-9               # up pulse start in the kick runs
+KICK_SETTLED = 14e-9             # the kick's frequency step is read from here after the pulse
+KICK_STOP = 42e-9
+PUSH_PULSES = 10
+PUSH_SPACING = 8                 # ring periods between injection pulses
+PUSH_SETTLE = 12e-9
+PHASE_STEP = 20e-12              # reference phase step of the model's cross-check
+STEP_CYCLES = 64                 # reference cycles compared after that step
+LOCK_LIMIT = 60e-6               # model lock runs stop here without lock
+LOCK_RESET = 50e-9               # reset before power-up, from which lock time counts
+FREQUENCY_GRID = np.geomspace(1e4, 62.5e6, 4000)
+
+
+# DECK PARTS
+
+def supply_and_controls(band, ratio, preset=0, inj_en=0):
+    return ("Vdd vdd 0 {vdd}\n" + logic("pd", 0) + logic("preset", preset) + codes("band", band, 3)
+            + codes("div", DIV_CODE[ratio], 2) + logic("inj_en", inj_en))
+
+
+def top_loads(pair):
+    """Injection pair as given, output buffers, divider and detector inputs as in lobrin_pll."""
+    return (pair
+            + "Xd2c_clk vdd 0 o2p o2n clk_out pd lobrin_d2c\nCclk clk_out 0 100f\n"
+            + "Xd2c_div vdd 0 o3p o3n div_clk pd lobrin_d2c\n"
+            + "Xdiv vdd 0 div_clk div0 div1 fb pd lobrin_div\nCfb fb 0 15f\n"
+            + "Cdet2p o2p 0 2f $ detector latch input, estimate\nCdet2n o2n 0 2f\n"
+            + "Cdet3p o3p 0 2f\nCdet3n o3n 0 2f\n"
+            + "Cwn vbn 0 20f $ route across the macro, estimate\nCwp vbp 0 20f\n")
+
+
+PAIR_OFF = "Xinj vdd 0 o1p o1n 0 vdd vbn 0 lobrin_inj\n"
+PAIR_ON = "Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj\n"
+RING = "Xbias vdd 0 vctrl vbn vbp rep pd lobrin_bias\n" \
+       "Xring vdd 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring\n"
+RING_START = ".ic v(o1p)={vdd} v(o1n)={vdd-0.5} v(o2p)={vdd-0.125} v(o2n)={vdd-0.375} " \
+             "v(o3p)={vdd-0.375} v(o3n)={vdd-0.125}\n"
+
+
+def run_deck(corner, name, title, body, control, saves, klu=True):
+    deck = (corner.preamble(title) + body + (".options klu\n" if klu else "") + f".save {saves}\n"
+            + ".control\nset num_threads=1\noption method=trap\n" + control + "\n.endc\n.end\n")
+    return corner.run(name, deck)
+
+
+def number(text, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise BenchError(f"{name} was not printed")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    return value
+
+
+def columns(corner, name, names):
+    try:
+        return measure.read_wrdata(corner.folder / name, names)
+    except measure.MeasureError as failure:
+        raise BenchError(str(failure)) from failure
+
+
+def sweep_columns(path, names):
+    """A wrdata file of a DC sweep, in either direction, as the swept value and named columns."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as failure:
+        raise BenchError(f"cannot read {path}: {failure}") from failure
+    if data.shape[0] < 3 or data.shape[1] != 2 * len(names) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected {2 * len(names)} finite columns, found shape {data.shape}")
+    swept = data[:, 0]
+    step = np.diff(swept)
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise BenchError(f"{path}: the swept value is not monotonic")
+    return swept, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def transient(stop):
+    step = f"{STEP * 1e12:g}p"
+    return f"tran {step} {stop * 1e9:.4f}n 0 {step}"
+
+
+# FILTER
+
+def filter_capacitance(corner):
+    """C1 of the netlist's lobrin_lf, from the ramp that a 10 uA sink gives it."""
+    body = "Vdd vdd 0 {vdd}\nXlf vdd vctrl lobrin_lf\nIsink vctrl 0 10u\n.ic v(vctrl)=0.9\n"
+    control = ("tran 1n 100n 0 1n uic\nmeas tran va find v(vctrl) at=10n\nmeas tran vb find v(vctrl) at=90n\n"
+               "let cap = 10u*80n/(va - vb)\necho \"c1 = $&cap\"")
+    return number(run_deck(corner, "filter", "loop filter capacitance", body, control, "v(vctrl)"), "c1")
+
+
+def fit_filter(c1):
+    if not 1e-12 < c1 < 1e-9:
+        raise BenchError(f"C1 of {c1:.3g} F is not a loop filter")
+    return {"c1_f": float(c1)}
+
+
+# PRESET
+
+def preset_run(corner):
+    """vctrl from vdd on the preset ladder, as after power-down."""
+    body = (supply_and_controls(4, 8, preset=1)
+            + "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
+            + "Xcp vdd 0 up upb dn dnb vctrl vbp vbn rep band0 band1 band2 div0 div1 preset pd lobrin_cp\n"
+            + "Xlf vdd vctrl lobrin_lf\nXbias vdd 0 vctrl vbn vbp rep pd lobrin_bias\n")
+    body += ".ic v(vctrl)={vdd}\n"
+    control = ("op\nlet level = v(vctrl)\necho \"preset_level = $&level\"\n"
+               "tran 5n 2.5u 0 5n\nwrdata preset.dat v(vctrl)")
+    text = run_deck(corner, "preset", "preset settling", body, control, "v(vctrl)")
+    time_s, wave = columns(corner, "preset.dat", ["vctrl"])
+    return number(text, "preset_level"), time_s, wave["vctrl"]
+
+
+def fit_preset(level, time_s, vctrl, vdd):
+    """Level and time constant, from the log of the error between 30 % and 2 % of its start."""
+    if not 0 < level < vdd:
+        raise BenchError(f"preset level {level} V outside the supply")
+    error = np.abs(np.asarray(vctrl, dtype=float) - level)
+    start = error[0]
+    if start < 0.05:
+        raise BenchError("the preset run does not start away from the preset level")
+    part = (error < 0.3 * start) & (error > 0.02 * start)
+    if np.count_nonzero(part) < 5:
+        raise BenchError("the preset run does not settle through 30 % to 2 % of its start")
+    slope, _ = np.polyfit(np.asarray(time_s, dtype=float)[part], np.log(error[part]), 1)
+    if not slope < 0:
+        raise BenchError("vctrl moves away from the preset level")
+    return {"preset_v": float(level), "preset_tau_s": float(-1 / slope)}
+
+
+# PUMPS AND TAIL CURRENT
+
+GROUPS = ((3, 8), (7, 8), (3, 7), (7, 7))   # band 3 or 7 at N = 8 or 7 switch every pump group
+STATES = {"up": (1, 0), "dn": (0, 1)}
+
+
+def pump_sweeps(corner):
+    """Ring tail current and pump currents against a forced vctrl, on up and on dn.
+
+    Pump 1's output is on vctrl, and pump 2's on the same level, at which the amplifier holds its
+    replica node in the loop. For the window, band 7 at N = 7 is swept again with both outputs at
+    vdd/2. The ring draws no DC current from the bias, so the pump sweeps leave it out, and the
+    tail current comes from one sweep of the ring on its own supply.
+    """
+    controls = logic("pd", 0) + logic("preset", 0) + codes("band", 3, 3) + codes("div", 2, 2)
+    start, stop, step = SWEEP
+    sweep = f"dc Vc {stop} {start} -{step}"
+    body = ("Vdd vdd 0 {vdd}\nVring vdd vddr 0\n" + controls + "Vc vc 0 0.8\n"
+            + "Xbias vdd 0 vc vbn vbp rep pd lobrin_bias\n"
+            + "Xring vddr 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring\n")
+    run_deck(corner, "tail", "ring tail current", body, sweep + "\nwrdata tail.dat i(vring)", "i(vring)", klu=False)
+
+    body = ("Vdd vdd 0 {vdd}\n" + controls
+            + "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\nVc vc 0 0.8\nVmid mid 0 {vdd/2}\n"
+            + "Xcp vdd 0 up upb dn dnb p1 vbp vbn p2 band0 band1 band2 div0 div1 preset pd lobrin_cp\n"
+            + "Vp1 p1 q1 0\nVp2 p2 q2 0\nR1a q1 vc 1\nR1m q1 mid 1e12\nR2a q2 vc 1\nR2m q2 mid 1e12\n"
+            + "Xbias vdd 0 vc vbn vbp rep pd lobrin_bias\n"
+            # The idle preset ladder floats while preset is low, and without a shunt on every node
+            # the kit's resistor model overflows on its nodes during the sweeps.
+            + ".options rshunt=1e12\n")
+
+    def drive(up, dn):
+        return [f"alter vup dc={corner.vdd * up}", f"alter vupb dc={corner.vdd * (1 - up)}",
+                f"alter vdn dc={corner.vdd * dn}", f"alter vdnb dc={corner.vdd * (1 - dn)}"]
+
+    lines = []
+    for band, ratio in GROUPS:
+        lines += [f"alter vband{bit} dc={corner.vdd * ((band >> bit) & 1)}" for bit in range(3)]
+        lines += [f"alter vdiv{bit} dc={corner.vdd * ((DIV_CODE[ratio] >> bit) & 1)}" for bit in range(2)]
+        for state, (up, dn) in STATES.items():
+            lines += drive(up, dn) + [sweep, f"wrdata pump_{band}_{ratio}_{state}.dat i(vp1) i(vp2)", "destroy all"]
+    lines += ["alter r1a = 1e12", "alter r1m = 1", "alter r2a = 1e12", "alter r2m = 1"]
+    for state, (up, dn) in STATES.items():
+        lines += drive(up, dn) + [sweep, f"wrdata pump_mid_{state}.dat i(vp1) i(vp2)", "destroy all"]
+    run_deck(corner, "pumps", "pump currents", body, "\n".join(lines), "i(vp1) i(vp2)", klu=False)
+
+    swept, tail = sweep_columns(corner.folder / "tail.dat", ["ring"])
+    sweeps = {}
+    for key in [f"{band}_{ratio}" for band, ratio in GROUPS] + ["mid"]:
+        for state in STATES:
+            vctrl, wave = sweep_columns(corner.folder / f"pump_{key}_{state}.dat", ["p1", "p2"])
+            if not np.allclose(vctrl, swept):
+                raise BenchError("the tail and pump sweeps differ in vctrl")
+            wave["ring"] = tail["ring"]
+            sweeps[(key, state)] = (vctrl, wave)
+    return sweeps
+
+
+def pump_table(sweeps):
+    """Tail current of one ring cell and the four pump currents against vctrl.
+
+    Every current is positive in its working direction. Pump 1 sinks from vctrl on up and sources
+    on dn, and pump 2 sources into its node on up and sinks on dn. The ammeters read the current
+    out of each pump and out of vdd into the ring. The idle current is not removed, because both
+    pumps steer or switch theirs off the output, and an idle sweep lands on false DC points of the
+    pump's start-up devices.
+    """
+    table = {}
+    for (key, state), (vctrl, wave) in sweeps.items():
+        order = np.argsort(vctrl)
+        entry = table.setdefault(key, {})
+        if "vctrl" in entry and not np.allclose(entry["vctrl"], vctrl[order]):
+            raise BenchError(f"pump sweeps of {key} differ in vctrl")
+        entry["vctrl"] = vctrl[order]
+        entry[state] = {name: values[order] for name, values in wave.items()}
+    result = {}
+    for key, entry in table.items():
+        if not all(state in entry for state in STATES):
+            raise BenchError(f"pump sweep {key} is incomplete")
+        up, dn = entry["up"], entry["dn"]
+        result[key] = {"vctrl": entry["vctrl"], "tail": up["ring"] / 3,
+                       "sink1": -up["p1"], "source1": dn["p1"], "source2": up["p2"], "sink2": -dn["p2"]}
+    return result
+
+
+def steady(values, limit=0.25):
+    """True where a value lies within limit (a share) of the median of it and its four neighbours.
+
+    A DC sweep can land on a false solution at a single point, and this leaves such points out.
+    """
+    values = np.asarray(values, dtype=float)
+    keep = np.zeros(values.size, dtype=bool)
+    for k in range(values.size):
+        middle = np.median(values[max(0, k - 2):k + 3])
+        keep[k] = bool(np.isfinite(values[k]) and abs(values[k] - middle) <= limit * abs(middle))
+    return keep
+
+
+def tuning_window(table, centre, share=HELD_SHARE):
+    """vctrl range about centre where every pump keeps share of the current it gives at vdd/2."""
+    at, mid = table["7_7"], table["mid"]
+    if not np.allclose(at["vctrl"], mid["vctrl"]):
+        raise BenchError("window sweeps differ in vctrl")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratios = np.array([at[name] / mid[name] for name in ("sink1", "source1", "source2", "sink2")])
+    worst = np.where(np.isfinite(ratios), ratios, 0.0).min(axis=0)
+    keep = steady(worst, 0.5)
+    vctrl, worst = at["vctrl"][keep], worst[keep]
+    middle = int(np.argmin(np.abs(vctrl - centre)))
+    if worst[middle] < share:
+        raise BenchError(f"the pumps do not hold their current at {centre:.3f} V")
+
+    # a window edge needs two points in a row below share, since one can be a false DC point
+    def holds(k):
+        return worst[k] >= share or (0 < k < vctrl.size - 1 and worst[k - 1] >= share and worst[k + 1] >= share)
+
+    low = middle
+    while low > 0 and holds(low - 1):
+        low -= 1
+    high = middle
+    while high < vctrl.size - 1 and holds(high + 1):
+        high += 1
+
+    def edge(inside, outside):
+        if inside == outside:
+            return float(vctrl[inside])
+        a, b = worst[inside], worst[outside]
+        return float(vctrl[inside] + (share - a) * (vctrl[outside] - vctrl[inside]) / (b - a))
+
+    return edge(low, max(low - 1, 0)), edge(high, min(high + 1, vctrl.size - 1))
+
+
+def monitor_trips(corner):
+    """vctrl where vlow falls and where vhigh rises, from a sweep of lobrin_vmon."""
+    body = ("Vdd vdd 0 {vdd}\n" + logic("pd", 0) + "Vc vctrl 0 0.8\n"
+            + "Xvmon vdd 0 vctrl vlow vhigh pd lobrin_vmon\nClow vlow 0 2f\nChigh vhigh 0 2f\n"
+            + ".options rshunt=1e12\n")
+    run_deck(corner, "vmon", "monitor trip points", body,
+             "dc Vc 0.35 1.45 0.01\nwrdata vmon.dat v(vlow) v(vhigh)", "v(vlow) v(vhigh)", klu=False)
+    vctrl, wave = sweep_columns(corner.folder / "vmon.dat", ["low", "high"])
+    return trip_points(vctrl, wave["low"], wave["high"], corner.vdd / 2)
+
+
+def trip_points(vctrl, low, high, level):
+    """The one vctrl where low falls through level and the one where high rises through it."""
+    order = np.argsort(vctrl)
+    vctrl, low, high = (np.asarray(x, dtype=float)[order] for x in (vctrl, low, high))
+    falls = measure.crossings(vctrl, low, level, "fall")
+    rises = measure.crossings(vctrl, high, level, "rise")
+    if falls.size != 1 or rises.size != 1:
+        raise BenchError(f"vlow falls {falls.size} times and vhigh rises {rises.size} times over the sweep")
+    if not falls[0] < rises[0]:
+        raise BenchError("vhigh trips below vlow")
+    return float(falls[0]), float(rises[0])
+
+
+def monitor_shares(trips, low, high):
+    """The monitor's trip points as shares of the tuning window."""
+    span = high - low
+    if not span > 0:
+        raise BenchError("the tuning window is empty")
+    return {"vmon_low_share": (trips[0] - low) / span, "vmon_high_share": (trips[1] - low) / span}
+
+
+def fit_tail(vctrl, tail, vdd):
+    """tail_k (vdd - vctrl - tail_vt)^2, a line through the square root of the tail current."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    tail = np.asarray(tail, dtype=float)
+    keep = (tail > 0) & steady(tail)
+    if np.count_nonzero(keep) < 3:
+        raise BenchError("too few tail current points")
+    slope, intercept = np.polyfit(vctrl[keep], np.sqrt(tail[keep]), 1)
+    if not slope < 0:
+        raise BenchError("the tail current does not fall with vctrl")
+    return {"tail_k": float(slope * slope), "tail_vt": float(vdd + intercept / slope)}
+
+
+def tail_current(params, vctrl):
+    over = params["vdd"] - np.asarray(vctrl, dtype=float) - params["tail_vt"]
+    return params["tail_k"] * np.clip(over, 0, None) ** 2
+
+
+def fit_pumps(table, low, high, centre):
+    """Pump ratios to the tail current for every group, and a common shape against vctrl.
+
+    Each pump's ratio is the mean of its two directions. Its level at centre comes from a
+    quadratic through the steady points inside the window, and the shape is the mean of the
+    quadratics over the groups, each divided by its level. The groups add as lobrin_cp switches
+    them. Pump 1 has a base group, one for bands 4 to 7 and one for N = 6 and 7, pump 2 a base group
+    and one for N = 6 and 7.
+    """
+    one, two, shapes = {}, {}, []
+    for band, ratio in GROUPS:
+        data = table[f"{band}_{ratio}"]
+        vctrl = data["vctrl"]
+        inside = (vctrl >= low) & (vctrl <= high)
+        for pump, store in (("1", one), ("2", two)):
+            with np.errstate(divide="ignore", invalid="ignore"):
+                mean = (data[f"sink{pump}"] + data[f"source{pump}"]) / 2 / data["tail"]
+            keep = inside & steady(mean) & (mean > 0)
+            if np.count_nonzero(keep) < 5:
+                raise BenchError(f"pump {pump} ratio is steady at fewer than five points in the window")
+            curve, slope, level = np.polyfit(vctrl[keep] - centre, mean[keep], 2)
+            store[(band, ratio)] = level
+            shapes.append((slope / level, curve / level))
+    rows = np.array([[1, band >= 4, ratio != 8] for band, ratio in GROUPS], dtype=float)
+    base1, band1, div1 = np.linalg.lstsq(rows, np.array([one[g] for g in GROUPS]), rcond=None)[0]
+    rows = np.array([[1, ratio != 8] for _, ratio in GROUPS], dtype=float)
+    base2, div2 = np.linalg.lstsq(rows, np.array([two[g] for g in GROUPS]), rcond=None)[0]
+    if min(base1, base2) <= 0:
+        raise BenchError("a pump base ratio is not positive")
+    slope, curve = np.mean(shapes, axis=0)
+    return {"cp1_ratio": float(base1), "cp1_ratio_band": float(band1), "cp1_ratio_div": float(div1),
+            "cp2_ratio": float(base2), "cp2_ratio_div": float(div2),
+            "cp_slope": float(slope), "cp_curve": float(curve)}
+
+
+def pump_current(params, pump, band, ratio, vctrl):
+    """Model current (A) of pump 1 or 2 at a band, N and vctrl."""
+    if pump == 1:
+        share = params["cp1_ratio"] + (params["cp1_ratio_band"] if band >= 4 else 0.0) \
+            + (params["cp1_ratio_div"] if ratio != 8 else 0.0)
+    else:
+        share = params["cp2_ratio"] + (params["cp2_ratio_div"] if ratio != 8 else 0.0)
+    x = np.asarray(vctrl, dtype=float) - params["ring_v0"]
+    return share * tail_current(params, vctrl) * (1 + params["cp_slope"] * x + params["cp_curve"] * x * x)
+
+
+# RING
+
+def ring_run(corner, levels):
+    """Ring frequency in every band at each vctrl level, one transient a band, fast levels first."""
+    levels = sorted(levels)
+    pwl = []
+    for k, level in enumerate(levels):
+        pwl += [f"{k * RING_LEVEL * 1e9:.3f}n {level:.4f}", f"{((k + 1) * RING_LEVEL - 0.1e-9) * 1e9:.3f}n {level:.4f}"]
+    body = (supply_and_controls(0, 8) + f"Vctrl vctrl 0 pwl({' '.join(pwl)})\n" + RING
+            + top_loads(PAIR_OFF) + RING_START)
+    lines = []
+    for band in range(8):
+        lines += [f"alter vband{bit} dc={corner.vdd * ((band >> bit) & 1)}" for bit in range(3)]
+        lines += [transient(len(levels) * RING_LEVEL), "let a = v(o1p) - v(o1n)", f"wrdata ring_{band}.dat a",
+                  "destroy all"]
+    run_deck(corner, "ring", "ring frequency against vctrl", body, "\n".join(lines), "v(o1p) v(o1n)")
+    table = {}
+    for band in range(8):
+        time_s, wave = columns(corner, f"ring_{band}.dat", ["a"])
+        for k, level in enumerate(levels):
+            table[(band, level)] = level_frequency(time_s, wave["a"], k * RING_LEVEL + RING_SETTLE,
+                                                   (k + 1) * RING_LEVEL - 0.1e-9)
+    return table
+
+
+def level_frequency(time_s, a, start, stop):
+    """Frequency from every zero crossing of A between start and stop, 0 when the ring has stopped."""
+    time_s = np.asarray(time_s, dtype=float)
+    a = np.asarray(a, dtype=float)
+    crossings = np.sort(np.concatenate([measure.crossings(time_s, a, 0.0, "rise"),
+                                        measure.crossings(time_s, a, 0.0, "fall")]))
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    inside = (time_s >= start) & (time_s <= stop)
+    if crossings.size < 3 or np.ptp(a[inside]) < 0.1:
+        return 0.0
+    return float((crossings.size - 1) / (crossings[-1] - crossings[0]) / 2)
+
+
+def fit_ring(table, centre):
+    """Quadratic in vctrl less ring_v0 for each band, through the levels where the ring runs."""
+    levels = sorted({level for _, level in table})
+    params = {"ring_v0": float(centre), "ring_v_min": float(min(levels)), "ring_v_max": float(max(levels))}
+    for band in range(8):
+        points = np.array([(level, table[(band, level)]) for level in levels if table[(band, level)] > 0])
+        if points.shape[0] < 3:
+            raise BenchError(f"band {band} runs at fewer than three vctrl levels")
+        q, k, f = np.polyfit(points[:, 0] - centre, points[:, 1], 2)
+        if not k < 0:
+            raise BenchError(f"band {band}: frequency does not fall with vctrl")
+        params[f"ring_f_{band}"], params[f"ring_k_{band}"], params[f"ring_q_{band}"] = float(f), float(k), float(q)
+    for band in range(8):
+        # a slow band too slow to read at the top level is extrapolated there, and must stay positive
+        if not min(ring_frequency(params, band, params["ring_v_max"]),
+                   ring_frequency(params, band, params["ring_v_min"])) > 0:
+            raise BenchError(f"band {band}: the fit is not positive over {min(levels):.3f} to {max(levels):.3f} V")
+    for band in range(7):
+        if not params[f"ring_f_{band + 1}"] > params[f"ring_f_{band}"]:
+            raise BenchError(f"band {band + 1} is not faster than band {band} at {centre:.3f} V")
+    return params
+
+
+def ring_frequency(params, band, vctrl):
+    x = np.clip(vctrl, params["ring_v_min"], params["ring_v_max"]) - params["ring_v0"]
+    return params[f"ring_f_{band}"] + params[f"ring_k_{band}"] * x + params[f"ring_q_{band}"] * x * x
+
+
+def ring_gain(params, band, vctrl):
+    """Slope of the ring frequency against vctrl (Hz/V, negative)."""
+    x = np.clip(vctrl, params["ring_v_min"], params["ring_v_max"]) - params["ring_v0"]
+    return params[f"ring_k_{band}"] + 2 * params[f"ring_q_{band}"] * x
+
+
+def vctrl_for(params, band, target):
+    """vctrl that gives target in band, by bisection inside the fitted range, or None."""
+    low, high = params["ring_v_min"], params["ring_v_max"]
+    if not ring_frequency(params, band, high) <= target <= ring_frequency(params, band, low):
+        return None
+    for _ in range(60):
+        middle = (low + high) / 2
+        if ring_frequency(params, band, middle) > target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def search_band(params, target):
+    """Band and vctrl as the control logic's search would leave them.
+
+    The successive approximation keeps a band bit when the preset frequency is not above the
+    target, and the settle step then moves the band toward the target at most twice while vctrl
+    lies outside the monitor range.
+    """
+    level = params["preset_v"]
+    band = 0
+    for bit in (2, 1, 0):
+        if ring_frequency(params, band | (1 << bit), level) <= target:
+            band |= 1 << bit
+    span = params["window_high_v"] - params["window_low_v"]
+    low = params["window_low_v"] + params["vmon_low_share"] * span
+    high = params["window_low_v"] + params["vmon_high_share"] * span
+    for _ in range(2):
+        vctrl = vctrl_for(params, band, target)
+        if vctrl is not None and low <= vctrl <= high:
+            break
+        if vctrl is None:
+            faster = ring_frequency(params, band, params["ring_v_min"]) < target
+        else:
+            faster = vctrl < low
+        band = min(7, band + 1) if faster else max(0, band - 1)
+    vctrl = vctrl_for(params, band, target)
+    if vctrl is None:
+        raise BenchError(f"band {band} does not reach {target / 1e6:.0f} MHz")
+    return band, vctrl
+
+
+# OUTPUT AND FEEDBACK PATHS
+
+def path_run(corner, band, ratio, vctrl, name):
+    """A falls, fb rises and clk_out rises of the loaded ring at a fixed vctrl."""
+    body = supply_and_controls(band, ratio) + f"Vctrl vctrl 0 {vctrl:.5f}\n" + RING + top_loads(PAIR_OFF) + RING_START
+    control = transient(40e-9) + f"\nlet a = v(o1p) - v(o1n)\nwrdata {name}.dat a v(fb) v(clk_out)"
+    run_deck(corner, name, "output and feedback paths", body, control, "v(o1p) v(o1n) v(fb) v(clk_out)")
+    time_s, wave = columns(corner, f"{name}.dat", ["a", "fb", "clk"])
+    falls = measure.crossings(time_s, wave["a"], 0.0, "fall")
+    feedback = measure.crossings(time_s, wave["fb"], corner.vdd / 2, "rise")
+    output = measure.crossings(time_s, wave["clk"], corner.vdd / 2, "rise")
+    return falls[falls > 10e-9], feedback[feedback > 15e-9], output[output > 10e-9]
+
+
+def folded_delay(falls, edges):
+    """Median of each edge less the A fall before it, folded into one ring period, and the period."""
+    falls = np.asarray(falls, dtype=float)
+    if falls.size < 4 or len(edges) < 1:
+        raise BenchError("the ring or its buffer did not run")
+    period = float(np.mean(np.diff(falls)))
+    delays = [(edge - falls[falls < edge][-1]) % period for edge in edges if np.any(falls < edge)]
+    if not delays:
+        raise BenchError("no edge follows an A fall")
+    return float(np.median(delays)), period
+
+
+def fit_path(first, second):
+    """Path as cycles of the ring period plus seconds, from (delay, period) at two frequencies.
+
+    The folds of the two runs may differ by a whole period, and the reading with the fewest
+    cycles is taken.
+    """
+    (delay_a, period_a), (delay_b, period_b) = first, second
+    if abs(period_a - period_b) < 0.05 * period_a:
+        raise BenchError("the path runs need periods at least 5 % apart")
+    cycles = [(delay_b + n * period_b - delay_a) / (period_b - period_a) for n in (-1, 0, 1)]
+    path_cycles = min(cycles, key=abs)
+    return float(path_cycles), float(delay_a - path_cycles * period_a)
+
+
+# PROPORTIONAL KICK
+
+UP_DRIVER = (
+    "XMu1n upb usrcr 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88\n"
+    "XMu1p upb usrcr vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18\n"
+    "XMu2n up upb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88\n"
+    "XMu2p up upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18\n")
+
+
+KICK_WIDTHS = (0.44e-9, 0.94e-9)  # drive of the two up pulses, flat top
+
+
+def kick_run(corner, band, level):
+    """Up pulses of two widths on the loop at N = 8 with vctrl starting at level, one a run, and a
+    run without a pulse.
+
+    The pumps run from the operating point on. Released from preset, pump 2's source took more
+    than 20 ns to start in one netlist order at tt, which cut the kick to a tenth. The delay line
+    and the pulse generator reach vbn through their own RC filters, so they are left out as loads.
+    """
+    body = ("Vdd vdd 0 {vdd}\n" + logic("pd", 0) + logic("preset", 0) + codes("band", band, 3) + codes("div", 2, 2)
+            + "Vlow low 0 0\n"
+            + f"Vusrc usrc 0 pulse(0 {{vdd}} {KICK_PULSE * 1e9:g}n 60p 60p 0.44n 1)\nRus usrc usrcr 50\n"
+            + UP_DRIVER + "Vdnb dnb 0 {vdd}\nVdn dn 0 0\n"
+            + "Xcp vdd 0 up upb dn dnb p1 vbp vbn rep band0 band1 band2 div0 div1 preset pd lobrin_cp\n"
+            + "Vq1 p1 vctrl 0\nXlf vdd vctrl lobrin_lf\n"
+            + "Cvmon vctrl 0 60f $ vmon comparator gates and wire, estimate\n" + RING
+            + top_loads(PAIR_OFF) + RING_START + f".ic v(vctrl)={level:.5f}\n")
+    names = ["kick_ref.txt"] + [f"kick_{k}.txt" for k in range(len(KICK_WIDTHS))]
+    control = []
+    for name, amplitude, width in zip(names, [0] + [corner.vdd] * len(KICK_WIDTHS), (KICK_WIDTHS[0],) + KICK_WIDTHS):
+        control += [f"alter @vusrc[pulse] = [ 0 {amplitude} {KICK_PULSE} 60e-12 60e-12 {width} 1 ]",
+                    transient(KICK_STOP), "let a = v(o1p) - v(o1n)", f"wrdata {name} a i(vq1) v(vctrl) v(vbp)",
+                    "destroy all"]
+    run_deck(corner, "kick", "proportional kick", body, "\n".join(control), "v(o1p) v(o1n) i(vq1) v(vctrl) v(vbp)")
+    runs = []
+    for name in names:
+        time_s, wave = columns(corner, name, ["a", "i", "vctrl", "vbp"])
+        runs.append((time_s, wave, measure.crossings(time_s, wave["a"], 0.0, "fall")))
+    return runs
+
+
+def kick_settling(reference, pulsed, step_s, frequency_step, pulse=KICK_PULSE, span=6e-9):
+    """Time constant of the kick, from every crossing of A within span after the pulse.
+
+    The shift of a kicked crossing against the reference run is taken as
+    -step_s (1 - exp(-t/tau)) - frequency_step T t, where T is the ring period, and tau is the
+    value on a log grid from 10 ps to 5 ns that fits best.
+    """
+    (time_r, wave_r, falls_r), (time_p, wave_p, _) = reference, pulsed
+    period = float(np.mean(np.diff(falls_r[falls_r < pulse][-6:])))
+    times, shifts = [], []
+    for edge in ("rise", "fall"):
+        edges_r = measure.crossings(time_r, wave_r["a"], 0.0, edge)
+        edges_p = measure.crossings(time_p, wave_p["a"], 0.0, edge)
+        count = min(edges_r.size, edges_p.size)
+        near = (edges_r[:count] > pulse) & (edges_r[:count] < pulse + span)
+        times.append(edges_r[:count][near] - pulse)
+        shifts.append(edges_p[:count][near] - edges_r[:count][near])
+    times, shifts = np.concatenate(times), np.concatenate(shifts)
+    if times.size < 4:
+        raise BenchError("too few ring crossings after the kick")
+    grid = np.geomspace(10e-12, 5e-9, 300)
+    errors = [np.sum((-step_s * (1 - np.exp(-times / tau)) - frequency_step * period * times - shifts) ** 2)
+              for tau in grid]
+    return float(grid[int(np.argmin(errors))])
+
+
+def fit_kick(short, long, params, band, vctrl, tau):
+    """kick_r_ohm from the growth of the ring's phase step with the pump pulse width.
+
+    short and long are the kick figures of two pulse widths. Each step also holds a part that does
+    not grow with the width, from the switches' edges, which up and dn pulses of a locked loop
+    share and so cancel. Only the growth sets the loop's proportional gain, over the ring gain
+    and pump 2's current. The fixed part is returned in ps.
+    """
+    period = 1e-6 / short["ring_mhz"]
+    growth = (long["kick_ps"] - short["kick_ps"]) * 1e-12
+    width = (long["pulse_ps"] - short["pulse_ps"]) * 1e-12
+    current = float(pump_current(params, 2, band, 8, vctrl))
+    gain = abs(float(ring_gain(params, band, vctrl)))
+    if not (growth > 0 and width > 0 and current > 0 and gain > 0):
+        raise BenchError("the kick does not grow with the pump pulse width")
+    fixed = short["kick_ps"] - growth / width * short["pulse_ps"]
+    return {"kick_r_ohm": float(growth / period / (gain * current * width)), "kick_tau_s": float(tau)}, float(fixed)
+
+
+# INJECTION PUSH CURVE
+
+def push_run(corner, band, vctrl, period):
+    """Injection pulses at positions spread through the ring period, about PUSH_SPACING periods apart.
+
+    The delay line is replaced by a kit inverter on vdd_inj driven by an edge source, which gives
+    the pulse generator a real edge.
+    """
+    # the golden-ratio share spreads the positions over the period in spite of each pulse's push
+    spacing = (PUSH_SPACING + 0.382) * period
+    points = ["0 {vdd}"]
+    for k in range(PUSH_PULSES):
+        edge = PUSH_SETTLE + k * spacing
+        points += [f"{edge * 1e9:.4f}n {{vdd}}", f"{(edge + 60e-12) * 1e9:.4f}n 0",
+                   f"{(edge + 2e-9) * 1e9:.4f}n 0", f"{(edge + 2.06e-9) * 1e9:.4f}n {{vdd}}"]
+    stop = PUSH_SETTLE + PUSH_PULSES * spacing
+    body = (supply_and_controls(band, 8, inj_en=1) + f"Vctrl vctrl 0 {vctrl:.5f}\n" + RING + top_loads(PAIR_ON)
+            + "Xrail vdd 0 vdd_inj lobrin_rail\nVedge edges 0 pwl(" + " ".join(points) + ")\n"
+            + "XMep dly_out edges vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.37 as=0.37 pd=3.1 ps=3.1\n"
+            + "XMen dly_out edges 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26\n"
+            + "Cwe dly_out 0 5f $ wire, estimate\n"
+            + "Xpgen vdd vdd_inj 0 dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen\n"
+            + "Cw_pulse pulse 0 8f $ wire, estimate\nCw_pulseb pulseb 0 8f $ wire, estimate\n"
+            + RING_START + ".nodeset v(xpgen.vbf)=0.7\n")
+    control = transient(stop) + "\nlet a = v(o1p) - v(o1n)\nwrdata push.dat a v(pulse)"
+    run_deck(corner, "push", "injection push curve", body, control, "v(o1p) v(o1n) v(pulse)")
+    time_s, wave = columns(corner, "push.dat", ["a", "pulse"])
+    return time_s, wave["a"], wave["pulse"]
+
+
+def push_points(time_s, a, pulse, level, before=3, skip=3, after=4):
+    """Position and push of every pulse, both in ring cycles, and the median pulse width in cycles.
+
+    The position is the pulse centre less a quarter period after A's falling crossing, folded into
+    half a period either side. The push is the move of A's falling crossings across the pulse: a
+    line through `before` periods before the pulse is compared with `after` crossings from `skip`
+    periods after it. A positive push moves the later crossings later.
+    """
+    rises = measure.crossings(time_s, pulse, level, "rise")
+    ends = measure.crossings(time_s, pulse, level, "fall")
+    if rises.size == 0:
+        raise BenchError("no injection pulse")
+    ends = ends[ends > rises[0]]
+    crossings = measure.crossings(time_s, a, 0.0, "fall")
+    points, widths = [], []
+    for start, end in zip(rises, ends):
+        early = crossings[crossings < start][-before - 1:]
+        late = crossings[crossings > end][skip:skip + after]
+        if early.size < before + 1 or late.size < after:
+            continue
+        line = np.polyfit(np.arange(early.size), early, 1)
+        period = float(line[0])
+        if np.ptp(np.diff(early)) > 0.05 * period:
+            raise BenchError("the ring period moves before a pulse")
+        phase = ((start + end) / 2 - early[-1]) / period
+        first = early.size - 1 + np.round((late[0] - early[-1]) / period)
+        expected = np.polyval(line, first + np.arange(late.size))
+        points.append((float(measure.wrap(phase - 0.25, 1.0)), float(np.mean(late - expected)) / period))
+        widths.append((end - start) / period)
+    if len(points) < 6:
+        raise BenchError(f"only {len(points)} injection pulses could be read")
+    return np.array(points), float(np.median(widths))
+
+
+PUSH_NAMES = ("inj_c0", "inj_s1", "inj_c1", "inj_s2", "inj_c2")
+
+
+def fit_push(points):
+    """Fourier series of the push against position, to the second harmonic."""
+    x, push = points[:, 0], points[:, 1]
+    basis = np.column_stack([np.ones_like(x), np.sin(2 * np.pi * x), np.cos(2 * np.pi * x),
+                             np.sin(4 * np.pi * x), np.cos(4 * np.pi * x)])
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise BenchError("the pulse positions do not spread over the period")
+    coefficients = np.linalg.lstsq(basis, push, rcond=None)[0]
+    return {name: float(value) for name, value in zip(PUSH_NAMES, coefficients)}
+
+
+def push_curve(params, x):
+    x = np.asarray(x, dtype=float)
+    return (params["inj_c0"] + params["inj_s1"] * np.sin(2 * np.pi * x) + params["inj_c1"] * np.cos(2 * np.pi * x)
+            + params["inj_s2"] * np.sin(4 * np.pi * x) + params["inj_c2"] * np.cos(4 * np.pi * x))
+
+
+def zero_push(params):
+    """Position nearest the window centre where the push rises through zero, and the slope there,
+    which is the share of a small offset that one pulse removes."""
+    grid = np.linspace(-0.5, 0.5, 4001)
+    values = push_curve(params, grid)
+    rising = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    if rising.size == 0:
+        raise BenchError("the push curve has no stable zero")
+    k = rising[np.argmin(np.abs(grid[rising]))]
+    x = grid[k] - values[k] * (grid[k + 1] - grid[k]) / (values[k + 1] - values[k])
+    slope = (push_curve(params, x + 1e-5) - push_curve(params, x - 1e-5)) / 2e-5
+    return float(x), float(slope)
+
+
+# DELAY LINE
+
+DELAY_CODES = (0, 64, 128, 192, 255)
+
+
+def delay_run(corner, band, vctrl, name, codes_run=DELAY_CODES):
+    """Pulse centre after the reference at each code, one code a reference cycle after a first one.
+
+    The code bits change while the reference is low, after the pulse has ended. The ring outputs
+    are held on resistors, as the injection pair's load.
+    """
+    period = 8e-9
+    cycles = [codes_run[0]] + list(codes_run)
+    bits = ""
+    for bit in range(8):
+        # the code of cycle k is set 1 ns before its reference edge at 2 ns + k periods
+        points = [f"0 {corner.vdd * ((cycles[0] >> bit) & 1)}"]
+        for k in range(1, len(cycles)):
+            change = k * period + 1e-9
+            points += [f"{change * 1e9:.3f}n {corner.vdd * ((cycles[k - 1] >> bit) & 1)}",
+                       f"{(change + 0.05e-9) * 1e9:.3f}n {corner.vdd * ((cycles[k] >> bit) & 1)}"]
+        bits += f"Vdly{bit} dly{bit} 0 pwl({' '.join(points)})\n"
+    stop = len(cycles) * period + 1e-9
+    body = ("Vdd vdd 0 {vdd}\n" + f"Vctrl vctrl 0 {vctrl:.5f}\n" + bits + logic("pd", 0)
+            + codes("band", band, 3) + logic("inj_en", 0)
+            + f"Vref ref_src 0 pulse(0 {{vdd}} 2n 60p 60p 3.94n {period * 1e9:g}n)\nRref ref_src ref 50\n"
+            + "Xrail vdd 0 vdd_inj lobrin_rail\nXrefbuf vdd_inj 0 ref ref_pfd ref_dly lobrin_refbuf\n"
+            + "Xpfd vdd 0 ref_pfd fb up upb dn dnb lobrin_pfd\nVfb fb 0 0\n"
+            + "Xbias vdd 0 vctrl vbn vbp rep pd lobrin_bias\n"
+            + "Xdly vdd_inj 0 ref_dly dly_out vbn dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 pd lobrin_dly\n"
+            + "Xpgen vdd vdd_inj 0 dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen\n"
+            + "Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj\nRo1p o1p vdd 2k\nRo1n o1n vdd 2k\n"
+            + "Cw_ref_pfd ref_pfd 0 10f $ wire, estimate\nCw_ref_dly ref_dly 0 10f $ wire, estimate\n"
+            + "Cw_pulse pulse 0 8f $ wire, estimate\nCw_pulseb pulseb 0 8f $ wire, estimate\n")
+    control = f"tran 10p {stop * 1e9:.3f}n 0 10p\nwrdata {name}.dat v(ref) v(pulse)"
+    run_deck(corner, name, "pulse delay against code", body, control, "v(ref) v(pulse)")
+    time_s, wave = columns(corner, f"{name}.dat", ["ref", "pulse"])
+    return pulse_delays(time_s, wave["ref"], wave["pulse"], corner.vdd / 2, codes_run)
+
+
+def pulse_delays(time_s, reference, pulse, level, codes_run):
+    """Centre of the pulse after each reference rise, for the codes of the cycles after the first."""
+    rises = measure.crossings(time_s, reference, level, "rise")
+    starts = measure.crossings(time_s, pulse, level, "rise")
+    ends = measure.crossings(time_s, pulse, level, "fall")
+    if rises.size != len(codes_run) + 1 or starts.size != rises.size or ends.size != rises.size:
+        raise BenchError(f"{rises.size} reference edges, {starts.size} pulse starts and {ends.size} ends, "
+                         f"{len(codes_run) + 1} each expected")
+    if np.any(starts <= rises) or np.any(ends <= starts):
+        raise BenchError("a pulse does not follow its reference edge")
+    return {code: float((start + end) / 2 - rise)
+            for code, rise, start, end in zip(codes_run, rises[1:], starts[1:], ends[1:])}
+
+
+def fit_delay(points, params):
+    """Fixed part, ramp part and step a code of the delay from the reference to the pulse generator.
+
+    points holds (code, vctrl, centre, frequency), the pulse centre after the reference with the
+    ring at frequency. The delayed edge comes half a pulse width before the centre, and the ramp
+    part scales with the tail current at dly_vctrl_v over the tail current at vctrl.
+    """
+    reference = tail_current(params, params["dly_vctrl_v"])
+    rows, values = [], []
+    for code, vctrl, centre, frequency in points:
+        scale = float(reference / tail_current(params, vctrl))
+        rows.append([1.0, scale, scale * code])
+        values.append(centre - params["pulse_share"] / frequency / 2)
+    rows = np.array(rows)
+    if np.linalg.matrix_rank(rows) < 3:
+        raise BenchError("the delay points need two codes and two tail currents")
+    fixed, ramp, step = np.linalg.lstsq(rows, np.array(values), rcond=None)[0]
+    if not step > 0:
+        raise BenchError("the delay does not grow with code")
+    return {"dly_fixed_s": float(fixed), "dly_ramp_s": float(ramp), "dly_step_s": float(step)}
+
+
+# PFD
+
+def pfd_run(corner):
+    """Reference buffer delay and the PFD's reset pulse.
+
+    fb comes from the reference through two kit inverters, close to the buffered reference, and
+    the narrower of up and dn is the reset pulse.
+    """
+    body = ("Vdd vdd 0 {vdd}\nVsrc src 0 pulse(0 {vdd} 2n 60p 60p 3.94n 8n)\nRsrc src ref 50\n"
+            + "Xrail vdd 0 vdd_inj lobrin_rail\nXrefbuf vdd_inj 0 ref ref_pfd ref_dly lobrin_refbuf\n"
+            + "Cw_ref_pfd ref_pfd 0 10f $ wire, estimate\nCw_ref_dly ref_dly 0 10f $ wire, estimate\n"
+            + "XMfn fbm ref 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88\n"
+            + "XMfp fbm ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18\n"
+            + "XMgn fb fbm 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88\n"
+            + "XMgp fb fbm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18\n"
+            + "Xpfd vdd 0 ref_pfd fb up upb dn dnb lobrin_pfd\n"
+            + "Vc vctrl 0 0.8\nVbp vbp 0 0.8\nVbn vbn 0 0.7\nVpd pd 0 0\nVpre preset 0 0\n"
+            + "Xcp vdd 0 up upb dn dnb vctrl vbp vbn vbp 0 0 vdd vdd 0 preset pd lobrin_cp\n")
+    half = corner.vdd / 2
+    control = ("tran 5p 13n 0 5p\n"
+               f"meas tran t_ref when v(ref)={half} rise=2\n"
+               f"meas tran t_pfd when v(ref_pfd)={half} rise=2\n"
+               f"meas tran up_w trig v(up) val={half} td=9n rise=1 targ v(up) val={half} td=9n fall=1\n"
+               f"meas tran dn_w trig v(dn) val={half} td=9n rise=1 targ v(dn) val={half} td=9n fall=1\n"
+               "let delay = t_pfd - t_ref\nlet width = min(up_w, dn_w)\n"
+               "echo \"pfd_delay = $&delay\"\necho \"pfd_width = $&width\"")
+    text = run_deck(corner, "pfd", "PFD reset pulse", body, control, "v(ref) v(ref_pfd) v(up) v(dn)")
+    return number(text, "pfd_delay"), number(text, "pfd_width")
+
+
+# LOOP TRANSFER FUNCTION
+
+def loop_terms(params, ratio):
+    """Band and vctrl at N as the search leaves them, ring gain (Hz/V), pump 1 current (A) and
+    kick rate (ring cycles a second of pump pulse)."""
+    band, vctrl = search_band(params, FREF * ratio)
+    gain = abs(float(ring_gain(params, band, vctrl)))
+    current = float(pump_current(params, 1, band, ratio, vctrl))
+    kick = gain * params["kick_r_ohm"] * float(pump_current(params, 2, band, ratio, vctrl))
+    return band, vctrl, gain, current, kick
+
+
+def closed_loop(open_gain):
+    return open_gain / (1 + open_gain)
+
+
+def bandwidth_and_peaking(response, frequency):
+    """Half-power frequency and peak (dB, 0 without a peak) of a low-pass response on a rising grid."""
+    frequency = np.asarray(frequency, dtype=float)
+    with np.errstate(divide="ignore"):
+        magnitude = 20 * np.log10(np.abs(np.asarray(response)))
+    if frequency.size < 3 or frequency.shape != magnitude.shape or np.any(np.diff(frequency) <= 0):
+        raise BenchError("the response needs a rising grid of three or more points")
+    if not np.all(np.isfinite(magnitude)):
+        raise BenchError("the response is not finite")
+    if abs(magnitude[0]) > 0.1:
+        raise BenchError(f"the response starts at {magnitude[0]:.2f} dB, not at unity")
+    half = -10 * np.log10(2)
+    below = np.nonzero(magnitude < half)[0]
+    if below.size == 0:
+        raise BenchError("the response does not fall 3 dB within the grid")
+    k = below[0]
+    f3 = np.exp(np.interp(half, [magnitude[k], magnitude[k - 1]], [np.log(frequency[k]), np.log(frequency[k - 1])]))
+    return float(f3), float(max(magnitude[:k + 1].max(), 0.0))
+
+
+def transfer_figures(params):
+    """(bandwidth, peaking) at each N from the model's own loop terms, sampled at the reference."""
+    result = {}
+    for ratio in RATIOS:
+        _, _, gain, current, kick = loop_terms(params, ratio)
+        response = closed_loop(sampled_open_loop(2 * np.pi * FREQUENCY_GRID, ratio, gain, current, kick,
+                                                 params["c1_f"]))
+        result[ratio] = bandwidth_and_peaking(response, FREQUENCY_GRID)
+    return result
+
+
+def sampled_open_loop(omega, ratio, gain, current, kick, c1, period=TREF):
+    """Open-loop gain of the loop as the model runs it, sampled once a reference period.
+
+    At each comparison the error e (reference cycles) moves vctrl by current e period / c1 and steps
+    the divided phase by kick e period / ratio, and over the period the ring then runs gain times
+    the vctrl change fast. The kick settles within a reference period, so it is taken as a step.
+    """
+    z = np.exp(1j * np.asarray(omega, dtype=float) * period)
+    integral = gain * current * period / c1
+    return period / ratio / (z - 1) * (kick + integral * z / (z - 1))
+
+
+def sampled_step(cycles, ratio, gain, current, kick, c1, period=TREF):
+    """Divided phase after a unit reference phase step, in reference cycles, at the comparisons
+    0 to cycles - 1 after it; the first is taken before the loop has acted."""
+    phase, control, result = 0.0, 0.0, []
+    for _ in range(int(cycles)):
+        result.append(phase)
+        error = 1.0 - phase
+        control += current * period / c1 * error
+        phase += period / ratio * (gain * control + kick * error)
+    return np.array(result)
+
+
+def step_error(reference, feedback, start, step, expected_at):
+    """Largest difference, in % of the step, between the moves of the feedback edges after a
+    reference phase step and the response expected_at(times after the step) gives, over
+    STEP_CYCLES reference cycles."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    before = feedback[feedback < start][-8:]
+    after = feedback[feedback >= start][:STEP_CYCLES]
+    if before.size < 8 or after.size < STEP_CYCLES:
+        raise BenchError("too few feedback edges around the step")
+    if np.ptp(np.diff(before)) > 0.01 * TREF or abs(np.mean(np.diff(before)) - TREF) > 0.001 * TREF:
+        raise BenchError("the model is not locked before the step")
+    shifted = reference[reference >= start]
+    if shifted.size == 0:
+        raise BenchError("no reference edge after the step")
+    grid = np.mean(before - TREF * np.arange(before.size))
+    index = np.round((after - grid) / TREF)
+    moved = (after - grid - index * TREF) / step
+    expected = expected_at(np.clip(after - shifted[0], 0, None))
+    return float(np.max(np.abs(moved - expected)) * 100)
+
+
+def choose_worst(values, low, high):
+    """The value furthest outside [low, high], or nearest an edge when every value is inside."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise BenchError("no finite values to judge")
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+# PARAMETER FILE
+
+PARAMETER_ORDER = (
+    "vdd", "ref_pfd_delay_s", "pfd_reset_s",
+    "cp1_ratio", "cp1_ratio_band", "cp1_ratio_div", "cp2_ratio", "cp2_ratio_div", "cp_slope", "cp_curve",
+    "preset_v", "preset_tau_s", "c1_f", "tail_k", "tail_vt", "kick_r_ohm", "kick_tau_s",
+    "window_low_v", "window_high_v", "vmon_low_share", "vmon_high_share", "ring_v0", "ring_v_min", "ring_v_max",
+    *[f"ring_f_{b}" for b in range(8)], *[f"ring_k_{b}" for b in range(8)], *[f"ring_q_{b}" for b in range(8)],
+    "clk_path_cycles", "clk_path_s", "fb_path_cycles", "fb_path_s",
+    *PUSH_NAMES, "dly_fixed_s", "dly_ramp_s", "dly_step_s", "dly_vctrl_v", "pulse_share",
+)
+
+
+def parameter_text(params, source):
+    """The corner's parameter set as lobrin_pll_model's instance takes it."""
+    missing = [name for name in PARAMETER_ORDER if name not in params]
+    if missing:
+        raise BenchError(f"parameters not fitted: {', '.join(missing)}")
+    bad = [name for name in PARAMETER_ORDER if not math.isfinite(params[name])]
+    if bad:
+        raise BenchError(f"parameters not finite: {', '.join(bad)}")
+    return f"// {source}\n" + ",\n".join(f".{name}({params[name]:.9g})" for name in PARAMETER_ORDER) + "\n"
+
+
+# MODEL RUNS IN ICARUS
+
+STEP_BENCH = """`timescale 1ps/1fs
+module step_bench;
+    logic ref_in = 1'b0;
+    logic [2:0] band;
+    logic [7:0] dly;
+    logic [1:0] div;
+    logic inj_en = 1'b0, preset = 1'b1, pd = 1'b1;
+    wire clk_out, fb, det, vlow, vhigh;
+    real extra = 0.0, half;
+    integer ratio, code, delay, inject;
+
+    lobrin_pll_model #(
+`include "PARAMETERS"
+    ) plant (.*);
+
+    // extra set during one half period lengthens the next, which moves every later edge
+    always begin
+        half = 4000.0 + extra;
+        extra = 0.0;
+        #(half) ref_in = ~ref_in;
+    end
+
+    always @(posedge fb) $display("fb %0.6f", $realtime);
+    always @(posedge ref_in) $display("ref %0.6f", $realtime);
+
+    initial begin
+        if (!$value$plusargs("n=%d", ratio) || !$value$plusargs("band=%d", code)
+            || !$value$plusargs("code=%d", delay) || !$value$plusargs("inject=%d", inject))
+            $fatal(1, "n, band, code or inject missing");
+        band = code;
+        dly = delay;
+        div = (ratio == 6) ? 2'd0 : ((ratio == 7) ? 2'd1 : 2'd2);
+        #100000 pd = 1'b0;
+        #2000000 preset = 1'b0;
+        inj_en = inject;
+        #(SETTLE - 2000.0);
+        extra = STEP_PS;
+        #1000000 $finish;
+    end
+endmodule
+"""
+
+LOCK_BENCH = """`timescale 1ps/1fs
+module lock_bench;
+    logic ref_in = 1'b0, rst_n = 1'b0, reg_wr = 1'b0;
+    logic [2:0] reg_sel = 3'd0;
+    logic [7:0] reg_wdata = 8'd0;
+    wire [7:0] reg_rdata, dly;
+    wire [2:0] band;
+    wire [1:0] div;
+    wire inj_en, preset, pd, ctl_clk, locked, clk_out, fb, det, vlow, vhigh;
+    integer ratio;
+
+    lobrin_pll_model #(
+`include "PARAMETERS"
+    ) plant (.*);
+
+    lobrin_ctrl control (.ref_clk(ref_in), .rst_n(rst_n), .fb_clk(fb), .det(det), .vlow(vlow), .vhigh(vhigh),
+                         .band(band), .dly(dly), .inj_en(inj_en), .preset(preset), .pd(pd), .div(div),
+                         .ctl_clk(ctl_clk), .locked(locked), .reg_sel(reg_sel), .reg_wr(reg_wr),
+                         .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
+
+    always #4000 ref_in = ~ref_in;
+
+    // Reset spans several reference edges, since the logic's reset synchroniser runs on them. The
+    // divide ratio is written once the logic's own reset has ended, the same way for every N.
+    initial begin
+        if (!$value$plusargs("n=%d", ratio)) $fatal(1, "n missing");
+        #RESET rst_n = 1'b1;
+        repeat (4) @(negedge ctl_clk);
+        reg_sel = 3'd0;
+        reg_wdata = (ratio == 6) ? 8'd0 : ((ratio == 7) ? 8'd1 : 8'd2);
+        reg_wr = 1'b1;
+        @(negedge ctl_clk);
+        reg_wr = 1'b0;
+        if (div !== reg_wdata[1:0]) $fatal(1, "div reads %b after the write", div);
+        @(posedge locked);
+        $display("locked %0.6f band %0d code %0d", $realtime - RESET, band, dly);
+        $finish;
+    end
+
+    initial begin
+        #LIMIT;
+        $display("timeout band %0d code %0d vctrl %0.4f", band, dly, plant.vctrl);
+        $finish;
+    end
+endmodule
+"""
+
+
+def icarus(folder, name, sources, runs, bench, replacements):
+    """Compile bench with the sources and run it once for each entry of runs (plusargs).
+
+    A model assertion, an unknown or a crash fails the run.
+    """
+    folder = Path(folder).resolve()
+    for key, value in replacements.items():
+        bench = bench.replace(key, value)
+    path = folder / f"{name}.sv"
+    path.write_text(bench)
+    binary = folder / f"{name}.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-I", str(folder), str(path)]
+                           + [str(source) for source in sources], capture_output=True, text=True, check=False)
+    (folder / f"{name}.build.log").write_text(built.stdout + built.stderr)
+    if built.returncode != 0:
+        raise BenchError(f"{name}: iverilog failed, see {name}.build.log")
+    output = {}
+    for key, plusargs in runs.items():
+        result = subprocess.run(["vvp", "-n", str(binary)] + plusargs, capture_output=True, text=True,
+                                check=False, cwd=folder)
+        text = result.stdout + result.stderr
+        (folder / f"{name}_{key}.log").write_text(text)
+        if result.returncode != 0 or re.search(r"^(ERROR|FATAL)", text, re.M):
+            raise BenchError(f"{name} {key}: the model run failed, see {name}_{key}.log")
+        output[key] = text
+    return output
+
+
+def printed_edges(text, step):
+    """Reference and feedback rising edges that the step bench prints, and the first reference
+    edge moved by the step, in seconds."""
+    reference = np.array([float(v) for v in re.findall(r"^ref (\S+)", text, re.M)]) * 1e-12
+    feedback = np.array([float(v) for v in re.findall(r"^fb (\S+)", text, re.M)]) * 1e-12
+    if reference.size < 10 or feedback.size < 10:
+        raise BenchError("the step run printed too few edges")
+    late = np.nonzero(np.diff(reference) > TREF + step / 2)[0]
+    if late.size != 1:
+        raise BenchError(f"{late.size} reference periods carry the step, one expected")
+    return reference, feedback, float(reference[late[0] + 1])
+
+
+def model_step(folder, parameter_file, params, ratio, band=None, code=128, inject=False, step=PHASE_STEP,
+               settle=6e-6):
+    """Model feedback and reference edges around a reference phase step at N, from lock at a fixed
+    band (the search's when None) and delay code, with injection on or off, and the first
+    reference edge moved by the step."""
+    if band is None:
+        band = loop_terms(params, ratio)[0]
+    runs = icarus(folder, f"step_n{ratio}", [MODEL],
+                  {"run": [f"+n={ratio}", f"+band={band}", f"+code={code}", f"+inject={int(inject)}"]},
+                  STEP_BENCH, {"PARAMETERS": parameter_file.name, "SETTLE": f"{settle * 1e12:.1f}",
+                               "STEP_PS": f"{step * 1e12:.3f}"})
+    return printed_edges(runs["run"], step)
+
+
+def lock_times(folder, parameter_file):
+    """Lock time at each N from power-up with the control logic, in seconds."""
+    if not CONTROL.is_file():
+        raise BenchError(f"lock_time needs the control logic {CONTROL.relative_to(ROOT)}, which is missing")
+    runs = icarus(folder, "lock", [MODEL, CONTROL], {ratio: [f"+n={ratio}"] for ratio in RATIOS}, LOCK_BENCH,
+                  {"PARAMETERS": parameter_file.name, "LIMIT": f"{LOCK_LIMIT * 1e12:.0f}",
+                   "RESET": f"{LOCK_RESET * 1e12:.1f}"})
+    times = {}
+    for ratio in RATIOS:
+        found = re.findall(r"^locked (\S+) band (\d+) code (\d+)", runs[ratio], re.M)
+        if not found:
+            raise BenchError(f"the model did not lock at N = {ratio} within {LOCK_LIMIT * 1e6:g} us")
+        times[ratio] = (float(found[0][0]) * 1e-12, int(found[0][1]), int(found[0][2]))
+    return times
+
+
+# MAIN
+
+def fit_corner(corner):
+    """Every block's parameters from the transistor runs at the corner, and a few cross-checks."""
+    params = {"vdd": corner.vdd}
+    checks = {}
+
+    params.update(fit_filter(filter_capacitance(corner)))
+    params.update(fit_preset(*preset_run(corner), corner.vdd))
+
+    # WINDOW, MONITOR, TAIL AND PUMPS
+    table = pump_table(pump_sweeps(corner))
+    low, high = tuning_window(table, params["preset_v"])
+    params["window_low_v"], params["window_high_v"] = low, high
+    trips = monitor_trips(corner)
+    params.update(monitor_shares(trips, low, high))
+    # the loop works between the monitor's trips, and the fits are taken a little beyond them
+    top = min(high, trips[1] + 0.05)
+    reference = table["7_7"]
+    inside = (reference["vctrl"] >= low) & (reference["vctrl"] <= top)
+    params.update(fit_tail(reference["vctrl"][inside], reference["tail"][inside], corner.vdd))
+    params["ring_v0"] = params["preset_v"]
+    params.update(fit_pumps(table, low, top, params["ring_v0"]))
+    checks["trips"] = trips
+
+    # RING AND PATHS
+    params.update(fit_ring(ring_run(corner, list(np.linspace(low, top, 4))), params["preset_v"]))
+    band_fast, vctrl_fast = search_band(params, 1e9)
+    band_slow, vctrl_slow = search_band(params, 750e6)
+    fast = path_run(corner, band_fast, 8, vctrl_fast, "path_1000")
+    slow = path_run(corner, band_slow, 6, vctrl_slow, "path_750")
+    params["fb_path_cycles"], params["fb_path_s"] = fit_path(folded_delay(fast[0], fast[1]),
+                                                             folded_delay(slow[0], slow[1]))
+    params["clk_path_cycles"], params["clk_path_s"] = fit_path(folded_delay(fast[0], fast[2]),
+                                                               folded_delay(slow[0], slow[2]))
+
+    # KICK
+    # in the band nearest 1 GHz at the preset level, as the kick bench takes it
+    kick_band = min(range(8), key=lambda b: abs(ring_frequency(params, b, params["preset_v"]) - 1e9))
+    still, *kicked = kick_run(corner, kick_band, params["preset_v"])
+    try:
+        short, long = (kick_figures(still, run, pulse=KICK_PULSE, settled=KICK_SETTLED) for run in kicked)
+    except measure.MeasureError as failure:
+        raise BenchError(f"kick: {failure}") from failure
+    before = (still[0] > KICK_PULSE - 2e-9) & (still[0] < KICK_PULSE)
+    kick_vctrl = float(np.mean(still[1]["vctrl"][before]))
+    tau = kick_settling(still, kicked[0], short["kick_ps"] * 1e-12, short["freq_step_mhz"] * 1e6)
+    found, fixed = fit_kick(short, long, params, kick_band, kick_vctrl, tau)
+    params.update(found)
+    checks["kick_zeta"] = short["zeta"]
+    checks["kick_fixed_ps"] = fixed
+    checks["kick_ps"] = (short["kick_ps"], long["kick_ps"])
+    checks["kick_width_ps"] = (short["pulse_ps"], long["pulse_ps"])
+
+    # INJECTION
+    period = 1 / float(ring_frequency(params, band_fast, vctrl_fast))
+    points, share = push_points(*push_run(corner, band_fast, vctrl_fast, period), corner.vdd / 2)
+    params.update(fit_push(points))
+    params["pulse_share"] = share
+    checks["push_points"] = points
+
+    # DELAY AND PFD
+    params["dly_vctrl_v"] = vctrl_fast
+    delay_points = []
+    for vctrl, name, probes in ((vctrl_fast, "delay_fast", DELAY_CODES),
+                                (min(vctrl_fast + 0.15, top), "delay_slow", (0, 255))):
+        frequency = float(ring_frequency(params, band_fast, vctrl))
+        found = delay_run(corner, band_fast, vctrl, name, probes)
+        delay_points += [(code, vctrl, centre, frequency) for code, centre in found.items()]
+    params.update(fit_delay(delay_points, params))
+    params["ref_pfd_delay_s"], params["pfd_reset_s"] = pfd_run(corner)
+    return params, checks
+
+
+def main():
+    corner = Corner()
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    params, checks = fit_corner(corner)
+
+    parameter_file = corner.folder / f"model_{name}.svh"
+    parameter_file.write_text(parameter_text(params, f"{name} set from the model bench's transistor block runs "
+                                                     f"at {name}, schematic with estimated wire loads"))
+    for key in PARAMETER_ORDER:
+        print(f"{key} = {params[key]:.6g}")
+    zero, beta = zero_push(params)
+    print(f"inj_zero_push_pct = {zero * 100:.4g}")
+    print(f"inj_beta = {beta:.4g}")
+    print(f"kick_zeta = {checks['kick_zeta']:.4g}")
+    print(f"kick_short_ps = {checks['kick_ps'][0]:.4g}")
+    print(f"kick_long_ps = {checks['kick_ps'][1]:.4g}")
+    print(f"kick_short_width_ps = {checks['kick_width_ps'][0]:.4g}")
+    print(f"kick_long_width_ps = {checks['kick_width_ps'][1]:.4g}")
+    print(f"kick_fixed_ps = {checks['kick_fixed_ps']:.4g}")
+
+    # TRANSFER FUNCTION
+    figures = transfer_figures(params)
+    for ratio in RATIOS:
+        band, vctrl, gain, current, kick = loop_terms(params, ratio)
+        print(f"band_n{ratio} = {band}")
+        print(f"vctrl_n{ratio}_v = {vctrl:.4f}")
+        print(f"bandwidth_n{ratio}_mhz = {figures[ratio][0] / 1e6:.4g}")
+        print(f"peaking_n{ratio}_db = {figures[ratio][1]:.4g}")
+    bandwidths = [figures[ratio][0] / 1e6 for ratio in RATIOS]
+    print(f"bandwidth_least_mhz = {min(bandwidths):.4g}")
+    print(f"bandwidth_greatest_mhz = {max(bandwidths):.4g}")
+    # the row takes the N whose bandwidth is furthest outside 3 to 8 MHz, or nearest an edge
+    print(f"bandwidth_mhz = {choose_worst(bandwidths, 3.0, 8.0):.4g}")
+    print(f"peaking_db = {max(figures[ratio][1] for ratio in RATIOS):.4g}")
+
+    # REFERENCE PHASE STEP IN THE MODEL
+    for ratio in RATIOS:
+        reference, feedback, start = model_step(corner.folder, parameter_file, params, ratio)
+        _, _, gain, current, kick = loop_terms(params, ratio)
+        expected = sampled_step(STEP_CYCLES + 2, ratio, gain, current, kick, params["c1_f"])
+        error = step_error(reference, feedback, start, PHASE_STEP,
+                           lambda times: expected[np.round(times / TREF).astype(int)])
+        print(f"step_error_n{ratio}_pct = {error:.3g}")
+
+    # LOCK FROM POWER-UP WITH THE CONTROL LOGIC
+    times = lock_times(corner.folder, parameter_file)
+    for ratio in RATIOS:
+        lock, band, code = times[ratio]
+        print(f"lock_time_n{ratio}_us = {lock * 1e6:.4g}")
+        print(f"lock_band_n{ratio} = {band}")
+        print(f"lock_code_n{ratio} = {code}")
+    print(f"lock_time_us = {max(lock for lock, _, _ in times.values()) * 1e6:.4g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

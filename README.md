@@ -13,7 +13,7 @@ Lobrin is a 1 GHz subharmonically injection-locked, self-biased ring PLL for SKY
  * on vdd_inj, an RC-filtered rail
 ```
 
-The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file in `circuits/`, with their ports in [doc/blocks.md](doc/blocks.md). Each has its own ngspice testbench in `benches/`. The lock bench closes the whole loop on transistors.
+The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file in `circuits/`, with their ports in [doc/blocks.md](doc/blocks.md). Each has its own ngspice testbench in `benches/`. The lock bench closes the whole loop on transistors. The control logic is synthesisable SystemVerilog in `rtl/`, and the real-number model of the analog top in `model/` is fitted from block runs at each corner by the model bench. The logic bench runs the logic around the model in Icarus.
 
 ## Results
 
@@ -99,21 +99,21 @@ The figures of the lock rows are in the table above. In the development run of t
 
 ### Run times
 
-CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8-core machine with other runs beside it:
+CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8-core machine with other runs beside it, so they vary by about a quarter:
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | about 38 at tt (2.1 us of loop at 50 steps a cycle); about 5 at ss and ff, where it stops at the operating point |
-| ring | 4.3 to 6.7 |
-| vmon | 2.7 to 8.9 |
+| lock | 44 to 49 of wall time at tt, ss and ff (2.1 us of loop at 50 steps a cycle, after a 40 ps run that finds the operating point) |
+| model | 3.9 to 6.6 (block fits, transfer function, phase step and lock from power-up in Icarus) |
+| ring | 3.3 to 5.4 |
+| vmon | 0.6 to 1.0 |
 | dly | 6.1 to 6.8 |
 | inj | 3.6 to 3.7 |
+| det | about 2, and the 8 mismatch samples of the offset row |
 | cp | 1.8 to 3.6 |
 | kick | 2.1 to 2.8 |
+| logic | about 3 CPU minutes in all, one minute of wall time on three workers, no corners |
 | rail, refbuf, pfd, bias, div, d2c | under 1 each |
-| whole CI (`.ci/run`, 8 cores) | 40 minutes of wall time (2415 s) at commit 9d6336a |
-
-The ring and vmon figures were taken on the circuits before the pump 2 change, the others on the circuits as committed.
 
 ## Use
 
@@ -133,4 +133,5 @@ The project needs `signoff`, the sign-off command installed on the design machin
 - [doc/blocks.md](doc/blocks.md): subcircuits and ports
 - [doc/design_review.rst](doc/design_review.rst): findings of the design review and the runs that cover them
 - [doc/failures.md](doc/failures.md): design failures met, with cause and fix
+- [doc/registers.md](doc/registers.md): control logic sequence and registers
 - [doc/next_parts.md](doc/next_parts.md): rules for the parts not built yet

@@ -15,7 +15,10 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Loop settled slowly.** With the kick fix in, the tt lock run started 1.05 ns late, overshot to +0.4 ns and came down at about 0.3 ps a nanosecond, with 146 ps left at the end of a 1 us window. With injection on, the ring's phase follows the pulses and the offset decays only as pump 1 walks vctrl. Fix for now: the lock window ends 1.7 us after the first reference edge. A faster integral path is left for the model's bandwidth work.
 - **Operating point of the loop at ss and ff.** From ngspice's zero start the lock bench's loop deck needed true gmin stepping at ss and ff, and the point it found had every gate of the logic blocks near mid-rail, 0.1 A from the supply and vdd_inj near 0.04 V. Attempts: initial conditions on vdd_inj, vbp, the replica output and all six ring outputs gave dynamic gmin stepping at ss but forced vbp at the start, and ff still needed true gmin stepping. Node sets on vdd_inj and the bias alone, `rshunt`, source stepping, and initial conditions on every net between the blocks did not converge at ff. With `bypass` off the gmin steps reach the physical point at ff. Fix: a first 40 ps run without `bypass` finds the point, is checked for a charged vdd_inj and a reset PFD, and gives every node of the top as a `.nodeset` to the loop runs, whose own operating point then converges with no stepping at every corner. The loop runs still fail on true gmin or source stepping.
 - **vbp parted from vctrl by 12.4 mV at ff.** With the loop's operating point found at ff, the start check read 12.4 mV against 10 mV. The pump 2 cascode gate current gave 9.7 mV of it. A buffer twice the replica took the part to 4.4 mV but raised the bias power to 1.21 mW at tt, against 1.1. Cutting both gate currents to a sixty-fourth moved the pump offset at tt from -13 to -55 ps. Fix: the pump 2 gate current alone is a sixty-fourth of its reference, with the diode at four times its length so the cascode gate keeps its height, which leaves 3.4 mV at ss and 4.4 mV at ff in the loop deck.
-- **Window sweeps land on false DC points (open).** Since the pump start-up devices went in, the DC sweeps that find the tuning window in the ring and vmon benches read pump 1 currents of 0.4 to 13 mA at single points, where a few uA flow. The window then comes out at 0.70 to 0.83 V at tt, and every ring figure taken over it (band_overlap, ring_mid_overlap, ring_search_margin, ring_temp_hold) is not trusted. At ss both benches stop on an overflow in the kit's resistor model in the idle preset ladder, whose nodes float while preset is low. Next attempts: a DC path for the ladder while it is idle, and sweeps that step from the previous point's solution.
+- **Window sweeps landed on false DC points.** Since the pump start-up devices went in, the DC sweeps that find the tuning window in the ring, vmon and cp benches read pump currents of 0.4 to 13 mA at single points, where a few uA flow, and at ss they stopped on an overflow in the kit's resistor model. Cause: with `ngbehavior=hsa` every sweep point is solved from a cold start, and with preset low the idle ladder carries no current, so the kit's poly resistor model let its nodes converge far outside the rails (a tap at -4.8 V drove 12.6 mA out of vctrl through the off preset switch). Fix: the six ladder nodes get a node set at the supply, where they sit with preset low. The ring and vmon benches now step vctrl through slow transient levels, about a tenth of the DC sweep's time, fail any level that has not settled, and check that the idle ladder stays at the supply.
+- **Loop overdamped and too wide.** With pump 2 at 32 units the model bench found the proportional kick about twice what gives a damping of 1, a bandwidth of 16.8 to 23.0 MHz at tt against 3 to 8 MHz, and peaking of only 0.15 dB. The transistor lock runs at ss slipped cycles in the first 0.5 us. Fix: pump 2 at 8 units (9 at N = 6 and 7) with its source mirror at unity gain, which gives 5.8 MHz and 1.09 dB at tt in the model bench.
+- **Kick bench reads the damping low (open).** The kick bench starts its pulses right after preset is released, where pump 1 delivers about 1.75 times its steady charge and, in one netlist order, pump 2's source took more than 20 ns to start. With pump 2 at 8 units it reads a damping of 0.12 at tt, while the model bench, which fits the kick from two pulse widths with the pumps already running, gives peaking of 1.09 dB. Next attempt: the kick bench starts with the pumps running, as the model bench does.
+- **Injection fights the loop over the divider's phase (open).** In the ss lock run the ring locked to the pulses with the divider one ring period away from the reference, so the PFD saw about -1.2 ns and pump 1 walked vctrl for 1 us until the ring slipped a cycle. The control logic avoids this by calibrating with injection off and turning it on in lock. The lock bench still starts with injection on and a 1 ns error, as the plan's lock run asks.
 - **Lock run too slow.** The whole loop ran at about 3.2 s of CPU a nanosecond, and kept every node (4.3 GB a corner). Fix: `bypass`, KLU and 50 steps a cycle in the loop decks, and only the vectors that the bench reads are saved. The loop now runs at about 1.05 s of CPU a nanosecond at tt.
 - **Multiplier on our own subcircuit.** The vbp buffer in lobrin_bias was an instance of the replica half with `m=2`. ngspice applied it to the kit nfet_01v8 inside only in decks that also multiply nfet_01v8 directly (any deck with lobrin_dly), and never to the lvt loads, so vbp sat at 0.515 V in the top against 0.753 V in the bias bench. Fix: the buffer is drawn at its own widths, and `tests/test_multipliers.py` fails on `m=` or `mult=` on any instance of a `lobrin_*` subcircuit.
 
@@ -58,3 +61,10 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Duty 43.7 % at ss and -40 C.** Fix: a 3.5/11 um driver and a larger second stage, now 47.5 %.
 - **Divider locked in a two-state cycle.** Started without pd, the divide-by-6 mode counted 2. Fix: an inverted-majority first stage in flop 2, so all 16 states reach the right cycle.
 - **Buffer drew 0.19 mA with the ring stopped.** Fix: a pd input that cuts its self-bias.
+
+## Logic and model
+
+- **Reference monitor blind at ref/2.** A single flop toggled by ref looks frozen to a monitor clocked by fb when fb runs at exactly half of ref, which the slowest band reaches at N = 8. Fix: the monitor watches a two-bit Gray count of ref edges.
+- **fb-domain flops never reset.** fb does not toggle while pd is held, so a reset synchronised to fb never arrived. Fix: the fb-domain reset follows the reference domain's.
+- **False unknown-input errors in the model.** In Icarus 13 an `if` or `assert` on `$isunknown` of a concatenation took its branch even when the function returned 0, so the model stopped the logic bench every few microseconds. Fix: the model tests its inputs with a reduction xor.
+- **Calibration fails at two of eight crossings at N = 6 (open).** In the logic bench's sweep of the detector crossing over one ring period, sweep_2 and sweep_3 end in cal_fail, because codes 8 to 247 cover about 1.1 ns of delay in the typical fit, less than the 1.333 ns period at 750 MHz. This is the dly_span miss. Admitting changes at the code ends would break the code-end rule, so the cases stay as failures.

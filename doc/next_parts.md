@@ -1,11 +1,11 @@
 # Rules for the parts not built yet
 
-The control logic, the detector, the injcal bench and the model come after the first closed loop. The rules below were found by working cases through the plan, and each part must meet them when it is built. Until then each case stands in `signoff/pending` under its own key.
+The rules below were found by working cases through the plan, and each part must meet them when it is built. Until then each case stands in `signoff/pending` under its own key.
 
-## Control logic
+## Lock bench
 
-- **Delay code retiming** (`case_delay_code_retime`). Tracking moves the delay code while the locked loop runs. The code flops must change only after the injection pulse has ended and before the next reference edge reaches the delay, because a capacitor bit that switches while an edge is still ramping on a starved node shares charge with it and can move that one pulse by hundreds of picoseconds. The lock bench gets a transistor case with a 127-to-128 change while locked.
-- **Code ends in calibration** (`case_calibration_code_end`). The scan ignores a 1-to-0 change of the detector within 8 codes of either end of the code range. Otherwise a change between codes 0 and 1 is chosen, tracking reaches the code end, calibration runs again and finds the same change, and locked never holds. The remaining 239 codes still span more than a 750 MHz period at the fastest condition.
+- **Delay code retiming in lock** (`case_delay_code_retime`). The control logic loads the code flops on the falling edge of ref, after the pulse has ended and 4 ns before the next rising edge, and the logic bench's code_slot case checks every code change against that slot. A capacitor bit that switches while an edge is still ramping on a starved node shares charge with it and can move that one pulse by hundreds of picoseconds, so the lock bench still needs a transistor case with a 127-to-128 change while locked.
+- **Ripple from lock** (`case_lock_ripple_from_lock`). The ripple run is a second transistor run started in lock, so that ripple_jitter does not carry the loop's settling.
 
 ## injcal bench
 
