@@ -22,6 +22,9 @@ Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Vdiv div 0 0
 Xcp vdd 0 up upb dn dnb vctrl vbp vbn rep band0 band1 band2 div div preset pd lobrin_cp
+* The kit's poly resistor model lets the idle preset ladder converge far outside the rails, which drives
+* mA into vctrl through the off preset switch, so every solve starts with the ladder at the supply.
+.nodeset v(xcp.l1)={vdd} v(xcp.l2)={vdd} v(xcp.tap)={vdd} v(xcp.l4)={vdd} v(xcp.l5)={vdd} v(xcp.lb)={vdd}
 
 * DELAY CODE
 Vd0 dly0 0 0
@@ -77,7 +80,9 @@ Cw_pulse pulse 0 8f $ wire, estimate
 Cw_pulseb pulseb 0 8f $ wire, estimate
 
 .ic v(o1p)={vdd - 0.2} v(o1n)={vdd - 0.6}
-.options klu method=trap noinit
+* The pump's idle preset ladder floats, and without a shunt on every node the first Newton step
+* of an operating point can overflow a kit resistor model, which ngspice reports as an error.
+.options klu method=trap noinit rshunt=1e12
 .save v(vctrl) v(vdd) v(o1p) v(o1n) v(ref) v(pulse) v(vdd_inj) i(vmd) i(vmp) i(vmpi)
 
 .control

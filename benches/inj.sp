@@ -25,6 +25,9 @@ Vc vcs 0 0.8
 Rc vcs vctrl 1
 Xlf vdd vctrl lobrin_lf
 Xcp vdd 0 low vdd low vdd vctrl vbp vbn rep band0 band1 band2 low low preset pd lobrin_cp
+* The kit's poly resistor model lets the idle preset ladder converge far outside the rails, which drives
+* mA into vctrl through the off preset switch, so every solve starts with the ladder at the supply.
+.nodeset v(xcp.l1)={vdd} v(xcp.l2)={vdd} v(xcp.tap)={vdd} v(xcp.l4)={vdd} v(xcp.l5)={vdd} v(xcp.lb)={vdd}
 
 * BIAS, RING AND INJECTION
 Xbias vdd 0 vctrl vbn vbp rep pd lobrin_bias

@@ -15,8 +15,10 @@ def main(table_path, readme_path, run_name):
     if readme.count(BEGIN) != 1 or readme.count(END) != 1:
         sys.exit(f"{readme_path} needs one pair of result markers")
     block = (f"{BEGIN}\nThe table below is written by `scripts/results_table.py` from the table of the run "
-             f"{run_name}. Every figure is from the schematic with estimated wire loads, at the corners "
-             f"tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).\n\n{table}\n{END}")
+             f"{run_name}, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). "
+             f"The bandwidth, peaking and lock time figures come from the real-number model, fitted at each "
+             f"corner to the schematic, and the logic bench's from the RTL around that model. Every other "
+             f"figure is from the schematic with estimated wire loads.\n\n{table}\n{END}")
     readme = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: block, readme, flags=re.S)
     Path(readme_path).write_text(readme)
 

@@ -18,6 +18,8 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Window sweeps landed on false DC points.** Since the pump start-up devices went in, the DC sweeps that find the tuning window in the ring, vmon and cp benches read pump currents of 0.4 to 13 mA at single points, where a few uA flow, and at ss they stopped on an overflow in the kit's resistor model. Cause: with `ngbehavior=hsa` every sweep point is solved from a cold start, and with preset low the idle ladder carries no current, so the kit's poly resistor model let its nodes converge far outside the rails (a tap at -4.8 V drove 12.6 mA out of vctrl through the off preset switch). Fix: the six ladder nodes get a node set at the supply, where they sit with preset low. The ring and vmon benches now step vctrl through slow transient levels, about a tenth of the DC sweep's time, fail any level that has not settled, and check that the idle ladder stays at the supply.
 - **Loop overdamped and too wide.** With pump 2 at 32 units the model bench found the proportional kick about twice what gives a damping of 1, a bandwidth of 16.8 to 23.0 MHz at tt against 3 to 8 MHz, and peaking of only 0.15 dB. The transistor lock runs at ss slipped cycles in the first 0.5 us. Fix: pump 2 at 8 units (9 at N = 6 and 7) with its source mirror at unity gain, which gives 5.8 MHz and 1.09 dB at tt in the model bench.
 - **Kick bench reads the damping low (open).** The kick bench starts its pulses right after preset is released, where pump 1 delivers about 1.75 times its steady charge and, in one netlist order, pump 2's source took more than 20 ns to start. With pump 2 at 8 units it reads a damping of 0.12 at tt, while the model bench, which fits the kick from two pulse widths with the pumps already running, gives peaking of 1.09 dB. Next attempt: the kick bench starts with the pumps running, as the model bench does.
+- **Lock at tt lost its margin (open).** With the final detector loading cells 2 and 3, the CI run at 9f9aa93 read lock_error 55.9 ps at tt against 50, where a development run with an earlier detector read 41.4 ps. The offset is still falling at about 0.3 ps a nanosecond at the window's end, so lock_typical is pending with lock_corners.
+- **inj and dly benches stopped at ss on the idle ladder.** After the pump 2 change the same resistor model overflow as in the window sweeps voided the inj and dly runs at ss in the CI run. Fix: the ladder node set in both decks, after which the dly bench runs at ss with every row but dly_span met. The inj bench at ss then stops in its post, which finds 3 ring edges where it needs 4, because its per-corner window half-width was set on the ring before the pump 2 and detector changes (open).
 - **Injection fights the loop over the divider's phase (open).** In the ss lock run the ring locked to the pulses with the divider one ring period away from the reference, so the PFD saw about -1.2 ns and pump 1 walked vctrl for 1 us until the ring slipped a cycle. The control logic avoids this by calibrating with injection off and turning it on in lock. The lock bench still starts with injection on and a 1 ns error, as the plan's lock run asks.
 - **Lock run too slow.** The whole loop ran at about 3.2 s of CPU a nanosecond, and kept every node (4.3 GB a corner). Fix: `bypass`, KLU and 50 steps a cycle in the loop decks, and only the vectors that the bench reads are saved. The loop now runs at about 1.05 s of CPU a nanosecond at tt.
 - **Multiplier on our own subcircuit.** The vbp buffer in lobrin_bias was an instance of the replica half with `m=2`. ngspice applied it to the kit nfet_01v8 inside only in decks that also multiply nfet_01v8 directly (any deck with lobrin_dly), and never to the lvt loads, so vbp sat at 0.515 V in the top against 0.753 V in the bias bench. Fix: the buffer is drawn at its own widths, and `tests/test_multipliers.py` fails on `m=` or `mult=` on any instance of a `lobrin_*` subcircuit.
@@ -61,6 +63,15 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Duty 43.7 % at ss and -40 C.** Fix: a 3.5/11 um driver and a larger second stage, now 47.5 %.
 - **Divider locked in a two-state cycle.** Started without pd, the divide-by-6 mode counted 2. Fix: an inverted-majority first stage in flop 2, so all 16 states reach the right cycle.
 - **Buffer drew 0.19 mA with the ring stopped.** Fix: a pd input that cuts its self-bias.
+
+## Detector
+
+- **Latch reset kicked the integrator.** A separate clocked latch on the integrating nodes was reset at the start of each pulse and kicked them by 0.5 V while they integrated. Fix: the integrating nodes regenerate into the decision themselves when the pulse falls, and a small latch holds det until the next pulse.
+- **Switched pair tails pushed the ring.** With tails switched by the pulse, an idle pair's source rose to the ring's peak less a threshold, and a weak tail took 300 ps to pull it back, while a strong tail pushed the ring 15 to 25 ps a pulse. Fix: both pairs run all the time, so each ring output sees a steady load.
+- **Window late.** NMOS cascodes on pulse and pulseb switched only near the top of the pulse, 200 ps late, and switches driven by the pulse itself put the window 40 to 70 ps late, because its rising edge is twice as slow as its falling one. Fix: sharp local copies of the pulse open and close the window.
+- **Hysteresis.** A NAND set-reset latch on the integrating nodes gave 6 mV of hysteresis, and a floating latch tail at 125 C 2.5 mV. Fix: the hold latch follows the regenerated pair.
+- **Decision point off the zero-push point.** Cell 3 at weights 0.2 and 0.3 left the decision 9 to 29 ps and 4 to 16 ps after the zero-push point. Fix: cell 3 inverted at 0.37, within 7 ps at the preset at every corner.
+- **Decision point moves across the window (open).** At tt, band 5, the decision less the zero-push point is +15.5 ps at 15 % of the tuning window and -46 ps at 85 %, because the pairs partly saturate on the ring's swing. More linear pairs need more current than the 0.1 mW budget leaves.
 
 ## Logic and model
 
