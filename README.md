@@ -18,26 +18,26 @@ The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file
 ## Results
 
 <!-- results begin -->
-The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`, so `signoff run signoff/lobrin.toml`) in a fresh clone at commit 9d6336a, 2415 s on 8 cores. Every figure is from the schematic with estimated wire loads, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 9f9aa93, about 62 minutes on 8 cores with other runs beside it. That run ended in SIGNOFF FAIL, because lock_typical (55.9 ps), the inj and dly runs at ss and the band-bank fault were not on the pending list; commit 213f40d lists the first and the last, adds the ladder node set that lets inj and dly run at ss, and was not run through CI, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 750, 875 and 1000 MHz each inside a band: least distance to that band's nearer edge, in % of its span | at least 0 |  | % |  |  |  | not measured |
-| overlap of adjacent bands, in % of the narrower band's span | at least 10 |  | % |  |  |  | not measured |
+| 750, 875 and 1000 MHz each inside a band: least distance to that band's nearer edge, in % of its span | at least 0 | 38.66 | % | ff | 38.66 | 44.66 | met on the schematic |
+| overlap of adjacent bands, in % of the narrower band's span | at least 10 | 64.48 | % | ss | 64.48 | 84.82 | met on the schematic |
 | injection timing error after calibration, transistors with mismatch | at most 60 |  | ps |  |  |  | not measured |
-| locked on transistors at typical: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 9.64 | ps | tt | 9.64 | 9.64 | met on the schematic |
+| locked on transistors at typical: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 55.87 | ps | tt | 55.87 | 55.87 | missed on the schematic |
 | locked on transistors: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 |  | ps |  |  |  | not measured |
-| deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 |  | ps |  |  |  | not measured |
-| the same ripple test, stretch | at most 10 |  | ps |  |  |  | not measured (stretch) |
-| supply power at 1 GHz, locked, transistors | at most 12 | 7.393 | mW | tt | 7.393 | 7.393 | met on the schematic |
+| deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 | 175.85 | ps | ss | 93.47 | 175.85 | missed on the schematic |
+| the same ripple test, stretch | at most 10 | 175.85 | ps | ss | 93.47 | 175.85 | missed on the schematic (stretch) |
+| supply power at 1 GHz, locked, transistors | at most 12 | 7.619 | mW | tt | 7.619 | 7.619 | met on the schematic |
 | model against transistors on the response to a reference phase step | at most 20 |  | % |  |  |  | not measured |
-| reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 |  | MHz |  |  |  | not measured |
-| reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 |  | dB |  |  |  | not measured |
+| reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 | 3.861 | MHz | ff | 3.861 | 5.782 | met on the schematic |
+| reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 | 2.023 | dB | ff | 0.6467 | 2.023 | missed on the schematic |
 | integrated rms jitter at 1 GHz, 10 kHz to 62.5 MHz, injection on, estimate from the ISF and .noise | at most 8 |  | ps |  |  |  | not measured |
 | the same estimate, stretch | at most 6 |  | ps |  |  |  | not measured (stretch) |
-| lock from power-up with band search and timing calibration, worst of N = 6, 7 and 8 | at most 25 |  | us |  |  |  | not measured |
-| failed checks of the logic bench, the case where calibration can't succeed included | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| lock from power-up with band search and timing calibration, worst of N = 6, 7 and 8 | at most 25 | 16.61 | us | tt | 16.61 | 16.61 | met on the schematic |
+| failed checks of the logic bench, the case where calibration can't succeed included | at most 0 | 5 |  | tt | 5 | 5 | missed |
+| unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | violations left after detailed routing of the logic | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -47,7 +47,7 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | reference buffer power at 125 MHz, both chains loaded | at most 0.1 | 0.024577 | mW | tt | 0.024577 | 0.024577 | met on the schematic |
 | narrower of the up and dn pulses at zero phase error, at half supply | at least 150 | 304.35 | ps | ff | 304.35 | 517.42 | met on the schematic |
 | least peak of up, dn, upb and dnb at zero phase error, in % of vdd | at least 95 | 100.98 | % | ss | 100.98 | 101.21 | met on the schematic |
-| error of the up-minus-dn width slope over +-20 and +-100 ps, so no dead zone and the right sign | at most 10 | 3.6145 | % | ss | 1.9805 | 3.6145 | met on the schematic |
+| error of the up-minus-dn width slope over +-20 and +-100 ps, so no dead zone and the right sign | at most 10 | 3.6082 | % | ss | 1.9732 | 3.6082 | met on the schematic |
 | PFD power at 125 MHz driving the pump | at most 0.1 | 0.077308 | mW | tt | 0.077308 | 0.077308 | met on the schematic |
 | clk cycles per fb cycle with div1 div0 = 00, over five fb cycles at 1 GHz | at least 6, at most 6 | 6 | cycles | tt | 6 | 6 | met on the schematic |
 | clk cycles per fb cycle with div1 div0 = 01, over five fb cycles at 1 GHz | at least 7, at most 7 | 7 | cycles | tt | 7 | 7 | met on the schematic |
@@ -60,31 +60,35 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | duty cycle of the copy that clocks the divider, at 1 GHz | at least 45, at most 55 | 48.93 | % | ff | 48.93 | 50.601 | met on the schematic |
 | supply power of the clk_out buffer at 1 GHz, its 100 fF load included | at most 0.75 | 0.59387 | mW | tt | 0.59387 | 0.59387 | met on the schematic |
 | clock buffer delay change per mV of vdd, so that 20 mV pp stays within the 3 ps output buffer line of the jitter budget | at most 0.15 | 0.31 | ps/mV | ss | 0.179 | 0.31 | missed on the schematic |
-| largest up/dn mismatch of either pump over the tuning window, idle output current removed | at most 5 | 11.155 | % | ff | 7.3975 | 11.155 | missed on the schematic |
-| pump power with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at most 0.25 | 0.20542 | mW | ff | 0.10652 | 0.20542 | met on the schematic |
-| pump 1 net charge per period over I1, with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at least -10, at most 10 | -32.425 | ps | ss | -32.425 | -2.8907 | missed on the schematic |
-| time for vctrl to settle within 1 % of the preset level from power-up, before the band search | at most 1.5 | 1.3085 | us | ss | 0.74254 | 1.3085 | met on the schematic |
+| largest up/dn mismatch of either pump over the tuning window, idle output current removed | at most 5 | 14.199 | % | ss | 12.049 | 14.199 | missed on the schematic |
+| pump power with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at most 0.25 | 0.18943 | mW | ff | 0.094611 | 0.18943 | met on the schematic |
+| pump 1 net charge per period over I1, with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at least -10, at most 10 | -47.209 | ps | ff | -47.209 | -37.132 | missed on the schematic |
+| time for vctrl to settle within 1 % of the preset level from power-up, before the band search | at most 1.5 | 1.3095 | us | ss | 0.74354 | 1.3095 | met on the schematic |
 | vlow trip point less 15, in points of the tuning window | at least -2, at most 2 |  | % |  |  |  | not measured |
 | vhigh trip point less 85, in points of the tuning window | at least -2, at most 2 |  | % |  |  |  | not measured |
 | monitor supply power, pumps idle | at most 0.06 |  | mW |  |  |  | not measured |
-| damping of the loop at N = 8 from the ring's phase step and frequency step after one 0.5 ns up pulse, band nearest 1 GHz at the preset | at least 1 | 0.5692 |  | ss | 0.5692 | 1.127 | missed on the schematic |
-| ring frequency change for 1 % of supply, 20 mV pp at 20 MHz on vdd, vctrl on C1, near 1 GHz | at most 0.06 |  | %/% |  |  |  | not measured |
-| least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 |  | % |  |  |  | not measured |
-| band picked at one temperature extreme holds each target inside its vmon range at the other, least margin in % of span | at least 0 |  | % |  |  |  | not measured |
-| target inside the vmon range of the band the search picks (mid-window frequency nearest), in % of span | at least 0 |  | % |  |  |  | not measured |
-| ring supply power near 1 GHz in the band nearest 1 GHz | at most 4.5 | 5.752 | mW | tt | 5.752 | 5.752 | missed on the schematic |
-| replica bias loop gain at 20 MHz, least over vctrl 0.7 to 1.0 V | at least 20 | 29.252 |  | ss | 29.252 | 37.958 | met on the schematic |
+| damping of the loop at N = 8 from the ring's phase step and frequency step after one 0.5 ns up pulse, band nearest 1 GHz at the preset | at least 1 | 0.01142 |  | ff | 0.01142 | 0.1601 | missed on the schematic |
+| ring frequency change for 1 % of supply, 20 mV pp at 20 MHz on vdd, vctrl on C1, near 1 GHz | at most 0.06 | 0.1204 | %/% | ss | 0.06085 | 0.1204 | missed on the schematic |
+| least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 | 36.54 | % | tt | 36.54 | 55.39 | met on the schematic |
+| band picked at one temperature extreme holds each target inside its vmon range at the other, least margin in % of span | at least 0 | -32.02 | % | ss | -32.02 | 25.28 | missed on the schematic |
+| target inside the vmon range of the band the search picks (mid-window frequency nearest), in % of span | at least 0 | 14.21 | % | ss | 14.21 | 27.79 | met on the schematic |
+| ring supply power near 1 GHz in the band nearest 1 GHz | at most 4.5 | 5.7604 | mW | tt | 5.7604 | 5.7604 | missed on the schematic |
+| replica bias loop gain at 20 MHz, least over vctrl 0.7 to 1.0 V | at least 20 | 29.394 |  | ss | 29.394 | 38.508 | met on the schematic |
 | replica bias supply power at vctrl 0.75 V | at most 1.1 | 0.98295 | mW | tt | 0.98295 | 0.98295 | met on the schematic |
-| share of a small phase offset that one injection pulse removes, least of the window centre and both ends | at least 0.5 | 0.6152 |  | ss | 0.6152 | 0.776 | met on the schematic |
-| pulse delay at code 247 less code 8, in the band the search picks at N = 6, at every corner because calibration needs it there | at least 1500 | 980.43 | ps | ff | 980.43 | 1249 | missed on the schematic |
-| delay at code 255, which must end before the reference falls and recharges the ramp | at most 3800 | 3070.3 | ps | ss | 1894.9 | 3070.3 | met on the schematic |
-| largest step between adjacent codes, at every binary carry and both ends, 1 GHz | at most 12 | 6.414 | ps | ss | 4.0535 | 6.414 | met on the schematic |
-| 1 when every measured step between adjacent codes is positive | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| peak-to-peak movement of the pulse centre against ref with 20 mV pp at 20 MHz on vdd, code 0 | at most 2 | 2.175 | ps | tt | 1.914 | 2.175 | missed on the schematic |
-| the same at code 255 | at most 2 | 2.63 | ps | ff | 1.745 | 2.63 | missed on the schematic |
-| pulse width at 1 GHz, code 0 | at least 400, at most 600 | 380.28 | ps | ff | 380.28 | 523.14 | missed on the schematic |
-| delay power at code 255 with the 125 MHz reference | at most 0.3 | 0.2503 | mW | tt | 0.2503 | 0.2503 | met on the schematic |
-| pulse generator power at 1 GHz, vdd and vdd_inj | at most 0.2 | 0.20492 | mW | tt | 0.20492 | 0.20492 | missed on the schematic |
+| share of a small phase offset that one injection pulse removes, least of the window centre and both ends | at least 0.5 |  |  |  |  |  | not measured |
+| pulse delay at code 247 less code 8, in the band the search picks at N = 6, at every corner because calibration needs it there | at least 1500 |  | ps |  |  |  | not measured |
+| delay at code 255, which must end before the reference falls and recharges the ramp | at most 3800 |  | ps |  |  |  | not measured |
+| largest step between adjacent codes, at every binary carry and both ends, 1 GHz | at most 12 |  | ps |  |  |  | not measured |
+| 1 when every measured step between adjacent codes is positive | at least 1 |  |  |  |  |  | not measured |
+| peak-to-peak movement of the pulse centre against ref with 20 mV pp at 20 MHz on vdd, code 0 | at most 2 |  | ps |  |  |  | not measured |
+| the same at code 255 | at most 2 |  | ps |  |  |  | not measured |
+| pulse width at 1 GHz, code 0 | at least 400, at most 600 |  | ps |  |  |  | not measured |
+| delay power at code 255 with the 125 MHz reference | at most 0.3 | 0.25028 | mW | tt | 0.25028 | 0.25028 | met on the schematic |
+| pulse generator power at 1 GHz, vdd and vdd_inj | at most 0.2 | 0.2049 | mW | tt | 0.2049 | 0.2049 | missed on the schematic |
+| 1 when det reads 1 for a pulse centred 20 ps before the zero-push point, band nearest 1 GHz at the preset | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| 1 when det reads 0 for a pulse centred 20 ps after the zero-push point | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| input offset of the detector on the cell 2 inputs, from a staircase of 1 mV steps up and down | at most 10 | 5.5 | mV | tt sample 4 | 0.5 | 5.5 | met on the schematic |
+| detector supply power at 125 MHz with the ring running near 1 GHz | at most 0.1 | 0.093603 | mW | tt | 0.093603 | 0.093603 | met on the schematic |
 <!-- results end -->
 
 ### Lock run
