@@ -1,11 +1,5 @@
 Lobrin injection strength, share of a small phase offset that one pulse removes
 
-* TUNING WINDOW HALF-WIDTH
-* Corners are told apart by their supply. The half-width of the window where both pumps hold 90 %
-* of their current is taken from the ring bench at each corner and must be redone when the ring or
-* the pumps change. The window is placed on the pump's own preset level, read below.
-.param half_width = {vdd < 1.75 ? 0.274 : (vdd > 1.85 ? 0.290 : 0.272)}
-
 * SUPPLY AND STATIC CONTROLS
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
@@ -15,23 +9,42 @@ Ven inj_en 0 {vdd}
 Vb0 band0 0 0
 Vb1 band1 0 0
 Vb2 band2 0 0
-Vhw hw 0 {half_width}
 
 * CONTROL VOLTAGE
 * Rc is opened for the operating point that reads the preset level, and is 1 ohm for every transient.
-* The pump stays in preset, with its pumps off, because its ladder floats when preset is low and
-* the kit's resistor model then overflows.
-Vc vcs 0 0.8
+* Every level is set on both the dc value and the pwl of Vc, so a transient's operating point agrees
+* with the run whichever of the two ngspice takes. Outside the window sweep the pump stays in preset
+* with its pumps off.
+Vc vcs 0 dc 0.8 pwl(0 0.8 1 0.8)
 Rc vcs vctrl 1
 Xlf vdd vctrl lobrin_lf
-Xcp vdd 0 low vdd low vdd vctrl vbp vbn rep band0 band1 band2 low low preset pd lobrin_cp
+
+* PUMPS
+* The outputs reach vctrl and the bias replica output rep through 1 ohm. For the window sweep they
+* move onto the forced vctrl or onto vdd/2, as in the ring bench, and the 0 V sources read them.
+Vmid mid 0 {vdd/2}
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Xcp vdd 0 up upb dn dnb p1 vbp vbn p2 band0 band1 band2 low low preset pd lobrin_cp
+Vp1 p1 q1 0
+Vp2 p2 q2 0
+Rp1a q1 vctrl 1
+Rp1m q1 mid 1e9
+Rp2a q2 rep 1
+Rp2f q2 vcs 1e9
+Rp2m q2 mid 1e9
 * The kit's poly resistor model lets the idle preset ladder converge far outside the rails, which drives
 * mA into vctrl through the off preset switch, so every solve starts with the ladder at the supply.
 .nodeset v(xcp.l1)={vdd} v(xcp.l2)={vdd} v(xcp.tap)={vdd} v(xcp.l4)={vdd} v(xcp.l5)={vdd} v(xcp.lb)={vdd}
 
 * BIAS, RING AND INJECTION
+* The ring tails hang on vbn through 1 ohm, so the window sweep can stop the ring and keep the bias.
 Xbias vdd 0 vctrl vbn vbp rep pd lobrin_bias
-Xring vdd 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring
+Rvbn vbn rvbn 1
+Rtail rvbn 0 1e12
+Xring vdd 0 rvbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring
 Xinj vdd vss_inj o1p o1n pulse pulseb vbn inj_en lobrin_inj
 Vinj vss_inj 0 0
 
@@ -40,10 +53,10 @@ Xclk vdd 0 o2p o2n clk_out 0 lobrin_d2c
 Xdivb vdd 0 o3p o3n div_clk 0 lobrin_d2c
 Cclk clk_out 0 100f
 Cdiv div_clk 0 5f $ divider clock input, estimate
-Cdet2p o2p 0 2f $ detector latch input, estimate
-Cdet2n o2n 0 2f $ detector latch input, estimate
-Cdet3p o3p 0 2f $ detector latch input, estimate
-Cdet3n o3n 0 2f $ detector latch input, estimate
+Xdet vdd 0 o2p o2n o3p o3n pulse pulseb det pd lobrin_det
+XMsp detb det vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ input of the logic's synchroniser
+XMsn detb det 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cw_det det 0 15f $ wire, estimate
 
 * PULSE GENERATOR
 * The delay line is replaced by a kit inverter on its own quiet supply, which gives the pulse
@@ -75,24 +88,161 @@ Cw_pulseb pulseb 0 8f $ wire, estimate
 .control
 set num_threads=1
 
-* PRESET LEVEL AND WINDOW
+* PRESET LEVEL
 alter Rc = 1e12
 op
 let supply = v(vdd)
 set supply = $&supply
 let level = v(vctrl)
 set preset = $&level
-let level = v(hw)
-set half_width = $&level
-alter Rc = 1
-destroy all
 echo "preset_v = $preset"
-let level = $preset - $half_width
+let top = 0.425 + 0.025*floor((supply - 0.525)/0.025 + 1e-6)
+set window_top = $&top
+destroy all
+
+* WINDOW SWEEP
+* The ring bench's sweep at band 0, with the ring stopped and the bias running. Each pump side steps vctrl
+* with its outputs on the forced vctrl and again on vdd/2, from 0.425 V to about 0.1 V under the supply,
+* in 25 mV levels of 10 ms, and the end of each level is read. Gear integration keeps the long steps free
+* of ringing.
+option method=gear
+set levels = ( )
+let count = 0
+while 0.425 + 0.025*count < $window_top + 1e-6
+  let level = 0.425 + 0.025*count
+  let t0 = count*10m
+  let t1 = t0 + 9.9m
+  set levels = ( $levels $&t0 $&level $&t1 $&level )
+  let count = count + 1
+end
+set count = $&count
+let stop = count*10m
+set window_stop = $&stop
+alter Vc dc=0.425
+alter @vc[pwl] = [ $levels ]
+alter Vpre dc=0
+alter Rc = 1
+alter Rvbn = 1e9
+alter Rtail = 1
+alter Rp2a = 1e9
+alter Rp2f = 1
+alter Vup dc=$supply
+alter Vupb dc=0
+set currents = ( )
+set wr_singlescale
+save v(vcs) i(Vp1) i(Vp2) v(xcp.tap)
+set sweeps = ( sink_at sink_mid source_mid source_at )
+foreach pass 1 2 3 4
+  set sweep = $sweeps[$pass]
+  if $pass eq 2
+    alter Rp1a = 1e9
+    alter Rp1m = 1
+    alter Rp2f = 1e9
+    alter Rp2m = 1
+  end
+  if $pass eq 3
+    alter Vup dc=0
+    alter Vupb dc=$supply
+    alter Vdn dc=$supply
+    alter Vdnb dc=0
+  end
+  if $pass eq 4
+    alter Rp1a = 1
+    alter Rp1m = 1e9
+    alter Rp2f = 1
+    alter Rp2m = 1e9
+  end
+  tran 100u $window_stop 0 2m
+  wrdata inj_window_{$sweep}.txt v(vcs) i(Vp1) i(Vp2) v(xcp.tap)
+  linearize i(Vp1) i(Vp2)
+  let index = 0
+  while index < $count
+    let ends = index*100 + 99
+    let value = vp1#branch[ends]
+    set currents = ( $currents $&value )
+    let value = vp2#branch[ends]
+    set currents = ( $currents $&value )
+    let index = index + 1
+  end
+  destroy all
+end
+unset wr_singlescale
+alter Vdn dc=0
+alter Vdnb dc=$supply
+alter Rp2f = 1e9
+alter Rp2a = 1
+alter Rvbn = 1
+alter Rtail = 1e12
+alter Vpre dc=$supply
+option method=trap
+
+* WINDOW EDGES
+* Each pump's current on vctrl over its current on vdd/2, the least of the four at each level, and the
+* 90 % crossings either side of the preset level, as the ring bench's post finds them.
+let worst = vector($count)
+let index = 0
+while index < $count
+  let least = 1e3
+  foreach at 1 4
+    let mid = ($at eq 1) ? 2 : 3
+    foreach pump 1 2
+      let near = 2*$count*($at - 1) + 2*index + $pump
+      let far = 2*$count*(mid - 1) + 2*index + $pump
+      set near = $&near
+      set far = $&far
+      let ratio = $currents[$near]/$currents[$far]
+      let least = (ratio lt least) ? ratio : least
+    end
+  end
+  let worst[index] = least
+  let index = index + 1
+end
+let centre = floor(($preset - 0.425)/0.025 + 0.5)
+let centre = (centre lt 0) ? 0 : centre
+let centre = (centre gt $count - 1) ? $count - 1 : centre
+if worst[centre] lt 0.9
+  echo "inj: the pumps do not hold 90 % of their current at the preset level"
+  quit
+end
+let low = centre
+let going = 1
+while going gt 0
+  if low lt 1
+    let going = 0
+  else
+    if worst[low - 1] ge 0.9
+      let low = low - 1
+    else
+      let going = 0
+    end
+  end
+end
+let high = centre
+let going = 1
+while going gt 0
+  if high gt $count - 2
+    let going = 0
+  else
+    if worst[high + 1] ge 0.9
+      let high = high + 1
+    else
+      let going = 0
+    end
+  end
+end
+if low lt 1 or high gt $count - 2
+  echo "inj: a window edge lies outside the sweep"
+  quit
+end
+let inside = 0.425 + 0.025*low
+let level = inside + (0.9 - worst[low])*(-0.025)/(worst[low - 1] - worst[low])
 set vctrl_low = $&level
-let level = $preset + $half_width
+let inside = 0.425 + 0.025*high
+let level = inside + (0.9 - worst[high])*0.025/(worst[high + 1] - worst[high])
 set vctrl_high = $&level
 echo "vctrl_low_v = $vctrl_low"
 echo "vctrl_high_v = $vctrl_high"
+echo "$preset $vctrl_low $vctrl_high" > inj_window.txt
 destroy all
 
 * BAND NEAREST 1 GHZ AT THE PRESET LEVEL
@@ -101,6 +251,7 @@ destroy all
 * below the slowest band that the search visits at ss.
 save v(o1p) v(o1n)
 alter Vc dc=$preset
+alter @vc[pwl] = [ 0 $preset 1 $preset ]
 set below = 0
 set above = 8
 set mhz_below = 0
@@ -155,6 +306,47 @@ let bit = $supply*floor(code/4)
 alter Vb2 dc=$&bit
 destroy all
 
+* UPPER POINT
+* The pumps hold their current to well above the vctrl where the ring stops, so the upper point is the
+* window edge only where the picked band still runs there at 450 MHz or more, the slowest that these
+* runs read. Otherwise it is the highest such vctrl, by five bisection steps from the preset level.
+set vctrl_run = $vctrl_high
+set moved = 0
+set runs_at = $preset
+set stops_at = $vctrl_high
+foreach pass 0 1 2 3 4 5
+  if $pass eq 0
+    set trial = $vctrl_high
+  else
+    let trial = ($runs_at + $stops_at)/2
+    set trial = $&trial
+  end
+  alter Vc dc=$trial
+  alter @vc[pwl] = [ 0 $trial 1 $trial ]
+  tran 20p 10n 0 20p
+  let run_ta = 0
+  let run_tb = 0
+  meas tran run_ta when v(o1p)=v(o1n) rise=2 > /dev/null
+  meas tran run_tb when v(o1p)=v(o1n) rise=3 > /dev/null
+  let mhz = (run_tb gt run_ta) ? 1e-6/(run_tb - run_ta) : 0
+  if mhz ge 450
+    if $pass eq 0
+      destroy all
+      break
+    end
+    set runs_at = $trial
+  else
+    set stops_at = $trial
+    set moved = 1
+  end
+  destroy all
+end
+if $moved eq 1
+  set vctrl_run = $runs_at
+end
+echo "vctrl_high_run_v = $vctrl_run"
+echo "$vctrl_run" > inj_upper.txt
+
 * ZERO PUSH AND SHARE AT THREE POINTS
 * A reference run, with the pair enabled and no pulse until settle_end, gives the period, the last
 * falling crossing of A and the pulse generator's delay and width. The nominal window centre is a
@@ -175,11 +367,12 @@ set spacing = 7
 set steps_per_cycle = 100
 set offset = 0.05
 set names = ( centre low high )
-set levels = ( $preset $vctrl_low $vctrl_high )
+set levels = ( $preset $vctrl_low $vctrl_run )
 save v(o1p) v(o1n) v(pulse) vinj#branch
 foreach k 1 2 3
   set point = $names[$k]
   alter Vc dc=$levels[$k]
+  alter @vc[pwl] = [ 0 $levels[$k] 1 $levels[$k] ]
 
   * reference run
   let late = $settle_end
@@ -292,11 +485,16 @@ foreach k 1 2 3
   * One pulse a run, so no pulse is moved by the step of the one before it. Each is read against the
   * baseline run without a pulse, because at ss the period still drifts by 1 % over the cycles read.
   * The step of the first, at the zero-push estimate and read against the baseline over four
-  * cycles, corrects the estimate and the grid once more with the probe slope, because the probes
-  * still placed it up to 9 % of a period off at ss, where the phase rings for several cycles after
-  * a pulse.
+  * cycles, corrects the estimate and the grid once more, because the probes still placed it up to
+  * 9 % of a period off at ss, where the phase rings for several cycles after a pulse. The slope of
+  * that correction comes from a trial pulse an eighth of a period to the side of the step, read the
+  * same way, because the probe slope, read without a baseline, moved the estimate by more than a
+  * period at the ss centre. Where the two do not bracket a rising part of the push curve, the
+  * estimate moves an eighth of a period past the smaller step. The correction is held within a
+  * quarter period. A crossing read after the pulse is paired with the nearest baseline crossing,
+  * because a step can carry one across the start of the read.
   let step = $period/$steps_per_cycle
-  let stop = $centre + 7.5*$period
+  let stop = $centre + 9*$period
   alter @vedge[pwl] = [ 0 $supply 1 $supply ]
   tran $&step $&stop 0 $&step
   let a = v(o1p) - v(o1n)
@@ -318,7 +516,7 @@ foreach k 1 2 3
     let back = edge + $delay + $width/2 + $period
     let back_end = back + 80p
     alter @vedge[pwl] = [ 0 $supply $&edge $supply $&edge_end 0 $&back 0 $&back_end $supply ]
-    let stop = $centre + 7*$period
+    let stop = $centre + target + 8*$period
     set stop = $&stop
     let step = $period/$steps_per_cycle
     tran $&step $stop 0 $&step
@@ -337,14 +535,53 @@ foreach k 1 2 3
       meas tran fb when v(o1p)=v(o1n) fall=last to=$&before > /dev/null
       let moved = 0
       foreach cross 1 2 3 4
+        let ours = 0
         meas tran ours when v(o1p)=v(o1n) fall=$cross from=$after > /dev/null
-        let moved = moved + (ours - $bases[$cross])/4
+        let shift = ours - $bases[$cross]
+        let moved = moved + (shift - $period*floor(shift/$period + 0.5))/4
       end
       let local = $period
       let lag = (pr + pf)/2 - fb - local/4
       let placed = lag - local*floor(lag/local + 0.5)
-      let centre = $centre - (placed - $zero)
-      let zero = placed - moved/$slope
+      set placed = $&placed
+      set moved = $&moved
+      destroy all
+
+      * trial pulse
+      let side = ($moved gt 0) ? -1 : 1
+      let target = $zero + side*$period/8
+      let edge = $centre + target - $delay
+      let edge_end = edge + 80p
+      let back = edge + $delay + $width/2 + $period
+      let back_end = back + 80p
+      alter @vedge[pwl] = [ 0 $supply $&edge $supply $&edge_end 0 $&back 0 $&back_end $supply ]
+      let step = $period/$steps_per_cycle
+      tran $&step $stop 0 $&step
+      let half = $supply/2
+      let trial_pr = 0
+      let trial_pf = 0
+      let trial_fb = 0
+      meas tran trial_pr when v(pulse)=half rise=1 > /dev/null
+      meas tran trial_pf when v(pulse)=half fall=1 > /dev/null
+      let before = trial_pr - $period/4
+      meas tran trial_fb when v(o1p)=v(o1n) fall=last to=$&before > /dev/null
+      let trial_moved = 0
+      foreach cross 1 2 3 4
+        let trial_cross = 0
+        meas tran trial_cross when v(o1p)=v(o1n) fall=$cross from=$after > /dev/null
+        let shift = trial_cross - $bases[$cross]
+        let trial_moved = trial_moved + (shift - $period*floor(shift/$period + 0.5))/4
+      end
+      let lag = (trial_pr + trial_pf)/2 - trial_fb - $period/4
+      let trial_placed = lag - $period*floor(lag/$period + 0.5)
+      let slope = ($moved - trial_moved)/($placed - trial_placed)
+      let smaller = (abs(trial_moved) lt abs($moved)) ? 1 : 0
+      let beyond = (smaller gt 0) ? trial_placed + side*$period/8 : $placed - side*$period/8
+      let zero = (slope gt 0) ? $placed - $moved/slope : beyond
+      let limit = $period/4
+      let zero = (zero gt $placed + limit) ? $placed + limit : zero
+      let zero = (zero lt $placed - limit) ? $placed - limit : zero
+      let centre = $centre - ($placed - $zero)
       set centre = $&centre
       set zero = $&zero
     end

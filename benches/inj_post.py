@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, crossings, read_wrdata, wrap  # noqa: E402
+from ring_post import DataError, read_columns, tuning_window, window_levels, window_ratios  # noqa: E402
 
 POINTS = ("centre", "low", "high")
 RUNS = 3                  # pulse runs a point, one pulse each, after the baseline run 0
@@ -15,6 +16,8 @@ SKIP_CYCLES = 2.5         # left out after a pulse while amplitude and bias reco
 LEAST_OFFSET = 0.02       # a late or early pulse must sit this share of a period off zero push
 SAME_BEFORE = 0.002       # largest part between a run and its baseline before the pulse, of a period
 SETTLED = 0.03            # largest spread of the step over the cycles read, of a period
+WINDOW_SWEEPS = ("sink_at", "sink_mid", "source_at", "source_mid")
+WINDOW_AGREE_V = 2e-3     # largest part between the deck's window edges and the post's
 
 
 # PULSES AND EDGES
@@ -66,10 +69,13 @@ def pulse_steps(time, a, pulse, level, base_time, base_a):
         period = float(np.median(np.diff(near if near.size > 1 else base_rises)))
         quiet = centre - width / 2 - period / 4
         start = centre + width / 2 + SKIP_CYCLES * period
+        # The last pulse is read up to the end of its run, because the ring period at the window
+        # ends is not the one the deck planned the run with. Each edge read needs a baseline edge
+        # after it, so the baseline must reach half a period further.
         if index + 1 < centres.size:
             stop = centres[index + 1] - widths[index + 1] / 2 - period / 4
         else:
-            stop = min(time[-1], base_time[-1]) - period / 4
+            stop = min(time[-1], base_time[-1] - period / 2)
         before, after = [], []
         for edges, base in ((rises, base_rises), (falls, base_falls)):
             before.append(matched_shift(edges, base, quiet - (FIT_CYCLES + 0.5) * period, quiet, FIT_CYCLES))
@@ -122,10 +128,42 @@ def share(results):
     return figures
 
 
+# TUNING WINDOW
+
+def window_used(folder, vdd):
+    """Window edges that the deck ran at, checked against its own window sweeps, and its upper point.
+
+    The deck finds the edges in its control language. The same sweeps are read here as the ring
+    bench reads its own, and the two must agree. The upper point is the window edge, or lower where
+    the ring stops before the edge.
+    """
+    try:
+        used = read_columns(os.path.join(folder, "inj_window.txt"))
+        if used.shape != (1, 3):
+            raise MeasureError("inj_window.txt must hold the preset level and both window edges")
+        preset, low, high = used[0]
+        sweeps = [window_levels(read_columns(os.path.join(folder, f"inj_window_{name}.txt")), vdd)
+                  for name in WINDOW_SWEEPS]
+        found = tuning_window(window_ratios(*sweeps), preset)
+    except (DataError, OSError) as error:
+        raise MeasureError(str(error)) from error
+    if not low < preset < high:
+        raise MeasureError(f"the deck's window {low:.3f} to {high:.3f} V does not hold the preset level {preset:.3f} V")
+    if max(abs(low - found[0]), abs(high - found[1])) > WINDOW_AGREE_V:
+        raise MeasureError(f"the deck ran at {low:.4f} to {high:.4f} V, its sweeps give {found[0]:.4f} to {found[1]:.4f} V")
+    try:
+        upper = read_columns(os.path.join(folder, "inj_upper.txt"))
+    except (DataError, OSError) as error:
+        raise MeasureError(str(error)) from error
+    if upper.shape != (1, 1) or not preset < upper[0, 0] <= high:
+        raise MeasureError("inj_upper.txt must hold one vctrl above the preset level and inside the window")
+    return {"window_low_v": float(low), "window_high_v": float(high), "upper_point_v": float(upper[0, 0])}
+
+
 # REPORT
 
 def report(folder, vdd):
-    figures = {}
+    figures = window_used(folder, vdd)
     for point in POINTS:
         results = []
         base_time, base = read_wrdata(os.path.join(folder, f"inj_{point}_0.txt"), ["a", "pulse"])

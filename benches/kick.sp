@@ -4,9 +4,13 @@ Lobrin proportional kick: ring phase step from one pump pulse, and the damping i
 Vdd vdd 0 {vdd}
 
 * CONTROLS
-* preset holds vctrl for the operating point and is released at 2 ns, with the pumps idle.
+* preset is held only for the first operating point, which reads its level. Every run after it starts
+* with preset low and vctrl set to that level, so the pump mirrors are solved as running from the
+* operating point on. Released from preset in the run itself, the pump 2 source takes tens of
+* nanoseconds to start, and a kick then reads a fraction of its size.
+.param vctrl_start = 0.8
 Vpd pd 0 0
-Vpre preset 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+Vpre preset 0 {vdd}
 Vb0 band0 0 0
 Vb1 band1 0 0
 Vb2 band2 0 0
@@ -43,14 +47,20 @@ Xclk vdd 0 o2p o2n clk_out pd lobrin_d2c
 Cclk clk_out 0 100f
 Xdivb vdd 0 o3p o3n div_clk pd lobrin_d2c
 Cdiv div_clk 0 5f $ divider clock input, estimate
-Cdet2p o2p 0 2f $ detector latch input, estimate
-Cdet2n o2n 0 2f $ detector latch input, estimate
-Cdet3p o3p 0 2f $ detector latch input, estimate
-Cdet3n o3n 0 2f $ detector latch input, estimate
+Xdet vdd 0 o2p o2n o3p o3n pulse pulseb det pd lobrin_det
+XMsp detb det vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ input of the logic's synchroniser
+XMsn detb det 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cw_det det 0 15f $ wire, estimate
 Cwn vbn 0 20f $ route across the macro, estimate
 Cwp vbp 0 20f $ route across the macro, estimate
 
-.ic v(o1p)=1.6 v(o1n)=1.0
+.ic v(o1p)=1.6 v(o1n)=1.0 v(vctrl)={vctrl_start}
+* The kit's poly resistor model lets the idle preset ladder converge far outside the rails, which drives
+* mA into vctrl through the off preset switch, so every solve starts with the ladder at the supply.
+.nodeset v(xcp.l1)={vdd} v(xcp.l2)={vdd} v(xcp.tap)={vdd} v(xcp.l4)={vdd} v(xcp.l5)={vdd} v(xcp.lb)={vdd}
+* The kit's resistor model overflows on the first Newton steps of the operating point at ss, with the
+* pumps running, unless the filtered bias of the pulse generator starts near vbn.
+.nodeset v(xpgen.vbf)=0.7
 .options klu
 .save v(o1p) v(o1n) v(vctrl) v(vbp) i(vq1) v(vdd)
 
@@ -62,6 +72,11 @@ let supply = v(vdd)
 set vsupply = "$&supply"
 let level = v(vctrl)
 echo "preset_v = $&level"
+
+* PRESET RELEASED, VCTRL HELD AT ITS LEVEL
+alterparam vctrl_start = $&level
+reset
+alter Vpre dc=0
 
 * BAND SEARCH
 * The band whose free-running frequency at the preset level is nearest 1 GHz, as the loop's search picks it.

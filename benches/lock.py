@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,10 +18,17 @@ TREF = 1 / FREF
 TOUT = 1 / TARGET
 
 PHASE_ERROR = 1e-9       # reference lags feedback at the first comparison
-SETTLE = 1.7e-6          # from the first reference edge to the lock window's end
-RIPPLE = 400e-9          # 20 mV pp, 20 MHz on vdd after the lock window
+ACQUIRE = 0.9e-6         # injection off, from the phase error, until the pulse can be placed
+INJECT = 0.5e-6          # injection on at the placed code, up to the lock window's end
+RIPPLE = 400e-9          # 20 mV pp, 20 MHz on vdd, from the locked state
 RIPPLE_TAIL = 300e-9     # ripple jitter is taken over the end of the ripple
-WAVES = ["ref", "ref_pfd", "fb", "clk", "vctrl", "vbp", "vdd_inj", "i", "v"]  # columns of the loop decks' wrdata
+RESUME = TREF / 4        # runs stop three quarters of a period after a reference edge, with the pulse over
+PHASE_STEP = 100e-12     # reference phase step against the model
+STEP_BEFORE = 8          # reference cycles before the step
+STEP_AFTER = 32          # reference cycles compared after it
+CAL_PULSES = 8           # pulses read at the end of the acquisition to place the pulse
+TOP_NODES = ("clk_out", "fb", "det", "vlow", "vhigh")
+WAVES = ["ref", "ref_pfd", "fb", "clk", "vctrl", "vbp", "vdd_inj", "i", "v", "o1p", "o1n", "pulse"]
 STEP = "20p"             # 50 points a cycle at 1 GHz while settling
 RING_RUN = 40e-9         # long enough for eight cycles of the slowest band at ss
 BIAS_PART = 10e-3        # vbp and vctrl may part by this much at the start
@@ -80,7 +88,7 @@ def codes(prefix, value, width):
 
 
 def ring_fixture(band):
-    """Ring, bias, injection pair and both buffers with the divider, as loaded in the top."""
+    """Ring, bias, injection pair, detector and both buffers with the divider, as loaded in the top."""
     return (
         logic("pd", 0) + codes("band", band, 3) + logic("inj_en", 0)
         + logic("div0", 0) + logic("div1", 1)
@@ -91,6 +99,7 @@ def ring_fixture(band):
         + "Xd2c_clk vdd 0 o2p o2n clk_out pd lobrin_d2c\nCclk clk_out 0 100f\n"
         + "Xd2c_div vdd 0 o3p o3n div_clk pd lobrin_d2c\n"
         + "Xdiv vdd 0 div_clk div0 div1 fb pd lobrin_div\nCfb fb 0 5f\n"
+        + "Xdet vdd 0 o2p o2n o3p o3n pulse pulseb det pd lobrin_det\nRdet det 0 1meg\n"
         + ".ic v(o1p)={vdd} v(o1n)={vdd-0.6}\n"
     )
 
@@ -218,44 +227,70 @@ def choose_code(path, period, probes, centre, pfd):
 
 # CLOSED LOOP
 
-def loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start, guess="", guess_run=False):
-    edge = "60p"
-    ripple = "" if ripple_start is None else f"Vripple vdd vdd_dc sin(0 10m 20meg {ripple_start})\n"
-    supply = "Vdd vdd_dc 0 {vdd}\n" + (ripple or "Vtie vdd vdd_dc 0\n")
-    reference = (f"Vref ref_src 0 pulse(0 {{vdd}} {first_edge} {edge} {edge} {TREF / 2 - 60e-12} {TREF})\n"
-                 "Rref ref_src ref 50\n")
-    controls = (codes("band", band, 3) + codes("dly", code, 8) + logic("inj_en", 1) + logic("div0", 0)
+def reference_source(corner, edges):
+    """The reference as a pulse at each of the given rising edges, through its 50 Ohm source."""
+    vdd = corner.vdd
+    points = ["0 0"] if len(edges) else ["0 0", "1e-6 0"]
+    for edge in edges:
+        points += [f"{edge:.6e} 0", f"{edge + 60e-12:.6e} {vdd}", f"{edge + TREF / 2:.6e} {vdd}",
+                   f"{edge + TREF / 2 + 60e-12:.6e} 0"]
+    return "Vref ref_src 0 pwl(" + " ".join(points) + ")\nRref ref_src ref 50\n"
+
+
+def probe_list():
+    return ("v(ref) v(xpll.ref_pfd) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.vbp) v(xpll.vdd_inj) i(Vdd) v(vdd) "
+            "v(xpll.o1p) v(xpll.o1n) v(xpll.pulse)")
+
+
+def loop_deck(corner, band, code, edges, stop, inject, start, ripple=False, snapshot=(), name="loop",
+              guess_run=False):
+    """The transistor top with its controls as sources.
+
+    A run that takes a snapshot writes every node in `snapshot` at its last point, so that a later
+    run can start from there. `start` holds the initial conditions or node sets.
+    """
+    supply = "Vdd vdd_dc 0 {vdd}\n" + ("Vripple vdd vdd_dc sin(0 10m 20meg 0)\n" if ripple
+                                       else "Vtie vdd vdd_dc 0\n")
+    controls = (codes("band", band, 3) + codes("dly", code, 8) + logic("inj_en", inject) + logic("div0", 0)
                 + logic("div1", 1) + logic("preset", 0) + logic("pd", 0))
     top = ("Xpll vdd 0 ref clk_out fb det vlow vhigh band0 band1 band2 dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 "
            "inj_en div0 div1 preset pd lobrin_pll\n"
            "Cclk clk_out 0 100f\nCfb fb 0 5f\nRdet det 0 1meg\nCvlow vlow 0 2f\nCvhigh vhigh 0 2f\n")
-    # PFD reset, ring started and vctrl at its preset. The bias and the filtered rail are left to the
-    # operating point, so that the start check reads them as solved.
-    start = (f".ic v(xpll.vctrl)={vctrl} v(xpll.o1p)={{vdd}} v(xpll.o1n)={{vdd-0.6}}"
-             " v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={vdd} v(xpll.dnb)={vdd}\n")
-    probes = "v(ref) v(xpll.ref_pfd) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.vbp) v(xpll.vdd_inj) i(Vdd) v(vdd)"
     if guess_run:
         # bypass sends the gmin steps at ff onto a point with every gate at mid-rail
         control = (".options klu\n.control\nset num_threads=1\nset wr_vecnames\n"
                    f"tran {STEP} 40p 0 {STEP}\nwrdata guess.dat all\n.endc\n.end\n")
     else:
-        control = (".options klu bypass=1\n"
-                   f".save {probes}\n"
-                   ".control\nset num_threads=1\noption method=trap\n"
-                   f"tran {STEP} {stop} 0 {STEP}\n"
-                   f"wrdata loop.dat {probes}\n"
-                   ".endc\n.end\n")
-    return corner.preamble("Lobrin loop") + supply + reference + controls + top + start + guess + control
+        saves = [probe_list()] + [" ".join(f"v({node})" for node in snapshot[k:k + 40])
+                                  for k in range(0, len(snapshot), 40)]
+        lines = ["set num_threads=1", "option method=trap", f"tran {STEP} {stop:.6e} 0 {STEP}",
+                 f"wrdata {name}.dat {probe_list()}"]
+        if snapshot:
+            lines += ["let last = length(time) - 1"]
+            for k, node in enumerate(snapshot):
+                lines += [f"let s{k} = v({node})[last]", f'echo "snap {k} $&s{k}"']
+        control = (".options klu bypass=1\n" + "".join(f".save {line}\n" for line in saves)
+                   + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    return (corner.preamble("Lobrin loop") + supply + reference_source(corner, edges) + controls + top + start
+            + control)
+
+
+def cold_start(vctrl):
+    """PFD reset, ring started and vctrl at its preset. The bias and the filtered rail are left to the
+    operating point, so that the start check reads them as solved."""
+    return (f".ic v(xpll.vctrl)={vctrl} v(xpll.o1p)={{vdd}} v(xpll.o1n)={{vdd-0.6}}"
+            " v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={vdd} v(xpll.dnb)={vdd}\n")
 
 
 def operating_guess(corner, band, vctrl, code):
-    """Every node of the top at a first operating point, as .nodeset lines for the loop runs.
+    """Every node of the top at a first operating point, as .nodeset lines for the loop runs, and the
+    names of those nodes.
 
     From ngspice's zero start the loop's operating point needs true gmin stepping at ss and ff.
     This run may use it. Its point must be the physical one, and the loop runs that start from
     it must then converge without any stepping.
     """
-    deck = loop_deck(corner, band, vctrl, code, first_edge=1, stop="40p", ripple_start=None, guess_run=True)
+    deck = loop_deck(corner, band, code, [1.0], 40e-12, 1, cold_start(vctrl), guess_run=True)
     corner.run("guess", deck)
     names, values = read_first_row(corner.folder / "guess.dat")
     point = dict(zip(names, values))
@@ -266,8 +301,14 @@ def operating_guess(corner, band, vctrl, code):
         raise BenchError(f"guess run: vdd_inj is {point['xpll.vdd_inj']:.3f} V")
     if max(point["xpll.up"], point["xpll.dn"]) > 0.1 * corner.vdd:
         raise BenchError("guess run: the PFD is not reset")
-    return "".join(f".nodeset v({name})={value:.6g}\n" for name, value in point.items()
-                   if name.startswith("xpll.") and "#" not in name)
+    nodes = snapshot_nodes(names)
+    return "".join(f".nodeset v({name})={point[name]:.6g}\n" for name in nodes if name.startswith("xpll.")), nodes
+
+
+def snapshot_nodes(names):
+    """Nodes that hold the top's state: every node inside it, and its loaded outputs."""
+    return [name for name in names
+            if "#" not in name and (name.startswith("xpll.") or name in TOP_NODES)]
 
 
 def read_first_row(path):
@@ -286,10 +327,23 @@ def read_first_row(path):
     return header[1::2], values
 
 
+def read_snapshot(text, nodes):
+    """Node voltages a run printed at its last point, as .ic lines for the next run."""
+    found = re.findall(r"^snap (\d+) (\S+)\s*$", text, re.M)
+    if [int(k) for k, _ in found] != list(range(len(nodes))):
+        raise BenchError(f"{len(found)} node voltages printed where {len(nodes)} nodes were asked for")
+    try:
+        values = [float(value) for _, value in found]
+    except ValueError as garbled:
+        raise BenchError(f"snapshot: {garbled}") from garbled
+    if not all(np.isfinite(values)):
+        raise BenchError("snapshot: non-finite node voltage")
+    return "".join(f".ic v({node})={value:.9g}\n" for node, value in zip(nodes, values))
+
+
 def first_feedback_edge(corner, band, vctrl, code, guess):
     """Feedback's first rising edge with the reference held low, so the real run can place its own."""
-    deck = loop_deck(corner, band, vctrl, code, first_edge=1, stop="20n", ripple_start=None, guess=guess)
-    deck = deck.replace("wrdata loop.dat", "wrdata first.dat")
+    deck = loop_deck(corner, band, code, [], 20e-9, 0, cold_start(vctrl) + guess, name="first")
     corner.run("first", deck, physical_start=True)
     time, wave = measure.read_wrdata(corner.folder / "first.dat", WAVES)
     edges = measure.crossings(time, wave["fb"], corner.vdd / 2, "rise")
@@ -314,6 +368,100 @@ def check_start(corner, time, wave, at):
         raise BenchError(f"vdd_inj is {rail:.3f} V at the start")
 
 
+def resumed_edges(cycles, step_at=None, step=0.0):
+    """Reference edges of a run that starts from a snapshot, the edges from step_at on moved by step."""
+    edges = RESUME + TREF * np.arange(cycles)
+    if step_at is not None:
+        edges[step_at:] += step
+    return edges
+
+
+def run_end(edges):
+    return float(edges[-1] + TREF - RESUME)
+
+
+# PULSE PLACEMENT
+
+def pulse_positions(time, a, pulse, level):
+    """Each pulse centre less a quarter period after A's falling crossing before it, in ring periods
+    folded into half a period either side, as the injection push curve is taken."""
+    rises = measure.crossings(time, pulse, level, "rise")
+    ends = measure.crossings(time, pulse, level, "fall")
+    falls = measure.crossings(time, a, 0.0, "fall")
+    positions = []
+    for rise in rises:
+        end = ends[ends > rise]
+        if end.size == 0:
+            continue
+        centre = (rise + end[0]) / 2
+        before = falls[falls < centre]
+        if before.size < 2:
+            continue
+        period = before[-1] - before[-2]
+        positions.append(float(measure.wrap((centre - before[-1]) / period - 0.25, 1.0)))
+    if not positions:
+        raise BenchError("no pulse could be placed against the ring")
+    return np.array(positions)
+
+
+def mean_position(positions):
+    """Circular mean of positions in ring periods, which fails when they spread over the period."""
+    positions = np.asarray(positions, dtype=float)
+    if positions.size == 0:
+        raise BenchError("no pulse positions")
+    vector = np.mean(np.exp(2j * np.pi * positions))
+    if abs(vector) < 0.95:
+        raise BenchError(f"the pulse positions spread over the ring period: {np.round(positions, 3)}")
+    return float(np.angle(vector) / (2 * np.pi))
+
+
+def recentred_code(code, position, zero, period, probes, centre, margin=8):
+    """Delay code that moves a pulse at `position` to the zero-push point, and the residual in seconds.
+
+    The pulse may land a whole ring period later or earlier. Codes within `margin` of either end
+    are used only when no other code reaches.
+    """
+    every = np.arange(256)
+    delay = np.interp(every, probes, centre)
+    wanted = np.interp(code, probes, centre) + measure.wrap(zero - position, 1.0) * period
+    for low, high in ((margin, 255 - margin), (0, 255)):
+        choices = []
+        for turn in range(-4, 5):
+            target = wanted + turn * period
+            if delay[low] - period / 512 <= target <= delay[high] + period / 512:
+                best = int(np.argmin(np.abs(delay - target)))
+                choices.append((abs(best - 127.5), best, float(delay[best] - target)))
+        if choices:
+            _, best, residual = min(choices)
+            return best, residual
+    raise BenchError(f"no delay code reaches the zero-push point, {wanted * 1e12:.0f} ps after the reference")
+
+
+# REFERENCE PHASE STEP
+
+def step_moves(reference, feedback, start, step, cycles):
+    """Moves of the feedback edges after a reference phase step, in parts of the step, at the
+    `cycles` comparisons from the step on, against a grid drawn through the 8 edges before it."""
+    feedback = np.asarray(feedback, dtype=float)
+    before = feedback[feedback < start - TREF / 2][-8:]
+    after = feedback[feedback >= start - TREF / 2][:cycles]
+    if before.size < 8 or after.size < cycles:
+        raise BenchError("too few feedback edges around the step")
+    if np.ptp(np.diff(before)) > 0.02 * TREF:
+        raise BenchError("the loop is not steady before the step")
+    grid = np.mean(before - TREF * np.arange(before.size))
+    index = np.round((after - grid) / TREF)
+    return (after - grid - index * TREF) / step
+
+
+def model_error(transistor, model):
+    """Largest difference of two step responses, in % of the step."""
+    transistor, model = np.asarray(transistor, dtype=float), np.asarray(model, dtype=float)
+    if transistor.size == 0 or transistor.size != model.size:
+        raise BenchError(f"step responses of {transistor.size} and {model.size} comparisons")
+    return float(np.max(np.abs(transistor - model)) * 100)
+
+
 def _number(text, name):
     found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
     if not found:
@@ -324,66 +472,172 @@ def _number(text, name):
     return value
 
 
+# MODEL
+
+def fit_model(corner):
+    """The model's parameters from its own block runs at the corner, in a folder of its own."""
+    import model
+    folder = corner.folder / "model"
+    folder.mkdir(exist_ok=True)
+    own = Corner()
+    own.folder = folder
+    params, _ = model.fit_corner(own)
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    parameters = folder / f"model_{name}.svh"
+    parameters.write_text(model.parameter_text(params, f"{name} set from the lock bench's transistor block runs "
+                                                       f"at {name}, schematic with estimated wire loads"))
+    return params, parameters
+
+
+def model_lock(params, parameters):
+    """Band and code that the logic picks on the model at N = 8."""
+    import model
+    runs = model.icarus(parameters.parent, "lock_n8", [model.MODEL, model.CONTROL], {8: ["+n=8"]},
+                        model.LOCK_BENCH, {"PARAMETERS": parameters.name,
+                                           "LIMIT": f"{model.LOCK_LIMIT * 1e12:.0f}",
+                                           "RESET": f"{model.LOCK_RESET * 1e12:.1f}"})
+    found = re.findall(r"^locked \S+ band (\d+) code (\d+)", runs[8], re.M)
+    if not found:
+        raise BenchError("the model did not lock at N = 8")
+    return int(found[0][0]), int(found[0][1])
+
+
+def model_moves(params, parameters, band, code, inject):
+    """The model's moves after the same phase step, from its own lock."""
+    import model
+    reference, feedback, start = model.model_step(parameters.parent, parameters, params, RATIO, band=band,
+                                                  code=code, inject=inject, step=PHASE_STEP)
+    return step_moves(reference, feedback, start, PHASE_STEP, STEP_AFTER)
+
+
+# MAIN
+
+def edges_of(corner, time, wave):
+    half = corner.vdd / 2
+    return (measure.crossings(time, wave["ref_pfd"], half, "rise"), measure.crossings(time, wave["fb"], half, "rise"),
+            measure.crossings(time, wave["clk"], half, "rise"))
+
+
 def main():
     corner = Corner()
     notes = []
 
+    def take(name, measurement):
+        """Print a figure in ps, or leave it out with a note, so that its row reads as not measured."""
+        try:
+            print(f"{name} = {measurement() * 1e12:.2f}")
+        except measure.MeasureError as failure:
+            notes.append(f"{name} not taken: {failure}")
+    pool = ThreadPoolExecutor(max_workers=2)
+
+    # BLOCK RUNS
     level = preset_level(corner)
     band, vctrl, at_preset = choose_band(corner, level)
     path, period = feedback_path(corner, band, vctrl)
     probes, centre, pfd = injection_path(corner, band, vctrl)
     code, residual = choose_code(path, period, probes, centre, pfd)
-    notes.append(f"preset {level:.3f} V, band {band}, vctrl {vctrl:.4f} V, code {code}, "
-                 f"predicted residual {residual * 1e12:.1f} ps, ring period {period * 1e12:.1f} ps")
+    notes.append(f"preset {level:.3f} V, band {band}, vctrl {vctrl:.4f} V, first code {code}, "
+                 f"ring period {period * 1e12:.1f} ps")
     notes.append("band frequencies at preset (MHz): "
                  + " ".join(f"{at_preset[(b, level)] / 1e6:.0f}" for b in range(8)))
+    fitted = pool.submit(fit_model, corner)
 
-    # the pulse generator's and refbuf's delay are the same in both runs, so the first fb edge is exact
-    guess = operating_guess(corner, band, vctrl, code)
+    # ACQUISITION, INJECTION OFF
+    guess, nodes = operating_guess(corner, band, vctrl, code)
     fb_edge = first_feedback_edge(corner, band, vctrl, code, guess)
     first_edge = fb_edge + PHASE_ERROR - pfd
-    window_end = first_edge + SETTLE
-    ripple_start = window_end
-    stop = ripple_start + RIPPLE
-    corner.run("loop", loop_deck(corner, band, vctrl, code, first_edge, stop, ripple_start, guess=guess),
-               physical_start=True)
-
-    time, wave = measure.read_wrdata(corner.folder / "loop.dat", WAVES)
-    half = corner.vdd / 2
-    reference = measure.crossings(time, wave["ref_pfd"], half, "rise")
-    feedback = measure.crossings(time, wave["fb"], half, "rise")
-    output = measure.crossings(time, wave["clk"], half, "rise")
+    edges = first_edge + TREF * np.arange(int(np.ceil(ACQUIRE / TREF)))
+    text = corner.run("acquire", loop_deck(corner, band, code, edges, run_end(edges), 0, cold_start(vctrl) + guess,
+                                    snapshot=nodes, name="acquire"), physical_start=True)
+    time, wave = measure.read_wrdata(corner.folder / "acquire.dat", WAVES)
+    reference, feedback, _ = edges_of(corner, time, wave)
     np.savetxt(corner.folder / "edges_ref.txt", reference)
     np.savetxt(corner.folder / "edges_fb.txt", feedback)
+    print(f"start_offset_ps = {measure.offsets(reference[:1], feedback)[0] * 1e12:.1f}")
+    acquired = measure.offsets(reference[-CAL_PULSES:], feedback)
+    take("acquired_offset_ps", lambda: float(np.max(np.abs(acquired))))
+    unlocked = read_snapshot(text, nodes)
 
-    window = reference[reference <= window_end + 1e-12][-17:]
-    start_offset = measure.offsets(reference[:1], feedback)[0]
-    quiet = output[(output >= window[0]) & (output < window[-1])]
-    ripple = output[output >= stop - RIPPLE_TAIL]
-    power = measure.average_power(time, wave["v"], -wave["i"], window[0], window[-1])
-
-    print(f"start_offset_ps = {start_offset * 1e12:.1f}")
-    print(f"output_cycles = {quiet.size}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    # PULSE ON THE ZERO-PUSH POINT
+    # The pulses of the last cycles, which run while the pair is off, show where the ring sits.
+    late = time > edges[-CAL_PULSES] - TREF / 4
+    positions = pulse_positions(time[late], wave["o1p"][late] - wave["o1n"][late], wave["pulse"][late],
+                                corner.vdd / 2)
+    import model
+    params, parameters = fitted.result()
+    zero, beta = model.zero_push(params)
+    position = mean_position(positions)
+    code, residual = recentred_code(code, position, zero, period, probes, centre)
+    notes.append(f"pulse at {position * 100:.1f} % of the period against the zero-push point at {zero * 100:.1f} %, "
+                 f"code {code}, residual {residual * 1e12:.1f} ps")
     print(f"band = {band}")
     print(f"delay_code = {code}")
 
-    # a figure that cannot be taken is left out, so its row reads as not measured
-    figures = {
-        "lock_error_ps": lambda: measure.lock_error(reference, feedback, output, RATIO, stop=window_end + 1e-12),
-        "quiet_jitter_pp_ps": lambda: measure.peak_to_peak(measure.tie(quiet, TOUT)),
-        "ripple_jitter_pp_ps": lambda: measure.peak_to_peak(measure.tie(ripple, TOUT)),
+    # INJECTION ON, AND THE STEP WITH IT OFF
+    # The code is not moved again in lock: with the pair on, the ring follows the pulse at once and
+    # pump 1 takes microseconds to walk the offset that a move leaves at the PFD.
+    inject_edges = resumed_edges(int(np.ceil(INJECT / TREF)))
+    step_edges = resumed_edges(STEP_BEFORE + STEP_AFTER, STEP_BEFORE, PHASE_STEP)
+    runs = {
+        "inject": pool.submit(corner.run, "inject", loop_deck(corner, band, code, inject_edges, run_end(inject_edges),
+                                                              1, unlocked, snapshot=nodes, name="inject")),
+        "step_off": pool.submit(corner.run, "step_off", loop_deck(corner, band, code, step_edges, run_end(step_edges),
+                                                                  0, unlocked, name="step_off")),
     }
-    for name, figure in figures.items():
-        try:
-            print(f"{name} = {figure() * 1e12:.2f}")
-        except measure.MeasureError as failure:
-            notes.append(f"{name} not taken: {failure}")
+    locked = read_snapshot(runs["inject"].result(), nodes)
+    runs["step_off"].result()
+    time, wave = measure.read_wrdata(corner.folder / "inject.dat", WAVES)
+    late = time > inject_edges[-CAL_PULSES] - TREF / 4
+    position = mean_position(pulse_positions(time[late], wave["o1p"][late] - wave["o1n"][late], wave["pulse"][late],
+                                             corner.vdd / 2))
+    print(f"pulse_error_ps = {measure.wrap(position - zero, 1.0) * period * 1e12:.2f}")
+    reference, feedback, output = edges_of(corner, time, wave)
+    window = reference[-17:]
+    quiet = output[(output >= window[0]) & (output < window[-1])]
+    power = measure.average_power(time, wave["v"], -wave["i"], window[0], window[-1])
+    print(f"output_cycles = {quiet.size}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    take("lock_error_ps", lambda: measure.lock_error(reference, feedback, output, RATIO))
+    take("quiet_jitter_pp_ps", lambda: measure.peak_to_peak(measure.tie(quiet, TOUT)))
+
+    # RIPPLE AND THE STEP WITH INJECTION ON, FROM LOCK
+    ripple_edges = resumed_edges(int(np.ceil(RIPPLE / TREF)))
+    runs = {
+        "ripple": pool.submit(corner.run, "ripple", loop_deck(corner, band, code, ripple_edges, run_end(ripple_edges),
+                                                              1, locked, ripple=True, name="ripple")),
+        "step_on": pool.submit(corner.run, "step_on", loop_deck(corner, band, code, step_edges, run_end(step_edges),
+                                                                1, locked, name="step_on")),
+    }
+    for run in runs.values():
+        run.result()
+    time, wave = measure.read_wrdata(corner.folder / "ripple.dat", WAVES)
+    _, _, ripple_output = edges_of(corner, time, wave)
+    ripple = ripple_output[ripple_output >= time[-1] - RIPPLE_TAIL]
+    take("ripple_jitter_pp_ps", lambda: measure.peak_to_peak(measure.tie(ripple, TOUT)))
+
+    # MODEL AGAINST TRANSISTORS
+    errors = []
+    model_band, model_code = model_lock(params, parameters)
+    notes.append(f"model locked in band {model_band} at code {model_code}")
+    for inject, name in ((False, "step_off"), (True, "step_on")):
+        time, wave = measure.read_wrdata(corner.folder / f"{name}.dat", WAVES)
+        _, feedback, _ = edges_of(corner, time, wave)
+        moved = step_moves(step_edges, feedback, step_edges[STEP_BEFORE], PHASE_STEP, STEP_AFTER)
+        expected = model_moves(params, parameters, model_band, model_code, inject)
+        errors.append(model_error(moved, expected))
+        np.savetxt(corner.folder / f"{name}_moves.txt", np.column_stack([moved, expected]),
+                   header="transistors model")
+        print(f"model_error_{name}_pct = {errors[-1]:.3g}")
+    print(f"model_error_pct = {max(errors):.3g}")
+
     (corner.folder / "lock_notes.txt").write_text("\n".join(notes) + "\n")
+    pool.shutdown()
     return 0
 
 
 if __name__ == "__main__":
+    # the model bench imports this file as lock, and must find the same classes
+    sys.modules.setdefault("lock", sys.modules["__main__"])
     try:
         sys.exit(main())
     except (BenchError, measure.MeasureError) as failure:

@@ -25,7 +25,7 @@ DIV_CODE = {6: 0, 7: 1, 8: 2}
 STEP = 20e-12                    # 50 steps a cycle at 1 GHz
 HELD_SHARE = 0.9                 # pump current kept at a window edge
 SWEEP = (0.45, 1.5, 0.05)        # pump and tail sweeps, V
-RING_LEVEL = 7e-9                # each vctrl level of a band run
+RING_LEVEL = 12e-9               # each vctrl level of a band run, long enough for the slowest band at ss
 RING_SETTLE = 1.5e-9             # left out at the start of each level
 KICK_PULSE = 15e-9               # up pulse start in the kick runs
 KICK_SETTLED = 14e-9             # the kick's frequency step is read from here after the pulse
@@ -48,13 +48,13 @@ def supply_and_controls(band, ratio, preset=0, inj_en=0):
 
 
 def top_loads(pair):
-    """Injection pair as given, output buffers, divider and detector inputs as in lobrin_pll."""
+    """Injection pair as given, output buffers, divider and detector as in lobrin_pll."""
+    pulses = "pulse pulseb" if " pulse pulseb " in pair else "0 vdd"
     return (pair
             + "Xd2c_clk vdd 0 o2p o2n clk_out pd lobrin_d2c\nCclk clk_out 0 100f\n"
             + "Xd2c_div vdd 0 o3p o3n div_clk pd lobrin_d2c\n"
             + "Xdiv vdd 0 div_clk div0 div1 fb pd lobrin_div\nCfb fb 0 15f\n"
-            + "Cdet2p o2p 0 2f $ detector latch input, estimate\nCdet2n o2n 0 2f\n"
-            + "Cdet3p o3p 0 2f\nCdet3n o3n 0 2f\n"
+            + f"Xdet vdd 0 o2p o2n o3p o3n {pulses} det pd lobrin_det\nRdet det 0 1meg\n"
             + "Cwn vbn 0 20f $ route across the macro, estimate\nCwp vbp 0 20f\n")
 
 

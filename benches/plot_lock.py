@@ -13,15 +13,31 @@ import lock  # noqa: E402
 import measure  # noqa: E402
 
 
+SEGMENTS = ("acquire", "inject")   # each run starts where the one before stopped
+
+
 def main(folder, target):
     folder = Path(folder)
-    time, wave = measure.read_wrdata(folder / "loop.dat", lock.WAVES)
-    reference = np.loadtxt(folder / "edges_ref.txt", ndmin=1)
-    offset = measure.offsets(reference, np.loadtxt(folder / "edges_fb.txt", ndmin=1))
+    times, controls, references, feedbacks, starts = [], [], [], [], []
+    offset_time = 0.0
+    for name in SEGMENTS:
+        time, wave = measure.read_wrdata(folder / f"{name}.dat", lock.WAVES)
+        half = wave["v"][0] / 2
+        times.append(offset_time + time)
+        controls.append(wave["vctrl"])
+        references.append(offset_time + measure.crossings(time, wave["ref_pfd"], half, "rise"))
+        feedbacks.append(offset_time + measure.crossings(time, wave["fb"], half, "rise"))
+        starts.append(offset_time)
+        offset_time += time[-1]
+    time, vctrl = np.concatenate(times), np.concatenate(controls)
+    reference = np.concatenate(references)
+    offset = measure.offsets(reference, np.concatenate(feedbacks))
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     step = max(1, time.size // 20000)
-    top.plot(time[::step] * 1e6, wave["vctrl"][::step], lw=0.8)
+    top.plot(time[::step] * 1e6, vctrl[::step], lw=0.8)
+    for start in starts[1:]:
+        top.axvline(start * 1e6, color="grey", lw=0.5, ls=":")
     top.set_ylabel("vctrl (V)")
     bottom.plot(reference * 1e6, offset * 1e12, ".-", ms=2, lw=0.6)
     bottom.axhline(50, color="grey", lw=0.5, ls="--")

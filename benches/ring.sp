@@ -64,10 +64,11 @@ Xclk vdd 0 o2p o2n clk_out 0 lobrin_d2c
 Xdivb vdd 0 o3p o3n div_clk 0 lobrin_d2c
 Cclk clk_out 0 100f
 Cdiv div_clk 0 5f $ divider clock input, estimate
-Cdet2p o2p 0 2f $ detector latch input, estimate
-Cdet2n o2n 0 2f $ detector latch input, estimate
-Cdet3p o3p 0 2f $ detector latch input, estimate
-Cdet3n o3n 0 2f $ detector latch input, estimate
+* No pulse runs during the band search, so the detector's pulse inputs sit idle as the pair's do.
+Xdet vdd 0 o2p o2n o3p o3n low vdd det pd lobrin_det
+XMsp detb det vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ input of the logic's synchroniser
+XMsn detb det 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cw_det det 0 15f $ wire, estimate
 
 .ic v(o1p)=1.6 v(o1n)=1.0
 
@@ -257,14 +258,15 @@ foreach t $temps
         end
       end
     end
+    * One rising crossing after the settling time marks a band as still running here, fewer than the
+    * two that the post needs, so every band that the post reads as running at its last level is run
+    * further. With two here, a band near 370 MHz at ff was left unextended while the post read it running.
     if $first = 1
       let t0 = 8*6n + 1.5n
       let t1 = 8*6n + 5.9n
       let tr1 = 0
-      let tr2 = 0
       meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
-      meas tran tr2 when diff=0 rise=2 from=$&t0 to=$&t1 > /dev/null
-      if tr2 > tr1
+      if tr1 > 0
         let key = ($t + 100)*10 + $band
         set extend = ( $extend $&key )
       end
@@ -376,10 +378,8 @@ foreach t -40 125
     let t0 = $last_slot*6n + 1.5n
     let t1 = $last_slot*6n + 5.9n
     let tr1 = 0
-    let tr2 = 0
     meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
-    meas tran tr2 when diff=0 rise=2 from=$&t0 to=$&t1 > /dev/null
-    if tr2 > tr1
+    if tr1 > 0
       let key = ($t + 100)*10 + $band
       set extend = ( $extend $&key )
     end
@@ -426,10 +426,8 @@ foreach key $extend
     let t0 = $last_slot*6n + 1.5n
     let t1 = $last_slot*6n + 5.9n
     let tr1 = 0
-    let tr2 = 0
     meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
-    meas tran tr2 when diff=0 rise=2 from=$&t0 to=$&t1 > /dev/null
-    let still = (tr2 gt tr1) ? 1 : 0
+    let still = (tr1 gt 0) ? 1 : 0
     set running = $&still
     let after = $next + 0.2
     set next = $&after
@@ -448,7 +446,10 @@ let bit2 = $supply*floor(k/4)
 alter Vb0 dc=$&bit0
 alter Vb1 dc=$&bit1
 alter Vb2 dc=$&bit2
+* Vc's dc value is set with its pwl, so the operating point starts vctrl at the same level whichever of
+* the two ngspice takes, since through 100 kohm vctrl would hold a wrong start for the whole run.
 alter Rc = 100k
+alter Vc dc=$best_vc
 alter @vc[pwl] = [ 0 $best_vc 1 $best_vc ]
 alter @ikick[pwl] = [ 0 0 1 0 ]
 alter @vdd[sin] = [ $supply 0.01 20meg ]

@@ -344,6 +344,29 @@ def search_pick(curves, temp, level, target):
     return min(bands, key=lambda b: abs(preset_mhz(curves, temp, b, level) - target))
 
 
+def band_order(curves, level):
+    """1 when the frequency at the preset level rises strictly with the band code at every temperature.
+
+    The band search sets the code bit by bit, which only works when code 0 is the slowest band. A
+    band too slow to read at the preset level (0 MHz) counts as far below every target, as the
+    search's count sees it, so such bands may share the lowest codes. Above a running band every
+    band must run faster.
+    """
+    temps = sorted({t for t, _ in curves})
+    if not temps:
+        raise DataError("no curves")
+    for temp in temps:
+        bands = sorted(b for t, b in curves if t == temp)
+        if bands != list(range(8)):
+            raise DataError(f"bands {bands} at {temp:g} C, 0 to 7 expected")
+        mhz = np.array([preset_mhz(curves, temp, band, level) for band in bands])
+        running = mhz > 0
+        first = int(np.argmax(running)) if running.any() else len(mhz)
+        if first == len(mhz) or not running[first:].all() or not np.all(np.diff(mhz[first:]) > 0):
+            return 0.0
+    return 1.0
+
+
 def held_margin(curves, temp, band, low, high, target):
     """Target's distance inside the band's monitor range, in % of the band's span."""
     vctrl, mhz = curves[(temp, band)]
@@ -400,6 +423,7 @@ def figures(curves, low, high, temp, level):
         "mid_overlap_pct": mid_overlap,
         "search_margin_pct": search,
         "temp_hold_margin_pct": temp_hold_margin(curves, low, high, level),
+        "band_order_ok": band_order(curves, level),
         "window_low_v": low,
         "window_high_v": high,
         "gain_mhz_per_v": gain_near(curves, temp, picks[1000.0], 1000.0),

@@ -20,14 +20,20 @@ xin vdd vss enb_n en_n lobrin_cp_inv
 xga vdd vss vbn run runb gn_a lobrin_cp_gate
 xgb vdd vss vbn en_b enb_b gn_b lobrin_cp_gate
 xgn vdd vss vbn en_n enb_n gn_n lobrin_cp_gate
+* Pump 2 has its own gate lines. Its sink switch sits at the source of its legs, and on the shared
+* lines every pulse pulled the gates down by about 90 mV and starved the pump 1 sink.
+xg2a vdd vss vbn run runb gn2_a lobrin_cp_gate
+xg2n vdd vss vbn en_n enb_n gn2_n lobrin_cp_gate
 
 * SWITCH DRIVERS
-* Every switch gate is one inverter from a PFD output, so the four delays match.
+* Every switch gate is one inverter from a PFD output, so the four delays match. Each pump 1 dump
+* gate is one inverter after its switch gate, so at both pumps the dump lets go after the switch takes
+* the current, and the charge of a pulse is timed by the switch gate alone.
 XMuin son upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, as the dn side
-XMuip son upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMuip son upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16 $ fast rise at ss, where the sink switch needs son near vdd
 XMdin sopb dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.87 ps=7.74 $ three times son for its heavier load
 XMdip sopb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
-XMubn sonb up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement of son, one stage from up
+XMubn sonb up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pump 2 source, one stage from up
 XMubp sonb up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdbn son2 dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pump 2 sink, one stage from dnb
 XMdbp son2 dnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,71 +41,78 @@ Cwson son vss 3f $ wire, estimate
 Cwson2 son2 vss 3f $ wire, estimate
 Cwsonb sonb vss 3f $ wire, estimate
 Cwsopb sopb vss 3f $ wire, estimate
+XMudn sond son vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink dump gate
+XMudp sond son vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMddn sopd sopb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source dump gate
+XMddp sopd sopb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cwsond sond vss 3f $ wire, estimate
+Cwsopd sopd vss 3f $ wire, estimate
 
 * PUMP 1 SINK
 * One unit carries about 0.0044 of a ring tail (0.42 um in a series pair against 48 um, both at 0.6 um length).
-* The sink current is steered, not switched. Between pulses it flows into y1, which XMk1d holds at vbp
-* like the reference drains, so d1n stays at the vctrl level and shares no charge with vctrl at the next pulse.
+* The sink current is steered, not switched. Between pulses it flows from y1, which XMk1d holds within
+* 10 mV of vctrl, so d1n stays at the vctrl level and shares little charge with vctrl at the next pulse.
 xs1a vss d1n vss gn_a lobrin_cp_unit k=1 $ base
 xs1b vss d1n vss gn_b lobrin_cp_unit k=1 $ bands 4 to 7
 xs1n vss d1n vss gn_n lobrin_cp_unit k=1 $ N = 6 or 7
-XMs1n vctrl son d1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard threshold, since an lvt switch leaks into vctrl when hot
-XMs1d y1 sonb d1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMs1n
-XMk1d vdd g1 y1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice XMk1 at twice its current
-* The legs below draw a second I1 from y1 at all times. Without them y1 floats up during every up pulse
-* and is still settling at the next one, so d1n starts above vctrl and kicks charge into it.
-xy1a vss y1 vss gn_a lobrin_cp_unit k=1
-xy1b vss y1 vss gn_b lobrin_cp_unit k=1
-xy1n vss y1 vss gn_n lobrin_cp_unit k=1
+XMs1n vctrl son d1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ standard threshold, since an lvt switch leaks into vctrl when hot, narrow for little channel charge
+XMs1d y1 sond d1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equal to XMs1n
+XMk1d vdd g1 y1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.6 nf=2 ad=0.52 as=1.04 pd=4.18 ps=8.36 $ sets y1 against vctrl, and the offset moves by about 4 ps for each 0.1 um
+* Both dumps meet at y1, and the legs below draw 2 I1 from it at all times, so XMk1d carries 2 I1
+* between pulses and during locked pulses, and never less than I1. Without them y1 floats up during
+* every up pulse and is still settling at the next one, so d1n starts above vctrl and kicks charge into it.
+xy1a vss y1 vss gn_a lobrin_cp_unit k=2
+xy1b vss y1 vss gn_b lobrin_cp_unit k=2
+xy1n vss y1 vss gn_n lobrin_cp_unit k=2
 Cwy1 y1 vss 3f $ wire, estimate
 XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, since the XMj1 diode alone lets the y1 steps move g1
 Cwd1n d1n vss 2f $ wire, estimate
 
 * PUMP 1 SOURCE
-* The reference legs copy the sink legs, and XMr1p copies the source switch, so the mirror sees the same drops.
+* The reference legs copy the sink legs. The source is steered as the sink is, so XMo1 never turns off.
+* A switch at its source would lose about a third of the pulse charge to turning XMo1's channel on.
 * XMk1 holds the reference drains at vbp, which follows vctrl, so at low vctrl the source current falls with the sink current.
 xr1a vss x1 vss gn_a lobrin_cp_unit k=1
 xr1b vss x1 vss gn_b lobrin_cp_unit k=1
 xr1n vss x1 vss gn_n lobrin_cp_unit k=1
 XMk1 pm1 g1 x1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, in triode with a few tens of mV across it, since pm1 sits about 1.1 V below vdd
 XMj1 g1 g1 vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of XMk1 at a quarter of its current
-XMg1 g1 pm1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixteenth of the reference, since its current flows into vbp
+XMg1 g1 pm1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.7 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, since its current flows into vbp and pm1 sits lower beside the 1 um XMd1
 * Without XMz1 the mirror keeps the zero-current state it holds during preset, with g1 at ground.
 XMz1 vdd pm1 g1 vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up, off once pm1 falls below g1
-XMr1p q1 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the source switch
-XMd1 pm1 pm1 q1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ keeps pm1 above the sink compliance at 40 uA
-XMo1 vctrl pm1 s1p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ equal to XMd1
-XMs1p s1p sopb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source switch, drop copied by XMr1p
-* s1p is pulled to ground while the pump is off. Left floating, it bleeds its charge through XMo1 into vctrl after every pulse.
-XMc1p s1p sopb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls s1p down within the dn fall time
+XMd1 pm1 pm1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ long for output resistance, which keeps up and dn equal near the top of the window
+XMo1 o1 pm1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16.3 nf=4 ad=2.36 as=3.55 pd=17.46 ps=26.19 $ 2 % above XMd1, which centres the up/dn ratio over the window
+XMs1p vctrl sopb o1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so it lets go as far inside the sopb swing as XMs1n does inside son
+XMs1q y1 sopd o1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMs1p
+Cwo1 o1 vss 2f $ wire, estimate
 XCpm1 pm1 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the mirror gate against switch kicks
 
 * PUMP 2 SINK
 * Pump 2 drives the bias replica's output, which the amplifier holds at vctrl, so its charge reaches vbn.
 * The replica is inverting, so pump 2 sinks on dn and sources on up.
-xs2a vss p2 s2n gn_a lobrin_cp_unit k=8 $ damping near 1 at N = 8
-xs2n vss p2 s2n gn_n lobrin_cp_unit k=1 $ holds damping at N = 6 and 7
-XMs2n s2n son2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ eight times the pump 1 switch for the larger current
+xs2a vss p2 s2n gn2_a lobrin_cp_unit k=8 $ damping near 1 at N = 8
+xs2n vss p2 s2n gn2_n lobrin_cp_unit k=1 $ holds damping at N = 6 and 7
+XMs2n s2n son2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ for the nine-unit current
 
 * PUMP 2 SOURCE
 * The reference runs at the pump current.
-xr2a vss x2 r2n gn_a lobrin_cp_unit k=8
-xr2n vss x2 r2n gn_n lobrin_cp_unit k=1
-XMk2 pm2 g2 x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice XMk1 for up to twice the current
+xr2a vss x2 r2n gn2_a lobrin_cp_unit k=8
+xr2n vss x2 r2n gn2_n lobrin_cp_unit k=1
+XMk2 pm2 g2 x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ in triode, wide so that x2 follows vctrl down to the low end of the window at 100 uA
 XMj2 g2 g2 vbp vss sky130_fd_pr__nfet_01v8 L=0.6 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its gate sits as far above vbp as XMk2 sits above x2 at the small XMg2 current
-XMg2 g2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixty-fourth of XMd2, because its current flows into vbp
+XMg2 g2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=3.2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about a hundredth of XMd2, because its current flows into vbp
 XMz2 vdd pm2 g2 vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up, as XMz1
 XMr2n r2n vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ copy of the sink switch
 XMr2p q2 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ copy of the source switch
-XMd2 pm2 pm2 q2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ keeps pm2 above the sink compliance at 60 uA
-XMo2 p2 pm2 s2p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ equal to XMd2
-XMs2p s2p sonb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ eight times the pump 1 switch
-XMc2p s2p sonb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XMc1p
+XMd2 pm2 pm2 q2 vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ long for output resistance, as XMd1
+XMo2 p2 pm2 s2p vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ equal to XMd2
+XMs2p s2p sonb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ for the nine-unit current
+XMc2p s2p sonb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls s2p down while pump 2 is off
 XCpm2 pm2 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as XCpm1
 
 * PRESET LADDER
 * The tap sits at 0.45 of vdd, the middle of the tuning window over the corners, and drives C1
-* through about 9 kOhm, so vctrl settles to 1 % in 0.74 to 1.31 us after pd falls. The ladder draws
+* through about 9 kOhm, so vctrl settles to 1 % in 0.79 to 1.37 us after pd falls. The ladder draws
 * 40 to 60 uA over the corners, and only while preset is held.
 XRl1 vdd l1 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.96 $ about 7 kOhm
 XRl2 l1 l2 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.96
@@ -109,7 +122,7 @@ XRl5 l4 l5 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.78
 XRl6 l5 lb vss sky130_fd_pr__res_xhigh_po_0p35 l=0.78
 XMle lb preset_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ ladder off outside preset, under 1 % of the lower leg
 XMtn vctrl preset_on tap vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74 $ 1 to 2 kOhm near mid-rail at ss, wider leaks more into vctrl when hot
-XMtp vctrl presetb_on tap vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
+XMtp vctrl presetb_on tap vdd sky130_fd_pr__pfet_01v8 L=0.3 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ long, since at 0.15 um it leaked 6 nA into vctrl at ss, and wide to keep the settling time
 
 * WIRES
 Cw1 vctrl vss 5f $ wire, estimate

@@ -1,11 +1,11 @@
 .subckt lobrin_pgen_cell vdd vss vbn vbp inp inn outp outn
-XMip outn inp tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring cell devices at an eighth
-XMin outp inn tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMdp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same load device as the ring, so the swing tracks it
-XMcp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMdn outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMcn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMt tail vbn vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMip outn inp tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ring cell devices at a sixteenth
+XMin outp inn tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMdp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ same load device as the ring, so the swing tracks it
+XMcp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XMdn outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XMcn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XMt tail vbn vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends lobrin_pgen_cell
 
 .subckt lobrin_pgen_bank vss node bandb0 bandb1 bandb2
@@ -43,38 +43,47 @@ XRf vbn vbf vss sky130_fd_pr__res_xhigh_po w=0.35 l=35 $ about 260 kohm
 XMfc vss vbf vss vss sky130_fd_pr__nfet_01v8 l=12 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 pF
 Cw8 vbf vss 3f $ wire, estimate
 
+* LOAD BIAS ON VDD_INJ
+* The replica runs on vdd_inj, so its outputs carry the filtered rail and not the tone on vdd. On
+* vdd and vbp, the tone moved the pulse 2.96 ps pp at code 0 on tt (0.89 now). vbpi sits as far
+* below vdd_inj as vbp sits below vdd, so the replica loads see the ring's gate drive.
+XMa na vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, under 1 uA
+XMb na na vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMc vbpi na vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd vbpi vbpi vdd_inj vdd_inj sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMa
+XMe vdd_inj vbpi vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=4 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.3 pF, holds vbpi to vdd_inj against the load kicks
+
 * REPLICA DELAY
-* One ring cell on the ring's own bias and band code. Its devices are an eighth of the ring's and
-* its band capacitors about a tenth, and the fixed load is kept small so the band part
-* dominates and the width follows the band. With the conversion back to CMOS the pulse comes
-* out near half a ring period at 1 GHz.
-Xc1 vdd vss vbf vbp ind inb ap an lobrin_pgen_cell
+* One ring cell on the ring's own bias and band code. Its devices are a sixteenth of the ring's
+* and its band capacitors about a tenth, and the fixed load is kept small so the band part
+* dominates and the width follows the band.
+Xc1 vdd_inj vss vbf vbpi ind inb ap an lobrin_pgen_cell
 Xk1 vss ap bandb0 bandb1 bandb2 lobrin_pgen_bank
 Xk2 vss an bandb0 bandb1 bandb2 lobrin_pgen_bank
 Cw3 ap vss 1.5f $ wire, estimate
 Cw4 an vss 1.5f $ wire, estimate
 
 * BACK TO CMOS
-* The replica output rides on vdd and this stage on vdd_inj. At minimum length the pair turned
-* the 20 mV supply tone into 2.6 ps pp of width, and at 0.4 um into well under 1 ps at tt.
-XMdi1 dm ap dt vss sky130_fd_pr__nfet_01v8_lvt l=0.4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdi2 dout an dt vss sky130_fd_pr__nfet_01v8_lvt l=0.4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdl1 dm dm vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdl2 dout dm vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdt dt vbf vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of the replica current
+XMdi1 dm ap dt vss sky130_fd_pr__nfet_01v8 l=0.4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular Vt keeps dt low, so the pair stays saturated
+XMdi2 dout an dt vss sky130_fd_pr__nfet_01v8 l=0.4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdl1 dm dm vdd_inj vdd_inj sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt keeps dm high
+XMdl2 dout dm vdd_inj vdd_inj sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdt dt vbf vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two thirds of the replica current
 XMl1p lateb dout vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMl1n lateb dout vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMl1n lateb dout vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw5 dout vss 2f $ wire, estimate
 
 * PULSE
+* The falling path through lateb is sized up to match the rising path through ind, so the CMOS
+* part of the width, which does not follow the band, stays small.
 XMn1p n1 ind vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn2p n1 lateb vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2p n1 lateb vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn3p n1 pdb vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn1n n1 ind x1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMn2n x1 lateb x2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMn3n x2 pdb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMo1p pulse n1 vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMo1n pulse n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMo1n pulse n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMo2p pulseb pulse vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMo2n pulseb pulse vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw6 pulse vss 5f $ wire, estimate

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who took part in neither t
      - A binary current code gives delay as 1/I, with steps near 66 ps at the slow corner, and a coarse scan that stops at code 112 leaves offsets that no code reaches.
      - high
      - Eight-bit code on capacitance with a copied ring tail current, so delay is linear in code. Span at least 1.5 ns at the fast corner, step at most 12 ps at the slow corner. The scan includes the last code.
-     - dly bench span, largest step and monotonicity. The logic bench sweeps the detector crossing over one period at N = 6 in 8 steps (sweep_0 to sweep_7), and two of them end in cal_fail while the span misses.
+     - dly bench span, largest step and monotonicity. The logic bench sweeps the detector crossing over one period at N = 6 in 8 steps (sweep_0 to sweep_7), which all calibrate on the typical set of the current delay line. The ramp current now comes from the delay line's own reference, not a copy of the ring tail, because the copy's band dependence left 980 ps of span at ff.
    * - R4
      - A target above one band's top and below the next band's preset frequency ends on the lower band, 1 % short, and every restart picks it again.
      - high
@@ -35,18 +35,18 @@ The plan was reviewed before design work by reviewers who took part in neither t
    * - R5
      - A pulse centred on A's crossing pushes hardest and leaves 48 ps to the window's edge at 1 GHz, so the loop detunes and the output carries a 40 to 50 ps sawtooth.
      - high
-     - The target is the zero-push point a quarter period after A's falling crossing. The lock bench places the pulse there from block runs.
-     - lock bench ``quiet_jitter_pp_ps``. The detector, push_ps and timing_error_ps come with the injcal bench, not built yet.
+     - The target is the zero-push point, which the pair as built puts 12 to 20 % of a period before a quarter period after A's falling crossing. The lock bench places the pulse there from the model's push curve and the pulses of its acquisition run.
+     - lock bench ``quiet_jitter_pp_ps`` and ``pulse_error_ps``, det bench rows det_early and det_late. push_ps and timing_error_ps wait on the injcal bench, which runs but is not in the sign-off yet.
    * - R6
      - A calibration residual leaves a sawtooth of about 48·sin(2πδ/T) ps, 17.9 ps at the 60 ps limit, with no line in the budget.
      - high
      - Aim at a 15 ps residual and carry it in the deterministic jitter budget.
-     - lock bench ``quiet_jitter_pp_ps``. injcal is not built yet.
+     - lock bench ``quiet_jitter_pp_ps`` and ``pulse_error_ps``. injcal is not in the sign-off yet.
    * - R7
      - After calibration at room temperature the die warms and the starved delay moves about 210 ps, while the count still reads locked.
      - high
      - Tracking stays on after injection, one step per 64 voted samples, and calibration runs again at a code end.
-     - logic bench case drift (delay scaled by 0.75 while locked), failing. The model run across temperature is not built yet.
+     - logic bench case drift (delay scaled by 0.75 while locked), failing: with the delay line's own reference, 25 % of its whole delay is about 530 ps in 80 us, and tracking at one code per 1.07 us falls 30 codes short. The model run across temperature is not built yet.
    * - R8
      - If ref stops while locked, locked stays asserted and dn drives vctrl out of the band. A runt clocks the logic short.
      - medium
@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who took part in neither t
      - The planned fault, pump 2 ratio doubled, raises damping and passes the peaking row, so the fault is never caught.
      - high
      - The fault is pump 2 ratio halved, with ζ near 0.5 and about 3.6 dB of peaking.
-     - fault entry pump2_ratio on the model's peaking row (2.42 dB at tt). It waits on the clean ff peaking, which misses.
+     - fault entry pump2_ratio on the model's peaking row (2.66 dB at tt with the current pump). It waits on the clean ff peaking, which misses (2.63 dB).
    * - R10
      - A whole calibration on transistors in injcal costs 3 to 25 minutes a sample, which breaks the CI budget.
      - high
      - Calibration runs on the model. The transistor run covers the chosen code and its neighbours for 24 reference cycles.
-     - injcal bench, not built yet. Measured times are recorded in the README.
+     - injcal bench. A first version took 12 to 14.5 CPU minutes a sample, so it is not in the sign-off yet (see the failure notes). Measured times are recorded in the README.
 
 A second reading of the plan found five more cases. Each held for the plan as written.
 
@@ -88,12 +88,12 @@ A second reading of the plan found five more cases. Each held for the plan as wr
      - The injcal transistor run has no loop, so injection alone walks the ring onto the pulse and a wrong code reads as a small error.
      - high
      - The timing run keeps the PFD, pumps, filter and bias and starts in lock.
-     - injcal bench, not built yet.
+     - injcal bench, whose first version starts the loop from preset release and too few cycles settle at ss. Not in the sign-off yet.
    * - S4
      - A detector change between codes 0 and 1 makes calibration choose a code end. Tracking then reaches the end, calibration repeats and locked never holds.
      - medium
      - Calibration ignores changes within 8 codes of either end.
-     - logic bench cases code_end_reject and code_end_track (failing).
+     - logic bench cases code_end_reject and code_end_track, whose set-up places the detector's crossing at code 3.5 from the parameter set, so the first change lies inside the end margin.
    * - S5
      - The band is held after lock while the die heats from -40 to 125 C, and vctrl can run out of the window, so lost is set under a running clock.
      - high
@@ -115,7 +115,7 @@ A review of the first transistor loop found eight more cases, from the circuits,
      - Pump 2 kicks vbp, but the replica's load gate sits on vctrl, so the amplifier never moves vbn. A vbp step moves the ring about a tenth as much as the same step on vctrl, the damping is near 0.1 and the loop rings and slips cycles.
      - critical
      - Pump 2 drives the output of the bias replica, which the amplifier holds at vctrl, so the amplifier carries the pump 2 charge onto vbn. The replica's load gate on vbp was tried first and met the kick, but halved the bias loop gain (17.6 at ss). The poly resistor was not needed. The model bench then found the kick of 32 units twice too large (16.8 to 23 MHz), and pump 2 now has 8 units.
-     - model bench rows bandwidth (5.8, 4.4 and 3.9 MHz at tt, ss and ff) and peaking (1.09, 0.65 and 2.02 dB, ff pending), with the kick fitted from the transistors. The kick bench's own damping reads low and is pending. Bias bench loop gain, lock bench rows lock_typical and lock_corners.
+     - model bench rows bandwidth and peaking, with the kick fitted from the transistors, and the kick bench's damping, now taken with the pumps running from the operating point. Bias bench loop gain, lock bench rows lock_typical and lock_corners.
    * - R12
      - ``m=2`` on the vbp buffer instance reached its kit nfet only in decks that also multiply nfet_01v8 directly, so vbp sat at 0.515 V in the top against 0.753 V in the bias bench.
      - critical
@@ -130,7 +130,7 @@ A review of the first transistor loop found eight more cases, from the circuits,
      - At ff the loop's operating point needed true gmin stepping and started with vdd_inj at 0.03 V and up and dn half high. At tt the first dn pulse was 7.9 ns.
      - high
      - Initial conditions reset the PFD outputs. A first 40 ps run finds the operating point, which must have vdd_inj charged and the PFD reset, and gives every node to the loop runs as a node set. The bench fails when the operating point of a loop run needed true gmin stepping, source stepping or a transient operating point, or when vdd_inj starts more than 0.3 V below vdd.
-     - lock bench at every corner. The loop runs now start at tt, ss and ff, and lock_corners is pending on the loop's settling (305 ps at ss and 159 ps at ff in development runs).
+     - lock bench at every corner. Every run of the loop now starts at tt, ss and ff, the later ones from the node voltages of the run before. lock_corners is pending on the loop's settling.
    * - R15
      - The pump's preset was 3/7 of vdd while the ring and delay benches assumed vdd/2, and the delay span was measured in another band than the loop picks.
      - high
@@ -140,14 +140,14 @@ A review of the first transistor loop found eight more cases, from the circuits,
      - The injection pair's idle side drained to vdd, Iinj,eff/Iosc was about 0.17, and one pulse removed about 0.2 of a small offset.
      - high
      - A pair whose tail is switched by the pulse, at a quarter of a ring tail, with no idle path.
-     - inj bench row inj_share (0.75, 0.62 and 0.78 at tt, ss and ff).
+     - inj bench row inj_share, over the window the bench now finds from its own pump sweep (0.505, 0.476 and 0.561 at tt, ss and ff on the previous pump; not measured in the sign-off run of the current pump, whose window reaches past the sweep).
    * - R17
      - The preset ladder drove C1 through 37.7 kΩ, τ = 0.75 µs, and vctrl was still 71 mV high at the band search's first decision.
      - medium
      - A lower ladder at the window centre, which settles within 1 % before the band search.
-     - cp bench row cp_preset_settle (1.01, 1.31 and 0.74 µs at tt, ss and ff against 1.5).
+     - cp bench row cp_preset_settle (1.08, 1.37 and 0.79 µs at tt, ss and ff against 1.5).
    * - R18
      - The lock run took about 2 s of CPU a nanosecond and held 4.3 GB a corner, and CI passed its time limit.
      - high
-     - KLU, 50 steps a cycle while settling, only the vectors read are saved, and the block benches cut to a few minutes a corner.
+     - KLU, 50 steps a cycle while settling, only the vectors read are saved, and the block benches cut to a few minutes a corner. The lock bench's ripple and phase step runs start in lock from the node voltages of the run before, two at a time.
      - bench minutes in the README, CI wall time.

@@ -227,6 +227,7 @@ module lobrin_ctrl (
     logic [6:0] ones_next;
     logic       cal_vote_done, cal_vote, track_vote_done, track_up, track_down, track_end;
     logic       count_fast, count_good, count_lost, code_inside;
+    logic       step_open;
     logic       candidate_found;
     logic [3:0] candidate_next;
     logic [8:0] mid_sum, next_sum;
@@ -249,6 +250,7 @@ module lobrin_ctrl (
     assign count_good  = count >= EXPECTED - 10'd1 && count <= EXPECTED + 10'd1 && !window_flagged
                          && (!tracking || code_inside);
     assign count_lost  = count <= EXPECTED - 10'd3 || count >= EXPECTED + 10'd3;
+    assign step_open   = steps != MAX_STEPS && (vlow_sync ? band_q != 3'd7 : band_q != 3'd0);
 
     // first 1-to-0 change of the scan from candidate_from on
     always_comb begin
@@ -380,35 +382,26 @@ module lobrin_ctrl (
                     // LOOP SETTLE AND BAND STEPS
                     LOOP_SETTLE:
                         if (timer != 0) timer <= timer - 8'd1;
-                        else if (band_override || (!vlow_sync && !vhigh_sync)) start_calibration();
-                        else if (steps == MAX_STEPS || (vlow_sync && band_q == 3'd7)
-                                 || (!vlow_sync && band_q == 3'd0)) begin
-                            // park vctrl at the preset, since the loop would only drive it into a rail
-                            band_fail <= 1'b1;
-                            preset_q  <= 1'b1;
-                            state     <= HOLD;
-                        end else begin
-                            // vctrl low means the ring runs near the fast end of its band
-                            band_q <= vlow_sync ? band_q + 3'd1 : band_q - 3'd1;
-                            steps  <= steps + 2'd1;
-                            timer  <= 8'(RESETTLE_CYCLES - 1);
-                        end
+                        else if (band_override || (!vlow_sync && !vhigh_sync)) start_calibration(1'b0);
+                        else step_band();
 
                     // CALIBRATION
-                    CAL_SCAN: begin
-                        sample <= sample + 7'd1;
-                        ones   <= ones_next;
-                        if (cal_vote_done) begin
-                            scan_bits[scan_index] <= cal_vote;
-                            sample <= '0;
-                            ones   <= '0;
-                            if (scan_index == 4'd8) state <= CAL_PICK;
-                            else begin
-                                scan_index <= scan_index + 4'd1;
-                                code_q     <= scan_code(scan_index + 4'd1);
+                    CAL_SCAN:
+                        if (timer != 0) timer <= timer - 8'd1;
+                        else begin
+                            sample <= sample + 7'd1;
+                            ones   <= ones_next;
+                            if (cal_vote_done) begin
+                                scan_bits[scan_index] <= cal_vote;
+                                sample <= '0;
+                                ones   <= '0;
+                                if (scan_index == 4'd8) state <= CAL_PICK;
+                                else begin
+                                    scan_index <= scan_index + 4'd1;
+                                    code_q     <= scan_code(scan_index + 4'd1);
+                                end
                             end
                         end
-                    end
 
                     CAL_PICK:
                         if (candidate_found) begin
@@ -455,7 +448,7 @@ module lobrin_ctrl (
                             start_search();
                         end else if (track_end) begin
                             // a step past the last codes calibrates again rather than wrapping
-                            start_calibration();
+                            start_calibration(1'b1);
                         end else begin
                             if (tracking) begin
                                 sample <= sample + 7'd1;
@@ -480,7 +473,11 @@ module lobrin_ctrl (
                                     state    <= LOCKED;
                                     locked_q <= 1'b1;
                                 end else if (windows == MAX_WINDOWS - 1) begin
-                                    start_search();
+                                    // A loop that reaches a monitor flag only after the settle wait
+                                    // takes its band step here, since a new search would pick the
+                                    // same band at the preset.
+                                    if (!band_override && (vlow_sync || vhigh_sync) && step_open) step_band();
+                                    else start_search();
                                 end else begin
                                     good_windows <= count_good ? good_windows + 3'd1 : 3'd0;
                                     windows      <= windows + 3'd1;
@@ -524,7 +521,28 @@ module lobrin_ctrl (
         steps      <= '0;
     endtask
 
-    task automatic start_calibration();
+    // one band toward the target and settle again, or band_fail after the last step
+    task automatic step_band();
+        state    <= LOOP_SETTLE;
+        inj_q    <= 1'b0;
+        locked_q <= 1'b0;
+        tracking <= 1'b0;
+        if (!step_open) begin
+            // park vctrl at the preset, since the loop would only drive it into a rail
+            band_fail <= 1'b1;
+            preset_q  <= 1'b1;
+            state     <= HOLD;
+        end else begin
+            // vctrl low means the ring runs near the fast end of its band
+            band_q <= vlow_sync ? band_q + 3'd1 : band_q - 3'd1;
+            steps  <= steps + 2'd1;
+            timer  <= 8'(RESETTLE_CYCLES - 1);
+        end
+    endtask
+
+    // The scan waits a settle time after injection was on, because the push that injection gives
+    // up moves the ring's phase by over 100 ps for about 2 us.
+    task automatic start_calibration(input logic after_injection);
         locked_q <= 1'b0;
         inj_q    <= 1'b0;
         tracking <= 1'b0;
@@ -532,6 +550,7 @@ module lobrin_ctrl (
             start_lock_detect(delay_override && !injection_off, 1'b0);
         else begin
             state          <= CAL_SCAN;
+            timer          <= after_injection ? 8'(SETTLE_CYCLES - 1) : '0;
             cal_fail       <= 1'b0;
             scan_index     <= '0;
             candidate_from <= '0;

@@ -53,6 +53,30 @@ def steps_of(run):
     return inj_post.pulse_steps(time, a, pulse, VDD / 2, time, base)
 
 
+def sweep_record(levels, pump1, pump2, supply=VDD):
+    """A window sweep as the deck writes it: each level held 1 ms, time, vctrl, both pump currents, ladder tap."""
+    rows = []
+    for index, level in enumerate(levels):
+        for k in range(6):
+            rows.append([index * 1e-3 + k * 0.99e-3 / 5, level, pump1[index], pump2[index], supply])
+    return np.array(rows)
+
+
+def write_window(folder, low_edge=0.5, high_edge=1.3, preset=0.8, used=None):
+    """Window sweeps whose sink side holds 90 % at low_edge and source side at high_edge."""
+    levels = np.arange(0.425, 1.65, 0.025)
+    sink = np.clip((levels - (low_edge - 0.1)) / 0.1 * 0.9, 0, 1)
+    source = np.clip(((high_edge + 0.1) - levels) / 0.1 * 0.9, 0, 1)
+    ones = np.ones_like(levels)
+    sweeps = {"sink_at": (-2e-6 * sink, -16e-6 * sink), "sink_mid": (-2e-6 * ones, -16e-6 * ones),
+              "source_at": (2e-6 * source, 16e-6 * source), "source_mid": (2e-6 * ones, 16e-6 * ones)}
+    for name, (pump1, pump2) in sweeps.items():
+        np.savetxt(folder / f"inj_window_{name}.txt", sweep_record(levels, pump1, pump2))
+    used = (preset, low_edge, high_edge) if used is None else used
+    (folder / "inj_window.txt").write_text(" ".join(f"{value:.6f}" for value in used) + "\n")
+    (folder / "inj_upper.txt").write_text(f"{min(used[2], 1.1):.6f}\n")
+
+
 def write_point(folder, point, offsets, share, zero=0.0):
     for number, offset in enumerate(offsets, 1):
         time, a, pulse, base = ring_run([offset], share, zero=zero)
@@ -102,6 +126,7 @@ def test_pulses_on_one_side_fail():
 
 @pytest.mark.parametrize("shares", [(0.9, 0.5, 0.7), (0.5, 0.7, 0.9), (0.7, 0.9, 0.5)])
 def test_least_share_is_reported(tmp_path, shares):
+    write_window(tmp_path)
     for point, value in zip(inj_post.POINTS, shares):
         write_point(tmp_path, point, [0.0, 0.05 * PERIOD, -0.05 * PERIOD], value)
     figures = inj_post.report(str(tmp_path), VDD)
@@ -110,9 +135,67 @@ def test_least_share_is_reported(tmp_path, shares):
         assert figures[f"beta_{point}"] == pytest.approx(value, abs=0.01)
 
 
+# WINDOW
+
+def test_window_of_the_sweeps_is_reported(tmp_path):
+    write_window(tmp_path, 0.55, 1.25, 0.8)
+    figures = inj_post.window_used(str(tmp_path), VDD)
+    assert figures["window_low_v"] == pytest.approx(0.55, abs=1e-4)
+    assert figures["window_high_v"] == pytest.approx(1.25, abs=1e-4)
+    assert figures["upper_point_v"] == pytest.approx(1.1, abs=1e-4)
+
+
+@pytest.mark.parametrize("upper", ["0.75\n", "1.3\n", "", "1.0 1.1\n"])
+def test_upper_point_outside_the_window_or_garbled_fails(tmp_path, upper):
+    write_window(tmp_path, 0.55, 1.25, 0.8)
+    (tmp_path / "inj_upper.txt").write_text(upper)
+    with pytest.raises(MeasureError):
+        inj_post.window_used(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("used", [(0.8, 0.56, 1.25), (0.8, 0.55, 1.24), (0.8, 1.25, 0.55)])
+def test_window_that_the_sweeps_do_not_give_fails(tmp_path, used):
+    write_window(tmp_path, 0.55, 1.25, 0.8, used=used)
+    with pytest.raises(MeasureError):
+        inj_post.window_used(str(tmp_path), VDD)
+
+
+def test_window_without_a_sweep_or_garbled_fails(tmp_path):
+    write_window(tmp_path)
+    (tmp_path / "inj_window_source_mid.txt").unlink()
+    with pytest.raises(MeasureError):
+        inj_post.window_used(str(tmp_path), VDD)
+    write_window(tmp_path)
+    (tmp_path / "inj_window.txt").write_text("0.8 0.5\n")
+    with pytest.raises(MeasureError):
+        inj_post.window_used(str(tmp_path), VDD)
+    (tmp_path / "inj_window.txt").write_text("0.8 x 1.3\n")
+    with pytest.raises(MeasureError):
+        inj_post.window_used(str(tmp_path), VDD)
+
+
+# RUN ENDS
+
+def test_last_pulse_is_read_to_the_end_of_its_run():
+    # The run stops 4.1 periods after the skipped recovery, which holds the four rising and four
+    # falling crossings read, and 2.9 periods cannot.
+    time, a, pulse, base = ring_run([0.0], 0.6, zero=-0.1 * PERIOD)
+    whole = inj_post.pulse_steps(time, a, pulse, VDD / 2, time, base)[0]
+    centre, width = inj_post.pulse_centres(time, pulse, VDD / 2)
+    end = centre[0] + width[0] / 2 + (inj_post.SKIP_CYCLES + 4.1) * PERIOD
+    short = time <= end
+    cut = inj_post.pulse_steps(time[short], a[short], pulse[short], VDD / 2, time, base)[0]
+    assert cut[1] == pytest.approx(whole[1], abs=0.5e-12)
+    assert cut[1] == pytest.approx(0.6 * 0.1 * PERIOD, abs=2e-12)
+    too_short = time <= end - 1.2 * PERIOD
+    with pytest.raises(MeasureError):
+        inj_post.pulse_steps(time[too_short], a[too_short], pulse[too_short], VDD / 2, time, base)
+
+
 # BAD INPUT
 
 def test_missing_run_fails(tmp_path):
+    write_window(tmp_path)
     for point in inj_post.POINTS:
         write_point(tmp_path, point, [0.0, 0.05 * PERIOD], 0.6)
     with pytest.raises(MeasureError):
@@ -120,6 +203,7 @@ def test_missing_run_fails(tmp_path):
 
 
 def test_run_with_two_pulses_fails(tmp_path):
+    write_window(tmp_path)
     for point in inj_post.POINTS:
         write_point(tmp_path, point, [0.0, 0.05 * PERIOD, -0.05 * PERIOD], 0.6)
     time, a, pulse, base = ring_run([0.0, 0.05 * PERIOD], 0.6, zero=0.0)
@@ -129,6 +213,7 @@ def test_run_with_two_pulses_fails(tmp_path):
 
 
 def test_garbled_run_fails(tmp_path):
+    write_window(tmp_path)
     for point in inj_post.POINTS:
         for run in range(4):
             (tmp_path / f"inj_{point}_{run}.txt").write_text("time a\n0 1 0 x\n")

@@ -404,3 +404,56 @@ def test_mid_overlap_without_any_target_raises():
     spans = {0: (100.0, 300.0), 1: (250.0, 500.0)}
     with pytest.raises(rp.DataError):
         rp.least_mid_overlap(spans, {0: spans[0], 1: spans[1]}, targets=(1000.0,))
+
+
+# BAND ORDER
+
+def test_band_order_of_rising_bands_at_every_temperature():
+    tops = [900 + 100 * b for b in range(8)]
+    curves = {**linear_curves(-40.0, tops), **linear_curves(27.0, [t - 50 for t in tops]),
+              **linear_curves(125.0, [t - 150 for t in tops])}
+    assert rp.band_order(curves, 0.75) == 1.0
+
+
+@pytest.mark.parametrize("temp", [-40.0, 27.0, 125.0])
+def test_band_order_of_a_swapped_bank_is_zero(temp):
+    # least and most significant bits swapped: code b runs where code b with bits 0 and 2 exchanged should
+    tops = [900 + 100 * b for b in range(8)]
+    swapped = [tops[(b & 2) | (b >> 2 & 1) | (b & 1) << 2] for b in range(8)]
+    curves = {}
+    for t in (-40.0, 27.0, 125.0):
+        curves.update(linear_curves(t, swapped if t == temp else tops))
+    assert rp.band_order(curves, 0.75) == 0.0
+
+
+def test_band_order_needs_strictly_rising_bands():
+    tops = [900 + 100 * b for b in range(8)]
+    tops[5] = tops[4]
+    assert rp.band_order(linear_curves(27.0, tops), 0.75) == 0.0
+    tops = [900 + 100 * b for b in range(8)][::-1]
+    assert rp.band_order(linear_curves(27.0, tops), 0.75) == 0.0
+
+
+def test_band_order_with_a_stopped_band_above_a_running_one_is_zero():
+    tops = [900 + 100 * b for b in range(8)]
+    tops[3] = 300
+    assert rp.band_order(linear_curves(27.0, tops), 0.75) == 0.0
+
+
+def test_band_order_allows_stopped_bands_only_at_the_lowest_codes():
+    # at 0.75 V a band runs at its top less 350 MHz, so tops of 300 leave it stopped
+    tops = [300, 300, 700, 800, 900, 1000, 1100, 1200]
+    assert rp.band_order(linear_curves(-40.0, tops), 0.75) == 1.0
+    tops = [300, 700, 300, 800, 900, 1000, 1100, 1200]
+    assert rp.band_order(linear_curves(-40.0, tops), 0.75) == 0.0
+    assert rp.band_order(linear_curves(-40.0, [300] * 8), 0.75) == 0.0
+
+
+def test_band_order_with_a_missing_band_fails():
+    curves = linear_curves(27.0, [900 + 100 * b for b in range(8)])
+    curves.update(linear_curves(125.0, [800 + 100 * b for b in range(8)]))
+    del curves[(125.0, 6)]
+    with pytest.raises(rp.DataError):
+        rp.band_order(curves, 0.75)
+    with pytest.raises(rp.DataError):
+        rp.band_order({}, 0.75)

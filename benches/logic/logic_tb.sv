@@ -601,25 +601,52 @@ module lobrin_logic_tb;
         end_case();
     endtask
 
-    task code_end_case();
-        logic ok, seen;
-        real period, step, offset, deviation, waited, worst;
+    // Delay at code 0 counted in steps, from the delay line's fit. The whole delay follows delay_scale,
+    // so this count is the same at every scale.
+    function automatic real delay_codes(input real step);
+        return plant.delay_scale * plant.dly_fixed_s / step + plant.dly_ramp_s / plant.dly_step_s;
+    endfunction
 
-        begin_case("code_end_reject");
-        // a longer delay brings a second detector change inside the code range at N = 8
-        plant.delay_scale = 1.1;
-        power_up(2'd2);
-        wait_state(CAL_SCAN, 20.0, ok);
+    task scan_step(output real period, output real step);
         wait (dly == 8'd64);
         #1;
         period = 1.0 / plant.freq_hz;
         step = wrap(error_at_code[32] - error_at_code[0], period) / 32.0;
-        check("codes_a_period", period / step > 200.0 && period / step < 240.0, period / step);
+    endtask
 
-        // detector zero between codes 3 and 4, then calibrate again on the searched band
-        offset = wrap(-(error_at_code[0] + 3.5 * step), period);
-        plant.det_offset_s = offset;
+    task code_end_case();
+        localparam real CROSSING = 3.5;     // codes, inside the rejected end
+        logic ok, seen;
+        real period, step, codes, unit_delay, zero_delay, smallest_scale, start, crossing, change, shrink, ramp_us;
+        real offset, deviation, waited, worst;
+
+        begin_case("code_end_reject");
+        // The delay is scaled so that the detector's own zero falls between codes 3 and 4. A large
+        // detector offset would do the same, but it would also put the calibrated pulse far from the
+        // injection's zero-push point. The smallest such scale whose next change is still inside the
+        // range is taken, so that change lies as high as it can.
+        power_up(2'd2);
+        wait_state(CAL_SCAN, 20.0, ok);
+        scan_step(period, step);
+        codes = delay_codes(step);
+        unit_delay = (codes + CROSSING) * step / plant.delay_scale;
+        zero_delay = codes * step - error_at_code[0];
+        smallest_scale = plant.delay_scale * period / (step * (ctrl.CODE_HIGH - CROSSING));
+        start = (zero_delay + period * $ceil((smallest_scale * unit_delay - zero_delay) / period)) / unit_delay;
+        plant.delay_scale = start;
         write_register(BAND, {5'd0, band});
+        write_register(CONTROL, 8'h06);
+        wait_state(CAL_SCAN, 15.0, ok);
+        wait (dly == 8'd0);
+        scan_step(period, step);
+        crossing = (-error_at_code[0] - period * $floor(-error_at_code[0] / period)) / step;
+        check("crossing_code", crossing > CROSSING - 0.5 && crossing < CROSSING + 0.5, crossing);
+        check("codes_a_period", period / step > ctrl.CODE_LOW - CROSSING && period / step < ctrl.CODE_HIGH - CROSSING,
+              period / step);
+
+        // detector zero between codes 3 and 4, then calibrate again
+        offset = wrap(-(error_at_code[0] + CROSSING * step), period);
+        plant.det_offset_s = offset;
         write_register(CONTROL, 8'h06);
         rejected = 0;
         wait_state(CAL_SCAN, 15.0, ok);
@@ -631,15 +658,19 @@ module lobrin_logic_tb;
         check("landing_ps", seen && magnitude(deviation) <= LIMIT_PS, deviation);
         end_case();
 
-        // the delay shrinks until tracking reaches the top code
+        // The delay shrinks until tracking reaches the top code. The ramp would carry the picked change
+        // to code 255 at about the rate tracking steps, so tracking stays on the change.
         begin_case("code_end_track");
         wait_locked(10.0, ok, waited);
         check("locked", ok, waited);
+        change = CROSSING + period / step;
+        shrink = (255.0 + codes) / (change + codes);
+        ramp_us = (255.0 - change) * (ctrl.VOTE_WAIT + ctrl.TRACK_SAMPLES) * 2.0 / FREF * 1e6;
         end_code = -1;
         largest_track_step = 0;
         for (int i = 1; i <= 100 && end_code < 0; i++) begin
-            plant.delay_scale = 1.1 - 0.1 * i / 100.0;
-            #(0.05 * US);
+            plant.delay_scale = start * (1.0 - (1.0 - 1.0 / shrink) * i / 100.0);
+            #(ramp_us / 100.0 * US);
         end
         for (int poll = 0; poll < 400 && end_code < 0; poll++) #(0.1 * US);
         check("end_code", end_code == 247, end_code);

@@ -93,11 +93,13 @@ The table below is written by `scripts/results_table.py` from the table of the r
 
 ### Lock run
 
-The lock bench (`benches/lock.py`) reads the preset level from the pump, picks the band nearest 1 GHz at that level and the vctrl for 1 GHz from short ring runs at the corner, places the injection pulse a quarter period after A's falling crossing from runs of the feedback and injection paths, and then runs the whole `lobrin_pll` on transistors from a 1 ns phase error with injection on. It stops with an error when the loop's operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV before the first reference edge, or when vdd_inj is more than 0.3 V below vdd there. Settling runs use KLU and 50 steps a cycle, and only the vectors that the bench reads are saved.
+The lock bench (`benches/lock.py`) follows the sequencer's order on transistors. It reads the preset level from the pump, picks the band nearest 1 GHz at that level and the vctrl for 1 GHz from short runs of the ring as loaded in the top, and fits the real-number model from its own block runs at the corner. The whole `lobrin_pll` then runs from a 1 ns phase error with injection off for 0.9 us. The pulses of its last eight cycles, which run while the pair is off, show where the pulse sits against A's falling crossing, and the delay code moves it onto the zero-push point of the model's push curve. With that code, a second run turns injection on for 0.5 us, and its last 16 reference cycles give lock_error_ps, quiet_jitter_pp_ps and power_mw.
 
-The figures of the lock rows are in the table above. In the development run of the same script at tt (schematic, `signoff sim signoff/lobrin.toml lock --corner tt`), the loop picked band 5 and delay code 184, overshot to +0.4 ns within 60 ns and settled to a worst offset of 9.6 ps over the last 16 reference cycles of a 1.7 us window, with 7.39 mW of supply power. The offset decays slowly because, with injection on, the ring's phase follows the pulses and only pump 1 walks vctrl, which ended 14 mV below the vctrl that the ring runs had predicted for 1 GHz. The clock's time interval error over the same window is 159 ps pp, so quiet_jitter_pp_ps and ripple_jitter_pp_ps are not met, and the pulse sits where it still pushes the ring (see [doc/failures.md](doc/failures.md), injection pair).
+Each run ends three quarters of a reference period after an edge and prints every node of the top at its last point. The next runs start from those voltages as initial conditions, so the ripple run (20 mV pp at 20 MHz on vdd for 400 ns) starts in lock with injection on, and the two 100 ps reference phase steps start in lock with injection off and on. model_error_pct is the largest difference between the feedback's move after the step on transistors and in the model (from its own lock with the control logic at N = 8), in % of the step, over 32 reference cycles.
 
-![Lock transient, development run at tt, schematic](doc/plots/lock_transient.png)
+The bench stops with an error when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, or when vdd_inj is more than 0.3 V below vdd there. Runs use KLU and 50 steps a cycle, and only the vectors that the bench reads are saved, with every node of the top at the last point only.
+
+![Lock transient at tt from the sign-off run of this tree before its pending list was set, schematic: acquisition with injection off, then injection on from 0.9 us](doc/plots/lock_transient.png)
 
 ![Ring tuning curves at tt process, schematic with estimated wire loads, from the ring bench at commit 393bc2c, before the pump 2 change](doc/plots/ring_tuning.png)
 
@@ -107,16 +109,16 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | 44 to 49 of wall time at tt, ss and ff (2.1 us of loop at 50 steps a cycle, after a 40 ps run that finds the operating point) |
-| model | 3.9 to 6.6 (block fits, transfer function, phase step and lock from power-up in Icarus) |
-| ring | 3.3 to 5.4 |
+| lock | about 45 to 60 (1.4 us of loop in two runs, the ripple run and the two step runs from lock two at a time, and the model's block fits beside the first run), about 40 of wall time |
+| model | 7.6 to 8.6 (block fits, transfer function, phase step and lock from power-up in Icarus) |
+| ring | 4.4 to 7.5 |
 | vmon | 0.6 to 1.0 |
-| dly | 6.1 to 6.8 |
-| inj | 3.6 to 3.7 |
+| dly | 6.2 to 9.3 |
+| inj | 5.5 to 8.3 |
 | det | about 2, and the 8 mismatch samples of the offset row |
 | cp | 1.8 to 3.6 |
-| kick | 2.1 to 2.8 |
-| logic | about 3 CPU minutes in all, one minute of wall time on three workers, no corners |
+| kick | 2.4 to 3.4 |
+| logic | about 3 CPU minutes in all, two minutes of wall time on three workers, no corners |
 | rail, refbuf, pfd, bias, div, d2c | under 1 each |
 
 ## Use

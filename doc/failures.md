@@ -12,15 +12,21 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
   - Attempt 2, pump 2 into the replica output: ζ = 0.76 at tt with 20 units. The pump needed 32 units (8 in its reference) for ζ near 1. The bias loop gain with the amplifier at six times its reference is 36, 29 and 38 at tt, ss and ff.
 - **Pump sources dead after preset.** During preset the pump units are off, the mirror gate g1 of each pump's source falls to ground, and the loop through XMg1, XMj1 and XMk1 has a second stable state with no current. In a 40 ns kick run the source of pump 2 was still off 20 ns after preset was released. Fix: a long NMOS from vdd to the cascode gate, driven from the mirror gate, which conducts only while the mirror is off.
 - **vbp parted from vctrl by 19 mV.** The cascode gate diodes of both pumps return their current to vbp, and the larger pump 2 reference raised that current to about 7 uA. Fix: the gate current is a sixteenth of each reference, leaving 8 to 10 mV at the three corners.
-- **Loop settled slowly.** With the kick fix in, the tt lock run started 1.05 ns late, overshot to +0.4 ns and came down at about 0.3 ps a nanosecond, with 146 ps left at the end of a 1 us window. With injection on, the ring's phase follows the pulses and the offset decays only as pump 1 walks vctrl. Fix for now: the lock window ends 1.7 us after the first reference edge. A faster integral path is left for the model's bandwidth work.
+- **Loop settled slowly.** With the kick fix in, the tt lock run started 1.05 ns late, overshot to +0.4 ns and came down at about 0.3 ps a nanosecond, with 146 ps left at the end of a 1 us window. With injection on, the ring's phase follows the pulses and the offset decays only as pump 1 walks vctrl. Fix: the lock bench follows the sequencer. It acquires with injection off, places the pulse on the zero-push point from the last pulses of that run, and only then turns injection on (see the next notes).
+- **Pump offset of -37 to -47 ps.** cp_offset read -45.8, -37.1 and -47.2 ps at tt, ss and ff after pump 2 went to 8 units. Three causes, found with ammeters on the pump 1 switches. Pump 2 shared its unit gate lines with pump 1, and its sink switch, at the source of its legs, swings by about 0.33 V each pulse, which pulled the shared gate from 0.92 to 0.83 V and pump 1's sink current from 9 to 2 uA within the pulse. Pump 1's source was switched at the source of its mirror device, so every pulse first had to build that device's channel, and it delivered 1.06 fC of about 1.58. At ss the 0.15 um preset PMOS leaked 6 nA into vctrl. Fix: pump 2 has its own gate switches, pump 1's source is steered at its drain like the sink, with each dump gate one inverter after its own switch gate, and the preset PMOS is 0.3 um long. The mirrors went to 1 um length, which also brought pump 2's mismatch from 13 to under 5 %, and the gate branches into vbp were lengthened so they carry less than before. cp_offset is now -9.2, +9.2 and -9.0 ps and cp_mismatch 3.9, 4.9 and 4.3 % at tt, ss and ff. The margins are thin: the offset moves by up to 6 ps with the time step, and about 4 ps for each 0.1 um of the y1 follower. Attempts that failed: the source dump gated from son2 (+65 ps), a narrower y1 follower (-77 to -136 ps), a shorter pump 1 reference cascode (pump 1 mismatch 40 %) and a 4.4 % trim of the source mirror (pump 1 mismatch 6.8 % at ss).
+- **Window sweeps find no upper edge with the new pump (open).** With the pump mirrors at 1 um length both pumps hold 90 % of their current up to the top of the window sweep, 0.1 V under the supply. The ring, monitor and injection benches, whose posts look for the window's upper edge inside the sweep, stop with no value, so every ring row, the monitor rows and inj_share are unmeasured in the sign-off run of this tree. Next: take the sweep's top as the upper edge where the pumps still hold there, which narrows the window and so is the safe side for cover and overlap.
+- **Damping fell with the new pump (open).** The kick bench, started with the pumps running, read 1.08, 1.28 and 1.05 at tt, ss and ff on the previous pump, and 0.72, 0.89 and 0.62 after the mirrors went to 1 um and pump 2 got its own gate lines. The model bench still gives 1.11 dB of peaking at tt.
+- **Lock regressed on the new circuits (open).** In the sign-off run of this tree, with the new pump and delay line, the lock bench read 306.6, 133.6 and 145.5 ps at tt, ss and ff. The acquisition with injection off had not settled after 0.9 us (still moving 6 ps a cycle at tt, 227 ps off at ff), so the pulse was placed from moving positions, and once the pair was on the ring followed the pulse and left the offset for pump 1 to walk out. A development run of the same bench on the previous circuits read 26.9 ps at tt (0.6 us acquisition) and 11.0 ps at ff (with a second placement in lock). Next: a longer or faster acquisition, or placing the pulse from the settled offset the acquisition is heading to.
 - **Operating point of the loop at ss and ff.** From ngspice's zero start the lock bench's loop deck needed true gmin stepping at ss and ff, and the point it found had every gate of the logic blocks near mid-rail, 0.1 A from the supply and vdd_inj near 0.04 V. Attempts: initial conditions on vdd_inj, vbp, the replica output and all six ring outputs gave dynamic gmin stepping at ss but forced vbp at the start, and ff still needed true gmin stepping. Node sets on vdd_inj and the bias alone, `rshunt`, source stepping, and initial conditions on every net between the blocks did not converge at ff. With `bypass` off the gmin steps reach the physical point at ff. Fix: a first 40 ps run without `bypass` finds the point, is checked for a charged vdd_inj and a reset PFD, and gives every node of the top as a `.nodeset` to the loop runs, whose own operating point then converges with no stepping at every corner. The loop runs still fail on true gmin or source stepping.
 - **vbp parted from vctrl by 12.4 mV at ff.** With the loop's operating point found at ff, the start check read 12.4 mV against 10 mV. The pump 2 cascode gate current gave 9.7 mV of it. A buffer twice the replica took the part to 4.4 mV but raised the bias power to 1.21 mW at tt, against 1.1. Cutting both gate currents to a sixty-fourth moved the pump offset at tt from -13 to -55 ps. Fix: the pump 2 gate current alone is a sixty-fourth of its reference, with the diode at four times its length so the cascode gate keeps its height, which leaves 3.4 mV at ss and 4.4 mV at ff in the loop deck.
 - **Window sweeps landed on false DC points.** Since the pump start-up devices went in, the DC sweeps that find the tuning window in the ring, vmon and cp benches read pump currents of 0.4 to 13 mA at single points, where a few uA flow, and at ss they stopped on an overflow in the kit's resistor model. Cause: with `ngbehavior=hsa` every sweep point is solved from a cold start, and with preset low the idle ladder carries no current, so the kit's poly resistor model let its nodes converge far outside the rails (a tap at -4.8 V drove 12.6 mA out of vctrl through the off preset switch). Fix: the six ladder nodes get a node set at the supply, where they sit with preset low. The ring and vmon benches now step vctrl through slow transient levels, about a tenth of the DC sweep's time, fail any level that has not settled, and check that the idle ladder stays at the supply.
 - **Loop overdamped and too wide.** With pump 2 at 32 units the model bench found the proportional kick about twice what gives a damping of 1, a bandwidth of 16.8 to 23.0 MHz at tt against 3 to 8 MHz, and peaking of only 0.15 dB. The transistor lock runs at ss slipped cycles in the first 0.5 us. Fix: pump 2 at 8 units (9 at N = 6 and 7) with its source mirror at unity gain, which gives 5.8 MHz and 1.09 dB at tt in the model bench.
-- **Kick bench reads the damping low (open).** The kick bench starts its pulses right after preset is released, where pump 1 delivers about 1.75 times its steady charge and, in one netlist order, pump 2's source took more than 20 ns to start. With pump 2 at 8 units it reads a damping of 0.12 at tt, while the model bench, which fits the kick from two pulse widths with the pumps already running, gives peaking of 1.09 dB. Next attempt: the kick bench starts with the pumps running, as the model bench does.
-- **Lock at tt lost its margin (open).** With the final detector loading cells 2 and 3, the CI run at 9f9aa93 read lock_error 55.9 ps at tt against 50, where a development run with an earlier detector read 41.4 ps. The offset is still falling at about 0.3 ps a nanosecond at the window's end, so lock_typical is pending with lock_corners.
+- **Kick bench read the damping low.** The kick bench started its pulses right after preset was released, where pump 1 delivers about 1.75 times its steady charge and, in one netlist order, pump 2's source took more than 20 ns to start. With pump 2 at 8 units it read a damping of 0.12 at tt, while the model bench, which fits the kick from two pulse widths with the pumps already running, gives peaking of 1.09 dB. Fix: preset is held only for the first operating point, and every kick run starts with preset low and vctrl at the preset level, as the model bench does. The kick bench then read 1.08, 1.28 and 1.05 at tt, ss and ff in development runs.
+- **Lock at tt lost its margin.** With the final detector loading cells 2 and 3, the CI run at 9f9aa93 read lock_error 55.9 ps at tt against 50. Two causes. The pump's static offset (cp_offset, -46 ps at tt) is the PFD offset that the loop settles to, and the pulse, a quarter period after A's falling crossing, sat 110 to 140 ps from the zero-push point, so it pushed the ring on every reference edge. Fix, in the lock bench: acquisition with injection off, then the pulse placed on the zero-push point that the model's push curve gives at the corner, read against A in the acquisition's last eight cycles. A development run at tt on the committed circuits then read 26.9 ps, and at ss the acquisition settled at -77 ps, the pump's static offset there (see the next pump note).
+- **Lock fixture without the detector.** The lock bench's ring runs, which give vctrl for 1 GHz, and the model's block runs still loaded cells 2 and 3 with 2 fF estimates instead of the detector. The loop then ran about 3 % slow at its start at tt, and the acquisition overshot to +1.28 ns from -1.05 ns. Fix: both fixtures carry lobrin_det as in the top.
+- **Moving the code in lock.** A second placement of the pulse after injection was on moved the ring with it, because the ring follows the pulse at once, and left the jump at the PFD for pump 1 to walk out. At ss a 70 ps move left -104 ps at the end of a 0.35 us window. The code is therefore placed once, after an acquisition long enough (0.9 us) for the pulses' position to settle.
 - **inj and dly benches stopped at ss on the idle ladder.** After the pump 2 change the same resistor model overflow as in the window sweeps voided the inj and dly runs at ss in the CI run. Fix: the ladder node set in both decks, after which the dly bench runs at ss with every row but dly_span met. The inj bench at ss then stops in its post, which finds 3 ring edges where it needs 4, because its per-corner window half-width was set on the ring before the pump 2 and detector changes (open).
-- **Injection fights the loop over the divider's phase (open).** In the ss lock run the ring locked to the pulses with the divider one ring period away from the reference, so the PFD saw about -1.2 ns and pump 1 walked vctrl for 1 us until the ring slipped a cycle. The control logic avoids this by calibrating with injection off and turning it on in lock. The lock bench still starts with injection on and a 1 ns error, as the plan's lock run asks.
+- **Injection fights the loop over the divider's phase.** In the ss lock run the ring locked to the pulses with the divider one ring period away from the reference, so the PFD saw about -1.2 ns and pump 1 walked vctrl for 1 us until the ring slipped a cycle. Fix: the lock bench acquires with injection off and turns it on in lock, as the sequencer does.
 - **Lock run too slow.** The whole loop ran at about 3.2 s of CPU a nanosecond, and kept every node (4.3 GB a corner). Fix: `bypass`, KLU and 50 steps a cycle in the loop decks, and only the vectors that the bench reads are saved. The loop now runs at about 1.05 s of CPU a nanosecond at tt.
 - **Multiplier on our own subcircuit.** The vbp buffer in lobrin_bias was an instance of the replica half with `m=2`. ngspice applied it to the kit nfet_01v8 inside only in decks that also multiply nfet_01v8 directly (any deck with lobrin_dly), and never to the lvt loads, so vbp sat at 0.515 V in the top against 0.753 V in the bias bench. Fix: the buffer is drawn at its own widths, and `tests/test_multipliers.py` fails on `m=` or `mult=` on any instance of a `lobrin_*` subcircuit.
 
@@ -43,7 +49,8 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 ## Injection pair
 
 - **One pulse removed too little of a phase offset.** The pair steered a third of a ring tail to vdd between pulses, so output A saw a 0-to-Iinj step and one pulse removed 0.64 of a small offset at the window centre, 0.42 at the fast end and 0.56 at the slow end (inj bench, tt), against 0.5 at every point. It also drew its tail all the time. Fix: the tail is switched by the pulse and has no idle path, at a quarter of a ring tail. A full and a half ring tail removed more than the whole offset (1.41 and 1.22 at the centre). The least share is now 0.75, 0.62 and 0.78 at tt, ss and ff.
-- **Zero-push point earlier than planned.** A pulse centred a quarter period after A's falling crossing still pushes the ring late, by about 73 ps at the window centre at tt and about 200 ps at the slow end. The pulse position with no push is 9 to 14 % of a period earlier with the new pair. The inj bench measures the share around the position it finds. The lock bench still places the pulse at the planned position, and the detector and the calibration must target the position that pushes nothing, which the injcal bench is to confirm.
+- **Zero-push point earlier than planned.** A pulse centred a quarter period after A's falling crossing still pushes the ring late, by about 73 ps at the window centre at tt and about 200 ps at the slow end. The pulse position with no push is 9 to 14 % of a period earlier with the new pair. The inj bench measures the share around the position it finds, and the lock bench places the pulse on the zero-push point of the model's push curve at the corner.
+- **Injection calibration bench over its time and short of lock (open).** A first injcal bench took, for each mismatch sample, the delay curve at 16 codes and the detector's decision on the open top, ran the logic's search on the detector decision predicted from them, and then ran the loop in lock at the chosen code for 24 reference cycles. It read a timing error of 42.2 and 46.4 ps for two samples at tt, and 134.6 ps for one at ss, where 24 cycles after preset release are too few for the loop to settle (57 ps of feedback lag left). At ff its operating point needed true gmin stepping and came up with vdd_inj low. Each sample took 12 to 14.5 CPU minutes against the 3 of the plan, about 300 CPU minutes for 8 samples at three corners. It is not in the sign-off configuration, and injection_timing stays pending. Next attempt: start the loop run from the lock bench's snapshot of the locked top instead of preset release, and share the open runs that mismatch does not bear on.
 - **Phase rings after a pulse at ss.** Switching the tail kicks vbn, and at ss the ring's phase rings for several cycles after a pulse, about ±7 ps at the centre and ±25 ps at the slow end. The inj bench averages three cycles after skipping 2.5. An RC filter on the tail gate, as in the pulse generator, is the next attempt.
 
 ## Delay and pulse generator
@@ -55,7 +62,10 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Converter turned supply ripple into pulse width.** Fix: converter input pair at L = 0.4 um.
 - **Ramp not recharged at full code on ff.** Fix: 8 um precharge PMOS.
 - **Replica too slow.** A full-size replica cell driven by a step is 2.6 times slower than a ring stage. Fix: one cell at 1/5 of the ring's devices and 1/12 of its band capacitors.
+- **Span short in the band picked at N = 6.** With the ramp current a copy of the ring tail, the tail grows with the band capacitance at a given frequency, and at ff the 750 MHz target lands in the heaviest band, so the delay step fell to 4.05 ps and dly_span to 980 ps at ff (1129 tt, 1249 ss) against 1500. Scaling the copy up evenly would have taken the ss full-code delay to about 4.4 ns, past the 3.8 ns that the reference's high time allows. Fix: the ramp current comes from a reference inside the block, the Vgs of an lvt nfet across an xhigh_po resistor (7.7 uA at tt, times 16), so ss and ff spans land within 10 % of each other (1767, 1717 and 1572 ps at tt, ss and ff). The delay no longer tracks the ring tail over temperature, and calibration and tracking take up that drift. The same change moved the trip device onto a copy of the rail held at the reference edge and gave the ramp cascode a filtered gate, which brought the ripple at code 255 at ff from 2.53 to 1.22 ps pp. The pulse generator's replica is now 1/16 of a ring cell on vdd_inj, which took its power from 0.205 to 0.138 mW at tt.
+- **Start-up device stopped the kit model at ss.** A 20 um long PMOS pull-up in the delay's reference stopped ngspice on a negative Pclm at ss. Fix: 8 um long.
 - **Done latch locked up.** A latch to finish delays longer than the reference's high time found a stuck state. Dropped, so the full-code delay must stay under about 3.8 ns.
+
 
 ## Divider and clock buffer
 
@@ -72,10 +82,15 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Hysteresis.** A NAND set-reset latch on the integrating nodes gave 6 mV of hysteresis, and a floating latch tail at 125 C 2.5 mV. Fix: the hold latch follows the regenerated pair.
 - **Decision point off the zero-push point.** Cell 3 at weights 0.2 and 0.3 left the decision 9 to 29 ps and 4 to 16 ps after the zero-push point. Fix: cell 3 inverted at 0.37, within 7 ps at the preset at every corner.
 - **Decision point moves across the window (open).** At tt, band 5, the decision less the zero-push point is +15.5 ps at 15 % of the tuning window and -46 ps at 85 %, because the pairs partly saturate on the ring's swing. More linear pairs need more current than the 0.1 mW budget leaves.
+- **Detector power over its budget (open).** With the pulse widened to 548 ps at tt by the new pulse generator, the detector integrates for longer and draws 0.102 mW against 0.1.
 
 ## Logic and model
 
 - **Reference monitor blind at ref/2.** A single flop toggled by ref looks frozen to a monitor clocked by fb when fb runs at exactly half of ref, which the slowest band reaches at N = 8. Fix: the monitor watches a two-bit Gray count of ref edges.
 - **fb-domain flops never reset.** fb does not toggle while pd is held, so a reset synchronised to fb never arrived. Fix: the fb-domain reset follows the reference domain's.
 - **False unknown-input errors in the model.** In Icarus 13 an `if` or `assert` on `$isunknown` of a concatenation took its branch even when the function returned 0, so the model stopped the logic bench every few microseconds. Fix: the model tests its inputs with a reduction xor.
-- **Calibration fails at two of eight crossings at N = 6 (open).** In the logic bench's sweep of the detector crossing over one ring period, sweep_2 and sweep_3 end in cal_fail, because codes 8 to 247 cover about 1.1 ns of delay in the typical fit, less than the 1.333 ns period at 750 MHz. This is the dly_span miss. Admitting changes at the code ends would break the code-end rule, so the cases stay as failures.
+- **Band step missed at the end of loop settle.** In band_step_down vctrl climbs about 0.29 V with a time constant near 0.74 us, and was 1.0944 V at the end of the 3 us settle against the 1.095 V monitor threshold. vhigh came up 0.15 us later, every lock-detect window then saw it, and the time-out restarted the band search, which picks the same band again. Fix: at the lock-detect time-out, with vlow or vhigh set and a step still allowed, the band steps as at the end of loop settle.
+- **Recalibration at a code end read a moving ring.** When tracking reached code 247, calibration started in the same cycle that injection turned off, and without the pulses' push the PFD offset jumped to -142 ps and took about 2.6 us to decay, as long as the scan. The scan found no change and set cal_fail. Fix: a calibration started from tracking waits the 3 us settle time before its first code.
+- **Calibration failed at two of eight crossings at N = 6.** In the logic bench's sweep of the detector crossing over one ring period, sweep_2 and sweep_3 ended in cal_fail, because codes 8 to 247 covered about 1.1 ns of delay in the typical set, less than the 1.333 ns period at 750 MHz. Fix: the longer delay line (see delay and pulse generator) and a typical set fitted from it, with which every sweep case calibrates.
+- **Code-end cases set up for the old delay line.** code_end_reject and code_end_track checked that a period spans 200 to 240 codes, which held at 3.75 ps a code. With 5.57 ps a code a period is about 163 codes, and placing the crossing by a detector offset alone put the pulse near the injection's unstable point. Fix: the cases derive a delay scale from the parameter set that puts the detector's crossing at code 3.5, check it with a second scan, and ramp the drift at about the tracking rate. The checks on the logic are unchanged.
+- **Tracking slower than the drift case (open).** The drift case scales the whole delay by 0.75 over 80 us. With the delay line's own reference its fixed part is 2.26 ns, so the case asks for about 530 ps of correction, and tracking at its architectural rate of one code per 1.07 us reached code 128 where 158 was needed, leaving 156 ps of pulse error. The case stays failing.
