@@ -18,25 +18,25 @@ The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file
 ## Results
 
 <!-- results begin -->
-The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 9f9aa93, about 62 minutes on 8 cores with other runs beside it. That run ended in SIGNOFF FAIL, because lock_typical (55.9 ps), the inj and dly runs at ss and the band-bank fault were not on the pending list; commit 213f40d lists the first and the last, adds the ladder node set that lets inj and dly run at ss, and was not run through CI, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
+The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 88be44a, about 70 minutes on 8 cores. That run ended in SIGNOFF FAIL, because the model bench at ff passed its time limit, so bandwidth and lock_time have no ff value, which the next commit lists as pending. Their ff figures from a run of the model bench alone on the same tree are 3.43 MHz and 16.61 us, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 750, 875 and 1000 MHz each inside a band: least distance to that band's nearer edge, in % of its span | at least 0 | 38.66 | % | ff | 38.66 | 44.66 | met on the schematic |
-| overlap of adjacent bands, in % of the narrower band's span | at least 10 | 64.48 | % | ss | 64.48 | 84.82 | met on the schematic |
+| 750, 875 and 1000 MHz each inside a band: least distance to that band's nearer edge, in % of its span | at least 0 |  | % |  |  |  | not measured |
+| overlap of adjacent bands, in % of the narrower band's span | at least 10 |  | % |  |  |  | not measured |
 | injection timing error after calibration, transistors with mismatch | at most 60 |  | ps |  |  |  | not measured |
-| locked on transistors at typical: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 55.87 | ps | tt | 55.87 | 55.87 | missed on the schematic |
-| locked on transistors: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 |  | ps |  |  |  | not measured |
-| deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 | 175.85 | ps | ss | 93.47 | 175.85 | missed on the schematic |
-| the same ripple test, stretch | at most 10 | 175.85 | ps | ss | 93.47 | 175.85 | missed on the schematic (stretch) |
-| supply power at 1 GHz, locked, transistors | at most 12 | 7.619 | mW | tt | 7.619 | 7.619 | met on the schematic |
-| model against transistors on the response to a reference phase step | at most 20 |  | % |  |  |  | not measured |
-| reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 | 3.861 | MHz | ff | 3.861 | 5.782 | met on the schematic |
-| reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 | 2.023 | dB | ff | 0.6467 | 2.023 | missed on the schematic |
+| locked on transistors at typical: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 306.63 | ps | tt | 306.63 | 306.63 | missed on the schematic |
+| locked on transistors: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 306.63 | ps | tt | 133.56 | 306.63 | missed on the schematic |
+| deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 | 268.76 | ps | tt | 90.04 | 268.76 | missed on the schematic |
+| the same ripple test, stretch | at most 10 | 268.76 | ps | tt | 90.04 | 268.76 | missed on the schematic (stretch) |
+| supply power at 1 GHz, locked, transistors | at most 12 | 7.33 | mW | tt | 7.33 | 7.33 | met on the schematic |
+| model against transistors on the response to a reference phase step | at most 20 | 72.4 | % | ss | 46.3 | 72.4 | missed on the schematic |
+| reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 |  | MHz |  |  |  | not measured |
+| reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 |  | dB |  |  |  | not measured |
 | integrated rms jitter at 1 GHz, 10 kHz to 62.5 MHz, injection on, estimate from the ISF and .noise | at most 8 |  | ps |  |  |  | not measured |
 | the same estimate, stretch | at most 6 |  | ps |  |  |  | not measured (stretch) |
-| lock from power-up with band search and timing calibration, worst of N = 6, 7 and 8 | at most 25 | 16.61 | us | tt | 16.61 | 16.61 | met on the schematic |
-| failed checks of the logic bench, the case where calibration can't succeed included | at most 0 | 5 |  | tt | 5 | 5 | missed |
+| lock from power-up with band search and timing calibration, worst of N = 6, 7 and 8 | at most 25 |  | us |  |  |  | not measured |
+| failed checks of the logic bench, the case where calibration can't succeed included | at most 0 | 1 |  | tt | 1 | 1 | missed |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | violations left after detailed routing of the logic | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -45,10 +45,10 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | attenuation from vdd to vdd_inj at 20 MHz | at least 20 | 22.299 | dB | ff | 22.299 | 27.382 | met on the schematic |
 | DC drop of vdd_inj at the 0.35 mA drawn by refbuf, delay and pulse generator | at most 150 | 124.65 | mV | ss | 87.879 | 124.65 | met on the schematic |
 | reference buffer power at 125 MHz, both chains loaded | at most 0.1 | 0.024577 | mW | tt | 0.024577 | 0.024577 | met on the schematic |
-| narrower of the up and dn pulses at zero phase error, at half supply | at least 150 | 304.35 | ps | ff | 304.35 | 517.42 | met on the schematic |
+| narrower of the up and dn pulses at zero phase error, at half supply | at least 150 | 304.34 | ps | ff | 304.34 | 517.21 | met on the schematic |
 | least peak of up, dn, upb and dnb at zero phase error, in % of vdd | at least 95 | 100.98 | % | ss | 100.98 | 101.21 | met on the schematic |
-| error of the up-minus-dn width slope over +-20 and +-100 ps, so no dead zone and the right sign | at most 10 | 3.6082 | % | ss | 1.9732 | 3.6082 | met on the schematic |
-| PFD power at 125 MHz driving the pump | at most 0.1 | 0.077308 | mW | tt | 0.077308 | 0.077308 | met on the schematic |
+| error of the up-minus-dn width slope over +-20 and +-100 ps, so no dead zone and the right sign | at most 10 | 3.6183 | % | ss | 1.9857 | 3.6183 | met on the schematic |
+| PFD power at 125 MHz driving the pump | at most 0.1 | 0.078023 | mW | tt | 0.078023 | 0.078023 | met on the schematic |
 | clk cycles per fb cycle with div1 div0 = 00, over five fb cycles at 1 GHz | at least 6, at most 6 | 6 | cycles | tt | 6 | 6 | met on the schematic |
 | clk cycles per fb cycle with div1 div0 = 01, over five fb cycles at 1 GHz | at least 7, at most 7 | 7 | cycles | tt | 7 | 7 | met on the schematic |
 | clk cycles per fb cycle with div1 div0 = 10, over five fb cycles at 1 GHz | at least 8, at most 8 | 8 | cycles | tt | 8 | 8 | met on the schematic |
@@ -60,35 +60,36 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | duty cycle of the copy that clocks the divider, at 1 GHz | at least 45, at most 55 | 48.93 | % | ff | 48.93 | 50.601 | met on the schematic |
 | supply power of the clk_out buffer at 1 GHz, its 100 fF load included | at most 0.75 | 0.59387 | mW | tt | 0.59387 | 0.59387 | met on the schematic |
 | clock buffer delay change per mV of vdd, so that 20 mV pp stays within the 3 ps output buffer line of the jitter budget | at most 0.15 | 0.31 | ps/mV | ss | 0.179 | 0.31 | missed on the schematic |
-| largest up/dn mismatch of either pump over the tuning window, idle output current removed | at most 5 | 14.199 | % | ss | 12.049 | 14.199 | missed on the schematic |
-| pump power with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at most 0.25 | 0.18943 | mW | ff | 0.094611 | 0.18943 | met on the schematic |
-| pump 1 net charge per period over I1, with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at least -10, at most 10 | -47.209 | ps | ff | -47.209 | -37.132 | missed on the schematic |
-| time for vctrl to settle within 1 % of the preset level from power-up, before the band search | at most 1.5 | 1.3095 | us | ss | 0.74354 | 1.3095 | met on the schematic |
+| largest up/dn mismatch of either pump over the tuning window, idle output current removed | at most 5 | 4.9151 | % | ss | 3.8941 | 4.9151 | met on the schematic |
+| pump power with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at most 0.25 | 0.21468 | mW | ff | 0.11236 | 0.21468 | met on the schematic |
+| pump 1 net charge per period over I1, with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at least -10, at most 10 | -9.1571 | ps | tt | -9.1571 | 9.1463 | met on the schematic |
+| time for vctrl to settle within 1 % of the preset level from power-up, before the band search | at most 1.5 | 1.3695 | us | ss | 0.78954 | 1.3695 | met on the schematic |
 | vlow trip point less 15, in points of the tuning window | at least -2, at most 2 |  | % |  |  |  | not measured |
 | vhigh trip point less 85, in points of the tuning window | at least -2, at most 2 |  | % |  |  |  | not measured |
 | monitor supply power, pumps idle | at most 0.06 |  | mW |  |  |  | not measured |
-| damping of the loop at N = 8 from the ring's phase step and frequency step after one 0.5 ns up pulse, band nearest 1 GHz at the preset | at least 1 | 0.01142 |  | ff | 0.01142 | 0.1601 | missed on the schematic |
-| ring frequency change for 1 % of supply, 20 mV pp at 20 MHz on vdd, vctrl on C1, near 1 GHz | at most 0.06 | 0.1204 | %/% | ss | 0.06085 | 0.1204 | missed on the schematic |
-| least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 | 36.54 | % | tt | 36.54 | 55.39 | met on the schematic |
-| band picked at one temperature extreme holds each target inside its vmon range at the other, least margin in % of span | at least 0 | -32.02 | % | ss | -32.02 | 25.28 | missed on the schematic |
-| target inside the vmon range of the band the search picks (mid-window frequency nearest), in % of span | at least 0 | 14.21 | % | ss | 14.21 | 27.79 | met on the schematic |
-| ring supply power near 1 GHz in the band nearest 1 GHz | at most 4.5 | 5.7604 | mW | tt | 5.7604 | 5.7604 | missed on the schematic |
-| replica bias loop gain at 20 MHz, least over vctrl 0.7 to 1.0 V | at least 20 | 29.394 |  | ss | 29.394 | 38.508 | met on the schematic |
+| damping of the loop at N = 8 from the ring's phase step and frequency step after one 0.5 ns up pulse, band nearest 1 GHz at the preset | at least 1 | 0.6248 |  | ff | 0.6248 | 0.8901 | missed on the schematic |
+| ring frequency change for 1 % of supply, 20 mV pp at 20 MHz on vdd, vctrl on C1, near 1 GHz | at most 0.06 |  | %/% |  |  |  | not measured |
+| least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 |  | % |  |  |  | not measured |
+| 1 when the ring frequency at the preset level rises strictly with the band code, at the corner temperature and at -40 and 125 C, as the band search's successive approximation needs. Bands too slow to read count as slowest and may hold only the lowest codes | at least 1 |  |  |  |  |  | not measured |
+| band picked at one temperature extreme holds each target inside its vmon range at the other, least margin in % of span | at least 0 |  | % |  |  |  | not measured |
+| target inside the vmon range of the band the search picks (mid-window frequency nearest), in % of span | at least 0 |  | % |  |  |  | not measured |
+| ring supply power near 1 GHz in the band nearest 1 GHz | at most 4.5 |  | mW |  |  |  | not measured |
+| replica bias loop gain at 20 MHz, least over vctrl 0.7 to 1.0 V | at least 20 | 29.439 |  | ss | 29.439 | 39.096 | met on the schematic |
 | replica bias supply power at vctrl 0.75 V | at most 1.1 | 0.98295 | mW | tt | 0.98295 | 0.98295 | met on the schematic |
 | share of a small phase offset that one injection pulse removes, least of the window centre and both ends | at least 0.5 |  |  |  |  |  | not measured |
-| pulse delay at code 247 less code 8, in the band the search picks at N = 6, at every corner because calibration needs it there | at least 1500 |  | ps |  |  |  | not measured |
-| delay at code 255, which must end before the reference falls and recharges the ramp | at most 3800 |  | ps |  |  |  | not measured |
-| largest step between adjacent codes, at every binary carry and both ends, 1 GHz | at most 12 |  | ps |  |  |  | not measured |
-| 1 when every measured step between adjacent codes is positive | at least 1 |  |  |  |  |  | not measured |
-| peak-to-peak movement of the pulse centre against ref with 20 mV pp at 20 MHz on vdd, code 0 | at most 2 |  | ps |  |  |  | not measured |
-| the same at code 255 | at most 2 |  | ps |  |  |  | not measured |
-| pulse width at 1 GHz, code 0 | at least 400, at most 600 |  | ps |  |  |  | not measured |
-| delay power at code 255 with the 125 MHz reference | at most 0.3 | 0.25028 | mW | tt | 0.25028 | 0.25028 | met on the schematic |
-| pulse generator power at 1 GHz, vdd and vdd_inj | at most 0.2 | 0.2049 | mW | tt | 0.2049 | 0.2049 | missed on the schematic |
+| pulse delay at code 247 less code 8, in the band the search picks at N = 6, at every corner because calibration needs it there | at least 1500 | 1572.3 | ps | ff | 1572.3 | 1767.3 | met on the schematic |
+| delay at code 255, which must end before the reference falls and recharges the ramp | at most 3800 | 3460.4 | ps | ss | 2905.9 | 3460.4 | met on the schematic |
+| largest step between adjacent codes, at every binary carry and both ends, 1 GHz | at most 12 | 7.7935 | ps | tt | 6.96 | 7.7935 | met on the schematic |
+| 1 when every measured step between adjacent codes is positive | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| peak-to-peak movement of the pulse centre against ref with 20 mV pp at 20 MHz on vdd, code 0 | at most 2 | 0.975 | ps | ff | 0.75 | 0.975 | met on the schematic |
+| the same at code 255 | at most 2 | 1.22 | ps | ff | 0.77 | 1.22 | met on the schematic |
+| pulse width at 1 GHz, code 0 | at least 400, at most 600 | 547.67 | ps | tt | 482.25 | 547.67 | met on the schematic |
+| delay power at code 255 with the 125 MHz reference | at most 0.3 | 0.20964 | mW | tt | 0.20964 | 0.20964 | met on the schematic |
+| pulse generator power at 1 GHz, vdd and vdd_inj | at most 0.2 | 0.13755 | mW | tt | 0.13755 | 0.13755 | met on the schematic |
 | 1 when det reads 1 for a pulse centred 20 ps before the zero-push point, band nearest 1 GHz at the preset | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | 1 when det reads 0 for a pulse centred 20 ps after the zero-push point | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| input offset of the detector on the cell 2 inputs, from a staircase of 1 mV steps up and down | at most 10 | 5.5 | mV | tt sample 4 | 0.5 | 5.5 | met on the schematic |
-| detector supply power at 125 MHz with the ring running near 1 GHz | at most 0.1 | 0.093603 | mW | tt | 0.093603 | 0.093603 | met on the schematic |
+| input offset of the detector on the cell 2 inputs, from a staircase of 1 mV steps up and down | at most 10 | 8 | mV | tt sample 1 | 2.5 | 8 | met on the schematic |
+| detector supply power at 125 MHz with the ring running near 1 GHz | at most 0.1 | 0.10237 | mW | tt | 0.10237 | 0.10237 | missed on the schematic |
 <!-- results end -->
 
 ### Lock run
@@ -109,7 +110,7 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | about 45 to 60 (1.4 us of loop in two runs, the ripple run and the two step runs from lock two at a time, and the model's block fits beside the first run), about 40 of wall time |
+| lock | about 60 (1.4 us of loop in two runs, the ripple run and the two step runs from lock two at a time, and the model's block fits beside the first run), 50 of wall time at tt in the sign-off run of this tree with every other bench beside it |
 | model | 7.6 to 8.6 (block fits, transfer function, phase step and lock from power-up in Icarus) |
 | ring | 4.4 to 7.5 |
 | vmon | 0.6 to 1.0 |

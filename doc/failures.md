@@ -92,5 +92,6 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Band step missed at the end of loop settle.** In band_step_down vctrl climbs about 0.29 V with a time constant near 0.74 us, and was 1.0944 V at the end of the 3 us settle against the 1.095 V monitor threshold. vhigh came up 0.15 us later, every lock-detect window then saw it, and the time-out restarted the band search, which picks the same band again. Fix: at the lock-detect time-out, with vlow or vhigh set and a step still allowed, the band steps as at the end of loop settle.
 - **Recalibration at a code end read a moving ring.** When tracking reached code 247, calibration started in the same cycle that injection turned off, and without the pulses' push the PFD offset jumped to -142 ps and took about 2.6 us to decay, as long as the scan. The scan found no change and set cal_fail. Fix: a calibration started from tracking waits the 3 us settle time before its first code.
 - **Calibration failed at two of eight crossings at N = 6.** In the logic bench's sweep of the detector crossing over one ring period, sweep_2 and sweep_3 ended in cal_fail, because codes 8 to 247 covered about 1.1 ns of delay in the typical set, less than the 1.333 ns period at 750 MHz. Fix: the longer delay line (see delay and pulse generator) and a typical set fitted from it, with which every sweep case calibrates.
+- **Model bench at ff stops at its time limit in whole sign-off runs (open).** In the sign-off run before commit 88be44a the ngspice push run at ff never finished, and in the CI run at 88be44a the Icarus phase step run at N = 6 never finished, so bandwidth and lock_time have no ff value there. Run again by themselves, the same push deck took 55 s and the same step run 1.4 s, and the whole bench at ff took about 9 minutes. The cause is not found yet.
 - **Code-end cases set up for the old delay line.** code_end_reject and code_end_track checked that a period spans 200 to 240 codes, which held at 3.75 ps a code. With 5.57 ps a code a period is about 163 codes, and placing the crossing by a detector offset alone put the pulse near the injection's unstable point. Fix: the cases derive a delay scale from the parameter set that puts the detector's crossing at code 3.5, check it with a second scan, and ramp the drift at about the tracking rate. The checks on the logic are unchanged.
 - **Tracking slower than the drift case (open).** The drift case scales the whole delay by 0.75 over 80 us. With the delay line's own reference its fixed part is 2.26 ns, so the case asks for about 530 ps of correction, and tracking at its architectural rate of one code per 1.07 us reached code 128 where 158 was needed, leaving 156 ps of pulse error. The case stays failing.
