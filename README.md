@@ -18,7 +18,7 @@ The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file
 ## Results
 
 <!-- results begin -->
-The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 88be44a, about 70 minutes on 8 cores. That run ended in SIGNOFF FAIL, because the model bench at ff passed its time limit, so bandwidth and lock_time have no ff value, which the next commit lists as pending. Their ff figures from a run of the model bench alone on the same tree are 3.43 MHz and 16.61 us, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
+The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 88be44a, about 65 minutes on 8 cores. That run ended in SIGNOFF FAIL, because the model bench at ff passed its time limit, so bandwidth and lock_time have no ff value, which the next commit lists as pending. Their ff figures from a run of the model bench alone on the same tree are 3.43 MHz and 16.61 us, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
