@@ -489,17 +489,11 @@ def fit_model(corner):
     return params, parameters
 
 
-def model_lock(params, parameters):
+def model_lock(parameters):
     """Band and code that the logic picks on the model at N = 8."""
     import model
-    runs = model.icarus(parameters.parent, "lock_n8", [model.MODEL, model.CONTROL], {8: ["+n=8"]},
-                        model.LOCK_BENCH, {"PARAMETERS": parameters.name,
-                                           "LIMIT": f"{model.LOCK_LIMIT * 1e12:.0f}",
-                                           "RESET": f"{model.LOCK_RESET * 1e12:.1f}"})
-    found = re.findall(r"^locked \S+ band (\d+) code (\d+)", runs[8], re.M)
-    if not found:
-        raise BenchError("the model did not lock at N = 8")
-    return int(found[0][0]), int(found[0][1])
+    _, band, code = model.lock_times(parameters.parent, parameters, ratios=(RATIO,))[RATIO]
+    return band, code
 
 
 def model_moves(params, parameters, band, code, inject):
@@ -511,6 +505,13 @@ def model_moves(params, parameters, band, code, inject):
 
 
 # MAIN
+
+def ring_position(corner, time, wave, edges):
+    """Mean place of the pulses after the last CAL_PULSES reference edges against the ring, in periods."""
+    late = time > edges[-CAL_PULSES] - TREF / 4
+    return mean_position(pulse_positions(time[late], wave["o1p"][late] - wave["o1n"][late], wave["pulse"][late],
+                                         corner.vdd / 2))
+
 
 def edges_of(corner, time, wave):
     half = corner.vdd / 2
@@ -551,8 +552,6 @@ def main():
                                     snapshot=nodes, name="acquire"), physical_start=True)
     time, wave = measure.read_wrdata(corner.folder / "acquire.dat", WAVES)
     reference, feedback, _ = edges_of(corner, time, wave)
-    np.savetxt(corner.folder / "edges_ref.txt", reference)
-    np.savetxt(corner.folder / "edges_fb.txt", feedback)
     print(f"start_offset_ps = {measure.offsets(reference[:1], feedback)[0] * 1e12:.1f}")
     acquired = measure.offsets(reference[-CAL_PULSES:], feedback)
     take("acquired_offset_ps", lambda: float(np.max(np.abs(acquired))))
@@ -560,13 +559,10 @@ def main():
 
     # PULSE ON THE ZERO-PUSH POINT
     # The pulses of the last cycles, which run while the pair is off, show where the ring sits.
-    late = time > edges[-CAL_PULSES] - TREF / 4
-    positions = pulse_positions(time[late], wave["o1p"][late] - wave["o1n"][late], wave["pulse"][late],
-                                corner.vdd / 2)
+    position = ring_position(corner, time, wave, edges)
     import model
     params, parameters = fitted.result()
-    zero, beta = model.zero_push(params)
-    position = mean_position(positions)
+    zero, _ = model.zero_push(params)
     code, residual = recentred_code(code, position, zero, period, probes, centre)
     notes.append(f"pulse at {position * 100:.1f} % of the period against the zero-push point at {zero * 100:.1f} %, "
                  f"code {code}, residual {residual * 1e12:.1f} ps")
@@ -587,9 +583,7 @@ def main():
     locked = read_snapshot(runs["inject"].result(), nodes)
     runs["step_off"].result()
     time, wave = measure.read_wrdata(corner.folder / "inject.dat", WAVES)
-    late = time > inject_edges[-CAL_PULSES] - TREF / 4
-    position = mean_position(pulse_positions(time[late], wave["o1p"][late] - wave["o1n"][late], wave["pulse"][late],
-                                             corner.vdd / 2))
+    position = ring_position(corner, time, wave, inject_edges)
     print(f"pulse_error_ps = {measure.wrap(position - zero, 1.0) * period * 1e12:.2f}")
     reference, feedback, output = edges_of(corner, time, wave)
     window = reference[-17:]
@@ -617,7 +611,7 @@ def main():
 
     # MODEL AGAINST TRANSISTORS
     errors = []
-    model_band, model_code = model_lock(params, parameters)
+    model_band, model_code = model_lock(parameters)
     notes.append(f"model locked in band {model_band} at code {model_code}")
     for inject, name in ((False, "step_off"), (True, "step_on")):
         time, wave = measure.read_wrdata(corner.folder / f"{name}.dat", WAVES)

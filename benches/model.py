@@ -1105,15 +1105,15 @@ def model_step(folder, parameter_file, params, ratio, band=None, code=128, injec
     return printed_edges(runs["run"], step)
 
 
-def lock_times(folder, parameter_file):
-    """Lock time at each N from power-up with the control logic, in seconds."""
+def lock_times(folder, parameter_file, ratios=RATIOS):
+    """Lock time, band and code at each N from power-up with the control logic, time in seconds."""
     if not CONTROL.is_file():
         raise BenchError(f"lock_time needs the control logic {CONTROL.relative_to(ROOT)}, which is missing")
-    runs = icarus(folder, "lock", [MODEL, CONTROL], {ratio: [f"+n={ratio}"] for ratio in RATIOS}, LOCK_BENCH,
+    runs = icarus(folder, "lock", [MODEL, CONTROL], {ratio: [f"+n={ratio}"] for ratio in ratios}, LOCK_BENCH,
                   {"PARAMETERS": parameter_file.name, "LIMIT": f"{LOCK_LIMIT * 1e12:.0f}",
                    "RESET": f"{LOCK_RESET * 1e12:.1f}"})
     times = {}
-    for ratio in RATIOS:
+    for ratio in ratios:
         found = re.findall(r"^locked (\S+) band (\d+) code (\d+)", runs[ratio], re.M)
         if not found:
             raise BenchError(f"the model did not lock at N = {ratio} within {LOCK_LIMIT * 1e6:g} us")
