@@ -8,7 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: check
 
 # Everything here is SPICE and Python, so building is checking that each deck and circuit reads.
-check: signoff test
+# Both parts always run, because a sign-off failure must not hide the tests, and either one failing fails the check.
+check:
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory test || status=1; \
+	exit $$status
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \

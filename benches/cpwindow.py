@@ -1,4 +1,4 @@
-"""Tuning window, up/dn mismatch, pump currents and offset from the cp bench."""
+"""Tuning window of the pumps for every bench, and the cp bench's mismatch, pump currents and offset."""
 
 import os
 import sys
@@ -11,6 +11,7 @@ RING_CELLS = 3
 LADDER_TOLERANCE = 0.01   # V, idle preset tap against the supply
 SETTLE_REL = 1e-3         # last step of a level against its value
 SETTLE_FLOOR = 1e-10      # A, added to the settling limit
+TOP_TOLERANCE = 1e-3      # V, top level against the supply
 
 
 class WindowError(ValueError):
@@ -29,23 +30,6 @@ def _load(path):
     if data.size == 0 or not np.all(np.isfinite(data)):
         raise WindowError(f"{path}: empty or non-finite")
     return data
-
-
-def read_sweep(path):
-    """Read a wrdata file of i(vring), i(vam1) and i(vam2) against vctrl from a DC sweep.
-
-    Returns vctrl (increasing), the tail current of one ring cell, and the currents
-    out of pump 1 and pump 2.
-    """
-    data = _load(path)
-    if data.shape[0] < 3 or data.shape[1] != 6:
-        raise WindowError(f"{path}: expected 6 columns and 3 or more rows, found {data.shape}")
-    if np.all(np.diff(data[:, 0]) < 0):
-        data = data[::-1]
-    vctrl = data[:, 0]
-    if np.any(np.diff(vctrl) <= 0):
-        raise WindowError(f"{path}: vctrl is not monotonic")
-    return vctrl, -data[:, 1] / RING_CELLS, data[:, 3], data[:, 5]
 
 
 def check_idle_ladder(vctrl, tap, supply, tolerance=LADDER_TOLERANCE):
@@ -97,18 +81,21 @@ def settled_levels(data, watch, level=1, rel=SETTLE_REL, floor=SETTLE_FLOOR):
     return rows
 
 
-def read_levels(path, supply):
-    """Read a slow transient of the forced vctrl, i(vdd), i(vam1), i(vam2) and the ladder tap.
+def read_levels(path, supply, watch=(3, 4)):
+    """Read a slow transient of the forced vctrl, a supply current, i(vam1), i(vam2) and the ladder tap.
 
-    Every sample must have the idle ladder at the supply. Returns vctrl at each settled level,
-    the tail current of one ring cell, and the currents out of pump 1 and pump 2, as read_sweep.
+    The supply current is i(vring) in the cp bench and i(vdd) in the vmon bench, which makes no use
+    of it. Every sample must have the idle ladder at the supply, and every column in watch must have
+    settled at the end of each level. Returns vctrl at each settled level (increasing), the supply
+    current over the ring cells (the tail current of one cell), and the currents out of pump 1 and
+    pump 2.
     """
     data = _load(path)
     if data.shape[1] != 6:
         raise WindowError(f"{path}: expected 6 columns, found {data.shape[1]}")
     try:
         check_idle_ladder(data[:, 1], data[:, 5], supply)
-        rows = settled_levels(data, watch=(3, 4))
+        rows = settled_levels(data, watch=watch)
     except WindowError as error:
         raise WindowError(f"{path}: {error}") from error
     return rows[:, 1], -rows[:, 2] / RING_CELLS, rows[:, 3], rows[:, 4]
@@ -127,23 +114,32 @@ def read_first(path):
 def hold_window(vctrl, ratios, centre, hold=HOLD):
     """Interval around centre where every ratio stays at or above hold.
 
-    Edges are interpolated between sweep points. An edge that no ratio reaches inside
-    the sweep is the end of the sweep, and its flag is False.
-    Returns (low, high, low_found, high_found).
+    This is the tuning window of every bench that reports one. Each edge is the crossing nearest
+    centre of any ratio, interpolated between sweep points. A side where no ratio falls below hold
+    inside the sweep raises, since the window would end where the sweep happens to stop.
+    Returns (low, high).
     """
     vctrl = np.asarray(vctrl, dtype=float)
+    if vctrl.ndim != 1 or vctrl.size < 3 or not np.all(np.isfinite(vctrl)):
+        raise WindowError("a window needs three finite sweep points or more")
+    if np.any(np.diff(vctrl) <= 0):
+        raise WindowError("vctrl does not rise")
     if not vctrl[0] < centre < vctrl[-1]:
         raise WindowError(f"centre {centre} V lies outside the sweep {vctrl[0]} to {vctrl[-1]} V")
     ratios = [np.asarray(ratio, dtype=float) for ratio in ratios]
+    if not ratios:
+        raise WindowError("no ratio to hold")
     for ratio in ratios:
         if ratio.shape != vctrl.shape:
             raise WindowError("every ratio must be sampled on vctrl")
+        if not np.all(np.isfinite(ratio)):
+            raise WindowError("a ratio is not finite")
         if not np.interp(centre, vctrl, ratio) >= hold:
             raise WindowError(f"a ratio is below {hold} at the centre {centre} V")
 
     above = int(np.searchsorted(vctrl, centre))
     edges = []
-    for indices in (range(above, len(vctrl)), range(above - 1, -1, -1)):
+    for side, indices in (("high", range(above, len(vctrl))), ("low", range(above - 1, -1, -1))):
         edge = None
         inside = centre
         for index in indices:
@@ -156,10 +152,13 @@ def hold_window(vctrl, ratios, centre, hold=HOLD):
                 edge = min(crossings, key=lambda v: abs(v - centre))
                 break
             inside = vctrl[index]
-        edges.append(edge)
+        if edge is None:
+            end = vctrl[-1] if side == "high" else vctrl[0]
+            raise WindowError(f"no pump falls below {hold:g} of its current on the {side} side "
+                              f"before the sweep ends at {end:.3f} V")
+        edges.append(float(edge))
     high, low = edges
-    return (vctrl[0] if low is None else low, vctrl[-1] if high is None else high,
-            low is not None, high is not None)
+    return low, high
 
 
 def worst_mismatch(vctrl, up, dn, low, high):
@@ -178,13 +177,13 @@ def worst_mismatch(vctrl, up, dn, low, high):
 
 # REPORT
 
-def pump_window(folder, centre, reader=read_sweep):
-    """Tuning window around centre from the six sweeps that the cp and vmon benches write.
+def pump_window(folder, centre, reader):
+    """Tuning window around centre from the six level records that the cp and vmon benches write.
 
     The window is where every pump current holds 90% of the current it gives with its output
-    held at a comfortable level. reader takes a path and returns what read_sweep returns; the vmon
-    bench's records need read_levels. Returns vctrl, the ring tail current, the four pump currents
-    with their outputs on vctrl, and (low, high, low_found, high_found) as hold_window gives them.
+    held at a comfortable level. reader takes a path and returns what read_levels returns.
+    Returns vctrl, the ring tail current, the four pump currents with their outputs on vctrl,
+    and (low, high) from hold_window.
     """
     sweeps = {}
     for name in ("off", "up", "dn", "off_held", "up_held", "dn_held"):
@@ -208,11 +207,20 @@ def pump_window(folder, centre, reader=read_sweep):
     return vctrl, sweeps["up"][1], on_vctrl, hold_window(vctrl, ratios, centre)
 
 
-def report(folder):
+def report(folder, supply):
     preset = read_first(os.path.join(folder, "cp_preset.txt"))
     charge = read_first(os.path.join(folder, "cp_charge.txt")) * 1e-15
     held = read_first(os.path.join(folder, "cp_held.txt"))
-    vctrl, tail, on_vctrl, (low, high, low_found, high_found) = pump_window(folder, preset)
+
+    # The tail figure comes from i(vring), so its column must settle as well as the pumps'.
+    def reader(path):
+        levels = read_levels(path, supply, watch=(2, 3, 4))
+        top = levels[0][-1]
+        if not abs(top - supply) <= TOP_TOLERANCE:
+            raise WindowError(f"{path}: the levels end at {top:.3f} V, not at the supply {supply:.3f} V")
+        return levels
+
+    vctrl, tail, on_vctrl, (low, high) = pump_window(folder, preset, reader)
     middle = (low + high) / 2
 
     i1 = (on_vctrl["up1"] + on_vctrl["dn1"]) / 2
@@ -229,24 +237,16 @@ def report(folder):
         "offset_ps": charge / np.interp(held, vctrl, i1) * 1e12,
     }
     figures["mismatch_pct"] = max(figures["mismatch1_pct"], figures["mismatch2_pct"])
-    return figures, edge_notes(low, high, low_found, high_found)
-
-
-def edge_notes(low, high, low_found, high_found):
-    notes = []
-    for side, edge, found in (("low", low, low_found), ("high", high, high_found)):
-        if not found:
-            notes.append(f"no pump limits the {side} side, so its edge is the end of the sweep at {edge:.3f} V")
-    return notes
+    return figures
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    figures, notes = report(folder)
-    for name, value in figures.items():
+    supply = os.environ.get("SIGNOFF_VDD")
+    if supply is None:
+        raise WindowError("SIGNOFF_VDD is not set")
+    for name, value in report(folder, float(supply)).items():
         print(f"{name} = {value:.6g}")
-    for note in notes:
-        print(f"note: {note}")
 
 
 if __name__ == "__main__":

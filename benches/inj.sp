@@ -96,29 +96,30 @@ set supply = $&supply
 let level = v(vctrl)
 set preset = $&level
 echo "preset_v = $preset"
-let top = 0.425 + 0.025*floor((supply - 0.525)/0.025 + 1e-6)
-set window_top = $&top
+let count = floor((supply - 0.425)/0.025 + 1e-6) + 1
+let base = supply - 0.025*(count - 1)
+set count = $&count
+set base = $&base
 destroy all
 
 * WINDOW SWEEP
 * The ring bench's sweep at band 0, with the ring stopped and the bias running. Each pump side steps vctrl
-* with its outputs on the forced vctrl and again on vdd/2, from 0.425 V to about 0.1 V under the supply,
-* in 25 mV levels of 10 ms, and the end of each level is read. Gear integration keeps the long steps free
+* with its outputs on the forced vctrl and again on vdd/2, from just above 0.425 V up to the supply, in
+* 25 mV levels of 10 ms, and the end of each level is read. Gear integration keeps the long steps free
 * of ringing.
 option method=gear
 set levels = ( )
-let count = 0
-while 0.425 + 0.025*count < $window_top + 1e-6
-  let level = 0.425 + 0.025*count
-  let t0 = count*10m
+let index = 0
+while index < $count
+  let level = $base + 0.025*index
+  let t0 = index*10m
   let t1 = t0 + 9.9m
   set levels = ( $levels $&t0 $&level $&t1 $&level )
-  let count = count + 1
+  let index = index + 1
 end
-set count = $&count
-let stop = count*10m
+let stop = $count*10m
 set window_stop = $&stop
-alter Vc dc=0.425
+alter Vc dc=$base
 alter @vc[pwl] = [ $levels ]
 alter Vpre dc=0
 alter Rc = 1
@@ -177,69 +178,77 @@ alter Vpre dc=$supply
 option method=trap
 
 * WINDOW EDGES
-* Each pump's current on vctrl over its current on vdd/2, the least of the four at each level, and the
-* 90 % crossings either side of the preset level, as the ring bench's post finds them.
-let worst = vector($count)
+* Each pump's current on vctrl over its current on vdd/2, with the edges found as the benches' window
+* function finds them, which the post runs on the same sweeps and holds this deck to. At the first
+* level past the preset level where a ratio is below 0.9, each such ratio is interpolated against the
+* level before, or against the preset level for the first step, and the crossing nearest the preset
+* level is the edge. A side without such a level ends the run.
+let volts = $base + 0.025*vector($count)
+let ratio = vector(4*$count)
 let index = 0
 while index < $count
-  let least = 1e3
-  foreach at 1 4
-    let mid = ($at eq 1) ? 2 : 3
+  foreach side 0 1
     foreach pump 1 2
-      let near = 2*$count*($at - 1) + 2*index + $pump
-      let far = 2*$count*(mid - 1) + 2*index + $pump
+      let near = 6*$count*$side + 2*index + $pump
+      let far = 2*$count*(1 + $side) + 2*index + $pump
+      let slot = 4*index + 2*$side + $pump - 1
       set near = $&near
       set far = $&far
-      let ratio = $currents[$near]/$currents[$far]
-      let least = (ratio lt least) ? ratio : least
+      let ratio[slot] = $currents[$near]/$currents[$far]
     end
   end
-  let worst[index] = least
   let index = index + 1
 end
-let centre = floor(($preset - 0.425)/0.025 + 0.5)
-let centre = (centre lt 0) ? 0 : centre
-let centre = (centre gt $count - 1) ? $count - 1 : centre
-if worst[centre] lt 0.9
-  echo "inj: the pumps do not hold 90 % of their current at the preset level"
+let above = ceil(($preset - $base)/0.025)
+if above lt 1 or above gt $count - 1
+  echo "inj: the preset level lies outside the window sweep"
   quit
 end
-let low = centre
-let going = 1
-while going gt 0
-  if low lt 1
-    let going = 0
-  else
-    if worst[low - 1] ge 0.9
-      let low = low - 1
-    else
-      let going = 0
-    end
+let share = ($preset - volts[above - 1])/0.025
+let at_preset = vector(4)
+foreach pump 0 1 2 3
+  let before = ratio[4*(above - 1) + $pump]
+  let after = ratio[4*above + $pump]
+  let at_preset[$pump] = before + share*(after - before)
+  if at_preset[$pump] lt 0.9
+    echo "inj: the pumps do not hold 90 % of their current at the preset level"
+    quit
   end
 end
-let high = centre
-let going = 1
-while going gt 0
-  if high gt $count - 2
-    let going = 0
-  else
-    if worst[high + 1] ge 0.9
-      let high = high + 1
-    else
-      let going = 0
+foreach direction 1 -1
+  let index = above - ($direction lt 0)
+  let inside_v = $preset
+  let inside_r = at_preset
+  let found = 0
+  let edge = 0
+  while found eq 0 and index ge 0 and index lt $count
+    foreach pump 0 1 2 3
+      let slot = 4*index + $pump
+      if ratio[slot] lt 0.9
+        let cross = inside_v + (0.9 - inside_r[$pump])*(volts[index] - inside_v)/(ratio[slot] - inside_r[$pump])
+        if found eq 0 or abs(cross - $preset) lt abs(edge - $preset)
+          let edge = cross
+        end
+        let found = 1
+      end
     end
+    let inside_v = volts[index]
+    foreach pump 0 1 2 3
+      let slot = 4*index + $pump
+      let inside_r[$pump] = ratio[slot]
+    end
+    let index = index + $direction
+  end
+  if found eq 0
+    echo "inj: no pump falls below 0.9 of its current on one side before the sweep ends"
+    quit
+  end
+  if $direction gt 0
+    set vctrl_high = $&edge
+  else
+    set vctrl_low = $&edge
   end
 end
-if low lt 1 or high gt $count - 2
-  echo "inj: a window edge lies outside the sweep"
-  quit
-end
-let inside = 0.425 + 0.025*low
-let level = inside + (0.9 - worst[low])*(-0.025)/(worst[low - 1] - worst[low])
-set vctrl_low = $&level
-let inside = 0.425 + 0.025*high
-let level = inside + (0.9 - worst[high])*0.025/(worst[high + 1] - worst[high])
-set vctrl_high = $&level
 echo "vctrl_low_v = $vctrl_low"
 echo "vctrl_high_v = $vctrl_high"
 echo "$preset $vctrl_low $vctrl_high" > inj_window.txt

@@ -97,8 +97,9 @@ def share(results):
     """Figures of one operating point from its pulses, (offset, shift, period, width) each.
 
     The zero-push position is where a line through every pulse's (offset, shift) crosses zero, and
-    each late or early pulse's share is its shift over its distance from that position. Offsets
-    are from the nominal window centre. Names hold {} where the point's name goes.
+    each late or early pulse's share is its shift over its distance from that position. The point's
+    share is the smaller of the two. Offsets are from the nominal window centre. Names hold {} where
+    the point's name goes.
     """
     if len(results) < 3:
         raise MeasureError(f"{len(results)} pulses, one near zero push, a late and an early one are needed")
@@ -120,7 +121,7 @@ def share(results):
         "delta_{}_late_pct": distance[late] / period * 100,
         "delta_{}_early_pct": distance[early] / period * 100,
     }
-    figures["beta_{}"] = (figures["beta_{}_late"] + figures["beta_{}_early"]) / 2
+    figures["beta_{}"] = min(figures["beta_{}_late"], figures["beta_{}_early"])
     figures["zero_push_{}_pct"] = zero / period * 100
     middle = ({0, 1, 2} - {late, early}).pop() if len(results) == 3 else int(np.argmin(np.abs(distance)))
     figures["push_{}_ps"] = shifts[middle] * 1e12

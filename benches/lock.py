@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,21 +19,38 @@ TREF = 1 / FREF
 TOUT = 1 / TARGET
 
 PHASE_ERROR = 1e-9       # reference lags feedback at the first comparison
-ACQUIRE = 0.9e-6         # injection off, from the phase error, until the pulse can be placed
+ACQUIRE = 0.8e-6         # injection off, from the phase error, until the pulse can be placed
+ACQUIRE_MORE = 0.1e-6    # added from the snapshot while the offset still drifts
+ACQUIRE_LIMIT = 1.4e-6
 INJECT = 0.5e-6          # injection on at the placed code, up to the lock window's end
-RIPPLE = 400e-9          # 20 mV pp, 20 MHz on vdd, from the locked state
-RIPPLE_TAIL = 300e-9     # ripple jitter is taken over the end of the ripple
+RIPPLE = 300e-9          # 20 mV pp, 20 MHz on vdd, from the locked state
+RIPPLE_TAIL = 200e-9     # ripple jitter is taken over the end of the ripple
 RESUME = TREF / 4        # runs stop three quarters of a period after a reference edge, with the pulse over
 PHASE_STEP = 100e-12     # reference phase step against the model
-STEP_BEFORE = 8          # reference cycles before the step
+STEP_BEFORE = 2          # reference cycles before the step
 STEP_AFTER = 32          # reference cycles compared after it
 CAL_PULSES = 8           # pulses read at the end of the acquisition to place the pulse
+ALIGN_CYCLES = 3         # reference edges on the fixture's feedback period, from the cold start
+ZERO_CYCLES = 5          # reference edges on the top's own feedback period
 TOP_NODES = ("clk_out", "fb", "det", "vlow", "vhigh")
-WAVES = ["ref", "ref_pfd", "fb", "clk", "vctrl", "vbp", "vdd_inj", "i", "v", "o1p", "o1n", "pulse"]
+WAVES = ["ref", "ref_pfd", "fb", "clk", "vctrl", "vbp", "vdd_inj", "i", "v", "o1p", "o1n", "pulse", "up", "dn"]
 STEP = "20p"             # 50 points a cycle at 1 GHz while settling
+JITTER_STEP = "5p"       # 200 points a cycle in the ripple run and its twin
+INJECT_STEP = "20p"      # pair on, up to 19 ps of offset error in ten cycles against 5 ps at a third of its CPU
+WORKERS = 3              # ngspice runs at once
 RING_RUN = 40e-9         # long enough for eight cycles of the slowest band at ss
 BIAS_PART = 10e-3        # vbp and vctrl may part by this much at the start
 RAIL_DROP = 0.3          # vdd_inj below vdd by more than this at the start means the rail is off
+
+# START AND TWIN LIMITS
+FIRST_PULSE = 1.5e-9     # longest first dn pulse
+FIRST_MOVE = 0.2e-3      # largest vctrl move over the first reference cycle, outside the first pulse
+PULSE_MARGIN = 0.2e-9    # the pumps switch this long after up or dn crosses half supply
+SETTLED_DRIFT = 1e-12    # largest offset drift a cycle over the last cycles of the acquisition
+SETTLED_CYCLES = 8
+FIXTURE_SHARE = 0.01     # largest part between the top's ring and the fixture's at the same vctrl
+TWIN_WANDER = 5e-12      # largest peak-to-peak offset of a twin run over its window
+LOCK_LIMIT = 50e-12
 
 # a singular matrix that gmin stepping resolves is only a warning, so it is not matched here
 ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", re.I | re.M)
@@ -58,6 +76,7 @@ class Corner:
         for path in (self.header, self.netlist):
             if not Path(path).is_file():
                 raise BenchError(f"missing {path}")
+        self.cpu = {}
 
     def preamble(self, title):
         return f"{title}\n.include {self.header}\n.include {self.netlist}\n"
@@ -66,13 +85,16 @@ class Corner:
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=self.folder,
-                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                                stderr=subprocess.STDOUT, check=False)
+        # wait4 gives this run's own CPU time, which getrusage cannot split between parallel runs
+        process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(path)], cwd=self.folder,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = self.cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace") if log.exists() else ""
         bad = ERROR_PATTERN.search(text)
-        if result.returncode != 0 or bad:
-            where = bad.group(0) if bad else f"exit {result.returncode}"
+        if process.returncode != 0 or bad:
+            where = bad.group(0) if bad else f"exit {process.returncode}"
             raise BenchError(f"{name}: ngspice failed ({where}), see {log}")
         if physical_start and HARD_START.search(text):
             raise BenchError(f"{name}: the operating point needed {HARD_START.search(text).group(0).lower()}")
@@ -143,7 +165,10 @@ def ring_frequencies(corner, points):
 
 
 def choose_band(corner, level):
-    """Band whose preset frequency is nearest the target, then vctrl for the target by secant steps."""
+    """Band whose preset frequency is nearest the target, then vctrl for the target by secant steps.
+
+    Returns the band, that vctrl, the frequency there and the ring gain in Hz/V of the last step.
+    """
     at_preset = ring_frequencies(corner, [(band, level) for band in range(8)])
     band = min(range(8), key=lambda b: abs(at_preset[(b, level)] - TARGET))
     low, high = level - 0.1, level + 0.1
@@ -153,13 +178,16 @@ def choose_band(corner, level):
         raise BenchError(f"band {band} does not run on both sides of the preset: {f_low:.4g}, {f_high:.4g} Hz")
     vctrl = level
     for step in range(3):
-        vctrl = low + (TARGET - f_low) * (high - low) / (f_high - f_low)
+        gain = (f_high - f_low) / (high - low)
+        vctrl = low + (TARGET - f_low) / gain
         vctrl = float(np.clip(vctrl, level - 0.5, level + 0.5))
         frequency = ring_frequencies(corner, [(band, vctrl)])[(band, vctrl)]
         if abs(frequency - TARGET) < 0.5e-3 * TARGET:
             break
         low, f_low, high, f_high = high, f_high, vctrl, frequency
-    return band, vctrl, at_preset
+    if not (np.isfinite(gain) and abs(gain) > 0):
+        raise BenchError(f"band {band} has a ring gain of {gain:.3g} Hz/V")
+    return band, vctrl, frequency, gain, at_preset
 
 
 def feedback_path(corner, band, vctrl):
@@ -206,7 +234,7 @@ def injection_path(corner, band, vctrl):
             + "Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj\n"
             + "Ro1p o1p vdd 2k\nRo1n o1n vdd 2k\n")
     deck = corner.preamble("injection path") + body + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
-    text = corner.run("inject", deck)
+    text = corner.run("inject_path", deck)
     centre = np.array([_number(text, f"centre_{k}") for k in range(len(probes))])
     pfd = _number(text, "pfd_0")
     if np.any(np.diff(centre) <= 0):
@@ -239,11 +267,11 @@ def reference_source(corner, edges):
 
 def probe_list():
     return ("v(ref) v(xpll.ref_pfd) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.vbp) v(xpll.vdd_inj) i(Vdd) v(vdd) "
-            "v(xpll.o1p) v(xpll.o1n) v(xpll.pulse)")
+            "v(xpll.o1p) v(xpll.o1n) v(xpll.pulse) v(xpll.up) v(xpll.dn)")
 
 
 def loop_deck(corner, band, code, edges, stop, inject, start, ripple=False, snapshot=(), name="loop",
-              guess_run=False):
+              guess_run=False, step=STEP):
     """The transistor top with its controls as sources.
 
     A run that takes a snapshot writes every node in `snapshot` at its last point, so that a later
@@ -263,13 +291,16 @@ def loop_deck(corner, band, code, edges, stop, inject, start, ripple=False, snap
     else:
         saves = [probe_list()] + [" ".join(f"v({node})" for node in snapshot[k:k + 40])
                                   for k in range(0, len(snapshot), 40)]
-        lines = ["set num_threads=1", "option method=trap", f"tran {STEP} {stop:.6e} 0 {STEP}",
+        lines = ["set num_threads=1", "option method=trap", f"tran {step} {stop:.6e} 0 {step}",
                  f"wrdata {name}.dat {probe_list()}"]
         if snapshot:
             lines += ["let last = length(time) - 1"]
             for k, node in enumerate(snapshot):
                 lines += [f"let s{k} = v({node})[last]", f'echo "snap {k} $&s{k}"']
-        control = (".options klu bypass=1\n" + "".join(f".save {line}\n" for line in saves)
+        # Device bypass is kept off with the pair on. It moves the ring's mean period under injection
+        # by about 0.5 % at tt, which changes the PFD offset by tens of ps in ten reference cycles.
+        bypass = 0 if inject else 1
+        control = (f".options klu bypass={bypass}\n" + "".join(f".save {line}\n" for line in saves)
                    + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     return (corner.preamble("Lobrin loop") + supply + reference_source(corner, edges) + controls + top + start
             + control)
@@ -277,9 +308,15 @@ def loop_deck(corner, band, code, edges, stop, inject, start, ripple=False, snap
 
 def cold_start(vctrl):
     """PFD reset, ring started and vctrl at its preset. The bias and the filtered rail are left to the
-    operating point, so that the start check reads them as solved."""
+    operating point, so that the start check reads them as solved.
+
+    Both PFD latches are set to their cleared state. With the outputs alone set, a feedback that is
+    high at the operating point leaves the fb latch set and dn rises at once.
+    """
     return (f".ic v(xpll.vctrl)={vctrl} v(xpll.o1p)={{vdd}} v(xpll.o1n)={{vdd-0.6}}"
-            " v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={vdd} v(xpll.dnb)={vdd}\n")
+            " v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={vdd} v(xpll.dnb)={vdd}"
+            " v(xpll.xpfd.a1)=0 v(xpll.xpfd.l1)={vdd} v(xpll.xpfd.l2)=0"
+            " v(xpll.xpfd.m1)=0 v(xpll.xpfd.m2)={vdd}\n")
 
 
 def operating_guess(corner, band, vctrl, code):
@@ -437,21 +474,173 @@ def recentred_code(code, position, zero, period, probes, centre, margin=8):
     raise BenchError(f"no delay code reaches the zero-push point, {wanted * 1e12:.0f} ps after the reference")
 
 
-# REFERENCE PHASE STEP
+# START FROM THE TOP
 
-def step_moves(reference, feedback, start, step, cycles):
-    """Moves of the feedback edges after a reference phase step, in parts of the step, at the
-    `cycles` comparisons from the step on, against a grid drawn through the 8 edges before it."""
-    feedback = np.asarray(feedback, dtype=float)
-    before = feedback[feedback < start - TREF / 2][-8:]
-    after = feedback[feedback >= start - TREF / 2][:cycles]
-    if before.size < 8 or after.size < cycles:
-        raise BenchError("too few feedback edges around the step")
-    if np.ptp(np.diff(before)) > 0.02 * TREF:
-        raise BenchError("the loop is not steady before the step")
-    grid = np.mean(before - TREF * np.arange(before.size))
-    index = np.round((after - grid) / TREF)
-    return (after - grid - index * TREF) / step
+def ring_window(corner, time, wave, start, stop):
+    """Ring frequency from A's falling crossings and mean vctrl, both over [start, stop]."""
+    falls = measure.crossings(time, wave["o1p"] - wave["o1n"], 0.0, "fall")
+    falls = falls[(falls >= start) & (falls <= stop)]
+    if falls.size < 9:
+        raise BenchError(f"{falls.size} ring cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    inside = (time >= falls[0]) & (time <= falls[-1])
+    return measure.frequency(falls), float(np.mean(wave["vctrl"][inside]))
+
+
+def start_level(frequency, vctrl, gain):
+    """vctrl that brings a ring running at `frequency` at `vctrl` onto the target."""
+    if not (np.isfinite(gain) and abs(gain) > 0):
+        raise BenchError(f"ring gain {gain:.3g} Hz/V")
+    return vctrl + (TARGET - frequency) / gain
+
+
+def fixture_part(top, vctrl, fixture_vctrl, fixture_frequency, gain):
+    """Part between the top's ring and the fixture's at the same vctrl and band, as a share of the
+    fixture's frequency, which is carried from its own point by the ring gain."""
+    fixture = fixture_frequency + gain * (vctrl - fixture_vctrl)
+    return top / fixture - 1
+
+
+def with_level(snapshot, node, value):
+    """Initial conditions of a snapshot with one node set to a new value."""
+    line = re.compile(rf"^\.ic v\({re.escape(node)}\)=\S+$", re.M)
+    changed, found = line.subn(f".ic v({node})={value:.9g}", snapshot)
+    if found != 1:
+        raise BenchError(f"the snapshot holds {found} lines for {node}, one expected")
+    return changed
+
+
+def next_edge(edges, period, resumed_at):
+    """The edge after the last of `edges`, in the time of a run resumed at `resumed_at`."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise BenchError("no feedback edge before the snapshot")
+    return float(edges[-1] + period - resumed_at)
+
+
+def first_pulse(time, wave, level, name="dn"):
+    """Start and width of the first pulse of a PFD output."""
+    rises = measure.crossings(time, wave, level, "rise")
+    if wave[0] >= level:
+        raise BenchError(f"{name} is high at the start, so the PFD was not cleared")
+    if rises.size == 0:
+        raise BenchError(f"no {name} pulse")
+    falls = measure.crossings(time, wave, level, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise BenchError(f"the first {name} pulse does not end")
+    return float(rises[0]), float(falls[0] - rises[0])
+
+
+def comparison_pulse(time, up, dn, level):
+    """Start and end of the first comparison's pulse, whichever of up and dn rises first."""
+    start, width = first_pulse(time, np.maximum(up, dn), level, "up or dn")
+    return start, start + width
+
+
+def first_cycle_moves(time, vctrl, start, end):
+    """vctrl change over the first reference cycle outside the first comparison's pulse, and during it.
+
+    The cycle starts PULSE_MARGIN before the pulse, so both of its ends are read at the same point of
+    the cycle. The pulse's share is read from PULSE_MARGIN before it to PULSE_MARGIN after it. Note
+    that vctrl rings by about 0.1 mV for a few ns after the pulse, and the part of that ringing left
+    after the read falls outside the pulse.
+    """
+    before, after = start - PULSE_MARGIN, end + PULSE_MARGIN
+    if not (time[0] <= before < after < before + TREF <= time[-1]):
+        raise BenchError("the first cycle and its pulse are not inside the run")
+
+    def level(at):
+        return float(np.interp(at, time, vctrl))
+
+    during = level(after) - level(before)
+    return level(before + TREF) - level(before) - during, during
+
+
+def drift(offsets):
+    """Least-squares slope of offsets a cycle."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 3 or not np.all(np.isfinite(offsets)):
+        raise BenchError(f"drift needs three or more finite offsets, has {offsets.size}")
+    return float(np.polyfit(np.arange(offsets.size), offsets, 1)[0])
+
+
+def over_limit(name, value, limit, scale, unit):
+    """A sentence naming the figure and its limit when the figure's size is over the limit or the
+    figure was not taken, otherwise None."""
+    if value is None or not np.isfinite(value):
+        return f"{name} was not taken, so its {limit * scale:g} {unit} limit is not met"
+    if abs(value) > limit:
+        return f"{name} = {value * scale:.4g} is over its {limit * scale:g} {unit} limit"
+    return None
+
+
+def start_failures(pulse, move, slope):
+    """The start checks that fail, as sentences."""
+    found = [over_limit("first_dn_pulse_ps", pulse, FIRST_PULSE, 1e12, "ps"),
+             over_limit("first_cycle_vctrl_mv", move, FIRST_MOVE, 1e3, "mV"),
+             over_limit("acquired_drift_ps", slope, SETTLED_DRIFT, 1e12, "ps a cycle")]
+    return [failure for failure in found if failure]
+
+
+def top_start(corner, band, code, fixture_vctrl, fixture_frequency, gain, pfd, guess, nodes, notes):
+    """Initial conditions of the acquisition, with vctrl read from the top, and the first feedback
+    edge that follows, in the time of the run that resumes from them.
+
+    The reference follows the fixture's feedback period for a few cycles from the cold start, then
+    the top's own period, so the pumps are clocked at nearly zero error while the top's ring is
+    timed. vctrl is then moved by the frequency error over the ring gain. Also returns that vctrl
+    and the part between the top's ring and the fixture's.
+    """
+    fb_edge = first_feedback_edge(corner, band, fixture_vctrl, code, guess)
+    fixture_period = RATIO / fixture_frequency
+    align_edges = fb_edge - pfd + fixture_period * np.arange(ALIGN_CYCLES)
+    text = corner.run("align", loop_deck(corner, band, code, align_edges, run_end(align_edges), 0,
+                                         cold_start(fixture_vctrl) + guess, snapshot=nodes, name="align"),
+                      physical_start=True)
+    time, wave = measure.read_wrdata(corner.folder / "align.dat", WAVES)
+    aligned, _ = ring_window(corner, time, wave, align_edges[1], time[-1])
+    _, feedback, _ = edges_of(corner, time, wave)
+    top_period = RATIO / aligned
+    zero_edges = next_edge(feedback, top_period, time[-1]) - pfd + top_period * np.arange(ZERO_CYCLES)
+    text = corner.run("zero", loop_deck(corner, band, code, zero_edges, run_end(zero_edges), 0,
+                                        read_snapshot(text, nodes), snapshot=nodes, name="zero"))
+    time, wave = measure.read_wrdata(corner.folder / "zero.dat", WAVES)
+    top_frequency, top_vctrl = ring_window(corner, time, wave, zero_edges[0], time[-1])
+    reference, feedback, _ = edges_of(corner, time, wave)
+    zero_offsets = measure.offsets(reference, feedback)
+    part = fixture_part(top_frequency, top_vctrl, fixture_vctrl, fixture_frequency, gain)
+    start_vctrl = start_level(top_frequency, top_vctrl, gain)
+    notes.append(f"top ring {top_frequency / 1e6:.2f} MHz at {top_vctrl * 1e3:.2f} mV with the pumps clocked at "
+                 f"{np.max(np.abs(zero_offsets)) * 1e12:.0f} ps error at most, fixture {fixture_frequency / 1e6:.2f} "
+                 f"MHz at {fixture_vctrl * 1e3:.2f} mV, start vctrl {start_vctrl * 1e3:.2f} mV")
+    start = with_level(read_snapshot(text, nodes), "xpll.vctrl", start_vctrl)
+    # the rest of the ring's last feedback period runs at the target frequency once vctrl is moved
+    top_period = RATIO / top_frequency
+    following = next_edge(feedback, top_period, time[-1]) * TREF / top_period
+    return start, start_vctrl, following, part
+
+
+# REFERENCE PHASE STEP AND TWINS
+
+def step_moves(feedback, twin, start, step, cycles):
+    """Feedback moves after a reference phase step in parts of the step, at the `cycles` comparisons
+    from the step on: each edge of the run with the step less the same edge of its twin."""
+    if step == 0:
+        raise BenchError("a step of zero")
+    try:
+        moved = measure.edge_differences(feedback, twin, start - TREF / 2, count=cycles)
+    except measure.MeasureError as failure:
+        raise BenchError(f"step: {failure}") from failure
+    return moved / step
+
+
+def wander(reference, feedback, start, stop):
+    """Peak-to-peak of a twin's own reference-to-feedback offset over [start, stop)."""
+    reference = np.asarray(reference, dtype=float)
+    inside = reference[(reference >= start) & (reference < stop)]
+    if inside.size < 2:
+        raise BenchError(f"{inside.size} reference edges in the twin's window")
+    return measure.peak_to_peak(measure.offsets(inside, feedback))
 
 
 def model_error(transistor, model):
@@ -475,7 +664,8 @@ def _number(text, name):
 # MODEL
 
 def fit_model(corner):
-    """The model's parameters from its own block runs at the corner, in a folder of its own."""
+    """The model's parameters from its own block runs at the corner, in a folder of its own, and
+    their CPU seconds."""
     import model
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
@@ -486,22 +676,21 @@ def fit_model(corner):
     parameters = folder / f"model_{name}.svh"
     parameters.write_text(model.parameter_text(params, f"{name} set from the lock bench's transistor block runs "
                                                        f"at {name}, schematic with estimated wire loads"))
-    return params, parameters
+    return params, parameters, sum(own.cpu.values())
 
 
-def model_lock(parameters):
-    """Band and code that the logic picks on the model at N = 8."""
+def model_moves(params, parameters, band, code, vctrl, inject):
+    """The model's moves after the same phase step, at the transistors' band, code and start vctrl,
+    against its own twin."""
     import model
-    _, band, code = model.lock_times(parameters.parent, parameters, ratios=(RATIO,))[RATIO]
-    return band, code
-
-
-def model_moves(params, parameters, band, code, inject):
-    """The model's moves after the same phase step, from its own lock."""
-    import model
-    reference, feedback, start = model.model_step(parameters.parent, parameters, params, RATIO, band=band,
-                                                  code=code, inject=inject, step=PHASE_STEP)
-    return step_moves(reference, feedback, start, PHASE_STEP, STEP_AFTER)
+    runs = {}
+    for name, step in (("step", PHASE_STEP), ("twin", 0.0)):
+        runs[name] = model.model_step(parameters.parent, parameters, params, RATIO, band=band, code=code,
+                                      inject=inject, step=step, vctrl=vctrl,
+                                      name=f"model_{'on' if inject else 'off'}_{name}")
+    _, feedback, start = runs["step"]
+    _, twin, _ = runs["twin"]
+    return step_moves(feedback, twin, start, PHASE_STEP, STEP_AFTER)
 
 
 # MAIN
@@ -519,50 +708,102 @@ def edges_of(corner, time, wave):
             measure.crossings(time, wave["clk"], half, "rise"))
 
 
-def main():
-    corner = Corner()
-    notes = []
+def minutes(corner, names):
+    return sum(corner.cpu.get(name, 0.0) for name in names) / 60
 
-    def take(name, measurement):
-        """Print a figure in ps, or leave it out with a note, so that its row reads as not measured."""
+
+def run_bench(corner, notes, failures):
+    """Every run and figure of the bench. Gates that fail are added to `failures` and the figures
+    after them are still taken."""
+
+    def take(name, measurement, scale=1e12, digits=2):
+        """Print a figure, or leave it out with a note, so that its row reads as not measured."""
         try:
-            print(f"{name} = {measurement() * 1e12:.2f}")
-        except measure.MeasureError as failure:
+            value = measurement()
+        except (measure.MeasureError, BenchError) as failure:
             notes.append(f"{name} not taken: {failure}")
-    pool = ThreadPoolExecutor(max_workers=2)
+            return None
+        print(f"{name} = {value * scale:.{digits}f}")
+        return value
+
+    def gate(name, value, limit, scale, unit):
+        failure = over_limit(name, value, limit, scale, unit)
+        if failure:
+            failures.append(failure)
+
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    fitter = ThreadPoolExecutor(max_workers=1)
 
     # BLOCK RUNS
     level = preset_level(corner)
-    band, vctrl, at_preset = choose_band(corner, level)
-    path, period = feedback_path(corner, band, vctrl)
-    probes, centre, pfd = injection_path(corner, band, vctrl)
+    band, fixture_vctrl, fixture_frequency, gain, at_preset = choose_band(corner, level)
+    fitted = fitter.submit(fit_model, corner)
+    paths = pool.submit(feedback_path, corner, band, fixture_vctrl)
+    probes, centre, pfd = injection_path(corner, band, fixture_vctrl)
+    path, period = paths.result()
     code, residual = choose_code(path, period, probes, centre, pfd)
-    notes.append(f"preset {level:.3f} V, band {band}, vctrl {vctrl:.4f} V, first code {code}, "
+    notes.append(f"preset {level:.3f} V, band {band}, fixture vctrl {fixture_vctrl:.4f} V at "
+                 f"{fixture_frequency / 1e6:.2f} MHz, ring gain {gain / 1e9:.3f} GHz/V, first code {code}, "
                  f"ring period {period * 1e12:.1f} ps")
     notes.append("band frequencies at preset (MHz): "
                  + " ".join(f"{at_preset[(b, level)] / 1e6:.0f}" for b in range(8)))
-    fitted = pool.submit(fit_model, corner)
+
+    # START FROM THE TOP
+    guess, nodes = operating_guess(corner, band, fixture_vctrl, code)
+    start, start_vctrl, first_feedback, part = top_start(corner, band, code, fixture_vctrl, fixture_frequency, gain,
+                                                         pfd, guess, nodes, notes)
+    print(f"top_fixture_pct = {part * 100:.3f}")
+    print(f"start_vctrl_mv = {start_vctrl * 1e3:.2f}")
+    gate("top_fixture_pct", part, FIXTURE_SHARE, 100, "%")
 
     # ACQUISITION, INJECTION OFF
-    guess, nodes = operating_guess(corner, band, vctrl, code)
-    fb_edge = first_feedback_edge(corner, band, vctrl, code, guess)
-    first_edge = fb_edge + PHASE_ERROR - pfd
-    edges = first_edge + TREF * np.arange(int(np.ceil(ACQUIRE / TREF)))
-    text = corner.run("acquire", loop_deck(corner, band, code, edges, run_end(edges), 0, cold_start(vctrl) + guess,
-                                    snapshot=nodes, name="acquire"), physical_start=True)
+    # The loop's tail is slow. Runs of ACQUIRE_MORE follow from the snapshot until the drift is
+    # small enough for a twin of the step runs to stay inside TWIN_WANDER, up to ACQUIRE_LIMIT in
+    # all. That is well below SETTLED_DRIFT, which alone fails the start.
+    edges = first_feedback - pfd + PHASE_ERROR + TREF * np.arange(int(np.ceil(ACQUIRE / TREF)))
+    text = corner.run("acquire", loop_deck(corner, band, code, edges, run_end(edges), 0, start, snapshot=nodes,
+                                           name="acquire"))
     time, wave = measure.read_wrdata(corner.folder / "acquire.dat", WAVES)
     reference, feedback, _ = edges_of(corner, time, wave)
     print(f"start_offset_ps = {measure.offsets(reference[:1], feedback)[0] * 1e12:.1f}")
-    acquired = measure.offsets(reference[-CAL_PULSES:], feedback)
-    take("acquired_offset_ps", lambda: float(np.max(np.abs(acquired))))
+    half = corner.vdd / 2
+    pulse = take("first_dn_pulse_ps", lambda: first_pulse(time, wave["dn"], half)[1], digits=1)
+    try:
+        move, during = first_cycle_moves(time, wave["vctrl"], *comparison_pulse(time, wave["up"], wave["dn"], half))
+        print(f"first_cycle_vctrl_mv = {move * 1e3:.4f}")
+        print(f"first_pulse_vctrl_mv = {during * 1e3:.4f}")
+    except BenchError as failure:
+        move = None
+        notes.append(f"first_cycle_vctrl_mv not taken: {failure}")
+    history = list(measure.offsets(reference, feedback))
+    slope = drift(history[-SETTLED_CYCLES:])
+    acquire_time = run_end(edges)
+    more = 0
+    target = TWIN_WANDER / (STEP_BEFORE + STEP_AFTER)
+    while abs(slope) > target and acquire_time + ACQUIRE_MORE <= ACQUIRE_LIMIT + TREF / 2:
+        more += 1
+        edges = resumed_edges(int(round(ACQUIRE_MORE / TREF)))
+        text = corner.run(f"acquire_{more}", loop_deck(corner, band, code, edges, run_end(edges), 0,
+                                                       read_snapshot(text, nodes), snapshot=nodes,
+                                                       name=f"acquire_{more}"))
+        time, wave = measure.read_wrdata(corner.folder / f"acquire_{more}.dat", WAVES)
+        reference, feedback, _ = edges_of(corner, time, wave)
+        history += list(measure.offsets(reference, feedback))
+        slope = drift(history[-SETTLED_CYCLES:])
+        acquire_time += run_end(edges)
+    print(f"acquire_us = {acquire_time * 1e6:.3f}")
+    print(f"acquired_offset_ps = {np.max(np.abs(history[-SETTLED_CYCLES:])) * 1e12:.2f}")
+    print(f"acquired_drift_ps = {slope * 1e12:.3f}")
+    failures += start_failures(pulse, move, slope)
     unlocked = read_snapshot(text, nodes)
 
     # PULSE ON THE ZERO-PUSH POINT
     # The pulses of the last cycles, which run while the pair is off, show where the ring sits.
     position = ring_position(corner, time, wave, edges)
     import model
-    params, parameters = fitted.result()
+    params, parameters, model_cpu = fitted.result()
     zero, _ = model.zero_push(params)
+    acquire_code = code
     code, residual = recentred_code(code, position, zero, period, probes, centre)
     notes.append(f"pulse at {position * 100:.1f} % of the period against the zero-push point at {zero * 100:.1f} %, "
                  f"code {code}, residual {residual * 1e12:.1f} ps")
@@ -572,60 +813,111 @@ def main():
     # INJECTION ON, AND THE STEP WITH IT OFF
     # The code is not moved again in lock: with the pair on, the ring follows the pulse at once and
     # pump 1 takes microseconds to walk the offset that a move leaves at the PFD.
+    # The step with the pair off keeps the acquisition's code. The delay line and pulse generator
+    # load vbn and vbp at the pulse, so a new code kicks the ring even with the pair off.
     inject_edges = resumed_edges(int(np.ceil(INJECT / TREF)))
     step_edges = resumed_edges(STEP_BEFORE + STEP_AFTER, STEP_BEFORE, PHASE_STEP)
+    twin_edges = resumed_edges(STEP_BEFORE + STEP_AFTER)
     runs = {
         "inject": pool.submit(corner.run, "inject", loop_deck(corner, band, code, inject_edges, run_end(inject_edges),
-                                                              1, unlocked, snapshot=nodes, name="inject")),
-        "step_off": pool.submit(corner.run, "step_off", loop_deck(corner, band, code, step_edges, run_end(step_edges),
-                                                                  0, unlocked, name="step_off")),
+                                                              1, unlocked, snapshot=nodes, name="inject",
+                                                              step=INJECT_STEP)),
+        "step_off": pool.submit(corner.run, "step_off", loop_deck(corner, band, acquire_code, step_edges,
+                                                                  run_end(step_edges), 0, unlocked, name="step_off")),
+        "twin_off": pool.submit(corner.run, "twin_off", loop_deck(corner, band, acquire_code, twin_edges,
+                                                                  run_end(step_edges), 0, unlocked, name="twin_off")),
     }
     locked = read_snapshot(runs["inject"].result(), nodes)
-    runs["step_off"].result()
     time, wave = measure.read_wrdata(corner.folder / "inject.dat", WAVES)
-    position = ring_position(corner, time, wave, inject_edges)
-    print(f"pulse_error_ps = {measure.wrap(position - zero, 1.0) * period * 1e12:.2f}")
+    take("pulse_error_ps", lambda: measure.wrap(ring_position(corner, time, wave, inject_edges) - zero, 1.0) * period)
     reference, feedback, output = edges_of(corner, time, wave)
     window = reference[-17:]
     quiet = output[(output >= window[0]) & (output < window[-1])]
-    power = measure.average_power(time, wave["v"], -wave["i"], window[0], window[-1])
     print(f"output_cycles = {quiet.size}")
-    print(f"power_mw = {power * 1e3:.3f}")
     take("lock_error_ps", lambda: measure.lock_error(reference, feedback, output, RATIO))
+    take("power_mw", lambda: measure.locked_power(time, wave["v"], -wave["i"], reference, feedback, output, RATIO,
+                                                  LOCK_LIMIT), scale=1e3, digits=3)
     take("quiet_jitter_pp_ps", lambda: measure.peak_to_peak(measure.tie(quiet, TOUT)))
 
     # RIPPLE AND THE STEP WITH INJECTION ON, FROM LOCK
     ripple_edges = resumed_edges(int(np.ceil(RIPPLE / TREF)))
-    runs = {
-        "ripple": pool.submit(corner.run, "ripple", loop_deck(corner, band, code, ripple_edges, run_end(ripple_edges),
-                                                              1, locked, ripple=True, name="ripple")),
-        "step_on": pool.submit(corner.run, "step_on", loop_deck(corner, band, code, step_edges, run_end(step_edges),
-                                                                1, locked, name="step_on")),
+    deck = {
+        "ripple": loop_deck(corner, band, code, ripple_edges, run_end(ripple_edges), 1, locked, ripple=True,
+                            name="ripple", step=JITTER_STEP),
+        "twin_ripple": loop_deck(corner, band, code, ripple_edges, run_end(ripple_edges), 1, locked,
+                                 name="twin_ripple", step=JITTER_STEP),
+        "step_on": loop_deck(corner, band, code, step_edges, run_end(step_edges), 1, locked, name="step_on",
+                             step=INJECT_STEP),
+        "twin_on": loop_deck(corner, band, code, twin_edges, run_end(step_edges), 1, locked, name="twin_on",
+                             step=INJECT_STEP),
     }
+    runs.update({name: pool.submit(corner.run, name, text) for name, text in deck.items()})
     for run in runs.values():
         run.result()
     time, wave = measure.read_wrdata(corner.folder / "ripple.dat", WAVES)
+    twin_time, twin_wave = measure.read_wrdata(corner.folder / "twin_ripple.dat", WAVES)
+    end = min(time[-1], twin_time[-1])
     _, _, ripple_output = edges_of(corner, time, wave)
-    ripple = ripple_output[ripple_output >= time[-1] - RIPPLE_TAIL]
-    take("ripple_jitter_pp_ps", lambda: measure.peak_to_peak(measure.tie(ripple, TOUT)))
+    reference, feedback, twin_output = edges_of(corner, twin_time, twin_wave)
+    take("ripple_jitter_pp_ps", lambda: measure.peak_to_peak(
+        measure.edge_differences(ripple_output, twin_output, end - RIPPLE_TAIL, stop=end - TOUT / 2)))
+    wanders = {"twin_ripple": take("twin_ripple_wander_ps", lambda: wander(reference, feedback, end - RIPPLE_TAIL,
+                                                                           end))}
 
     # MODEL AGAINST TRANSISTORS
     errors = []
-    model_band, model_code = model_lock(parameters)
-    notes.append(f"model locked in band {model_band} at code {model_code}")
-    for inject, name in ((False, "step_off"), (True, "step_on")):
-        time, wave = measure.read_wrdata(corner.folder / f"{name}.dat", WAVES)
+    start_at = step_edges[STEP_BEFORE]
+    for inject, name, step_code in ((False, "off", acquire_code), (True, "on", code)):
+        time, wave = measure.read_wrdata(corner.folder / f"step_{name}.dat", WAVES)
         _, feedback, _ = edges_of(corner, time, wave)
-        moved = step_moves(step_edges, feedback, step_edges[STEP_BEFORE], PHASE_STEP, STEP_AFTER)
-        expected = model_moves(params, parameters, model_band, model_code, inject)
-        errors.append(model_error(moved, expected))
-        np.savetxt(corner.folder / f"{name}_moves.txt", np.column_stack([moved, expected]),
-                   header="transistors model")
-        print(f"model_error_{name}_pct = {errors[-1]:.3g}")
-    print(f"model_error_pct = {max(errors):.3g}")
+        time, wave = measure.read_wrdata(corner.folder / f"twin_{name}.dat", WAVES)
+        twin_reference, twin, _ = edges_of(corner, time, wave)
+        wanders[f"twin_{name}"] = take(f"twin_{name}_wander_ps",
+                                       lambda: wander(twin_reference, twin, start_at, time[-1]))
 
-    (corner.folder / "lock_notes.txt").write_text("\n".join(notes) + "\n")
+        def compare():
+            moved = step_moves(feedback, twin, start_at, PHASE_STEP, STEP_AFTER)
+            expected = model_moves(params, parameters, band, step_code, start_vctrl, inject)
+            np.savetxt(corner.folder / f"step_{name}_moves.txt", np.column_stack([moved, expected]),
+                       header="transistors model")
+            return model_error(moved, expected)
+
+        errors.append(take(f"model_error_step_{name}_pct", compare, scale=1, digits=3))
+    if None not in errors:
+        print(f"model_error_pct = {max(errors):.3g}")
+    for name, value in wanders.items():
+        gate(f"{name}_wander_ps", value, TWIN_WANDER, 1e12, "ps")
+
+    # CPU
+    stages = {
+        "blocks": ["preset", "ring", "path", "inject_path"],
+        "start": ["guess", "first", "align", "zero"],
+        "acquire": ["acquire"] + [f"acquire_{k}" for k in range(1, more + 1)],
+        "inject": ["inject"],
+        "step_off": ["step_off", "twin_off"],
+        "ripple": ["ripple", "twin_ripple"],
+        "step_on": ["step_on", "twin_on"],
+    }
+    for stage, names in stages.items():
+        print(f"cpu_{stage}_min = {minutes(corner, names):.2f}")
+    print(f"cpu_model_min = {model_cpu / 60:.2f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     pool.shutdown()
+    fitter.shutdown()
+
+
+def main():
+    corner = Corner()
+    notes, failures = [], []
+    try:
+        run_bench(corner, notes, failures)
+    except (BenchError, measure.MeasureError) as failure:
+        failures.append(f"the bench stopped: {failure}")
+    finally:
+        (corner.folder / "lock_notes.txt").write_text("\n".join(notes) + "\n")
+    if failures:
+        raise BenchError("; ".join(failures))
     return 0
 
 

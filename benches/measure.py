@@ -76,12 +76,12 @@ def offsets(reference, feedback):
 
 # LOCK
 
-def lock_error(reference, feedback, output, ratio, cycles=16, stop=None):
-    """Worst reference-to-feedback offset over the last `cycles` reference periods before `stop`.
+def lock_window(reference, feedback, output, ratio, cycles=16, stop=None):
+    """First and last reference edge of the lock window and the worst offset in it.
 
-    The window runs from the reference edge `cycles` periods before the last one up to the last
-    one, and must hold exactly cycles*ratio output edges; otherwise the loop is not locked and
-    MeasureError is raised.
+    The window runs from the reference edge `cycles` periods before the last one before `stop` up
+    to that last one, and must hold exactly cycles*ratio output edges; otherwise the loop is not
+    locked and MeasureError is raised.
     """
     reference = np.asarray(reference, dtype=float)
     if stop is not None:
@@ -95,7 +95,21 @@ def lock_error(reference, feedback, output, ratio, cycles=16, stop=None):
     found = count_between(feedback, window[0], window[-1])
     if found != cycles:
         raise MeasureError(f"{found} feedback edges in {cycles} reference cycles, expected {cycles}")
-    return float(np.max(np.abs(offsets(window[1:], feedback))))
+    return float(window[0]), float(window[-1]), float(np.max(np.abs(offsets(window[1:], feedback))))
+
+
+def lock_error(reference, feedback, output, ratio, cycles=16, stop=None):
+    """Worst reference-to-feedback offset over the last `cycles` reference periods before `stop`."""
+    return lock_window(reference, feedback, output, ratio, cycles, stop)[2]
+
+
+def locked_power(time, voltage, current, reference, feedback, output, ratio, limit, cycles=16):
+    """Mean power over the lock window, taken only when the window passes the lock check with its
+    worst offset within `limit`."""
+    start, stop, worst = lock_window(reference, feedback, output, ratio, cycles)
+    if not worst <= limit:
+        raise MeasureError(f"worst offset {worst * 1e12:.1f} ps is over the lock limit of {limit * 1e12:.0f} ps")
+    return average_power(time, voltage, current, start, stop)
 
 
 # JITTER
@@ -112,6 +126,35 @@ def tie(edges, period):
         raise MeasureError("edges skip or repeat a period of the ideal clock")
     error = edges - edges[0] - count * period
     return error - error.mean()
+
+
+def edge_differences(edges, twin, start, stop=None, count=None):
+    """Each edge of `twin` from `start` on, the first `count` of them or those before `stop`, taken
+    from the nearest edge of `edges`.
+
+    An edge of `twin` without an edge of `edges` within a quarter of its period raises MeasureError,
+    as does a window with too few edges.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    twin = np.sort(np.asarray(twin, dtype=float))
+    if (stop is None) == (count is None):
+        raise MeasureError("give exactly one of stop and count")
+    if twin.size < 2 or edges.size < 2:
+        raise MeasureError("need two or more edges in both runs")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(twin))):
+        raise MeasureError("non-finite edge")
+    chosen = twin[twin >= start]
+    chosen = chosen[chosen < stop] if stop is not None else chosen[:count]
+    if chosen.size < 2 or (count is not None and chosen.size < count):
+        raise MeasureError(f"{chosen.size} twin edges in the window")
+    period = float(np.median(np.diff(twin)))
+    index = np.clip(np.searchsorted(edges, chosen), 1, edges.size - 1)
+    before, after = edges[index - 1], edges[index]
+    nearest = np.where(np.abs(before - chosen) <= np.abs(after - chosen), before, after)
+    difference = nearest - chosen
+    if np.any(np.abs(difference) > period / 4):
+        raise MeasureError(f"an edge has no partner within a quarter period, worst {np.max(np.abs(difference)):.3g} s")
+    return difference
 
 
 def peak_to_peak(values):

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from cpwindow import WindowError, check_idle_ladder, hold_window  # noqa: E402
 from kick_post import kick as kick_figures  # noqa: E402
 from lock import BenchError, Corner, codes, logic  # noqa: E402
 
@@ -23,8 +24,7 @@ TREF = 1 / FREF
 RATIOS = (6, 7, 8)
 DIV_CODE = {6: 0, 7: 1, 8: 2}
 STEP = 20e-12                    # 50 steps a cycle at 1 GHz
-HELD_SHARE = 0.9                 # pump current kept at a window edge
-SWEEP = (0.45, 1.5, 0.05)        # pump and tail sweeps, V
+SWEEP = (0.4, 0.05)              # lowest vctrl and step of the pump and tail sweeps from the supply, V
 RING_LEVEL = 12e-9               # each vctrl level of a band run, long enough for the slowest band at ss
 RING_SETTLE = 1.5e-9             # left out at the start of each level
 KICK_PULSE = 15e-9               # up pulse start in the kick runs
@@ -173,8 +173,9 @@ def pump_sweeps(corner):
     tail current comes from one sweep of the ring on its own supply.
     """
     controls = logic("pd", 0) + logic("preset", 0) + codes("band", 3, 3) + codes("div", 2, 2)
-    start, stop, step = SWEEP
-    sweep = f"dc Vc {stop} {start} -{step}"
+    # Every sweep starts at the supply, where a source pump gives nothing, so the window's upper edge is in it.
+    lowest, step = SWEEP
+    sweep = f"dc Vc {corner.vdd:.4f} {lowest} -{step}"
     body = ("Vdd vdd 0 {vdd}\nVring vdd vddr 0\n" + controls + "Vc vc 0 0.8\n"
             + "Xbias vdd 0 vc vbn vbp rep pd lobrin_bias\n"
             + "Xring vddr 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring\n")
@@ -187,30 +188,42 @@ def pump_sweeps(corner):
             + "Xbias vdd 0 vc vbn vbp rep pd lobrin_bias\n"
             # The idle preset ladder floats while preset is low, and without a shunt on every node
             # the kit's resistor model overflows on its nodes during the sweeps.
-            + ".options rshunt=1e12\n")
+            + ".options rshunt=1e12\n"
+            # The same model lets the idle ladder converge far outside the rails, which drives current
+            # into pump 1's output through the off preset switch and read as pump 1 switched off over
+            # whole stretches of the sweep. Every solve starts with the ladder at the supply, and the
+            # tap is written so that a point where it has left the supply fails.
+            + ".nodeset v(xcp.l1)={vdd} v(xcp.l2)={vdd} v(xcp.tap)={vdd} v(xcp.l4)={vdd} "
+            + "v(xcp.l5)={vdd} v(xcp.lb)={vdd}\n")
 
     def drive(up, dn):
         return [f"alter vup dc={corner.vdd * up}", f"alter vupb dc={corner.vdd * (1 - up)}",
                 f"alter vdn dc={corner.vdd * dn}", f"alter vdnb dc={corner.vdd * (1 - dn)}"]
 
+    saves = "i(vp1) i(vp2) v(xcp.tap)"
     lines = []
     for band, ratio in GROUPS:
         lines += [f"alter vband{bit} dc={corner.vdd * ((band >> bit) & 1)}" for bit in range(3)]
         lines += [f"alter vdiv{bit} dc={corner.vdd * ((DIV_CODE[ratio] >> bit) & 1)}" for bit in range(2)]
         for state, (up, dn) in STATES.items():
-            lines += drive(up, dn) + [sweep, f"wrdata pump_{band}_{ratio}_{state}.dat i(vp1) i(vp2)", "destroy all"]
+            lines += drive(up, dn) + [sweep, f"wrdata pump_{band}_{ratio}_{state}.dat {saves}", "destroy all"]
     lines += ["alter r1a = 1e12", "alter r1m = 1", "alter r2a = 1e12", "alter r2m = 1"]
     for state, (up, dn) in STATES.items():
-        lines += drive(up, dn) + [sweep, f"wrdata pump_mid_{state}.dat i(vp1) i(vp2)", "destroy all"]
-    run_deck(corner, "pumps", "pump currents", body, "\n".join(lines), "i(vp1) i(vp2)", klu=False)
+        lines += drive(up, dn) + [sweep, f"wrdata pump_mid_{state}.dat {saves}", "destroy all"]
+    run_deck(corner, "pumps", "pump currents", body, "\n".join(lines), saves, klu=False)
 
     swept, tail = sweep_columns(corner.folder / "tail.dat", ["ring"])
     sweeps = {}
     for key in [f"{band}_{ratio}" for band, ratio in GROUPS] + ["mid"]:
         for state in STATES:
-            vctrl, wave = sweep_columns(corner.folder / f"pump_{key}_{state}.dat", ["p1", "p2"])
+            path = corner.folder / f"pump_{key}_{state}.dat"
+            vctrl, wave = sweep_columns(path, ["p1", "p2", "tap"])
             if not np.allclose(vctrl, swept):
                 raise BenchError("the tail and pump sweeps differ in vctrl")
+            try:
+                check_idle_ladder(vctrl, wave.pop("tap"), corner.vdd)
+            except WindowError as failure:
+                raise BenchError(f"{path.name}: {failure}") from failure
             wave["ring"] = tail["ring"]
             sweeps[(key, state)] = (vctrl, wave)
     return sweeps
@@ -256,38 +269,23 @@ def steady(values, limit=0.25):
     return keep
 
 
-def tuning_window(table, centre, share=HELD_SHARE):
-    """vctrl range about centre where every pump keeps share of the current it gives at vdd/2."""
+def tuning_window(table, centre):
+    """vctrl range about centre where every pump keeps 90 % of the current it gives at vdd/2.
+
+    The edges come from the benches' shared window function. A point where the least ratio lies far
+    from its neighbours is a false DC solution and is left out first.
+    """
     at, mid = table["7_7"], table["mid"]
     if not np.allclose(at["vctrl"], mid["vctrl"]):
         raise BenchError("window sweeps differ in vctrl")
     with np.errstate(divide="ignore", invalid="ignore"):
         ratios = np.array([at[name] / mid[name] for name in ("sink1", "source1", "source2", "sink2")])
-    worst = np.where(np.isfinite(ratios), ratios, 0.0).min(axis=0)
-    keep = steady(worst, 0.5)
-    vctrl, worst = at["vctrl"][keep], worst[keep]
-    middle = int(np.argmin(np.abs(vctrl - centre)))
-    if worst[middle] < share:
-        raise BenchError(f"the pumps do not hold their current at {centre:.3f} V")
-
-    # a window edge needs two points in a row below share, since one can be a false DC point
-    def holds(k):
-        return worst[k] >= share or (0 < k < vctrl.size - 1 and worst[k - 1] >= share and worst[k + 1] >= share)
-
-    low = middle
-    while low > 0 and holds(low - 1):
-        low -= 1
-    high = middle
-    while high < vctrl.size - 1 and holds(high + 1):
-        high += 1
-
-    def edge(inside, outside):
-        if inside == outside:
-            return float(vctrl[inside])
-        a, b = worst[inside], worst[outside]
-        return float(vctrl[inside] + (share - a) * (vctrl[outside] - vctrl[inside]) / (b - a))
-
-    return edge(low, max(low - 1, 0)), edge(high, min(high + 1, vctrl.size - 1))
+    ratios = np.where(np.isfinite(ratios), ratios, 0.0)
+    keep = steady(ratios.min(axis=0), 0.5)
+    try:
+        return hold_window(at["vctrl"][keep], ratios[:, keep], centre)
+    except WindowError as failure:
+        raise BenchError(f"tuning window: {failure}") from failure
 
 
 def monitor_trips(corner):
@@ -1085,6 +1083,8 @@ def printed_edges(text, step):
     feedback = np.array([float(v) for v in re.findall(r"^fb (\S+)", text, re.M)]) * 1e-12
     if reference.size < 10 or feedback.size < 10:
         raise BenchError("the step run printed too few edges")
+    if step == 0:
+        return reference, feedback, None
     late = np.nonzero(np.diff(reference) > TREF + step / 2)[0]
     if late.size != 1:
         raise BenchError(f"{late.size} reference periods carry the step, one expected")
@@ -1092,15 +1092,28 @@ def printed_edges(text, step):
 
 
 def model_step(folder, parameter_file, params, ratio, band=None, code=128, inject=False, step=PHASE_STEP,
-               settle=6e-6):
+               settle=6e-6, vctrl=None, name=None):
     """Model feedback and reference edges around a reference phase step at N, from lock at a fixed
     band (the search's when None) and delay code, with injection on or off, and the first
-    reference edge moved by the step."""
+    reference edge moved by the step.
+
+    vctrl, when given, replaces the preset level that C1 is held at before the loop is let go, so
+    the model starts where the transistor loop started. A step of 0 is the twin run, and its start
+    is None.
+    """
     if band is None:
         band = loop_terms(params, ratio)[0]
-    runs = icarus(folder, f"step_n{ratio}", [MODEL],
+    name = name or f"step_n{ratio}"
+    if vctrl is not None:
+        text = Path(parameter_file).read_text()
+        text, found = re.subn(r"^\.preset_v\([^)]*\)", f".preset_v({vctrl:.9g})", text, flags=re.M)
+        if found != 1:
+            raise BenchError(f"{parameter_file} holds {found} preset_v lines, one expected")
+        parameter_file = Path(folder) / f"{name}.svh"
+        parameter_file.write_text(text)
+    runs = icarus(folder, name, [MODEL],
                   {"run": [f"+n={ratio}", f"+band={band}", f"+code={code}", f"+inject={int(inject)}"]},
-                  STEP_BENCH, {"PARAMETERS": parameter_file.name, "SETTLE": f"{settle * 1e12:.1f}",
+                  STEP_BENCH, {"PARAMETERS": Path(parameter_file).name, "SETTLE": f"{settle * 1e12:.1f}",
                                "STEP_PS": f"{step * 1e12:.3f}"})
     return printed_edges(runs["run"], step)
 

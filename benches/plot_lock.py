@@ -13,14 +13,17 @@ import lock  # noqa: E402
 import measure  # noqa: E402
 
 
-SEGMENTS = ("acquire", "inject")   # each run starts where the one before stopped
+def segments(folder):
+    """Runs of the loop in order, each starting where the one before stopped."""
+    more = sorted(folder.glob("acquire_*.dat"), key=lambda path: int(path.stem.split("_")[1]))
+    return ["align", "zero", "acquire"] + [path.stem for path in more] + ["inject"]
 
 
 def main(folder, target):
     folder = Path(folder)
     times, controls, references, feedbacks, starts = [], [], [], [], []
     offset_time = 0.0
-    for name in SEGMENTS:
+    for name in segments(folder):
         time, wave = measure.read_wrdata(folder / f"{name}.dat", lock.WAVES)
         half = wave["v"][0] / 2
         times.append(offset_time + time)

@@ -93,22 +93,23 @@ wrdata ring_preset.txt v(vctrl)
 set preset = $&preset_v
 let vsupply = v(vdd)
 set supply = $&vsupply
-let top = 0.425 + 0.025*floor((vsupply - 0.525)/0.025 + 1e-6)
-set window_top = $&top
+let count = floor((vsupply - 0.425)/0.025 + 1e-6) + 1
+let base = vsupply - 0.025*(count - 1)
 alter Vpre dc=0
 
 * WINDOW SWEEP
 * Each pump side steps vctrl with its output on the forced vctrl and again on vdd/2, from just below the
-* lowest vctrl level to about 0.1 V under the supply, in 25 mV levels of 10 ms, and the post takes the
-* end of each level. This is a slow transient rather than a DC sweep, because every DC point here is
-* a cold operating point, which costs ten times as long. The pump mirror gates settle with time
-* constants up to about 1.5 ms below the low edge, and the post fails a level that has not settled.
-* Gear integration keeps the long steps free of ringing.
+* lowest vctrl level up to the supply, in 25 mV levels of 10 ms, and the post takes the end of each
+* level. The top level is the supply itself, where a source pump gives nothing, so the upper window
+* edge always lies inside the sweep. This is a slow transient rather than a DC sweep, because every
+* DC point here is a cold operating point, which costs ten times as long. The pump mirror gates
+* settle with time constants up to about 1.5 ms below the low edge, and the post fails a level that
+* has not settled. Gear integration keeps the long steps free of ringing.
 option method=gear
 set levels = ( )
 let k = 0
-while 0.425 + 0.025*k < top + 1e-6
-  let level = 0.425 + 0.025*k
+while k < count
+  let level = base + 0.025*k
   let t0 = k*10m
   let t1 = t0 + 9.9m
   set levels = ( $levels $&t0 $&level $&t1 $&level )
@@ -388,8 +389,8 @@ foreach t -40 125
 end
 
 * FURTHER LEVELS
-* Levels above 1.25 V go on two at a time, while the ring still runs at the last one and until a level
-* reaches the top of the window sweep.
+* Levels above 1.25 V go on two at a time, while the ring still runs at the last one and up to the
+* supply, where the window sweep ends.
 foreach key $extend
   let k = $key
   let tk = floor(k/10) - 100
@@ -405,8 +406,8 @@ foreach key $extend
   alter Vb2 dc=$&bit2
   set next = 1.35
   set running = 1
-  while $running = 1 and $next < $window_top + 0.1 - 1e-6
-    if $next < $window_top
+  while $running = 1 and $next < $supply + 1e-6
+    if $next + 0.1 < $supply + 1e-6
       let second = $next + 0.1
       alter @vc[pwl] = [ 0 $next 5.9n $next 6n $&second 11.9n $&second ]
       alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 ]

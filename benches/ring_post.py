@@ -6,10 +6,9 @@ import sys
 
 import numpy as np
 
-from cpwindow import LADDER_TOLERANCE, WindowError, check_idle_ladder, settled_levels
+from cpwindow import LADDER_TOLERANCE, WindowError, check_idle_ladder, hold_window, settled_levels
 
 TARGETS_MHZ = (750.0, 875.0, 1000.0)
-HELD_SHARE = 0.9          # pump current kept at a window edge
 MONITOR_LOW = 0.15        # vmon thresholds, share of the window
 MONITOR_HIGH = 0.85
 MONITOR_ERROR = 0.02      # comparator error, share of the window
@@ -201,31 +200,18 @@ def window_ratios(at_sink, mid_sink, at_source, mid_source):
     return np.column_stack([at_sink[:, 0]] + ratios)
 
 
-def tuning_window(data, vmid, share=HELD_SHARE):
-    """vctrl range around vmid (the preset level) where every pump keeps share of its current."""
-    if data.shape[1] != 5:
+def tuning_window(data, vmid):
+    """vctrl range around vmid (the preset level) where every pump keeps 90 % of its current.
+
+    data holds the columns of window_ratios.
+    """
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 5:
         raise DataError("window needs five columns")
-    vctrl = data[:, 0]
-    worst = data[:, 1:].min(axis=1)
-    if not np.all(np.isfinite(worst)):
-        raise DataError("window ratios are not finite")
-    centre = int(np.argmin(abs(vctrl - vmid)))
-    if worst[centre] < share:
-        raise DataError(f"the pumps do not hold their current at {vmid:.3f} V")
-    low = centre
-    while low > 0 and worst[low - 1] >= share:
-        low -= 1
-    high = centre
-    while high < len(vctrl) - 1 and worst[high + 1] >= share:
-        high += 1
-    if low == 0 or high == len(vctrl) - 1:
-        raise DataError("a window edge lies outside the sweep")
-
-    def edge(inside, outside):
-        a, b = worst[inside], worst[outside]
-        return vctrl[inside] + (share - a) * (vctrl[outside] - vctrl[inside]) / (b - a)
-
-    return edge(low, low - 1), edge(high, high + 1)
+    try:
+        return hold_window(data[:, 0], data[:, 1:].T, vmid)
+    except WindowError as error:
+        raise DataError(str(error)) from error
 
 
 # BANDS

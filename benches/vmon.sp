@@ -81,8 +81,10 @@ wrdata vmon_preset.txt v(vctrl)
 set preset = $&preset_level
 let vsupply = v(vdd)
 set supply = $&vsupply
-let top = 0.42 + 0.02*floor((vsupply - 0.52)/0.02 + 1e-6)
-set window_top = $&top
+let count = floor((vsupply - 0.42)/0.02 + 1e-6) + 1
+let base = vsupply - 0.02*(count - 1)
+set count = $&count
+set base = $&base
 alter vpre dc=0
 alter r2c 1e12
 alter r2a 1
@@ -114,8 +116,8 @@ tran 10u 23m 0 50u
 wrdata vmon_ramp.txt v(vsource) v(vlow) v(vhigh) v(xcp.tap)
 
 * TUNING WINDOW
-* The sweeps of the cp bench as a slow transient. vctrl rises from 0.42 V to about 0.1 V under the
-* supply in 20 mV levels of 10 ms, and the post takes the end of each level. Every DC point here would
+* The sweeps of the cp bench as a slow transient. vctrl rises from just above 0.42 V to the supply in
+* 20 mV levels of 10 ms, and the post takes the end of each level. Every DC point here would
 * be a cold operating point, which costs ten times as long. The pump mirror gates settle with time
 * constants up to about 1.5 ms below the low edge, and the post fails a level that has not settled.
 * Gear integration keeps the long steps free of ringing. The monitor stays on, as the window does not
@@ -123,8 +125,8 @@ wrdata vmon_ramp.txt v(vsource) v(vlow) v(vhigh) v(xcp.tap)
 * pump's idle ladder has left the supply.
 set levels = ( )
 let k = 0
-while 0.42 + 0.02*k < $window_top + 1e-6
-  let level = 0.42 + 0.02*k
+while k < $count
+  let level = $base + 0.02*k
   let t0 = k*10m
   let t1 = t0 + 9.9m
   set levels = ( $levels $&t0 $&level $&t1 $&level )

@@ -69,10 +69,7 @@ def read_preset(path, supply):
 
 def report(folder, supply):
     preset = read_preset(os.path.join(folder, PRESET), supply)
-    _, _, _, (low, high, low_found, high_found) = pump_window(
-        folder, preset, reader=lambda path: read_levels(path, supply))
-    if not (low_found and high_found):
-        raise WindowError("a window edge lies outside the sweep")
+    _, _, _, (low, high) = pump_window(folder, preset, reader=lambda path: read_levels(path, supply))
     level = supply / 2
     v, vlow, vhigh, tap = read_ramp(os.path.join(folder, RAMP))
     try:

@@ -20,15 +20,18 @@ xin vdd vss enb_n en_n lobrin_cp_inv
 xga vdd vss vbn run runb gn_a lobrin_cp_gate
 xgb vdd vss vbn en_b enb_b gn_b lobrin_cp_gate
 xgn vdd vss vbn en_n enb_n gn_n lobrin_cp_gate
-* Pump 2 has its own gate lines. Its sink switch sits at the source of its legs, and on the shared
-* lines every pulse pulled the gates down by about 90 mV and starved the pump 1 sink.
+* Pump 2 has its own gate lines, so its nine units cannot couple into the pump 1 sink.
 xg2a vdd vss vbn run runb gn2_a lobrin_cp_gate
 xg2n vdd vss vbn en_n enb_n gn2_n lobrin_cp_gate
+* vbn moves by up to 25 mV while a pump 2 pulse lasts, as it should. XCg2a and XCg2n hold the pump 2
+* lines against it, so the pump current stays put through a pulse.
+XCg2a gn2_a vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+XCg2n gn2_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * SWITCH DRIVERS
-* Every switch gate is one inverter from a PFD output, so the four delays match. Each pump 1 dump
-* gate is one inverter after its switch gate, so at both pumps the dump lets go after the switch takes
-* the current, and the charge of a pulse is timed by the switch gate alone.
+* Every switch gate is one inverter from a PFD output, so the four delays match. Each dump gate is
+* one inverter after its switch gate, so the dump lets go after the switch takes the current, and the
+* charge of a pulse is timed by the switch gate alone.
 XMuin son upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, as the dn side
 XMuip son upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16 $ fast rise at ss, where the sink switch needs son near vdd
 XMdin sopb dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.87 ps=7.74 $ three times son for its heavier load
@@ -47,6 +50,12 @@ XMddn sopd sopb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 
 XMddp sopd sopb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwsond sond vss 3f $ wire, estimate
 Cwsopd sopd vss 3f $ wire, estimate
+XMbdn sond2 son2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pump 2 sink dump gate
+XMbdp sond2 son2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbsn sopd2 sonb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pump 2 source dump gate
+XMbsp sopd2 sonb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cwsond2 sond2 vss 3f $ wire, estimate
+Cwsopd2 sopd2 vss 3f $ wire, estimate
 
 * PUMP 1 SINK
 * One unit carries about 0.0044 of a ring tail (0.42 um in a series pair against 48 um, both at 0.6 um length).
@@ -57,7 +66,7 @@ xs1b vss d1n vss gn_b lobrin_cp_unit k=1 $ bands 4 to 7
 xs1n vss d1n vss gn_n lobrin_cp_unit k=1 $ N = 6 or 7
 XMs1n vctrl son d1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ standard threshold, since an lvt switch leaks into vctrl when hot, narrow for little channel charge
 XMs1d y1 sond d1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equal to XMs1n
-XMk1d vdd g1 y1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.6 nf=2 ad=0.52 as=1.04 pd=4.18 ps=8.36 $ sets y1 against vctrl, and the offset moves by about 4 ps for each 0.1 um
+XMk1d vdd g1 y1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.7 nf=2 ad=0.54 as=1.07 pd=4.28 ps=8.56 $ sets y1 against vctrl, and the offset moves by about 4 ps for each 0.1 um
 * Both dumps meet at y1, and the legs below draw 2 I1 from it at all times, so XMk1d carries 2 I1
 * between pulses and during locked pulses, and never less than I1. Without them y1 floats up during
 * every up pulse and is still settling at the next one, so d1n starts above vctrl and kicks charge into it.
@@ -89,26 +98,60 @@ XCpm1 pm1 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the mirror gat
 
 * PUMP 2 SINK
 * Pump 2 drives the bias replica's output, which the amplifier holds at vctrl, so its charge reaches vbn.
-* The replica is inverting, so pump 2 sinks on dn and sources on up.
-xs2a vss p2 s2n gn2_a lobrin_cp_unit k=8 $ damping near 1 at N = 8
-xs2n vss p2 s2n gn2_n lobrin_cp_unit k=1 $ holds damping at N = 6 and 7
-XMs2n s2n son2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ for the nine-unit current
+* The replica is inverting, so pump 2 sinks on dn and sources on up. It is steered as pump 1 is, so its
+* units and mirror conduct at all times and pm2 and the gn2 lines stay put through a pulse.
+* The base group is eight separate units, as the reference unit is one. As a single eight-finger unit
+* it carried 8 % more than eight reference units at ss and 7 % less at ff.
+xs2a1 vss d2n vss gn2_a lobrin_cp_unit k=1 $ damping near 1 at N = 8
+xs2a2 vss d2n vss gn2_a lobrin_cp_unit k=1
+xs2a3 vss d2n vss gn2_a lobrin_cp_unit k=1
+xs2a4 vss d2n vss gn2_a lobrin_cp_unit k=1
+xs2a5 vss d2n vss gn2_a lobrin_cp_unit k=1
+xs2a6 vss d2n vss gn2_a lobrin_cp_unit k=1
+xs2a7 vss d2n vss gn2_a lobrin_cp_unit k=1
+xs2a8 vss d2n vss gn2_a lobrin_cp_unit k=1
+xs2n vss d2n vss gn2_n lobrin_cp_unit k=1 $ holds damping at N = 6 and 7
+XMs2n p2 son2 d2n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard threshold, as XMs1n
+XMs2d y2 sond2 d2n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMs2n
+Cwd2n d2n vss 3f $ wire, estimate
 
 * PUMP 2 SOURCE
-* The reference runs at the pump current.
-xr2a vss x2 r2n gn2_a lobrin_cp_unit k=8
-xr2n vss x2 r2n gn2_n lobrin_cp_unit k=1
-XMk2 pm2 g2 x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ in triode, wide so that x2 follows vctrl down to the low end of the window at 100 uA
+* The reference runs at an eighth of the pump current and XMo2 is eight times XMd2, which keeps the
+* pump within its power. The one-unit group's eighth is eight units in series.
+xr2a vss x2 vss gn2_a lobrin_cp_unit k=1
+xr2n1 vss x2 r2n1 gn2_n lobrin_cp_unit k=1
+xr2n2 vss r2n1 r2n2 gn2_n lobrin_cp_unit k=1
+xr2n3 vss r2n2 r2n3 gn2_n lobrin_cp_unit k=1
+xr2n4 vss r2n3 r2n4 gn2_n lobrin_cp_unit k=1
+xr2n5 vss r2n4 r2n5 gn2_n lobrin_cp_unit k=1
+xr2n6 vss r2n5 r2n6 gn2_n lobrin_cp_unit k=1
+xr2n7 vss r2n6 r2n7 gn2_n lobrin_cp_unit k=1
+xr2n8 vss r2n7 vss gn2_n lobrin_cp_unit k=1
+XMk2 pm2 g2 x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ in triode, wide so that x2 follows vctrl down to the low end of the window
 XMj2 g2 g2 vbp vss sky130_fd_pr__nfet_01v8 L=0.6 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its gate sits as far above vbp as XMk2 sits above x2 at the small XMg2 current
-XMg2 g2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=3.2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about a hundredth of XMd2, because its current flows into vbp
+XMg2 g2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=3.2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a small current, because it flows into vbp
 XMz2 vdd pm2 g2 vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up, as XMz1
-XMr2n r2n vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ copy of the sink switch
-XMr2p q2 vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ copy of the source switch
-XMd2 pm2 pm2 q2 vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ long for output resistance, as XMd1
-XMo2 p2 pm2 s2p vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ equal to XMd2
-XMs2p s2p sonb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ for the nine-unit current
-XMc2p s2p sonb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls s2p down while pump 2 is off
+XMd2 pm2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance, as XMd1
+XMo2 o2 pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight fingers of XMd2
+XMs2p p2 sonb o2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt, as XMs1p
+XMs2q y2 sopd2 o2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ equal to XMs2p
+Cwo2 o2 vss 3f $ wire, estimate
 XCpm2 pm2 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as XCpm1
+
+* PUMP 2 DUMP LEVEL
+* Between pulses the source dumps into y2 what the sink draws from it. XMk2d holds y2 at the vbp
+* level, which the bias holds at rep, and its gate comes from its own diode, so y2 follows the group
+* enables. The legs keep it conducting between pulses at an eighth of the pump current, which is all
+* the power allows, so XCy2 holds y2 while one half of the pump alone is on the output. Without it the
+* charge per unit of phase error at tt was a quarter below the DC current, since y2 then follows every
+* unequal pulse and the drain nodes carry its step into rep at the next switch-over.
+XMk2d vdd g2y y2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized for y2 at rep, since at its higher drain voltage it would sit above it at the diode's current density
+XMj2y g2y g2y vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2y g2y pm2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a thirty-second of XMo2
+xy2a vss y2 vss gn2_a lobrin_cp_unit k=1 $ an eighth of the pump current
+Cwy2 y2 vss 3f $ wire, estimate
+XCy2 y2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+XCg2y g2y vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as XCg1
 
 * PRESET LADDER
 * The tap sits at 0.45 of vdd, the middle of the tuning window over the corners, and drives C1

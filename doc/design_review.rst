@@ -151,3 +151,60 @@ A review of the first transistor loop found eight more cases, from the circuits,
      - high
      - KLU, 50 steps a cycle while settling, only the vectors read are saved, and the block benches cut to a few minutes a corner. The lock bench's ripple and phase step runs start in lock from the node voltages of the run before, two at a time.
      - bench minutes in the README, CI wall time.
+
+A review of the corner loop found thirteen more cases, from the circuits, the benches, the model, the logic and the tests, with the logs of a fresh-clone CI run. The rows below are the repairs to the pumps and to the lock bench and its measurements. The model and logic cases (R27 to R30) are repaired with the model's refit and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - The tt acquisition was a phase step plus a frequency step of -10 to -11 MHz. fb was high at the operating point, so dn stayed on for the first 8.2 ns and put 42.7 fC on C1, and the start vctrl came from a ring fixture without pumps, 3.0 mV above what the top needs.
+     - critical
+     - The PFD latches start cleared. The start vctrl is read from the top itself: two short top runs with the reference on the feedback's own period, then a correction by the frequency error over the ring's gain. The acquisition runs on in 0.1 us steps, up to 1.4 us, until the offset drifts by less than 5 ps over 34 cycles, since a twin run must not wander 5 ps over its window. The 0.2 mV gate covers the first cycle outside the first comparison's own pulse, because pump 1 moves vctrl by about 0.35 mV per ns of error and the 1 ns start error alone gives 0.37 mV.
+     - lock bench gates: first dn pulse at most 1.5 ns, vctrl change outside it at most 0.2 mV, drift at most 1 ps a cycle over the last 8 cycles of the acquisition, top within 1 % of the ring fixture at the start vctrl. At tt in a development run: 1.41 ns, top 0.046 % from the fixture, drift 0.91 ps a cycle; on the final netlist, 1.43 ns and -0.10 mV. Tests in ``tests/test_lock_code.py``.
+   * - R20
+     - Pump 2 was switched at the sources of its devices. At zero phase error it pulled 9.0 to 9.5 fC a cycle out of rep, its mirror gate pm2 jumped 61 mV during a pulse, and its charge per unit of error was 59 % of the DC current that the model used.
+     - critical
+     - Pump 2 steered at its drains into a dump node y2 held at the rep level by its own follower, with mirror and sink units that conduct all the time, its reference at an eighth of the pump current within the power budget, and 0.1 pF on each gate line.
+     - pumps bench, driven by the real PFD: rows pump2_zero_charge (under 1 fC), pump_charge_slope (within 10 % of the DC current) and pump2_gate_move (under 10 mV). Kick bench damping 1.11, 1.16 and 1.33 at tt, ss and ff, model peaking 1.04, 0.64 and 1.96 dB.
+   * - R21
+     - Pump 1's charge in the tt loop had an intercept of -0.22 fC a cycle, a static offset of -43 ps with injection off, against -9 ps on the cp bench.
+     - high
+     - The divider's output stage gave fb a slower edge than ref_pfd, which held up 31 ps longer than dn at zero error. It now has the reference buffer's PFD stage sizes, and the y1 follower is 0.1 um wider. The cp bench drives its pumps from the real PFD, with copies of both input stages and the top's loads.
+     - cp bench cp_offset -6.9, +5.3 and +3.1 ps at tt, ss and ff (development runs). The lock bench prints the acquired offset with injection off, which is compared with it in the CI run.
+   * - R22
+     - model_error_pct mixed model error with settling: a loop still drifting 6 ps a cycle with no step read 213 %, and the model stepped from its own band and vctrl.
+     - high
+     - Every step response is the difference of the feedback edges between the run with the step and a twin run from the same snapshot without it. The model steps at the transistors' band, code and start vctrl. Fitting the model's pump charges from PFD-driven pulses comes with the model's refit.
+     - tests in ``tests/test_lock_code.py`` and ``tests/test_lock_model_step.py``: a drifting run with no step reads zero, the largest difference is taken in both orders. The bench fails when a twin wanders more than 5 ps.
+   * - R23
+     - ripple_jitter_pp_ps was the raw time interval error of the ripple run's end, so 0.3 ps a cycle of settling under a 2 ps pp tone read 89.6 ps.
+     - high
+     - ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges from a twin run without the ripple, from the same locked snapshot, over the last 200 ns of 300 ns at 200 steps a cycle.
+     - a test with a tone plus a drift, which reads the tone. The bench fails when the twin wanders more than 5 ps over the window.
+   * - R24
+     - power_mw was printed from a window that was not locked (7.33 mW beside a 306.6 ps lock error).
+     - medium
+     - power_mw is printed only from a window that holds exactly 16 N output cycles and whose worst offset is within the 50 ps lock limit.
+     - a test in which an unlocked window gives no power figure. The tt development run printed no power with a 328.5 ps lock error.
+   * - R25
+     - The window function took the end of its sweep as an edge when no pump limited it, so cp_mismatch was met over a window cut at 1.2 V, and the ring, monitor and injection posts stopped on the same case.
+     - high
+     - One window function (``hold_window``) for the cp, ring, vmon, inj and model benches, which fails when a side has no edge. Every window sweep starts at the supply. The model's pump sweeps set the idle ladder at the supply and fail a point where it leaves it.
+     - tests in ``tests/test_cpwindow.py`` with no edge in the sweep, which must fail. band_cover and band_overlap measured again at every corner. cp_mismatch, now taken up to the window's true top, misses (pending).
+   * - R26
+     - inj_share averaged the late and early shares, so 0.43 and 0.61 read 0.522 and passed 0.5.
+     - medium
+     - inj_share is the smaller of the late and early shares at each point.
+     - tests in ``tests/test_inj_post.py`` with unequal shares in both orders.
+   * - R31
+     - ``make check`` stopped at a SIGNOFF FAIL, so the project's own tests never ran in that CI run.
+     - medium
+     - ``make check`` runs ``signoff run`` on every configuration and the tests every time, and fails if either fails.
+     - CI log.

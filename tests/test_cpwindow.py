@@ -7,9 +7,13 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
 import cpwindow  # noqa: E402
+import model  # noqa: E402
+import ring_post  # noqa: E402
 from cpwindow import WindowError, hold_window, worst_mismatch  # noqa: E402
+from lock import BenchError  # noqa: E402
 
 VCTRL = np.round(np.linspace(0.3, 1.3, 101), 6)
+SUPPLY = 1.3            # V, where the synthetic cp levels end
 
 
 def falling_below(v, knee, slope=2.0):
@@ -24,25 +28,44 @@ def falling_above(v, knee, slope=2.0):
 
 def test_window_edges_are_interpolated():
     # Each ratio falls by 2 per volt past its knee, so 0.9 is reached 50 mV past the knee.
-    low, high, low_found, high_found = hold_window(
-        VCTRL, [falling_below(VCTRL, 0.505), falling_above(VCTRL, 1.105)], 0.8)
+    low, high = hold_window(VCTRL, [falling_below(VCTRL, 0.505), falling_above(VCTRL, 1.105)], 0.8)
     assert low == pytest.approx(0.455, abs=1e-9)
     assert high == pytest.approx(1.155, abs=1e-9)
-    assert low_found and high_found
 
 
 def test_nearest_failure_sets_the_edge_in_either_order():
     early = falling_above(VCTRL, 0.95)
     late = falling_above(VCTRL, 1.105)
     for ratios in ([early, late], [late, early]):
-        _, high, _, _ = hold_window(VCTRL, ratios, 0.8)
+        _, high = hold_window(VCTRL, ratios + [falling_below(VCTRL, 0.505)], 0.8)
         assert high == pytest.approx(1.0, abs=1e-9)
+    early = falling_below(VCTRL, 0.6)
+    late = falling_below(VCTRL, 0.505)
+    for ratios in ([early, late], [late, early]):
+        low, _ = hold_window(VCTRL, ratios + [falling_above(VCTRL, 1.105)], 0.8)
+        assert low == pytest.approx(0.55, abs=1e-9)
 
 
-def test_edge_without_failure_is_the_sweep_end():
-    low, high, low_found, high_found = hold_window(VCTRL, [falling_above(VCTRL, 1.105)], 0.8)
-    assert low == pytest.approx(0.3) and not low_found
-    assert high_found
+def test_side_without_an_edge_in_the_sweep_fails():
+    with pytest.raises(WindowError, match="low side"):
+        hold_window(VCTRL, [falling_above(VCTRL, 1.105)], 0.8)
+    with pytest.raises(WindowError, match="high side"):
+        hold_window(VCTRL, [falling_below(VCTRL, 0.505)], 0.8)
+    # falling, but still at 0.92 where the sweep ends
+    with pytest.raises(WindowError, match="high side"):
+        hold_window(VCTRL, [falling_below(VCTRL, 0.505), falling_above(VCTRL, 1.26)], 0.8)
+
+
+def test_garbled_sweep_fails():
+    ratio = falling_below(VCTRL, 0.505) * falling_above(VCTRL, 1.105)
+    with pytest.raises(WindowError):
+        hold_window(VCTRL[::-1], [ratio[::-1]], 0.8)
+    broken = ratio.copy()
+    broken[70] = np.nan
+    with pytest.raises(WindowError):
+        hold_window(VCTRL, [broken], 0.8)
+    with pytest.raises(WindowError):
+        hold_window(VCTRL, [], 0.8)
 
 
 def test_centre_outside_sweep_or_ratio_low_at_centre_fails():
@@ -52,6 +75,39 @@ def test_centre_outside_sweep_or_ratio_low_at_centre_fails():
         hold_window(VCTRL, [0.5 * np.ones_like(VCTRL)], 0.8)
     with pytest.raises(WindowError):
         hold_window(VCTRL, [np.ones(5)], 0.8)
+
+
+# ONE WINDOW FOR EVERY BENCH
+
+def bench_windows(sink1, sink2, source1, source2, centre=0.8):
+    """One set of pump ratios read as the cp and vmon posts, the ring and inj posts and the model bench read it."""
+    cp = hold_window(VCTRL, [sink1, sink2, source1, source2], centre)
+    ring = ring_post.tuning_window(np.column_stack([VCTRL, sink1, sink2, source1, source2]), centre)
+    held = {name: np.ones_like(VCTRL) for name in ("sink1", "source1", "source2", "sink2")}
+    at = {"sink1": sink1, "source1": source1, "source2": source2, "sink2": sink2}
+    table = {"7_7": {"vctrl": VCTRL, **at}, "mid": {"vctrl": VCTRL, **held}}
+    return cp, ring, model.tuning_window(table, centre)
+
+
+def test_every_bench_takes_the_same_window():
+    near = (falling_below(VCTRL, 0.6), falling_above(VCTRL, 0.95))
+    far = (falling_below(VCTRL, 0.505), falling_above(VCTRL, 1.105))
+    for ratios in ((near[0], far[0], far[1], near[1]), (far[0], near[0], near[1], far[1])):
+        for window in bench_windows(*ratios):
+            assert window == pytest.approx((0.55, 1.0), abs=1e-9)
+
+
+def test_every_bench_fails_without_an_upper_edge():
+    sink = falling_below(VCTRL, 0.505)
+    flat = np.ones_like(VCTRL)
+    with pytest.raises(WindowError):
+        hold_window(VCTRL, [sink, sink, flat, flat], 0.8)
+    with pytest.raises(ring_post.DataError):
+        ring_post.tuning_window(np.column_stack([VCTRL, sink, sink, flat, flat]), 0.8)
+    table = {"7_7": {"vctrl": VCTRL, "sink1": sink, "sink2": sink, "source1": flat, "source2": flat},
+             "mid": {"vctrl": VCTRL, "sink1": flat, "sink2": flat, "source1": flat, "source2": flat}}
+    with pytest.raises(BenchError, match="high side"):
+        model.tuning_window(table, 0.8)
 
 
 # MISMATCH
@@ -75,7 +131,8 @@ def test_mismatch_with_no_point_or_no_current_fails():
 # FILES
 
 def write_sweep(path, vctrl, ring, pump1, pump2, tap=None):
-    """A DC sweep as the cp bench writes it or, with tap given, a record of levels as the vmon bench does."""
+    """A record of levels as the cp and vmon benches write it or, with no tap, a DC sweep of the same
+    currents, which no level reader may take."""
     if tap is None:
         np.savetxt(path, np.column_stack([vctrl, ring, vctrl, pump1, vctrl, pump2])[::-1])
     else:
@@ -123,8 +180,8 @@ def synthetic_bench(folder, charge_fc=-1.0, knee_source=KNEE_SOURCE, tap=None):
     Sinks fall below 0.505 V and reach 90% at 0.455 V, sources fall above 1.105 V and reach
     90% at 1.155 V. The ring tail is exp(-4 v), 1 mA at 0.3 V. Pump 1 sinks 1% and sources
     1.02% of the tail, pump 2 sources on up and sinks on dn at 10% each way, and pump 2 has 2 uA of
-    idle current into its output. With tap given, each sweep carries the ladder tap as the vmon
-    bench writes it.
+    idle current into its output. With tap given, each sweep is a record of levels carrying the
+    ladder tap, as the benches write it.
     """
     tail = tail_at(VCTRL)
     sink = falling_below(VCTRL, KNEE_SINK)
@@ -143,16 +200,20 @@ def synthetic_bench(folder, charge_fc=-1.0, knee_source=KNEE_SOURCE, tap=None):
     write_level(folder / "cp_charge.txt", charge_fc)
 
 
-def test_report_notes_an_edge_that_no_pump_sets(tmp_path):
-    synthetic_bench(tmp_path, knee_source=2.0)
-    figures, notes = cpwindow.report(str(tmp_path))
-    assert figures["window_high_v"] == pytest.approx(1.3)
-    assert len(notes) == 1 and "high side" in notes[0]
+def test_report_without_an_upper_edge_fails(tmp_path, monkeypatch, capsys):
+    synthetic_bench(tmp_path, knee_source=2.0, tap=SUPPLY)
+    with pytest.raises(WindowError, match="high side"):
+        cpwindow.report(str(tmp_path), SUPPLY)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    with pytest.raises(WindowError):
+        cpwindow.main()
+    assert "mismatch_pct" not in capsys.readouterr().out
 
 
-def test_report_on_synthetic_sweeps(tmp_path):
-    synthetic_bench(tmp_path)
-    figures, notes = cpwindow.report(str(tmp_path))
+def test_report_on_synthetic_levels(tmp_path):
+    synthetic_bench(tmp_path, tap=SUPPLY)
+    figures = cpwindow.report(str(tmp_path), SUPPLY)
     low, high = 0.455, 1.155
     assert figures["window_low_v"] == pytest.approx(low, abs=1e-6)
     assert figures["window_high_v"] == pytest.approx(high, abs=1e-6)
@@ -164,33 +225,76 @@ def test_report_on_synthetic_sweeps(tmp_path):
     middle = (low + high) / 2
     assert figures["i1_ua"] == pytest.approx(0.0101 * tail_at(middle) * 1e6, rel=2e-3)
     assert figures["i2_ua"] == pytest.approx(0.1 * tail_at(middle) * 1e6, rel=2e-3)
+    assert figures["tail_ua"] == pytest.approx(tail_at(middle) * 1e6, rel=2e-3)
     assert figures["offset_ps"] == pytest.approx(-1e-15 / (0.0101 * tail_at(PRESET)) * 1e12, rel=1e-3)
-    assert notes == []
+
+
+def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
+    synthetic_bench(tmp_path, tap=SUPPLY)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    cpwindow.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["window_low_v"]) == pytest.approx(0.455, abs=1e-5)
+    assert float(printed["window_high_v"]) == pytest.approx(1.155, abs=1e-5)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(WindowError, match="SIGNOFF_VDD"):
+        cpwindow.main()
 
 
 def test_offset_follows_the_sign_of_the_charge(tmp_path):
-    synthetic_bench(tmp_path, charge_fc=0.5)
-    figures, _ = cpwindow.report(str(tmp_path))
+    synthetic_bench(tmp_path, charge_fc=0.5, tap=SUPPLY)
+    figures = cpwindow.report(str(tmp_path), SUPPLY)
     assert figures["offset_ps"] == pytest.approx(0.5e-15 / (0.0101 * tail_at(PRESET)) * 1e12, rel=1e-3)
 
 
 def test_missing_or_garbled_files_fail(tmp_path):
-    synthetic_bench(tmp_path)
+    synthetic_bench(tmp_path, tap=SUPPLY)
     (tmp_path / "cp_dn_held.txt").unlink()
     with pytest.raises(WindowError):
-        cpwindow.report(str(tmp_path))
-    synthetic_bench(tmp_path)
+        cpwindow.report(str(tmp_path), SUPPLY)
+    synthetic_bench(tmp_path, tap=SUPPLY)
     (tmp_path / "cp_up.txt").write_text("Error: simulation aborted\n")
     with pytest.raises(WindowError):
-        cpwindow.report(str(tmp_path))
-    synthetic_bench(tmp_path)
+        cpwindow.report(str(tmp_path), SUPPLY)
+    synthetic_bench(tmp_path, tap=SUPPLY)
     np.savetxt(tmp_path / "cp_dn.txt", np.ones((5, 4)))
     with pytest.raises(WindowError):
-        cpwindow.report(str(tmp_path))
-    synthetic_bench(tmp_path)
+        cpwindow.report(str(tmp_path), SUPPLY)
+    synthetic_bench(tmp_path, tap=SUPPLY)
     (tmp_path / "cp_charge.txt").write_text("")
     with pytest.raises(WindowError):
-        cpwindow.report(str(tmp_path))
+        cpwindow.report(str(tmp_path), SUPPLY)
+    # a DC sweep in place of the level records, and a supply the ladder does not sit at
+    synthetic_bench(tmp_path)
+    with pytest.raises(WindowError):
+        cpwindow.report(str(tmp_path), SUPPLY)
+    synthetic_bench(tmp_path, tap=SUPPLY)
+    with pytest.raises(WindowError):
+        cpwindow.report(str(tmp_path), SUPPLY - 0.09)
+
+
+def test_levels_short_of_the_supply_fail(tmp_path):
+    # 20 mV short and 20 mV over, with the ladder at that supply so that only the top level is wrong
+    synthetic_bench(tmp_path, tap=SUPPLY + 0.02)
+    with pytest.raises(WindowError, match="end at 1.300 V, not at the supply 1.320 V"):
+        cpwindow.report(str(tmp_path), SUPPLY + 0.02)
+    synthetic_bench(tmp_path, tap=SUPPLY - 0.02)
+    with pytest.raises(WindowError, match="end at 1.300 V, not at the supply 1.280 V"):
+        cpwindow.report(str(tmp_path), SUPPLY - 0.02)
+    synthetic_bench(tmp_path, tap=SUPPLY)
+    cpwindow.report(str(tmp_path), SUPPLY)
+
+
+def test_unsettled_ring_current_fails_the_cp_report_only(tmp_path):
+    synthetic_bench(tmp_path, tap=SUPPLY)
+    tail = tail_at(VCTRL)
+    columns = [-3 * tail, np.zeros_like(VCTRL), np.full_like(VCTRL, 2e-6), np.full_like(VCTRL, SUPPLY)]
+    np.savetxt(tmp_path / "cp_off.txt", level_record(VCTRL, columns, settling=1.0))
+    with pytest.raises(WindowError, match="cp_off.txt: the level at 0.300 V has not settled"):
+        cpwindow.report(str(tmp_path), SUPPLY)
+    # the vmon bench reads a total supply current there and watches the pumps alone
+    cpwindow.pump_window(str(tmp_path), PRESET, lambda path: cpwindow.read_levels(path, SUPPLY))
 
 
 # SLOW TRANSIENT LEVELS
@@ -232,10 +336,9 @@ def test_garbled_level_records_fail():
 
 def test_records_give_the_window_of_the_sweeps(tmp_path):
     synthetic_bench(tmp_path, tap=1.8 - 0.003)
-    _, _, _, (low, high, low_found, high_found) = cpwindow.pump_window(
+    _, _, _, (low, high) = cpwindow.pump_window(
         str(tmp_path), PRESET, reader=lambda path: cpwindow.read_levels(path, 1.8))
     assert low == pytest.approx(0.455, abs=1e-6) and high == pytest.approx(1.155, abs=1e-6)
-    assert low_found and high_found
 
 
 def test_false_ladder_sample_fails_and_names_the_worst(tmp_path):

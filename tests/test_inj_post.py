@@ -78,10 +78,12 @@ def write_window(folder, low_edge=0.5, high_edge=1.3, preset=0.8, used=None):
 
 
 def write_point(folder, point, offsets, share, zero=0.0):
-    for number, offset in enumerate(offsets, 1):
-        time, a, pulse, base = ring_run([offset], share, zero=zero)
+    """One run for each offset, and the baseline. share is one value, or one for each offset."""
+    shares = np.broadcast_to(share, (len(offsets),))
+    for number, (offset, value) in enumerate(zip(offsets, shares), 1):
+        time, a, pulse, base = ring_run([offset], value, zero=zero)
         np.savetxt(folder / f"inj_{point}_{number}.txt", np.column_stack([time, a, time, pulse]))
-    time, a, pulse, base = ring_run([0.0], share, zero=zero)
+    time, a, pulse, base = ring_run([0.0], shares[0], zero=zero)
     np.savetxt(folder / f"inj_{point}_0.txt", np.column_stack([time, base, time, 0 * pulse]))
 
 
@@ -108,6 +110,44 @@ def test_offsets_and_steps_have_their_signs():
     assert early[0] == pytest.approx(-50e-12, abs=2e-12)
     assert early[1] == pytest.approx(-25e-12, abs=1e-12)
     assert late[3] == pytest.approx(WIDTH, abs=10e-12)
+
+
+def fitted_shares(late, early):
+    """Late and early shares read from pulses at zero and either side, moved by their own shares.
+
+    A line through (0, 0), (d, late d) and (-d, -early d) has the slope (late + early) / 2 and
+    crosses zero at (early - late) d / 3 over that slope, so the shares are read from there.
+    """
+    zero = (early - late) / 3 / ((late + early) / 2)
+    return late / (1 - zero), early / (1 + zero)
+
+
+@pytest.mark.parametrize("late, early", [(0.43, 0.61), (0.61, 0.43)])
+def test_point_share_is_the_smaller_of_late_and_early(late, early):
+    distance = 50e-12
+    results = [(0.0, 0.0, PERIOD, WIDTH), (distance, late * distance, PERIOD, WIDTH),
+               (-distance, -early * distance, PERIOD, WIDTH)]
+    figures = inj_post.share(results)
+    late_share, early_share = fitted_shares(late, early)
+    assert figures["beta_{}_late"] == pytest.approx(late_share, rel=1e-9)
+    assert figures["beta_{}_early"] == pytest.approx(early_share, rel=1e-9)
+    assert figures["beta_{}"] == pytest.approx(min(late_share, early_share), rel=1e-9)
+    # their mean would pass 0.5, and the smaller does not
+    assert (late_share + early_share) / 2 > 0.5 > figures["beta_{}"]
+
+
+@pytest.mark.parametrize("late, early", [(0.4, 0.7), (0.7, 0.4)])
+def test_report_takes_the_smaller_share_from_the_runs(tmp_path, late, early):
+    write_window(tmp_path)
+    for point in inj_post.POINTS:
+        write_point(tmp_path, point, [0.0, 0.05 * PERIOD, -0.05 * PERIOD], [0.5 * (late + early), late, early])
+    figures = inj_post.report(str(tmp_path), VDD)
+    late_share, early_share = fitted_shares(late, early)
+    for point in inj_post.POINTS:
+        assert figures[f"beta_{point}_late"] == pytest.approx(late_share, abs=0.01)
+        assert figures[f"beta_{point}_early"] == pytest.approx(early_share, abs=0.01)
+        assert figures[f"beta_{point}"] == min(figures[f"beta_{point}_late"], figures[f"beta_{point}_early"])
+    assert figures["beta_min"] == pytest.approx(min(late_share, early_share), abs=0.01)
 
 
 def test_unstable_point_fails():

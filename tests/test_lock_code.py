@@ -182,25 +182,196 @@ def test_recentred_code_fails_when_no_code_reaches():
 
 # REFERENCE PHASE STEP
 
-def test_step_moves_follow_the_feedback_after_the_step():
-    start = 100e-9
-    before = start - lock.TREF * np.arange(8, 0, -1) + 20e-12
-    response = np.array([0.0, 0.5, 0.8, 1.0])
-    after = start + lock.TREF * np.arange(4) + 20e-12 + response * 100e-12
-    moved = lock.step_moves([], np.concatenate([before, after]), start, 100e-12, 4)
-    assert moved == pytest.approx(response, abs=1e-9)
-    assert lock.step_moves([], np.concatenate([before, after]), start, -100e-12, 4) == pytest.approx(-response)
+def _drifting_feedback(count=60, drift=3e-12):
+    """Feedback edges of a loop still drifting, as a twin would show them."""
+    k = np.arange(count)
+    return 2e-9 + lock.TREF * k + drift * k + 40e-12 * np.exp(-k / 10)
 
 
-def test_step_moves_need_a_steady_loop_and_enough_edges():
-    start = 100e-9
-    before = start - lock.TREF * np.arange(8, 0, -1)
-    after = start + lock.TREF * np.arange(4)
+def test_drifting_run_without_a_step_reads_zero():
+    twin = _drifting_feedback()
+    moved = lock.step_moves(twin.copy(), twin, twin[10], 100e-12, 32)
+    assert moved == pytest.approx(np.zeros(32), abs=1e-12)
+
+
+def test_step_moves_are_the_difference_from_the_twin():
+    twin = _drifting_feedback()
+    response = 1 - np.exp(-np.arange(40) / 5.0)
+    feedback = twin.copy()
+    feedback[10:50] += 100e-12 * response
+    moved = lock.step_moves(feedback, twin, twin[10], 100e-12, 32)
+    assert moved == pytest.approx(response[:32], abs=1e-9)
+    assert lock.step_moves(feedback, twin, twin[10], -100e-12, 32) == pytest.approx(-response[:32], abs=1e-9)
+
+
+def test_step_moves_need_enough_edges_and_a_step():
+    twin = _drifting_feedback(count=30)
     with pytest.raises(lock.BenchError):
-        lock.step_moves([], np.concatenate([before[2:], after]), start, 100e-12, 4)
-    shaken = before + np.array([0, 300e-12, 0, 0, 0, 0, 0, 0])
+        lock.step_moves(twin, twin, twin[10], 100e-12, 32)
     with pytest.raises(lock.BenchError):
-        lock.step_moves([], np.concatenate([shaken, after]), start, 100e-12, 4)
+        lock.step_moves(twin, twin, twin[0], 0.0, 8)
+    with pytest.raises(lock.BenchError):
+        lock.step_moves(np.delete(twin, 12), twin, twin[10], 100e-12, 8)
+
+
+def test_wander_is_the_peak_to_peak_offset_in_the_window():
+    reference = lock.TREF * np.arange(40)
+    feedback = reference + 2e-12 * np.sin(np.arange(40)) - 30e-12
+    feedback[35] += 20e-12  # outside the window
+    assert lock.wander(reference, feedback, reference[5], reference[30]) == pytest.approx(
+        np.ptp(2e-12 * np.sin(np.arange(5, 30))), rel=1e-6)
+    with pytest.raises(lock.BenchError):
+        lock.wander(reference, feedback, 1.0, 2.0)
+
+
+# START FROM THE TOP
+
+def test_start_level_moves_vctrl_toward_the_target():
+    # the ring slows as vctrl rises
+    assert lock.start_level(990e6, 0.826, -2e9) == pytest.approx(0.821)
+    assert lock.start_level(1010e6, 0.826, -2e9) == pytest.approx(0.831)
+    assert lock.start_level(990e6, 0.826, 2e9) == pytest.approx(0.831)
+    with pytest.raises(lock.BenchError):
+        lock.start_level(990e6, 0.826, 0.0)
+
+
+def test_fixture_part_compares_at_the_same_vctrl():
+    # the fixture runs 1 GHz at 0.826 V and -2 GHz/V, so 1004 MHz at 0.824 V
+    assert lock.fixture_part(1004e6, 0.824, 0.826, 1e9, -2e9) == pytest.approx(0.0)
+    assert lock.fixture_part(993.96e6, 0.824, 0.826, 1e9, -2e9) == pytest.approx(-0.01)
+    assert lock.fixture_part(1014.04e6, 0.824, 0.826, 1e9, -2e9) == pytest.approx(0.01)
+
+
+def test_with_level_changes_one_node():
+    snapshot = ".ic v(xpll.vctrl)=0.826\n.ic v(xpll.vctrl2)=0.5\n.ic v(fb)=1.8\n"
+    assert lock.with_level(snapshot, "xpll.vctrl", 0.823) == ".ic v(xpll.vctrl)=0.823\n.ic v(xpll.vctrl2)=0.5\n.ic v(fb)=1.8\n"
+    with pytest.raises(lock.BenchError):
+        lock.with_level(snapshot, "xpll.vbp", 0.8)
+
+
+def test_next_edge_in_the_resumed_run():
+    assert lock.next_edge([10e-9, 18e-9], 8e-9, 24e-9) == pytest.approx(2e-9)
+    with pytest.raises(lock.BenchError):
+        lock.next_edge([], 8e-9, 24e-9)
+
+
+def _dn(rise, fall, start_high=False):
+    time = np.arange(0, 20e-9, 5e-12)
+    wave = np.where((time >= rise) & (time < fall), 1.8, 0.0)
+    if start_high:
+        wave[:10] = 1.8
+    return time, wave
+
+
+def test_first_pulse_start_and_width():
+    time, wave = _dn(2e-9, 3.2e-9)
+    assert lock.first_pulse(time, wave, 0.9) == pytest.approx((2e-9, 1.2e-9), abs=10e-12)
+    time, wave = _dn(2e-9, 12e-9)
+    assert lock.first_pulse(time, wave, 0.9) == pytest.approx((2e-9, 10e-9), abs=10e-12)
+
+
+def _first_cycle(step, drift, rise=2e-9, fall=3.05e-9, pulse_on="dn", ripple=0.0):
+    """vctrl with a ramp of `step` inside the pulse, `drift` a second outside it and the pulse's
+    margins, and a ripple at the reference frequency."""
+    time = np.arange(0, 30e-9, 5e-12)
+    before, after = rise - lock.PULSE_MARGIN, fall + lock.PULSE_MARGIN
+    inside = np.clip((time - before) / (after - before), 0, 1)
+    outside_time = time - np.clip(time - before, 0, after - before)
+    vctrl = 0.823 + ripple * np.sin(2 * np.pi * time / lock.TREF) + step * inside + drift * outside_time
+    edge = 5e-12
+    high = np.interp(time, [rise - edge, rise + edge, fall - edge, fall + edge], [0, 1.8, 1.8, 0])
+    low = np.zeros_like(time)
+    up, dn = (high, low) if pulse_on == "up" else (low, high)
+    return time, vctrl, up, dn
+
+
+@pytest.mark.parametrize("step, drift", [(0.37e-3, 20.0), (-0.37e-3, -20.0), (0.37e-3, -5.0)])
+def test_first_cycle_move_leaves_out_the_pulse(step, drift):
+    time, vctrl, up, dn = _first_cycle(step, drift)
+    start, end = lock.comparison_pulse(time, up, dn, 0.9)
+    assert (start, end) == pytest.approx((2e-9, 3.05e-9), abs=5e-12)
+    outside, during = lock.first_cycle_moves(time, vctrl, start, end)
+    assert during == pytest.approx(step, abs=1e-9)
+    assert outside == pytest.approx(drift * (lock.TREF - 1.05e-9 - 2 * lock.PULSE_MARGIN), abs=1e-9)
+
+
+def test_first_cycle_ends_are_read_at_the_same_point_of_the_ripple():
+    time, vctrl, up, dn = _first_cycle(0.37e-3, 20.0, ripple=0.3e-3)
+    outside, during = lock.first_cycle_moves(time, vctrl, *lock.comparison_pulse(time, up, dn, 0.9))
+    assert outside + during == pytest.approx(0.37e-3 + 20.0 * (lock.TREF - 1.05e-9 - 2 * lock.PULSE_MARGIN),
+                                             abs=1e-9)
+
+
+def test_first_cycle_move_takes_an_up_pulse_as_well():
+    time, vctrl, up, dn = _first_cycle(-0.2e-3, 10.0, rise=4e-9, fall=4.5e-9, pulse_on="up")
+    outside, during = lock.first_cycle_moves(time, vctrl, *lock.comparison_pulse(time, up, dn, 0.9))
+    assert during == pytest.approx(-0.2e-3, abs=1e-9)
+    assert outside == pytest.approx(10.0 * (lock.TREF - 0.5e-9 - 2 * lock.PULSE_MARGIN), abs=1e-9)
+
+
+def test_first_cycle_move_fails_without_a_pulse_or_a_whole_cycle():
+    time, vctrl, up, dn = _first_cycle(0.37e-3, 20.0)
+    with pytest.raises(lock.BenchError):
+        lock.comparison_pulse(time, up, np.zeros_like(time), 0.9)
+    with pytest.raises(lock.BenchError):
+        lock.first_cycle_moves(time, vctrl, 25e-9, 26e-9)
+    with pytest.raises(lock.BenchError):
+        lock.first_cycle_moves(time, vctrl, 3e-9, 2e-9)
+    with pytest.raises(lock.BenchError):
+        lock.first_cycle_moves(time, vctrl, 2e-9, 12e-9)
+
+
+def test_start_gate_passes_the_pulse_of_a_one_ns_phase_error():
+    time, vctrl, up, dn = _first_cycle(0.368e-3, 0.0, fall=3.41e-9)
+    outside, during = lock.first_cycle_moves(time, vctrl, *lock.comparison_pulse(time, up, dn, 0.9))
+    assert lock.start_failures(1.41e-9, outside, 0.5e-12) == []
+    assert lock.start_failures(1.41e-9, during, 0.5e-12) != []
+
+
+@pytest.mark.parametrize("rise, fall, high", [(2e-9, 3e-9, True), (30e-9, 31e-9, False), (2e-9, 40e-9, False)])
+def test_first_pulse_fails_high_at_start_missing_or_unended(rise, fall, high):
+    time, wave = _dn(rise, fall, high)
+    with pytest.raises(lock.BenchError):
+        lock.first_pulse(time, wave, 0.9)
+
+
+def test_drift_is_the_slope_a_cycle():
+    k = np.arange(8)
+    assert lock.drift(5e-12 + 1.5e-12 * k) == pytest.approx(1.5e-12)
+    assert lock.drift(5e-12 - 1.5e-12 * k + 0.1e-12 * (-1) ** k) == pytest.approx(-1.5e-12, abs=0.05e-12)
+    with pytest.raises(lock.BenchError):
+        lock.drift([1e-12, np.nan, 2e-12, 3e-12])
+    with pytest.raises(lock.BenchError):
+        lock.drift([1e-12, 2e-12])
+
+
+def test_start_failures_name_each_check():
+    assert lock.start_failures(1.2e-9, 0.15e-3, 0.5e-12) == []
+    assert lock.start_failures(1.2e-9, -0.15e-3, -0.5e-12) == []
+    [failure] = lock.start_failures(1.6e-9, 0.15e-3, 0.5e-12)
+    assert "first_dn_pulse_ps = 1600" in failure and "1500 ps" in failure
+    [failure] = lock.start_failures(1.2e-9, -0.25e-3, 0.5e-12)
+    assert "first_cycle_vctrl_mv = -0.25" in failure and "0.2 mV" in failure
+    [failure] = lock.start_failures(1.2e-9, 0.15e-3, -1.5e-12)
+    assert "acquired_drift_ps = -1.5" in failure and "1 ps" in failure
+    assert len(lock.start_failures(8.2e-9, 2.1e-3, 6e-12)) == 3
+
+
+@pytest.mark.parametrize("missing", range(3))
+def test_start_figure_not_taken_fails_by_name(missing):
+    figures = [1.2e-9, 0.15e-3, 0.5e-12]
+    figures[missing] = None
+    [failure] = lock.start_failures(*figures)
+    name = ["first_dn_pulse_ps", "first_cycle_vctrl_mv", "acquired_drift_ps"][missing]
+    assert failure.startswith(f"{name} was not taken")
+
+
+def test_limit_sentence_is_none_inside_and_names_the_figure_outside():
+    assert lock.over_limit("twin_on_wander_ps", 4.9e-12, 5e-12, 1e12, "ps") is None
+    assert lock.over_limit("twin_on_wander_ps", 5.1e-12, 5e-12, 1e12, "ps") == \
+        "twin_on_wander_ps = 5.1 is over its 5 ps limit"
+    assert lock.over_limit("top_fixture_pct", -0.02, 0.01, 100, "%") == "top_fixture_pct = -2 is over its 1 % limit"
+    assert "not taken" in lock.over_limit("twin_on_wander_ps", float("nan"), 5e-12, 1e12, "ps")
 
 
 def test_model_error_is_the_largest_difference_in_either_order():
@@ -210,3 +381,58 @@ def test_model_error_is_the_largest_difference_in_either_order():
         lock.model_error([0.0, 0.5], [0.0, 0.5, 1.0])
     with pytest.raises(lock.BenchError):
         lock.model_error([], [])
+
+
+def test_loop_deck_ties_vdd_without_ripple():
+    class Corner:
+        vdd = 1.8
+
+        def preamble(self, title):
+            return title + "\n"
+    edges = lock.resumed_edges(2)
+    assert "Vtie vdd vdd_dc 0" in lock.loop_deck(Corner(), 5, 100, edges, lock.run_end(edges), 1, "")
+    deck = lock.loop_deck(Corner(), 5, 100, edges, lock.run_end(edges), 1, "", ripple=True)
+    assert "Vtie" not in deck and "Vripple vdd vdd_dc sin(0 10m 20meg 0)" in deck
+
+
+def test_runs_with_the_pair_on_keep_device_bypass_off():
+    class Corner:
+        vdd = 1.8
+
+        def preamble(self, title):
+            return title + "\n"
+    edges = lock.resumed_edges(2)
+    assert ".options klu bypass=0" in lock.loop_deck(Corner(), 5, 100, edges, lock.run_end(edges), 1, "")
+    assert ".options klu bypass=1" in lock.loop_deck(Corner(), 5, 100, edges, lock.run_end(edges), 0, "")
+
+
+def _environment(monkeypatch, folder):
+    for name in ("header", "netlist"):
+        (folder / name).write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(folder / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
+def test_bench_keeps_its_gates_when_a_later_step_stops_it(monkeypatch, tmp_path, capsys):
+    _environment(monkeypatch, tmp_path)
+
+    def bench(corner, notes, failures):
+        print("first_cycle_vctrl_mv = 0.3000")
+        failures.append(lock.over_limit("first_cycle_vctrl_mv", 0.3e-3, lock.FIRST_MOVE, 1e3, "mV"))
+        notes.append("band 5")
+        raise lock.BenchError("no pulse could be placed against the ring")
+
+    monkeypatch.setattr(lock, "run_bench", bench)
+    with pytest.raises(lock.BenchError) as failure:
+        lock.main()
+    assert "first_cycle_vctrl_mv = 0.3 is over its 0.2 mV limit" in str(failure.value)
+    assert "the bench stopped: no pulse could be placed" in str(failure.value)
+    assert "first_cycle_vctrl_mv = 0.3000" in capsys.readouterr().out
+    assert (tmp_path / "lock_notes.txt").read_text() == "band 5\n"
+
+
+def test_bench_without_failures_passes(monkeypatch, tmp_path):
+    _environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(lock, "run_bench", lambda corner, notes, failures: None)
+    assert lock.main() == 0

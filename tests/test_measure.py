@@ -92,7 +92,67 @@ def test_lock_error_ignores_edges_after_stop():
     assert measure.lock_error(reference, feedback, output, 8, stop=20 * 8e-9) == pytest.approx(0, abs=1e-15)
 
 
+def _locked(offset=20e-12, drop=None):
+    reference = np.arange(20) * 8e-9
+    feedback = reference + offset
+    output = np.arange(20 * 8) * 1e-9 + 0.2e-9
+    if drop is not None:
+        output = np.delete(output, drop)
+    time = np.linspace(0, 160e-9, 1601)
+    current = np.where(time < 24e-9, 1e-3, 4e-3)
+    return time, np.full_like(time, 1.8), current, reference, feedback, output
+
+
+def test_power_comes_from_a_locked_window():
+    time, voltage, current, reference, feedback, output = _locked()
+    power = measure.locked_power(time, voltage, current, reference, feedback, output, 8, 50e-12)
+    assert power == pytest.approx(7.2e-3, rel=1e-6)  # the last 16 cycles start at 24 ns, where 4 mA starts
+    start, stop, worst = measure.lock_window(reference, feedback, output, 8)
+    assert (start, stop) == pytest.approx((24e-9, 152e-9))
+    assert worst == pytest.approx(20e-12)
+
+
+@pytest.mark.parametrize("offset, drop", [(60e-12, None), (-60e-12, None), (20e-12, 100)])
+def test_unlocked_window_gives_no_power(offset, drop):
+    time, voltage, current, reference, feedback, output = _locked(offset, drop)
+    with pytest.raises(measure.MeasureError):
+        measure.locked_power(time, voltage, current, reference, feedback, output, 8, 50e-12)
+
+
 # JITTER
+
+def test_tone_plus_drift_reads_the_tone():
+    k = np.arange(300)
+    twin = k * 1e-9 + 0.3e-12 * k  # still settling 0.3 ps a cycle
+    tone = 1e-12 * np.sin(2 * np.pi * k / 50)
+    rippled = twin + tone
+    assert measure.peak_to_peak(measure.tie(rippled[100:], 1e-9)) > 50e-12
+    difference = measure.edge_differences(rippled, twin, twin[100], stop=twin[-1] + 0.5e-9)
+    assert difference.size == 200
+    assert measure.peak_to_peak(difference) == pytest.approx(2e-12, rel=1e-3)
+
+
+def test_edge_differences_count_and_order():
+    twin = np.arange(50) * 8e-9
+    edges = twin + np.where(np.arange(50) >= 10, 100e-12, 0.0)
+    assert measure.edge_differences(edges, twin, twin[8], count=4) == pytest.approx([0, 0, 100e-12, 100e-12])
+    assert measure.edge_differences(edges[::-1], twin, twin[8], count=4) == pytest.approx([0, 0, 100e-12, 100e-12])
+
+
+def test_edge_differences_fail_on_a_missing_edge_or_short_window():
+    twin = np.arange(50) * 8e-9
+    with pytest.raises(measure.MeasureError):
+        measure.edge_differences(np.delete(twin, 20), twin, twin[10], count=20)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_differences(twin, twin, twin[40], count=20)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_differences(twin, twin, twin[10], stop=twin[20], count=5)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_differences(twin, twin, twin[10])
+    with pytest.raises(measure.MeasureError):
+        measure.edge_differences([], twin, twin[10], count=5)
+
+
 
 def test_tie_of_a_sine_modulated_clock():
     k = np.arange(400)

@@ -18,7 +18,7 @@ The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file
 ## Results
 
 <!-- results begin -->
-The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 88be44a, about 65 minutes on 8 cores. That run ended in SIGNOFF FAIL, because the model bench at ff passed its time limit, so bandwidth and lock_time have no ff value, which the next commit lists as pending. Their ff figures from a run of the model bench alone on the same tree are 3.43 MHz and 16.61 us, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
+The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 88be44a, about 65 minutes on 8 cores, before the pump 2, divider and bench changes that followed it. The figures of those changes from development runs of single benches are in `signoff/pending` and `doc/failures.md` until a CI run of them restates this table. At 88be44a the run ended in SIGNOFF FAIL, because the model bench at ff passed its time limit, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -94,11 +94,11 @@ The table below is written by `scripts/results_table.py` from the table of the r
 
 ### Lock run
 
-The lock bench (`benches/lock.py`) follows the sequencer's order on transistors. It reads the preset level from the pump, picks the band nearest 1 GHz at that level and the vctrl for 1 GHz from short runs of the ring as loaded in the top, and fits the real-number model from its own block runs at the corner. The whole `lobrin_pll` then runs from a 1 ns phase error with injection off for 0.9 us. The pulses of its last eight cycles, which run while the pair is off, show where the pulse sits against A's falling crossing, and the delay code moves it onto the zero-push point of the model's push curve. With that code, a second run turns injection on for 0.5 us, and its last 16 reference cycles give lock_error_ps, quiet_jitter_pp_ps and power_mw.
+The lock bench (`benches/lock.py`) follows the sequencer's order on transistors. It reads the preset level from the pump, picks the band nearest 1 GHz at that level and the vctrl for 1 GHz from short runs of the ring as loaded in the top, and fits the real-number model from its own block runs at the corner. The start vctrl is then read from the whole `lobrin_pll`: two short runs with the reference on the feedback's own period, and a correction by the frequency error over the ring's gain. The loop starts with the PFD cleared and a 1 ns phase error, injection off, and acquires for 0.8 us, then in 0.1 us steps up to 1.4 us until the offset drifts by less than 5 ps over 34 cycles. The pulses of its last eight cycles, which run while the pair is off, show where the pulse sits against A's falling crossing, and the delay code moves it onto the zero-push point of the model's push curve. A second run turns injection on for 0.5 us, and its last 16 reference cycles give lock_error_ps and quiet_jitter_pp_ps, and power_mw when that window is locked.
 
-Each run ends three quarters of a reference period after an edge and prints every node of the top at its last point. The next runs start from those voltages as initial conditions, so the ripple run (20 mV pp at 20 MHz on vdd for 400 ns) starts in lock with injection on, and the two 100 ps reference phase steps start in lock with injection off and on. model_error_pct is the largest difference between the feedback's move after the step on transistors and in the model (from its own lock with the control logic at N = 8), in % of the step, over 32 reference cycles.
+Each run ends three quarters of a reference period after an edge and prints every node of the top at its last point, so later runs start from there. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step. From the locked end the ripple run (20 mV pp at 20 MHz on vdd for 300 ns, at 200 steps a cycle), the step with injection on and the twin of both run side by side. Every figure taken from them is a difference from the twin: ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges over the last 200 ns, and model_error_pct the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles.
 
-The bench stops with an error when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, or when vdd_inj is more than 0.3 V below vdd there. Runs use KLU and 50 steps a cycle, and only the vectors that the bench reads are saved, with every node of the top at the last point only.
+The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse is longer than 1.5 ns, when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when a twin wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple pair 200. Runs with the pair on leave device bypass off, because it moved the injected ring's mean period by about 0.5 %.
 
 ![Lock transient at tt from the sign-off run of this tree before its pending list was set, schematic: acquisition with injection off, then injection on from 0.9 us](doc/plots/lock_transient.png)
 
@@ -110,15 +110,16 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | about 60 (1.4 us of loop in two runs, the ripple run and the two step runs from lock two at a time, and the model's block fits beside the first run), 50 of wall time at tt in the sign-off run of this tree with every other bench beside it |
-| model | 7.6 to 8.6 (block fits, transfer function, phase step and lock from power-up in Icarus) |
-| ring | 4.4 to 7.5 |
-| vmon | 0.6 to 1.0 |
-| dly | 6.2 to 9.3 |
-| inj | 5.5 to 8.3 |
+| lock | about 104 at tt in a development run (blocks 5.3, start 2.9, acquisition 16.7, injection on 11.3, step with injection off and its twin 11.1, ripple and its twin 37.5, step with injection on and its twin 11.4, model fit 7.9), 55 of wall time alone with three runs at once; the acquisition may now run up to 0.6 us longer, and runs with the pair on leave device bypass off |
+| model | 6.8 to 11.3 (block fits, transfer function, phase step and lock from power-up in Icarus) |
+| ring | 10 to 11 |
+| inj | 7.9 to 11.1 |
+| dly | about 10 |
+| cp | 3.0 to 3.9 |
+| pumps | 3.2 to 3.3 |
+| kick | 3.2 to 5.0 |
+| vmon | 0.75 to 1.4 |
 | det | about 2, and the 8 mismatch samples of the offset row |
-| cp | 1.8 to 3.6 |
-| kick | 2.4 to 3.4 |
 | logic | about 3 CPU minutes in all, two minutes of wall time on three workers, no corners |
 | rail, refbuf, pfd, bias, div, d2c | under 1 each |
 

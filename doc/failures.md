@@ -14,9 +14,26 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **vbp parted from vctrl by 19 mV.** The cascode gate diodes of both pumps return their current to vbp, and the larger pump 2 reference raised that current to about 7 uA. Fix: the gate current is a sixteenth of each reference, leaving 8 to 10 mV at the three corners.
 - **Loop settled slowly.** With the kick fix in, the tt lock run started 1.05 ns late, overshot to +0.4 ns and came down at about 0.3 ps a nanosecond, with 146 ps left at the end of a 1 us window. With injection on, the ring's phase follows the pulses and the offset decays only as pump 1 walks vctrl. Fix: the lock bench follows the sequencer. It acquires with injection off, places the pulse on the zero-push point from the last pulses of that run, and only then turns injection on (see the next notes).
 - **Pump offset of -37 to -47 ps.** cp_offset read -45.8, -37.1 and -47.2 ps at tt, ss and ff after pump 2 went to 8 units. Three causes, found with ammeters on the pump 1 switches. Pump 2 shared its unit gate lines with pump 1, and its sink switch, at the source of its legs, swings by about 0.33 V each pulse, which pulled the shared gate from 0.92 to 0.83 V and pump 1's sink current from 9 to 2 uA within the pulse. Pump 1's source was switched at the source of its mirror device, so every pulse first had to build that device's channel, and it delivered 1.06 fC of about 1.58. At ss the 0.15 um preset PMOS leaked 6 nA into vctrl. Fix: pump 2 has its own gate switches, pump 1's source is steered at its drain like the sink, with each dump gate one inverter after its own switch gate, and the preset PMOS is 0.3 um long. The mirrors went to 1 um length, which also brought pump 2's mismatch from 13 to under 5 %, and the gate branches into vbp were lengthened so they carry less than before. cp_offset is now -9.2, +9.2 and -9.0 ps and cp_mismatch 3.9, 4.9 and 4.3 % at tt, ss and ff. The margins are thin: the offset moves by up to 6 ps with the time step, and about 4 ps for each 0.1 um of the y1 follower. Attempts that failed: the source dump gated from son2 (+65 ps), a narrower y1 follower (-77 to -136 ps), a shorter pump 1 reference cascode (pump 1 mismatch 40 %) and a 4.4 % trim of the source mirror (pump 1 mismatch 6.8 % at ss).
-- **Window sweeps find no upper edge with the new pump (open).** With the pump mirrors at 1 um length both pumps hold 90 % of their current up to the top of the window sweep, 0.1 V under the supply. The ring, monitor and injection benches, whose posts look for the window's upper edge inside the sweep, stop with no value, so every ring row, the monitor rows and inj_share are unmeasured in the sign-off run of this tree. Next: take the sweep's top as the upper edge where the pumps still hold there, which narrows the window and so is the safe side for cover and overlap.
-- **Damping fell with the new pump (open).** The kick bench, started with the pumps running, read 1.08, 1.28 and 1.05 at tt, ss and ff on the previous pump, and 0.72, 0.89 and 0.62 after the mirrors went to 1 um and pump 2 got its own gate lines. The model bench still gives 1.11 dB of peaking at tt.
-- **Lock regressed on the new circuits (open).** In the sign-off run of this tree, with the new pump and delay line, the lock bench read 306.6, 133.6 and 145.5 ps at tt, ss and ff. The acquisition with injection off had not settled after 0.9 us (still moving 6 ps a cycle at tt, 227 ps off at ff), so the pulse was placed from moving positions, and once the pair was on the ring followed the pulse and left the offset for pump 1 to walk out. A development run of the same bench on the previous circuits read 26.9 ps at tt (0.6 us acquisition) and 11.0 ps at ff (with a second placement in lock). Next: a longer or faster acquisition, or placing the pulse from the settled offset the acquisition is heading to.
+- **Window sweeps found no upper edge with the new pump.** With the pump mirrors at 1 um length both pumps hold 90 % of their current up to about 0.08 V under the supply, so the sweeps, which stopped at 1.2 V in the cp bench and 0.1 V under the supply elsewhere, ended inside the window. The cp post took the sweep's end as the edge and met cp_mismatch over a window cut at 1.2 V, and the ring, monitor and injection posts stopped with no value. Fix: every window sweep starts at the supply, where a source pump gives nothing, and one window function (`hold_window`) serves the cp, ring, vmon, inj and model benches and fails when a side has no edge. band_cover and band_overlap are measured again and met at every corner. The honest window reaches 1.72 V at tt, past the point where the ring stops near 1.1 V, so the monitor trips (0.548 and 1.092 V at tt) sit at 5.9 and 49.7 % of it and cp_mismatch reads 9.42 % at the window top, where the sources carry about 5 % of their current (open, see the pending list). Bounding the window by the ring's running range as well is the next step.
+- **Damping fell with the new pump.** The kick bench, started with the pumps running, read 1.08, 1.28 and 1.05 at tt, ss and ff on the previous pump, and 0.72, 0.89 and 0.62 after the mirrors went to 1 um and pump 2 got its own gate lines. Cause: pump 2 was switched at the sources of its devices, so each pulse first rebuilt the mirror's channel and pm2 jumped by 61 mV, and the charge per unit of error was 59 % of the DC current. Fix: pump 2 steered at its drains (next note). The kick bench now reads 1.11, 1.16 and 1.33.
+- **Pump 2 leaked into rep.** With its switches at the sources, pump 2 pulled 9.0 to 9.5 fC a cycle out of rep at zero phase error, which moved the ring by about -7.6 MHz against the fixture, and its gate line gn2_a dropped by 136 mV during a pulse. Fix: switches between the mirror outputs and p2, dump switches into y2, held at the rep level by a follower, and mirror and sink units that conduct all the time. The pumps bench, driven by the real PFD, reads 0.14 to 0.48 fC at zero error and gate lines moving under 7.5 mV. Steps on the way:
+  - A full-current reference and dump legs at twice the pump current drew 0.298 mW at tt and 0.461 at ff. The reference and the dump legs now run at an eighth of the pump current, with the output mirror eight times the diode.
+  - With dump legs at an eighth and no capacitor, y2 followed every one-sided pulse and the charge slope fell to 0.74 of the DC current. A 0.5 pF capacitor holds y2.
+  - At the diode's current density the follower held y2 45 mV above rep, because its drain sits higher. The follower is sized for y2 at rep.
+  - vbn moves by about 25 mV during a pulse, as it should, and the one-unit gate line followed it by 11 to 13 mV. Each pump 2 gate line has 0.1 pF.
+  - An eight-finger sink unit against one-finger reference units gave -8.5 % mismatch at ss and +4.2 % at ff, because the kit model's current per finger changes with the finger count. The base group is eight separate units.
+  - The pulse generator's filter resistor overflowed the kit model in the pumps bench's operating points, so the pulse generator is left out of that bench. It loads vbn through 260 kOhm and vbp with two small gates.
+  - At 20 ps steps the charge slopes moved by up to 4 % against a 5 ps run, so the pumps bench runs at 10 ps.
+- **cp bench at 15 to 28 CPU minutes.** With its six DC sweeps starting at the supply, nearly every point was solved cold. Fix: the sweeps are slow transients of 20 mV levels, as in the vmon bench, which give the same window at tt to within 1 mV and take the bench to 3.0 to 3.9 CPU minutes a corner.
+- **Ring and delay benches at ss lose their operating points (open).** With the new pump 2, the ring bench's runs at -40 C at the ss corner, taken with preset held and every pump unit off, fail gmin and source stepping on the clock buffers' AC-coupled gates (xclk.g1, xdivb.g2) and fall into a transient operating point that did not end in 30 minutes, and the dly bench at ss stops on a time step too small in the pulse generator at the start of one run. tt and ff run through. The failure follows small changes of the pump: with the one-unit group's eighth of the reference as one L = 0.6 um unit the ring bench at ss ran through, as eight units in series or as one unit at eight times the length it did not, and node sets on the buffer gates or the series nodes, `rshunt` and a larger `gmin` did not help. So band_cover, band_overlap and the ring rows have no ss value in this tree, and the dly rows, met at ss before, have none either.
+- **Static offset from the feedback edge.** With the pumps driven by the real PFD, pump 1 read -27.8, -24.6 and -13.3 ps at tt, ss and ff against -43 ps in the tt loop. The divider's output stage (0.84/1.68 um into the PFD, the logic and the route) gave fb a slower edge than ref_pfd, so at zero error the PFD held up 416 ps against dn 385 ps, and the PFD's charge curve had a kink near balance, which also took pump 1's up slope to 0.85 to 0.89 of its DC current. Fix: the divider's output stage at the reference buffer's PFD stage sizes (2/4 um). The pumps bench then read -8.4 ps and a slope error of 7.8 % at tt, and the cp bench -10.3 ps at tt, so the y1 follower went 0.1 um wider, which gives -6.9, +5.3 and +3.1 ps at tt, ss and ff. The old pump 2 added about -5 ps. The rest of the gap to the loop's -43 ps was not traced.
+- **Lock regressed on the new circuits .** In the sign-off run of this tree, with the new pump and delay line, the lock bench read 306.6, 133.6 and 145.5 ps at tt, ss and ff. The acquisition with injection off had not settled after 0.9 us (still moving 6 ps a cycle at tt, 227 ps off at ff), so the pulse was placed from moving positions, and once the pair was on the ring followed the pulse and left the offset for pump 1 to walk out. A development run of the same bench on the previous circuits read 26.9 ps at tt (0.6 us acquisition) and 11.0 ps at ff (with a second placement in lock). The review of the corner loop traced most of it to the bench: the start was a phase step plus a frequency step (next note), and the step and ripple figures counted settling as error.
+- **Start of the lock run was a frequency step.** fb was high at the operating point, so the PFD's fb latch started set and dn rose at once and stayed for 8.2 ns, and the start vctrl came from a ring fixture without pumps, 3.0 mV above what the top needs at tt. Fix: both PFD latches start cleared, and the start vctrl is read from the top by two short runs with the reference on the feedback's period and a correction by the frequency error over the ring's gain. The first dn pulse is now 1.41 ns for a 1.05 ns error, and the top runs 0.046 % from the fixture. The first bench code for that correction took the ring's gain as positive, and it is -2.2 GHz/V.
+- **First-cycle gate that could not pass.** The gate on vctrl's move in the first reference cycle counted the first comparison's own pulse, and pump 1 moves vctrl by about 0.35 mV per ns of error, so the 1 ns start error alone gave 0.37 mV against 0.2. Fix: the gate covers the first cycle outside that pulse (-0.10 mV at tt), and the move during the pulse is printed beside it.
+- **Acquisition tail slower than its window.** At tt the offset overshot to +181 ps at about 0.25 us, still drifted 5.75 ps a cycle at 0.6 us and 0.91 at 0.8 us, and crept on toward about +2 ps near 1.07 us. A 1 ps a cycle drift leaves about 34 ps over a twin's window against the 5 ps wander limit. Fix: the acquisition goes on in 0.1 us runs from its snapshot until the drift is under 5 ps over 34 cycles, up to 1.4 us.
+- **A new delay code kicks the ring with injection off.** The delay line and the pulse generator load vbn and vbp, so the pulse's timing against the ring moves the ring. From one snapshot, with code 189 the offset went from -25 to +26 ps within 12 cycles, and with the acquisition's code 81 it moved smoothly from -25 to +2 ps. The injection-off step keeps the acquisition's code (open as a design matter).
+- **Injection-on runs depended on the simulator.** From one locked snapshot a 20 ps run and a 5 ps run parted by up to 149 ps in ten cycles. Most of it was ngspice's device bypass, which moved the injected ring's mean period by up to 0.5 % (997.5 ps at 5 ps, 1000 ps at 20 ps). With bypass off every step gives about 1003 ps, and 2.5, 10 and 20 ps part from 5 ps by 0.8, 3.7 and 18.8 ps. Fix: every run with the pair on leaves bypass off. The inject and injection-on step runs stay at 20 ps, because 5 ps takes three times the CPU and puts CI past its time, so their figures carry up to about 19 ps of that error over ten cycles (open). A ripple run split into a 20 ps part and a 5 ps part from a snapshot was tried, and parted from an unbroken run by up to 4.9 ps while the ring slipped against the pulse, so it is one run at 5 ps.
+- **The ring is not held by injection (open).** In the tt development run on the new pump 2 the acquisition settled (34.6 ps, 0.91 ps a cycle), the pulse was placed at code 189, and with the pair on the offset walked from -25 to -330 ps over 0.5 us while vctrl climbed from 827.0 to 832.0 mV. lock_error read 328.5 ps, and the ripple run and its twin slipped a ring cycle. From the locked snapshot with bypass off the injected ring's mean period is about 1003 ps. The cause is not found. The next checks are the pulse placement against the push curve in the top, which the model's fit gives, and the injection's lock range against the ring's detuning.
 - **Operating point of the loop at ss and ff.** From ngspice's zero start the lock bench's loop deck needed true gmin stepping at ss and ff, and the point it found had every gate of the logic blocks near mid-rail, 0.1 A from the supply and vdd_inj near 0.04 V. Attempts: initial conditions on vdd_inj, vbp, the replica output and all six ring outputs gave dynamic gmin stepping at ss but forced vbp at the start, and ff still needed true gmin stepping. Node sets on vdd_inj and the bias alone, `rshunt`, source stepping, and initial conditions on every net between the blocks did not converge at ff. With `bypass` off the gmin steps reach the physical point at ff. Fix: a first 40 ps run without `bypass` finds the point, is checked for a charged vdd_inj and a reset PFD, and gives every node of the top as a `.nodeset` to the loop runs, whose own operating point then converges with no stepping at every corner. The loop runs still fail on true gmin or source stepping.
 - **vbp parted from vctrl by 12.4 mV at ff.** With the loop's operating point found at ff, the start check read 12.4 mV against 10 mV. The pump 2 cascode gate current gave 9.7 mV of it. A buffer twice the replica took the part to 4.4 mV but raised the bias power to 1.21 mW at tt, against 1.1. Cutting both gate currents to a sixty-fourth moved the pump offset at tt from -13 to -55 ps. Fix: the pump 2 gate current alone is a sixty-fourth of its reference, with the diode at four times its length so the cascode gate keeps its height, which leaves 3.4 mV at ss and 4.4 mV at ff in the loop deck.
 - **Window sweeps landed on false DC points.** Since the pump start-up devices went in, the DC sweeps that find the tuning window in the ring, vmon and cp benches read pump currents of 0.4 to 13 mA at single points, where a few uA flow, and at ss they stopped on an overflow in the kit's resistor model. Cause: with `ngbehavior=hsa` every sweep point is solved from a cold start, and with preset low the idle ladder carries no current, so the kit's poly resistor model let its nodes converge far outside the rails (a tap at -4.8 V drove 12.6 mA out of vctrl through the off preset switch). Fix: the six ladder nodes get a node set at the supply, where they sit with preset low. The ring and vmon benches now step vctrl through slow transient levels, about a tenth of the DC sweep's time, fail any level that has not settled, and check that the idle ladder stays at the supply.
@@ -94,4 +111,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Calibration failed at two of eight crossings at N = 6.** In the logic bench's sweep of the detector crossing over one ring period, sweep_2 and sweep_3 ended in cal_fail, because codes 8 to 247 covered about 1.1 ns of delay in the typical set, less than the 1.333 ns period at 750 MHz. Fix: the longer delay line (see delay and pulse generator) and a typical set fitted from it, with which every sweep case calibrates.
 - **Model bench at ff stops at its time limit in whole sign-off runs (open).** In the sign-off run before commit 88be44a the ngspice push run at ff never finished, and in the CI run at 88be44a the Icarus phase step run at N = 6 never finished, so bandwidth and lock_time have no ff value there. Run again by themselves, the same push deck took 55 s and the same step run 1.4 s, and the whole bench at ff took about 9 minutes. The cause is not found yet.
 - **Code-end cases set up for the old delay line.** code_end_reject and code_end_track checked that a period spans 200 to 240 codes, which held at 3.75 ps a code. With 5.57 ps a code a period is about 163 codes, and placing the crossing by a detector offset alone put the pulse near the injection's unstable point. Fix: the cases derive a delay scale from the parameter set that puts the detector's crossing at code 3.5, check it with a second scan, and ramp the drift at about the tracking rate. The checks on the logic are unchanged.
+- **Model window from false DC points.** The model bench's pump sweeps left the idle preset ladder free, and at single points it settled at 2.9 to 3.1 V or -4.5 V, drove current into pump 1's output and made pump 1 look switched off below 0.65 V and above 1.45 V. The model's window at tt was then 0.695 to 1.404 V, which left the model's ring flat below the pump window while vlow trips at 0.545 V. Fix: the ladder starts at the supply, a point where its tap leaves the supply fails, and the window comes from the shared window function (0.487 to 1.709 V at tt).
+- **Injection share averaged its sides.** inj_share was the mean of the shares of a late and an early offset, so a weak side could hide behind a strong one. Fix: the smaller of the two at each point.
+- **make check stopped at the sign-off.** With `signoff` and `test` as prerequisites, make stopped at a SIGNOFF FAIL and the tests never ran. Fix: the recipe runs both and combines their exit codes.
 - **Tracking slower than the drift case (open).** The drift case scales the whole delay by 0.75 over 80 us. With the delay line's own reference its fixed part is 2.26 ns, so the case asks for about 530 ps of correction, and tracking at its architectural rate of one code per 1.07 us reached code 128 where 158 was needed, leaving 156 ps of pulse error. The case stays failing.
