@@ -306,6 +306,11 @@ def loop_deck(corner, band, code, edges, stop, inject, start, ripple=False, snap
             + control)
 
 
+# The kit's poly resistor model lets the idle preset ladder converge far outside the rails, where its
+# model overflows, so every cold start has the ladder at the supply, where it sits with preset low.
+LADDER_NODESET = ".nodeset" + "".join(f" v(xpll.xcp.{node})={{vdd}}" for node in ("l1", "l2", "tap", "l4", "l5", "lb")) + "\n"
+
+
 def cold_start(vctrl):
     """PFD reset, ring started and vctrl at its preset. The bias and the filtered rail are left to the
     operating point, so that the start check reads them as solved.
@@ -316,7 +321,8 @@ def cold_start(vctrl):
     return (f".ic v(xpll.vctrl)={vctrl} v(xpll.o1p)={{vdd}} v(xpll.o1n)={{vdd-0.6}}"
             " v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={vdd} v(xpll.dnb)={vdd}"
             " v(xpll.xpfd.a1)=0 v(xpll.xpfd.l1)={vdd} v(xpll.xpfd.l2)=0"
-            " v(xpll.xpfd.m1)=0 v(xpll.xpfd.m2)={vdd}\n")
+            " v(xpll.xpfd.m1)=0 v(xpll.xpfd.m2)={vdd}\n"
+            + LADDER_NODESET)
 
 
 def operating_guess(corner, band, vctrl, code):

@@ -16,7 +16,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Pump offset of -37 to -47 ps.** cp_offset read -45.8, -37.1 and -47.2 ps at tt, ss and ff after pump 2 went to 8 units. Three causes, found with ammeters on the pump 1 switches. Pump 2 shared its unit gate lines with pump 1, and its sink switch, at the source of its legs, swings by about 0.33 V each pulse, which pulled the shared gate from 0.92 to 0.83 V and pump 1's sink current from 9 to 2 uA within the pulse. Pump 1's source was switched at the source of its mirror device, so every pulse first had to build that device's channel, and it delivered 1.06 fC of about 1.58. At ss the 0.15 um preset PMOS leaked 6 nA into vctrl. Fix: pump 2 has its own gate switches, pump 1's source is steered at its drain like the sink, with each dump gate one inverter after its own switch gate, and the preset PMOS is 0.3 um long. The mirrors went to 1 um length, which also brought pump 2's mismatch from 13 to under 5 %, and the gate branches into vbp were lengthened so they carry less than before. cp_offset is now -9.2, +9.2 and -9.0 ps and cp_mismatch 3.9, 4.9 and 4.3 % at tt, ss and ff. The margins are thin: the offset moves by up to 6 ps with the time step, and about 4 ps for each 0.1 um of the y1 follower. Attempts that failed: the source dump gated from son2 (+65 ps), a narrower y1 follower (-77 to -136 ps), a shorter pump 1 reference cascode (pump 1 mismatch 40 %) and a 4.4 % trim of the source mirror (pump 1 mismatch 6.8 % at ss).
 - **Window sweeps found no upper edge with the new pump.** With the pump mirrors at 1 um length both pumps hold 90 % of their current up to about 0.08 V under the supply, so the sweeps, which stopped at 1.2 V in the cp bench and 0.1 V under the supply elsewhere, ended inside the window. The cp post took the sweep's end as the edge and met cp_mismatch over a window cut at 1.2 V, and the ring, monitor and injection posts stopped with no value. Fix: every window sweep starts at the supply, where a source pump gives nothing, and one window function (`hold_window`) serves the cp, ring, vmon, inj and model benches and fails when a side has no edge. band_cover and band_overlap are measured again and met at every corner. The honest window reaches 1.72 V at tt, past the point where the ring stops near 1.1 V, so the monitor trips (0.548 and 1.092 V at tt) sit at 5.9 and 49.7 % of it and cp_mismatch reads 9.42 % at the window top, where the sources carry about 5 % of their current (open, see the pending list). Bounding the window by the ring's running range as well is the next step.
 - **Damping fell with the new pump.** The kick bench, started with the pumps running, read 1.08, 1.28 and 1.05 at tt, ss and ff on the previous pump, and 0.72, 0.89 and 0.62 after the mirrors went to 1 um and pump 2 got its own gate lines. Cause: pump 2 was switched at the sources of its devices, so each pulse first rebuilt the mirror's channel and pm2 jumped by 61 mV, and the charge per unit of error was 59 % of the DC current. Fix: pump 2 steered at its drains (next note). The kick bench now reads 1.11, 1.16 and 1.33.
-- **Pump 2 leaked into rep.** With its switches at the sources, pump 2 pulled 9.0 to 9.5 fC a cycle out of rep at zero phase error, which moved the ring by about -7.6 MHz against the fixture, and its gate line gn2_a dropped by 136 mV during a pulse. Fix: switches between the mirror outputs and p2, dump switches into y2, held at the rep level by a follower, and mirror and sink units that conduct all the time. The pumps bench, driven by the real PFD, reads 0.14 to 0.48 fC at zero error and gate lines moving under 7.5 mV. Steps on the way:
+- **Pump 2 leaked into rep.** With its switches at the sources, pump 2 pulled 9.0 to 9.5 fC a cycle out of rep at zero phase error, which moved the ring by about -7.6 MHz against the fixture, and its gate line gn2_a dropped by 136 mV during a pulse. Fix: switches between the mirror outputs and p2, dump switches into y2, held at the rep level by a follower, and mirror and sink units that conduct all the time. The pumps bench, driven by the real PFD, reads 0.31, 0.34 and 0.08 fC at zero error at tt, ss and ff, and gate lines moving by at most 8.6 mV. Steps on the way:
   - A full-current reference and dump legs at twice the pump current drew 0.298 mW at tt and 0.461 at ff. The reference and the dump legs now run at an eighth of the pump current, with the output mirror eight times the diode.
   - With dump legs at an eighth and no capacitor, y2 followed every one-sided pulse and the charge slope fell to 0.74 of the DC current. A 0.5 pF capacitor holds y2.
   - At the diode's current density the follower held y2 45 mV above rep, because its drain sits higher. The follower is sized for y2 at rep.
