@@ -82,6 +82,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+* A failed operating point falls back to a transient, which the default runs for 10 us with the ring
+* oscillating. A short one is enough to settle the bias, and it fails fast where it cannot.
+optran 1 1 1 20p 20n 0
 
 * PRESET LEVEL
 * vctrl is left to the pump's preset switch, with C1 and the bias on it as in the top.

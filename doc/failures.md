@@ -25,10 +25,11 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
   - The pulse generator's filter resistor overflowed the kit model in the pumps bench's operating points, so the pulse generator is left out of that bench. It loads vbn through 260 kOhm and vbp with two small gates.
   - At 20 ps steps the charge slopes moved by up to 4 % against a 5 ps run, so the pumps bench runs at 10 ps.
 - **cp bench at 15 to 28 CPU minutes.** With its six DC sweeps starting at the supply, nearly every point was solved cold. Fix: the sweeps are slow transients of 20 mV levels, as in the vmon bench, which give the same window at tt to within 1 mV and take the bench to 3.0 to 3.9 CPU minutes a corner.
-- **Ring and delay benches at ss lose their operating points (open).** With the new pump 2, the ring bench's runs at -40 C at the ss corner, taken with preset held and every pump unit off, fail gmin and source stepping on the clock buffers' AC-coupled gates (xclk.g1, xdivb.g2) and fall into a transient operating point that did not end in 30 minutes, and the dly bench at ss stops on a time step too small in the pulse generator at the start of one run. tt and ff run through. The failure follows small changes of the pump: with the one-unit group's eighth of the reference as one L = 0.6 um unit the ring bench at ss ran through, as eight units in series or as one unit at eight times the length it did not, and node sets on the buffer gates or the series nodes, `rshunt` and a larger `gmin` did not help. So band_cover, band_overlap and the ring rows have no ss value in this tree, and the dly rows, met at ss before, have none either.
+- **Ring and delay benches at ss lose their operating points.** With the new pump 2, the ring bench's runs at -40 C at the ss corner, taken with preset held and every pump unit off, fail gmin and source stepping on the clock buffers' AC-coupled gates (xclk.g1, xdivb.g2) and fall into ngspice's transient operating point, which by default runs 10 us with the ring oscillating and did not end in 30 minutes. The failure followed small changes of the pump: with the one-unit group's eighth of the reference as one L = 0.6 um unit the bench ran through, as eight units in series or one unit at eight times the length it did not, and node sets on the buffer gates or the series nodes, `rshunt` and a larger `gmin` did not help. Fix: the ring bench limits the transient operating point to 20 ns, which settles the bias and ends at once, and band_cover, band_overlap and the ring rows are measured at ss again. At -40 C band 5 then reads 0 MHz at the preset between bands 4 and 6, so ring_band_order reads 0 at ss (open). The dly bench at ss still stops on a time step too small in the pulse generator at the start of one run (open), so the dly rows, met at ss before, have no ss value.
 - **Static offset from the feedback edge.** With the pumps driven by the real PFD, pump 1 read -27.8, -24.6 and -13.3 ps at tt, ss and ff against -43 ps in the tt loop. The divider's output stage (0.84/1.68 um into the PFD, the logic and the route) gave fb a slower edge than ref_pfd, so at zero error the PFD held up 416 ps against dn 385 ps, and the PFD's charge curve had a kink near balance, which also took pump 1's up slope to 0.85 to 0.89 of its DC current. Fix: the divider's output stage at the reference buffer's PFD stage sizes (2/4 um). The pumps bench then read -8.4 ps and a slope error of 7.8 % at tt, and the cp bench -10.3 ps at tt, so the y1 follower went 0.1 um wider, which gives -6.9, +5.3 and +3.1 ps at tt, ss and ff. The old pump 2 added about -5 ps. The rest of the gap to the loop's -43 ps was not traced.
 - **Lock regressed on the new circuits .** In the sign-off run of this tree, with the new pump and delay line, the lock bench read 306.6, 133.6 and 145.5 ps at tt, ss and ff. The acquisition with injection off had not settled after 0.9 us (still moving 6 ps a cycle at tt, 227 ps off at ff), so the pulse was placed from moving positions, and once the pair was on the ring followed the pulse and left the offset for pump 1 to walk out. A development run of the same bench on the previous circuits read 26.9 ps at tt (0.6 us acquisition) and 11.0 ps at ff (with a second placement in lock). The review of the corner loop traced most of it to the bench: the start was a phase step plus a frequency step (next note), and the step and ripple figures counted settling as error.
 - **Start of the lock run was a frequency step.** fb was high at the operating point, so the PFD's fb latch started set and dn rose at once and stayed for 8.2 ns, and the start vctrl came from a ring fixture without pumps, 3.0 mV above what the top needs at tt. Fix: both PFD latches start cleared, and the start vctrl is read from the top by two short runs with the reference on the feedback's period and a correction by the frequency error over the ring's gain. The first dn pulse is now 1.41 ns for a 1.05 ns error, and the top runs 0.046 % from the fixture. The first bench code for that correction took the ring's gain as positive, and it is -2.2 GHz/V.
+- **Lock bench's first run stopped on the preset ladder.** In the fresh-clone CI run at 78307b6 the 40 ps run that finds the loop's operating point at tt stopped on an overflow of the kit's poly resistor model in the idle preset ladder, the fault already met in the window sweeps. Fix: every cold start of the loop has the ladder nodes at the supply as a node set, as the block benches do.
 - **First-cycle gate that could not pass.** The gate on vctrl's move in the first reference cycle counted the first comparison's own pulse, and pump 1 moves vctrl by about 0.35 mV per ns of error, so the 1 ns start error alone gave 0.37 mV against 0.2. Fix: the gate covers the first cycle outside that pulse (-0.10 mV at tt), and the move during the pulse is printed beside it.
 - **Acquisition tail slower than its window.** At tt the offset overshot to +181 ps at about 0.25 us, still drifted 5.75 ps a cycle at 0.6 us and 0.91 at 0.8 us, and crept on toward about +2 ps near 1.07 us. A 1 ps a cycle drift leaves about 34 ps over a twin's window against the 5 ps wander limit. Fix: the acquisition goes on in 0.1 us runs from its snapshot until the drift is under 5 ps over 34 cycles, up to 1.4 us.
 - **A new delay code kicks the ring with injection off.** The delay line and the pulse generator load vbn and vbp, so the pulse's timing against the ring moves the ring. From one snapshot, with code 189 the offset went from -25 to +26 ps within 12 cycles, and with the acquisition's code 81 it moved smoothly from -25 to +2 ps. The injection-off step keeps the acquisition's code (open as a design matter).
