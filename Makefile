@@ -25,9 +25,11 @@ signoff:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The whole lock run, with the ripple and step runs and their twins that the CI run leaves out
+CORNER ?= tt
 lock:
-	signoff sim signoff/lobrin.toml lock --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/lobrin.sim.lock/spec/lock/tt doc/plots/lock_transient.png
+	LOBRIN_LOCK_FULL=1 signoff sim signoff/lobrin.toml lock --corner $(CORNER)
+	$(PYTHON) benches/plot_lock.py build/signoff/lobrin.sim.lock/spec/lock/$(CORNER) doc/plots/lock_transient.png
 
 tuning:
 	signoff sim signoff/lobrin.toml ring --corner tt

@@ -80,9 +80,10 @@ Cw_pulse pulse 0 8f $ wire, estimate
 Cw_pulseb pulseb 0 8f $ wire, estimate
 
 .ic v(o1p)={vdd - 0.2} v(o1n)={vdd - 0.6}
-* The pump's idle preset ladder floats, and without a shunt on every node the first Newton step
-* of an operating point can overflow a kit resistor model, which ngspice reports as an error.
-.options klu method=trap noinit rshunt=1e12
+* No rshunt. The pulse generator's bias filter reaches DC only through a kit poly resistor, whose
+* model turns negative at a few hundred volts across it, so a shunt lets an operating point settle
+* with the filter node near 5e8 V, and the run then stops at its first time step.
+.options klu method=trap noinit
 .save v(vctrl) v(vdd) v(o1p) v(o1n) v(ref) v(pulse) v(vdd_inj) i(vmd) i(vmp) i(vmpi)
 
 .control

@@ -23,8 +23,11 @@ ACQUIRE = 0.8e-6         # injection off, from the phase error, until the pulse 
 ACQUIRE_MORE = 0.1e-6    # added from the snapshot while the offset still drifts
 ACQUIRE_LIMIT = 1.4e-6
 INJECT = 0.5e-6          # injection on at the placed code, up to the lock window's end
+INJECT_LEAD = 32         # reference cycles with the pair on before the snapshot that the later runs start from
 RIPPLE = 300e-9          # 20 mV pp, 20 MHz on vdd, from the locked state
 RIPPLE_TAIL = 200e-9     # ripple jitter is taken over the end of the ripple
+RIPPLE_LEAD = 12         # reference cycles of the ripple's lead-in, at the settling step
+RIPPLE_HZ = 20e6
 RESUME = TREF / 4        # runs stop three quarters of a period after a reference edge, with the pulse over
 PHASE_STEP = 100e-12     # reference phase step against the model
 STEP_BEFORE = 2          # reference cycles before the step
@@ -38,6 +41,9 @@ STEP = "20p"             # 50 points a cycle at 1 GHz while settling
 JITTER_STEP = "5p"       # 200 points a cycle in the ripple run and its twin
 INJECT_STEP = "20p"      # pair on, up to 19 ps of offset error in ten cycles against 5 ps at a third of its CPU
 WORKERS = 3              # ngspice runs at once
+# The ripple and step runs with their twins take about 85 of the 145 CPU minutes a corner, more than
+# the CI run has, so they run only when this is set (make lock)
+FULL = os.environ.get("LOBRIN_LOCK_FULL") == "1"
 RING_RUN = 40e-9         # long enough for eight cycles of the slowest band at ss
 BIAS_PART = 10e-3        # vbp and vctrl may part by this much at the start
 RAIL_DROP = 0.3          # vdd_inj below vdd by more than this at the start means the rail is off
@@ -212,12 +218,14 @@ def injection_path(corner, band, vctrl):
     """Pulse centre after the reference at several delay codes, and the PFD input's delay."""
     probes = [0, 64, 128, 192, 255]
     lines = ["set num_threads=1"]
+    # The delay line's bias settles over about five reference cycles from its operating point, and
+    # the first pulse comes up to 130 ps early at the top codes, so the sixth is read.
     for k, code in enumerate(probes):
-        lines += [f"alterparam code={code}", "reset", "tran 4p 16n 0 4p",
-                  "meas tran t_ref when v(ref)={vdd/2} rise=1",
-                  "meas tran t_pfd when v(ref_pfd)={vdd/2} rise=1",
-                  "meas tran t_up when v(pulse)={vdd/2} rise=1",
-                  "meas tran t_down when v(pulse)={vdd/2} fall=1",
+        lines += [f"alterparam code={code}", "reset", "tran 4p 48n 0 4p",
+                  "meas tran t_ref when v(ref)={vdd/2} rise=6",
+                  "meas tran t_pfd when v(ref_pfd)={vdd/2} rise=6",
+                  "meas tran t_up when v(pulse)={vdd/2} rise=6",
+                  "meas tran t_down when v(pulse)={vdd/2} fall=6",
                   "let centre = (t_up + t_down)/2 - t_ref",
                   "let pfd = t_pfd - t_ref",
                   f'echo "centre_{k} = $&centre"', f'echo "pfd_{k} = $&pfd"']
@@ -271,14 +279,14 @@ def probe_list():
 
 
 def loop_deck(corner, band, code, edges, stop, inject, start, ripple=False, snapshot=(), name="loop",
-              guess_run=False, step=STEP):
+              guess_run=False, step=STEP, ripple_phase=0.0):
     """The transistor top with its controls as sources.
 
     A run that takes a snapshot writes every node in `snapshot` at its last point, so that a later
     run can start from there. `start` holds the initial conditions or node sets.
     """
-    supply = "Vdd vdd_dc 0 {vdd}\n" + ("Vripple vdd vdd_dc sin(0 10m 20meg 0)\n" if ripple
-                                       else "Vtie vdd vdd_dc 0\n")
+    supply = "Vdd vdd_dc 0 {vdd}\n" + (f"Vripple vdd vdd_dc sin(0 10m {RIPPLE_HZ:g} 0 0 {ripple_phase:.4f})\n"
+                                       if ripple else "Vtie vdd vdd_dc 0\n")
     controls = (codes("band", band, 3) + codes("dly", code, 8) + logic("inj_en", inject) + logic("div0", 0)
                 + logic("div1", 1) + logic("preset", 0) + logic("pd", 0))
     top = ("Xpll vdd 0 ref clk_out fb det vlow vhigh band0 band1 band2 dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 "
@@ -297,10 +305,10 @@ def loop_deck(corner, band, code, edges, stop, inject, start, ripple=False, snap
             lines += ["let last = length(time) - 1"]
             for k, node in enumerate(snapshot):
                 lines += [f"let s{k} = v({node})[last]", f'echo "snap {k} $&s{k}"']
-        # Device bypass is kept off with the pair on. It moves the ring's mean period under injection
-        # by about 0.5 % at tt, which changes the PFD offset by tens of ps in ten reference cycles.
-        bypass = 0 if inject else 1
-        control = (f".options klu bypass={bypass}\n" + "".join(f".save {line}\n" for line in saves)
+        # Device bypass stays off. With the pair on it moved the ring's mean period by about 0.5 % at
+        # tt, and in the delay line it let the ramp source's filtered gate settle about 20 mV off, which
+        # moved the pulse by hundreds of ps. It costs about a tenth more CPU.
+        control = (".options klu bypass=0\n" + "".join(f".save {line}\n" for line in saves)
                    + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     return (corner.preamble("Lobrin loop") + supply + reference_source(corner, edges) + controls + top + start
             + control)
@@ -673,6 +681,8 @@ def fit_model(corner):
     """The model's parameters from its own block runs at the corner, in a folder of its own, and
     their CPU seconds."""
     import model
+    # one run at a time, since the fit runs beside the start and the acquisition
+    model.WORKERS = 1
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
     own = Corner()
@@ -821,19 +831,53 @@ def run_bench(corner, notes, failures):
     # pump 1 takes microseconds to walk the offset that a move leaves at the PFD.
     # The step with the pair off keeps the acquisition's code. The delay line and pulse generator
     # load vbn and vbp at the pulse, so a new code kicks the ring even with the pair off.
-    inject_edges = resumed_edges(int(np.ceil(INJECT / TREF)))
+    # The ripple and step runs start from a snapshot INJECT_LEAD cycles after the pair is on, beside
+    # the rest of the injection run, whose end gives the lock window.
+    lead_edges = resumed_edges(INJECT_LEAD)
+    inject_edges = resumed_edges(int(np.ceil(INJECT / TREF)) - INJECT_LEAD)
     step_edges = resumed_edges(STEP_BEFORE + STEP_AFTER, STEP_BEFORE, PHASE_STEP)
     twin_edges = resumed_edges(STEP_BEFORE + STEP_AFTER)
-    runs = {
-        "inject": pool.submit(corner.run, "inject", loop_deck(corner, band, code, inject_edges, run_end(inject_edges),
-                                                              1, unlocked, snapshot=nodes, name="inject",
-                                                              step=INJECT_STEP)),
-        "step_off": pool.submit(corner.run, "step_off", loop_deck(corner, band, acquire_code, step_edges,
-                                                                  run_end(step_edges), 0, unlocked, name="step_off")),
-        "twin_off": pool.submit(corner.run, "twin_off", loop_deck(corner, band, acquire_code, twin_edges,
-                                                                  run_end(step_edges), 0, unlocked, name="twin_off")),
-    }
-    locked = read_snapshot(runs["inject"].result(), nodes)
+    runs = {"inject_lead": pool.submit(corner.run, "inject_lead",
+                                       loop_deck(corner, band, code, lead_edges, run_end(lead_edges), 1, unlocked,
+                                                 snapshot=nodes, name="inject_lead", step=INJECT_STEP))}
+    if FULL:
+        runs["step_off"] = pool.submit(corner.run, "step_off", loop_deck(corner, band, acquire_code, step_edges,
+                                                                         run_end(step_edges), 0, unlocked,
+                                                                         name="step_off"))
+        runs["twin_off"] = pool.submit(corner.run, "twin_off", loop_deck(corner, band, acquire_code, twin_edges,
+                                                                         run_end(step_edges), 0, unlocked,
+                                                                         name="twin_off"))
+    locked = read_snapshot(runs["inject_lead"].result(), nodes)
+    runs["inject"] = pool.submit(corner.run, "inject", loop_deck(corner, band, code, inject_edges,
+                                                                 run_end(inject_edges), 1, locked, name="inject",
+                                                                 step=INJECT_STEP))
+
+    # RIPPLE AND THE STEP WITH INJECTION ON, FROM LOCK
+    def ripple_run(name, ripple):
+        """The lead-in at the settling step, then the jitter window at the jitter step from its snapshot.
+        Both twins take the same two runs, so the restart cancels in their difference."""
+        lead_edges = resumed_edges(RIPPLE_LEAD)
+        lead = corner.run(f"{name}_lead", loop_deck(corner, band, code, lead_edges, run_end(lead_edges), 1, locked,
+                                                     ripple=ripple, snapshot=nodes, name=f"{name}_lead"))
+        phase = (360.0 * RIPPLE_HZ * run_end(lead_edges)) % 360.0
+        window_edges = resumed_edges(int(np.ceil(RIPPLE / TREF)) - RIPPLE_LEAD)
+        return corner.run(name, loop_deck(corner, band, code, window_edges, run_end(window_edges), 1,
+                                          read_snapshot(lead, nodes), ripple=ripple, name=name, step=JITTER_STEP,
+                                          ripple_phase=phase))
+
+    if FULL:
+        runs["ripple"] = pool.submit(ripple_run, "ripple", True)
+        runs["twin_ripple"] = pool.submit(ripple_run, "twin_ripple", False)
+        deck = {
+            "step_on": loop_deck(corner, band, code, step_edges, run_end(step_edges), 1, locked, name="step_on",
+                                 step=INJECT_STEP),
+            "twin_on": loop_deck(corner, band, code, twin_edges, run_end(step_edges), 1, locked, name="twin_on",
+                                 step=INJECT_STEP),
+        }
+        runs.update({name: pool.submit(corner.run, name, text) for name, text in deck.items()})
+
+    # LOCK WINDOW
+    runs["inject"].result()
     time, wave = measure.read_wrdata(corner.folder / "inject.dat", WAVES)
     take("pulse_error_ps", lambda: measure.wrap(ring_position(corner, time, wave, inject_edges) - zero, 1.0) * period)
     reference, feedback, output = edges_of(corner, time, wave)
@@ -845,21 +889,19 @@ def run_bench(corner, notes, failures):
                                                   LOCK_LIMIT), scale=1e3, digits=3)
     take("quiet_jitter_pp_ps", lambda: measure.peak_to_peak(measure.tie(quiet, TOUT)))
 
-    # RIPPLE AND THE STEP WITH INJECTION ON, FROM LOCK
-    ripple_edges = resumed_edges(int(np.ceil(RIPPLE / TREF)))
-    deck = {
-        "ripple": loop_deck(corner, band, code, ripple_edges, run_end(ripple_edges), 1, locked, ripple=True,
-                            name="ripple", step=JITTER_STEP),
-        "twin_ripple": loop_deck(corner, band, code, ripple_edges, run_end(ripple_edges), 1, locked,
-                                 name="twin_ripple", step=JITTER_STEP),
-        "step_on": loop_deck(corner, band, code, step_edges, run_end(step_edges), 1, locked, name="step_on",
-                             step=INJECT_STEP),
-        "twin_on": loop_deck(corner, band, code, twin_edges, run_end(step_edges), 1, locked, name="twin_on",
-                             step=INJECT_STEP),
-    }
-    runs.update({name: pool.submit(corner.run, name, text) for name, text in deck.items()})
     for run in runs.values():
         run.result()
+    if FULL:
+        ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire_code, start_vctrl, step_edges)
+    else:
+        notes.append("ripple and step runs left out: LOBRIN_LOCK_FULL is not 1")
+    cpu_figures(corner, more, model_cpu)
+    pool.shutdown()
+    fitter.shutdown()
+
+
+def ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire_code, start_vctrl, step_edges):
+    """Ripple jitter and the model's agreement, each a difference from its twin."""
     time, wave = measure.read_wrdata(corner.folder / "ripple.dat", WAVES)
     twin_time, twin_wave = measure.read_wrdata(corner.folder / "twin_ripple.dat", WAVES)
     end = min(time[-1], twin_time[-1])
@@ -894,23 +936,23 @@ def run_bench(corner, notes, failures):
     for name, value in wanders.items():
         gate(f"{name}_wander_ps", value, TWIN_WANDER, 1e12, "ps")
 
-    # CPU
+
+def cpu_figures(corner, more, model_cpu):
     stages = {
         "blocks": ["preset", "ring", "path", "inject_path"],
         "start": ["guess", "first", "align", "zero"],
         "acquire": ["acquire"] + [f"acquire_{k}" for k in range(1, more + 1)],
-        "inject": ["inject"],
+        "inject": ["inject_lead", "inject"],
         "step_off": ["step_off", "twin_off"],
-        "ripple": ["ripple", "twin_ripple"],
+        "ripple": ["ripple_lead", "ripple", "twin_ripple_lead", "twin_ripple"],
         "step_on": ["step_on", "twin_on"],
     }
     for stage, names in stages.items():
-        print(f"cpu_{stage}_min = {minutes(corner, names):.2f}")
+        if any(name in corner.cpu for name in names):
+            print(f"cpu_{stage}_min = {minutes(corner, names):.2f}")
     print(f"cpu_model_min = {model_cpu / 60:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
-    pool.shutdown()
-    fitter.shutdown()
 
 
 def main():

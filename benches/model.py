@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +39,7 @@ STEP_CYCLES = 64                 # reference cycles compared after that step
 LOCK_LIMIT = 60e-6               # model lock runs stop here without lock
 LOCK_RESET = 50e-9               # reset before power-up, from which lock time counts
 FREQUENCY_GRID = np.geomspace(1e4, 62.5e6, 4000)
+WORKERS = 3                      # ngspice runs at once
 
 
 # DECK PARTS
@@ -72,35 +74,49 @@ def run_deck(corner, name, title, body, control, saves, klu=True):
     return corner.run(name, deck)
 
 
-def number(text, name):
+def number(text, name, run):
     found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
     if not found:
-        raise BenchError(f"{name} was not printed")
-    value = float(found[-1])
+        raise BenchError(f"{run}: {name} was not printed, see {run}.log")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise BenchError(f"{run}: {name} reads {found[-1]}, see {run}.log") from None
     if not math.isfinite(value):
-        raise BenchError(f"{name} is not finite")
+        raise BenchError(f"{run}: {name} is not finite")
     return value
 
 
-def columns(corner, name, names):
+def columns(corner, run, file_name, names, stop):
+    """Columns of a transient's wrdata file, which must reach the transient's stop time."""
     try:
-        return measure.read_wrdata(corner.folder / name, names)
+        time_s, wave = measure.read_wrdata(corner.folder / file_name, names)
     except measure.MeasureError as failure:
-        raise BenchError(str(failure)) from failure
+        raise BenchError(f"{run}: {failure}") from failure
+    # one picosecond covers the rounding of the stop time in the deck
+    if time_s[-1] < stop - 1e-12:
+        raise BenchError(f"{run}: {file_name} ends at {time_s[-1] * 1e9:.3f} ns, before the stop at {stop * 1e9:.3f} ns")
+    return time_s, wave
 
 
-def sweep_columns(path, names):
-    """A wrdata file of a DC sweep, in either direction, as the swept value and named columns."""
+def sweep_columns(path, names, run, start, stop, step):
+    """A wrdata file of a DC sweep from start toward stop, as the swept value and named columns.
+
+    The sweep must begin at start and end within one step of stop.
+    """
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as failure:
-        raise BenchError(f"cannot read {path}: {failure}") from failure
+        raise BenchError(f"{run}: cannot read {path}: {failure}") from failure
     if data.shape[0] < 3 or data.shape[1] != 2 * len(names) or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: expected {2 * len(names)} finite columns, found shape {data.shape}")
+        raise BenchError(f"{run}: {path.name}: expected {2 * len(names)} finite columns, found shape {data.shape}")
     swept = data[:, 0]
-    step = np.diff(swept)
-    if not (np.all(step > 0) or np.all(step < 0)):
-        raise BenchError(f"{path}: the swept value is not monotonic")
+    moves = np.diff(swept)
+    if not (np.all(moves > 0) or np.all(moves < 0)):
+        raise BenchError(f"{run}: {path.name}: the swept value is not monotonic")
+    if abs(swept[0] - start) > step / 2 or abs(swept[-1] - stop) > step * 1.001:
+        raise BenchError(f"{run}: {path.name} sweeps {swept[0]:.4f} to {swept[-1]:.4f} V, "
+                         f"not {start:.4f} to {stop:.4f} V")
     return swept, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
@@ -116,7 +132,7 @@ def filter_capacitance(corner):
     body = "Vdd vdd 0 {vdd}\nXlf vdd vctrl lobrin_lf\nIsink vctrl 0 10u\n.ic v(vctrl)=0.9\n"
     control = ("tran 1n 100n 0 1n uic\nmeas tran va find v(vctrl) at=10n\nmeas tran vb find v(vctrl) at=90n\n"
                "let cap = 10u*80n/(va - vb)\necho \"c1 = $&cap\"")
-    return number(run_deck(corner, "filter", "loop filter capacitance", body, control, "v(vctrl)"), "c1")
+    return number(run_deck(corner, "filter", "loop filter capacitance", body, control, "v(vctrl)"), "c1", "filter")
 
 
 def fit_filter(c1):
@@ -137,8 +153,8 @@ def preset_run(corner):
     control = ("op\nlet level = v(vctrl)\necho \"preset_level = $&level\"\n"
                "tran 5n 2.5u 0 5n\nwrdata preset.dat v(vctrl)")
     text = run_deck(corner, "preset", "preset settling", body, control, "v(vctrl)")
-    time_s, wave = columns(corner, "preset.dat", ["vctrl"])
-    return number(text, "preset_level"), time_s, wave["vctrl"]
+    time_s, wave = columns(corner, "preset", "preset.dat", ["vctrl"], 2.5e-6)
+    return number(text, "preset_level", "preset"), time_s, wave["vctrl"]
 
 
 def fit_preset(level, time_s, vctrl, vdd):
@@ -176,6 +192,7 @@ def pump_sweeps(corner):
     # Every sweep starts at the supply, where a source pump gives nothing, so the window's upper edge is in it.
     lowest, step = SWEEP
     sweep = f"dc Vc {corner.vdd:.4f} {lowest} -{step}"
+    highest = float(f"{corner.vdd:.4f}")
     body = ("Vdd vdd 0 {vdd}\nVring vdd vddr 0\n" + controls + "Vc vc 0 0.8\n"
             + "Xbias vdd 0 vc vbn vbp rep pd lobrin_bias\n"
             + "Xring vddr 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring\n")
@@ -212,12 +229,12 @@ def pump_sweeps(corner):
         lines += drive(up, dn) + [sweep, f"wrdata pump_mid_{state}.dat {saves}", "destroy all"]
     run_deck(corner, "pumps", "pump currents", body, "\n".join(lines), saves, klu=False)
 
-    swept, tail = sweep_columns(corner.folder / "tail.dat", ["ring"])
+    swept, tail = sweep_columns(corner.folder / "tail.dat", ["ring"], "tail", highest, lowest, step)
     sweeps = {}
     for key in [f"{band}_{ratio}" for band, ratio in GROUPS] + ["mid"]:
         for state in STATES:
             path = corner.folder / f"pump_{key}_{state}.dat"
-            vctrl, wave = sweep_columns(path, ["p1", "p2", "tap"])
+            vctrl, wave = sweep_columns(path, ["p1", "p2", "tap"], "pumps", highest, lowest, step)
             if not np.allclose(vctrl, swept):
                 raise BenchError("the tail and pump sweeps differ in vctrl")
             try:
@@ -295,8 +312,11 @@ def monitor_trips(corner):
             + ".options rshunt=1e12\n")
     run_deck(corner, "vmon", "monitor trip points", body,
              "dc Vc 0.35 1.45 0.01\nwrdata vmon.dat v(vlow) v(vhigh)", "v(vlow) v(vhigh)", klu=False)
-    vctrl, wave = sweep_columns(corner.folder / "vmon.dat", ["low", "high"])
-    return trip_points(vctrl, wave["low"], wave["high"], corner.vdd / 2)
+    vctrl, wave = sweep_columns(corner.folder / "vmon.dat", ["low", "high"], "vmon", 0.35, 1.45, 0.01)
+    try:
+        return trip_points(vctrl, wave["low"], wave["high"], corner.vdd / 2)
+    except BenchError as failure:
+        raise BenchError(f"vmon: {failure}") from failure
 
 
 def trip_points(vctrl, low, high, level):
@@ -402,7 +422,7 @@ def ring_run(corner, levels):
     run_deck(corner, "ring", "ring frequency against vctrl", body, "\n".join(lines), "v(o1p) v(o1n)")
     table = {}
     for band in range(8):
-        time_s, wave = columns(corner, f"ring_{band}.dat", ["a"])
+        time_s, wave = columns(corner, "ring", f"ring_{band}.dat", ["a"], len(levels) * RING_LEVEL)
         for k, level in enumerate(levels):
             table[(band, level)] = level_frequency(time_s, wave["a"], k * RING_LEVEL + RING_SETTLE,
                                                    (k + 1) * RING_LEVEL - 0.1e-9)
@@ -507,11 +527,15 @@ def path_run(corner, band, ratio, vctrl, name):
     body = supply_and_controls(band, ratio) + f"Vctrl vctrl 0 {vctrl:.5f}\n" + RING + top_loads(PAIR_OFF) + RING_START
     control = transient(40e-9) + f"\nlet a = v(o1p) - v(o1n)\nwrdata {name}.dat a v(fb) v(clk_out)"
     run_deck(corner, name, "output and feedback paths", body, control, "v(o1p) v(o1n) v(fb) v(clk_out)")
-    time_s, wave = columns(corner, f"{name}.dat", ["a", "fb", "clk"])
+    time_s, wave = columns(corner, name, f"{name}.dat", ["a", "fb", "clk"], 40e-9)
     falls = measure.crossings(time_s, wave["a"], 0.0, "fall")
     feedback = measure.crossings(time_s, wave["fb"], corner.vdd / 2, "rise")
     output = measure.crossings(time_s, wave["clk"], corner.vdd / 2, "rise")
-    return falls[falls > 10e-9], feedback[feedback > 15e-9], output[output > 10e-9]
+    falls, feedback, output = falls[falls > 10e-9], feedback[feedback > 15e-9], output[output > 10e-9]
+    if falls.size < 4 or feedback.size == 0 or output.size == 0:
+        raise BenchError(f"{name}: {falls.size} A falls, {feedback.size} fb rises and {output.size} clk_out rises, "
+                         "at least 4, 1 and 1 needed")
+    return falls, feedback, output
 
 
 def folded_delay(falls, edges):
@@ -577,7 +601,7 @@ def kick_run(corner, band, level):
     run_deck(corner, "kick", "proportional kick", body, "\n".join(control), "v(o1p) v(o1n) i(vq1) v(vctrl) v(vbp)")
     runs = []
     for name in names:
-        time_s, wave = columns(corner, name, ["a", "i", "vctrl", "vbp"])
+        time_s, wave = columns(corner, "kick", name, ["a", "i", "vctrl", "vbp"], KICK_STOP)
         runs.append((time_s, wave, measure.crossings(time_s, wave["a"], 0.0, "fall")))
     return runs
 
@@ -653,7 +677,7 @@ def push_run(corner, band, vctrl, period):
             + RING_START + ".nodeset v(xpgen.vbf)=0.7\n")
     control = transient(stop) + "\nlet a = v(o1p) - v(o1n)\nwrdata push.dat a v(pulse)"
     run_deck(corner, "push", "injection push curve", body, control, "v(o1p) v(o1n) v(pulse)")
-    time_s, wave = columns(corner, "push.dat", ["a", "pulse"])
+    time_s, wave = columns(corner, "push", "push.dat", ["a", "pulse"], stop)
     return time_s, wave["a"], wave["pulse"]
 
 
@@ -761,8 +785,11 @@ def delay_run(corner, band, vctrl, name, codes_run=DELAY_CODES):
             + "Cw_pulse pulse 0 8f $ wire, estimate\nCw_pulseb pulseb 0 8f $ wire, estimate\n")
     control = f"tran 10p {stop * 1e9:.3f}n 0 10p\nwrdata {name}.dat v(ref) v(pulse)"
     run_deck(corner, name, "pulse delay against code", body, control, "v(ref) v(pulse)")
-    time_s, wave = columns(corner, f"{name}.dat", ["ref", "pulse"])
-    return pulse_delays(time_s, wave["ref"], wave["pulse"], corner.vdd / 2, codes_run)
+    time_s, wave = columns(corner, name, f"{name}.dat", ["ref", "pulse"], stop)
+    try:
+        return pulse_delays(time_s, wave["ref"], wave["pulse"], corner.vdd / 2, codes_run)
+    except BenchError as failure:
+        raise BenchError(f"{name}: {failure}") from failure
 
 
 def pulse_delays(time_s, reference, pulse, level, codes_run):
@@ -828,7 +855,7 @@ def pfd_run(corner):
                "let delay = t_pfd - t_ref\nlet width = min(up_w, dn_w)\n"
                "echo \"pfd_delay = $&delay\"\necho \"pfd_width = $&width\"")
     text = run_deck(corner, "pfd", "PFD reset pulse", body, control, "v(ref) v(ref_pfd) v(up) v(dn)")
-    return number(text, "pfd_delay"), number(text, "pfd_width")
+    return number(text, "pfd_delay", "pfd"), number(text, "pfd_width", "pfd")
 
 
 # LOOP TRANSFER FUNCTION
@@ -995,7 +1022,8 @@ module step_bench;
         inj_en = inject;
         #(SETTLE - 2000.0);
         extra = STEP_PS;
-        #1000000 $finish;
+        #1000000 $display("end %0.6f", $realtime);
+        $finish;
     end
 endmodule
 """
@@ -1036,22 +1064,33 @@ module lock_bench;
         if (div !== reg_wdata[1:0]) $fatal(1, "div reads %b after the write", div);
         @(posedge locked);
         $display("locked %0.6f band %0d code %0d", $realtime - RESET, band, dly);
+        $display("end %0.6f", $realtime);
         $finish;
     end
 
     initial begin
         #LIMIT;
         $display("timeout band %0d code %0d vctrl %0.4f", band, dly, plant.vctrl);
+        $display("end %0.6f", $realtime);
         $finish;
     end
 endmodule
 """
 
 
+def check_end(text, run):
+    """A model run must print its end line, which every bench prints just before its $finish.
+
+    A run whose events ran out, or that a $finish in other code stopped, lacks it.
+    """
+    if not re.search(r"^end \d+(\.\d+)?$", text, re.M):
+        raise BenchError(f"{run}: the model run stopped before its end line, see {run.replace(' ', '_')}.log")
+
+
 def icarus(folder, name, sources, runs, bench, replacements):
     """Compile bench with the sources and run it once for each entry of runs (plusargs).
 
-    A model assertion, an unknown or a crash fails the run.
+    A model assertion, an unknown, a crash or a missing end line fails the run.
     """
     folder = Path(folder).resolve()
     for key, value in replacements.items():
@@ -1072,22 +1111,27 @@ def icarus(folder, name, sources, runs, bench, replacements):
         (folder / f"{name}_{key}.log").write_text(text)
         if result.returncode != 0 or re.search(r"^(ERROR|FATAL)", text, re.M):
             raise BenchError(f"{name} {key}: the model run failed, see {name}_{key}.log")
+        check_end(text, f"{name} {key}")
         output[key] = text
     return output
 
 
-def printed_edges(text, step):
+def printed_edges(text, step, run="the step run"):
     """Reference and feedback rising edges that the step bench prints, and the first reference
     edge moved by the step, in seconds."""
-    reference = np.array([float(v) for v in re.findall(r"^ref (\S+)", text, re.M)]) * 1e-12
-    feedback = np.array([float(v) for v in re.findall(r"^fb (\S+)", text, re.M)]) * 1e-12
+    try:
+        reference = np.array([float(v) for v in re.findall(r"^ref (\S+)", text, re.M)]) * 1e-12
+        feedback = np.array([float(v) for v in re.findall(r"^fb (\S+)", text, re.M)]) * 1e-12
+    except ValueError as failure:
+        raise BenchError(f"{run}: an edge line is garbled, {failure}") from failure
     if reference.size < 10 or feedback.size < 10:
-        raise BenchError("the step run printed too few edges")
+        raise BenchError(f"{run}: {reference.size} reference and {feedback.size} feedback edges printed, "
+                         "10 of each needed")
     if step == 0:
         return reference, feedback, None
     late = np.nonzero(np.diff(reference) > TREF + step / 2)[0]
     if late.size != 1:
-        raise BenchError(f"{late.size} reference periods carry the step, one expected")
+        raise BenchError(f"{run}: {late.size} reference periods carry the step, one expected")
     return reference, feedback, float(reference[late[0] + 1])
 
 
@@ -1115,7 +1159,7 @@ def model_step(folder, parameter_file, params, ratio, band=None, code=128, injec
                   {"run": [f"+n={ratio}", f"+band={band}", f"+code={code}", f"+inject={int(inject)}"]},
                   STEP_BENCH, {"PARAMETERS": Path(parameter_file).name, "SETTLE": f"{settle * 1e12:.1f}",
                                "STEP_PS": f"{step * 1e12:.3f}"})
-    return printed_edges(runs["run"], step)
+    return printed_edges(runs["run"], step, name)
 
 
 def lock_times(folder, parameter_file, ratios=RATIOS):
@@ -1125,87 +1169,140 @@ def lock_times(folder, parameter_file, ratios=RATIOS):
     runs = icarus(folder, "lock", [MODEL, CONTROL], {ratio: [f"+n={ratio}"] for ratio in ratios}, LOCK_BENCH,
                   {"PARAMETERS": parameter_file.name, "LIMIT": f"{LOCK_LIMIT * 1e12:.0f}",
                    "RESET": f"{LOCK_RESET * 1e12:.1f}"})
-    times = {}
-    for ratio in ratios:
-        found = re.findall(r"^locked (\S+) band (\d+) code (\d+)", runs[ratio], re.M)
-        if not found:
-            raise BenchError(f"the model did not lock at N = {ratio} within {LOCK_LIMIT * 1e6:g} us")
-        times[ratio] = (float(found[0][0]) * 1e-12, int(found[0][1]), int(found[0][2]))
-    return times
+    return {ratio: lock_result(runs[ratio], f"lock {ratio}") for ratio in ratios}
+
+
+def lock_result(text, run):
+    """Lock time (s), band and code that a lock run prints, or the state it stopped in at its limit."""
+    found = re.findall(r"^locked (\d+(?:\.\d+)?) band (\d+) code (\d+)$", text, re.M)
+    if len(found) == 1:
+        return float(found[0][0]) * 1e-12, int(found[0][1]), int(found[0][2])
+    stopped = re.search(r"^timeout (.*)$", text, re.M)
+    if stopped:
+        raise BenchError(f"{run}: the model did not lock within {LOCK_LIMIT * 1e6:g} us, {stopped.group(1)}")
+    raise BenchError(f"{run}: {len(found)} lock lines and no time-out line printed, see {run.replace(' ', '_')}.log")
 
 
 # MAIN
 
+def settled(future, started):
+    """Result of future, or at once the failure of whichever started run fails first."""
+    pending = {future, *started}
+    while not future.done():
+        done, pending = wait(pending, return_when=FIRST_COMPLETED)
+        for run in done:
+            if run.exception() is not None:
+                raise run.exception()
+    return future.result()
+
+
 def fit_corner(corner):
-    """Every block's parameters from the transistor runs at the corner, and a few cross-checks."""
-    params = {"vdd": corner.vdd}
-    checks = {}
+    """Every block's parameters from the transistor runs at the corner, and a few cross-checks.
 
-    params.update(fit_filter(filter_capacitance(corner)))
-    params.update(fit_preset(*preset_run(corner), corner.vdd))
+    The block runs go side by side, WORKERS at a time, each as soon as the figures it needs are
+    fitted. The fits themselves are taken in the main thread in a fixed order.
+    """
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    started = []
 
-    # WINDOW, MONITOR, TAIL AND PUMPS
-    table = pump_table(pump_sweeps(corner))
-    low, high = tuning_window(table, params["preset_v"])
-    params["window_low_v"], params["window_high_v"] = low, high
-    trips = monitor_trips(corner)
-    params.update(monitor_shares(trips, low, high))
-    # the loop works between the monitor's trips, and the fits are taken a little beyond them
-    top = min(high, trips[1] + 0.05)
-    reference = table["7_7"]
-    inside = (reference["vctrl"] >= low) & (reference["vctrl"] <= top)
-    params.update(fit_tail(reference["vctrl"][inside], reference["tail"][inside], corner.vdd))
-    params["ring_v0"] = params["preset_v"]
-    params.update(fit_pumps(table, low, top, params["ring_v0"]))
-    checks["trips"] = trips
+    def start(function, *args):
+        started.append(pool.submit(function, *args))
+        return started[-1]
 
-    # RING AND PATHS
-    params.update(fit_ring(ring_run(corner, list(np.linspace(low, top, 4))), params["preset_v"]))
-    band_fast, vctrl_fast = search_band(params, 1e9)
-    band_slow, vctrl_slow = search_band(params, 750e6)
-    fast = path_run(corner, band_fast, 8, vctrl_fast, "path_1000")
-    slow = path_run(corner, band_slow, 6, vctrl_slow, "path_750")
-    params["fb_path_cycles"], params["fb_path_s"] = fit_path(folded_delay(fast[0], fast[1]),
-                                                             folded_delay(slow[0], slow[1]))
-    params["clk_path_cycles"], params["clk_path_s"] = fit_path(folded_delay(fast[0], fast[2]),
-                                                               folded_delay(slow[0], slow[2]))
+    def result(future):
+        return settled(future, started)
 
-    # KICK
-    # in the band nearest 1 GHz at the preset level, as the kick bench takes it
-    kick_band = min(range(8), key=lambda b: abs(ring_frequency(params, b, params["preset_v"]) - 1e9))
-    still, *kicked = kick_run(corner, kick_band, params["preset_v"])
     try:
-        short, long = (kick_figures(still, run, pulse=KICK_PULSE, settled=KICK_SETTLED) for run in kicked)
-    except measure.MeasureError as failure:
-        raise BenchError(f"kick: {failure}") from failure
-    before = (still[0] > KICK_PULSE - 2e-9) & (still[0] < KICK_PULSE)
-    kick_vctrl = float(np.mean(still[1]["vctrl"][before]))
-    tau = kick_settling(still, kicked[0], short["kick_ps"] * 1e-12, short["freq_step_mhz"] * 1e6)
-    found, fixed = fit_kick(short, long, params, kick_band, kick_vctrl, tau)
-    params.update(found)
-    checks["kick_zeta"] = short["zeta"]
-    checks["kick_fixed_ps"] = fixed
-    checks["kick_ps"] = (short["kick_ps"], long["kick_ps"])
-    checks["kick_width_ps"] = (short["pulse_ps"], long["pulse_ps"])
+        params = {"vdd": corner.vdd}
+        checks = {}
 
-    # INJECTION
-    period = 1 / float(ring_frequency(params, band_fast, vctrl_fast))
-    points, share = push_points(*push_run(corner, band_fast, vctrl_fast, period), corner.vdd / 2)
-    params.update(fit_push(points))
-    params["pulse_share"] = share
-    checks["push_points"] = points
+        # RUNS THAT NEED NO FITTED FIGURE
+        sweeps = start(pump_sweeps, corner)
+        monitor = start(monitor_trips, corner)
+        preset = start(preset_run, corner)
+        capacitance = start(filter_capacitance, corner)
+        pfd = start(pfd_run, corner)
 
-    # DELAY AND PFD
-    params["dly_vctrl_v"] = vctrl_fast
-    delay_points = []
-    for vctrl, name, probes in ((vctrl_fast, "delay_fast", DELAY_CODES),
-                                (min(vctrl_fast + 0.15, top), "delay_slow", (0, 255))):
-        frequency = float(ring_frequency(params, band_fast, vctrl))
-        found = delay_run(corner, band_fast, vctrl, name, probes)
-        delay_points += [(code, vctrl, centre, frequency) for code, centre in found.items()]
-    params.update(fit_delay(delay_points, params))
-    params["ref_pfd_delay_s"], params["pfd_reset_s"] = pfd_run(corner)
-    return params, checks
+        params.update(fit_filter(result(capacitance)))
+        params.update(fit_preset(*result(preset), corner.vdd))
+
+        # WINDOW, MONITOR, TAIL AND PUMPS
+        table = pump_table(result(sweeps))
+        low, high = tuning_window(table, params["preset_v"])
+        params["window_low_v"], params["window_high_v"] = low, high
+        trips = result(monitor)
+        params.update(monitor_shares(trips, low, high))
+        # the loop works between the monitor's trips, and the fits are taken a little beyond them
+        top = min(high, trips[1] + 0.05)
+        reference = table["7_7"]
+        inside = (reference["vctrl"] >= low) & (reference["vctrl"] <= top)
+        params.update(fit_tail(reference["vctrl"][inside], reference["tail"][inside], corner.vdd))
+        params["ring_v0"] = params["preset_v"]
+        params.update(fit_pumps(table, low, top, params["ring_v0"]))
+        checks["trips"] = trips
+
+        # RING
+        params.update(fit_ring(result(start(ring_run, corner, list(np.linspace(low, top, 4)))), params["preset_v"]))
+        band_fast, vctrl_fast = search_band(params, 1e9)
+        band_slow, vctrl_slow = search_band(params, 750e6)
+
+        # RUNS ON THE RING FIT, LONGEST FIRST
+        # in the band nearest 1 GHz at the preset level, as the kick bench takes it
+        kick_band = min(range(8), key=lambda b: abs(ring_frequency(params, b, params["preset_v"]) - 1e9))
+        kick = start(kick_run, corner, kick_band, params["preset_v"])
+        period = 1 / float(ring_frequency(params, band_fast, vctrl_fast))
+        push = start(push_run, corner, band_fast, vctrl_fast, period)
+        delays = []
+        for vctrl, name, probes in ((vctrl_fast, "delay_fast", DELAY_CODES),
+                                    (min(vctrl_fast + 0.15, top), "delay_slow", (0, 255))):
+            delays.append((vctrl, start(delay_run, corner, band_fast, vctrl, name, probes)))
+        fast = start(path_run, corner, band_fast, 8, vctrl_fast, "path_1000")
+        slow = start(path_run, corner, band_slow, 6, vctrl_slow, "path_750")
+
+        # PATHS
+        fast, slow = result(fast), result(slow)
+        params["fb_path_cycles"], params["fb_path_s"] = fit_path(folded_delay(fast[0], fast[1]),
+                                                                 folded_delay(slow[0], slow[1]))
+        params["clk_path_cycles"], params["clk_path_s"] = fit_path(folded_delay(fast[0], fast[2]),
+                                                                   folded_delay(slow[0], slow[2]))
+
+        # KICK
+        still, *kicked = result(kick)
+        try:
+            short, long = (kick_figures(still, run, pulse=KICK_PULSE, settled=KICK_SETTLED) for run in kicked)
+            tau = kick_settling(still, kicked[0], short["kick_ps"] * 1e-12, short["freq_step_mhz"] * 1e6)
+        except (BenchError, measure.MeasureError) as failure:
+            raise BenchError(f"kick: {failure}") from failure
+        before = (still[0] > KICK_PULSE - 2e-9) & (still[0] < KICK_PULSE)
+        kick_vctrl = float(np.mean(still[1]["vctrl"][before]))
+        found, fixed = fit_kick(short, long, params, kick_band, kick_vctrl, tau)
+        params.update(found)
+        checks["kick_zeta"] = short["zeta"]
+        checks["kick_fixed_ps"] = fixed
+        checks["kick_ps"] = (short["kick_ps"], long["kick_ps"])
+        checks["kick_width_ps"] = (short["pulse_ps"], long["pulse_ps"])
+
+        # INJECTION
+        pushed = result(push)
+        try:
+            points, share = push_points(*pushed, corner.vdd / 2)
+        except BenchError as failure:
+            raise BenchError(f"push: {failure}") from failure
+        params.update(fit_push(points))
+        params["pulse_share"] = share
+        checks["push_points"] = points
+
+        # DELAY AND PFD
+        params["dly_vctrl_v"] = vctrl_fast
+        delay_points = []
+        for vctrl, run in delays:
+            frequency = float(ring_frequency(params, band_fast, vctrl))
+            delay_points += [(code, vctrl, centre, frequency) for code, centre in result(run).items()]
+        params.update(fit_delay(delay_points, params))
+        params["ref_pfd_delay_s"], params["pfd_reset_s"] = result(pfd)
+        return params, checks
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
 
 def main():

@@ -16,7 +16,7 @@ import measure  # noqa: E402
 def segments(folder):
     """Runs of the loop in order, each starting where the one before stopped."""
     more = sorted(folder.glob("acquire_*.dat"), key=lambda path: int(path.stem.split("_")[1]))
-    return ["align", "zero", "acquire"] + [path.stem for path in more] + ["inject"]
+    return ["align", "zero", "acquire"] + [path.stem for path in more] + ["inject_lead", "inject"]
 
 
 def main(folder, target):
@@ -50,7 +50,8 @@ def main(folder, target):
     span = min(5000, max(1200, 1.1 * float(np.max(np.abs(offset))) * 1e12))
     bottom.set_ylim(-span, span)
     title = (folder / "lock_notes.txt").read_text().splitlines()[0] if (folder / "lock_notes.txt").exists() else ""
-    figure.suptitle(f"Lock transient, schematic, tt\n{title}", fontsize=8)
+    corner = folder.name
+    figure.suptitle(f"Lock transient, schematic, {corner}\n{title}", fontsize=8)
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)

@@ -31,15 +31,14 @@ XMs3 idle pd vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=8 w=0.42 ad=0.12 as=0.12 
 XMs4 idle rx vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outruns the pull-up once rx is up
 
 * RAMP CURRENT
-* The diode drain and the mirror gates couple the supply tone onto vbd. The 1.6 MHz filter keeps
-* it off the ramp source, and keeps the kick from the ramp stack off vbd.
+* The ramp source hangs on the diode itself, whose caps take the supply tone. With a 100 kohm
+* filter between them, the charge that the ramp stack kicks onto the source gate left it for
+* about 150 ns, and after a code change or a start the pulse moved by up to 200 ps over that time.
 XMpo vbd rg vdd_inj vdd_inj sky130_fd_pr__pfet_01v8_lvt l=4 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as XMr3, one copy of the reference
 XMda vbd vbd vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a sixteenth of XMsrc
 XMdc vss vbd vss vss sky130_fd_pr__nfet_01v8 l=8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF
-Cw1 vbd vss 5f $ wire, estimate
-XRf vbd vbf vss sky130_fd_pr__res_xhigh_po w=0.5 l=22 $ about 100 kohm
-XMfc vss vbf vss vss sky130_fd_pr__nfet_01v8 l=12 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 pF
-Cw6 vbf vss 3f $ wire, estimate
+XMfc vss vbd vss vss sky130_fd_pr__nfet_01v8 l=12 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 pF
+Cw1 vbd vss 8f $ wire, estimate
 
 * CASCODE BIAS
 * XMen is the cascode of the ramp source and needs a quiet gate. With its gate on pdb, the drain of
@@ -55,7 +54,7 @@ XMcc vss vcas vss vss sky130_fd_pr__nfet_01v8 l=4 w=10 ad=2.9 as=2.9 pd=20.58 ps
 XMpre ramp in vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ settles the full bank to 1 mV within 3 ns
 XMsw ramp in s1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMen s1 vcas s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsrc s2 vbf vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=48 nf=8 ad=6.96 as=7.83 pd=56.32 ps=63.36 $ 16 times the reference, full code within 3.8 ns at ss
+XMsrc s2 vbd vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=48 nf=8 ad=6.96 as=7.83 pd=56.32 ps=63.36 $ 16 times the reference, full code within 3.8 ns at ss
 Cw2 ramp vss 6f $ wire, estimate
 
 * CODE BANK
@@ -100,7 +99,7 @@ Cw5 vh vss 3f $ wire, estimate
 * The ramp trips a PMOS against a sink of a few uA, so the trip point is set from vh and not from
 * vss. The sink alone is too slow to clear det, so det is also cleared while in is low.
 XMtp det ramp vh vh sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ wide, so det clears the buffer soon after the trip
-XMtn det vbf vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtn det vbd vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtr det inb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMibp inb in vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMibn inb in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42

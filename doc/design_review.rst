@@ -177,22 +177,22 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - Pump 1's charge in the tt loop had an intercept of -0.22 fC a cycle, a static offset of -43 ps with injection off, against -9 ps on the cp bench.
      - high
      - The divider's output stage gave fb a slower edge than ref_pfd, which held up 31 ps longer than dn at zero error. It now has the reference buffer's PFD stage sizes, and the y1 follower is 0.1 um wider. The cp bench drives its pumps from the real PFD, with copies of both input stages and the top's loads.
-     - cp bench cp_offset -6.9, +5.3 and +3.1 ps at tt, ss and ff (development runs). The lock bench prints the acquired offset with injection off, which is compared with it in the CI run.
+     - cp bench cp_offset -6.9, +5.3 and +3.1 ps at tt, ss and ff (development runs). In the whole tt development run the loop with injection off held -4.7 to -7.0 ps over the 34 cycles of the step's twin, within 0.1 ps of cp_offset.
    * - R22
      - model_error_pct mixed model error with settling: a loop still drifting 6 ps a cycle with no step read 213 %, and the model stepped from its own band and vctrl.
      - high
      - Every step response is the difference of the feedback edges between the run with the step and a twin run from the same snapshot without it. The model steps at the transistors' band, code and start vctrl. Fitting the model's pump charges from PFD-driven pulses comes with the model's refit.
-     - tests in ``tests/test_lock_code.py`` and ``tests/test_lock_model_step.py``: a drifting run with no step reads zero, the largest difference is taken in both orders. The bench fails when a twin wanders more than 5 ps.
+     - tests in ``tests/test_lock_code.py`` and ``tests/test_lock_model_step.py``: a drifting run with no step reads zero, the largest difference is taken in both orders. The bench fails when a twin wanders more than 5 ps. In the whole tt development run (``make lock``) the twins wandered 0.59 and 2.56 ps, and model_error_pct read 20.76 % with injection off and 16.84 % with it on, against 20. These runs are left out of the CI run for its time (see the README).
    * - R23
      - ripple_jitter_pp_ps was the raw time interval error of the ripple run's end, so 0.3 ps a cycle of settling under a 2 ps pp tone read 89.6 ps.
      - high
      - ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges from a twin run without the ripple, from the same locked snapshot, over the last 200 ns of 300 ns at 200 steps a cycle.
-     - a test with a tone plus a drift, which reads the tone. The bench fails when the twin wanders more than 5 ps over the window.
+     - a test with a tone plus a drift, which reads the tone. The bench fails when the twin wanders more than 5 ps over the window. In the whole tt development run: 10.64 ps pp against 20, with the twin wandering 4.04 ps.
    * - R24
      - power_mw was printed from a window that was not locked (7.33 mW beside a 306.6 ps lock error).
      - medium
      - power_mw is printed only from a window that holds exactly 16 N output cycles and whose worst offset is within the 50 ps lock limit.
-     - a test in which an unlocked window gives no power figure. The tt development run printed no power with a 328.5 ps lock error.
+     - a test in which an unlocked window gives no power figure. The tt development run printed no power with a 328.5 ps lock error, and 7.341 mW with a 38.04 ps lock error once the delay line was repaired.
    * - R25
      - The window function took the end of its sweep as an edge when no pump limited it, so cp_mismatch was met over a window cut at 1.2 V, and the ring, monitor and injection posts stopped on the same case.
      - high

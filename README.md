@@ -94,11 +94,11 @@ The table below is written by `scripts/results_table.py` from the table of the r
 
 ### Lock run
 
-The lock bench (`benches/lock.py`) follows the sequencer's order on transistors. It reads the preset level from the pump, picks the band nearest 1 GHz at that level and the vctrl for 1 GHz from short runs of the ring as loaded in the top, and fits the real-number model from its own block runs at the corner. The start vctrl is then read from the whole `lobrin_pll`: two short runs with the reference on the feedback's own period, and a correction by the frequency error over the ring's gain. The loop starts with the PFD cleared and a 1 ns phase error, injection off, and acquires for 0.8 us, then in 0.1 us steps up to 1.4 us until the offset drifts by less than 5 ps over 34 cycles. The pulses of its last eight cycles, which run while the pair is off, show where the pulse sits against A's falling crossing, and the delay code moves it onto the zero-push point of the model's push curve. A second run turns injection on for 0.5 us, and its last 16 reference cycles give lock_error_ps and quiet_jitter_pp_ps, and power_mw when that window is locked.
+The lock bench (`benches/lock.py`) follows the sequencer's order on transistors. It reads the preset level from the pump, picks the band nearest 1 GHz at that level and the vctrl for 1 GHz from short runs of the ring as loaded in the top, and fits the real-number model from its own block runs at the corner. The start vctrl is then read from the whole `lobrin_pll`: two short runs with the reference on the feedback's own period, and a correction by the frequency error over the ring's gain. The loop starts with the PFD cleared and a 1 ns phase error, injection off, and acquires for 0.8 us, then in 0.1 us steps up to 1.4 us until the offset drifts by less than 5 ps over 34 cycles. The pulses of its last eight cycles, which run while the pair is off, show where the pulse sits against A's falling crossing, and the delay code moves it onto the zero-push point of the model's push curve. Injection then goes on for 0.5 us, in two runs of 32 and 31 reference cycles, and the last 16 reference cycles give lock_error_ps and quiet_jitter_pp_ps, and power_mw when that window is locked.
 
-Each run ends three quarters of a reference period after an edge and prints every node of the top at its last point, so later runs start from there. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step. From the locked end the ripple run (20 mV pp at 20 MHz on vdd for 300 ns, at 200 steps a cycle), the step with injection on and the twin of both run side by side. Every figure taken from them is a difference from the twin: ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges over the last 200 ns, and model_error_pct the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles.
+Each run ends three quarters of a reference period after an edge and prints every node of the top at its last point, so later runs start from there. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step. The ripple and step runs below take about 85 of the 145 CPU minutes of a whole tt run on this machine, so `signoff run` leaves them out and `make lock` (with `CORNER=ss` or `ff` for the other corners) runs them, with `LOBRIN_LOCK_FULL=1`. Until the settling moves to the behavioural ring and divider that the specification allows, ripple_jitter and model_agreement stay on the pending list with the figures of that run. From the snapshot 32 cycles after injection goes on, beside the rest of the injection run, the ripple run (20 mV pp at 20 MHz on vdd for 304 ns), the step with injection on and the twin of both run side by side. The ripple run and its twin each take their first 12 cycles at 50 steps a cycle and the rest, which holds the jitter window, at 200 from that point. Every figure taken from them is a difference from the twin: ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges over the last 200 ns, and model_error_pct the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles.
 
-The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse is longer than 1.5 ns, when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when a twin wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple pair 200. Runs with the pair on leave device bypass off, because it moved the injected ring's mean period by about 0.5 %.
+The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse is longer than 1.5 ns, when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when a twin wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple window 200. Every loop run leaves device bypass off. It moved the injected ring's mean period by about 0.5 %, and it let the delay line's bias settle about 20 mV off, which moved the pulse by hundreds of ps.
 
 ![Lock transient at tt from the sign-off run of this tree before its pending list was set, schematic: acquisition with injection off, then injection on from 0.9 us](doc/plots/lock_transient.png)
 
@@ -110,8 +110,8 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | about 104 at tt in a development run (blocks 5.3, start 2.9, acquisition 16.7, injection on 11.3, step with injection off and its twin 11.1, ripple and its twin 37.5, step with injection on and its twin 11.4, model fit 7.9), 55 of wall time alone with three runs at once; the acquisition may now run up to 0.6 us longer, and runs with the pair on leave device bypass off |
-| model | 6.8 to 11.3 (block fits, transfer function, phase step and lock from power-up in Icarus) |
+| lock | 144 at tt in a whole development run with `make lock` beside the ss and ff runs (blocks 5.7, start 3.2, acquisition 29.4 for 0.99 us, injection on 14.8, step with injection off and its twin 15.7, ripple and its twin 53.2, step with injection on and its twin 15.3, model fit 6.8), 80 of wall time; the CI run leaves out the step and ripple runs |
+| model | 6.2 to 11 (block fits, transfer function, phase step and lock from power-up in Icarus), 4.5 to 8.6 of wall time with three runs at once |
 | ring | 10 to 11 |
 | inj | 7.9 to 11.1 |
 | dly | about 10 |
@@ -129,7 +129,7 @@ Two commands on a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make lock` | the lock run at the typical corner on transistors, prints its figures and writes `doc/plots/lock_transient.png` |
+| `make lock` | the whole lock run on transistors, with the ripple and step runs that the CI run leaves out, at `CORNER` (tt unless given); prints its figures and writes `doc/plots/lock_transient.png` |
 | `make check` | the test command: every configuration in `signoff/` through `signoff run`, then the project's own tests |
 
 `.ci/run` installs what these need and calls `make check`.

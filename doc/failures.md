@@ -25,7 +25,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
   - The pulse generator's filter resistor overflowed the kit model in the pumps bench's operating points, so the pulse generator is left out of that bench. It loads vbn through 260 kOhm and vbp with two small gates.
   - At 20 ps steps the charge slopes moved by up to 4 % against a 5 ps run, so the pumps bench runs at 10 ps.
 - **cp bench at 15 to 28 CPU minutes.** With its six DC sweeps starting at the supply, nearly every point was solved cold. Fix: the sweeps are slow transients of 20 mV levels, as in the vmon bench, which give the same window at tt to within 1 mV and take the bench to 3.0 to 3.9 CPU minutes a corner.
-- **Ring and delay benches at ss lose their operating points.** With the new pump 2, the ring bench's runs at -40 C at the ss corner, taken with preset held and every pump unit off, fail gmin and source stepping on the clock buffers' AC-coupled gates (xclk.g1, xdivb.g2) and fall into ngspice's transient operating point, which by default runs 10 us with the ring oscillating and did not end in 30 minutes. The failure followed small changes of the pump: with the one-unit group's eighth of the reference as one L = 0.6 um unit the bench ran through, as eight units in series or one unit at eight times the length it did not, and node sets on the buffer gates or the series nodes, `rshunt` and a larger `gmin` did not help. Fix: the ring bench limits the transient operating point to 20 ns, which settles the bias and ends at once, and band_cover, band_overlap and the ring rows are measured at ss again. At -40 C band 5 then reads 0 MHz at the preset between bands 4 and 6, so ring_band_order reads 0 at ss (open). The dly bench at ss still stops on a time step too small in the pulse generator at the start of one run (open), so the dly rows, met at ss before, have no ss value.
+- **Ring and delay benches at ss lose their operating points.** With the new pump 2, the ring bench's runs at -40 C at the ss corner, taken with preset held and every pump unit off, fail gmin and source stepping on the clock buffers' AC-coupled gates (xclk.g1, xdivb.g2) and fall into ngspice's transient operating point, which by default runs 10 us with the ring oscillating and did not end in 30 minutes. The failure followed small changes of the pump: with the one-unit group's eighth of the reference as one L = 0.6 um unit the bench ran through, as eight units in series or one unit at eight times the length it did not, and node sets on the buffer gates or the series nodes, `rshunt` and a larger `gmin` did not help. Fix: the ring bench limits the transient operating point to 20 ns, which settles the bias and ends at once, and band_cover, band_overlap and the ring rows are measured at ss again. At -40 C band 5 then reads 0 MHz at the preset between bands 4 and 6, so ring_band_order reads 0 at ss (open). The dly bench at ss still stopped on a time step too small in the pulse generator (next note).
 - **Static offset from the feedback edge.** With the pumps driven by the real PFD, pump 1 read -27.8, -24.6 and -13.3 ps at tt, ss and ff against -43 ps in the tt loop. The divider's output stage (0.84/1.68 um into the PFD, the logic and the route) gave fb a slower edge than ref_pfd, so at zero error the PFD held up 416 ps against dn 385 ps, and the PFD's charge curve had a kink near balance, which also took pump 1's up slope to 0.85 to 0.89 of its DC current. Fix: the divider's output stage at the reference buffer's PFD stage sizes (2/4 um). The pumps bench then read -8.4 ps and a slope error of 7.8 % at tt, and the cp bench -10.3 ps at tt, so the y1 follower went 0.1 um wider, which gives -6.9, +5.3 and +3.1 ps at tt, ss and ff. The old pump 2 added about -5 ps. The rest of the gap to the loop's -43 ps was not traced.
 - **Lock regressed on the new circuits .** In the sign-off run of this tree, with the new pump and delay line, the lock bench read 306.6, 133.6 and 145.5 ps at tt, ss and ff. The acquisition with injection off had not settled after 0.9 us (still moving 6 ps a cycle at tt, 227 ps off at ff), so the pulse was placed from moving positions, and once the pair was on the ring followed the pulse and left the offset for pump 1 to walk out. A development run of the same bench on the previous circuits read 26.9 ps at tt (0.6 us acquisition) and 11.0 ps at ff (with a second placement in lock). The review of the corner loop traced most of it to the bench: the start was a phase step plus a frequency step (next note), and the step and ripple figures counted settling as error.
 - **Start of the lock run was a frequency step.** fb was high at the operating point, so the PFD's fb latch started set and dn rose at once and stayed for 8.2 ns, and the start vctrl came from a ring fixture without pumps, 3.0 mV above what the top needs at tt. Fix: both PFD latches start cleared, and the start vctrl is read from the top by two short runs with the reference on the feedback's period and a correction by the frequency error over the ring's gain. The first dn pulse is now 1.41 ns for a 1.05 ns error, and the top runs 0.046 % from the fixture. The first bench code for that correction took the ring's gain as positive, and it is -2.2 GHz/V.
@@ -33,9 +33,10 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **First-cycle gate that could not pass.** The gate on vctrl's move in the first reference cycle counted the first comparison's own pulse, and pump 1 moves vctrl by about 0.35 mV per ns of error, so the 1 ns start error alone gave 0.37 mV against 0.2. Fix: the gate covers the first cycle outside that pulse (-0.10 mV at tt), and the move during the pulse is printed beside it.
 - **Acquisition tail slower than its window.** At tt the offset overshot to +181 ps at about 0.25 us, still drifted 5.75 ps a cycle at 0.6 us and 0.91 at 0.8 us, and crept on toward about +2 ps near 1.07 us. A 1 ps a cycle drift leaves about 34 ps over a twin's window against the 5 ps wander limit. Fix: the acquisition goes on in 0.1 us runs from its snapshot until the drift is under 5 ps over 34 cycles, up to 1.4 us.
 - **A new delay code kicks the ring with injection off.** The delay line and the pulse generator load vbn and vbp, so the pulse's timing against the ring moves the ring. From one snapshot, with code 189 the offset went from -25 to +26 ps within 12 cycles, and with the acquisition's code 81 it moved smoothly from -25 to +2 ps. The injection-off step keeps the acquisition's code (open as a design matter).
-- **Loop offset at ff far from the pump's (open).** In the fresh-clone CI run at 78307b6 the acquisition with injection off settled at 2.7 ps at ss, against a cp_offset of +5.3 ps, but at 164.0 ps at ff, against +3.1 ps. With the pair on, lock_error read 405.3 ps at ss and 164.7 at ff. The ff source is not traced. At ss the first dn pulse was 1.56 ns, over the 1.5 ns gate, for a start error of 1.05 ns.
+- **Loop offset at ff far from the pump's (open).** In the fresh-clone CI run at 78307b6 the acquisition with injection off settled at 2.7 ps at ss, against a cp_offset of +5.3 ps, but at 164.0 ps at ff, against +3.1 ps. With the delay line repaired and bypass off, development runs settle at -7.0 ps at tt (cp_offset -6.9), 5.8 ps at ss and 44.6 ps at ff, so about 40 ps at ff is still not traced. At ss the first dn pulse is 1.555 ns, over the 1.5 ns gate, for a start error of 1.054 ns, because the PFD's reset pulse at ss is about 0.5 ns (0.38 ns at tt).
+- **Pulse placed about 100 ps from the loop's zero-push point (open).** The pulse goes onto the zero of the model's push curve, which comes from a ring fixture driven by single pulses. In the development runs the pair, once on, pulled the ring by 34, 93 and 90 ps at tt, ss and ff within eight cycles, and in lock the pulse sat 76.5, 116.2 and 103.3 ps from the model's zero. Pump 1 walks the pull back at 0.1 to 0.27 ps a cycle, so lock_error read 38.0 ps at tt and 30.6 at ff but 84.6 at ss at the end of the 0.5 us window. The next attempt places the pulse from two short probe runs with the pair on from the acquisition's snapshot, at two codes, and takes the code at which the ring does not move.
 - **Injection-on runs depended on the simulator.** From one locked snapshot a 20 ps run and a 5 ps run parted by up to 149 ps in ten cycles. Most of it was ngspice's device bypass, which moved the injected ring's mean period by up to 0.5 % (997.5 ps at 5 ps, 1000 ps at 20 ps). With bypass off every step gives about 1003 ps, and 2.5, 10 and 20 ps part from 5 ps by 0.8, 3.7 and 18.8 ps. Fix: every run with the pair on leaves bypass off. The inject and injection-on step runs stay at 20 ps, because 5 ps takes three times the CPU and puts CI past its time, so their figures carry up to about 19 ps of that error over ten cycles (open). A ripple run split into a 20 ps part and a 5 ps part from a snapshot was tried, and parted from an unbroken run by up to 4.9 ps while the ring slipped against the pulse, so it is one run at 5 ps.
-- **The ring is not held by injection (open).** In the tt development run on the new pump 2 the acquisition settled (34.6 ps, 0.91 ps a cycle), the pulse was placed at code 189, and with the pair on the offset walked from -25 to -330 ps over 0.5 us while vctrl climbed from 827.0 to 832.0 mV. lock_error read 328.5 ps, and the ripple run and its twin slipped a ring cycle. From the locked snapshot with bypass off the injected ring's mean period is about 1003 ps. The cause is not found. The next checks are the pulse placement against the push curve in the top, which the model's fit gives, and the injection's lock range against the ring's detuning.
+- **The ring is not held by injection.** In the tt development run on the new pump 2 the acquisition settled (34.6 ps, 0.91 ps a cycle), the pulse was placed at code 189, and with the pair on the offset walked from -25 to -330 ps over 0.5 us while vctrl climbed from 827.0 to 832.0 mV. The ring was held. The pulse itself moved 334 ps earlier against the reference at a fixed code, because the delay line's bias was still settling from the code change and from the bypassed acquisition (see the delay line's note under Delay and pulse generator), and the ring followed it. With the delay line fixed and bypass off, the tt development run acquired to 7.1 ps, the pair moved the offset to -41 ps within four cycles, and pump 1 walked it back at about 0.1 ps a cycle to 38.0 ps at the end of the lock window. The pulse sits 76.5 ps from the model's zero-push point in lock, so the model's zero and the loop's differ by about that much (open, with the detector zero of the model's review).
 - **Operating point of the loop at ss and ff.** From ngspice's zero start the lock bench's loop deck needed true gmin stepping at ss and ff, and the point it found had every gate of the logic blocks near mid-rail, 0.1 A from the supply and vdd_inj near 0.04 V. Attempts: initial conditions on vdd_inj, vbp, the replica output and all six ring outputs gave dynamic gmin stepping at ss but forced vbp at the start, and ff still needed true gmin stepping. Node sets on vdd_inj and the bias alone, `rshunt`, source stepping, and initial conditions on every net between the blocks did not converge at ff. With `bypass` off the gmin steps reach the physical point at ff. Fix: a first 40 ps run without `bypass` finds the point, is checked for a charged vdd_inj and a reset PFD, and gives every node of the top as a `.nodeset` to the loop runs, whose own operating point then converges with no stepping at every corner. The loop runs still fail on true gmin or source stepping.
 - **vbp parted from vctrl by 12.4 mV at ff.** With the loop's operating point found at ff, the start check read 12.4 mV against 10 mV. The pump 2 cascode gate current gave 9.7 mV of it. A buffer twice the replica took the part to 4.4 mV but raised the bias power to 1.21 mW at tt, against 1.1. Cutting both gate currents to a sixty-fourth moved the pump offset at tt from -13 to -55 ps. Fix: the pump 2 gate current alone is a sixty-fourth of its reference, with the diode at four times its length so the cascode gate keeps its height, which leaves 3.4 mV at ss and 4.4 mV at ff in the loop deck.
 - **Window sweeps landed on false DC points.** Since the pump start-up devices went in, the DC sweeps that find the tuning window in the ring, vmon and cp benches read pump currents of 0.4 to 13 mA at single points, where a few uA flow, and at ss they stopped on an overflow in the kit's resistor model. Cause: with `ngbehavior=hsa` every sweep point is solved from a cold start, and with preset low the idle ladder carries no current, so the kit's poly resistor model let its nodes converge far outside the rails (a tap at -4.8 V drove 12.6 mA out of vctrl through the off preset switch). Fix: the six ladder nodes get a node set at the supply, where they sit with preset low. The ring and vmon benches now step vctrl through slow transient levels, about a tenth of the DC sweep's time, fail any level that has not settled, and check that the idle ladder stays at the supply.
@@ -84,6 +85,8 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Span short in the band picked at N = 6.** With the ramp current a copy of the ring tail, the tail grows with the band capacitance at a given frequency, and at ff the 750 MHz target lands in the heaviest band, so the delay step fell to 4.05 ps and dly_span to 980 ps at ff (1129 tt, 1249 ss) against 1500. Scaling the copy up evenly would have taken the ss full-code delay to about 4.4 ns, past the 3.8 ns that the reference's high time allows. Fix: the ramp current comes from a reference inside the block, the Vgs of an lvt nfet across an xhigh_po resistor (7.7 uA at tt, times 16), so ss and ff spans land within 10 % of each other (1767, 1717 and 1572 ps at tt, ss and ff). The delay no longer tracks the ring tail over temperature, and calibration and tracking take up that drift. The same change moved the trip device onto a copy of the rail held at the reference edge and gave the ramp cascode a filtered gate, which brought the ripple at code 255 at ff from 2.53 to 1.22 ps pp. The pulse generator's replica is now 1/16 of a ring cell on vdd_inj, which took its power from 0.205 to 0.138 mW at tt.
 - **Start-up device stopped the kit model at ss.** A 20 um long PMOS pull-up in the delay's reference stopped ngspice on a negative Pclm at ss. Fix: 8 um long.
 - **Done latch locked up.** A latch to finish delays longer than the reference's high time found a stuck state. Dropped, so the full-code delay must stay under about 3.8 ns.
+- **dly bench at ss stopped on a false operating point.** In the 750 MHz search (band 5, vctrl 0.795 V) the operating point held the pulse generator's bias filter node, which reaches DC only through a kit xhigh_po resistor, at 5.8e8 V. The resistor's voltage coefficient makes it negative above a few hundred volts, so it passes about 1 mA there, and the deck's rshunt gave that current a path, which pulled vbn to 0.12 V and stopped the first time step. Fix: no rshunt in the dly deck, so that point is no longer a solution and gmin stepping reaches the physical one, with every tt figure within 0.02 ps. The dly rows are met at ss again (span 1821 ps, full code 3601 ps).
+- **Delay held a memory of 150 ns.** In the tt lock run the pulse moved 334 ps earlier over the 0.5 us with the pair on at a fixed code, and the ring, held by the pulse, took the PFD offset from -25 to -330 ps with it. The ramp source's gate sat behind a 100 kohm, 1 pF filter. The ramp stack kicks charge onto that gate when it starts switching or when the code changes its timing, and the filter held the kick for about 150 ns, while the source's current moves about 1.2 % a mV, so after a start or a code change the delay at code 189 crept 200 ps over that time (standalone delay line, tt). ngspice's device bypass let the same gate settle about 20 mV off, and then the pulse drifted the other way. Fix: the ramp source hangs on the diode with both capacitors, and the delay settles within five reference cycles. The 20 MHz tone at code 255 on ff moves the pulse 1.53 ps pp (1.27 before, limit 2). Every lock run leaves bypass off, and the lock bench reads the pulse's place in its block run at the sixth reference edge. The delay bench still reads each code at the first edge after its operating point, which at code 255 at tt is 60 ps (1.7 %) short of the pulse centre at the sixth edge (3.59 ns), so dly_full keeps about 140 ps of its 200 ps margin at ss (open).
 
 
 ## Divider and clock buffer
