@@ -18,24 +18,24 @@ The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file
 ## Results
 
 <!-- results begin -->
-The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 88be44a, about 65 minutes on 8 cores, before the pump 2, divider and bench changes that followed it. The figures of those changes from development runs of single benches are in `signoff/pending` and `doc/failures.md` until a CI run of them restates this table. At 88be44a the run ended in SIGNOFF FAIL, because the model bench at ff passed its time limit, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
+The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 16046b9, 78 minutes on 8 cores, which ended in SIGNOFF OPEN with every miss on the pending list, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 750, 875 and 1000 MHz each inside a band: least distance to that band's nearer edge, in % of its span | at least 0 |  | % |  |  |  | not measured |
-| overlap of adjacent bands, in % of the narrower band's span | at least 10 |  | % |  |  |  | not measured |
+| 750, 875 and 1000 MHz each inside a band: least distance to that band's nearer edge, in % of its span | at least 0 | 34.16 | % | ff | 34.16 | 45.38 | met on the schematic |
+| overlap of adjacent bands, in % of the narrower band's span | at least 10 | 71.08 | % | ss | 71.08 | 87.08 | met on the schematic |
 | injection timing error after calibration, transistors with mismatch | at most 60 |  | ps |  |  |  | not measured |
-| locked on transistors at typical: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 306.63 | ps | tt | 306.63 | 306.63 | missed on the schematic |
-| locked on transistors: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 306.63 | ps | tt | 133.56 | 306.63 | missed on the schematic |
-| deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 | 268.76 | ps | tt | 90.04 | 268.76 | missed on the schematic |
-| the same ripple test, stretch | at most 10 | 268.76 | ps | tt | 90.04 | 268.76 | missed on the schematic (stretch) |
-| supply power at 1 GHz, locked, transistors | at most 12 | 7.33 | mW | tt | 7.33 | 7.33 | met on the schematic |
-| model against transistors on the response to a reference phase step | at most 20 | 72.4 | % | ss | 46.3 | 72.4 | missed on the schematic |
-| reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 |  | MHz |  |  |  | not measured |
-| reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 |  | dB |  |  |  | not measured |
+| locked on transistors at typical: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 38.03 | ps | tt | 38.03 | 38.03 | met on the schematic |
+| locked on transistors: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 |  | ps |  |  |  | not measured |
+| deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 |  | ps |  |  |  | not measured |
+| the same ripple test, stretch | at most 10 |  | ps |  |  |  | not measured (stretch) |
+| supply power at 1 GHz, locked, transistors | at most 12 | 7.341 | mW | tt | 7.341 | 7.341 | met on the schematic |
+| model against transistors on the response to a reference phase step | at most 20 |  | % |  |  |  | not measured |
+| reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 | 3.999 | MHz | ff | 3.999 | 5.3 | met on the schematic |
+| reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 | 1.957 | dB | ff | 0.6424 | 1.957 | met on the schematic |
 | integrated rms jitter at 1 GHz, 10 kHz to 62.5 MHz, injection on, estimate from the ISF and .noise | at most 8 |  | ps |  |  |  | not measured |
 | the same estimate, stretch | at most 6 |  | ps |  |  |  | not measured (stretch) |
-| lock from power-up with band search and timing calibration, worst of N = 6, 7 and 8 | at most 25 |  | us |  |  |  | not measured |
+| lock from power-up with band search and timing calibration, worst of N = 6, 7 and 8 | at most 25 | 16.61 | us | tt | 16.61 | 16.61 | met on the schematic |
 | failed checks of the logic bench, the case where calibration can't succeed included | at most 0 | 1 |  | tt | 1 | 1 | missed |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | violations left after detailed routing of the logic | at most 0 |  |  |  |  |  | not measured |
@@ -47,60 +47,63 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | reference buffer power at 125 MHz, both chains loaded | at most 0.1 | 0.024577 | mW | tt | 0.024577 | 0.024577 | met on the schematic |
 | narrower of the up and dn pulses at zero phase error, at half supply | at least 150 | 304.34 | ps | ff | 304.34 | 517.21 | met on the schematic |
 | least peak of up, dn, upb and dnb at zero phase error, in % of vdd | at least 95 | 100.98 | % | ss | 100.98 | 101.21 | met on the schematic |
-| error of the up-minus-dn width slope over +-20 and +-100 ps, so no dead zone and the right sign | at most 10 | 3.6183 | % | ss | 1.9857 | 3.6183 | met on the schematic |
+| error of the up-minus-dn width slope over +-20 and +-100 ps, so no dead zone and the right sign | at most 10 | 3.6275 | % | ss | 2.0038 | 3.6275 | met on the schematic |
 | PFD power at 125 MHz driving the pump | at most 0.1 | 0.078023 | mW | tt | 0.078023 | 0.078023 | met on the schematic |
 | clk cycles per fb cycle with div1 div0 = 00, over five fb cycles at 1 GHz | at least 6, at most 6 | 6 | cycles | tt | 6 | 6 | met on the schematic |
 | clk cycles per fb cycle with div1 div0 = 01, over five fb cycles at 1 GHz | at least 7, at most 7 | 7 | cycles | tt | 7 | 7 | met on the schematic |
 | clk cycles per fb cycle with div1 div0 = 10, over five fb cycles at 1 GHz | at least 8, at most 8 | 8 | cycles | tt | 8 | 8 | met on the schematic |
 | 1 when the divider and its clock buffer divide by 6, 7 and 8 at 1.5 GHz | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | 1 when fb stays low while pd is high and the clock runs | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| divider supply power at 1 GHz, N = 8, fb into 20 fF | at most 0.7 | 0.10332 | mW | tt | 0.10332 | 0.10332 | met on the schematic |
+| divider supply power at 1 GHz, N = 8, fb into 20 fF | at most 0.7 | 0.10612 | mW | tt | 0.10612 | 0.10612 | met on the schematic |
 | clk_out duty cycle at 1 GHz into 100 fF, ring-like input of 0.5 V swing | at least 45, at most 55 | 52.013 | % | ss | 49.263 | 52.013 | met on the schematic |
 | clk_out duty cycle at 750 MHz into 100 fF | at least 45, at most 55 | 51.391 | % | ss | 49.256 | 51.391 | met on the schematic |
-| duty cycle of the copy that clocks the divider, at 1 GHz | at least 45, at most 55 | 48.93 | % | ff | 48.93 | 50.601 | met on the schematic |
+| duty cycle of the copy that clocks the divider, at 1 GHz | at least 45, at most 55 | 48.93 | % | ff | 48.93 | 50.6 | met on the schematic |
 | supply power of the clk_out buffer at 1 GHz, its 100 fF load included | at most 0.75 | 0.59387 | mW | tt | 0.59387 | 0.59387 | met on the schematic |
 | clock buffer delay change per mV of vdd, so that 20 mV pp stays within the 3 ps output buffer line of the jitter budget | at most 0.15 | 0.31 | ps/mV | ss | 0.179 | 0.31 | missed on the schematic |
-| largest up/dn mismatch of either pump over the tuning window, idle output current removed | at most 5 | 4.9151 | % | ss | 3.8941 | 4.9151 | met on the schematic |
-| pump power with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at most 0.25 | 0.21468 | mW | ff | 0.11236 | 0.21468 | met on the schematic |
-| pump 1 net charge per period over I1, with locked 200 ps up and dn pulses at 125 MHz, band 3, N = 7 | at least -10, at most 10 | -9.1571 | ps | tt | -9.1571 | 9.1463 | met on the schematic |
-| time for vctrl to settle within 1 % of the preset level from power-up, before the band search | at most 1.5 | 1.3695 | us | ss | 0.78954 | 1.3695 | met on the schematic |
-| vlow trip point less 15, in points of the tuning window | at least -2, at most 2 |  | % |  |  |  | not measured |
-| vhigh trip point less 85, in points of the tuning window | at least -2, at most 2 |  | % |  |  |  | not measured |
-| monitor supply power, pumps idle | at most 0.06 |  | mW |  |  |  | not measured |
-| damping of the loop at N = 8 from the ring's phase step and frequency step after one 0.5 ns up pulse, band nearest 1 GHz at the preset | at least 1 | 0.6248 |  | ff | 0.6248 | 0.8901 | missed on the schematic |
-| ring frequency change for 1 % of supply, 20 mV pp at 20 MHz on vdd, vctrl on C1, near 1 GHz | at most 0.06 |  | %/% |  |  |  | not measured |
-| least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 |  | % |  |  |  | not measured |
-| 1 when the ring frequency at the preset level rises strictly with the band code, at the corner temperature and at -40 and 125 C, as the band search's successive approximation needs. Bands too slow to read count as slowest and may hold only the lowest codes | at least 1 |  |  |  |  |  | not measured |
-| band picked at one temperature extreme holds each target inside its vmon range at the other, least margin in % of span | at least 0 |  | % |  |  |  | not measured |
-| target inside the vmon range of the band the search picks (mid-window frequency nearest), in % of span | at least 0 |  | % |  |  |  | not measured |
-| ring supply power near 1 GHz in the band nearest 1 GHz | at most 4.5 |  | mW |  |  |  | not measured |
-| replica bias loop gain at 20 MHz, least over vctrl 0.7 to 1.0 V | at least 20 | 29.439 |  | ss | 29.439 | 39.096 | met on the schematic |
+| largest up/dn mismatch of either pump over the tuning window, idle output current removed | at most 5 | 12.205 | % | ff | 6.1182 | 12.205 | missed on the schematic |
+| pump power driven by the PFD at zero phase error at 125 MHz, as in lock, band 3, N = 7 | at most 0.25 | 0.23457 | mW | ff | 0.10539 | 0.23457 | met on the schematic |
+| pump 1 net charge per period over I1, driven by the PFD at zero phase error at 125 MHz with the top's edges and loads, band 3, N = 7 | at least -10, at most 10 | -6.8989 | ps | tt | -6.8989 | 5.3062 | met on the schematic |
+| time for vctrl to settle within 1 % of the preset level from power-up, before the band search | at most 1.5 | 1.3712 | us | ss | 0.79072 | 1.3712 | met on the schematic |
+| pump 2 charge per reference period into rep at zero phase error, PFD-driven, band 3, N = 7 | at most 1 | 0.3416 | fC | ss | 0.07896 | 0.3416 | met on the schematic |
+| largest difference of either pump's charge per unit of phase error, up or dn side, from its DC current | at most 10 | 11.49 | % | ss | 2.794 | 11.49 | missed on the schematic |
+| largest movement of pm2, gn2_a and gn2_n from their level before a reference edge while the pulses last | at most 10 | 8.557 | mV | ff | 1.544 | 8.557 | met on the schematic |
+| vlow trip point less 15, in points of the tuning window | at least -2, at most 2 | -12.71 | % | ss | -12.71 | -7.5416 | missed on the schematic |
+| vhigh trip point less 85, in points of the tuning window | at least -2, at most 2 | -36.794 | % | ss | -36.794 | -34.524 | missed on the schematic |
+| monitor supply power, pumps idle | at most 0.06 | 0.02265 | mW | ff | 0.014892 | 0.02265 | met on the schematic |
+| damping of the loop at N = 8 from the ring's phase step and frequency step after one 0.5 ns up pulse, band nearest 1 GHz at the preset | at least 1 | 1.107 |  | tt | 1.107 | 1.327 | met on the schematic |
+| ring frequency change for 1 % of supply, 20 mV pp at 20 MHz on vdd, vctrl on C1, near 1 GHz | at most 0.06 | 0.1397 | %/% | ss | 0.03869 | 0.1397 | missed on the schematic |
+| least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 | 35.67 | % | ss | 35.67 | 54.87 | met on the schematic |
+| 1 when the ring frequency at the preset level rises strictly with the band code, at the corner temperature and at -40 and 125 C, as the band search's successive approximation needs. Bands too slow to read count as slowest and may hold only the lowest codes | at least 1 | 0 |  | ss | 0 | 1 | missed on the schematic |
+| band picked at one temperature extreme holds each target inside its vmon range at the other, least margin in % of span | at least 0 | -53.19 | % | ss | -53.19 | 15.56 | missed on the schematic |
+| target inside the vmon range of the band the search picks (mid-window frequency nearest), in % of span | at least 0 | 4.601 | % | ss | 4.601 | 23.6 | met on the schematic |
+| ring supply power near 1 GHz in the band nearest 1 GHz | at most 4.5 | 5.7581 | mW | tt | 5.7581 | 5.7581 | missed on the schematic |
+| replica bias loop gain at 20 MHz, least over vctrl 0.7 to 1.0 V | at least 20 | 29.279 |  | ss | 29.279 | 36.655 | met on the schematic |
 | replica bias supply power at vctrl 0.75 V | at most 1.1 | 0.98295 | mW | tt | 0.98295 | 0.98295 | met on the schematic |
-| share of a small phase offset that one injection pulse removes, least of the window centre and both ends | at least 0.5 |  |  |  |  |  | not measured |
-| pulse delay at code 247 less code 8, in the band the search picks at N = 6, at every corner because calibration needs it there | at least 1500 | 1572.3 | ps | ff | 1572.3 | 1767.3 | met on the schematic |
-| delay at code 255, which must end before the reference falls and recharges the ramp | at most 3800 | 3460.4 | ps | ss | 2905.9 | 3460.4 | met on the schematic |
-| largest step between adjacent codes, at every binary carry and both ends, 1 GHz | at most 12 | 7.7935 | ps | tt | 6.96 | 7.7935 | met on the schematic |
+| share of a small phase offset that one injection pulse removes, least of the window centre and both ends | at least 0.5 | 0.523 |  | tt | 0.523 | 0.5739 | met on the schematic |
+| pulse delay at code 247 less code 8, in the band the search picks at N = 6, at every corner because calibration needs it there | at least 1500 | 1703.3 | ps | ff | 1703.3 | 1895.4 | met on the schematic |
+| delay at code 255, which must end before the reference falls and recharges the ramp | at most 3800 | 3601.3 | ps | ss | 3080.1 | 3601.3 | met on the schematic |
+| largest step between adjacent codes, at every binary carry and both ends, 1 GHz | at most 12 | 8.2675 | ps | tt | 7.4285 | 8.2675 | met on the schematic |
 | 1 when every measured step between adjacent codes is positive | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| peak-to-peak movement of the pulse centre against ref with 20 mV pp at 20 MHz on vdd, code 0 | at most 2 | 0.975 | ps | ff | 0.75 | 0.975 | met on the schematic |
-| the same at code 255 | at most 2 | 1.22 | ps | ff | 0.77 | 1.22 | met on the schematic |
-| pulse width at 1 GHz, code 0 | at least 400, at most 600 | 547.67 | ps | tt | 482.25 | 547.67 | met on the schematic |
-| delay power at code 255 with the 125 MHz reference | at most 0.3 | 0.20964 | mW | tt | 0.20964 | 0.20964 | met on the schematic |
-| pulse generator power at 1 GHz, vdd and vdd_inj | at most 0.2 | 0.13755 | mW | tt | 0.13755 | 0.13755 | met on the schematic |
+| peak-to-peak movement of the pulse centre against ref with 20 mV pp at 20 MHz on vdd, code 0 | at most 2 | 0.98 | ps | ff | 0.785 | 0.98 | met on the schematic |
+| the same at code 255 | at most 2 | 1.435 | ps | ff | 0.87 | 1.435 | met on the schematic |
+| pulse width at 1 GHz, code 0 | at least 400, at most 600 | 547.6 | ps | tt | 482.46 | 547.6 | met on the schematic |
+| delay power at code 255 with the 125 MHz reference | at most 0.3 | 0.19531 | mW | tt | 0.19531 | 0.19531 | met on the schematic |
+| pulse generator power at 1 GHz, vdd and vdd_inj | at most 0.2 | 0.13744 | mW | tt | 0.13744 | 0.13744 | met on the schematic |
 | 1 when det reads 1 for a pulse centred 20 ps before the zero-push point, band nearest 1 GHz at the preset | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | 1 when det reads 0 for a pulse centred 20 ps after the zero-push point | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| input offset of the detector on the cell 2 inputs, from a staircase of 1 mV steps up and down | at most 10 | 8 | mV | tt sample 1 | 2.5 | 8 | met on the schematic |
-| detector supply power at 125 MHz with the ring running near 1 GHz | at most 0.1 | 0.10237 | mW | tt | 0.10237 | 0.10237 | missed on the schematic |
+| input offset of the detector on the cell 2 inputs, from a staircase of 1 mV steps up and down | at most 10 | 9.5 | mV | tt sample 7 | 0.5 | 9.5 | met on the schematic |
+| detector supply power at 125 MHz with the ring running near 1 GHz | at most 0.1 | 0.1023 | mW | tt | 0.1023 | 0.1023 | missed on the schematic |
 <!-- results end -->
 
 ### Lock run
 
 The lock bench (`benches/lock.py`) follows the sequencer's order on transistors. It reads the preset level from the pump, picks the band nearest 1 GHz at that level and the vctrl for 1 GHz from short runs of the ring as loaded in the top, and fits the real-number model from its own block runs at the corner. The start vctrl is then read from the whole `lobrin_pll`: two short runs with the reference on the feedback's own period, and a correction by the frequency error over the ring's gain. The loop starts with the PFD cleared and a 1 ns phase error, injection off, and acquires for 0.8 us, then in 0.1 us steps up to 1.4 us until the offset drifts by less than 5 ps over 34 cycles. The pulses of its last eight cycles, which run while the pair is off, show where the pulse sits against A's falling crossing, and the delay code moves it onto the zero-push point of the model's push curve. Injection then goes on for 0.5 us, in two runs of 32 and 31 reference cycles, and the last 16 reference cycles give lock_error_ps and quiet_jitter_pp_ps, and power_mw when that window is locked.
 
-Each run ends three quarters of a reference period after an edge and prints every node of the top at its last point, so later runs start from there. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step. The ripple and step runs below take about 85 of the 145 CPU minutes of a whole tt run on this machine, so `signoff run` leaves them out and `make lock` (with `CORNER=ss` or `ff` for the other corners) runs them, with `LOBRIN_LOCK_FULL=1`. Until the settling moves to the behavioural ring and divider that the specification allows, ripple_jitter and model_agreement stay on the pending list with the figures of that run. From the snapshot 32 cycles after injection goes on, beside the rest of the injection run, the ripple run (20 mV pp at 20 MHz on vdd for 304 ns), the step with injection on and the twin of both run side by side. The ripple run and its twin each take their first 12 cycles at 50 steps a cycle and the rest, which holds the jitter window, at 200 from that point. Every figure taken from them is a difference from the twin: ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges over the last 200 ns, and model_error_pct the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles.
+Each run ends three quarters of a reference period after an edge and prints every node of the top at its last point, so later runs start from there. The ripple and step runs take about 85 of the 145 CPU minutes of a whole tt run on this machine, so `signoff run` leaves them out and `make lock` (with `CORNER=ss` or `ff` for the other corners) runs them, with `LOBRIN_LOCK_FULL=1`. Until the settling moves to the behavioural ring and divider that the specification allows, ripple_jitter and model_agreement stay on the pending list with the figures of that run. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step. From the snapshot 32 cycles after injection goes on, beside the rest of the injection run, the ripple run (20 mV pp at 20 MHz on vdd for 304 ns), the step with injection on and the twin of both run side by side. The ripple run and its twin each take their first 12 cycles at 50 steps a cycle and the rest, which holds the jitter window, at 200 from that point. Every figure taken from them is a difference from the twin: ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges over the last 200 ns, and model_error_pct the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles.
 
 The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse is longer than 1.5 ns, when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when a twin wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple window 200. Every loop run leaves device bypass off. It moved the injected ring's mean period by about 0.5 %, and it let the delay line's bias settle about 20 mV off, which moved the pulse by hundreds of ps.
 
-![Lock transient at tt from the sign-off run of this tree before its pending list was set, schematic: acquisition with injection off, then injection on from 0.9 us](doc/plots/lock_transient.png)
+![Lock transient at tt from the fresh-clone CI run at commit 16046b9, schematic: start runs, acquisition with injection off to 0.99 us after the phase error, then injection on for 0.5 us in two runs](doc/plots/lock_transient.png)
 
 ![Ring tuning curves at tt process, schematic with estimated wire loads, from the ring bench at commit 393bc2c, before the pump 2 change](doc/plots/ring_tuning.png)
 
@@ -110,7 +113,7 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | 144 at tt in a whole development run with `make lock` beside the ss and ff runs (blocks 5.7, start 3.2, acquisition 29.4 for 0.99 us, injection on 14.8, step with injection off and its twin 15.7, ripple and its twin 53.2, step with injection on and its twin 15.3, model fit 6.8), 80 of wall time; the CI run leaves out the step and ripple runs |
+| lock | 54.5 at tt in the CI flow in a development run (blocks 6.4, start 3.1, acquisition 25.1 for 0.99 us, injection on 13.2, model fit 6.7), 47 of wall time beside other runs; the whole bench of `make lock` took 144 at tt, 124 at ss and 127 at ff in development runs before the injection run was split, of which the ripple pair took 34 to 53 and each step pair 13 to 16 |
 | model | 6.2 to 11 (block fits, transfer function, phase step and lock from power-up in Icarus), 4.5 to 8.6 of wall time with three runs at once |
 | ring | 10 to 11 |
 | inj | 7.9 to 11.1 |
