@@ -681,13 +681,12 @@ def fit_model(corner):
     """The model's parameters from its own block runs at the corner, in a folder of its own, and
     their CPU seconds."""
     import model
-    # one run at a time, since the fit runs beside the start and the acquisition
-    model.WORKERS = 1
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
     own = Corner()
     own.folder = folder
-    params, _ = model.fit_corner(own)
+    # one run at a time, since the fit runs beside the start and the acquisition
+    params, _ = model.fit_corner(own, workers=1)
     name = os.environ.get("SIGNOFF_CORNER", "tt")
     parameters = folder / f"model_{name}.svh"
     parameters.write_text(model.parameter_text(params, f"{name} set from the lock bench's transistor block runs "
@@ -856,10 +855,10 @@ def run_bench(corner, notes, failures):
     def ripple_run(name, ripple):
         """The lead-in at the settling step, then the jitter window at the jitter step from its snapshot.
         Both twins take the same two runs, so the restart cancels in their difference."""
-        lead_edges = resumed_edges(RIPPLE_LEAD)
-        lead = corner.run(f"{name}_lead", loop_deck(corner, band, code, lead_edges, run_end(lead_edges), 1, locked,
+        ripple_lead = resumed_edges(RIPPLE_LEAD)
+        lead = corner.run(f"{name}_lead", loop_deck(corner, band, code, ripple_lead, run_end(ripple_lead), 1, locked,
                                                      ripple=ripple, snapshot=nodes, name=f"{name}_lead"))
-        phase = (360.0 * RIPPLE_HZ * run_end(lead_edges)) % 360.0
+        phase = (360.0 * RIPPLE_HZ * run_end(ripple_lead)) % 360.0
         window_edges = resumed_edges(int(np.ceil(RIPPLE / TREF)) - RIPPLE_LEAD)
         return corner.run(name, loop_deck(corner, band, code, window_edges, run_end(window_edges), 1,
                                           read_snapshot(lead, nodes), ripple=ripple, name=name, step=JITTER_STEP,

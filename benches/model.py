@@ -1196,13 +1196,13 @@ def settled(future, started):
     return future.result()
 
 
-def fit_corner(corner):
+def fit_corner(corner, workers=WORKERS):
     """Every block's parameters from the transistor runs at the corner, and a few cross-checks.
 
-    The block runs go side by side, WORKERS at a time, each as soon as the figures it needs are
+    The block runs go side by side, `workers` at a time, each as soon as the figures it needs are
     fitted. The fits themselves are taken in the main thread in a fixed order.
     """
-    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    pool = ThreadPoolExecutor(max_workers=workers)
     started = []
 
     def start(function, *args):
