@@ -22,8 +22,8 @@ PHASE_ERROR = 1e-9       # reference lags feedback at the first comparison
 ACQUIRE = 0.8e-6         # injection off, from the phase error, until the pulse can be placed
 ACQUIRE_MORE = 0.1e-6    # added from the snapshot while the offset still drifts
 ACQUIRE_LIMIT = 1.4e-6
-INJECT = 0.5e-6          # injection on at the placed code, up to the lock window's end
-INJECT_LEAD = 32         # reference cycles with the pair on before the snapshot that the later runs start from
+INJECT = 0.272e-6        # injection on at the placed code, up to the lock window's end
+INJECT_LEAD = 16         # reference cycles with the pair on before the snapshot that the later runs start from
 RIPPLE = 300e-9          # 20 mV pp, 20 MHz on vdd, from the locked state
 RIPPLE_TAIL = 200e-9     # ripple jitter is taken over the end of the ripple
 RIPPLE_LEAD = 12         # reference cycles of the ripple's lead-in, at the settling step
@@ -33,6 +33,9 @@ PHASE_STEP = 100e-12     # reference phase step against the model
 STEP_BEFORE = 2          # reference cycles before the step
 STEP_AFTER = 32          # reference cycles compared after it
 CAL_PULSES = 8           # pulses read at the end of the acquisition to place the pulse
+PROBE_CYCLES = 8         # reference cycles with the pair on from the acquisition's end, at each probe code
+PROBE_SPAN = 8           # probe codes either side of the code from the model's push curve
+PROBE_READ = 3           # last cycles of a probe whose offsets give the ring's move
 ALIGN_CYCLES = 3         # reference edges on the fixture's feedback period, from the cold start
 ZERO_CYCLES = 5          # reference edges on the top's own feedback period
 TOP_NODES = ("clk_out", "fb", "det", "vlow", "vhigh")
@@ -146,7 +149,7 @@ def preset_level(corner):
     return _number(text, "preset_level")
 
 
-def ring_frequencies(corner, points):
+def ring_frequencies(corner, points, name="ring"):
     """Frequency of the loaded ring at each (band, vctrl) point, all from one ngspice run.
 
     A band too slow to give eight cycles after the first 10 ns reads 0 Hz, far from any target.
@@ -156,29 +159,38 @@ def ring_frequencies(corner, points):
     for k, (band, vctrl) in enumerate(points):
         lines += [f"alter vctrl dc={vctrl}"]
         lines += [f"alter vband{bit} dc={corner.vdd * ((band >> bit) & 1)}" for bit in range(3)]
-        lines += [f"tran 20p {RING_RUN * 1e9:g}n 0 20p", "let a = v(o1p) - v(o1n)", f"wrdata ring_{k}.dat a",
+        lines += [f"tran 20p {RING_RUN * 1e9:g}n 0 20p", "let a = v(o1p) - v(o1n)", f"wrdata {name}_{k}.dat a",
                   "destroy all"]
     deck = (corner.preamble("ring frequency") + body + ".options klu\n.save v(o1p) v(o1n)\n"
             + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-    corner.run("ring", deck)
+    corner.run(name, deck)
     table = {}
     for k, point in enumerate(points):
-        time, wave = measure.read_wrdata(corner.folder / f"ring_{k}.dat", ["a"])
+        time, wave = measure.read_wrdata(corner.folder / f"{name}_{k}.dat", ["a"])
         falls = measure.crossings(time, wave["a"], 0.0, "fall")
         falls = falls[falls > 10e-9]
         table[point] = measure.frequency(falls) if falls.size >= 9 else 0.0
     return table
 
 
-def choose_band(corner, level):
+def ring_table(corner, points, pool, name):
+    """ring_frequencies with the points split over side-by-side runs."""
+    parts = [points[k::WORKERS] for k in range(WORKERS) if points[k::WORKERS]]
+    table = {}
+    for part in pool.map(lambda k: ring_frequencies(corner, parts[k], f"{name}{k}"), range(len(parts))):
+        table.update(part)
+    return table
+
+
+def choose_band(corner, level, pool):
     """Band whose preset frequency is nearest the target, then vctrl for the target by secant steps.
 
     Returns the band, that vctrl, the frequency there and the ring gain in Hz/V of the last step.
     """
-    at_preset = ring_frequencies(corner, [(band, level) for band in range(8)])
+    at_preset = ring_table(corner, [(band, level) for band in range(8)], pool, "ring_bands")
     band = min(range(8), key=lambda b: abs(at_preset[(b, level)] - TARGET))
     low, high = level - 0.1, level + 0.1
-    table = ring_frequencies(corner, [(band, low), (band, high)])
+    table = ring_table(corner, [(band, low), (band, high)], pool, "ring_sides")
     f_low, f_high = table[(band, low)], table[(band, high)]
     if not (f_low > 0 and f_high > 0 and f_low != f_high):
         raise BenchError(f"band {band} does not run on both sides of the preset: {f_low:.4g}, {f_high:.4g} Hz")
@@ -187,7 +199,7 @@ def choose_band(corner, level):
         gain = (f_high - f_low) / (high - low)
         vctrl = low + (TARGET - f_low) / gain
         vctrl = float(np.clip(vctrl, level - 0.5, level + 0.5))
-        frequency = ring_frequencies(corner, [(band, vctrl)])[(band, vctrl)]
+        frequency = ring_frequencies(corner, [(band, vctrl)], f"ring_step{step}")[(band, vctrl)]
         if abs(frequency - TARGET) < 0.5e-3 * TARGET:
             break
         low, f_low, high, f_high = high, f_high, vctrl, frequency
@@ -488,6 +500,31 @@ def recentred_code(code, position, zero, period, probes, centre, margin=8):
     raise BenchError(f"no delay code reaches the zero-push point, {wanted * 1e12:.0f} ps after the reference")
 
 
+def probe_codes(code, span=PROBE_SPAN, margin=8):
+    """Three delay codes around `code`, kept `margin` codes inside the line's ends."""
+    centre = int(np.clip(code, margin + span, 255 - margin - span))
+    return [centre - span, centre, centre + span]
+
+
+def still_code(codes, moves):
+    """Delay code at which the ring does not move when the pair goes on, from a straight line through
+    the ring's moves at the probe codes. A later pulse pulls the ring later, so the moves must grow
+    with the code."""
+    codes, moves = np.asarray(codes, dtype=float), np.asarray(moves, dtype=float)
+    if codes.size < 2 or codes.size != moves.size or not np.all(np.isfinite(moves)):
+        raise BenchError(f"probe moves {moves} at codes {codes}")
+    slope, intercept = np.polyfit(codes, moves, 1)
+    if not slope > 0:
+        raise BenchError(f"the ring's move does not grow with the delay code: {np.round(moves * 1e12, 1)} ps "
+                         f"at codes {codes.astype(int)}")
+    zero = -intercept / slope
+    reach = codes.max() - codes.min()
+    if not codes.min() - reach <= zero <= codes.max() + reach:
+        raise BenchError(f"the code where the ring holds still, {zero:.0f}, is beyond the probes at "
+                         f"{codes.astype(int)}")
+    return int(round(float(np.clip(zero, 0, 255))))
+
+
 # START FROM THE TOP
 
 def ring_window(corner, time, wave, start, stop):
@@ -724,7 +761,10 @@ def edges_of(corner, time, wave):
 
 
 def minutes(corner, names):
-    return sum(corner.cpu.get(name, 0.0) for name in names) / 60
+    """CPU minutes of the runs named, or whose names start with a name that ends in '*'."""
+    def counted(run):
+        return any(run == name or (name.endswith("*") and run.startswith(name[:-1])) for name in names)
+    return sum(seconds for run, seconds in corner.cpu.items() if counted(run)) / 60
 
 
 def run_bench(corner, notes, failures):
@@ -751,7 +791,7 @@ def run_bench(corner, notes, failures):
 
     # BLOCK RUNS
     level = preset_level(corner)
-    band, fixture_vctrl, fixture_frequency, gain, at_preset = choose_band(corner, level)
+    band, fixture_vctrl, fixture_frequency, gain, at_preset = choose_band(corner, level, pool)
     fitted = fitter.submit(fit_model, corner)
     paths = pool.submit(feedback_path, corner, band, fixture_vctrl)
     probes, centre, pfd = injection_path(corner, band, fixture_vctrl)
@@ -822,6 +862,26 @@ def run_bench(corner, notes, failures):
     code, residual = recentred_code(code, position, zero, period, probes, centre)
     notes.append(f"pulse at {position * 100:.1f} % of the period against the zero-push point at {zero * 100:.1f} %, "
                  f"code {code}, residual {residual * 1e12:.1f} ps")
+
+    # The model's push curve misses the pair's own turn-on, which pulled the ring 34 to 93 ps at the
+    # three corners. Short runs with the pair on at three codes around the model's code show how far
+    # the ring moves at each, and the code where it holds still is kept.
+    tried = probe_codes(code)
+    probe_edges = resumed_edges(PROBE_CYCLES)
+    probe_runs = [pool.submit(corner.run, f"probe_{k}", loop_deck(corner, band, tried_code, probe_edges,
+                                                                   run_end(probe_edges), 1, unlocked,
+                                                                   name=f"probe_{k}", step=INJECT_STEP))
+                  for k, tried_code in enumerate(tried)]
+    settled = float(np.mean(history[-PROBE_READ:]))
+    moves = []
+    for k, run in enumerate(probe_runs):
+        run.result()
+        probe_time, probe_wave = measure.read_wrdata(corner.folder / f"probe_{k}.dat", WAVES)
+        probe_reference, probe_feedback, _ = edges_of(corner, probe_time, probe_wave)
+        moves.append(float(np.mean(measure.offsets(probe_reference, probe_feedback)[-PROBE_READ:])) - settled)
+    code = still_code(tried, moves)
+    notes.append("ring moves with the pair on at codes " + ", ".join(
+        f"{tried_code}: {move * 1e12:.1f} ps" for tried_code, move in zip(tried, moves)) + f"; code {code} kept")
     print(f"band = {band}")
     print(f"delay_code = {code}")
 
@@ -938,16 +998,17 @@ def ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire
 
 def cpu_figures(corner, more, model_cpu):
     stages = {
-        "blocks": ["preset", "ring", "path", "inject_path"],
+        "blocks": ["preset", "ring_*", "path", "inject_path"],
         "start": ["guess", "first", "align", "zero"],
         "acquire": ["acquire"] + [f"acquire_{k}" for k in range(1, more + 1)],
+        "probe": ["probe_*"],
         "inject": ["inject_lead", "inject"],
         "step_off": ["step_off", "twin_off"],
         "ripple": ["ripple_lead", "ripple", "twin_ripple_lead", "twin_ripple"],
         "step_on": ["step_on", "twin_on"],
     }
     for stage, names in stages.items():
-        if any(name in corner.cpu for name in names):
+        if minutes(corner, names) > 0:
             print(f"cpu_{stage}_min = {minutes(corner, names):.2f}")
     print(f"cpu_model_min = {model_cpu / 60:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

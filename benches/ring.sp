@@ -77,7 +77,12 @@ Cw_det det 0 15f $ wire, estimate
 * section sets it with the steps.
 Ikick o1p 0 pwl(0 0 1 0)
 
+* The runs below are decks of this circuit that the bench's driver writes, each with the settings
+* block, the blocks of the stages before it and its own blocks. The driver sets preset, supply and
+* tcorner from the preset run, and the other variables where a block reads them.
+
 .control
+* SETTINGS
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -85,7 +90,9 @@ option method=trap
 * A failed operating point falls back to a transient, which the default runs for 10 us with the ring
 * oscillating. A short one is enough to settle the bias, and it fails fast where it cannot.
 optran 1 1 1 20p 20n 0
+.endc
 
+.control
 * PRESET LEVEL
 * vctrl is left to the pump's preset switch, with C1 and the bias on it as in the top.
 alter Rc = 1e12
@@ -93,13 +100,18 @@ op
 let preset_v = v(vctrl)
 echo "preset_v = $&preset_v"
 wrdata ring_preset.txt v(vctrl)
-set preset = $&preset_v
 let vsupply = v(vdd)
-set supply = $&vsupply
-let count = floor((vsupply - 0.425)/0.025 + 1e-6) + 1
-let base = vsupply - 0.025*(count - 1)
-alter Vpre dc=0
+echo "supply = $&vsupply"
+let tc = @rtemp[temp]
+echo "corner_temp = $&tc"
+.endc
 
+.control
+* AFTER THE PRESET
+alter Vpre dc=0
+.endc
+
+.control
 * WINDOW SWEEP
 * Each pump side steps vctrl with its output on the forced vctrl and again on vdd/2, from just below the
 * lowest vctrl level up to the supply, in 25 mV levels of 10 ms, and the post takes the end of each
@@ -109,6 +121,9 @@ alter Vpre dc=0
 * settle with time constants up to about 1.5 ms below the low edge, and the post fails a level that
 * has not settled. Gear integration keeps the long steps free of ringing.
 option method=gear
+let vsupply = $supply
+let count = floor((vsupply - 0.425)/0.025 + 1e-6) + 1
+let base = vsupply - 0.025*(count - 1)
 set levels = ( )
 let k = 0
 while k < count
@@ -150,188 +165,146 @@ alter Rp2f = 1
 alter Rp2m = 1e9
 tran 100u $window_stop 0 2m
 wrdata ring_window_source_at.txt v(vcs) i(Vp1) i(Vp2) v(xcp.tap)
-option method=trap
+echo "done = 1"
+.endc
 
-* LOOP AS IN THE TOP
+.control
+* AFTER THE WINDOW SWEEP
+* The later runs start from the pump inputs and resistors as the window sweep leaves them. A supply
+* value set here need not equal {vdd} to the last bit, and without these lines the band runs at ss
+* start from other operating points.
+alter Rc = 1
+alter Rvbn = 1
+alter Rtail = 1e12
+alter Rp1a = 1
+alter Rp1m = 1e9
+alter Rp2a = 1
+alter Rp2f = 1e9
+alter Rp2m = 1e9
+alter Vup dc=0
+alter Vupb dc=$supply
 alter Vdn dc=0
 alter Vdnb dc=$supply
-alter Rp2f = 1e9
-alter Rp2a = 1
-alter Rc = 100k
-alter Rtail = 1e12
-alter Rvbn = 1
-destroy all
+.endc
 
-* TEMPERATURES
-* The corner temperature first, then whichever extremes it is not.
-let tc = @rtemp[temp]
-set tcorner = $&tc
-if $tcorner < -39
-  set temps = ( -40 125 )
-else
-  if $tcorner > 124
-    set temps = ( 125 -40 )
-  else
-    set temps = ( $tcorner -40 125 )
-  end
-end
-destroy all
-
-* BAND SWEEPS
-* At the corner temperature every band steps through the nine vctrl levels, 0.45 to 1.25 V, 6 ns each.
-* At the other extremes every band first runs only the two levels either side of the preset level, which
-* is all that the band search reads. The two bands nearest each target at one extreme then run their
-* other levels at the opposite extreme, for the temperature hold. A band that still runs at 1.25 V is
-* listed in extend, as (temperature + 100)*10 + band, for the further levels below. For the ripple run
-* the point nearest 1 GHz at the corner temperature is kept, on the levels either side of the preset level.
-* Every run also writes the idle ladder tap against the supply, for the same check as the window sweep.
+.control
+* BAND SWEEP
+* At the corner temperature every band in bands steps through the nine vctrl levels, 0.45 to 1.25 V,
+* 6 ns each. At the other extremes every band runs only the two levels either side of the preset level,
+* which is all that the band search reads. A band that still runs at 1.25 V is listed in extend, as
+* (temperature + 100)*10 + band, for the further levels below. For the ripple run the point nearest
+* 1 GHz at the corner temperature is kept, on the levels either side of the preset level. Every run
+* also writes the idle ladder tap against the supply, for the same check as the window sweep.
 set appendwrite
 set extend = ( )
 set best_error = 1e12
 set best_band = 0
 set best_vc = 0.8
+set first = 0
+if $t = $tcorner
+  set first = 1
+end
+let below = floor(($preset - 0.45)/0.1)
+let below = (below lt 0) ? 0 : below
+let below = (below gt 7) ? 7 : below
+option temp=$t
+if $first = 1
+  alter @vc[pwl] = [ 0n 0.45 5.9n 0.45 6n 0.55 11.9n 0.55 12n 0.65 17.9n 0.65 18n 0.75 23.9n 0.75 24n 0.85 29.9n 0.85 30n 0.95 35.9n 0.95 36n 1.05 41.9n 1.05 42n 1.15 47.9n 1.15 48n 1.25 53.9n 1.25 ]
+  alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 12.1n 0 12.15n 200u 12.25n 200u 12.3n 0 18.1n 0 18.15n 200u 18.25n 200u 18.3n 0 24.1n 0 24.15n 200u 24.25n 200u 24.3n 0 30.1n 0 30.15n 200u 30.25n 200u 30.3n 0 36.1n 0 36.15n 200u 36.25n 200u 36.3n 0 42.1n 0 42.15n 200u 42.25n 200u 42.3n 0 48.1n 0 48.15n 200u 48.25n 200u 48.3n 0 ]
+else
+  let low_level = 0.45 + 0.1*below
+  let high_level = low_level + 0.1
+  alter @vc[pwl] = [ 0 $&low_level 5.9n $&low_level 6n $&high_level 11.9n $&high_level ]
+  alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 ]
+end
+save v(o1p) v(o1n) v(vcs) v(xcp.tap) v(vdd)
+foreach band $bands
+  let k = $band
+  let bit0 = $supply*(k - 2*floor(k/2))
+  let bit1 = $supply*(floor(k/2) - 2*floor(k/4))
+  let bit2 = $supply*floor(k/4)
+  alter Vb0 dc=$&bit0
+  alter Vb1 dc=$&bit1
+  alter Vb2 dc=$&bit2
+  if $first = 1
+    tran 20p 54n
+  else
+    tran 20p 12n
+  end
+  let diff = v(o1p) - v(o1n)
+  let tempc = 0*time + $t
+  let bandc = 0*time + $band
+  let ladder = v(xcp.tap) - v(vdd)
+  wrdata $output diff v(vcs) tempc bandc ladder
+
+  * levels either side of the preset, and the one nearest 1 GHz
+  let at_preset = vector(2)
+  foreach step 0 1 2 3 4 5 6 7 8
+    if $first = 1
+      let level = 0.45 + 0.1*$step
+    else
+      let level = 0.45 + 0.1*(below + $step)
+    end
+    if $step < 9 - 7*(1 - $first)
+      let t0 = $step*6n + 1.5n
+      let t1 = $step*6n + 5.9n
+      let tr1 = 0
+      let tr2 = 0
+      meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
+      meas tran tr2 when diff=0 rise=3 from=$&t0 to=$&t1 > /dev/null
+      let mhz = (tr2 gt tr1) ? 2e-6/(tr2 - tr1) : 0
+      if abs(level - 0.45 - 0.1*below) < 1e-6
+        let at_preset[0] = mhz
+      end
+      if abs(level - 0.55 - 0.1*below) < 1e-6
+        let at_preset[1] = mhz
+      end
+      if $first = 1 and mhz > 0 and abs(level - $preset) < 0.1
+        let miss = abs(mhz - 1000)
+        if miss < $best_error
+          set best_error = $&miss
+          set best_band = $band
+          set best_vc = $&level
+        end
+      end
+    end
+  end
+  * One rising crossing after the settling time marks a band as still running here, fewer than the
+  * two that the post needs, so every band that the post reads as running at its last level is run
+  * further. With two here, a band near 370 MHz at ff was left unextended while the post read it running.
+  if $first = 1
+    let t0 = 8*6n + 1.5n
+    let t1 = 8*6n + 5.9n
+    let tr1 = 0
+    meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
+    if tr1 > 0
+      let key = ($t + 100)*10 + $band
+      set extend = ( $extend $&key )
+      echo "extend = $&key"
+    end
+  end
+  let share = ($preset - 0.45 - 0.1*below)/0.1
+  let mhz = (at_preset[0] gt 0 and at_preset[1] gt 0) ? at_preset[0] + share*(at_preset[1] - at_preset[0]) : 0
+  echo "preset_mhz_$band = $&mhz"
+  destroy all
+end
+if $first = 1
+  echo "nearest = $best_error $best_band $best_vc"
+end
+.endc
+
+.control
+* OTHER LEVELS
+* The bands that the search could pick at one extreme run their other levels at the opposite extreme,
+* for the temperature hold.
+set appendwrite
+set extend = ( )
 let below = floor(($preset - 0.45)/0.1)
 let below = (below lt 0) ? 0 : below
 let below = (below gt 7) ? 7 : below
 set level_below = $&below
 let above = below + 1
 set level_above = $&above
-set cold = ( )
-set hot = ( )
-set first = 1
-alter Rc = 1
-alter @vc[pwl] = [ 0n 0.45 5.9n 0.45 6n 0.55 11.9n 0.55 12n 0.65 17.9n 0.65 18n 0.75 23.9n 0.75 24n 0.85 29.9n 0.85 30n 0.95 35.9n 0.95 36n 1.05 41.9n 1.05 42n 1.15 47.9n 1.15 48n 1.25 53.9n 1.25 ]
-alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 12.1n 0 12.15n 200u 12.25n 200u 12.3n 0 18.1n 0 18.15n 200u 18.25n 200u 18.3n 0 24.1n 0 24.15n 200u 24.25n 200u 24.3n 0 30.1n 0 30.15n 200u 30.25n 200u 30.3n 0 36.1n 0 36.15n 200u 36.25n 200u 36.3n 0 42.1n 0 42.15n 200u 42.25n 200u 42.3n 0 48.1n 0 48.15n 200u 48.25n 200u 48.3n 0 ]
-save v(o1p) v(o1n) v(vcs) v(xcp.tap) v(vdd)
-foreach t $temps
-  option temp=$t
-  if $first = 0
-    let low_level = 0.45 + 0.1*below
-    let high_level = low_level + 0.1
-    alter @vc[pwl] = [ 0 $&low_level 5.9n $&low_level 6n $&high_level 11.9n $&high_level ]
-    alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 ]
-  end
-  foreach band 0 1 2 3 4 5 6 7
-    let k = $band
-    let bit0 = $supply*(k - 2*floor(k/2))
-    let bit1 = $supply*(floor(k/2) - 2*floor(k/4))
-    let bit2 = $supply*floor(k/4)
-    alter Vb0 dc=$&bit0
-    alter Vb1 dc=$&bit1
-    alter Vb2 dc=$&bit2
-    if $first = 1
-      tran 20p 54n
-    else
-      tran 20p 12n
-    end
-    let diff = v(o1p) - v(o1n)
-    let tempc = 0*time + $t
-    let bandc = 0*time + $band
-    let ladder = v(xcp.tap) - v(vdd)
-    wrdata ring_sweep.txt diff v(vcs) tempc bandc ladder
-
-    * levels either side of the preset, and the one nearest 1 GHz
-    let at_preset = vector(2)
-    foreach step 0 1 2 3 4 5 6 7 8
-      if $first = 1
-        let level = 0.45 + 0.1*$step
-      else
-        let level = 0.45 + 0.1*(below + $step)
-      end
-      if $step < 9 - 7*(1 - $first)
-        let t0 = $step*6n + 1.5n
-        let t1 = $step*6n + 5.9n
-        let tr1 = 0
-        let tr2 = 0
-        meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
-        meas tran tr2 when diff=0 rise=3 from=$&t0 to=$&t1 > /dev/null
-        let mhz = (tr2 gt tr1) ? 2e-6/(tr2 - tr1) : 0
-        if abs(level - 0.45 - 0.1*below) < 1e-6
-          let at_preset[0] = mhz
-        end
-        if abs(level - 0.55 - 0.1*below) < 1e-6
-          let at_preset[1] = mhz
-        end
-        if $first = 1 and mhz > 0 and abs(level - $preset) < 0.1
-          let miss = abs(mhz - 1000)
-          if miss < $best_error
-            set best_error = $&miss
-            set best_band = $band
-            set best_vc = $&level
-          end
-        end
-      end
-    end
-    * One rising crossing after the settling time marks a band as still running here, fewer than the
-    * two that the post needs, so every band that the post reads as running at its last level is run
-    * further. With two here, a band near 370 MHz at ff was left unextended while the post read it running.
-    if $first = 1
-      let t0 = 8*6n + 1.5n
-      let t1 = 8*6n + 5.9n
-      let tr1 = 0
-      meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
-      if tr1 > 0
-        let key = ($t + 100)*10 + $band
-        set extend = ( $extend $&key )
-      end
-    end
-    let share = ($preset - 0.45 - 0.1*below)/0.1
-    let mhz = (at_preset[0] gt 0 and at_preset[1] gt 0) ? at_preset[0] + share*(at_preset[1] - at_preset[0]) : 0
-    if $t < 0
-      set cold = ( $cold $&mhz )
-    end
-    if $t > 100
-      set hot = ( $hot $&mhz )
-    end
-    destroy all
-  end
-  set first = 0
-end
-
-* BANDS THE SEARCH COULD PICK AT EACH EXTREME
-* The band nearest each target counts, and so does the next one when it is within 3 % of the target
-* as near, because the frequencies read here come from two cycles a level and not from every edge.
-set picked_cold = ( )
-set picked_hot = ( )
-foreach side 1 2
-  if $side = 1
-    set found = ( $cold )
-  else
-    set found = ( $hot )
-  end
-  set picked = ( )
-  let band = 0
-  foreach mhz $found
-    let counts = 0
-    foreach target 750 875 1000
-      let own = abs($mhz - $target)
-      let count = 0
-      let best = 1e12
-      foreach other $found
-        if abs($other - $target) < own
-          let count = count + 1
-        end
-        if abs($other - $target) < best
-          let best = abs($other - $target)
-        end
-      end
-      if count = 0 or (count = 1 and own - best < 0.03*$target)
-        let counts = 1
-      end
-    end
-    if counts = 1
-      set picked = ( $picked $&band )
-    end
-    let band = band + 1
-  end
-  if $side = 1
-    set picked_cold = ( $picked )
-  else
-    set picked_hot = ( $picked )
-  end
-end
-
-* OTHER LEVELS OF THOSE BANDS AT THE OPPOSITE EXTREME
 set others = ( )
 set kicks = ( )
 let slot = 0
@@ -355,45 +328,40 @@ let last = slot - 1
 set last_slot = $&last
 alter @vc[pwl] = [ $others ]
 alter @ikick[pwl] = [ 0 0 $kicks ]
-foreach t -40 125
-  if $t < 0
-    set bands = ( $picked_hot )
-  else
-    set bands = ( $picked_cold )
+option temp=$t
+save v(o1p) v(o1n) v(vcs) v(xcp.tap) v(vdd)
+foreach band $bands
+  let k = $band
+  let bit0 = $supply*(k - 2*floor(k/2))
+  let bit1 = $supply*(floor(k/2) - 2*floor(k/4))
+  let bit2 = $supply*floor(k/4)
+  alter Vb0 dc=$&bit0
+  alter Vb1 dc=$&bit1
+  alter Vb2 dc=$&bit2
+  tran 20p $others_stop
+  let diff = v(o1p) - v(o1n)
+  let tempc = 0*time + $t
+  let bandc = 0*time + $band
+  let ladder = v(xcp.tap) - v(vdd)
+  wrdata $output diff v(vcs) tempc bandc ladder
+  let t0 = $last_slot*6n + 1.5n
+  let t1 = $last_slot*6n + 5.9n
+  let tr1 = 0
+  meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
+  if tr1 > 0
+    let key = ($t + 100)*10 + $band
+    set extend = ( $extend $&key )
+    echo "extend = $&key"
   end
-  if $t = $tcorner
-    set bands = ( )
-  end
-  option temp=$t
-  foreach band $bands
-    let k = $band
-    let bit0 = $supply*(k - 2*floor(k/2))
-    let bit1 = $supply*(floor(k/2) - 2*floor(k/4))
-    let bit2 = $supply*floor(k/4)
-    alter Vb0 dc=$&bit0
-    alter Vb1 dc=$&bit1
-    alter Vb2 dc=$&bit2
-    tran 20p $others_stop
-    let diff = v(o1p) - v(o1n)
-    let tempc = 0*time + $t
-    let bandc = 0*time + $band
-    let ladder = v(xcp.tap) - v(vdd)
-    wrdata ring_sweep.txt diff v(vcs) tempc bandc ladder
-    let t0 = $last_slot*6n + 1.5n
-    let t1 = $last_slot*6n + 5.9n
-    let tr1 = 0
-    meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
-    if tr1 > 0
-      let key = ($t + 100)*10 + $band
-      set extend = ( $extend $&key )
-    end
-    destroy all
-  end
+  destroy all
 end
+.endc
 
+.control
 * FURTHER LEVELS
 * Levels above 1.25 V go on two at a time, while the ring still runs at the last one and up to the
 * supply, where the window sweep ends.
+set appendwrite
 foreach key $extend
   let k = $key
   let tk = floor(k/10) - 100
@@ -426,7 +394,7 @@ foreach key $extend
     let tempc = 0*time + $t
     let bandc = 0*time + $band
     let ladder = v(xcp.tap) - v(vdd)
-    wrdata ring_sweep.txt diff v(vcs) tempc bandc ladder
+    wrdata $further_output diff v(vcs) tempc bandc ladder
     let t0 = $last_slot*6n + 1.5n
     let t1 = $last_slot*6n + 5.9n
     let tr1 = 0
@@ -438,8 +406,10 @@ foreach key $extend
     destroy all
   end
 end
-unset appendwrite
+echo "done = 1"
+.endc
 
+.control
 * SUPPLY RIPPLE
 * 20 mV pp at 20 MHz on vdd near 1 GHz. The first 20 ns are left for the bias to settle.
 option temp=$tcorner

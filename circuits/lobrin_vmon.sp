@@ -5,51 +5,12 @@ XMpi pdb pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244
 XMni pdb pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * THRESHOLD LADDER
-* 43 equal segments of about 22 kOhm, 1.9 uA in all. vref_low is 13/43 of vdd and vref_high is 26/43,
-* which are 15% and 85% of the tuning window at the typical corner.
-XRl1 lb n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl2 n1 n2 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl3 n2 n3 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl4 n3 n4 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl5 n4 n5 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl6 n5 n6 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl7 n6 n7 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl8 n7 n8 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl9 n8 n9 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl10 n9 n10 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl11 n10 n11 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl12 n11 n12 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl13 n12 vref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl14 vref_low n14 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl15 n14 n15 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl16 n15 n16 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl17 n16 n17 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl18 n17 n18 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl19 n18 n19 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl20 n19 n20 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl21 n20 n21 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl22 n21 n22 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl23 n22 n23 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl24 n23 n24 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl25 n24 n25 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl26 n25 vref_high vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl27 vref_high n27 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl28 n27 n28 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl29 n28 n29 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl30 n29 n30 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl31 n30 n31 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl32 n31 n32 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl33 n32 n33 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl34 n33 n34 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl35 n34 n35 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl36 n35 n36 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl37 n36 n37 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl38 n37 n38 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl39 n38 n39 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl40 n39 n40 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl41 n40 n41 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl42 n41 n42 vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XRl43 n42 vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=3
+* Three sections of 13, 13 and 17 units of a 3 um segment, 1.9 uA in all, so vref_low is 13/43 of vdd and
+* vref_high 26/43, which are 15% and 85% of the tuning window at the typical corner. Each section is one
+* device, whose two heads are under 0.1% of it, so the taps sit where 43 equal segments put them.
+XRl1 lb vref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=38.29 $ 13 units of 2.94 um effective length
+XRl2 vref_low vref_high vss sky130_fd_pr__res_xhigh_po_0p35 l=38.29
+XRl3 vref_high vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=50.05 $ 17 units
 XMle lb pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drop under 1 mV at 2 uA
 
 * BIAS

@@ -445,3 +445,40 @@ def test_bench_without_failures_passes(monkeypatch, tmp_path):
     _environment(monkeypatch, tmp_path)
     monkeypatch.setattr(lock, "run_bench", lambda corner, notes, failures: None)
     assert lock.main() == 0
+
+
+def test_probe_codes_sit_around_the_code_and_inside_the_line():
+    assert lock.probe_codes(100) == [92, 100, 108]
+    assert lock.probe_codes(3) == [8, 16, 24]
+    assert lock.probe_codes(254) == [231, 239, 247]
+
+
+def test_still_code_is_where_the_line_through_the_moves_crosses_zero():
+    codes = [92, 100, 108]
+    moves = [(code - 97.0) * 6e-12 for code in codes]
+    assert lock.still_code(codes, moves) == 97
+    moves = [(code - 104.6) * 3e-12 for code in codes]
+    assert lock.still_code(codes, moves) == 105
+
+
+def test_still_code_takes_the_moves_in_their_order():
+    # the same moves with the codes listed the other way must give the same code
+    assert lock.still_code([108, 100, 92], [66e-12, 18e-12, -30e-12]) == lock.still_code(
+        [92, 100, 108], [-30e-12, 18e-12, 66e-12]) == 97
+
+
+def test_still_code_fails_on_a_move_that_falls_with_the_code():
+    with pytest.raises(lock.BenchError, match="does not grow"):
+        lock.still_code([92, 100, 108], [30e-12, 0.0, -30e-12])
+
+
+def test_still_code_fails_beyond_the_probes_reach():
+    with pytest.raises(lock.BenchError, match="beyond the probes"):
+        lock.still_code([92, 100, 108], [100e-12, 101e-12, 102e-12])
+
+
+def test_still_code_fails_on_a_missing_move():
+    with pytest.raises(lock.BenchError):
+        lock.still_code([92, 100, 108], [1e-12, float("nan"), 2e-12])
+    with pytest.raises(lock.BenchError):
+        lock.still_code([92, 100], [1e-12])
