@@ -149,7 +149,7 @@ A review of the first transistor loop found eight more cases, from the circuits,
    * - R18
      - The lock run took about 2 s of CPU a nanosecond and held 4.3 GB a corner, and CI passed its time limit.
      - high
-     - KLU, 50 steps a cycle while settling, only the vectors read are saved, and the block benches cut to a few minutes a corner. The lock bench's ripple and phase step runs start in lock from the node voltages of the run before, two at a time.
+     - KLU, 50 steps a cycle while settling, only the vectors read are saved, and the block benches cut to a few minutes a corner. The lock bench's ripple and phase step runs start in lock from the node voltages of the run before, two at a time. Later, the monitor's 43-segment ladder became three devices, since each kit poly resistor evaluates its own voltage coefficient at every iteration, which took a quarter off every loop run, and the ring bench and the lock bench's ring runs run side by side.
      - bench minutes in the README, CI wall time.
 
 A review of the corner loop found thirteen more cases, from the circuits, the benches, the model, the logic and the tests, with the logs of a fresh-clone CI run. The rows below are the repairs to the pumps and to the lock bench and its measurements. The model and logic cases (R27 to R30) are repaired with the model's refit and are not in this table yet.
@@ -177,7 +177,7 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - Pump 1's charge in the tt loop had an intercept of -0.22 fC a cycle, a static offset of -43 ps with injection off, against -9 ps on the cp bench.
      - high
      - The divider's output stage gave fb a slower edge than ref_pfd, which held up 31 ps longer than dn at zero error. It now has the reference buffer's PFD stage sizes, and the y1 follower is 0.1 um wider. The cp bench drives its pumps from the real PFD, with copies of both input stages and the top's loads.
-     - cp bench cp_offset -6.9, +5.3 and +3.1 ps at tt, ss and ff (development runs). In the whole tt development run the loop with injection off held -4.7 to -7.0 ps over the 34 cycles of the step's twin, within 0.1 ps of cp_offset.
+     - cp bench cp_offset -6.9, +5.3 and +3.1 ps at tt, ss and ff (development runs). In the whole tt development run the loop with injection off held -4.7 to -7.0 ps over the 34 cycles of the step's twin, within 0.1 ps of cp_offset. In the CI run at 88f854d the acquisition settled within 7.07, 5.77 and 44.59 ps at tt, ss and ff, so the loop at ff is about 41 ps from cp_offset (open), and with the pulse placed where the ring holds still that offset is most of ff's 49.05 ps lock error.
    * - R22
      - model_error_pct mixed model error with settling: a loop still drifting 6 ps a cycle with no step read 213 %, and the model stepped from its own band and vctrl.
      - high

@@ -18,18 +18,18 @@ The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file
 ## Results
 
 <!-- results begin -->
-The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 16046b9, 78 minutes on 8 cores, which ended in SIGNOFF OPEN with every miss on the pending list, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
+The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 88f854d, 56 minutes on 8 cores, which ended in SIGNOFF OPEN with every miss on the pending list, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 750, 875 and 1000 MHz each inside a band: least distance to that band's nearer edge, in % of its span | at least 0 | 34.16 | % | ff | 34.16 | 45.38 | met on the schematic |
 | overlap of adjacent bands, in % of the narrower band's span | at least 10 | 71.08 | % | ss | 71.08 | 87.08 | met on the schematic |
 | injection timing error after calibration, transistors with mismatch | at most 60 |  | ps |  |  |  | not measured |
-| locked on transistors at typical: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 38.03 | ps | tt | 38.03 | 38.03 | met on the schematic |
+| locked on transistors at typical: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 10.23 | ps | tt | 10.23 | 10.23 | met on the schematic |
 | locked on transistors: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 |  | ps |  |  |  | not measured |
 | deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 |  | ps |  |  |  | not measured |
 | the same ripple test, stretch | at most 10 |  | ps |  |  |  | not measured (stretch) |
-| supply power at 1 GHz, locked, transistors | at most 12 | 7.341 | mW | tt | 7.341 | 7.341 | met on the schematic |
+| supply power at 1 GHz, locked, transistors | at most 12 | 7.355 | mW | tt | 7.355 | 7.355 | met on the schematic |
 | model against transistors on the response to a reference phase step | at most 20 |  | % |  |  |  | not measured |
 | reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 | 3.999 | MHz | ff | 3.999 | 5.3 | met on the schematic |
 | reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 | 1.957 | dB | ff | 0.6424 | 1.957 | met on the schematic |
@@ -62,14 +62,14 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | clock buffer delay change per mV of vdd, so that 20 mV pp stays within the 3 ps output buffer line of the jitter budget | at most 0.15 | 0.31 | ps/mV | ss | 0.179 | 0.31 | missed on the schematic |
 | largest up/dn mismatch of either pump over the tuning window, idle output current removed | at most 5 | 12.205 | % | ff | 6.1182 | 12.205 | missed on the schematic |
 | pump power driven by the PFD at zero phase error at 125 MHz, as in lock, band 3, N = 7 | at most 0.25 | 0.23457 | mW | ff | 0.10539 | 0.23457 | met on the schematic |
-| pump 1 net charge per period over I1, driven by the PFD at zero phase error at 125 MHz with the top's edges and loads, band 3, N = 7 | at least -10, at most 10 | -6.8989 | ps | tt | -6.8989 | 5.3062 | met on the schematic |
-| time for vctrl to settle within 1 % of the preset level from power-up, before the band search | at most 1.5 | 1.3712 | us | ss | 0.79072 | 1.3712 | met on the schematic |
+| pump 1 net charge per period over I1, driven by the PFD at zero phase error at 125 MHz with the top's edges and loads, band 3, N = 7 | at least -10, at most 10 | -6.8949 | ps | tt | -6.8949 | 5.3332 | met on the schematic |
+| time for vctrl to settle within 1 % of the preset level from power-up, before the band search | at most 1.5 | 1.3712 | us | ss | 0.79082 | 1.3712 | met on the schematic |
 | pump 2 charge per reference period into rep at zero phase error, PFD-driven, band 3, N = 7 | at most 1 | 0.3416 | fC | ss | 0.07896 | 0.3416 | met on the schematic |
 | largest difference of either pump's charge per unit of phase error, up or dn side, from its DC current | at most 10 | 11.49 | % | ss | 2.794 | 11.49 | missed on the schematic |
 | largest movement of pm2, gn2_a and gn2_n from their level before a reference edge while the pulses last | at most 10 | 8.557 | mV | ff | 1.544 | 8.557 | met on the schematic |
-| vlow trip point less 15, in points of the tuning window | at least -2, at most 2 | -12.71 | % | ss | -12.71 | -7.5416 | missed on the schematic |
-| vhigh trip point less 85, in points of the tuning window | at least -2, at most 2 | -36.794 | % | ss | -36.794 | -34.524 | missed on the schematic |
-| monitor supply power, pumps idle | at most 0.06 | 0.02265 | mW | ff | 0.014892 | 0.02265 | met on the schematic |
+| vlow trip point less 15, in points of the tuning window | at least -2, at most 2 | -12.707 | % | ss | -12.707 | -7.5379 | missed on the schematic |
+| vhigh trip point less 85, in points of the tuning window | at least -2, at most 2 | -36.792 | % | ss | -36.792 | -34.464 | missed on the schematic |
+| monitor supply power, pumps idle | at most 0.06 | 0.022693 | mW | ff | 0.014913 | 0.022693 | met on the schematic |
 | damping of the loop at N = 8 from the ring's phase step and frequency step after one 0.5 ns up pulse, band nearest 1 GHz at the preset | at least 1 | 1.107 |  | tt | 1.107 | 1.327 | met on the schematic |
 | ring frequency change for 1 % of supply, 20 mV pp at 20 MHz on vdd, vctrl on C1, near 1 GHz | at most 0.06 | 0.1397 | %/% | ss | 0.03869 | 0.1397 | missed on the schematic |
 | least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 | 35.67 | % | ss | 35.67 | 54.87 | met on the schematic |
@@ -103,7 +103,7 @@ Each run ends three quarters of a reference period after an edge and prints ever
 
 The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse is longer than 1.5 ns, when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when a twin wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple window 200. Every loop run leaves device bypass off. It moved the injected ring's mean period by about 0.5 %, and it let the delay line's bias settle about 20 mV off, which moved the pulse by hundreds of ps.
 
-![Lock transient at tt from the fresh-clone CI run at commit 16046b9, schematic: start runs, acquisition with injection off to 0.99 us after the phase error, then injection on for 0.5 us in two runs](doc/plots/lock_transient.png)
+![Lock transient at tt from the fresh-clone CI run at commit 88f854d, schematic: start runs, acquisition with injection off to 0.99 us after the phase error, three probe runs (not drawn), then injection on for 34 reference cycles in two runs](doc/plots/lock_transient.png)
 
 ![Ring tuning curves at tt process, schematic with estimated wire loads, from the ring bench at commit 393bc2c, before the pump 2 change](doc/plots/ring_tuning.png)
 
@@ -113,7 +113,7 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | 54.5 at tt in the CI flow in a development run (blocks 6.4, start 3.1, acquisition 25.1 for 0.99 us, injection on 13.2, model fit 6.7), 47 of wall time beside other runs; the whole bench of `make lock` took 144 at tt, 124 at ss and 127 at ff in development runs before the injection run was split, of which the ripple pair took 34 to 53 and each step pair 13 to 16 |
+| lock | 44.0 to 47.8 in the fresh-clone CI run at 88f854d (at tt: blocks 7.9, start 2.0, acquisition 18.0 for 0.99 us, probes 3.8, injection 4.9, model fit 7.4), 40 to 42 of wall time beside other runs; the whole bench of `make lock` took 144 at tt, 124 at ss and 127 at ff in development runs before the monitor ladder and the shorter injection run, of which the ripple pair took 34 to 53 and each step pair 13 to 16 |
 | model | 6.2 to 11 (block fits, transfer function, phase step and lock from power-up in Icarus), 4.5 to 8.6 of wall time with three runs at once |
 | ring | 6.4 to 11.4 as separate runs three at once, 3.0 to 4.4 of wall time (as one deck 6.8 to 9.4, the same in wall time) |
 | inj | 7.9 to 11.1 |

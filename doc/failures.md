@@ -35,7 +35,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Acquisition tail slower than its window.** At tt the offset overshot to +181 ps at about 0.25 us, still drifted 5.75 ps a cycle at 0.6 us and 0.91 at 0.8 us, and crept on toward about +2 ps near 1.07 us. A 1 ps a cycle drift leaves about 34 ps over a twin's window against the 5 ps wander limit. Fix: the acquisition goes on in 0.1 us runs from its snapshot until the drift is under 5 ps over 34 cycles, up to 1.4 us.
 - **A new delay code kicks the ring with injection off.** The delay line and the pulse generator load vbn and vbp, so the pulse's timing against the ring moves the ring. From one snapshot, with code 189 the offset went from -25 to +26 ps within 12 cycles, and with the acquisition's code 81 it moved smoothly from -25 to +2 ps. The injection-off step keeps the acquisition's code (open as a design matter).
 - **Loop offset at ff far from the pump's (open).** In the fresh-clone CI run at 78307b6 the acquisition with injection off settled at 2.7 ps at ss, against a cp_offset of +5.3 ps, but at 164.0 ps at ff, against +3.1 ps. With the delay line repaired and bypass off, development runs settle at -7.0 ps at tt (cp_offset -6.9), 5.8 ps at ss and 44.6 ps at ff, so about 40 ps at ff is still not traced. At ss the first dn pulse is 1.555 ns, over the 1.5 ns gate, for a start error of 1.054 ns, because the PFD's reset pulse at ss is about 0.5 ns (0.38 ns at tt). With the pulse now placed where the ring holds still, the injected loop keeps the acquisition's offset, so lock_error reads 49.05 ps at ff against 50, almost all of it this offset. The PFD's reset pulse, and with it the first dn pulse's excess over the start error, would have to be under 0.45 ns at ss for the start gate to pass there, and it is 0.50 ns.
-- **Pulse placed about 100 ps from the loop's zero-push point.** The pulse went onto the zero of the model's push curve, which comes from a ring fixture driven by single pulses. In the development runs the pair, once on, pulled the ring by 34, 93 and 90 ps at tt, ss and ff within eight cycles, and in lock the pulse sat 76.5, 116.2 and 103.3 ps from the model's zero. Pump 1 walks such a pull back at only 0.1 to 0.27 ps a cycle, so lock_error read 38.0 ps at tt and 30.6 at ff but 84.6 at ss at the end of a 0.5 us window. Fix: the model's code is only the first guess. Three runs of eight cycles with the pair on, at that code and 8 codes either side, show the ring's move at each, and the code where a line through the moves crosses zero is kept. At tt the moves were -102, -35 and +32 ps around code 151, the ring moves about 8.4 ps a code, code 155 was kept, the offset stayed between -4 and -10 ps after the pair went on, and lock_error read 10.3 ps. The injection run is now 34 cycles.
+- **Pulse placed about 100 ps from the loop's zero-push point.** The pulse went onto the zero of the model's push curve, which comes from a ring fixture driven by single pulses. In the development runs the pair, once on, pulled the ring by 34, 93 and 90 ps at tt, ss and ff within eight cycles, and in lock the pulse sat 76.5, 116.2 and 103.3 ps from the model's zero. Pump 1 walks such a pull back at only 0.1 to 0.27 ps a cycle, so lock_error read 38.0 ps at tt and 30.6 at ff but 84.6 at ss at the end of a 0.5 us window. Fix: the model's code is only the first guess. Three runs of eight cycles with the pair on, at that code and 8 codes either side, show the ring's move at each, and the code where a line through the moves crosses zero is kept. At tt the moves were -102.6, -35.8 and +31.6 ps at codes 143, 151 and 159, so the ring follows the pulse by about 8.4 ps a code, code 155 was kept, and the offset stayed between -4 and -10 ps after the pair went on. In the CI run at 88f854d lock_error read 10.23, 1.11 and 49.05 ps at tt, ss and ff, and the injection run is now 34 cycles. At ss the run still fails its start gate (see the ff offset note).
 - **Injection-on runs depended on the simulator.** From one locked snapshot a 20 ps run and a 5 ps run parted by up to 149 ps in ten cycles. Most of it was ngspice's device bypass, which moved the injected ring's mean period by up to 0.5 % (997.5 ps at 5 ps, 1000 ps at 20 ps). With bypass off every step gives about 1003 ps, and 2.5, 10 and 20 ps part from 5 ps by 0.8, 3.7 and 18.8 ps. Fix: every run with the pair on leaves bypass off. The inject and injection-on step runs stay at 20 ps, because 5 ps takes three times the CPU and puts CI past its time, so their figures carry up to about 19 ps of that error over ten cycles (open). A ripple run split into a 20 ps part and a 5 ps part from a snapshot was tried, and parted from an unbroken run by up to 4.9 ps while the ring slipped against the pulse, so it is one run at 5 ps.
 - **The ring is not held by injection.** In the tt development run on the new pump 2 the acquisition settled (34.6 ps, 0.91 ps a cycle), the pulse was placed at code 189, and with the pair on the offset walked from -25 to -330 ps over 0.5 us while vctrl climbed from 827.0 to 832.0 mV. The ring was held. The pulse itself moved 334 ps earlier against the reference at a fixed code, because the delay line's bias was still settling from the code change and from the bypassed acquisition (see the delay line's note under Delay and pulse generator), and the ring followed it. With the delay line fixed and bypass off, the tt development run acquired to 7.1 ps, the pair moved the offset to -41 ps within four cycles, and pump 1 walked it back at about 0.1 ps a cycle to 38.0 ps at the end of the lock window. The pulse sits 76.5 ps from the model's zero-push point in lock, so the model's zero and the loop's differ by about that much (open, with the detector zero of the model's review).
 - **Operating point of the loop at ss and ff.** From ngspice's zero start the lock bench's loop deck needed true gmin stepping at ss and ff, and the point it found had every gate of the logic blocks near mid-rail, 0.1 A from the supply and vdd_inj near 0.04 V. Attempts: initial conditions on vdd_inj, vbp, the replica output and all six ring outputs gave dynamic gmin stepping at ss but forced vbp at the start, and ff still needed true gmin stepping. Node sets on vdd_inj and the bias alone, `rshunt`, source stepping, and initial conditions on every net between the blocks did not converge at ff. With `bypass` off the gmin steps reach the physical point at ff. Fix: a first 40 ps run without `bypass` finds the point, is checked for a charged vdd_inj and a reset PFD, and gives every node of the top as a `.nodeset` to the loop runs, whose own operating point then converges with no stepping at every corner. The loop runs still fail on true gmin or source stepping.
@@ -50,10 +50,10 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Injection fights the loop over the divider's phase.** In the ss lock run the ring locked to the pulses with the divider one ring period away from the reference, so the PFD saw about -1.2 ns and pump 1 walked vctrl for 1 us until the ring slipped a cycle. Fix: the lock bench acquires with injection off and turns it on in lock, as the sequencer does.
 - **Lock run too slow.** The whole loop ran at about 3.2 s of CPU a nanosecond, and kept every node (4.3 GB a corner). Fix: `bypass`, KLU and 50 steps a cycle in the loop decks, and only the vectors that the bench reads are saved. The loop now runs at about 1.05 s of CPU a nanosecond at tt.
 - **Multiplier on our own subcircuit.** The vbp buffer in lobrin_bias was an instance of the replica half with `m=2`. ngspice applied it to the kit nfet_01v8 inside only in decks that also multiply nfet_01v8 directly (any deck with lobrin_dly), and never to the lvt loads, so vbp sat at 0.515 V in the top against 0.753 V in the bias bench. Fix: the buffer is drawn at its own widths, and `tests/test_multipliers.py` fails on `m=` or `mult=` on any instance of a `lobrin_*` subcircuit.
-- **CI past its hour (open).** The fresh-clone CI run at 16046b9 took 78 minutes, because the lock bench ran 56 to 59 minutes of wall time at each corner (60 CPU minutes at tt, of which 26.7 for the 0.99 us acquisition and 13.8 for the injection run), and the fault run re-ran the ring bench at three corners for 17.5 minutes. The specification's split was tried for the acquisition: the ring, both clock buffers and the divider were replaced by a behavioural ring (a table of the ring's frequency against vbn and vbp, forced over a 7 by 7 grid of plus and minus 120 mV around the top's bias in a fixture at the corner) and a digital oscillator at an eighth of it, and the other blocks stayed transistors. It did not serve.
+- **CI past its hour.** The fresh-clone CI run at 16046b9 took 78 minutes, because the lock bench ran 56 to 59 minutes of wall time at each corner (60 CPU minutes at tt, of which 26.7 for the 0.99 us acquisition and 13.8 for the injection run), and the fault run re-ran the ring bench at three corners for 17.5 minutes. The specification's split was tried for the acquisition: the ring, both clock buffers and the divider were replaced by a behavioural ring (a table of the ring's frequency against vbn and vbp, forced over a 7 by 7 grid of plus and minus 120 mV around the top's bias in a fixture at the corner) and a digital oscillator at an eighth of it, and the other blocks stayed transistors. It did not serve.
   - Speed. The blocks that stay run at the reference's edges, so the time step stayed at 30 to 90 ps, and a step costs about what it does in the whole top, because the monitor, pumps, PFD, delay line and pulse generator dominate it. 0.99 us took 930 to 995 CPU seconds against 1600 on transistors.
   - Fidelity. Pump 2 moves vbn by 60 mV and vbp by 75 mV within each of the first cycles, far outside what a static table of the ring holds (the forced ring turns non-monotonic in vbn 80 mV below the bias point). From the same 1 ns start the hybrid ran away to -2.4 ns with vctrl at 0.925 V, where the transistors settled to -6 ps. A linear fit of the ring around the bias point turned the right way, but its feedback edge then needed 20 ps steps to be read to 10 ps.
-  - The whole lock run stays on transistors. The time went instead into the monitor's ladder (next note), the ring runs of the lock bench side by side, and the ring bench's parts side by side.
+  - The whole lock run stays on transistors. The time went instead into the monitor's ladder (next note), the ring runs of the lock bench side by side, the ring bench's parts side by side, and a 34-cycle injection run once the pulse was placed by probe runs. The fresh-clone CI run at 88f854d took 56 minutes, with the lock bench at 40 to 42 minutes of wall time and the fault run at 12.8. The ripple and step runs stay out of CI.
 - **The monitor's ladder cost a quarter of every loop run.** The kit's poly resistor is a subcircuit whose body resistance is an expression of its own terminal voltages, evaluated at every iteration, and the monitor's ladder had 43 of them in series. A 40 ns run of the whole top took 72.4 CPU seconds with it and 53.5 with the ladder as three devices of 13, 13 and 17 units. The trips moved by under 0.1 mV in the vmon bench at tt.
 
 ## Ring and bias
