@@ -182,12 +182,12 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - model_error_pct mixed model error with settling: a loop still drifting 6 ps a cycle with no step read 213 %, and the model stepped from its own band and vctrl.
      - high
      - Every step response is the difference of the feedback edges between the run with the step and a twin run from the same snapshot without it. The model steps at the transistors' band, code and start vctrl. Fitting the model's pump charges from PFD-driven pulses comes with the model's refit.
-     - tests in ``tests/test_lock_code.py`` and ``tests/test_lock_model_step.py``: a drifting run with no step reads zero, the largest difference is taken in both orders. The bench fails when a twin wanders more than 5 ps. In the whole tt development run (``make lock``) the twins wandered 0.59 and 2.56 ps, and model_error_pct read 20.76 % with injection off and 16.84 % with it on, against 20. At ss and ff the twins with injection on wandered 7.41 and 9.82 ps, over the gate, while pump 1 walked back the pull of the misplaced pulse. These runs are left out of the CI run for its time (see the README).
+     - tests in ``tests/test_lock_code.py`` and ``tests/test_lock_model_step.py``: a drifting run with no step reads zero, the largest difference is taken in both orders. The bench fails when a twin wanders more than 5 ps. In whole ``make lock`` runs at 88f854d, with the pulse placed where the ring holds still, every twin held within 2.15 ps, and model_error_pct read 20.8, 26.5 and 59.0 % at tt, ss and ff (13.0 to 26.5 % with injection off, 17.2 to 59.0 % with it on, against 20). These runs are left out of the CI run for its time (see the README).
    * - R23
      - ripple_jitter_pp_ps was the raw time interval error of the ripple run's end, so 0.3 ps a cycle of settling under a 2 ps pp tone read 89.6 ps.
      - high
      - ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges from a twin run without the ripple, from the same locked snapshot, over the last 200 ns of 300 ns at 200 steps a cycle.
-     - a test with a tone plus a drift, which reads the tone. The bench fails when the twin wanders more than 5 ps over the window. In the whole tt development run: 10.64 ps pp against 20, with the twin wandering 4.04 ps.
+     - a test with a tone plus a drift, which reads the tone. The bench fails when the twin wanders more than 5 ps over the window. In whole ``make lock`` runs at 88f854d: 10.55, 17.15 and 5.54 ps pp at tt, ss and ff against 20, with the twins wandering 0.96 to 1.49 ps.
    * - R24
      - power_mw was printed from a window that was not locked (7.33 mW beside a 306.6 ps lock error).
      - medium

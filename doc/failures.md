@@ -126,3 +126,4 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Injection share averaged its sides.** inj_share was the mean of the shares of a late and an early offset, so a weak side could hide behind a strong one. Fix: the smaller of the two at each point.
 - **make check stopped at the sign-off.** With `signoff` and `test` as prerequisites, make stopped at a SIGNOFF FAIL and the tests never ran. Fix: the recipe runs both and combines their exit codes.
 - **Tracking slower than the drift case (open).** The drift case scales the whole delay by 0.75 over 80 us. With the delay line's own reference its fixed part is 2.26 ns, so the case asks for about 530 ps of correction, and tracking at its architectural rate of one code per 1.07 us reached code 128 where 158 was needed, leaving 156 ps of pulse error. The case stays failing.
+- **Model against transistors with injection on at ff (open).** In the whole make lock run at 88f854d the model followed the transistors' phase step within 13.0 % with injection off at ff but 59.0 % with it on (19.6 % at tt, 17.2 % at ss). The model places its pulse from its own push curve, whose zero lies 86, 141 and 132 ps from where the transistor ring holds still at tt, ss and ff, so with the pair on it steps from a different balance. The model's detector zero and push curve are repaired with the model's refit.
