@@ -2,7 +2,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,6 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model  # noqa: E402
+from corner import BenchError, Corner, codes, logic  # noqa: E402
 
 FREF = 125e6
 RATIO = 8
@@ -61,62 +62,8 @@ FIXTURE_SHARE = 0.01     # largest part between the top's ring and the fixture's
 TWIN_WANDER = 5e-12      # largest peak-to-peak offset of a twin run over its window
 LOCK_LIMIT = 50e-12
 
-# a singular matrix that gmin stepping resolves is only a warning, so it is not matched here
-ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", re.I | re.M)
-# the loop must start from a physical operating point, which these fall-backs do not give
-HARD_START = re.compile(r"starting true gmin stepping|starting source stepping|transient op started", re.I)
 
-
-class BenchError(RuntimeError):
-    pass
-
-
-# NGSPICE
-
-class Corner:
-    def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise BenchError(f"environment variable {missing} is not set") from missing
-        for path in (self.header, self.netlist):
-            if not Path(path).is_file():
-                raise BenchError(f"missing {path}")
-        self.cpu = {}
-
-    def preamble(self, title):
-        return f"{title}\n.include {self.header}\n.include {self.netlist}\n"
-
-    def run(self, name, deck, physical_start=False):
-        path = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        path.write_text(deck)
-        # wait4 gives this run's own CPU time, which getrusage cannot split between parallel runs
-        process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(path)], cwd=self.folder,
-                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu[name] = self.cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
-        text = log.read_text(errors="replace") if log.exists() else ""
-        bad = ERROR_PATTERN.search(text)
-        if process.returncode != 0 or bad:
-            where = bad.group(0) if bad else f"exit {process.returncode}"
-            raise BenchError(f"{name}: ngspice failed ({where}), see {log}")
-        if physical_start and HARD_START.search(text):
-            raise BenchError(f"{name}: the operating point needed {HARD_START.search(text).group(0).lower()}")
-        return text
-
-
-def logic(name, level):
-    return f"V{name} {name} 0 {'{vdd}' if level else 0}\n"
-
-
-def codes(prefix, value, width):
-    return "".join(logic(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width))
-
+# FIXTURES
 
 def ring_fixture(band):
     """Ring, bias, injection pair, detector and both buffers with the divider, as loaded in the top."""
@@ -717,7 +664,6 @@ def _number(text, name):
 def fit_model(corner):
     """The model's parameters from its own block runs at the corner, in a folder of its own, and
     their CPU seconds."""
-    import model
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
     own = Corner()
@@ -734,7 +680,6 @@ def fit_model(corner):
 def model_moves(params, parameters, band, code, vctrl, inject):
     """The model's moves after the same phase step, at the transistors' band, code and start vctrl,
     against its own twin."""
-    import model
     runs = {}
     for name, step in (("step", PHASE_STEP), ("twin", 0.0)):
         runs[name] = model.model_step(parameters.parent, parameters, params, RATIO, band=band, code=code,
@@ -855,7 +800,6 @@ def run_bench(corner, notes, failures):
     # PULSE ON THE ZERO-PUSH POINT
     # The pulses of the last cycles, which run while the pair is off, show where the ring sits.
     position = ring_position(corner, time, wave, edges)
-    import model
     params, parameters, model_cpu = fitted.result()
     zero, _ = model.zero_push(params)
     acquire_code = code
@@ -1008,8 +952,9 @@ def cpu_figures(corner, more, model_cpu):
         "step_on": ["step_on", "twin_on"],
     }
     for stage, names in stages.items():
-        if minutes(corner, names) > 0:
-            print(f"cpu_{stage}_min = {minutes(corner, names):.2f}")
+        spent = minutes(corner, names)
+        if spent > 0:
+            print(f"cpu_{stage}_min = {spent:.2f}")
     print(f"cpu_model_min = {model_cpu / 60:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")

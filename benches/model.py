@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from cpwindow import WindowError, check_idle_ladder, hold_window  # noqa: E402
 from kick_post import kick as kick_figures  # noqa: E402
-from lock import BenchError, Corner, codes, logic  # noqa: E402
+from corner import BenchError, Corner, codes, logic  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "lobrin_pll_model.sv"

@@ -14,6 +14,7 @@ from pathlib import Path
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 import ring_post  # noqa: E402
+from corner import BenchError, environment  # noqa: E402
 
 TEMPLATE = BENCHES / "ring.sp"
 WORKERS = 3              # ngspice runs at once
@@ -29,10 +30,6 @@ BEFORE_SEARCH = BEFORE_WINDOW + ["AFTER THE WINDOW SWEEP"]
 # the band runs expect measures that find no crossing, so only other errors void a run
 ERROR_PATTERN = re.compile(r"^\s*(error|fatal).*|timestep too small|simulation\(s\) aborted", re.I | re.M)
 EXPECTED_ERROR = re.compile(r"^\s*error: measure\s+tr[12]\s+when", re.I)
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # TEMPLATE
@@ -198,15 +195,7 @@ class Gate:
 
 class Bench:
     def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as missing:
-            raise BenchError(f"environment variable {missing} is not set") from missing
-        for path in (self.header, self.netlist):
-            if not Path(path).is_file():
-                raise BenchError(f"missing {path}")
+        self.header, self.netlist, self.folder = environment()
         self.circuit, self.blocks = split_template(TEMPLATE.read_text())
         self.values = {}
         self.cpu = {}

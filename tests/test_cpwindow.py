@@ -10,7 +10,7 @@ import cpwindow  # noqa: E402
 import model  # noqa: E402
 import ring_post  # noqa: E402
 from cpwindow import WindowError, hold_window, worst_mismatch  # noqa: E402
-from lock import BenchError  # noqa: E402
+from corner import BenchError  # noqa: E402
 
 VCTRL = np.round(np.linspace(0.3, 1.3, 101), 6)
 SUPPLY = 1.3            # V, where the synthetic cp levels end

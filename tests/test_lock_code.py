@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import corner  # noqa: E402
 import lock  # noqa: E402
 
 PROBES = np.array([0, 64, 128, 192, 255])
@@ -35,15 +36,15 @@ def test_residual_of_a_coarse_delay_is_reported():
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(lock.BenchError):
-        lock.Corner()
+        corner.Corner()
 
 
 def test_log_errors_are_found_and_recovered_warnings_are_not():
-    assert lock.ERROR_PATTERN.search("Circuit: x\nError: no such vector\n")
-    assert lock.ERROR_PATTERN.search("Fatal error: detected during BSIM4 parameter checking\n")
-    assert lock.ERROR_PATTERN.search("doAnalyses: TRAN:  Timestep too small\n")
-    assert lock.ERROR_PATTERN.search("tran simulation(s) aborted\n")
-    assert not lock.ERROR_PATTERN.search("Warning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\n")
+    assert corner.ERROR_PATTERN.search("Circuit: x\nError: no such vector\n")
+    assert corner.ERROR_PATTERN.search("Fatal error: detected during BSIM4 parameter checking\n")
+    assert corner.ERROR_PATTERN.search("doAnalyses: TRAN:  Timestep too small\n")
+    assert corner.ERROR_PATTERN.search("tran simulation(s) aborted\n")
+    assert not corner.ERROR_PATTERN.search("Warning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\n")
 
 
 class _Corner:
@@ -74,8 +75,8 @@ def test_start_check_fails_with_the_rail_off():
 
 
 def test_hard_start_is_recognised_in_an_ngspice_log():
-    assert lock.HARD_START.search("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n")
-    assert not lock.HARD_START.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert corner.HARD_START.search("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n")
+    assert not corner.HARD_START.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
 
 
 def test_first_row_pairs_names_with_values(tmp_path):

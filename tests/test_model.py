@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
-from lock import BenchError  # noqa: E402
+from corner import BenchError  # noqa: E402
 
 
 def params_linear(step=100e6, gain=-2e9):

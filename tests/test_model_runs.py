@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
-from lock import BenchError  # noqa: E402
+from corner import BenchError  # noqa: E402
 
 PARAMETERS = ROOT / "tests" / "cases" / "model_tt.svh"
 
