@@ -104,15 +104,16 @@ echo "pd_ua = $&pd_ua"
 alter vpdvm dc=0
 
 * TRIP POINTS
-* vctrl ramps from 0.46 V to 1.15 V over 23 ms, slow enough to stand for a DC sweep, in steps of at
-* most 1.5 mV, so that each trip falls between close samples. The comparators have no positive
+* vctrl ramps from 0.46 V to 1.70 V over 41.33 ms, slow enough to stand for a DC sweep, in steps of at
+* most 1.5 mV, so that each trip falls between close samples. The top lies under the supply at ss and
+* above vhigh's trip at ff. The comparators have no positive
 * feedback, so a falling ramp would give the same points. The pump outputs sit on the forced vctrl
 * here too, so the ladder tap is written for the same check as in the window sweeps.
 set wr_singlescale
 option method=gear
-alter @vforce[pwl] = [ 0 0.46 23m 1.15 ]
+alter @vforce[pwl] = [ 0 0.46 41.33m 1.70 ]
 save v(vsource) v(vlow) v(vhigh) v(xcp.tap) i(vdd) i(vam1) i(vam2)
-tran 10u 23m 0 50u
+tran 10u 41.33m 0 50u
 wrdata vmon_ramp.txt v(vsource) v(vlow) v(vhigh) v(xcp.tap)
 
 * TUNING WINDOW

@@ -5,13 +5,20 @@ XMpi pdb pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244
 XMni pdb pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * THRESHOLD LADDER
-* Three sections of 13, 13 and 17 units of a 3 um segment, 1.9 uA in all, so vref_low is 13/43 of vdd and
-* vref_high 26/43, which are 15% and 85% of the tuning window at the typical corner. Each section is one
-* device, whose two heads are under 0.1% of it, so the taps sit where 43 equal segments put them.
-XRl1 lb vref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=38.29 $ 13 units of 2.94 um effective length
-XRl2 vref_low vref_high vss sky130_fd_pr__res_xhigh_po_0p35 l=38.29
-XRl3 vref_high vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=50.05 $ 17 units
+* Three sections of 13.52, 22.30 and 7.18 units of 2.94 um effective length, about 1.9 uA in all.
+* vref_high comes out at 0.847 of vdd, as the window top moves with vdd.
+XRl1 lb vref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=39.82 $ 13.52 units, with XRt's pull sets vref_low
+XRl2 vref_low vref_high vss sky130_fd_pr__res_xhigh_po_0p35 l=65.63
+XRl3 vref_high vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=21.18 $ 7.18 units
 XMle lb pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drop under 1 mV at 2 uA
+
+* LOW EDGE TRACKING
+* The window's low edge stays near 0.48 V over the corners while vdd moves by 10 %, so a ladder alone
+* leaves vref_low 2.2 points off at ss and ff. XRt pulls vref_low a quarter of the way toward a long,
+* strongly inverted NMOS diode, whose voltage rises at ss and 125 C and falls at ff and -40 C.
+XMdp dref pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMbp, 3 uA
+XMdd dref dref vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long for strong inversion
+XRt dref vref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=80.92 $ 27.5 units
 
 * BIAS
 * About 3 uA from a 400 kOhm resistor into an NMOS diode, copied to a PMOS diode for the low comparator.
@@ -32,9 +39,15 @@ XMl3 dl dl vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 XMl4 ol dl vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HIGH COMPARATOR
+* vref_high sits about 0.27 V under vdd, where an NMOS pair with a PMOS mirror load has no drain headroom
+* and the flag never rises. Matched source followers shift both inputs down by one gate voltage first.
+XMfv vdd vctrl sv vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching with XMfr
+XMfr vdd vref_high sr vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfvt sv nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMbn, 3 uA
+XMfrt sr nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMht th nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMbn, 3 uA
-XMh1 dh vctrl th vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the tail in saturation at the fast corner
-XMh2 oh vref_high th vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMh1 dh sv th vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves the tail its headroom under the shifted inputs
+XMh2 oh sr th vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMh3 dh dh vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long mirror for gain
 XMh4 oh dh vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -49,6 +62,8 @@ xnh vdd vss ohb pd vhigh lobrin_vmon_nor2
 Cw1 vctrl vss 5f $ wire, estimate
 Cw2 vref_low vss 2f $ wire, estimate
 Cw3 vref_high vss 2f $ wire, estimate
+Cw4 sv vss 2f $ wire, estimate
+Cw5 sr vss 2f $ wire, estimate
 .ends lobrin_vmon
 
 .subckt lobrin_vmon_nor2 vdd vss a b y

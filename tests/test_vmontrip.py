@@ -30,12 +30,12 @@ def flags(v, low_trip, high_trip):
 
 
 def write_ramp(folder, low_trip, high_trip, tap=VDD, step=0.0015, swap=False):
-    """The bench's ramp from 0.46 V to 1.15 V over 23 ms, sampled every step volts."""
-    v = np.arange(0.46, 1.15 + step / 2, step)
+    """The bench's ramp from 0.46 V to 1.70 V over 41.33 ms, sampled every step volts."""
+    v = np.arange(0.46, 1.70 + step / 2, step)
     vlow, vhigh = flags(v, low_trip, high_trip)
     if swap:
         vlow, vhigh = vhigh, vlow
-    time = (v - 0.46) / 0.69 * 23e-3
+    time = (v - 0.46) / 1.24 * 41.33e-3
     np.savetxt(folder / vmontrip.RAMP, np.column_stack([time, v, vlow, vhigh, np.broadcast_to(tap, v.shape)]))
 
 
@@ -64,7 +64,7 @@ def test_trip_in_the_wrong_direction_or_twice_or_never_fails():
 def test_ramp_is_read_and_must_rise(tmp_path):
     write_ramp(tmp_path, 0.55, 1.0)
     v, vlow, vhigh, tap = vmontrip.read_ramp(str(tmp_path / vmontrip.RAMP))
-    assert v[0] == pytest.approx(0.46) and v[-1] == pytest.approx(1.15)
+    assert v[0] == pytest.approx(0.46) and v[-1] == pytest.approx(1.70, abs=0.0015)
     assert fine_trip(v, vlow, VDD / 2, rising=False) == pytest.approx(0.55, abs=1e-9)
     data = np.loadtxt(tmp_path / vmontrip.RAMP)
     np.savetxt(tmp_path / vmontrip.RAMP, data[::-1])
@@ -124,7 +124,7 @@ def test_edge_outside_the_sweep_or_false_point_fails(tmp_path):
         vmontrip.report(str(tmp_path), VDD)
     bench(tmp_path)
     vmontrip.report(str(tmp_path), VDD)
-    v = np.arange(0.46, 1.15 + 0.00075, 0.0015)
+    v = np.arange(0.46, 1.70 + 0.00075, 0.0015)
     write_ramp(tmp_path, 0.6, 1.0, tap=np.where(np.isclose(v, 0.76), 2.97, VDD))
     with pytest.raises(WindowError, match="0.760 V"):
         vmontrip.report(str(tmp_path), VDD)
