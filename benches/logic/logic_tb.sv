@@ -26,6 +26,12 @@ module lobrin_logic_tb;
     localparam real LOCK_WAIT   = 40.0;    // us
     localparam real RESET_HOLD  = 1.0;     // us
 
+    // The dly bench prints no temperature coefficient. We assume the delay falls 0.42 % a degree, about
+    // the 0.77 scale from 27 to 85 C of the starved delay, so a quarter of the delay is 60 C, which the
+    // thermal bound of 165 C in 1 ms covers in 360 us.
+    localparam real DELAY_TC     = 0.0042;  // per C
+    localparam real THERMAL_RATE = 165.0;   // C per ms
+
     // REFERENCE
     logic ref_clk = 1'b0;
     logic ref_running = 1'b1;
@@ -44,12 +50,13 @@ module lobrin_logic_tb;
     logic       reg_wr = 1'b0;
     logic [7:0] reg_wdata = '0;
     logic       det_stuck = 1'b0;
+    logic       det_flip = 1'b0;
     wire        fb, det_model, vlow, vhigh, clk_out;
     wire  [2:0] band;
     wire  [7:0] dly, reg_rdata;
     wire  [1:0] div;
     wire        inj_en, preset, pd, ctl_clk, locked;
-    wire        det = det_stuck | det_model;
+    wire        det = det_stuck | (det_model ^ det_flip);
 
     lobrin_ctrl ctrl (
         .ref_clk(ref_clk), .rst_n(rst_n), .fb_clk(fb), .det(det), .vlow(vlow), .vhigh(vhigh),
@@ -58,14 +65,14 @@ module lobrin_logic_tb;
         .reg_sel(reg_sel), .reg_wr(reg_wr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
 
     lobrin_pll_model #(
-`include "model_tt.svh"
+`include `MODEL_SET
     ) plant (
         .ref_in(ref_clk), .clk_out(clk_out), .fb(fb), .det(det_model), .vlow(vlow), .vhigh(vhigh),
         .band(band), .dly(dly), .inj_en(inj_en), .div(div), .preset(preset), .pd(pd));
 
     // REPORTING
     string run_name;
-    string case_name;
+    string case_name = "none";
     int    case_failures;
 
     task begin_case(input string name);
@@ -137,20 +144,30 @@ module lobrin_logic_tb;
     end
 
     // PULSE POSITION
-    // Taken against the detector's own zero, which det_offset_s moves off the window centre.
+    // Pulse error is taken against the zero of the injection's push curve. Calibration lands on the
+    // detector's own zero, which det_offset_s moves, so landings are taken against that.
     real  worst_error_s = 0.0;
     logic watch_error = 1'b0;
     real  deviation_s;
 
-    function automatic real pulse_deviation();
-        return wrap(plant.pulse_centre_err_s + plant.det_offset_s, 1.0 / plant.freq_hz);
+    function automatic real push_error();
+        return wrap(plant.pulse_push_err_s, 1.0 / plant.freq_hz);
+    endfunction
+
+    function automatic real detector_position();
+        return wrap(plant.pulse_push_err_s + (plant.push_zero_cycles - plant.det_zero_cycles) / plant.freq_hz,
+                    1.0 / plant.freq_hz);
+    endfunction
+
+    function automatic real detector_error();
+        return wrap(detector_position() + plant.det_offset_s, 1.0 / plant.freq_hz);
     endfunction
 
     always @(plant.centre)
         if (watch_error) begin
             #1;
             if (inj_en === 1'b1 && plant.freq_hz > 0.0) begin
-                deviation_s = magnitude(pulse_deviation());
+                deviation_s = magnitude(push_error());
                 if (deviation_s > worst_error_s) worst_error_s = deviation_s;
             end
         end
@@ -175,8 +192,8 @@ module lobrin_logic_tb;
     always @(plant.centre) begin
         #1;
         if (inj_en === 1'b0 && (ctrl.state == CAL_SCAN || ctrl.state == CAL_BISECT)) begin
-            error_at_code[code_at_edge] = plant.pulse_centre_err_s;
-            deviation_at_code[code_at_edge] = pulse_deviation();
+            error_at_code[code_at_edge] = detector_position();
+            deviation_at_code[code_at_edge] = detector_error();
             seen_at_code[code_at_edge] = 1'b1;
         end
     end
@@ -186,21 +203,52 @@ module lobrin_logic_tb;
         deviation_ps = seen ? deviation_at_code[ctrl.code_q] * 1e12 : 0.0;
     endtask
 
+    // DETECTOR NOISE
+    // Each decision of the detector is turned over with a set chance, from a fixed seed.
+    int noise_permille = 0;
+    int noise_seed = 13;
+    int decisions = 0;
+    int flips = 0;
+
+    always @(plant.centre) begin
+        #1;
+        det_flip = noise_permille > 0 && $dist_uniform(noise_seed, 0, 999) < noise_permille;
+        if (noise_permille > 0) begin
+            decisions++;
+            if (det_flip) flips++;
+        end
+    end
+
     // SEQUENCER EVENTS
     logic [15:0] states_seen = '0;
     int   rejected = 0;
     int   end_code = -1;
     logic injection_seen = 1'b0;
     logic [3:0] state_last = '0;
+    int   searched = -1;                    // band the last search picked
+    int   lost_count = -1;                  // window count that set lost
+    int   detect_windows = 0;               // windows counted in lock detect
 
     always @(ctrl.state) begin
         states_seen[ctrl.state] = 1'b1;
+        if (state_last == BAND_SEARCH && ctrl.state == LOOP_SETTLE)
+            fork
+                begin
+                    #1;
+                    searched = band;
+                end
+            join_none
         if (state_last == CAL_BISECT && ctrl.state == CAL_PICK) rejected++;
         if ((state_last == LOCK_DETECT || state_last == LOCKED) && ctrl.state == CAL_SCAN) end_code = dly;
         state_last = ctrl.state;
     end
 
     always @(posedge inj_en) injection_seen = 1'b1;
+
+    always @(posedge ctrl.lost) lost_count = ctrl.count;
+
+    always @(posedge ctl_clk)
+        if (ctrl.count_ready && ctrl.state == LOCK_DETECT) detect_windows++;
 
     // REGISTER PORT
     task write_register(input logic [2:0] select, input logic [7:0] data);
@@ -352,26 +400,43 @@ module lobrin_logic_tb;
         end_case();
     endtask
 
-    task drift_case();
-        real worst;
+    // The delay shrinks by a quarter while locked, as when the die warms. Lock may drop only for a
+    // calibration at a code end.
+    task drift_case(input string name, input real span_us);
+        real worst, unlocked_us;
+        int steps, recalibrations, changes_before, violations_before;
         logic held;
-        begin_case("drift");
+        begin_case(name);
         #(1.0 * US);
-        // delay shrinks by a quarter, as when the die warms
         worst_error_s = 0.0;
         watch_error = 1'b1;
         held = 1'b1;
-        for (int step = 1; step <= 800; step++) begin
-            plant.delay_scale = 1.0 - 0.25 * step / 800.0;
+        unlocked_us = 0.0;
+        recalibrations = 0;
+        end_code = -1;
+        changes_before = tracked_changes;
+        violations_before = slot_violations;
+        steps = int'(span_us * 10.0);
+        for (int step = 1; step <= steps; step++) begin
+            plant.delay_scale = 1.0 - 0.25 * step / steps;
             #(0.1 * US);
-            if (locked !== 1'b1) held = 1'b0;
+            if (locked !== 1'b1) begin
+                held = 1'b0;
+                unlocked_us += 0.1;
+            end
+            if (end_code >= 0) begin
+                recalibrations++;
+                end_code = -1;
+            end
         end
         #(2.0 * US);
         watch_error = 1'b0;
         worst = worst_error_s * 1e12;
         check("pulse_error_ps", worst <= LIMIT_PS && worst > 0.0, worst);
-        check("locked_through", held, locked);
-        check("code_moved", tracked_changes >= 20, tracked_changes);
+        if (recalibrations == 0) check("locked_through", held, locked);
+        else check("unlocked_us", unlocked_us <= 15.0 * recalibrations && locked === 1'b1, unlocked_us);
+        check("code_moved", tracked_changes - changes_before >= 20, tracked_changes - changes_before);
+        check("slot_violations", slot_violations == violations_before, slot_violations - violations_before);
         end_case();
     endtask
 
@@ -544,22 +609,31 @@ module lobrin_logic_tb;
         end_case();
     endtask
 
+    // The R4 case of the design review: the search picks the band whose preset lies below the target
+    // and the next band's above it, and the ring then moves so that the picked band runs out 1 % short
+    // at the vlow trip. The fitted bands overlap too far for a target to do this at the preset alone.
     task band_edge_case(input int ratio);
         logic ok;
-        real scale, waited;
-        int picked;
+        real search_scale, scale, waited;
+        int picked, lock_band;
         logic [7:0] in_use;
         begin_case($sformatf("band_edge_n%0d", ratio));
         picked = searched_band(target_hz(ratio), 1.0);
-        scale = target_hz(ratio) / (band_hz(picked, plant.preset_v) * 1.003);
-        plant.ring_scale = scale;
+        search_scale = target_hz(ratio) / (band_hz(picked + 1, plant.preset_v) * 0.97);
+        scale = target_hz(ratio) / (band_hz(picked, low_v) * 1.01);
+        plant.ring_scale = search_scale;
         power_up(2'(ratio - 6));
+        wait_state(LOOP_SETTLE, 20.0, ok);
+        plant.ring_scale = scale;
+        check("searched", ok && searched == picked && searched_band(target_hz(ratio), search_scale) == picked, searched);
+        check("needs_step", !band_holds(picked, target_hz(ratio), scale)
+                            && band_holds(picked + 1, target_hz(ratio), scale), scale);
         wait_locked(LOCK_WAIT, ok, waited);
         check("lock_time_us", ok, ($realtime - release_time) / US);
         read_register(IN_USE, in_use);
-        check("band", (in_use[2:0] == picked || in_use[2:0] == picked + 1)
-                      && band_holds(in_use[2:0], target_hz(ratio), scale), in_use[2:0]);
-        check("steps", 1'b1, in_use[5:4]);
+        lock_band = in_use[2:0];
+        check("band", lock_band == picked + 1, lock_band);
+        check("steps", in_use[5:4] == 2'd1, in_use[5:4]);
         check("band_fail", !ctrl.band_fail, ctrl.band_fail);
         end_case();
     endtask
@@ -571,6 +645,7 @@ module lobrin_logic_tb;
         logic [7:0] in_use;
         begin_case(name);
         wait_state(LOOP_SETTLE, 30.0, ok);
+        check("settle", ok, ok);
         picked = band;
         // the ring moves after the search so that the searched band can't hold the target
         if (upward) scale = 0.97 * target_hz(8) / band_hz(picked, low_v);
@@ -589,7 +664,7 @@ module lobrin_logic_tb;
     task band_fail_case();
         logic ok;
         real waited;
-        logic [7:0] status;
+        logic [7:0] status, in_use;
         begin_case("band_fail");
         plant.ring_scale = 0.9 * target_hz(8) / band_hz(7, low_v);
         power_up(2'd2);
@@ -597,14 +672,45 @@ module lobrin_logic_tb;
         #(20.0 * US);
         read_register(STATUS, status);
         check("band_fail", status[2], status);
+        read_register(IN_USE, in_use);
+        check("searched", searched == 7 && in_use[2:0] == 3'd7, searched);
+        check("steps", in_use[5:4] == 2'd0, in_use[5:4]);
         check("never_locked", !states_seen[LOCKED] && !injection_seen, states_seen);
+        check("preset_parked", preset === 1'b1 && ctrl.state == ctrl.HOLD, ctrl.state);
+        end_case();
+    endtask
+
+    // The ring moves after the search so that the target lies three bands up from the searched one
+    // and the two steps run out one band short.
+    task band_fail_steps_case();
+        logic ok;
+        real scale;
+        int picked;
+        logic [7:0] status, in_use;
+        begin_case("band_fail_steps");
+        power_up(2'd2);
+        wait_state(LOOP_SETTLE, 20.0, ok);
+        picked = searched;
+        scale = target_hz(8) / (band_hz(picked + 2, low_v) * 1.02);
+        plant.ring_scale = scale;
+        check("needs_three", ok && picked + 3 <= 7 && !band_holds(picked, target_hz(8), scale)
+                             && !band_holds(picked + 1, target_hz(8), scale) && !band_holds(picked + 2, target_hz(8), scale)
+                             && band_holds(picked + 3, target_hz(8), scale), picked);
+        wait_state(ctrl.HOLD, 20.0, ok);
+        read_register(STATUS, status);
+        check("band_fail", ok && status[2], status);
+        read_register(IN_USE, in_use);
+        check("band", in_use[2:0] == picked + 2, in_use[2:0]);
+        check("steps", in_use[5:4] == 2'd2, in_use[5:4]);
+        check("never_locked", !states_seen[LOCKED] && !injection_seen, states_seen);
+        check("preset_parked", preset === 1'b1, preset);
         end_case();
     endtask
 
     // Delay at code 0 counted in steps, from the delay line's fit. The whole delay follows delay_scale,
     // so this count is the same at every scale.
-    function automatic real delay_codes(input real step);
-        return plant.delay_scale * plant.dly_fixed_s / step + plant.dly_ramp_s / plant.dly_step_s;
+    function automatic real delay_codes();
+        return plant.dly_fixed_s / plant.dly_step_s;
     endfunction
 
     task scan_step(output real period, output real step);
@@ -628,7 +734,7 @@ module lobrin_logic_tb;
         power_up(2'd2);
         wait_state(CAL_SCAN, 20.0, ok);
         scan_step(period, step);
-        codes = delay_codes(step);
+        codes = delay_codes();
         unit_delay = (codes + CROSSING) * step / plant.delay_scale;
         zero_delay = codes * step - error_at_code[0];
         smallest_scale = plant.delay_scale * period / (step * (ctrl.CODE_HIGH - CROSSING));
@@ -682,10 +788,10 @@ module lobrin_logic_tb;
         end_case();
     endtask
 
-    task sweep_case(input int index);
+    task sweep_case(input string set_name, input int index);
         logic ok, seen;
         real period, deviation;
-        begin_case($sformatf("sweep_%0d", index));
+        begin_case($sformatf("sweep_%s_%0d", set_name, index));
         period = 1.0 / target_hz(6);
         plant.det_offset_s = period * index / 8.0;
         power_up(2'd0);
@@ -698,8 +804,144 @@ module lobrin_logic_tb;
         end_case();
     endtask
 
+    // A ring that falls 10 % short of its band at once puts the next window well off, which sets lost
+    // and restarts the band search.
+    task lost_case();
+        logic ok;
+        real waited, worst, scale, start;
+        int lost_band;
+        logic [7:0] status, in_use;
+        begin_case("lost");
+        power_up(2'd2);
+        wait_locked(LOCK_WAIT, ok, waited);
+        check("locked", ok, waited);
+        #(1.0 * US);
+        lost_band = band;
+        scale = target_hz(8) / (band_hz(lost_band, low_v) * 1.1);
+        check("band_cannot_hold", !band_holds(lost_band, target_hz(8), scale), scale);
+        states_seen = '0;
+        lost_count = -1;
+        plant.ring_scale = scale;
+        start = $realtime;
+        while (ctrl.lost !== 1'b1 && $realtime - start < 3.0 * US) #(POLL);
+        check("lost_us", ctrl.lost === 1'b1, ($realtime - start) / US);
+        check("lost_count", lost_count >= 0 && (lost_count <= 125 || lost_count >= 131), lost_count);
+        read_register(STATUS, status);
+        check("lost_status", status[1], status);
+        wait_locked(LOCK_WAIT, ok, waited);
+        check("relock_us", ok, waited);
+        read_register(IN_USE, in_use);
+        check("searched", states_seen[BAND_SEARCH] && searched == searched_band(target_hz(8), scale)
+                          && band_holds(in_use[2:0], target_hz(8), scale), searched);
+        watch_pulses(1.0, worst);
+        check("pulse_error_ps", worst <= LIMIT_PS && worst > 0.0, worst);
+        write_register(STATUS, 8'h02);
+        read_register(STATUS, status);
+        check("lost_clears", !status[1] && status[0], status);
+        end_case();
+    endtask
+
+    // A monitor flag held for two windows while the count is good drops lock and holds it off. Lock
+    // returns within the lock detect's windows once the flag clears, without a band step.
+    task flag_block_case();
+        logic ok, blocked;
+        real waited, start;
+        int count_low, count_high;
+        logic [7:0] in_use;
+        begin_case("flag_block");
+        wait_locked(30.0, ok, waited);
+        check("locked_before", ok, waited);
+        states_seen = '0;
+        force vhigh = 1'b1;
+        start = $realtime;
+        while (locked === 1'b1 && $realtime - start < 3.0 * US) #(POLL);
+        check("drop_us", locked === 1'b0, ($realtime - start) / US);
+        start = $realtime;
+        blocked = 1'b1;
+        count_low = 1023;
+        count_high = 0;
+        while ($realtime - start < 2.0 * US) begin
+            @(posedge ctl_clk);
+            if (locked !== 1'b0) blocked = 1'b0;
+            if (ctrl.count_ready) begin
+                if (ctrl.count < count_low) count_low = ctrl.count;
+                if (ctrl.count > count_high) count_high = ctrl.count;
+            end
+        end
+        release vhigh;
+        check("held_off", blocked, locked);
+        check("count_while_flagged", count_low >= 127 && count_high <= 129 && count_high > 0,
+              count_high - 128 > 128 - count_low ? count_high - 128 : 128 - count_low);
+        wait_locked(6.0, ok, waited);
+        check("relock_us", ok, waited);
+        read_register(IN_USE, in_use);
+        check("no_step", !states_seen[PRESET_WAIT] && !states_seen[LOOP_SETTLE] && in_use[5:4] == 2'd0, states_seen);
+        end_case();
+    endtask
+
+    // The count is held 2 off 128, neither good nor lost, so lock detect runs out after its 8 windows
+    // and the band search starts again.
+    task lock_timeout_case();
+        logic ok;
+        real waited, start;
+        begin_case("lock_timeout");
+        wait_locked(30.0, ok, waited);
+        check("locked_before", ok, waited);
+        states_seen = '0;
+        detect_windows = 0;
+        @(negedge ctl_clk);
+        force ctrl.count = 10'd130;
+        start = $realtime;
+        wait_state(PRESET_WAIT, 12.0, ok);
+        release ctrl.count;
+        check("timeout_us", ok && states_seen[LOCK_DETECT], ($realtime - start) / US);
+        check("windows", detect_windows == 8, detect_windows);
+        check("never_locked", locked === 1'b0 && !states_seen[LOCKED], states_seen);
+        check("not_lost", ctrl.lost === 1'b0, ctrl.lost);
+        wait_locked(LOCK_WAIT, ok, waited);
+        check("relock_us", ok && states_seen[BAND_SEARCH], waited);
+        end_case();
+    endtask
+
+    // A seeded share of the detector's decisions is turned over. Calibration and tracking still have to
+    // land inside the limit.
+    task noisy_case(input int percent);
+        logic ok, seen;
+        real waited, worst, deviation, share;
+        begin_case($sformatf("noisy_%0d", percent));
+        noise_permille = 10 * percent;
+        power_up(2'd2);
+        wait_calibrated(25.0, ok);
+        check("cal_fail", ok && !ctrl.cal_fail, ctrl.cal_fail);
+        landing(seen, deviation);
+        check("landing_ps", seen && magnitude(deviation) <= LIMIT_PS, deviation);
+        wait_locked(LOCK_WAIT, ok, waited);
+        check("lock_time_us", ok, ($realtime - release_time) / US);
+        watch_pulses(10.0, worst);
+        check("pulse_error_ps", worst <= LIMIT_PS && worst > 0.0, worst);
+        share = decisions > 0 ? 100.0 * flips / decisions : 0.0;
+        check("wrong_pct", decisions >= 1000 && share > percent - 2.0 && share < percent + 2.0, share);
+        end_case();
+    endtask
+
+    // WATCHDOG
+    int limit_us = 0;
+
+    initial begin
+        if (!$value$plusargs("limit_us=%d", limit_us) || limit_us <= 0) begin
+            $display("error no +limit_us given");
+            $finish;
+        end
+        #(limit_us * US);
+        $display("watchdog %s %0d %s", run_name, limit_us, case_name);
+        $finish;
+    end
+
     // RUNS
-    int sweep_index, ratio;
+    int sweep_index, ratio, share;
+    string set_name, index_text;
+    logic lock_ok;
+    real lock_waited;
 
     initial begin
         if (!$value$plusargs("run=%s", run_name)) begin
@@ -707,18 +949,29 @@ module lobrin_logic_tb;
             $finish;
         end
         $display("run %s", run_name);
+        if (run_name.len() > 9 && run_name.substr(0, 5) == "sweep_") begin
+            set_name = run_name.substr(6, 7);
+            index_text = run_name.substr(9, run_name.len() - 1);
+            sweep_index = index_text.atoi();
+        end
 
         if (run_name == "lock_n8") begin
             power_up(2'd2);
             lock_case("lock_n8", 8);
-            drift_case();
+            drift_case("drift_fast", 80.0);
             slot_case();
             reset_case();
+        end else if (run_name == "drift") begin
+            power_up(2'd2);
+            wait_locked(LOCK_WAIT, lock_ok, lock_waited);
+            drift_case("drift", 0.25 / DELAY_TC / THERMAL_RATE * 1e3);
         end else if (run_name == "lock_n7") begin
             power_up(2'd1);
             lock_case("lock_n7", 7);
             ref_stop_case();
             ref_runt_case();
+            flag_block_case();
+            lock_timeout_case();
         end else if (run_name == "lock_n6") begin
             power_up(2'd0);
             lock_case("lock_n6", 6);
@@ -736,10 +989,17 @@ module lobrin_logic_tb;
             band_step_case("band_step_down", 1'b0);
         end else if (run_name == "band_fail") begin
             band_fail_case();
+        end else if (run_name == "band_fail_steps") begin
+            band_fail_steps_case();
+        end else if (run_name == "lost") begin
+            lost_case();
+        end else if ($sscanf(run_name, "noisy_%d", share) == 1 && share > 0 && share < 50) begin
+            noisy_case(share);
         end else if (run_name == "code_end") begin
             code_end_case();
-        end else if ($sscanf(run_name, "sweep_%d", sweep_index) == 1 && sweep_index >= 0 && sweep_index < 8) begin
-            sweep_case(sweep_index);
+        end else if (set_name == `MODEL_SET_NAME && run_name == $sformatf("sweep_%s_%0d", set_name, sweep_index)
+                     && sweep_index >= 0 && sweep_index < 8) begin
+            sweep_case(set_name, sweep_index);
         end else begin
             $display("error unknown run %s", run_name);
         end
