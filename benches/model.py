@@ -393,15 +393,161 @@ def fit_pumps(table, low, high, centre):
             "cp_slope": float(slope), "cp_curve": float(curve)}
 
 
-def pump_current(params, pump, band, ratio, vctrl):
-    """Model current (A) of pump 1 or 2 at a band, N and vctrl."""
+def pump_current(params, pump, band, ratio, vctrl, side="mean"):
+    """Model current (A) of pump 1 or 2 at a band, N and vctrl.
+
+    side picks the pulse scale of the up or dn side, their mean, or "dc" for the DC fit alone. A set
+    without the scales takes 1, as the model module does.
+    """
     if pump == 1:
         share = params["cp1_ratio"] + (params["cp1_ratio_band"] if band >= 4 else 0.0) \
             + (params["cp1_ratio_div"] if ratio != 8 else 0.0)
     else:
         share = params["cp2_ratio"] + (params["cp2_ratio_div"] if ratio != 8 else 0.0)
+    up, dn = (params.get(f"cp{pump}_{name}_scale", 1.0) for name in ("up", "dn"))
+    scale = {"up": up, "dn": dn, "mean": (up + dn) / 2, "dc": 1.0}[side]
     x = np.asarray(vctrl, dtype=float) - params["ring_v0"]
-    return share * tail_current(params, vctrl) * (1 + params["cp_slope"] * x + params["cp_curve"] * x * x)
+    return scale * share * tail_current(params, vctrl) * (1 + params["cp_slope"] * x + params["cp_curve"] * x * x)
+
+
+# PUMP CHARGE FROM THE PFD
+
+CHARGE_ERRORS = (40e-12, -100e-12, 200e-12, 0.0, -40e-12, 100e-12, -200e-12)  # at the PFD inputs
+CHARGE_SETTLE = 3                # comparisons at zero error before the measured ones
+CHARGE_SPACING = 16e-9           # two reference periods between comparisons
+CHARGE_WINDOW = (1e-9, 7e-9)     # one reference period about each reference edge at the PFD
+CHARGE_FIRST = 4e-9
+FB_LEAD = -23e-12                # fb source edge less reference source edge at zero error, from a tt run
+
+
+def edge_source(name, node, rises, high=4e-9, ramp=60e-12):
+    """A pwl source at vdd for `high` after each rise, and at 0 otherwise."""
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise * 1e9:.4f}n 0", f"{(rise + ramp) * 1e9:.4f}n {{vdd}}",
+                   f"{(rise + high) * 1e9:.4f}n {{vdd}}", f"{(rise + high + ramp) * 1e9:.4f}n 0"]
+    return f"V{name} {node} 0 pwl({' '.join(points)})\n"
+
+
+def pump_charge_run(corner, band, vctrl):
+    """Phase error at the PFD inputs and the charge of each pump, for one comparison at each error.
+
+    The PFD drives both pumps as in the top. Pump 1's output is held at vctrl and pump 2's at the
+    level the bias holds its replica at, each through an ammeter, with the ring running at N = 8.
+    Comparisons are CHARGE_SPACING apart, so each starts from settled pumps.
+    """
+    errors = (0.0,) * CHARGE_SETTLE + CHARGE_ERRORS
+    rises = [CHARGE_FIRST + k * CHARGE_SPACING for k in range(len(errors))]
+    stop = rises[-1] + CHARGE_SPACING
+    body = (supply_and_controls(band, 8)
+            + edge_source("src", "src", rises) + "Rsrc src ref 50\n"
+            + "Xrail vdd 0 vdd_inj lobrin_rail\nXrefbuf vdd_inj 0 ref ref_pfd ref_dly lobrin_refbuf\n"
+            + "Cw_ref_pfd ref_pfd 0 10f $ wire, estimate\nCw_ref_dly ref_dly 0 10f $ wire, estimate\n"
+            + edge_source("fbsrc", "fbsrc", [rise + error + FB_LEAD for rise, error in zip(rises, errors)])
+            # the divider's output stage
+            + "XMf1n fbm fbsrc 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42\n"
+            + "XMf1p fbm fbsrc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26\n"
+            + "XMf2n fb fbm 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+            + "XMf2p fb fbm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+            + "Cw_fb fb 0 15f $ wire, estimate\n"
+            + "Xpfd vdd 0 ref_pfd fb up upb dn dnb lobrin_pfd\n"
+            + "Xcp vdd 0 up upb dn dnb p1 vbp vbn p2 band0 band1 band2 div0 div1 preset pd lobrin_cp\n"
+            + f"Vctrl vctrl 0 {vctrl:.5f}\nVq1 p1 vctrl 0\nVq2 p2 hold2 0\nVhold2 hold2 0 {vctrl:.5f}\n"
+            + RING + PAIR_OFF + "Cwn vbn 0 20f $ route across the macro, estimate\nCwp vbp 0 20f\n" + RING_START
+            + ".nodeset v(xcp.l1)={vdd} v(xcp.l2)={vdd} v(xcp.tap)={vdd} v(xcp.l4)={vdd} "
+            + "v(xcp.l5)={vdd} v(xcp.lb)={vdd}\n")
+    # Pump 2 is held at the replica's own level, which the bias sets with nothing on rep.
+    step = "10p"
+    control = ("op\nlet level = v(rep)\necho \"rep_level = $&level\"\nalter vhold2 dc=$&level\n"
+               f"tran {step} {stop * 1e9:.4f}n 0 {step}\nwrdata charge.dat v(ref_pfd) v(fb) i(vq1) i(vq2)")
+    text = run_deck(corner, "charge", "pump charge against phase error", body, control,
+                    "v(ref_pfd) v(fb) i(vq1) i(vq2) v(rep)")
+    time_s, wave = columns(corner, "charge", "charge.dat", ["ref", "fb", "p1", "p2"], stop)
+    number(text, "rep_level", "charge")
+    try:
+        return comparison_charges(time_s, wave, corner.vdd / 2, len(errors))[CHARGE_SETTLE:]
+    except BenchError as failure:
+        raise BenchError(f"charge: {failure}") from failure
+
+
+def comparison_charges(time_s, wave, level, count, window=CHARGE_WINDOW, spacing=CHARGE_SPACING):
+    """Rows of phase error (fb less reference at the PFD), pump 1 charge and pump 2 charge, one a
+    comparison, each charge over `window` about its reference edge.
+
+    The charge over the next window, where the pumps are idle, must not depend on the error, or the
+    pumps had not settled.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    reference = measure.crossings(time_s, wave["ref"], level, "rise")
+    feedback = measure.crossings(time_s, wave["fb"], level, "rise")
+    if reference.size != count or feedback.size != count:
+        raise BenchError(f"{reference.size} reference and {feedback.size} fb edges, {count} of each expected")
+    errors = measure.offsets(reference, feedback)
+    if np.max(np.abs(errors)) > window[0]:
+        raise BenchError("an fb edge lies outside the window of its reference edge")
+    rows, idle = [], []
+    for edge, error in zip(reference, errors):
+        start, stop = edge - window[0], edge + window[1]
+        if start < time_s[0] or stop + window[0] + window[1] > time_s[-1] or stop > edge + spacing - window[0]:
+            raise BenchError(f"the comparison at {edge * 1e9:.2f} ns does not fit in the run")
+        rows.append([error] + [integrate(time_s, wave[name], start, stop) for name in ("p1", "p2")])
+        idle.append([integrate(time_s, wave[name], stop, stop + window[0] + window[1]) for name in ("p1", "p2")])
+    rows, idle = np.array(rows), np.array(idle)
+    for k, name in enumerate(("pump 1", "pump 2")):
+        if np.ptp(idle[:, k]) > 0.02 * np.ptp(rows[:, k + 1]):
+            raise BenchError(f"{name} is still settling a window after the comparison")
+    return rows
+
+
+def integrate(time_s, current, start, stop):
+    """Charge between start and stop, trapezoidal on the simulator's own points."""
+    inside = (time_s > start) & (time_s < stop)
+    grid = np.concatenate(([start], time_s[inside], [stop]))
+    values = np.interp(grid, time_s, current)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
+
+
+def fit_pump_charge(errors, charges):
+    """Charge at zero error and charge per second of error on the up (positive) and dn sides.
+
+    A line on each side through a common zero. Each side needs two errors beyond 10 ps, and one
+    error within 25 ps ties the zero.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape:
+        raise BenchError("errors and charges must be equal 1-D arrays")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise BenchError("a phase error or charge is not finite")
+    for side, count in (("positive", np.count_nonzero(errors > 10e-12)),
+                        ("negative", np.count_nonzero(errors < -10e-12)),
+                        ("near-zero", np.count_nonzero(np.abs(errors) <= 25e-12))):
+        if count < (1 if side == "near-zero" else 2):
+            raise BenchError(f"too few {side} phase errors for the charge fit")
+    basis = np.column_stack([np.ones_like(errors), np.clip(errors, 0, None), np.clip(errors, None, 0)])
+    (zero, up, dn), *_ = np.linalg.lstsq(basis, charges, rcond=None)
+    return float(zero), float(up), float(dn)
+
+
+def charge_scales(params, fits, band, vctrl):
+    """Up and dn scales of each pump's DC-fitted current, and its charge at zero error, from the
+    charge fits (zero, up slope, dn slope) at band, N = 8 and vctrl.
+
+    Pump 1 sinks from vctrl on up and sources on dn, so both its slopes are negative. Pump 2
+    sources into its node on up and sinks on dn, so both of its are positive.
+    """
+    found = {}
+    for pump, sign in ((1, -1.0), (2, 1.0)):
+        zero, up, dn = fits[pump]
+        current = float(pump_current(params, pump, band, 8, vctrl, side="dc"))
+        for name, slope in (("up", up), ("dn", dn)):
+            scale = sign * slope / current
+            if not 0.2 < scale < 5:
+                raise BenchError(f"pump {pump} {name} charge slope {slope * 1e6:.4g} uA is {scale:.3g} "
+                                 "times its DC current")
+            found[f"cp{pump}_{name}_scale"] = scale
+        found[f"cp{pump}_zero_c"] = zero
+    return found
 
 
 # RING
@@ -964,6 +1110,7 @@ def choose_worst(values, low, high):
 PARAMETER_ORDER = (
     "vdd", "ref_pfd_delay_s", "pfd_reset_s",
     "cp1_ratio", "cp1_ratio_band", "cp1_ratio_div", "cp2_ratio", "cp2_ratio_div", "cp_slope", "cp_curve",
+    "cp1_up_scale", "cp1_dn_scale", "cp1_zero_c", "cp2_up_scale", "cp2_dn_scale", "cp2_zero_c",
     "preset_v", "preset_tau_s", "c1_f", "tail_k", "tail_vt", "kick_r_ohm", "kick_tau_s",
     "window_low_v", "window_high_v", "vmon_low_share", "vmon_high_share", "ring_v0", "ring_v_min", "ring_v_max",
     *[f"ring_f_{b}" for b in range(8)], *[f"ring_k_{b}" for b in range(8)], *[f"ring_q_{b}" for b in range(8)],
@@ -1252,6 +1399,7 @@ def fit_corner(corner, workers=WORKERS):
         kick = start(kick_run, corner, kick_band, params["preset_v"])
         period = 1 / float(ring_frequency(params, band_fast, vctrl_fast))
         push = start(push_run, corner, band_fast, vctrl_fast, period)
+        charge = start(pump_charge_run, corner, band_fast, vctrl_fast)
         delays = []
         for vctrl, name, probes in ((vctrl_fast, "delay_fast", DELAY_CODES),
                                     (min(vctrl_fast + 0.15, top), "delay_slow", (0, 255))):
@@ -1265,6 +1413,17 @@ def fit_corner(corner, workers=WORKERS):
                                                                  folded_delay(slow[0], slow[1]))
         params["clk_path_cycles"], params["clk_path_s"] = fit_path(folded_delay(fast[0], fast[2]),
                                                                    folded_delay(slow[0], slow[2]))
+
+        # PUMP CHARGE AT THE LOCK POINT
+        # The kick fit below takes pump 2's current with these scales.
+        rows = result(charge)
+        fits = {pump: fit_pump_charge(rows[:, 0], rows[:, pump]) for pump in (1, 2)}
+        params.update(charge_scales(params, fits, band_fast, vctrl_fast))
+        for pump in (1, 2):
+            zero, up, dn = fits[pump]
+            print(f"cp{pump}_up_slope_ua = {up * 1e6:.4g}")
+            print(f"cp{pump}_dn_slope_ua = {dn * 1e6:.4g}")
+            print(f"cp{pump}_zero_fc = {zero * 1e15:.4g}")
 
         # KICK
         still, *kicked = result(kick)

@@ -51,6 +51,8 @@ endmodule
 // PUMPS AND PRESET
 // Both pump currents are ratios of the ring tail current. Pump 1 sinks from vctrl on up, which
 // speeds the ring. Pump 2 sources into the bias replica on up, which the model sees as i_kick.
+// Each side of a pump carries its own scale, fitted to the charge of PFD pulses. While up and dn
+// are both on, each pump gives the charge of a comparison at zero error, spread over the overlap.
 module lobrin_cp_model #(
     parameter real ratio1 = 0.00362426,       // pump 1 at N = 8 in bands 0 to 3
     parameter real ratio1_band = 0.00359425,  // added in bands 4 to 7
@@ -59,6 +61,13 @@ module lobrin_cp_model #(
     parameter real ratio2_div = 0.0123065,    // added at N = 6 and 7
     parameter real slope = -0.404791,         // both ratios scale by 1 + slope x + curve x^2, x = vctrl - v0
     parameter real curve = 1.56071,
+    parameter real up_scale1 = 1.0,
+    parameter real dn_scale1 = 1.0,
+    parameter real zero_c1 = 0.0,             // charge into vctrl at zero error
+    parameter real up_scale2 = 1.0,
+    parameter real dn_scale2 = 1.0,
+    parameter real zero_c2 = 0.0,             // charge into the replica at zero error
+    parameter real overlap_s = 3.87277e-10,   // PFD reset pulse
     parameter real v0 = 0.809201,
     parameter real preset_v = 0.809201,
     parameter real preset_tau_s = 2.13575e-07,
@@ -92,14 +101,22 @@ module lobrin_cp_model #(
         return 1.0 + slope * (v - v0) + curve * (v - v0) * (v - v0);
     endfunction
 
-    function automatic real sign(input [1:0] s);
-        return (s[1] ? 1.0 : 0.0) - (s[0] ? 1.0 : 0.0);
+    // current into the output, with up_gain and dn_gain signed by the pump's direction
+    function automatic real drive(input [1:0] s, input real current, input real up_gain, input real dn_gain,
+                                  input real zero_c);
+        case (s)
+            2'b01: return up_gain * current;
+            2'b10: return dn_gain * current;
+            2'b11: return zero_c / overlap_s;
+            default: return 0.0;
+        endcase
     endfunction
 
     assign g_src = hold ? c1_f / preset_tau_s : 0.0;
     assign i_src = hold ? c1_f / preset_tau_s * preset_v
-                 : (run ? ratio_one(band, div) * shape(vctrl) * i_tail * sign(steer) : 0.0);
-    assign i_kick = run ? -ratio_two(div) * shape(vctrl) * i_tail * sign(steer) : 0.0;
+                 : (run ? drive(steer, ratio_one(band, div) * shape(vctrl) * i_tail, -up_scale1, dn_scale1, zero_c1)
+                        : 0.0);
+    assign i_kick = run ? drive(steer, ratio_two(div) * shape(vctrl) * i_tail, up_scale2, -dn_scale2, zero_c2) : 0.0;
 endmodule
 
 
@@ -547,6 +564,12 @@ module lobrin_pll_model #(
     parameter real cp2_ratio_div = 0.0123065,
     parameter real cp_slope = -0.404791,
     parameter real cp_curve = 1.56071,
+    parameter real cp1_up_scale = 1.0,
+    parameter real cp1_dn_scale = 1.0,
+    parameter real cp1_zero_c = 0.0,
+    parameter real cp2_up_scale = 1.0,
+    parameter real cp2_dn_scale = 1.0,
+    parameter real cp2_zero_c = 0.0,
     parameter real preset_v = 0.809201,
     parameter real preset_tau_s = 2.13575e-07,
 
@@ -631,7 +654,9 @@ module lobrin_pll_model #(
 
     lobrin_cp_model #(.ratio1(cp1_ratio), .ratio1_band(cp1_ratio_band), .ratio1_div(cp1_ratio_div),
                       .ratio2(cp2_ratio), .ratio2_div(cp2_ratio_div), .slope(cp_slope), .curve(cp_curve),
-                      .v0(ring_v0), .preset_v(preset_v),
+                      .up_scale1(cp1_up_scale), .dn_scale1(cp1_dn_scale), .zero_c1(cp1_zero_c),
+                      .up_scale2(cp2_up_scale), .dn_scale2(cp2_dn_scale), .zero_c2(cp2_zero_c),
+                      .overlap_s(pfd_reset_s), .v0(ring_v0), .preset_v(preset_v),
                       .preset_tau_s(preset_tau_s), .c1_f(c1_f)) cp (
         .up(up), .dn(dn), .preset(preset), .pd(pd), .band(band), .div(div), .vctrl(vctrl), .i_tail(i_tail),
         .i_src(i_src), .g_src(g_src), .i_kick(i_kick));
