@@ -34,6 +34,18 @@ KICK_STOP = 42e-9
 PUSH_PULSES = 10
 PUSH_SPACING = 8                 # ring periods between injection pulses
 PUSH_SETTLE = 12e-9
+PUSH_NEAR = 5                    # pulses of the second push run, in the gap about the push zero
+DET_SETTLE = 8e-9                # first pulse of a detector run
+DET_SPACING = 5                  # ring periods between detector pulses
+DET_COARSE = 8                   # pulses of the coarse detector run, an eighth of a period apart
+DET_FINE = 7                     # pulses of each fine detector run
+DET_FINE_STEP = 3e-12            # pulse centre step of the fine runs
+DET_RESOLUTION = 6e-12           # largest gap between the pulses either side of the detector zero
+DET_TRIES = 3                    # fine runs at most
+DET_READ = 1.5e-9                # det is read this long after each pulse ends, it settles within 1 ns
+WINDOW_CENTRE = 0.25             # cycles after A's falling crossing, the frame of the push curve
+FIT_MARGIN = 0.03                # V, ring and pump fits reach this far below the lowest working vctrl
+DELAY_AGREEMENT = 15e-12         # largest gap between the delay lines of the two vctrl levels
 PHASE_STEP = 20e-12              # reference phase step of the model's cross-check
 STEP_CYCLES = 64                 # reference cycles compared after that step
 LOCK_LIMIT = 60e-6               # model lock runs stop here without lock
@@ -338,6 +350,23 @@ def monitor_shares(trips, low, high):
     if not span > 0:
         raise BenchError("the tuning window is empty")
     return {"vmon_low_share": (trips[0] - low) / span, "vmon_high_share": (trips[1] - low) / span}
+
+
+def check_trips(trips, low, high, corner_name):
+    """Both monitor trips must lie inside the pump window, where the loop still has its gain."""
+    for name, trip in (("vlow", trips[0]), ("vhigh", trips[1])):
+        if not low <= trip <= high:
+            raise BenchError(f"{corner_name}: {name} trips at {trip:.3f} V, outside the pump window "
+                             f"{low:.3f} to {high:.3f} V")
+
+
+def fit_range(low, high, trips):
+    """vctrl range of the ring, tail and pump fits.
+
+    It reaches from the lower of the window's low edge and the vlow trip, less FIT_MARGIN, so the
+    model's ring has its fitted gain wherever the loop can work, up to 50 mV past the vhigh trip.
+    """
+    return min(low, trips[0]) - FIT_MARGIN, min(high, trips[1] + 0.05)
 
 
 def fit_tail(vctrl, tail, vdd):
@@ -653,20 +682,24 @@ def fit_kick(short, long, params, band, vctrl, tau):
 
 # INJECTION PUSH CURVE
 
-def push_run(corner, band, vctrl, period):
-    """Injection pulses at positions spread through the ring period, about PUSH_SPACING periods apart.
+def push_edges(period):
+    """Edge times of the first push run, about PUSH_SPACING periods apart."""
+    # the golden-ratio share spreads the positions over the period in spite of each pulse's push
+    spacing = (PUSH_SPACING + 0.382) * period
+    return [PUSH_SETTLE + k * spacing for k in range(PUSH_PULSES)]
+
+
+def push_run(corner, band, vctrl, period, name, edges):
+    """Injection pulses from the given edge times, with the ring run on one stop after the last.
 
     The delay line is replaced by a kit inverter on vdd_inj driven by an edge source, which gives
     the pulse generator a real edge.
     """
-    # the golden-ratio share spreads the positions over the period in spite of each pulse's push
-    spacing = (PUSH_SPACING + 0.382) * period
     points = ["0 {vdd}"]
-    for k in range(PUSH_PULSES):
-        edge = PUSH_SETTLE + k * spacing
+    for edge in edges:
         points += [f"{edge * 1e9:.4f}n {{vdd}}", f"{(edge + 60e-12) * 1e9:.4f}n 0",
                    f"{(edge + 2e-9) * 1e9:.4f}n 0", f"{(edge + 2.06e-9) * 1e9:.4f}n {{vdd}}"]
-    stop = PUSH_SETTLE + PUSH_PULSES * spacing
+    stop = edges[-1] + (PUSH_SPACING + 0.382) * period
     body = (supply_and_controls(band, 8, inj_en=1) + f"Vctrl vctrl 0 {vctrl:.5f}\n" + RING + top_loads(PAIR_ON)
             + "Xrail vdd 0 vdd_inj lobrin_rail\nVedge edges 0 pwl(" + " ".join(points) + ")\n"
             + "XMep dly_out edges vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.37 as=0.37 pd=3.1 ps=3.1\n"
@@ -675,13 +708,77 @@ def push_run(corner, band, vctrl, period):
             + "Xpgen vdd vdd_inj 0 dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen\n"
             + "Cw_pulse pulse 0 8f $ wire, estimate\nCw_pulseb pulseb 0 8f $ wire, estimate\n"
             + RING_START + ".nodeset v(xpgen.vbf)=0.7\n")
-    control = transient(stop) + "\nlet a = v(o1p) - v(o1n)\nwrdata push.dat a v(pulse)"
-    run_deck(corner, "push", "injection push curve", body, control, "v(o1p) v(o1n) v(pulse)")
-    time_s, wave = columns(corner, "push", "push.dat", ["a", "pulse"], stop)
+    control = transient(stop) + f"\nlet a = v(o1p) - v(o1n)\nwrdata {name}.dat a v(pulse)"
+    run_deck(corner, name, "injection push curve", body, control, "v(o1p) v(o1n) v(pulse)")
+    time_s, wave = columns(corner, name, f"{name}.dat", ["a", "pulse"], stop)
     return time_s, wave["a"], wave["pulse"]
 
 
-def push_points(time_s, a, pulse, level, before=3, skip=3, after=4):
+def gap_targets(positions, zero, count=PUSH_NEAR):
+    """count positions spread evenly inside the gap between the measured positions either side of zero,
+    nearest zero first."""
+    positions = np.asarray(positions, dtype=float)
+    if positions.size < 2:
+        raise BenchError("the push zero needs two measured positions")
+    distance = measure.wrap(positions - zero, 1.0)
+    below = distance[distance <= 0].max() if np.any(distance <= 0) else distance.max() - 1.0
+    above = distance[distance > 0].min() if np.any(distance > 0) else distance.min() + 1.0
+    targets = zero + below + (above - below) * np.arange(1, count + 1) / (count + 1)
+    return [float(measure.wrap(target, 1.0)) for target in sorted(targets, key=lambda x: abs(x - zero))]
+
+
+def near_edges(time_s, a, pulse, edges, targets, level):
+    """Edge times that put pulse centres at targets (cycles after the window centre) in a run that
+    starts as the first push run did, PUSH_SPACING periods or more apart.
+
+    The ring is taken on a line through A's falls before the first run's first pulse, and the
+    pulse generator's delay from that run. Every pulse moves the ring, so the positions are
+    read back afterwards.
+    """
+    falls = measure.crossings(time_s, a, 0.0, "fall")
+    rises = measure.crossings(time_s, pulse, level, "rise")
+    ends = measure.crossings(time_s, pulse, level, "fall")
+    ends = ends[ends > rises[0]] if rises.size else ends
+    if rises.size == 0 or ends.size == 0:
+        raise BenchError("the first push run has no pulse")
+    early = falls[falls < rises[0]][-4:]
+    if early.size < 4:
+        raise BenchError("the first push run has fewer than 4 A falls before its first pulse")
+    period, first = np.polyfit(np.arange(early.size), early, 1)
+    delay = (rises[0] + ends[0]) / 2 - edges[0]
+    placed, cycle = [], float(early.size)
+    for target in targets:
+        centre = first + (cycle + WINDOW_CENTRE + target) * period
+        placed.append(float(centre - delay))
+        cycle += PUSH_SPACING + 1
+    return placed
+
+
+def push_runs(corner, band, vctrl, period):
+    """Push points of both push runs, and the pulse width in cycles from the first.
+
+    The first run's positions land where the pushes put them. At tt they left a gap of a quarter
+    period about the push zero, and a fit to the second harmonic put the zero 50 ps from where
+    pulses in the gap later placed it. A second run puts PUSH_NEAR pulses into that gap, aimed by a
+    fit to the first harmonic, which the first run's few points always support.
+    """
+    edges = push_edges(period)
+    first = push_run(corner, band, vctrl, period, "push", edges)
+    try:
+        points, share = push_points(*first, corner.vdd / 2)
+    except BenchError as failure:
+        raise BenchError(f"push: {failure}") from failure
+    targets = gap_targets(points[:, 0], zero_push(fit_push(points, harmonics=1))[0])
+    second = push_run(corner, band, vctrl, period, "push_near",
+                      near_edges(*first, edges, targets, corner.vdd / 2))
+    try:
+        near, _ = push_points(*second, corner.vdd / 2, least=PUSH_NEAR - 1)
+    except BenchError as failure:
+        raise BenchError(f"push_near: {failure}") from failure
+    return np.vstack([points, near]), share, near
+
+
+def push_points(time_s, a, pulse, level, before=3, skip=3, after=4, least=6):
     """Position and push of every pulse, both in ring cycles, and the median pulse width in cycles.
 
     The position is the pulse centre less a quarter period after A's falling crossing, folded into
@@ -710,29 +807,43 @@ def push_points(time_s, a, pulse, level, before=3, skip=3, after=4):
         expected = np.polyval(line, first + np.arange(late.size))
         points.append((float(measure.wrap(phase - 0.25, 1.0)), float(np.mean(late - expected)) / period))
         widths.append((end - start) / period)
-    if len(points) < 6:
-        raise BenchError(f"only {len(points)} injection pulses could be read")
+    if len(points) < least:
+        raise BenchError(f"only {len(points)} injection pulses could be read, {least} needed")
     return np.array(points), float(np.median(widths))
 
 
-PUSH_NAMES = ("inj_c0", "inj_s1", "inj_c1", "inj_s2", "inj_c2")
+PUSH_NAMES = ("inj_c0", "inj_s1", "inj_c1", "inj_s2", "inj_c2", "inj_s3", "inj_c3")
 
 
-def fit_push(points):
-    """Fourier series of the push against position, to the second harmonic."""
+def fit_push(points, harmonics=3):
+    """Fourier series of the push against position, to the third harmonic.
+
+    A series to the second harmonic left 2.5 times the residual at tt and put its zero 19 ps from
+    the one to the third. With fewer harmonics the higher terms are returned as zero.
+    """
     x, push = points[:, 0], points[:, 1]
-    basis = np.column_stack([np.ones_like(x), np.sin(2 * np.pi * x), np.cos(2 * np.pi * x),
-                             np.sin(4 * np.pi * x), np.cos(4 * np.pi * x)])
-    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+    columns = [np.ones_like(x)]
+    for harmonic in range(1, harmonics + 1):
+        columns += [np.sin(2 * np.pi * harmonic * x), np.cos(2 * np.pi * harmonic * x)]
+    basis = np.column_stack(columns)
+    if np.linalg.matrix_rank(basis) < basis.shape[1] or x.size <= basis.shape[1]:
         raise BenchError("the pulse positions do not spread over the period")
     coefficients = np.linalg.lstsq(basis, push, rcond=None)[0]
-    return {name: float(value) for name, value in zip(PUSH_NAMES, coefficients)}
+    found = {name: 0.0 for name in PUSH_NAMES}
+    found.update({name: float(value) for name, value in zip(PUSH_NAMES, coefficients)})
+    return found
+
+
+def push_zero_cycles(params):
+    """The push curve's zero as a pulse centre after A's falling crossing, in cycles."""
+    return zero_push(params)[0] + WINDOW_CENTRE
 
 
 def push_curve(params, x):
     x = np.asarray(x, dtype=float)
     return (params["inj_c0"] + params["inj_s1"] * np.sin(2 * np.pi * x) + params["inj_c1"] * np.cos(2 * np.pi * x)
-            + params["inj_s2"] * np.sin(4 * np.pi * x) + params["inj_c2"] * np.cos(4 * np.pi * x))
+            + params["inj_s2"] * np.sin(4 * np.pi * x) + params["inj_c2"] * np.cos(4 * np.pi * x)
+            + params["inj_s3"] * np.sin(6 * np.pi * x) + params["inj_c3"] * np.cos(6 * np.pi * x))
 
 
 def zero_push(params):
@@ -747,6 +858,195 @@ def zero_push(params):
     x = grid[k] - values[k] * (grid[k + 1] - grid[k]) / (values[k + 1] - values[k])
     slope = (push_curve(params, x + 1e-5) - push_curve(params, x - 1e-5)) / 2e-5
     return float(x), float(slope)
+
+
+# DETECTOR ZERO
+
+class Unbracketed(BenchError):
+    """Every pulse of a fine detector run read alike. shift is +1 when the zero lies later, -1 when earlier."""
+
+    def __init__(self, message, shift):
+        super().__init__(message)
+        self.shift = shift
+
+
+def detector_run(corner, band, vctrl, name, edges, swing=False):
+    """Ring, loads and detector as in the top with the pair off, and a pulse after each edge time.
+
+    The pulse generator is driven as in the push run. With swing, xp less xn of the detector's
+    integrator is also written, with its latch's eval.
+    """
+    points = ["0 {vdd}"]
+    for edge in edges:
+        points += [f"{edge * 1e9:.4f}n {{vdd}}", f"{(edge + 60e-12) * 1e9:.4f}n 0",
+                   f"{(edge + 2e-9) * 1e9:.4f}n 0", f"{(edge + 2.06e-9) * 1e9:.4f}n {{vdd}}"]
+    stop = edges[-1] + 3e-9
+    body = (supply_and_controls(band, 8) + f"Vctrl vctrl 0 {vctrl:.5f}\n" + RING + top_loads(PAIR_ON)
+            + "Xrail vdd 0 vdd_inj lobrin_rail\nVedge edges 0 pwl(" + " ".join(points) + ")\n"
+            + "XMep dly_out edges vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.37 as=0.37 pd=3.1 ps=3.1\n"
+            + "XMen dly_out edges 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26\n"
+            + "Cwe dly_out 0 5f $ wire, estimate\n"
+            + "Xpgen vdd vdd_inj 0 dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen\n"
+            + "Cw_pulse pulse 0 8f $ wire, estimate\nCw_pulseb pulseb 0 8f $ wire, estimate\n"
+            + RING_START + ".nodeset v(xpgen.vbf)=0.7\n")
+    saves = "v(o1p) v(o1n) v(pulse) v(det)" + (" v(xdet.xp) v(xdet.xn) v(xdet.eval)" if swing else "")
+    names = ["a", "pulse", "det"] + (["xp", "xn", "eval"] if swing else [])
+    # At 100 steps a cycle the edge source's breakpoints stopped the run on a step too small.
+    control = (transient(stop) + f"\nlet a = v(o1p) - v(o1n)\nwrdata {name}.dat a v(pulse) v(det)"
+               + (" v(xdet.xp) v(xdet.xn) v(xdet.eval)" if swing else ""))
+    run_deck(corner, name, "detector zero", body, control, saves)
+    time_s, wave = columns(corner, name, f"{name}.dat", names, stop)
+    swing_wave = (wave["xp"] - wave["xn"], wave["eval"]) if swing else None
+    try:
+        points = det_points(time_s, wave["a"], wave["pulse"], wave["det"], corner.vdd / 2, swing_wave)
+    except BenchError as failure:
+        raise BenchError(f"{name}: {failure}") from failure
+    if points.shape[0] != len(edges):
+        raise BenchError(f"{name}: {points.shape[0]} pulses read, {len(edges)} placed")
+    return points, measure.crossings(time_s, wave["a"], 0.0, "fall")
+
+
+def det_points(time_s, a, pulse, det, level, swing=None, before=3):
+    """Every pulse as (position, det, centre, period, swing), one row a pulse.
+
+    The position is the pulse centre less the window centre in ring cycles, within half a period,
+    from a line through A's falling crossings before the pulse. det is 1 or 0 as read DET_READ after
+    the pulse ends. swing, when given as (xp less xn, eval), is read where eval rises after the pulse
+    starts, and is nan otherwise.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    rises = measure.crossings(time_s, pulse, level, "rise")
+    ends = measure.crossings(time_s, pulse, level, "fall")
+    if rises.size == 0:
+        raise BenchError("no detector pulse")
+    ends = ends[ends > rises[0]]
+    if ends.size != rises.size:
+        raise BenchError(f"{rises.size} pulse starts and {ends.size} ends")
+    falls = measure.crossings(time_s, a, 0.0, "fall")
+    evals = measure.crossings(time_s, swing[1], level, "rise") if swing is not None else None
+    rows = []
+    for k, (start, end) in enumerate(zip(rises, ends)):
+        early = falls[falls < start][-before - 1:]
+        if early.size < before + 1:
+            raise BenchError(f"fewer than {before + 1} A falls before the pulse at {start * 1e9:.3f} ns")
+        line = np.polyfit(np.arange(early.size), early, 1)
+        period = float(line[0])
+        if np.ptp(np.diff(early)) > 0.05 * period:
+            raise BenchError("the ring period moves before a pulse")
+        read = end + DET_READ
+        if read > time_s[-1] or (k + 1 < rises.size and read > rises[k + 1]):
+            raise BenchError(f"det cannot be read {DET_READ * 1e9:g} ns after the pulse at {start * 1e9:.3f} ns")
+        bit = float(np.interp(read, time_s, det) > level)
+        value = float("nan")
+        if evals is not None:
+            after = evals[evals > start]
+            if after.size == 0:
+                raise BenchError(f"the latch does not evaluate after the pulse at {start * 1e9:.3f} ns")
+            value = float(np.interp(after[0], time_s, swing[0]))
+        centre = (start + end) / 2
+        position = measure.wrap((centre - early[-1]) / period - WINDOW_CENTRE, 1.0)
+        rows.append((float(position), bit, float(centre), period, value))
+    return np.array(rows)
+
+
+def det_estimate(points):
+    """Position where det changes from 1 to 0 in a run whose pulses spread over the period.
+
+    The pair of neighbouring positions that brackets the change is interpolated on the swing when
+    the swing changes sign between them, and split in the middle otherwise.
+    """
+    order = np.argsort(points[:, 0])
+    position, bit, swing = points[order, 0], points[order, 1], points[order, 4]
+    following = np.roll(np.arange(position.size), -1)
+    changes = np.nonzero((bit == 1) & (bit[following] == 0))[0]
+    if changes.size != 1:
+        raise BenchError(f"det changes from 1 to 0 at {changes.size} places over the period, one expected")
+    k = int(changes[0])
+    first, second = position[k], position[following[k]] + (1.0 if following[k] == 0 else 0.0)
+    if swing[k] * swing[following[k]] <= 0 and swing[k] != swing[following[k]]:
+        estimate = first + (second - first) * swing[k] / (swing[k] - swing[following[k]])
+    else:
+        estimate = (first + second) / 2
+    return float(measure.wrap(estimate, 1.0))
+
+
+def det_flip(points):
+    """Position where det changes from 1 to 0, midway between the two pulses either side, and their gap
+    in cycles.
+
+    The pulses, of one or more fine runs, must read 1 up to the change and 0 after it. When all
+    read alike, Unbracketed says which way the change lies.
+    """
+    reference = points[0, 0]
+    position = reference + measure.wrap(points[:, 0] - reference, 1.0)
+    order = np.argsort(position)
+    position, bit = position[order], points[order, 1]
+    if np.all(bit == 1):
+        raise Unbracketed(f"det reads 1 for every pulse from {position[0]:.4f} to {position[-1]:.4f} cycles", 1)
+    if np.all(bit == 0):
+        raise Unbracketed(f"det reads 0 for every pulse from {position[0]:.4f} to {position[-1]:.4f} cycles", -1)
+    ones = int(np.count_nonzero(bit))
+    if not (np.all(bit[:ones] == 1) and np.all(bit[ones:] == 0)):
+        raise BenchError("det does not change once from 1 to 0 across the fine runs, it reads "
+                         + " ".join(str(int(b)) for b in bit))
+    return (float(measure.wrap((position[ones - 1] + position[ones]) / 2, 1.0)),
+            float(position[ones] - position[ones - 1]))
+
+
+def fine_edges(falls, positions, delay):
+    """Edge times that put pulse centres at positions (cycles after the window centre), about
+    DET_SPACING periods apart, on the A falls of a run that started alike.
+
+    The centre of pulse j is placed on the A fall nearest DET_SETTLE + j DET_SPACING periods.
+    """
+    falls = np.asarray(falls, dtype=float)
+    period = float(np.median(np.diff(falls)))
+    edges = []
+    for j, position in enumerate(positions):
+        near = int(np.argmin(np.abs(falls - (DET_SETTLE + j * DET_SPACING * period))))
+        if near + 1 >= falls.size:
+            raise BenchError("the coarse detector run is too short to place the fine pulses")
+        local = float(falls[near + 1] - falls[near])
+        edges.append(falls[near] + (WINDOW_CENTRE + position) * local - delay)
+    if np.any(np.diff(edges) <= 0) or edges[0] <= 0:
+        raise BenchError("the fine detector pulses are out of order")
+    return edges
+
+
+def detector_zero(corner, band, vctrl, period):
+    """det_zero_cycles, the pulse centre after A's falling crossing where det changes, with the
+    coarse estimate in the same frame and the points of the fine runs.
+
+    The ring runs free at vctrl with the pair off, as in calibration. A coarse run moves the pulse
+    by an eighth of a period each time, and the swing on the integrator places the change to a few
+    picoseconds. Fine runs then step the pulse DET_FINE_STEP at a time across the change, placed
+    on the coarse run's crossings, until the pulses either side of it lie within DET_RESOLUTION.
+    Each pulse moves the ring a little even with the pair off, so the crossings of a fine run
+    differ from the coarse run's by up to 30 ps at tt. Every fine run after the first is placed
+    less the miss of the one before, and every position is read back from its own run.
+    """
+    coarse_edges = [DET_SETTLE + k * (DET_SPACING + 0.125) * period for k in range(DET_COARSE)]
+    coarse, falls = detector_run(corner, band, vctrl, "det_coarse", coarse_edges, swing=True)
+    delay = float(np.median(coarse[:, 2] - np.array(coarse_edges)))
+    estimate = det_estimate(coarse)
+    steps = (np.arange(DET_FINE) - (DET_FINE - 1) / 2) * DET_FINE_STEP / period
+    target, miss, fine, gap = estimate, np.zeros(DET_FINE), np.empty((0, 5)), None
+    for attempt in range(DET_TRIES):
+        placed = target + steps - miss
+        points, _ = detector_run(corner, band, vctrl, f"det_fine_{attempt + 1}", fine_edges(falls, placed, delay))
+        miss = measure.wrap(points[:, 0] - placed, 1.0)
+        fine = np.vstack([fine, points])
+        try:
+            target, gap = det_flip(fine)
+        except Unbracketed as side:
+            reached = points[:, 0].max() if side.shift > 0 else points[:, 0].min()
+            target = reached + side.shift * DET_FINE / 2 * DET_FINE_STEP / period
+            continue
+        if gap * period <= DET_RESOLUTION:
+            return target + WINDOW_CENTRE, estimate + WINDOW_CENTRE, fine
+    found = "never changes" if gap is None else f"changes across a gap of {gap * period * 1e12:.1f} ps"
+    raise BenchError(f"det {found} after {DET_TRIES} fine runs from the coarse estimate at "
+                     f"{estimate + WINDOW_CENTRE:.4f} cycles, {DET_RESOLUTION * 1e12:.0f} ps needed")
 
 
 # DELAY LINE
@@ -806,26 +1106,38 @@ def pulse_delays(time_s, reference, pulse, level, codes_run):
             for code, rise, start, end in zip(codes_run, rises[1:], starts[1:], ends[1:])}
 
 
-def fit_delay(points, params):
-    """Fixed part, ramp part and step a code of the delay from the reference to the pulse generator.
+def fit_delay(points, share):
+    """Fixed part and step a code of the delay from the reference to the pulse generator.
 
     points holds (code, vctrl, centre, frequency), the pulse centre after the reference with the
-    ring at frequency. The delayed edge comes half a pulse width before the centre, and the ramp
-    part scales with the tail current at dly_vctrl_v over the tail current at vctrl.
+    ring at frequency, at two vctrl levels. The delayed edge comes half a pulse width before the
+    centre. A line is fitted at each level, the model takes their mean, and the largest gap between
+    the two lines over the code range is returned with it.
     """
-    reference = tail_current(params, params["dly_vctrl_v"])
-    rows, values = [], []
+    levels = {}
     for code, vctrl, centre, frequency in points:
-        scale = float(reference / tail_current(params, vctrl))
-        rows.append([1.0, scale, scale * code])
-        values.append(centre - params["pulse_share"] / frequency / 2)
-    rows = np.array(rows)
-    if np.linalg.matrix_rank(rows) < 3:
-        raise BenchError("the delay points need two codes and two tail currents")
-    fixed, ramp, step = np.linalg.lstsq(rows, np.array(values), rcond=None)[0]
-    if not step > 0:
-        raise BenchError("the delay does not grow with code")
-    return {"dly_fixed_s": float(fixed), "dly_ramp_s": float(ramp), "dly_step_s": float(step)}
+        levels.setdefault(float(vctrl), []).append((float(code), centre - share / frequency / 2))
+    if len(levels) != 2:
+        raise BenchError(f"the delay points hold {len(levels)} vctrl levels, two needed")
+    lines = {}
+    for vctrl, rows in levels.items():
+        codes_run = np.array([code for code, _ in rows])
+        if np.unique(codes_run).size < 2:
+            raise BenchError(f"the delay points at {vctrl:.3f} V need two codes")
+        step, fixed = np.polyfit(codes_run, [delay for _, delay in rows], 1)
+        if not step > 0:
+            raise BenchError(f"the delay does not grow with code at {vctrl:.3f} V")
+        lines[vctrl] = (float(fixed), float(step))
+    (fixed_a, step_a), (fixed_b, step_b) = lines.values()
+    gap = max(abs(fixed_a - fixed_b + (step_a - step_b) * code) for code in (0, 255))
+    # The model's delay owes nothing to vctrl and takes the mean line, so this gap leaves its pulse at
+    # most half of it, 7.5 ps, from the circuit's at either level, half the 15 ps that calibration aims at.
+    if gap > DELAY_AGREEMENT:
+        described = ", ".join(f"{fixed * 1e12:.1f} ps + {step * 1e12:.3f} ps a code at {vctrl:.3f} V"
+                              for vctrl, (fixed, step) in sorted(lines.items()))
+        raise BenchError(f"the delay lines differ by {gap * 1e12:.1f} ps over the codes, "
+                         f"{DELAY_AGREEMENT * 1e12:.0f} ps allowed: {described}")
+    return {"dly_fixed_s": (fixed_a + fixed_b) / 2, "dly_step_s": (step_a + step_b) / 2}, float(gap)
 
 
 # PFD
@@ -968,7 +1280,7 @@ PARAMETER_ORDER = (
     "window_low_v", "window_high_v", "vmon_low_share", "vmon_high_share", "ring_v0", "ring_v_min", "ring_v_max",
     *[f"ring_f_{b}" for b in range(8)], *[f"ring_k_{b}" for b in range(8)], *[f"ring_q_{b}" for b in range(8)],
     "clk_path_cycles", "clk_path_s", "fb_path_cycles", "fb_path_s",
-    *PUSH_NAMES, "dly_fixed_s", "dly_ramp_s", "dly_step_s", "dly_vctrl_v", "pulse_share",
+    *PUSH_NAMES, "push_zero_cycles", "dly_fixed_s", "dly_step_s", "pulse_share", "det_zero_cycles",
 )
 
 
@@ -981,6 +1293,26 @@ def parameter_text(params, source):
     if bad:
         raise BenchError(f"parameters not finite: {', '.join(bad)}")
     return f"// {source}\n" + ",\n".join(f".{name}({params[name]:.9g})" for name in PARAMETER_ORDER) + "\n"
+
+
+def read_parameters(text, source="the parameter set"):
+    """Names and values of a parameter set that parameter_text wrote."""
+    params = {}
+    for number_line, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("//"):
+            continue
+        found = re.fullmatch(r"\.(\w+)\(([^()]*)\),?", line.strip())
+        if not found:
+            raise BenchError(f"{source}, line {number_line}: cannot read {line.strip()!r}")
+        name = found.group(1)
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise BenchError(f"{source}, line {number_line}: {name} reads {found.group(2)!r}") from None
+        if name in params or not math.isfinite(value):
+            raise BenchError(f"{source}, line {number_line}: {name} is given twice or is not finite")
+        params[name] = value
+    return params
 
 
 # MODEL RUNS IN ICARUS
@@ -1231,18 +1563,20 @@ def fit_corner(corner, workers=WORKERS):
         low, high = tuning_window(table, params["preset_v"])
         params["window_low_v"], params["window_high_v"] = low, high
         trips = result(monitor)
+        check_trips(trips, low, high, corner_name())
         params.update(monitor_shares(trips, low, high))
-        # the loop works between the monitor's trips, and the fits are taken a little beyond them
-        top = min(high, trips[1] + 0.05)
+        bottom, top = fit_range(low, high, trips)
         reference = table["7_7"]
-        inside = (reference["vctrl"] >= low) & (reference["vctrl"] <= top)
+        inside = (reference["vctrl"] >= bottom) & (reference["vctrl"] <= top)
         params.update(fit_tail(reference["vctrl"][inside], reference["tail"][inside], corner.vdd))
         params["ring_v0"] = params["preset_v"]
-        params.update(fit_pumps(table, low, top, params["ring_v0"]))
+        params.update(fit_pumps(table, bottom, top, params["ring_v0"]))
         checks["trips"] = trips
+        checks["fit_range"] = (bottom, top)
 
         # RING
-        params.update(fit_ring(result(start(ring_run, corner, list(np.linspace(low, top, 4)))), params["preset_v"]))
+        params.update(fit_ring(result(start(ring_run, corner, list(np.linspace(bottom, top, 4)))),
+                               params["preset_v"]))
         band_fast, vctrl_fast = search_band(params, 1e9)
         band_slow, vctrl_slow = search_band(params, 750e6)
 
@@ -1251,10 +1585,11 @@ def fit_corner(corner, workers=WORKERS):
         kick_band = min(range(8), key=lambda b: abs(ring_frequency(params, b, params["preset_v"]) - 1e9))
         kick = start(kick_run, corner, kick_band, params["preset_v"])
         period = 1 / float(ring_frequency(params, band_fast, vctrl_fast))
-        push = start(push_run, corner, band_fast, vctrl_fast, period)
+        push = start(push_runs, corner, band_fast, vctrl_fast, period)
+        detector = start(detector_zero, corner, band_fast, vctrl_fast, period)
         delays = []
         for vctrl, name, probes in ((vctrl_fast, "delay_fast", DELAY_CODES),
-                                    (min(vctrl_fast + 0.15, top), "delay_slow", (0, 255))):
+                                    (min(vctrl_fast + 0.15, top), "delay_slow", (0, 128, 255))):
             delays.append((vctrl, start(delay_run, corner, band_fast, vctrl, name, probes)))
         fast = start(path_run, corner, band_fast, 8, vctrl_fast, "path_1000")
         slow = start(path_run, corner, band_slow, 6, vctrl_slow, "path_750")
@@ -1283,31 +1618,36 @@ def fit_corner(corner, workers=WORKERS):
         checks["kick_width_ps"] = (short["pulse_ps"], long["pulse_ps"])
 
         # INJECTION
-        pushed = result(push)
-        try:
-            points, share = push_points(*pushed, corner.vdd / 2)
-        except BenchError as failure:
-            raise BenchError(f"push: {failure}") from failure
+        points, share, near = result(push)
         params.update(fit_push(points))
+        params["push_zero_cycles"] = push_zero_cycles(params)
         params["pulse_share"] = share
         checks["push_points"] = points
+        checks["push_near"] = near
+
+        # DETECTOR
+        params["det_zero_cycles"], checks["det_estimate_cycles"], checks["det_points"] = result(detector)
 
         # DELAY AND PFD
-        params["dly_vctrl_v"] = vctrl_fast
         delay_points = []
         for vctrl, run in delays:
             frequency = float(ring_frequency(params, band_fast, vctrl))
             delay_points += [(code, vctrl, centre, frequency) for code, centre in result(run).items()]
-        params.update(fit_delay(delay_points, params))
+        found, checks["delay_gap_s"] = fit_delay(delay_points, params["pulse_share"])
+        params.update(found)
         params["ref_pfd_delay_s"], params["pfd_reset_s"] = result(pfd)
         return params, checks
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
 
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
 def main():
     corner = Corner()
-    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    name = corner_name()
     params, checks = fit_corner(corner)
 
     parameter_file = corner.folder / f"model_{name}.svh"
@@ -1318,12 +1658,27 @@ def main():
     zero, beta = zero_push(params)
     print(f"inj_zero_push_pct = {zero * 100:.4g}")
     print(f"inj_beta = {beta:.4g}")
+    # the second push run's pulse nearest the zero, from which the fit's zero should not be far
+    nearest = checks["push_near"][np.argmin(np.abs(measure.wrap(checks["push_near"][:, 0] - zero, 1.0)))]
+    print(f"push_near_position_pct = {nearest[0] * 100:.4g}")
+    print(f"push_near_push_pct = {nearest[1] * 100:.4g}")
     print(f"kick_zeta = {checks['kick_zeta']:.4g}")
     print(f"kick_short_ps = {checks['kick_ps'][0]:.4g}")
     print(f"kick_long_ps = {checks['kick_ps'][1]:.4g}")
     print(f"kick_short_width_ps = {checks['kick_width_ps'][0]:.4g}")
     print(f"kick_long_width_ps = {checks['kick_width_ps'][1]:.4g}")
     print(f"kick_fixed_ps = {checks['kick_fixed_ps']:.4g}")
+    print(f"fit_low_v = {checks['fit_range'][0]:.4f}")
+    print(f"fit_high_v = {checks['fit_range'][1]:.4f}")
+    print(f"vlow_trip_v = {checks['trips'][0]:.4f}")
+    print(f"vhigh_trip_v = {checks['trips'][1]:.4f}")
+    print(f"dly_level_gap_ps = {checks['delay_gap_s'] * 1e12:.3g}")
+    print(f"det_estimate_cycles = {checks['det_estimate_cycles']:.5f}")
+    print(f"det_fine_pulses = {len(checks['det_points'])}")
+    print(f"det_gap_ps = {det_flip(checks['det_points'])[1] * 1e3:.3g}")
+    # at 1 GHz a cycle is 1000 ps
+    print(f"det_push_gap_ps = {measure.wrap(params['det_zero_cycles'] - params['push_zero_cycles'], 1.0) * 1e3:.3g}")
+    print(f"det_cpu_min = {sum(t for run, t in corner.cpu.items() if run.startswith('det_')) / 60:.3g}")
 
     # TRANSFER FUNCTION
     figures = transfer_figures(params)

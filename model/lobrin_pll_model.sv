@@ -373,48 +373,41 @@ endmodule
 // Push against the pulse position, both in cycles. The position is the pulse centre less the window
 // centre, a quarter period after A's falling crossing.
 module lobrin_inj_model #(
-    parameter real c0 = -0.00570484,
-    parameter real s1 = 0.118398,
-    parameter real c1 = 0.0946329,
-    parameter real s2 = -0.0274985,
-    parameter real c2 = -0.0208236
+    parameter real c0 = -0.00191038,
+    parameter real s1 = 0.113749,
+    parameter real c1 = 0.0983118,
+    parameter real s2 = -0.0166796,
+    parameter real c2 = -0.0136241,
+    parameter real s3 = 0.00499996,
+    parameter real c3 = 0.0140602
 ) ();
     localparam real TWO_PI = 6.283185307179586;
 
     function automatic real push(input real x);
         return c0 + s1 * $sin(TWO_PI * x) + c1 * $cos(TWO_PI * x)
-                  + s2 * $sin(2.0 * TWO_PI * x) + c2 * $cos(2.0 * TWO_PI * x);
+                  + s2 * $sin(2.0 * TWO_PI * x) + c2 * $cos(2.0 * TWO_PI * x)
+                  + s3 * $sin(3.0 * TWO_PI * x) + c3 * $cos(3.0 * TWO_PI * x);
     endfunction
 endmodule
 
 
 // DELAY LINE
-// The ramp current copies the ring tail, so the ramp part of the delay scales with the tail current
-// at dly_vctrl_v over the tail current now.
+// The line has its own reference current, so the delay does not follow vctrl.
 module lobrin_dly_model #(
-    parameter real vdd = 1.8,
-    parameter real fixed_s = 9.08743e-10,
-    parameter real ramp_s = -2.39315e-11,
-    parameter real step_s = 3.74863e-12,
-    parameter real tail_k = 0.00198305,
-    parameter real tail_vt = 0.318053,
-    parameter real vctrl_fit_v = 0.741669
+    parameter real fixed_s = 1.2071e-09,
+    parameter real step_s = 8.23152e-12
 ) (
     input  wire       ref_in,
     input  wire [7:0] dly,
     input  wire       pd,
-    input  real       i_tail,
     input  real       scale,
     output logic      edge_out = 1'b0       // toggles once a reference edge, at the delayed edge
 );
-    localparam real OVER = vdd - vctrl_fit_v - tail_vt;
-    localparam real TAIL_FIT = tail_k * OVER * OVER;
-
     real delay_s;
 
     always @(posedge ref_in)
-        if (pd === 1'b0 && i_tail > 0.0) begin
-            delay_s = scale * (fixed_s + (ramp_s + step_s * dly) * TAIL_FIT / i_tail);
+        if (pd === 1'b0) begin
+            delay_s = scale * (fixed_s + step_s * dly);
             edge_out <= #(delay_s * 1e12) ~edge_out;
         end
 endmodule
@@ -513,21 +506,22 @@ endmodule
 
 
 // DETECTOR
-// det is 1 when the pulse centre comes before the window centre, read at every pulse centre.
+// det is 1 when the pulse centre comes before the detector's zero, read at every pulse centre.
+// Places in the ring period are counted in cycles after A's falling crossing.
 module lobrin_det_model #(
-    parameter real centre_cycles = 0.25       // window centre after A's falling crossing
+    parameter real zero_cycles = 0.14873      // pulse centre where det changes
 ) ();
     function automatic real wrap(input real x);
         return x - $floor(x + 0.5);
     endfunction
 
-    // pulse centre less window centre, in cycles within half a period
-    function automatic real position(input real phase);
-        return wrap(phase - $floor(phase) - centre_cycles);
+    // place of the ring phase less a given place, within half a period
+    function automatic real relative(input real phase, input real place_cycles);
+        return wrap(phase - $floor(phase) - place_cycles);
     endfunction
 
-    function automatic logic early(input real position_cycles, input real offset_s, input real freq_hz);
-        return wrap(position_cycles + offset_s * freq_hz) < 0.0;
+    function automatic logic early(input real phase, input real offset_s, input real freq_hz);
+        return wrap(relative(phase, zero_cycles) + offset_s * freq_hz) < 0.0;
     endfunction
 endmodule
 
@@ -583,19 +577,20 @@ module lobrin_pll_model #(
     parameter real fb_path_cycles = -0.129606,
     parameter real fb_path_s = 4.79623e-10,
 
-    parameter real inj_c0 = -0.00570484,
-    parameter real inj_s1 = 0.118398,
-    parameter real inj_c1 = 0.0946329,
-    parameter real inj_s2 = -0.0274985,
-    parameter real inj_c2 = -0.0208236,
+    parameter real inj_c0 = -0.00191038,
+    parameter real inj_s1 = 0.113749,
+    parameter real inj_c1 = 0.0983118,
+    parameter real inj_s2 = -0.0166796,
+    parameter real inj_c2 = -0.0136241,
+    parameter real inj_s3 = 0.00499996,
+    parameter real inj_c3 = 0.0140602,
+    parameter real push_zero_cycles = 0.135642,  // pulse centre after A's falling crossing where the push is zero
 
-    parameter real dly_fixed_s = 9.08743e-10,
-    parameter real dly_ramp_s = -2.39315e-11,
-    parameter real dly_step_s = 3.74863e-12,
-    parameter real dly_vctrl_v = 0.741669,
+    parameter real dly_fixed_s = 1.2071e-09,
+    parameter real dly_step_s = 8.23152e-12,
     parameter real pulse_share = 0.419712,
 
-    parameter real det_centre_cycles = 0.25
+    parameter real det_zero_cycles = 0.14873  // pulse centre after A's falling crossing where det changes
 ) (
     input  wire       ref_in,
     output logic      clk_out,
@@ -609,6 +604,8 @@ module lobrin_pll_model #(
     input  wire       preset,
     input  wire       pd
 );
+    localparam real WINDOW_CENTRE = 0.25;   // cycles after A's falling crossing
+
     // KNOBS
     real delay_scale = 1.0;
     real ring_scale = 1.0;
@@ -619,10 +616,11 @@ module lobrin_pll_model #(
     real freq_hz;
     real phase_err_s;                       // fb edge less reference edge at the PFD, positive when the reference leads
     real pulse_centre_err_s = 0.0;          // pulse centre less window centre, within half a ring period
+    real pulse_push_err_s = 0.0;            // pulse centre less the push zero, within half a ring period
 
     // INTERNAL
     logic up, dn, a, pulse, centre, dly_edge;
-    real i_src, g_src, i_kick, i_tail, vdrive, v_ring, position, push;
+    real i_src, g_src, i_kick, i_tail, vdrive, v_ring, phase, position, push;
 
     initial det = 1'b0;
 
@@ -656,11 +654,11 @@ module lobrin_pll_model #(
                         .q_4(ring_q_4), .q_5(ring_q_5), .q_6(ring_q_6), .q_7(ring_q_7)) ring (
         .v_ring(v_ring), .scale(ring_scale), .band(band), .pd(pd), .a(a), .freq_hz(freq_hz));
 
-    lobrin_inj_model #(.c0(inj_c0), .s1(inj_s1), .c1(inj_c1), .s2(inj_s2), .c2(inj_c2)) inj ();
+    lobrin_inj_model #(.c0(inj_c0), .s1(inj_s1), .c1(inj_c1), .s2(inj_s2), .c2(inj_c2),
+                       .s3(inj_s3), .c3(inj_c3)) inj ();
 
-    lobrin_dly_model #(.vdd(vdd), .fixed_s(dly_fixed_s), .ramp_s(dly_ramp_s), .step_s(dly_step_s),
-                       .tail_k(tail_k), .tail_vt(tail_vt), .vctrl_fit_v(dly_vctrl_v)) delay_line (
-        .ref_in(ref_in), .dly(dly), .pd(pd), .i_tail(i_tail), .scale(delay_scale), .edge_out(dly_edge));
+    lobrin_dly_model #(.fixed_s(dly_fixed_s), .step_s(dly_step_s)) delay_line (
+        .ref_in(ref_in), .dly(dly), .pd(pd), .scale(delay_scale), .edge_out(dly_edge));
 
     lobrin_pgen_model #(.share(pulse_share)) pgen (
         .edge_in(dly_edge), .freq_hz(freq_hz), .pd(pd), .pulse(pulse), .centre(centre));
@@ -671,14 +669,17 @@ module lobrin_pll_model #(
     lobrin_d2c_model #(.path_cycles(clk_path_cycles), .path_s(clk_path_s)) d2c (
         .a(a), .freq_hz(freq_hz), .pd(pd), .clk_out(clk_out));
 
-    lobrin_det_model #(.centre_cycles(det_centre_cycles)) detector ();
+    lobrin_det_model #(.zero_cycles(det_zero_cycles)) detector ();
 
     // PULSE CENTRE
+    // The push curve is fitted against the pulse centre less the window centre.
     always @(centre)
         if (pd === 1'b0 && freq_hz > 0.0) begin
-            position = detector.position(ring.phase_now());
+            phase = ring.phase_now();
+            position = detector.relative(phase, WINDOW_CENTRE);
             pulse_centre_err_s = position / freq_hz;
-            det = detector.early(position, det_offset_s, freq_hz);
+            pulse_push_err_s = detector.relative(phase, push_zero_cycles) / freq_hz;
+            det = detector.early(phase, det_offset_s, freq_hz);
             if (inj_en === 1'b1) begin
                 push = inj.push(position);
                 ring.push(push);

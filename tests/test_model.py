@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 import model  # noqa: E402
 from corner import BenchError  # noqa: E402
 
@@ -311,6 +312,205 @@ def test_push_fit_zero_and_share():
         model.fit_push(np.array([[0.1, 0.05]] * 6))
 
 
+def test_push_fit_to_the_third_harmonic():
+    x = np.linspace(-0.5, 0.45, 15)
+    known = {"inj_c0": 0.01, "inj_s1": 0.1, "inj_c1": 0.09, "inj_s2": -0.03, "inj_c2": -0.02,
+             "inj_s3": 0.012, "inj_c3": -0.007}
+    found = model.fit_push(np.column_stack([x, model.push_curve(known, x)]))
+    assert found == pytest.approx(known, abs=1e-12)
+    first = model.fit_push(np.column_stack([x, model.push_curve(known, x)]), harmonics=1)
+    assert first["inj_s2"] == first["inj_c3"] == 0.0 and first["inj_s1"] != 0.0
+    with pytest.raises(BenchError):
+        model.fit_push(np.column_stack([x[:7], model.push_curve(known, x[:7])]))
+
+
+def test_gap_targets_fill_the_gap_about_the_zero():
+    positions = [-0.46, -0.39, -0.27, 0.0, 0.15, 0.22, 0.35]
+    targets = model.gap_targets(positions, -0.17, count=5)
+    assert sorted(targets) == pytest.approx([-0.225, -0.18, -0.135, -0.09, -0.045])
+    assert targets[0] == pytest.approx(-0.18)
+    # across the fold of the period, and the zero given on the other side of it
+    targets = model.gap_targets([-0.4, 0.0, 0.2, 0.4], 0.45, count=3)
+    assert sorted(measure.wrap(np.array(targets) - 0.5, 1.0)) == pytest.approx([-0.05, 0.0, 0.05])
+    with pytest.raises(BenchError):
+        model.gap_targets([0.1], 0.0)
+
+
+def test_near_edges_place_the_centres_on_the_undisturbed_ring():
+    period, delay = 1e-9, 0.55e-9
+    edges = [12e-9 + k * 8.382e-9 for k in range(3)]
+    time, a, pulse = push_wave([((edge + delay) / period - 20) % 1 - 0.25 for edge in edges], [0.0] * 3)
+    # push_wave starts its pulses at cycle 20, so the edges are moved there
+    edges = [edge + 8e-9 for edge in edges]
+    targets = [-0.1, -0.15, -0.05]
+    placed = model.near_edges(time, a, pulse, edges, targets, 0.9)
+    falls = measure.crossings(time, a, 0.0, "fall")
+    centres = np.array(placed) + delay
+    for centre, target in zip(centres, targets):
+        assert measure.wrap((centre - falls[falls < centre][-1]) / period - 0.25, 1.0) == pytest.approx(target, abs=1e-3)
+    assert np.all(np.diff(centres) > model.PUSH_SPACING * period)
+
+
+def test_push_points_least_count():
+    wave = push_wave([0.1, -0.2, 0.3, -0.1], [0.01] * 4)
+    assert model.push_points(*wave, 0.9, least=4)[0].shape == (4, 2)
+    with pytest.raises(BenchError, match="4 injection pulses could be read, 6 needed"):
+        model.push_points(*wave, 0.9)
+
+
+def test_push_zero_in_the_frame_after_a_fall():
+    # zero of the push at 0.12 cycles before the window centre, which is 0.13 cycles after A's fall
+    x = np.linspace(-0.5, 0.45, 10)
+    found = model.fit_push(np.column_stack([x, 0.1 * np.sin(2 * np.pi * (x + 0.12))]))
+    assert model.push_zero_cycles(found) == pytest.approx(0.13, abs=1e-4)
+    found = model.fit_push(np.column_stack([x, 0.1 * np.sin(2 * np.pi * (x - 0.05))]))
+    assert model.push_zero_cycles(found) == pytest.approx(0.30, abs=1e-4)
+
+
+# DETECTOR ZERO
+
+def detector_wave(positions, bits, swings=None, period=1e-9, width=0.45e-9, spacing=8):
+    """A with falls on whole cycles, a pulse every spacing cycles from cycle 20 centred at each position
+    (cycles after the window centre), det settling to each bit 1 ns after its pulse, and xp less xn
+    stepping to each swing as eval rises at the pulse end."""
+    time = np.arange(0, (20 + spacing * len(positions) + 6) * period, 2e-12)
+    a = np.cos(2 * np.pi * time / period + np.pi / 2)
+    pulse, det, eval_wave, swing = (np.zeros_like(time) for _ in range(4))
+    level = 0.0
+    for k, position in enumerate(positions):
+        centre = (20 + spacing * k + 0.25 + position) * period
+        pulse[np.abs(time - centre) < width / 2] = 1.8
+        det[time > centre + width / 2 + 1e-9] = 1.8 * bits[k]
+        eval_wave[(time > centre + width / 2) & (time < centre + width / 2 + 1e-9)] = 1.8
+        if swings is not None:
+            swing[time > centre + width / 2 - 10e-12] = swings[k]
+    return time, a, pulse, det, (swing, eval_wave)
+
+
+def test_det_points_positions_bits_and_swing():
+    positions, bits, swings = [-0.2, 0.1, -0.1, 0.3], [1, 0, 1, 0], [0.4, -0.2, 0.1, -0.5]
+    time, a, pulse, det, swing = detector_wave(positions, bits, swings)
+    points = model.det_points(time, a, pulse, det, 0.9, swing)
+    assert np.allclose(points[:, 0], positions, atol=0.003)
+    assert list(points[:, 1]) == bits
+    assert np.allclose(points[:, 3], 1e-9, rtol=1e-3)
+    assert np.allclose(points[:, 4], swings)
+    assert np.all(np.isnan(model.det_points(time, a, pulse, det, 0.9)[:, 4]))
+
+
+def test_det_points_missing_or_cut_short_fails():
+    time, a, pulse, det, _ = detector_wave([0.1, 0.2], [1, 1])
+    with pytest.raises(BenchError):
+        model.det_points(time, a, np.zeros_like(pulse), det, 0.9)
+    cut = time < (20 + 8 + 0.25 + 0.2) * 1e-9 + 1e-9
+    with pytest.raises(BenchError):
+        model.det_points(time[cut], a[cut], pulse[cut], det[cut], 0.9)
+    with pytest.raises(BenchError):
+        model.det_points(time, np.zeros_like(a), pulse, det, 0.9)
+
+
+def coarse_points(zero, order):
+    """Nine positions an eighth of a period apart; det is 1 in the half period before zero, and the
+    swing is linear in the distance to it."""
+    positions = np.array([measure.wrap(-0.5 + k / 8 + 0.03, 1.0) for k in order])
+    bits = (measure.wrap(positions - zero, 1.0) < 0).astype(float)
+    swings = -measure.wrap(positions - zero, 1.0)
+    return np.column_stack([positions, bits, np.zeros_like(positions), np.ones_like(positions), swings])
+
+
+@pytest.mark.parametrize("zero", [-0.12, 0.31, -0.46, -0.47])
+def test_det_estimate_on_the_swing(zero):
+    for order in (range(9), range(8, -1, -1)):
+        assert model.det_estimate(coarse_points(zero, order)) == pytest.approx(zero, abs=1e-9)
+
+
+def test_det_estimate_without_a_swing_takes_the_middle():
+    points = coarse_points(-0.12, range(8))
+    points[:, 4] = np.nan
+    # the pair either side of the change sits at -0.22 and -0.095
+    assert model.det_estimate(points) == pytest.approx(-0.1575, abs=1e-9)
+
+
+def test_det_estimate_needs_one_change():
+    points = coarse_points(-0.12, range(8))
+    points[5, 1] = 1 - points[5, 1]
+    with pytest.raises(BenchError):
+        model.det_estimate(points)
+    points[:, 1] = 1
+    with pytest.raises(BenchError):
+        model.det_estimate(points)
+
+
+def fine_points(positions, zero):
+    positions = np.asarray(positions, dtype=float)
+    bits = (positions < zero).astype(float)
+    return np.column_stack([positions, bits, np.zeros_like(positions), np.ones_like(positions),
+                            np.full_like(positions, np.nan)])
+
+
+def test_det_flip_midway_in_either_order():
+    positions = -0.1 + 0.003 * np.arange(8)
+    for order in (positions, positions[::-1]):
+        zero, gap = model.det_flip(fine_points(order, -0.0905))
+        assert zero == pytest.approx(-0.0895, abs=1e-9) and gap == pytest.approx(0.003, abs=1e-9)
+    # two runs together, the second closer
+    both = np.vstack([fine_points(positions, -0.0905), fine_points([-0.0912, -0.0902, -0.0892], -0.0905)])
+    zero, gap = model.det_flip(both)
+    assert zero == pytest.approx(-0.0906, abs=1e-9) and gap == pytest.approx(0.0008, abs=1e-9)
+    # across the fold of the period
+    positions = 0.49 + 0.003 * np.arange(8)
+    points = fine_points(positions, 0.4995)
+    points[:, 0] = measure.wrap(points[:, 0], 1.0)
+    assert model.det_flip(points)[0] == pytest.approx(-0.4995, abs=1e-9)
+
+
+def test_det_flip_says_which_way_or_fails():
+    positions = -0.1 + 0.003 * np.arange(8)
+    with pytest.raises(model.Unbracketed) as later:
+        model.det_flip(fine_points(positions, 0.2))
+    assert later.value.shift == 1
+    with pytest.raises(model.Unbracketed) as earlier:
+        model.det_flip(fine_points(positions, -0.3))
+    assert earlier.value.shift == -1
+    points = fine_points(positions, -0.09)
+    points[0, 1] = 0
+    with pytest.raises(BenchError, match="does not change once"):
+        model.det_flip(points)
+
+
+def test_fine_edges_place_the_centres():
+    period, delay = 1.01e-9, 0.35e-9
+    falls = np.arange(200) * period + 0.2e-9
+    positions = -0.1 + np.array([-1.5, -0.5, 0.5, 1.5]) * 0.003
+    edges = model.fine_edges(falls, positions, delay)
+    centres = np.array(edges) + delay
+    after = np.array([centre - falls[falls < centre][-1] for centre in centres])
+    assert np.allclose(after, (0.25 + positions) * period, atol=1e-15)
+    assert np.allclose(np.diff(centres), model.DET_SPACING * period + 0.003 * period, atol=0.02e-9)
+    with pytest.raises(BenchError):
+        model.fine_edges(falls[:40], np.full(12, -0.1), delay)
+
+
+# MONITOR TRIPS AND FIT RANGE
+
+def test_trips_inside_the_window_pass():
+    model.check_trips((0.545, 1.30), 0.487, 1.709, "tt")
+    model.check_trips((0.487, 1.709), 0.487, 1.709, "tt")
+
+
+@pytest.mark.parametrize("trips, name", [((0.545, 1.30), "vlow trips at 0.545"), ((0.75, 1.75), "vhigh trips at 1.750")])
+def test_a_trip_outside_the_window_fails(trips, name):
+    with pytest.raises(BenchError, match=name) as failure:
+        model.check_trips(trips, 0.696, 1.709, "ss")
+    assert "0.696 to 1.709" in str(failure.value) and str(failure.value).startswith("ss:")
+
+
+def test_fit_range_reaches_the_lower_edge():
+    assert model.fit_range(0.696, 1.709, (0.545, 1.30)) == pytest.approx((0.515, 1.35))
+    assert model.fit_range(0.487, 1.709, (0.545, 1.30)) == pytest.approx((0.457, 1.35))
+    assert model.fit_range(0.487, 1.32, (0.545, 1.30)) == pytest.approx((0.457, 1.32))
+
+
 # DELAY AND PFD
 
 def test_pulse_delays():
@@ -329,19 +529,49 @@ def test_pulse_delays():
         model.pulse_delays(time, reference, pulse, 0.9, (0, 128, 255))
 
 
-def test_delay_fit():
-    params = {"vdd": 1.8, "tail_k": 1e-3, "tail_vt": 0.3, "dly_vctrl_v": 0.8, "pulse_share": 0.5}
+def delay_points(lines, share=0.5, codes=(0, 128, 255)):
+    """Pulse centres of a delay line that is fixed + step code at each vctrl, the ring slower at the
+    higher level."""
     points = []
-    for vctrl in (0.8, 0.95):
-        scale = model.tail_current(params, 0.8) / model.tail_current(params, vctrl)
-        for code in (0, 128, 255):
-            points.append((code, vctrl, 0.3e-9 + (0.6e-9 + 4e-12 * code) * scale + 0.25e-9, 1e9))
-    found = model.fit_delay(points, params)
-    assert found["dly_fixed_s"] == pytest.approx(0.3e-9, rel=1e-6)
-    assert found["dly_ramp_s"] == pytest.approx(0.6e-9, rel=1e-6)
-    assert found["dly_step_s"] == pytest.approx(4e-12, rel=1e-6)
+    for vctrl, (fixed, step) in lines.items():
+        frequency = 1e9 if vctrl < 0.9 else 0.8e9
+        points += [(code, vctrl, fixed + step * code + share / frequency / 2, frequency) for code in codes]
+    return points
+
+
+def test_delay_fit_returns_the_line():
+    found, gap = model.fit_delay(delay_points({0.8: (0.3e-9, 4e-12), 0.95: (0.3e-9, 4e-12)}), 0.5)
+    assert found["dly_fixed_s"] == pytest.approx(0.3e-9, rel=1e-9)
+    assert found["dly_step_s"] == pytest.approx(4e-12, rel=1e-9)
+    assert gap == pytest.approx(0, abs=1e-18)
+    assert set(found) == {"dly_fixed_s", "dly_step_s"}
+
+
+def test_delay_fit_takes_the_mean_of_two_close_levels():
+    for lines in ({0.8: (0.3e-9, 4e-12), 0.95: (0.31e-9, 4e-12)}, {0.8: (0.31e-9, 4e-12), 0.95: (0.3e-9, 4e-12)}):
+        found, gap = model.fit_delay(delay_points(lines), 0.5)
+        assert found["dly_fixed_s"] == pytest.approx(0.305e-9, rel=1e-9)
+        assert gap == pytest.approx(10e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("lines", [
+    {0.8: (0.3e-9, 4e-12), 0.95: (0.32e-9, 4e-12)},
+    {0.8: (0.32e-9, 4e-12), 0.95: (0.3e-9, 4e-12)},
+    {0.8: (0.3e-9, 4e-12), 0.95: (0.3e-9, 4.1e-12)},     # equal at code 0, 25.5 ps apart at 255
+])
+def test_delay_levels_that_disagree_fail(lines):
+    with pytest.raises(BenchError, match="differ by"):
+        model.fit_delay(delay_points(lines), 0.5)
+
+
+def test_delay_fit_needs_two_levels_and_two_codes():
+    points = delay_points({0.8: (0.3e-9, 4e-12), 0.95: (0.3e-9, 4e-12)})
     with pytest.raises(BenchError):
-        model.fit_delay([p for p in points if p[1] == 0.8], params)
+        model.fit_delay([p for p in points if p[1] == 0.8], 0.5)
+    with pytest.raises(BenchError):
+        model.fit_delay([p for p in points if p[1] == 0.8 or p[0] == 0], 0.5)
+    with pytest.raises(BenchError):
+        model.fit_delay(delay_points({0.8: (0.3e-9, -4e-12), 0.95: (0.3e-9, -4e-12)}), 0.5)
 
 
 # LOOP
@@ -451,7 +681,7 @@ def test_parameter_text():
     lines = text.splitlines()
     assert lines[0] == "// a test set"
     assert lines[1] == ".vdd(1),"
-    assert lines[-1].startswith(".pulse_share(") and not lines[-1].endswith(",")
+    assert lines[-1].startswith(".det_zero_cycles(") and not lines[-1].endswith(",")
     broken = full_params()
     del broken["c1_f"]
     with pytest.raises(BenchError):
@@ -460,6 +690,23 @@ def test_parameter_text():
     broken["c1_f"] = float("nan")
     with pytest.raises(BenchError):
         model.parameter_text(broken, "x")
+
+
+def tt_set(folder, **values):
+    """The committed tt set as model_tt.svh in folder, with the given values put in."""
+    committed = model.read_parameters((ROOT / "tests" / "cases" / "model_tt.svh").read_text())
+    params = {name: values.get(name, committed.get(name)) for name in model.PARAMETER_ORDER}
+    missing = [name for name, value in params.items() if value is None]
+    assert not missing, f"the committed tt set lacks {', '.join(missing)}"
+    (folder / "model_tt.svh").write_text(model.parameter_text(params, "tt set for a test"))
+
+
+def run_hand(folder, bench):
+    (folder / "hand.sv").write_text(bench)
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "hand"),
+                            str(folder / "hand.sv"), str(model.MODEL)], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    return subprocess.run(["vvp", "-n", str(folder / "hand")], capture_output=True, text=True).stdout
 
 
 HAND_BENCH = """`timescale 1ps/1fs
@@ -487,11 +734,56 @@ endmodule
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 @pytest.mark.parametrize("bad, errors", [("3'd5", False), ("3'bx01", True)])
 def test_model_locks_and_flags_an_unknown_band(tmp_path, bad, errors):
-    (tmp_path / "hand.sv").write_text(HAND_BENCH.replace("BAD", bad))
-    built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests" / "cases"), "-o", str(tmp_path / "hand"),
-                            str(tmp_path / "hand.sv"), str(model.MODEL)], capture_output=True, text=True)
-    assert built.returncode == 0, built.stderr
-    run = subprocess.run(["vvp", "-n", str(tmp_path / "hand")], capture_output=True, text=True)
-    found = [line.split() for line in run.stdout.splitlines() if line.startswith("locked")]
+    tt_set(tmp_path, det_zero_cycles=0.15, push_zero_cycles=0.15, inj_s3=0.0, inj_c3=0.0)
+    output = run_hand(tmp_path, HAND_BENCH.replace("BAD", bad))
+    found = [line.split() for line in output.splitlines() if line.startswith("locked")]
     assert abs(float(found[0][1])) < 2.0 and float(found[0][2]) == pytest.approx(1e9, rel=1e-4)
-    assert ("ERROR" in run.stdout) == errors
+    assert ("ERROR" in output) == errors
+
+
+ZERO_BENCH = """`timescale 1ps/1fs
+module hand;
+    logic ref_in = 1'b0, inj_en = 1'b0, preset = 1'b1, pd = 1'b1;
+    logic [2:0] band = 3'd5;
+    logic [7:0] dly = 8'd0;
+    logic [1:0] div = 2'd2;
+    wire clk_out, fb, det, vlow, vhigh;
+    integer code;
+    lobrin_pll_model #(
+`include "model_tt.svh"
+    ) plant (.*);
+    always #4000 ref_in = ~ref_in;
+    always @(plant.centre) #1 if (!preset)
+        $display("pulse %0.12g %0.12g %0.12g %0.12g %b", plant.pulse_centre_err_s, plant.pulse_push_err_s,
+                 plant.det_offset_s, plant.freq_hz, det);
+    initial begin
+        #100000 pd = 1'b0;
+        #3000000 preset = 1'b0;
+        // every code twice, the second time with the detector's zero moved
+        for (code = 0; code < 512; code = code + 8) begin
+            #16000 dly = code % 256;
+            if (code == 256) plant.det_offset_s = 80e-12;
+        end
+        #16000 $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_model_zeros_in_the_frame_after_a_fall(tmp_path):
+    # det changes 0.2 cycles after A's fall and the push is zero at 0.1, the window centre is at 0.25
+    tt_set(tmp_path, det_zero_cycles=0.2, push_zero_cycles=0.1, inj_s3=0.0, inj_c3=0.0)
+    output = run_hand(tmp_path, ZERO_BENCH)
+    rows = [line.split()[1:] for line in output.splitlines() if line.startswith("pulse")]
+    assert len(rows) > 120 and "ERROR" not in output
+    seen = set()
+    for centre, push, offset, frequency, det in rows:
+        centre, push, offset, frequency = (float(v) for v in (centre, push, offset, frequency))
+        # the frequency is printed a picosecond after the centre, and vctrl may have moved it by then
+        assert push * frequency == pytest.approx(measure.wrap(centre * frequency + 0.15, 1.0), abs=1e-4)
+        after_zero = measure.wrap(centre * frequency + 0.05 + offset * frequency, 1.0)
+        if abs(after_zero) > 1e-4:
+            assert det == ("1" if after_zero < 0 else "0")
+            seen.add((det, offset > 0))
+    assert seen == {("0", False), ("1", False), ("0", True), ("1", True)}
