@@ -13,7 +13,7 @@ TESTBENCH = ROOT / "benches" / "logic" / "logic_tb.sv"
 SOURCES = [TESTBENCH, ROOT / "rtl" / "lobrin_ctrl.sv", ROOT / "model" / "lobrin_pll_model.sv"]
 PARAMETERS = ROOT / "tests" / "cases"     # model_tt.svh, model_ss.svh, model_ff.svh
 SETS = ("tt", "ss", "ff")                  # fitted parameter sets, one binary each
-WORKERS = 2                                # simulations at once, beside the other benches
+WORKERS = 3                                # simulations at once, beside the other benches
 
 
 @dataclass(frozen=True)
@@ -42,10 +42,7 @@ RUNS = {
 
 # Cases that miss for a known reason, each with the one figure it may miss. They print on a line of
 # their own and stay out of failures, unless another check fails or the simulator reports an error.
-LISTED_MISSES = {
-    "drift_fast": ("pulse_error_ps", "25 % of the delay in 80 us is 730 C/ms, 4.4 times the 165 C/ms "
-                                     "thermal bound that tracking is sized for"),
-}
+LISTED_MISSES = {}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:inf|nan)"
 CHECK = re.compile(rf"^check (\S+) (PASS|FAIL) (\S+) ({NUMBER})$")

@@ -27,6 +27,7 @@ DIV_CODE = {6: 0, 7: 1, 8: 2}
 STEP = 20e-12                    # 50 steps a cycle at 1 GHz
 SWEEP = (0.4, 0.05)              # lowest vctrl and step of the pump and tail sweeps from the supply, V
 RING_LEVEL = 12e-9               # each vctrl level of a band run, long enough for the slowest band at ss
+RING_LEVELS = 6                  # vctrl levels of the ring fit
 RING_SETTLE = 1.5e-9             # left out at the start of each level
 KICK_PULSE = 15e-9               # up pulse start in the kick runs
 KICK_SETTLED = 14e-9             # the kick's frequency step is read from here after the pulse
@@ -322,9 +323,11 @@ def monitor_trips(corner):
     body = ("Vdd vdd 0 {vdd}\n" + logic("pd", 0) + "Vc vctrl 0 0.8\n"
             + "Xvmon vdd 0 vctrl vlow vhigh pd lobrin_vmon\nClow vlow 0 2f\nChigh vhigh 0 2f\n"
             + ".options rshunt=1e12\n")
+    # vhigh sits at 85 % of a window that reaches nearly to the supply
+    top = round(corner.vdd - 0.05, 2)
     run_deck(corner, "vmon", "monitor trip points", body,
-             "dc Vc 0.35 1.45 0.01\nwrdata vmon.dat v(vlow) v(vhigh)", "v(vlow) v(vhigh)", klu=False)
-    vctrl, wave = sweep_columns(corner.folder / "vmon.dat", ["low", "high"], "vmon", 0.35, 1.45, 0.01)
+             f"dc Vc 0.35 {top:.2f} 0.01\nwrdata vmon.dat v(vlow) v(vhigh)", "v(vlow) v(vhigh)", klu=False)
+    vctrl, wave = sweep_columns(corner.folder / "vmon.dat", ["low", "high"], "vmon", 0.35, top, 0.01)
     try:
         return trip_points(vctrl, wave["low"], wave["high"], corner.vdd / 2)
     except BenchError as failure:
@@ -618,8 +621,16 @@ def level_frequency(time_s, a, start, stop):
 
 
 def fit_ring(table, centre):
-    """Quadratic in vctrl less ring_v0 for each band, through the levels where the ring runs."""
+    """Quadratic in vctrl less ring_v0 for each band, through the levels at which every band runs.
+
+    Near the top of the window the slow bands run too slowly to read in a level, and the model's
+    ring is held at its frequency at the highest level that every band reaches.
+    """
     levels = sorted({level for _, level in table})
+    running = [level for level in levels if all(table[(band, level)] > 0 for band in range(8))]
+    if len(running) < 3:
+        raise BenchError(f"every band runs at only {len(running)} vctrl levels, three needed")
+    levels = [level for level in levels if level <= max(running)]
     params = {"ring_v0": float(centre), "ring_v_min": float(min(levels)), "ring_v_max": float(max(levels))}
     for band in range(8):
         points = np.array([(level, table[(band, level)]) for level in levels if table[(band, level)] > 0])
@@ -1733,7 +1744,7 @@ def fit_corner(corner, workers=WORKERS):
         checks["fit_range"] = (bottom, top)
 
         # RING
-        params.update(fit_ring(result(start(ring_run, corner, list(np.linspace(bottom, top, 4)))),
+        params.update(fit_ring(result(start(ring_run, corner, list(np.linspace(bottom, top, RING_LEVELS)))),
                                params["preset_v"]))
         band_fast, vctrl_fast = search_band(params, 1e9)
         band_slow, vctrl_slow = search_band(params, 750e6)

@@ -5,11 +5,13 @@ XMpi pdb pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244
 XMni pdb pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * THRESHOLD LADDER
-* Three sections of 13.52, 22.30 and 7.18 units of 2.94 um effective length, about 1.9 uA in all.
-* vref_high comes out at 0.847 of vdd, as the window top moves with vdd.
+* Three sections of 13.52, 10.92 and 18.56 units of 2.94 um effective length, about 1.9 uA in all.
+* vref_low sits at 15 % of the tuning window with XRt's pull. vref_high stays at 1.09 V at tt, 49 % of the
+* window, because the window's top runs on to where the ring's tail carries about 5 % of its preset
+* current, and a trip at 85 % would flag only after the ring had all but stopped.
 XRl1 lb vref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=39.82 $ 13.52 units, with XRt's pull sets vref_low
-XRl2 vref_low vref_high vss sky130_fd_pr__res_xhigh_po_0p35 l=65.63
-XRl3 vref_high vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=21.18 $ 7.18 units
+XRl2 vref_low vref_high vss sky130_fd_pr__res_xhigh_po_0p35 l=32.14 $ 10.92 units
+XRl3 vref_high vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=54.62 $ 18.56 units
 XMle lb pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drop under 1 mV at 2 uA
 
 * LOW EDGE TRACKING
@@ -39,15 +41,9 @@ XMl3 dl dl vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 XMl4 ol dl vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HIGH COMPARATOR
-* vref_high sits about 0.27 V under vdd, where an NMOS pair with a PMOS mirror load has no drain headroom
-* and the flag never rises. Matched source followers shift both inputs down by one gate voltage first.
-XMfv vdd vctrl sv vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching with XMfr
-XMfr vdd vref_high sr vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfvt sv nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMbn, 3 uA
-XMfrt sr nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMht th nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMbn, 3 uA
-XMh1 dh sv th vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves the tail its headroom under the shifted inputs
-XMh2 oh sr th vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMh1 dh vctrl th vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the tail in saturation at the fast corner
+XMh2 oh vref_high th vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMh3 dh dh vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long mirror for gain
 XMh4 oh dh vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -62,8 +58,6 @@ xnh vdd vss ohb pd vhigh lobrin_vmon_nor2
 Cw1 vctrl vss 5f $ wire, estimate
 Cw2 vref_low vss 2f $ wire, estimate
 Cw3 vref_high vss 2f $ wire, estimate
-Cw4 sv vss 2f $ wire, estimate
-Cw5 sr vss 2f $ wire, estimate
 .ends lobrin_vmon
 
 .subckt lobrin_vmon_nor2 vdd vss a b y

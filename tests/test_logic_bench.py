@@ -10,6 +10,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import logic  # noqa: E402
 from logic import BenchError, parse_run, totals  # noqa: E402
 
+BENCH_MISSES = dict(logic.LISTED_MISSES)     # the bench's own list, before a test replaces it
+
 LOCK_RUN = """run lock_n7
 check lock_n7 PASS lock_time_us 17.048
 check lock_n7 PASS pulse_error_ps 6.97
@@ -131,6 +133,12 @@ done lock_n8
 DRIFT_CASES = ["lock_n8", "drift_fast", "code_slot", "reset"]
 
 
+@pytest.fixture(autouse=True)
+def listed_drift(monkeypatch):
+    """drift_fast on the list of misses, whatever the bench's own list holds today."""
+    monkeypatch.setattr(logic, "LISTED_MISSES", {"drift_fast": ("pulse_error_ps", "a reason")})
+
+
 def test_listed_miss_stays_out_of_failures_and_prints_its_figure(capsys):
     runs = [parse_run("lock_n8", DRIFT_RUN, DRIFT_CASES)]
     assert totals(runs)[0] == []
@@ -169,8 +177,8 @@ def test_unlisted_case_missing_the_same_figure_counts():
 
 def test_listed_misses_name_cases_of_the_bench():
     cases = {case for plan in logic.RUNS.values() for case in plan.cases}
-    assert set(logic.LISTED_MISSES) <= cases
-    for figure, reason in logic.LISTED_MISSES.values():
+    assert set(BENCH_MISSES) <= cases
+    for figure, reason in BENCH_MISSES.values():
         assert figure and reason
 
 

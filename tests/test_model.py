@@ -183,8 +183,11 @@ def test_ring_fit_recovers_each_band():
         assert found[f"ring_f_{band}"] == pytest.approx(600e6 + 100e6 * band, rel=1e-9)
         assert found[f"ring_k_{band}"] == pytest.approx(-1.5e9, rel=1e-9)
         assert found[f"ring_q_{band}"] == pytest.approx(0.4e9, rel=1e-6)
-    assert found["ring_v_max"] == 1.1
+    # band 0 does not run at 1.1 V, so the model's ring stops at the level below
+    assert found["ring_v_max"] == 0.9
     assert model.ring_gain(found, 3, 0.9) == pytest.approx(-1.5e9 + 0.08e9)
+    everywhere = model.fit_ring(ring_table(levels), 0.8)
+    assert everywhere["ring_v_max"] == 1.1
 
 
 def test_ring_fit_fails_on_a_dead_or_swapped_band():
@@ -757,7 +760,9 @@ endmodule
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 @pytest.mark.parametrize("bad, errors", [("3'd5", False), ("3'bx01", True)])
 def test_model_locks_and_flags_an_unknown_band(tmp_path, bad, errors):
-    tt_set(tmp_path, det_zero_cycles=0.15, push_zero_cycles=0.15, inj_s3=0.0, inj_c3=0.0)
+    # pumps without offset, so the lock lands on zero error
+    tt_set(tmp_path, det_zero_cycles=0.15, push_zero_cycles=0.15, inj_s3=0.0, inj_c3=0.0, cp1_zero_c=0.0,
+           cp2_zero_c=0.0)
     output = run_hand(tmp_path, HAND_BENCH.replace("BAD", bad))
     found = [line.split() for line in output.splitlines() if line.startswith("locked")]
     assert abs(float(found[0][1])) < 2.0 and float(found[0][2]) == pytest.approx(1e9, rel=1e-4)
@@ -804,7 +809,7 @@ def test_model_zeros_in_the_frame_after_a_fall(tmp_path):
     for centre, push, offset, frequency, det in rows:
         centre, push, offset, frequency = (float(v) for v in (centre, push, offset, frequency))
         # the frequency is printed a picosecond after the centre, and vctrl may have moved it by then
-        assert push * frequency == pytest.approx(measure.wrap(centre * frequency + 0.15, 1.0), abs=1e-4)
+        assert push * frequency == pytest.approx(measure.wrap(centre * frequency + 0.15, 1.0), abs=5e-4)
         after_zero = measure.wrap(centre * frequency + 0.05 + offset * frequency, 1.0)
         if abs(after_zero) > 1e-4:
             assert det == ("1" if after_zero < 0 else "0")

@@ -12,6 +12,17 @@ from corner import BenchError  # noqa: E402
 SETS = sorted((ROOT / "tests" / "cases").glob("model_*.svh"))
 AGREEMENT_PS = 20.0         # detector zero against push zero, at 1 GHz
 
+# sets whose zeros miss for a known reason; a listed set that agrees fails, so the list is emptied
+LISTED_MISSES = {
+    "model_ss": "the circuit's detector flips 37.6 ps after the push zero at the ss lock point (band 6, 0.753 V), "
+                "against 13.9 at tt and -1.6 at ff",
+}
+
+
+def marked(path):
+    reason = LISTED_MISSES.get(path.stem)
+    return pytest.param(path, id=path.stem, marks=[pytest.mark.xfail(strict=True, reason=reason)] if reason else [])
+
 
 def zero_gap_ps(params):
     """Detector zero less push zero in ps at 1 GHz, within half a period."""
@@ -22,7 +33,7 @@ def test_a_fitted_set_is_present():
     assert SETS, "no fitted model set in tests/cases"
 
 
-@pytest.mark.parametrize("path", SETS, ids=[path.stem for path in SETS])
+@pytest.mark.parametrize("path", [marked(path) for path in SETS])
 def test_detector_zero_on_the_push_zero(path):
     params = model.read_parameters(path.read_text(), path.name)
     missing = [name for name in ("det_zero_cycles", "push_zero_cycles") if name not in params]

@@ -804,8 +804,8 @@ module lobrin_logic_tb;
         end_case();
     endtask
 
-    // A ring that falls 10 % short of its band at once puts the next window well off, which sets lost
-    // and restarts the band search.
+    // A ring that speeds up by 60 % at once puts the next window well off while vctrl slews, which sets
+    // lost and restarts the band search.
     task lost_case();
         logic ok;
         real waited, worst, scale, start;
@@ -817,8 +817,9 @@ module lobrin_logic_tb;
         check("locked", ok, waited);
         #(1.0 * US);
         lost_band = band;
-        scale = target_hz(8) / (band_hz(lost_band, low_v) * 1.1);
-        check("band_cannot_hold", !band_holds(lost_band, target_hz(8), scale), scale);
+        // the band still holds the target within the trips, so no monitor flag comes first
+        scale = 1.6;
+        check("band_holds", band_holds(lost_band, target_hz(8), scale), scale);
         states_seen = '0;
         lost_count = -1;
         plant.ring_scale = scale;
