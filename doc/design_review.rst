@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who took part in neither t
      - A target above one band's top and below the next band's preset frequency ends on the lower band, 1 % short, and every restart picks it again.
      - high
      - vctrl comparators at 15 % and 85 % of the window, band steps after settling, lock needs vctrl inside the window.
-     - vmon bench trip points, ring bench margin of the picked band, logic bench cases band_edge_n6 to band_edge_n8, band_step_up, band_step_down (failing) and band_fail.
+     - vmon bench trip points (vlow within 1.5 points of 15 % at every corner; vhigh stays at 49 % of the window, pending, see the failure notes), ring bench margin of the picked band, logic bench cases band_edge_n6 to band_edge_n8 (target from the fitted vlow trip, one step asserted), band_step_up, band_step_down, band_fail and band_fail_steps.
    * - R5
      - A pulse centred on A's crossing pushes hardest and leaves 48 ps to the window's edge at 1 GHz, so the loop detunes and the output carries a 40 to 50 ps sawtooth.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who took part in neither t
      - After calibration at room temperature the die warms and the starved delay moves about 210 ps, while the count still reads locked.
      - high
      - Tracking stays on after injection, one step per 64 voted samples, and calibration runs again at a code end.
-     - logic bench case drift (delay scaled by 0.75 while locked), failing: with the delay line's own reference, 25 % of its whole delay is about 530 ps in 80 us, and tracking at one code per 1.07 us falls 30 codes short. The model run across temperature is not built yet.
+     - logic bench cases drift (the whole delay scaled by 0.75 over 360 us, from a thermal bound of 165 C in 1 ms) and drift_fast (the same over 80 us), both locked throughout with the pulse within 60 ps on the refitted model. The model run across temperature is not built yet.
    * - R8
      - If ref stops while locked, locked stays asserted and dn drives vctrl out of the band. A runt clocks the logic short.
      - medium
@@ -152,7 +152,7 @@ A review of the first transistor loop found eight more cases, from the circuits,
      - KLU, 50 steps a cycle while settling, only the vectors read are saved, and the block benches cut to a few minutes a corner. The lock bench's ripple and phase step runs start in lock from the node voltages of the run before, two at a time. Later, the monitor's 43-segment ladder became three devices, since each kit poly resistor evaluates its own voltage coefficient at every iteration, which took a quarter off every loop run, and the ring bench and the lock bench's ring runs run side by side.
      - bench minutes in the README, CI wall time.
 
-A review of the corner loop found thirteen more cases, from the circuits, the benches, the model, the logic and the tests, with the logs of a fresh-clone CI run. The rows below are the repairs to the pumps and to the lock bench and its measurements. The model and logic cases (R27 to R30) are repaired with the model's refit and are not in this table yet.
+A review of the corner loop found thirteen more cases, from the circuits, the benches, the model, the logic and the tests, with the logs of a fresh-clone CI run. The rows below are the repairs to the pumps, the lock bench and its measurements, the model and the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -177,12 +177,12 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - Pump 1's charge in the tt loop had an intercept of -0.22 fC a cycle, a static offset of -43 ps with injection off, against -9 ps on the cp bench.
      - high
      - The divider's output stage gave fb a slower edge than ref_pfd, which held up 31 ps longer than dn at zero error. It now has the reference buffer's PFD stage sizes, and the y1 follower is 0.1 um wider. The cp bench drives its pumps from the real PFD, with copies of both input stages and the top's loads.
-     - cp bench cp_offset -6.9, +5.3 and +3.1 ps at tt, ss and ff (development runs). In the whole tt development run the loop with injection off held -4.7 to -7.0 ps over the 34 cycles of the step's twin, within 0.1 ps of cp_offset. In the CI run at 88f854d the acquisition settled within 7.07, 5.77 and 44.59 ps at tt, ss and ff, so the loop at ff is about 41 ps from cp_offset (open), and with the pulse placed where the ring holds still that offset is most of ff's 49.05 ps lock error.
+     - cp bench cp_offset -6.9, +5.3 and +3.1 ps at tt, ss and ff (development runs). In the whole tt development run the loop with injection off held -4.7 to -7.0 ps over the 34 cycles of the step's twin, within 0.1 ps of cp_offset. In the CI run at 88f854d the acquisition settled within 7.07, 5.77 and 44.59 ps at tt, ss and ff, so the loop at ff is about 41 ps from cp_offset (open), and with the pulse placed where the ring holds still that offset is most of ff's 49.05 ps lock error. The model bench's PFD-driven charge fit at the ff lock point (band 1) gives pump 1 +0.266 fC at zero error, about 47 ps over its slope, which matches it (open, the pump circuit is not changed yet). In the CI run at acd465c ff locked within 44.13 ps.
    * - R22
      - model_error_pct mixed model error with settling: a loop still drifting 6 ps a cycle with no step read 213 %, and the model stepped from its own band and vctrl.
      - high
-     - Every step response is the difference of the feedback edges between the run with the step and a twin run from the same snapshot without it. The model steps at the transistors' band, code and start vctrl. Fitting the model's pump charges from PFD-driven pulses comes with the model's refit.
-     - tests in ``tests/test_lock_code.py`` and ``tests/test_lock_model_step.py``: a drifting run with no step reads zero, the largest difference is taken in both orders. The bench fails when a twin wanders more than 5 ps. In whole ``make lock`` runs at 88f854d, with the pulse placed where the ring holds still, every twin held within 2.15 ps, and model_error_pct read 20.8, 26.5 and 59.0 % at tt, ss and ff (13.0 to 26.5 % with injection off, 17.2 to 59.0 % with it on, against 20). These runs are left out of the CI run for its time (see the README).
+     - Every step response is the difference of the feedback edges between the run with the step and a twin run from the same snapshot without it. The model steps at the transistors' band, code and start vctrl. Its pumps take their charge per unit of phase error, up and dn apart, and their charge at zero error from a transistor run of the PFD and both pumps driven by comparisons of -200 to +200 ps at the lock point. The pulse slopes came out 0.90 to 1.02 of the DC fit at the three corners.
+     - tests in ``tests/test_lock_code.py`` and ``tests/test_lock_model_step.py``: a drifting run with no step reads zero, the largest difference is taken in both orders. ``tests/test_pump_charge.py``: the charge fit returns known slopes and offset in both orders, and the model's pumps deliver the fitted charge onto C1 within 2 % in Icarus. Model bench at every corner: pump 1 at zero error delivers -0.068, +0.049 and +0.266 fC at tt, ss and ff. The bench fails when a twin wanders more than 5 ps. In whole ``make lock`` runs at 88f854d, with the pulse placed where the ring holds still, every twin held within 2.15 ps, and model_error_pct read 20.8, 26.5 and 59.0 % at tt, ss and ff (13.0 to 26.5 % with injection off, 17.2 to 59.0 % with it on, against 20). These runs are left out of the CI run for its time (see the README).
    * - R23
      - ripple_jitter_pp_ps was the raw time interval error of the ripple run's end, so 0.3 ps a cycle of settling under a 2 ps pp tone read 89.6 ps.
      - high
@@ -203,6 +203,26 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - medium
      - inj_share is the smaller of the late and early shares at each point.
      - tests in ``tests/test_inj_post.py`` with unequal shares in both orders.
+   * - R27
+     - The model's detector switched at a fixed quarter cycle, while the circuit's switches near the zero-push point, so every model pulse after lock at N = 8 pushed the ring, and the logic bench read pulse error against the detector's own zero.
+     - high
+     - The model's detector zero is fitted at each corner from the detector as loaded in the top, with the pair off and the pulse stepped 3 ps at a time across its flip. The push curve takes a third harmonic and a second push run in the gap around its zero. The model gives the pulse's place against the push zero, and the logic bench takes pulse error from it.
+     - ``tests/test_model_sets.py`` on the committed sets: the zeros are 13.9 ps apart at tt and -1.6 at ff. At ss they are 37.6 ps apart, which stays in as a listed miss (failure notes). ``tests/test_model.py``: the frames of the two zeros and the detector's decision in Icarus.
+   * - R28
+     - The delay model still scaled with the ring tail current, and its pulse moved 1.4 ps per mV of vctrl against 0.1 for the circuit.
+     - high
+     - The delay is a fixed part plus a step per code, fitted at the lock point and checked at a second level 150 mV higher. Each code is held six reference cycles and read at the last. The bench fails when the pulse moves more than 0.5 ps per mV of vctrl at any code. The logic bench's code-end cases use the fixed part and step only.
+     - ``tests/test_model.py``: a known fixed part and step returned exactly, levels apart by 80 ps or by 89 ps at code 255 fail in both orders. Model bench: 0.18, 0.13 and 0.23 ps/mV at tt, ss and ff.
+   * - R29
+     - The model's ring was flat below the pump window while vlow tripped below it, so the model loop had no gain where the circuit's has.
+     - medium
+     - The ring, tail and pump fits reach 30 mV below the lower of the window's low edge and the vlow trip, and the bench fails when a monitor trip lies outside the pump window. The monitor's vlow now tracks 15 % of the window, and the model's monitor sweep reaches the supply.
+     - ``tests/test_model.py``: a trip outside the window fails in both directions, the fit range reaches the lower edge. Model bench at every corner: fits from 0.457, 0.478 and 0.456 V, vlow at 15.4, 13.3 and 15.9 % of the window at tt, ss and ff.
+   * - R30
+     - The logic bench's band_edge cases checked steps with a constant true and could not reach the case of R4, the drift case asked for four times the worst thermal rate, and there were no cases for lost, the lock-detect time-out, a monitor flag blocking lock, two band steps to band_fail or a noisy detector.
+     - medium
+     - Every case asserts what it sets up. band_edge searches next to the band edge and then moves the ring so the searched band runs out 1 % short at the fitted vlow trip, and asserts one step. drift takes 25 % of the delay in 360 us, from 165 C in 1 ms, and drift_fast keeps the 80 us. New cases lost, lock_timeout, flag_block, band_fail_steps, noisy_10 and noisy_25. The calibration sweep runs on the tt, ss and ff sets, which ``make model-sets`` writes from the model bench. Every run has a watchdog in simulated time, and a missing set fails the bench.
+     - logic bench: 0 failures in the development run on the committed sets, drift_fast 22.9 ps; ``tests/test_logic_bench.py`` for listed misses, run names by set, a missing set and the watchdog.
    * - R31
      - ``make check`` stopped at a SIGNOFF FAIL, so the project's own tests never ran in that CI run.
      - medium

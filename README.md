@@ -18,7 +18,7 @@ The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file
 ## Results
 
 <!-- results begin -->
-The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 88f854d, 56 minutes on 8 cores, which ended in SIGNOFF OPEN with every miss on the pending list, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
+The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit acd465c, 86 minutes on 8 cores, which ended in SIGNOFF OPEN with every miss on the pending list, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,14 +29,14 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | locked on transistors: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 |  | ps |  |  |  | not measured |
 | deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 |  | ps |  |  |  | not measured |
 | the same ripple test, stretch | at most 10 |  | ps |  |  |  | not measured (stretch) |
-| supply power at 1 GHz, locked, transistors | at most 12 | 7.355 | mW | tt | 7.355 | 7.355 | met on the schematic |
+| supply power at 1 GHz, locked, transistors | at most 12 | 7.36 | mW | tt | 7.36 | 7.36 | met on the schematic |
 | model against transistors on the response to a reference phase step | at most 20 |  | % |  |  |  | not measured |
-| reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 | 3.999 | MHz | ff | 3.999 | 5.3 | met on the schematic |
-| reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 | 1.957 | dB | ff | 0.6424 | 1.957 | met on the schematic |
+| reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 | 3.964 | MHz | ff | 3.964 | 5.33 | met on the schematic |
+| reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 | 1.793 | dB | ff | 0.6467 | 1.793 | met on the schematic |
 | integrated rms jitter at 1 GHz, 10 kHz to 62.5 MHz, injection on, estimate from the ISF and .noise | at most 8 |  | ps |  |  |  | not measured |
 | the same estimate, stretch | at most 6 |  | ps |  |  |  | not measured (stretch) |
-| lock from power-up with band search and timing calibration, worst of N = 6, 7 and 8 | at most 25 | 16.61 | us | tt | 16.61 | 16.61 | met on the schematic |
-| failed checks of the logic bench, the case where calibration can't succeed included | at most 0 | 1 |  | tt | 1 | 1 | missed |
+| lock from power-up with band search and timing calibration, worst of N = 6, 7 and 8 | at most 25 | 17.31 | us | ss | 16.61 | 17.31 | met on the schematic |
+| failed checks of the logic bench, the case where calibration can't succeed included | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | violations left after detailed routing of the logic | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -62,14 +62,14 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | clock buffer delay change per mV of vdd, so that 20 mV pp stays within the 3 ps output buffer line of the jitter budget | at most 0.15 | 0.31 | ps/mV | ss | 0.179 | 0.31 | missed on the schematic |
 | largest up/dn mismatch of either pump over the tuning window, idle output current removed | at most 5 | 12.205 | % | ff | 6.1182 | 12.205 | missed on the schematic |
 | pump power driven by the PFD at zero phase error at 125 MHz, as in lock, band 3, N = 7 | at most 0.25 | 0.23457 | mW | ff | 0.10539 | 0.23457 | met on the schematic |
-| pump 1 net charge per period over I1, driven by the PFD at zero phase error at 125 MHz with the top's edges and loads, band 3, N = 7 | at least -10, at most 10 | -6.8949 | ps | tt | -6.8949 | 5.3332 | met on the schematic |
-| time for vctrl to settle within 1 % of the preset level from power-up, before the band search | at most 1.5 | 1.3712 | us | ss | 0.79082 | 1.3712 | met on the schematic |
+| pump 1 net charge per period over I1, driven by the PFD at zero phase error at 125 MHz with the top's edges and loads, band 3, N = 7 | at least -10, at most 10 | -6.8153 | ps | tt | -6.8153 | 5.333 | met on the schematic |
+| time for vctrl to settle within 1 % of the preset level from power-up, before the band search | at most 1.5 | 1.3712 | us | ss | 0.79072 | 1.3712 | met on the schematic |
 | pump 2 charge per reference period into rep at zero phase error, PFD-driven, band 3, N = 7 | at most 1 | 0.3416 | fC | ss | 0.07896 | 0.3416 | met on the schematic |
 | largest difference of either pump's charge per unit of phase error, up or dn side, from its DC current | at most 10 | 11.49 | % | ss | 2.794 | 11.49 | missed on the schematic |
 | largest movement of pm2, gn2_a and gn2_n from their level before a reference edge while the pulses last | at most 10 | 8.557 | mV | ff | 1.544 | 8.557 | met on the schematic |
-| vlow trip point less 15, in points of the tuning window | at least -2, at most 2 | -12.707 | % | ss | -12.707 | -7.5379 | missed on the schematic |
-| vhigh trip point less 85, in points of the tuning window | at least -2, at most 2 | -36.792 | % | ss | -36.792 | -34.464 | missed on the schematic |
-| monitor supply power, pumps idle | at most 0.06 | 0.022693 | mW | ff | 0.014913 | 0.022693 | met on the schematic |
+| vlow trip point less 15, in points of the tuning window | at least -2, at most 2 | 1.4847 | % | ff | -0.93362 | 1.4847 | met on the schematic |
+| vhigh trip point less 85, in points of the tuning window | at least -2, at most 2 | -35.998 | % | ss | -35.998 | -35.127 | missed on the schematic |
+| monitor supply power, pumps idle | at most 0.06 | 0.028274 | mW | ff | 0.018179 | 0.028274 | met on the schematic |
 | damping of the loop at N = 8 from the ring's phase step and frequency step after one 0.5 ns up pulse, band nearest 1 GHz at the preset | at least 1 | 1.107 |  | tt | 1.107 | 1.327 | met on the schematic |
 | ring frequency change for 1 % of supply, 20 mV pp at 20 MHz on vdd, vctrl on C1, near 1 GHz | at most 0.06 | 0.1397 | %/% | ss | 0.03869 | 0.1397 | missed on the schematic |
 | least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 | 35.67 | % | ss | 35.67 | 54.87 | met on the schematic |
@@ -103,9 +103,15 @@ Each run ends three quarters of a reference period after an edge and prints ever
 
 The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse is longer than 1.5 ns, when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when a twin wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple window 200. Every loop run leaves device bypass off. It moved the injected ring's mean period by about 0.5 %, and it let the delay line's bias settle about 20 mV off, which moved the pulse by hundreds of ps.
 
-![Lock transient at tt from the fresh-clone CI run at commit 88f854d, schematic: start runs, acquisition with injection off to 0.99 us after the phase error, three probe runs (not drawn), then injection on for 34 reference cycles in two runs](doc/plots/lock_transient.png)
+![Lock transient at tt from the fresh-clone CI run at commit acd465c, schematic: start runs, acquisition with injection off to 0.99 us after the phase error, three probe runs (not drawn), then injection on for 34 reference cycles in two runs](doc/plots/lock_transient.png)
 
 ![Ring tuning curves at tt process, schematic with estimated wire loads, from the ring bench at commit 393bc2c, before the pump 2 change](doc/plots/ring_tuning.png)
+
+### Model and logic benches
+
+The model bench fits each block of the real-number model from short transistor runs at the corner: the pumps from DC sweeps scaled to their charge in PFD-driven comparisons at the lock point (offset and up/dn mismatch included), the ring from 30 mV below the lower of the window's edge and the vlow trip up to the highest level at which every band runs, the injection's push curve and the detector's own zero at the 1 GHz lock point, and the delay line as a fixed part and a step per code, which must move less than 0.5 ps per mV of vctrl between two levels. It fails when a monitor trip lies outside the pump window. The logic bench runs the control logic around the model on the sets that `make model-sets` writes, the calibration sweep on all three and every other case on tt.
+
+One test is a listed miss, which pytest reports as an expected failure and which fails if it ever passes: at ss the detector's zero lies 37.6 ps after the push curve's zero at the lock point, against 20 allowed (13.9 at tt, -1.6 at ff). The logic bench has no listed miss.
 
 ### Run times
 
@@ -113,27 +119,30 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | 44.0 to 47.8 in the fresh-clone CI run at 88f854d (at tt: blocks 7.9, start 2.0, acquisition 18.0 for 0.99 us, probes 3.8, injection 4.9, model fit 7.4), 40 to 42 of wall time beside other runs; the whole bench of `make lock` took 82.6 at tt, 80.8 at ss and 87.3 at ff at 88f854d, of which the ripple pair took 21 to 24 and each step pair 8 to 10, 45 to 47 of wall time with the three corners side by side |
-| model | 6.2 to 11 (block fits, transfer function, phase step and lock from power-up in Icarus), 4.5 to 8.6 of wall time with three runs at once |
+| lock | 60.5 to 65.6 in the fresh-clone CI run at acd465c (at tt: blocks 9.4, start 2.4, acquisition 21.0 for 0.99 us, probes 4.9, injection 5.7, model fit 17.2), 62 to 65 of wall time beside other runs; the whole bench of `make lock` took 82.6 at tt, 80.8 at ss and 87.3 at ff at 88f854d, of which the ripple pair took 21 to 24 and each step pair 8 to 10, 45 to 47 of wall time with the three corners side by side |
+| model | 17.1 to 21.1 in the fresh-clone CI run at acd465c (block fits with the detector zero, the second push run, the six-cycle delay reads and the pump charges, then transfer function, phase step and lock from power-up in Icarus), 25 to 27 of wall time beside other runs, 10 to 11 with only its three corners running |
 | ring | 6.4 to 11.4 as separate runs three at once, 3.0 to 4.4 of wall time (as one deck 6.8 to 9.4, the same in wall time) |
 | inj | 7.9 to 11.1 |
 | dly | about 10 |
 | cp | 3.0 to 3.9 |
 | pumps | 3.2 to 3.3 |
 | kick | 3.2 to 5.0 |
-| vmon | 0.75 to 1.4 |
+| vmon | 0.5 to 1.0 |
 | det | about 2, and the 8 mismatch samples of the offset row |
-| logic | about 3 CPU minutes in all, two minutes of wall time on three workers, no corners |
+| logic | 9.5 CPU minutes in all in a development run on the committed sets, 3.4 minutes of wall time on three workers, 8.4 in the CI run at acd465c, no corners |
 | rail, refbuf, pfd, bias, div, d2c | under 1 each |
+
+The whole CI run took 86 minutes at acd465c against 56 at 88f854d. The model's refit roughly doubled the CPU of the model bench and of the lock bench's own fit, and with that load beside it the lock bench's serial acquisition, which sets the length of CI, ran about 20 minutes longer. Outside `make lock` the lock bench uses only the zero of the model's push curve, so fitting only what it uses is the next cut.
 
 ## Use
 
-Two commands on a fresh clone:
+Three commands on a fresh clone:
 
 | Command | What it does |
 |---|---|
 | `make lock` | the whole lock run on transistors, with the ripple and step runs that the CI run leaves out, at `CORNER` (tt unless given); prints its figures and writes `doc/plots/lock_transient.png` |
 | `make check` | the test command: every configuration in `signoff/` through `signoff run`, then the project's own tests |
+| `make model-sets` | fits the model at tt, ss and ff and writes the logic bench's parameter sets in `tests/cases/` |
 
 `.ci/run` installs what these need and calls `make check`.
 

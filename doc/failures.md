@@ -34,8 +34,8 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **First-cycle gate that could not pass.** The gate on vctrl's move in the first reference cycle counted the first comparison's own pulse, and pump 1 moves vctrl by about 0.35 mV per ns of error, so the 1 ns start error alone gave 0.37 mV against 0.2. Fix: the gate covers the first cycle outside that pulse (-0.10 mV at tt), and the move during the pulse is printed beside it.
 - **Acquisition tail slower than its window.** At tt the offset overshot to +181 ps at about 0.25 us, still drifted 5.75 ps a cycle at 0.6 us and 0.91 at 0.8 us, and crept on toward about +2 ps near 1.07 us. A 1 ps a cycle drift leaves about 34 ps over a twin's window against the 5 ps wander limit. Fix: the acquisition goes on in 0.1 us runs from its snapshot until the drift is under 5 ps over 34 cycles, up to 1.4 us.
 - **A new delay code kicks the ring with injection off.** The delay line and the pulse generator load vbn and vbp, so the pulse's timing against the ring moves the ring. From one snapshot, with code 189 the offset went from -25 to +26 ps within 12 cycles, and with the acquisition's code 81 it moved smoothly from -25 to +2 ps. The injection-off step keeps the acquisition's code (open as a design matter).
-- **Loop offset at ff far from the pump's (open).** In the fresh-clone CI run at 78307b6 the acquisition with injection off settled at 2.7 ps at ss, against a cp_offset of +5.3 ps, but at 164.0 ps at ff, against +3.1 ps. With the delay line repaired and bypass off, development runs settle at -7.0 ps at tt (cp_offset -6.9), 5.8 ps at ss and 44.6 ps at ff, so about 40 ps at ff is still not traced. At ss the first dn pulse is 1.555 ns, over the 1.5 ns gate, for a start error of 1.054 ns, because the PFD's reset pulse at ss is about 0.5 ns (0.38 ns at tt). With the pulse now placed where the ring holds still, the injected loop keeps the acquisition's offset, so lock_error reads 49.05 ps at ff against 50, almost all of it this offset. The PFD's reset pulse, and with it the first dn pulse's excess over the start error, would have to be under 0.45 ns at ss for the start gate to pass there, and it is 0.50 ns.
-- **Pulse placed about 100 ps from the loop's zero-push point.** The pulse went onto the zero of the model's push curve, which comes from a ring fixture driven by single pulses. In the development runs the pair, once on, pulled the ring by 34, 93 and 90 ps at tt, ss and ff within eight cycles, and in lock the pulse sat 76.5, 116.2 and 103.3 ps from the model's zero. Pump 1 walks such a pull back at only 0.1 to 0.27 ps a cycle, so lock_error read 38.0 ps at tt and 30.6 at ff but 84.6 at ss at the end of a 0.5 us window. Fix: the model's code is only the first guess. Three runs of eight cycles with the pair on, at that code and 8 codes either side, show the ring's move at each, and the code where a line through the moves crosses zero is kept. At tt the moves were -102.6, -35.8 and +31.6 ps at codes 143, 151 and 159, so the ring follows the pulse by about 8.4 ps a code, code 155 was kept, and the offset stayed between -4 and -10 ps after the pair went on. In the CI run at 88f854d lock_error read 10.23, 1.11 and 49.05 ps at tt, ss and ff, and the injection run is now 34 cycles. At ss the run still fails its start gate (see the ff offset note).
+- **Loop offset at ff far from the pump's (open).** In the fresh-clone CI run at 78307b6 the acquisition with injection off settled at 2.7 ps at ss, against a cp_offset of +5.3 ps, but at 164.0 ps at ff, against +3.1 ps. With the delay line repaired and bypass off, development runs settle at -7.0 ps at tt (cp_offset -6.9), 5.8 ps at ss and 44.6 ps at ff, so about 40 ps at ff was not traced. The model bench's PFD-driven charge fit now shows its source: at the ff lock point pump 1 delivers +0.266 fC at zero error, about 47 ps over its slope (Logic and model, below), which the cp bench's fixture does not show. At ss the first dn pulse is 1.555 ns, over the 1.5 ns gate, for a start error of 1.054 ns, because the PFD's reset pulse at ss is about 0.5 ns (0.38 ns at tt). With the pulse now placed where the ring holds still, the injected loop keeps the acquisition's offset, so lock_error reads 49.05 ps at ff against 50, almost all of it this offset. The PFD's reset pulse, and with it the first dn pulse's excess over the start error, would have to be under 0.45 ns at ss for the start gate to pass there, and it is 0.50 ns.
+- **Pulse placed about 100 ps from the loop's zero-push point.** The pulse went onto the zero of the model's push curve, which comes from a ring fixture driven by single pulses. In the development runs the pair, once on, pulled the ring by 34, 93 and 90 ps at tt, ss and ff within eight cycles, and in lock the pulse sat 76.5, 116.2 and 103.3 ps from the model's zero. Pump 1 walks such a pull back at only 0.1 to 0.27 ps a cycle, so lock_error read 38.0 ps at tt and 30.6 at ff but 84.6 at ss at the end of a 0.5 us window. Fix: the model's code is only the first guess. Three runs of eight cycles with the pair on, at that code and 8 codes either side, show the ring's move at each, and the code where a line through the moves crosses zero is kept. At tt the moves were -102.6, -35.8 and +31.6 ps at codes 143, 151 and 159, so the ring follows the pulse by about 8.4 ps a code, code 155 was kept, and the offset stayed between -4 and -10 ps after the pair went on. In the CI run at 88f854d lock_error read 10.23, 1.11 and 49.05 ps at tt, ss and ff, and the injection run is now 34 cycles. With the refitted push curve the model's first guess now lands where the ring holds still: in the CI run at acd465c the ring moved -3.2, +1.1 and -0.3 ps at the first code at tt, ss and ff, the same codes were kept, and lock_error read 10.23, 1.11 and 44.13 ps. At ss the run still fails its start gate (see the ff offset note).
 - **Injection-on runs depended on the simulator.** From one locked snapshot a 20 ps run and a 5 ps run parted by up to 149 ps in ten cycles. Most of it was ngspice's device bypass, which moved the injected ring's mean period by up to 0.5 % (997.5 ps at 5 ps, 1000 ps at 20 ps). With bypass off every step gives about 1003 ps, and 2.5, 10 and 20 ps part from 5 ps by 0.8, 3.7 and 18.8 ps. Fix: every run with the pair on leaves bypass off. The inject and injection-on step runs stay at 20 ps, because 5 ps takes three times the CPU and puts CI past its time, so their figures carry up to about 19 ps of that error over ten cycles (open). A ripple run split into a 20 ps part and a 5 ps part from a snapshot was tried, and parted from an unbroken run by up to 4.9 ps while the ring slipped against the pulse, so it is one run at 5 ps.
 - **The ring is not held by injection.** In the tt development run on the new pump 2 the acquisition settled (34.6 ps, 0.91 ps a cycle), the pulse was placed at code 189, and with the pair on the offset walked from -25 to -330 ps over 0.5 us while vctrl climbed from 827.0 to 832.0 mV. The ring was held. The pulse itself moved 334 ps earlier against the reference at a fixed code, because the delay line's bias was still settling from the code change and from the bypassed acquisition (see the delay line's note under Delay and pulse generator), and the ring followed it. With the delay line fixed and bypass off, the tt development run acquired to 7.1 ps, the pair moved the offset to -41 ps within four cycles, and pump 1 walked it back at about 0.1 ps a cycle to 38.0 ps at the end of the lock window. The pulse sits 76.5 ps from the model's zero-push point in lock, so the model's zero and the loop's differ by about that much (open, with the detector zero of the model's review).
 - **Operating point of the loop at ss and ff.** From ngspice's zero start the lock bench's loop deck needed true gmin stepping at ss and ff, and the point it found had every gate of the logic blocks near mid-rail, 0.1 A from the supply and vdd_inj near 0.04 V. Attempts: initial conditions on vdd_inj, vbp, the replica output and all six ring outputs gave dynamic gmin stepping at ss but forced vbp at the start, and ff still needed true gmin stepping. Node sets on vdd_inj and the bias alone, `rshunt`, source stepping, and initial conditions on every net between the blocks did not converge at ff. With `bypass` off the gmin steps reach the physical point at ff. Fix: a first 40 ps run without `bypass` finds the point, is checked for a charged vdd_inj and a reset PFD, and gives every node of the top as a `.nodeset` to the loop runs, whose own operating point then converges with no stepping at every corner. The loop runs still fail on true gmin or source stepping.
@@ -132,5 +132,14 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Model window from false DC points.** The model bench's pump sweeps left the idle preset ladder free, and at single points it settled at 2.9 to 3.1 V or -4.5 V, drove current into pump 1's output and made pump 1 look switched off below 0.65 V and above 1.45 V. The model's window at tt was then 0.695 to 1.404 V, which left the model's ring flat below the pump window while vlow trips at 0.545 V. Fix: the ladder starts at the supply, a point where its tap leaves the supply fails, and the window comes from the shared window function (0.487 to 1.709 V at tt).
 - **Injection share averaged its sides.** inj_share was the mean of the shares of a late and an early offset, so a weak side could hide behind a strong one. Fix: the smaller of the two at each point.
 - **make check stopped at the sign-off.** With `signoff` and `test` as prerequisites, make stopped at a SIGNOFF FAIL and the tests never ran. Fix: the recipe runs both and combines their exit codes.
-- **Tracking slower than the drift case (open).** The drift case scales the whole delay by 0.75 over 80 us. With the delay line's own reference its fixed part is 2.26 ns, so the case asks for about 530 ps of correction, and tracking at its architectural rate of one code per 1.07 us reached code 128 where 158 was needed, leaving 156 ps of pulse error. The case stays failing.
-- **Model against transistors with injection on at ff (open).** In the whole make lock run at 88f854d the model followed the transistors' phase step within 13.0 % with injection off at ff but 59.0 % with it on (19.6 % at tt, 17.2 % at ss). The model places its pulse from its own push curve, whose zero lies 86, 141 and 132 ps from where the transistor ring holds still at tt, ss and ff, so with the pair on it steps from a different balance. The model's detector zero and push curve are repaired with the model's refit.
+- **Tracking slower than the drift case.** The drift case scaled the whole delay by 0.75 over 80 us. With the old delay model (a fixed part of 2.26 ns and a negative ramp) it asked for about 530 ps of correction, and tracking at one code per 1.07 us fell 30 codes short, leaving 156 ps of pulse error. Fix: the delay model is now the delay line's own fixed part and step (next notes), which at the code the tt set locks on (47) totals about 1.62 ns, so the same 80 us case (drift_fast) asks for about 405 ps and tracking follows it within 22.9 ps. A second case (drift) takes the same 25 % over 360 us, from a stated thermal bound of 165 C in 1 ms. drift_fast was a listed miss while the model was refitted and left the list when it passed.
+- **Model against transistors with injection on at ff (open).** In the whole make lock run at 88f854d the model followed the transistors' phase step within 13.0 % with injection off at ff but 59.0 % with it on (19.6 % at tt, 17.2 % at ss). The model placed its pulse from its own push curve, whose zero lay 86, 141 and 132 ps from where the transistor ring holds still at tt, ss and ff, so with the pair on it stepped from a different balance. The model's detector zero, push curve, delay line and pump charges are refitted (next notes), but no whole make lock run has been made since, so model_agreement stays pending with the old figures.
+- **Delay fit read the run's own code steps.** The model bench's delay run held each code for one reference cycle. The delay settles within five cycles of a code change, so code 255 read 54 ps apart at two vctrl levels 150 mV apart (1202.8 ps + 8.355 ps a code against 1211.4 ps + 8.108), because one run reached 255 from 192 and the other from 128. Holding the injection rail's level or the pulse generator's bias at the other level did not move the step. Fix: each code is held six cycles and the last is read. The two levels then differ by 0.18, 0.13 and 0.23 ps per mV of vctrl at tt, ss and ff at code 255, and the bench fails above 0.5 ps/mV.
+- **Push zero 57 ps off.** The model bench's push run left no pulse within 0.28 of a cycle of the push curve's zero, and a fit to the second harmonic put the zero at -17.1 % of a period. Fix: a second run of five pulses in that gap and a fit to the third harmonic. At tt the zero is now at -11.55 %, and the measured pulse nearest it, at -12.15 %, pushes -0.25 % of a period.
+- **Detector zero runs.** The first detector runs stopped on a time step too small at an edge source's breakpoint at 100 steps a cycle, and later fine pulses missed their aim by up to 30 ps, because each pulse moves the ring a little even with the pair off. Fix: 50 steps a cycle, each fine run corrected by the previous run's miss, and every position read back from the run.
+- **Detector zero after the push zero at ss (open).** The detector, fitted as loaded in the top with the pair off at the 1 GHz lock point, flips 13.9 ps after the push zero at tt, 37.6 ps at ss (band 6, 0.753 V) and 1.6 ps before it at ff. The review asks for 20 ps. At the preset it was within 7 ps at every corner, and the decision point is known to move across the window (Detector, above). In the same ss run the measured pulse nearest the push zero sat 6.8 % of a period from it (29.8 ps of gap in an earlier ss run, whose nearest pulse sat 0.1 % from it), so part of the gap may be the push fit's. The test stays in as a listed miss at ss.
+- **Pump 1's charge at zero error at ff.** Fitted from PFD-driven comparisons at the lock point, pump 1 delivers -0.068, +0.049 and +0.266 fC at zero phase error at tt, ss and ff. Over its 5.7 uA slope at ff that is a static offset of about 47 ps, which matches the 44.6 ps that the ff acquisition settled at in the CI run at 88f854d and that cp_offset (+3.1 ps on the cp bench) did not show. The pump circuit is not changed yet. The model now carries it.
+- **band_edge target unreachable at the preset.** The fitted bands overlap so far that a target searched into band k is always within its reach at the vlow trip. Fix: the band_edge cases search with the target 3 % under the next band's preset and then move the ring so the searched band runs out 1 % short at the fitted vlow trip.
+- **lost case flagged before it slipped.** With vlow at 15 % of the window, a ring 18 % slower tripped vlow before any window's count slipped by three, so lock dropped through the monitor path and lost never set. Fix: the case speeds the ring up by 60 %, which the band still holds inside the trips, and the window's count slips by 22.
+- **flag_block read no count window.** Its first version timed the 2 us hold from the force, not from the drop of lock. Fix: the hold is timed from the drop.
+- **Pulse end against the reference's fall at high codes (open).** With a 2.26 ns fixed part in a trial set, pulses at high codes ended after ref fell and code_slot saw one violation. dly_full's 3.8 ns limit leaves out the pulse's width (about 0.48 ns), so code 255 at ss (3.60 ns) may end after the falling edge. code_slot runs only on the tt set, which locks at codes 47 to 126.
