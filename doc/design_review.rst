@@ -182,12 +182,12 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - model_error_pct mixed model error with settling: a loop still drifting 6 ps a cycle with no step read 213 %, and the model stepped from its own band and vctrl.
      - high
      - Every step response is the difference of the feedback edges between the run with the step and a twin run from the same snapshot without it. The model steps at the transistors' band, code and start vctrl. Its pumps take their charge per unit of phase error, up and dn apart, and their charge at zero error from a transistor run of the PFD and both pumps driven by comparisons of -200 to +200 ps at the lock point. The pulse slopes came out 0.90 to 1.02 of the DC fit at the three corners.
-     - tests in ``tests/test_lock_code.py`` and ``tests/test_lock_model_step.py``: a drifting run with no step reads zero, the largest difference is taken in both orders. ``tests/test_pump_charge.py``: the charge fit returns known slopes and offset in both orders, and the model's pumps deliver the fitted charge onto C1 within 2 % in Icarus. Model bench at every corner: pump 1 at zero error delivers -0.068, +0.049 and +0.266 fC at tt, ss and ff. The bench fails when a twin wanders more than 5 ps. In whole ``make lock`` runs at 88f854d, with the pulse placed where the ring holds still, every twin held within 2.15 ps, and model_error_pct read 20.8, 26.5 and 59.0 % at tt, ss and ff (13.0 to 26.5 % with injection off, 17.2 to 59.0 % with it on, against 20). These runs are left out of the CI run for its time (see the README).
+     - tests in ``tests/test_lock_code.py`` and ``tests/test_lock_model_step.py``: a drifting run with no step reads zero, the largest difference is taken in both orders. ``tests/test_pump_charge.py``: the charge fit returns known slopes and offset in both orders, and the model's pumps deliver the fitted charge onto C1 within 2 % in Icarus. Model bench at every corner: pump 1 at zero error delivers -0.068, +0.049 and +0.266 fC at tt, ss and ff. Whole ``make lock`` runs at acd465c, after the refit: model_error_pct 20.4, 25.3 and 12.1 % at tt, ss and ff, all from the step with injection off (with it on 12.7, 2.5 and 8.2 %), twins within 2.15 ps. The bench fails when a twin wanders more than 5 ps. In whole ``make lock`` runs at 88f854d, with the pulse placed where the ring holds still, every twin held within 2.15 ps, and model_error_pct read 20.8, 26.5 and 59.0 % at tt, ss and ff (13.0 to 26.5 % with injection off, 17.2 to 59.0 % with it on, against 20). These runs are left out of the CI run for its time (see the README).
    * - R23
      - ripple_jitter_pp_ps was the raw time interval error of the ripple run's end, so 0.3 ps a cycle of settling under a 2 ps pp tone read 89.6 ps.
      - high
      - ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges from a twin run without the ripple, from the same locked snapshot, over the last 200 ns of 300 ns at 200 steps a cycle.
-     - a test with a tone plus a drift, which reads the tone. The bench fails when the twin wanders more than 5 ps over the window. In whole ``make lock`` runs at 88f854d: 10.55, 17.15 and 5.54 ps pp at tt, ss and ff against 20, with the twins wandering 0.96 to 1.49 ps.
+     - a test with a tone plus a drift, which reads the tone. The bench fails when the twin wanders more than 5 ps over the window. In whole ``make lock`` runs at 88f854d: 10.55, 17.15 and 5.54 ps pp at tt, ss and ff against 20, with the twins wandering 0.96 to 1.49 ps. Again at acd465c, after the model's refit: 10.55, 17.15 and 5.53 ps pp, twins 0.96 to 1.87 ps.
    * - R24
      - power_mw was printed from a window that was not locked (7.33 mW beside a 306.6 ps lock error).
      - medium

@@ -99,7 +99,7 @@ The table below is written by `scripts/results_table.py` from the table of the r
 
 The lock bench (`benches/lock.py`) follows the sequencer's order on transistors. It reads the preset level from the pump, picks the band nearest 1 GHz at that level and the vctrl for 1 GHz from short runs of the ring as loaded in the top, and fits the real-number model from its own block runs at the corner. The start vctrl is then read from the whole `lobrin_pll`: two short runs with the reference on the feedback's own period, and a correction by the frequency error over the ring's gain. The loop starts with the PFD cleared and a 1 ns phase error, injection off, and acquires for 0.8 us, then in 0.1 us steps up to 1.4 us until the offset drifts by less than 5 ps over 34 cycles. The pulses of its last eight cycles, which run while the pair is off, show where the pulse sits against A's falling crossing, and the delay code that moves it onto the zero-push point of the model's push curve is the first guess. Three runs of eight cycles from the acquisition's end, with the pair on at that code and 8 codes either side, show how far the ring moves at each, and the code where a straight line through the moves crosses zero is kept. Injection then goes on for 34 reference cycles, in two runs of 16 and 18, and the last 16 reference cycles give lock_error_ps and quiet_jitter_pp_ps, and power_mw when that window is locked.
 
-Each run ends three quarters of a reference period after an edge and prints every node of the top at its last point, so later runs start from there. The ripple and step runs take about 42 of the 83 CPU minutes of a whole tt run on this machine (ripple pair 23.8, each step pair about 9), and lengthen the bench from about 40 to 45 minutes of wall time standalone, which with the other benches beside it would put CI past its hour, so `signoff run` leaves them out and `make lock` (with `CORNER=ss` or `ff` for the other corners) runs them, with `LOBRIN_LOCK_FULL=1`. The specification's split, with a behavioural ring and divider for the settling, was tried and did not serve (see `doc/failures.md`), so ripple_jitter and model_agreement stay on the pending list with the figures of that run. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step. From the snapshot 16 cycles after injection goes on, beside the rest of the injection run, the ripple run (20 mV pp at 20 MHz on vdd for 304 ns), the step with injection on and the twin of both run side by side. The ripple run and its twin each take their first 12 cycles at 50 steps a cycle and the rest, which holds the jitter window, at 200 from that point. Every figure taken from them is a difference from the twin: ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges over the last 200 ns, and model_error_pct the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles.
+Each run ends three quarters of a reference period after an edge and prints every node of the top at its last point, so later runs start from there. The ripple and step runs take about 49 of the 105 CPU minutes of a whole tt run on this machine at acd465c (ripple pair 27.0, step pairs 11.5 and 10.1), and would lengthen CI, which already takes 86 minutes, so `signoff run` leaves them out and `make lock` (with `CORNER=ss` or `ff` for the other corners) runs them, with `LOBRIN_LOCK_FULL=1`. The specification's split, with a behavioural ring and divider for the settling, was tried and did not serve (see `doc/failures.md`), so ripple_jitter and model_agreement stay on the pending list with the figures of that run. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step. From the snapshot 16 cycles after injection goes on, beside the rest of the injection run, the ripple run (20 mV pp at 20 MHz on vdd for 304 ns), the step with injection on and the twin of both run side by side. The ripple run and its twin each take their first 12 cycles at 50 steps a cycle and the rest, which holds the jitter window, at 200 from that point. Every figure taken from them is a difference from the twin: ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges over the last 200 ns, and model_error_pct the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles.
 
 The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse is longer than 1.5 ns, when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when a twin wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple window 200. Every loop run leaves device bypass off. It moved the injected ring's mean period by about 0.5 %, and it let the delay line's bias settle about 20 mV off, which moved the pulse by hundreds of ps.
 
@@ -119,7 +119,7 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | 60.5 to 65.6 in the fresh-clone CI run at acd465c (at tt: blocks 9.4, start 2.4, acquisition 21.0 for 0.99 us, probes 4.9, injection 5.7, model fit 17.2), 62 to 65 of wall time beside other runs; the whole bench of `make lock` took 82.6 at tt, 80.8 at ss and 87.3 at ff at 88f854d, of which the ripple pair took 21 to 24 and each step pair 8 to 10, 45 to 47 of wall time with the three corners side by side |
+| lock | 60.5 to 65.6 in the fresh-clone CI run at acd465c (at tt: blocks 9.4, start 2.4, acquisition 21.0 for 0.99 us, probes 4.9, injection 5.7, model fit 17.2), 62 to 65 of wall time beside other runs; the whole bench of `make lock` took 104.6 at tt, 102.8 at ss and 109.2 at ff at acd465c, of which the ripple pair took 25 to 27 and each step pair 9 to 12, 57 of wall time with the three corners side by side |
 | model | 17.1 to 21.1 in the fresh-clone CI run at acd465c (block fits with the detector zero, the second push run, the six-cycle delay reads and the pump charges, then transfer function, phase step and lock from power-up in Icarus), 25 to 27 of wall time beside other runs, 10 to 11 with only its three corners running |
 | ring | 6.4 to 11.4 as separate runs three at once, 3.0 to 4.4 of wall time (as one deck 6.8 to 9.4, the same in wall time) |
 | inj | 7.9 to 11.1 |

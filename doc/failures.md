@@ -133,7 +133,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Injection share averaged its sides.** inj_share was the mean of the shares of a late and an early offset, so a weak side could hide behind a strong one. Fix: the smaller of the two at each point.
 - **make check stopped at the sign-off.** With `signoff` and `test` as prerequisites, make stopped at a SIGNOFF FAIL and the tests never ran. Fix: the recipe runs both and combines their exit codes.
 - **Tracking slower than the drift case.** The drift case scaled the whole delay by 0.75 over 80 us. With the old delay model (a fixed part of 2.26 ns and a negative ramp) it asked for about 530 ps of correction, and tracking at one code per 1.07 us fell 30 codes short, leaving 156 ps of pulse error. Fix: the delay model is now the delay line's own fixed part and step (next notes), which at the code the tt set locks on (47) totals about 1.62 ns, so the same 80 us case (drift_fast) asks for about 405 ps and tracking follows it within 22.9 ps. A second case (drift) takes the same 25 % over 360 us, from a stated thermal bound of 165 C in 1 ms. drift_fast was a listed miss while the model was refitted and left the list when it passed.
-- **Model against transistors with injection on at ff (open).** In the whole make lock run at 88f854d the model followed the transistors' phase step within 13.0 % with injection off at ff but 59.0 % with it on (19.6 % at tt, 17.2 % at ss). The model placed its pulse from its own push curve, whose zero lay 86, 141 and 132 ps from where the transistor ring holds still at tt, ss and ff, so with the pair on it stepped from a different balance. The model's detector zero, push curve, delay line and pump charges are refitted (next notes), but no whole make lock run has been made since, so model_agreement stays pending with the old figures.
+- **Model against transistors with injection on at ff.** In the whole make lock run at 88f854d the model followed the transistors' phase step within 13.0 % with injection off at ff but 59.0 % with it on (19.6 % at tt, 17.2 % at ss). The model placed its pulse from its own push curve, whose zero lay 86, 141 and 132 ps from where the transistor ring holds still at tt, ss and ff, so with the pair on it stepped from a different balance. Fix: the model's detector zero, push curve, delay line and pump charges are refitted (next notes). In whole make lock runs at acd465c the step with injection on agrees within 12.70, 2.45 and 8.21 % at tt, ss and ff. The step with injection off still reads 20.44, 25.33 and 12.09 %, so model_agreement misses at tt and ss (open).
 - **Delay fit read the run's own code steps.** The model bench's delay run held each code for one reference cycle. The delay settles within five cycles of a code change, so code 255 read 54 ps apart at two vctrl levels 150 mV apart (1202.8 ps + 8.355 ps a code against 1211.4 ps + 8.108), because one run reached 255 from 192 and the other from 128. Holding the injection rail's level or the pulse generator's bias at the other level did not move the step. Fix: each code is held six cycles and the last is read. The two levels then differ by 0.18, 0.13 and 0.23 ps per mV of vctrl at tt, ss and ff at code 255, and the bench fails above 0.5 ps/mV.
 - **Push zero 57 ps off.** The model bench's push run left no pulse within 0.28 of a cycle of the push curve's zero, and a fit to the second harmonic put the zero at -17.1 % of a period. Fix: a second run of five pulses in that gap and a fit to the third harmonic. At tt the zero is now at -11.55 %, and the measured pulse nearest it, at -12.15 %, pushes -0.25 % of a period.
 - **Detector zero runs.** The first detector runs stopped on a time step too small at an edge source's breakpoint at 100 steps a cycle, and later fine pulses missed their aim by up to 30 ps, because each pulse moves the ring a little even with the pair off. Fix: 50 steps a cycle, each fine run corrected by the previous run's miss, and every position read back from the run.
