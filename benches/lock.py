@@ -670,7 +670,7 @@ def fit_model(corner):
     own.folder = folder
     # one run at a time, since the fit runs beside the start and the acquisition
     params, _ = model.fit_corner(own, workers=1)
-    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    name = model.corner_name()
     parameters = folder / f"model_{name}.svh"
     parameters.write_text(model.parameter_text(params, f"{name} set from the lock bench's transistor block runs "
                                                        f"at {name}, schematic with estimated wire loads"))

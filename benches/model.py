@@ -846,18 +846,14 @@ def push_edges(period):
     return [PUSH_SETTLE + k * spacing for k in range(PUSH_PULSES)]
 
 
-def push_run(corner, band, vctrl, period, name, edges):
-    """Injection pulses from the given edge times, with the ring run on one stop after the last.
-
-    The delay line is replaced by a kit inverter on vdd_inj driven by an edge source, which gives
-    the pulse generator a real edge.
-    """
+def pulsed_ring(band, vctrl, edges, inj_en):
+    """Ring with the top's loads, the pair and the pulse generator, which an edge after each of the
+    given times drives through a kit inverter on vdd_inj in place of the delay line."""
     points = ["0 {vdd}"]
     for edge in edges:
         points += [f"{edge * 1e9:.4f}n {{vdd}}", f"{(edge + 60e-12) * 1e9:.4f}n 0",
                    f"{(edge + 2e-9) * 1e9:.4f}n 0", f"{(edge + 2.06e-9) * 1e9:.4f}n {{vdd}}"]
-    stop = edges[-1] + (PUSH_SPACING + 0.382) * period
-    body = (supply_and_controls(band, 8, inj_en=1) + f"Vctrl vctrl 0 {vctrl:.5f}\n" + RING + top_loads(PAIR_ON)
+    return (supply_and_controls(band, 8, inj_en=inj_en) + f"Vctrl vctrl 0 {vctrl:.5f}\n" + RING + top_loads(PAIR_ON)
             + "Xrail vdd 0 vdd_inj lobrin_rail\nVedge edges 0 pwl(" + " ".join(points) + ")\n"
             + "XMep dly_out edges vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.37 as=0.37 pd=3.1 ps=3.1\n"
             + "XMen dly_out edges 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26\n"
@@ -865,6 +861,16 @@ def push_run(corner, band, vctrl, period, name, edges):
             + "Xpgen vdd vdd_inj 0 dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen\n"
             + "Cw_pulse pulse 0 8f $ wire, estimate\nCw_pulseb pulseb 0 8f $ wire, estimate\n"
             + RING_START + ".nodeset v(xpgen.vbf)=0.7\n")
+
+
+def push_run(corner, band, vctrl, period, name, edges):
+    """Injection pulses from the given edge times, with the ring run on one stop after the last.
+
+    The delay line is replaced by a kit inverter on vdd_inj driven by an edge source, which gives
+    the pulse generator a real edge.
+    """
+    stop = edges[-1] + (PUSH_SPACING + 0.382) * period
+    body = pulsed_ring(band, vctrl, edges, inj_en=1)
     control = transient(stop) + f"\nlet a = v(o1p) - v(o1n)\nwrdata {name}.dat a v(pulse)"
     run_deck(corner, name, "injection push curve", body, control, "v(o1p) v(o1n) v(pulse)")
     time_s, wave = columns(corner, name, f"{name}.dat", ["a", "pulse"], stop)
@@ -1033,24 +1039,13 @@ def detector_run(corner, band, vctrl, name, edges, swing=False):
     The pulse generator is driven as in the push run. With swing, xp less xn of the detector's
     integrator is also written, with its latch's eval.
     """
-    points = ["0 {vdd}"]
-    for edge in edges:
-        points += [f"{edge * 1e9:.4f}n {{vdd}}", f"{(edge + 60e-12) * 1e9:.4f}n 0",
-                   f"{(edge + 2e-9) * 1e9:.4f}n 0", f"{(edge + 2.06e-9) * 1e9:.4f}n {{vdd}}"]
     stop = edges[-1] + 3e-9
-    body = (supply_and_controls(band, 8) + f"Vctrl vctrl 0 {vctrl:.5f}\n" + RING + top_loads(PAIR_ON)
-            + "Xrail vdd 0 vdd_inj lobrin_rail\nVedge edges 0 pwl(" + " ".join(points) + ")\n"
-            + "XMep dly_out edges vdd_inj vdd_inj sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.37 as=0.37 pd=3.1 ps=3.1\n"
-            + "XMen dly_out edges 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26\n"
-            + "Cwe dly_out 0 5f $ wire, estimate\n"
-            + "Xpgen vdd vdd_inj 0 dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen\n"
-            + "Cw_pulse pulse 0 8f $ wire, estimate\nCw_pulseb pulseb 0 8f $ wire, estimate\n"
-            + RING_START + ".nodeset v(xpgen.vbf)=0.7\n")
-    saves = "v(o1p) v(o1n) v(pulse) v(det)" + (" v(xdet.xp) v(xdet.xn) v(xdet.eval)" if swing else "")
+    body = pulsed_ring(band, vctrl, edges, inj_en=0)
+    integrator = " v(xdet.xp) v(xdet.xn) v(xdet.eval)" if swing else ""
+    saves = "v(o1p) v(o1n) v(pulse) v(det)" + integrator
     names = ["a", "pulse", "det"] + (["xp", "xn", "eval"] if swing else [])
     # At 100 steps a cycle the edge source's breakpoints stopped the run on a step too small.
-    control = (transient(stop) + f"\nlet a = v(o1p) - v(o1n)\nwrdata {name}.dat a v(pulse) v(det)"
-               + (" v(xdet.xp) v(xdet.xn) v(xdet.eval)" if swing else ""))
+    control = transient(stop) + f"\nlet a = v(o1p) - v(o1n)\nwrdata {name}.dat a v(pulse) v(det)" + integrator
     run_deck(corner, name, "detector zero", body, control, saves)
     time_s, wave = columns(corner, name, f"{name}.dat", names, stop)
     swing_wave = (wave["xp"] - wave["xn"], wave["eval"]) if swing else None
