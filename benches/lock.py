@@ -44,16 +44,15 @@ WAVES = ["ref", "ref_pfd", "fb", "clk", "vctrl", "vbp", "vdd_inj", "i", "v", "o1
 STEP = "20p"             # 50 points a cycle at 1 GHz while settling
 JITTER_STEP = "5p"       # 200 points a cycle in the ripple run and its twin
 INJECT_STEP = "20p"      # pair on, up to 19 ps of offset error in ten cycles against 5 ps at a third of its CPU
-WORKERS = 3              # ngspice runs at once
-# The ripple and step runs with their twins take about 85 of the 145 CPU minutes a corner, more than
-# the CI run has, so they run only when this is set (make lock)
+WORKERS = 4              # ngspice runs at once
+# The step with injection on and its twin run only when this is set (make lock)
 FULL = os.environ.get("LOBRIN_LOCK_FULL") == "1"
 RING_RUN = 40e-9         # long enough for eight cycles of the slowest band at ss
 BIAS_PART = 10e-3        # vbp and vctrl may part by this much at the start
 RAIL_DROP = 0.3          # vdd_inj below vdd by more than this at the start means the rail is off
 
 # START AND TWIN LIMITS
-FIRST_PULSE = 1.5e-9     # longest first dn pulse
+START_TOLERANCE = 100e-12  # first dn pulse against the start error plus the top's own reset pulse
 FIRST_MOVE = 0.2e-3      # largest vctrl move over the first reference cycle, outside the first pulse
 PULSE_MARGIN = 0.2e-9    # the pumps switch this long after up or dn crosses half supply
 SETTLED_DRIFT = 1e-12    # largest offset drift a cycle over the last cycles of the acquisition
@@ -529,6 +528,50 @@ def first_pulse(time, wave, level, name="dn"):
     return float(rises[0]), float(falls[0] - rises[0])
 
 
+def pulses(time, wave, level):
+    """Rise and width of every whole pulse of a PFD output."""
+    rises = measure.crossings(time, wave, level, "rise")
+    falls = measure.crossings(time, wave, level, "fall")
+    found = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            found.append((float(rise), float(after[0] - rise)))
+    return found
+
+
+def reset_pulse(time, wave, level, skip=1, count=4):
+    """Width of the PFD's reset pulse as the top shows it: the median of the narrower of up and dn at
+    `count` comparisons after the first `skip`, where both outputs pulse."""
+    references = measure.crossings(time, wave["ref_pfd"], level, "rise")
+    up, dn = pulses(time, wave["up"], level), pulses(time, wave["dn"], level)
+    widths = []
+    for edge in references[skip:skip + count]:
+        near = [[width for rise, width in side if abs(rise - edge) < TREF / 2] for side in (up, dn)]
+        if all(near):
+            widths.append(min(near[0][0], near[1][0]))
+    if len(widths) < 2:
+        raise BenchError(f"{len(widths)} comparisons with both up and dn pulses after the first")
+    return float(np.median(widths))
+
+
+def start_pulse(time, wave, level):
+    """First dn pulse, the start error at the PFD inputs and the reset pulse of the same run.
+
+    A clean start lets dn rise on the first feedback edge and fall a reset pulse after the first
+    reference edge, so the width less the other two is near zero.
+    """
+    _, width = first_pulse(time, wave["dn"], level)
+    references = measure.crossings(time, wave["ref_pfd"], level, "rise")
+    feedback = measure.crossings(time, wave["fb"], level, "rise")
+    if references.size == 0 or feedback.size == 0:
+        raise BenchError("no reference or feedback edge at the PFD inputs")
+    before = feedback[feedback <= references[0]]
+    if before.size == 0:
+        raise BenchError("the first reference edge comes before any feedback edge, so dn cannot lead")
+    return width, float(references[0] - before[0]), reset_pulse(time, wave, level)
+
+
 def comparison_pulse(time, up, dn, level):
     """Start and end of the first comparison's pulse, whichever of up and dn rises first."""
     start, width = first_pulse(time, np.maximum(up, dn), level, "up or dn")
@@ -572,9 +615,9 @@ def over_limit(name, value, limit, scale, unit):
     return None
 
 
-def start_failures(pulse, move, slope):
+def start_failures(excess, move, slope):
     """The start checks that fail, as sentences."""
-    found = [over_limit("first_dn_pulse_ps", pulse, FIRST_PULSE, 1e12, "ps"),
+    found = [over_limit("first_pulse_excess_ps", excess, START_TOLERANCE, 1e12, "ps"),
              over_limit("first_cycle_vctrl_mv", move, FIRST_MOVE, 1e3, "mV"),
              over_limit("acquired_drift_ps", slope, SETTLED_DRIFT, 1e12, "ps a cycle")]
     return [failure for failure in found if failure]
@@ -674,6 +717,7 @@ def fit_model(corner):
     parameters = folder / f"model_{name}.svh"
     parameters.write_text(model.parameter_text(params, f"{name} set from the lock bench's transistor block runs "
                                                        f"at {name}, schematic with estimated wire loads"))
+    (folder / "cpu.txt").write_text("".join(f"{run} {seconds:.1f}\n" for run, seconds in own.cpu.items()))
     return params, parameters, sum(own.cpu.values())
 
 
@@ -767,7 +811,15 @@ def run_bench(corner, notes, failures):
     reference, feedback, _ = edges_of(corner, time, wave)
     print(f"start_offset_ps = {measure.offsets(reference[:1], feedback)[0] * 1e12:.1f}")
     half = corner.vdd / 2
-    pulse = take("first_dn_pulse_ps", lambda: first_pulse(time, wave["dn"], half)[1], digits=1)
+    try:
+        width, error, reset = start_pulse(time, wave, half)
+        excess = width - error - reset
+        for name, value in (("first_dn_pulse", width), ("start_error", error), ("reset_pulse", reset),
+                            ("first_pulse_excess", excess)):
+            print(f"{name}_ps = {value * 1e12:.1f}")
+    except (BenchError, measure.MeasureError) as failure:
+        excess = None
+        notes.append(f"first_pulse_excess_ps not taken: {failure}")
     try:
         move, during = first_cycle_moves(time, wave["vctrl"], *comparison_pulse(time, wave["up"], wave["dn"], half))
         print(f"first_cycle_vctrl_mv = {move * 1e3:.4f}")
@@ -794,7 +846,7 @@ def run_bench(corner, notes, failures):
     print(f"acquire_us = {acquire_time * 1e6:.3f}")
     print(f"acquired_offset_ps = {np.max(np.abs(history[-SETTLED_CYCLES:])) * 1e12:.2f}")
     print(f"acquired_drift_ps = {slope * 1e12:.3f}")
-    failures += start_failures(pulse, move, slope)
+    failures += start_failures(excess, move, slope)
     unlocked = read_snapshot(text, nodes)
 
     # PULSE ON THE ZERO-PUSH POINT
@@ -843,17 +895,13 @@ def run_bench(corner, notes, failures):
     runs = {"inject_lead": pool.submit(corner.run, "inject_lead",
                                        loop_deck(corner, band, code, lead_edges, run_end(lead_edges), 1, unlocked,
                                                  snapshot=nodes, name="inject_lead", step=INJECT_STEP))}
-    if FULL:
-        runs["step_off"] = pool.submit(corner.run, "step_off", loop_deck(corner, band, acquire_code, step_edges,
-                                                                         run_end(step_edges), 0, unlocked,
-                                                                         name="step_off"))
-        runs["twin_off"] = pool.submit(corner.run, "twin_off", loop_deck(corner, band, acquire_code, twin_edges,
-                                                                         run_end(step_edges), 0, unlocked,
-                                                                         name="twin_off"))
+    runs["step_off"] = pool.submit(corner.run, "step_off", loop_deck(corner, band, acquire_code, step_edges,
+                                                                     run_end(step_edges), 0, unlocked,
+                                                                     name="step_off"))
+    runs["twin_off"] = pool.submit(corner.run, "twin_off", loop_deck(corner, band, acquire_code, twin_edges,
+                                                                     run_end(step_edges), 0, unlocked,
+                                                                     name="twin_off"))
     locked = read_snapshot(runs["inject_lead"].result(), nodes)
-    runs["inject"] = pool.submit(corner.run, "inject", loop_deck(corner, band, code, inject_edges,
-                                                                 run_end(inject_edges), 1, locked, name="inject",
-                                                                 step=INJECT_STEP))
 
     # RIPPLE AND THE STEP WITH INJECTION ON, FROM LOCK
     def ripple_run(name, ripple):
@@ -868,9 +916,13 @@ def run_bench(corner, notes, failures):
                                           read_snapshot(lead, nodes), ripple=ripple, name=name, step=JITTER_STEP,
                                           ripple_phase=phase))
 
+    # the ripple twins are the longest runs, so they go first
+    runs["ripple"] = pool.submit(ripple_run, "ripple", True)
+    runs["twin_ripple"] = pool.submit(ripple_run, "twin_ripple", False)
+    runs["inject"] = pool.submit(corner.run, "inject", loop_deck(corner, band, code, inject_edges,
+                                                                 run_end(inject_edges), 1, locked, name="inject",
+                                                                 step=INJECT_STEP))
     if FULL:
-        runs["ripple"] = pool.submit(ripple_run, "ripple", True)
-        runs["twin_ripple"] = pool.submit(ripple_run, "twin_ripple", False)
         deck = {
             "step_on": loop_deck(corner, band, code, step_edges, run_end(step_edges), 1, locked, name="step_on",
                                  step=INJECT_STEP),
@@ -894,10 +946,9 @@ def run_bench(corner, notes, failures):
 
     for run in runs.values():
         run.result()
-    if FULL:
-        ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire_code, start_vctrl, step_edges)
-    else:
-        notes.append("ripple and step runs left out: LOBRIN_LOCK_FULL is not 1")
+    ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire_code, start_vctrl, step_edges)
+    if not FULL:
+        notes.append("step with injection on left out: LOBRIN_LOCK_FULL is not 1")
     cpu_figures(corner, more, model_cpu)
     pool.shutdown()
     fitter.shutdown()
@@ -918,7 +969,8 @@ def ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire
     # MODEL AGAINST TRANSISTORS
     errors = []
     start_at = step_edges[STEP_BEFORE]
-    for inject, name, step_code in ((False, "off", acquire_code), (True, "on", code)):
+    steps = [(False, "off", acquire_code)] + ([(True, "on", code)] if FULL else [])
+    for inject, name, step_code in steps:
         time, wave = measure.read_wrdata(corner.folder / f"step_{name}.dat", WAVES)
         _, feedback, _ = edges_of(corner, time, wave)
         time, wave = measure.read_wrdata(corner.folder / f"twin_{name}.dat", WAVES)

@@ -461,6 +461,15 @@ def edge_source(name, node, rises, high=4e-9, ramp=60e-12):
     return f"V{name} {node} 0 pwl({' '.join(points)})\n"
 
 
+# the divider's output stage
+FB_DRIVER = (
+    "XMf1n fbm fbsrc 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42\n"
+    "XMf1p fbm fbsrc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26\n"
+    "XMf2n fb fbm 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+    "XMf2p fb fbm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+    "Cw_fb fb 0 15f $ wire, estimate\n")
+
+
 def pump_charge_run(corner, band, vctrl):
     """Phase error at the PFD inputs and the charge of each pump, for one comparison at each error.
 
@@ -476,12 +485,7 @@ def pump_charge_run(corner, band, vctrl):
             + "Xrail vdd 0 vdd_inj lobrin_rail\nXrefbuf vdd_inj 0 ref ref_pfd ref_dly lobrin_refbuf\n"
             + "Cw_ref_pfd ref_pfd 0 10f $ wire, estimate\nCw_ref_dly ref_dly 0 10f $ wire, estimate\n"
             + edge_source("fbsrc", "fbsrc", [rise + error + FB_LEAD for rise, error in zip(rises, errors)])
-            # the divider's output stage
-            + "XMf1n fbm fbsrc 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42\n"
-            + "XMf1p fbm fbsrc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26\n"
-            + "XMf2n fb fbm 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-            + "XMf2p fb fbm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
-            + "Cw_fb fb 0 15f $ wire, estimate\n"
+            + FB_DRIVER
             + "Xpfd vdd 0 ref_pfd fb up upb dn dnb lobrin_pfd\n"
             + "Xcp vdd 0 up upb dn dnb p1 vbp vbn p2 band0 band1 band2 div0 div1 preset pd lobrin_cp\n"
             + f"Vctrl vctrl 0 {vctrl:.5f}\nVq1 p1 vctrl 0\nVq2 p2 hold2 0\nVhold2 hold2 0 {vctrl:.5f}\n"
@@ -835,6 +839,105 @@ def fit_kick(short, long, params, band, vctrl, tau):
         raise BenchError("the kick does not grow with the pump pulse width")
     fixed = short["kick_ps"] - growth / width * short["pulse_ps"]
     return {"kick_r_ohm": float(growth / period / (gain * current * width)), "kick_tau_s": float(tau)}, float(fixed)
+
+
+KICK_ERRORS = (100e-12, -100e-12)  # phase errors at the PFD of the loop kick run, fb less reference
+KICK_SPACING = 16e-9               # two reference periods between its comparisons, the bias rings for about 6 ns
+KICK_READ = (5e-9, 11e-9)          # each comparison's shift is a line over this span after it, read at TREF
+
+
+def loop_kick_run(corner, band, vctrl, errors, name):
+    """Ring edges with the PFD driving both pumps as in the top: pump 1 into the filter, pump 2 into
+    the bias replica, comparisons at `errors` after three at zero, KICK_SPACING apart.
+
+    Returns the reference edges at the PFD and A's falling crossings. Device bypass is off, as in the
+    loop runs, since it moved this step by about a tenth at tt.
+    """
+    errors = (0.0,) * CHARGE_SETTLE + tuple(errors)
+    rises = [CHARGE_FIRST + k * KICK_SPACING for k in range(len(errors))]
+    stop = rises[-1] + KICK_SPACING
+    body = (supply_and_controls(band, 8)
+            + edge_source("src", "src", rises) + "Rsrc src ref 50\n"
+            + "Xrail vdd 0 vdd_inj lobrin_rail\nXrefbuf vdd_inj 0 ref ref_pfd ref_dly lobrin_refbuf\n"
+            + "Cw_ref_pfd ref_pfd 0 10f $ wire, estimate\nCw_ref_dly ref_dly 0 10f $ wire, estimate\n"
+            + edge_source("fbsrc", "fbsrc", [rise + error + FB_LEAD for rise, error in zip(rises, errors)])
+            + FB_DRIVER
+            + "Xpfd vdd 0 ref_pfd fb up upb dn dnb lobrin_pfd\n"
+            + "Xcp vdd 0 up upb dn dnb vctrl vbp vbn rep band0 band1 band2 div0 div1 preset pd lobrin_cp\n"
+            + "Xlf vdd vctrl lobrin_lf\nCvmon vctrl 0 60f $ vmon comparator gates and wire, estimate\n"
+            + RING + top_loads(PAIR_OFF).replace(" fb pd lobrin_div", " div_out pd lobrin_div") + RING_START
+            + f".ic v(vctrl)={vctrl:.5f}\n.options bypass=0\n"
+            + ".nodeset v(xcp.l1)={vdd} v(xcp.l2)={vdd} v(xcp.tap)={vdd} v(xcp.l4)={vdd} "
+            + "v(xcp.l5)={vdd} v(xcp.lb)={vdd}\n")
+    control = transient(stop) + f"\nlet a = v(o1p) - v(o1n)\nwrdata {name}.dat a v(ref_pfd)"
+    run_deck(corner, name, "proportional kick from the PFD", body, control, "v(o1p) v(o1n) v(ref_pfd)")
+    time_s, wave = columns(corner, name, f"{name}.dat", ["a", "ref"], stop)
+    return (measure.crossings(time_s, wave["ref"], corner.vdd / 2, "rise"),
+            measure.crossings(time_s, wave["a"], 0.0, "fall"))
+
+
+def kick_shifts(reference, edges, twin, count, settle=CHARGE_SETTLE, read=KICK_READ):
+    """Move of A's edges that each of the last `count` comparisons adds one reference period after it,
+    in seconds, positive when the edges come later, from the run with the errors against its twin.
+
+    The bias rings for several ns after a comparison, with crossings alternating by a few ps, so each
+    comparison's shift is a line through the crossings over `read` after it, taken at TREF, less the
+    previous comparison's line carried to the same time.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if reference.size != settle + count:
+        raise BenchError(f"{reference.size} reference edges in the kick run, {settle + count} expected")
+    paired = min(edges.size, twin.size)
+    if paired < 10 or abs(edges.size - twin.size) > 1:
+        raise BenchError(f"ring edges of the kick run and its twin do not pair ({edges.size}, {twin.size})")
+    times, shifts = twin[:paired], edges[:paired] - twin[:paired]
+    if np.max(np.abs(shifts[times < reference[settle]])) > 0.5e-12:
+        raise BenchError("the kick run and its twin differ before the first error")
+    lines = [np.zeros(2)]
+    for at in reference[settle:]:
+        inside = (times > at + read[0]) & (times < at + read[1])
+        if np.count_nonzero(inside) < 4:
+            raise BenchError(f"fewer than four ring edges after the comparison at {at * 1e9:.2f} ns")
+        lines.append(np.polyfit(times[inside] - at, shifts[inside], 1))
+    found = []
+    for k in range(count):
+        at = reference[settle + k]
+        before = np.polyval(lines[k], at + TREF - reference[settle + k - 1]) if k else 0.0
+        found.append(float(np.polyval(lines[k + 1], TREF) - before))
+    return np.array(found)
+
+
+def fit_loop_kick(errors, shifts, charges, params, band, vctrl, period):
+    """kick_r_ohm from the ring's move one reference period after each comparison, less the ramp that
+    pump 1's charge starts, over the ring gain and pump 2's current on that side.
+
+    charges holds pump 1's charge into vctrl at each error. An up comparison (fb late) must pull the
+    ring's edges earlier.
+    """
+    gain = float(ring_gain(params, band, vctrl))
+    values = []
+    for error, shift, charge in zip(errors, shifts, charges):
+        side = "up" if error > 0 else "dn"
+        current = float(pump_current(params, 2, band, 8, vctrl, side=side))
+        ramp = -gain * charge / params["c1_f"] * period * TREF
+        rate = -(shift - ramp) / error
+        if not (rate > 0 and abs(gain) > 0 and current > 0):
+            raise BenchError(f"the ring moved {shift * 1e12:.2f} ps the wrong way for {error * 1e12:.0f} ps of error")
+        values.append(rate / period / (abs(gain) * current))
+    return float(np.mean(values)), np.array(values)
+
+
+def kick_sides(errors, values, params):
+    """kick_r_ohm from the up side, and pump 2's dn scale as the ring sees it through the bias.
+
+    The dn side's kick through the bias replica is weaker than the up side's for the same charge, and
+    the model's only per-side term on that path is pump 2's scale, so the dn scale takes the ratio.
+    """
+    sides = {("up" if error > 0 else "dn"): value for error, value in zip(errors, values)}
+    if set(sides) != {"up", "dn"}:
+        raise BenchError("the loop kick needs an up and a dn comparison")
+    return {"kick_r_ohm": float(sides["up"]),
+            "cp2_dn_scale": float(params["cp2_dn_scale"] * sides["dn"] / sides["up"])}
 
 
 # INJECTION PUSH CURVE
@@ -1752,6 +1855,8 @@ def fit_corner(corner, workers=WORKERS):
         push = start(push_runs, corner, band_fast, vctrl_fast, period)
         detector = start(detector_zero, corner, band_fast, vctrl_fast, period)
         charge = start(pump_charge_run, corner, band_fast, vctrl_fast)
+        loop_kick = start(loop_kick_run, corner, band_fast, vctrl_fast, KICK_ERRORS, "loop_kick")
+        loop_twin = start(loop_kick_run, corner, band_fast, vctrl_fast, (0.0,) * len(KICK_ERRORS), "loop_twin")
         delays = []
         for vctrl, name, probes in ((vctrl_fast, "delay_fast", DELAY_CODES),
                                     (min(vctrl_fast + 0.15, top), "delay_slow", (0, 128, 255))):
@@ -1784,6 +1889,22 @@ def fit_corner(corner, workers=WORKERS):
         kick_vctrl = float(np.mean(still[1]["vctrl"][before]))
         found, fixed = fit_kick(short, long, params, kick_band, kick_vctrl, tau)
         params.update(found)
+        # The loop's own comparisons, with up and dn overlapping for the reset pulse, step the ring by
+        # about a quarter less than single up pulses do, so the proportional path takes its
+        # resistance from them. The single pulses still give the kick's time constant.
+        checks["kick_pulse_r_ohm"] = params["kick_r_ohm"]
+        reference, edges = result(loop_kick)
+        _, twin = result(loop_twin)
+        try:
+            shifts = kick_shifts(reference, edges, twin, len(KICK_ERRORS))
+        except BenchError as failure:
+            raise BenchError(f"loop kick: {failure}") from failure
+        zero, up, dn = fits[1]
+        charges = [(up if error > 0 else dn) * error for error in KICK_ERRORS]
+        _, checks["loop_kick_r_ohm"] = fit_loop_kick(KICK_ERRORS, shifts, charges, params, band_fast, vctrl_fast,
+                                                     period)
+        checks["loop_kick_steps"] = shifts
+        params.update(kick_sides(KICK_ERRORS, checks["loop_kick_r_ohm"], params))
         checks["kick_zeta"] = short["zeta"]
         checks["kick_fixed_ps"] = fixed
         checks["kick_ps"] = (short["kick_ps"], long["kick_ps"])
@@ -1840,6 +1961,11 @@ def main():
     print(f"kick_short_width_ps = {checks['kick_width_ps'][0]:.4g}")
     print(f"kick_long_width_ps = {checks['kick_width_ps'][1]:.4g}")
     print(f"kick_fixed_ps = {checks['kick_fixed_ps']:.4g}")
+    print(f"kick_pulse_r_ohm = {checks['kick_pulse_r_ohm']:.5g}")
+    for error, step, value in zip(KICK_ERRORS, checks["loop_kick_steps"], checks["loop_kick_r_ohm"]):
+        side = "up" if error > 0 else "dn"
+        print(f"loop_kick_{side}_shift_ps = {step * 1e12:.4g}")
+        print(f"loop_kick_{side}_r_ohm = {value:.5g}")
     print(f"fit_low_v = {checks['fit_range'][0]:.4f}")
     print(f"fit_high_v = {checks['fit_range'][1]:.4f}")
     print(f"vlow_trip_v = {checks['trips'][0]:.4f}")

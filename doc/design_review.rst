@@ -228,3 +228,14 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - medium
      - ``make check`` runs ``signoff run`` on every configuration and the tests every time, and fails if either fails.
      - CI log.
+   * - R32
+     - The lock bench held the first dn pulse to a fixed 1500 ps, which is the start error plus the PFD's reset pulse, so at ss (reset 517 ps) a clean 1054 ps start read 1555.3 ps and failed.
+     - high
+     - The first dn pulse is held within 100 ps of the start error at the PFD inputs plus the reset pulse that the same run shows, the median of the narrower of up and dn over the four comparisons after the first.
+     - ``tests/test_lock_code.py``: a clean ss start (1054 ps error, 517 ps reset) passes, the start of R19 with the fb latch set (an 8.2 ns pulse) fails by 6766 ps, the reset pulse is read in either order of up and dn, and missing edges fail. Lock bench development runs: excess -11.9 ps at tt (1427.0 = 1048.7 + 390.3), -12.9 ps at ss (1555.3 = 1054.2 + 514.0).
+   * - R34
+     - ripple_jitter and model_agreement were measured only in ``make lock``, so CI never judged two rows of the specification.
+     - high
+     - The lock bench runs the ripple run, the step with injection off and both twins in CI, from snapshots side by side, with the ripple pair first. The step with injection on stays in ``make lock``. ``.ci/run`` prints its own wall and CPU time at the end.
+     - lock bench development run at tt: 38.1 CPU minutes and about 21 minutes of wall time with the ripple and the step, ripple_jitter 10.55 ps, model_error_pct 20.4 %, the same figures as the whole make lock run at acd465c. The CI run gives every corner.
+

@@ -325,8 +325,69 @@ def test_first_cycle_move_fails_without_a_pulse_or_a_whole_cycle():
 def test_start_gate_passes_the_pulse_of_a_one_ns_phase_error():
     time, vctrl, up, dn = _first_cycle(0.368e-3, 0.0, fall=3.41e-9)
     outside, during = lock.first_cycle_moves(time, vctrl, *lock.comparison_pulse(time, up, dn, 0.9))
-    assert lock.start_failures(1.41e-9, outside, 0.5e-12) == []
-    assert lock.start_failures(1.41e-9, during, 0.5e-12) != []
+    assert lock.start_failures(20e-12, outside, 0.5e-12) == []
+    assert lock.start_failures(20e-12, during, 0.5e-12) != []
+
+
+def _pfd_start(feedback, reference, reset, dn_rise=None, cycles=6, later_error=5e-12):
+    """ref_pfd, fb, up and dn of a PFD with a reset pulse: the first comparison at the given edges,
+    then comparisons a reference period apart with feedback `later_error` ahead."""
+    time = np.arange(0, cycles * lock.TREF + 2e-9, 2e-12)
+    edge = 20e-12
+
+    def square(starts, width):
+        wave = np.zeros_like(time)
+        for start in starts:
+            wave = np.maximum(wave, np.interp(time, [start - edge / 2, start + edge / 2, start + width - edge / 2,
+                                                     start + width + edge / 2],
+                                              [0, 1.8, 1.8, 0], left=0, right=0))
+        return wave
+
+    references = reference + lock.TREF * np.arange(cycles)
+    feedbacks = np.concatenate([[feedback], references[1:] - later_error])
+    end = references + reset
+    first_dn = feedback if dn_rise is None else dn_rise
+    dn = square([first_dn], end[0] - first_dn)
+    dn = np.maximum(dn, square(feedbacks[1:], reset + later_error))
+    up = square(references, reset)
+    return time, {"ref_pfd": square(references, 4e-9), "fb": square(feedbacks, 4e-9), "up": up, "dn": dn}
+
+
+def test_start_pulse_of_a_clean_ss_start_passes():
+    # 1054 ps of start error and the 517 ps reset pulse that the pfd bench reads at ss
+    time, wave = _pfd_start(2e-9, 3.054e-9, 0.517e-9)
+    width, error, reset = lock.start_pulse(time, wave, 0.9)
+    assert width == pytest.approx(1.571e-9, abs=10e-12)
+    assert error == pytest.approx(1.054e-9, abs=10e-12)
+    assert reset == pytest.approx(0.517e-9, abs=10e-12)
+    assert lock.start_failures(width - error - reset, 0.1e-3, 0.5e-12) == []
+
+
+def test_start_pulse_of_an_uncleared_latch_fails():
+    # the fb latch left set at the operating point raises dn at once, an 8.2 ns pulse
+    time, wave = _pfd_start(7.3e-9, 8.354e-9, 0.38e-9, dn_rise=0.534e-9)
+    width, error, reset = lock.start_pulse(time, wave, 0.9)
+    assert width == pytest.approx(8.2e-9, abs=10e-12)
+    [failure] = lock.start_failures(width - error - reset, 0.1e-3, 0.5e-12)
+    assert "first_pulse_excess_ps = 6766" in failure and "100 ps" in failure
+
+
+def test_reset_pulse_takes_the_narrower_side_in_either_order():
+    time, wave = _pfd_start(2e-9, 3.054e-9, 0.4e-9, later_error=30e-12)
+    assert lock.reset_pulse(time, wave, 0.9) == pytest.approx(0.4e-9, abs=10e-12)
+    swapped = dict(wave, up=wave["dn"], dn=wave["up"])
+    assert lock.reset_pulse(time, swapped, 0.9) == pytest.approx(0.4e-9, abs=10e-12)
+
+
+def test_start_pulse_fails_without_edges_or_later_comparisons():
+    time, wave = _pfd_start(2e-9, 3.054e-9, 0.517e-9)
+    with pytest.raises(lock.BenchError):
+        lock.start_pulse(time, dict(wave, fb=np.zeros_like(time)), 0.9)
+    with pytest.raises(lock.BenchError):
+        lock.start_pulse(time, dict(wave, up=np.zeros_like(time)), 0.9)
+    late = time < 4.5e-9
+    with pytest.raises(lock.BenchError):
+        lock.start_pulse(time[late], {name: value[late] for name, value in wave.items()}, 0.9)
 
 
 @pytest.mark.parametrize("rise, fall, high", [(2e-9, 3e-9, True), (30e-9, 31e-9, False), (2e-9, 40e-9, False)])
@@ -347,23 +408,25 @@ def test_drift_is_the_slope_a_cycle():
 
 
 def test_start_failures_name_each_check():
-    assert lock.start_failures(1.2e-9, 0.15e-3, 0.5e-12) == []
-    assert lock.start_failures(1.2e-9, -0.15e-3, -0.5e-12) == []
-    [failure] = lock.start_failures(1.6e-9, 0.15e-3, 0.5e-12)
-    assert "first_dn_pulse_ps = 1600" in failure and "1500 ps" in failure
-    [failure] = lock.start_failures(1.2e-9, -0.25e-3, 0.5e-12)
+    assert lock.start_failures(60e-12, 0.15e-3, 0.5e-12) == []
+    assert lock.start_failures(-60e-12, -0.15e-3, -0.5e-12) == []
+    [failure] = lock.start_failures(140e-12, 0.15e-3, 0.5e-12)
+    assert "first_pulse_excess_ps = 140" in failure and "100 ps" in failure
+    [failure] = lock.start_failures(-140e-12, 0.15e-3, 0.5e-12)
+    assert "first_pulse_excess_ps = -140" in failure
+    [failure] = lock.start_failures(60e-12, -0.25e-3, 0.5e-12)
     assert "first_cycle_vctrl_mv = -0.25" in failure and "0.2 mV" in failure
-    [failure] = lock.start_failures(1.2e-9, 0.15e-3, -1.5e-12)
+    [failure] = lock.start_failures(60e-12, 0.15e-3, -1.5e-12)
     assert "acquired_drift_ps = -1.5" in failure and "1 ps" in failure
-    assert len(lock.start_failures(8.2e-9, 2.1e-3, 6e-12)) == 3
+    assert len(lock.start_failures(6.8e-9, 2.1e-3, 6e-12)) == 3
 
 
 @pytest.mark.parametrize("missing", range(3))
 def test_start_figure_not_taken_fails_by_name(missing):
-    figures = [1.2e-9, 0.15e-3, 0.5e-12]
+    figures = [60e-12, 0.15e-3, 0.5e-12]
     figures[missing] = None
     [failure] = lock.start_failures(*figures)
-    name = ["first_dn_pulse_ps", "first_cycle_vctrl_mv", "acquired_drift_ps"][missing]
+    name = ["first_pulse_excess_ps", "first_cycle_vctrl_mv", "acquired_drift_ps"][missing]
     assert failure.startswith(f"{name} was not taken")
 
 

@@ -815,3 +815,66 @@ def test_model_zeros_in_the_frame_after_a_fall(tmp_path):
             assert det == ("1" if after_zero < 0 else "0")
             seen.add((det, offset > 0))
     assert seen == {("0", False), ("1", False), ("0", True), ("1", True)}
+
+
+# PROPORTIONAL KICK FROM THE LOOP'S OWN COMPARISONS
+
+def _kick_edges(first=-15e-12, second=14e-12, ramp=2e-12 / 1e-9):
+    """Reference edges 16 ns apart and A's crossings each ns, with a step and a frequency ramp after
+    each of the last two comparisons."""
+    reference = 4e-9 + 16e-9 * np.arange(5)
+    twin = np.arange(0.3e-9, 84e-9, 1e-9)
+    shift = np.zeros_like(twin)
+    after = twin > reference[3]
+    shift[after] += first + ramp * (twin[after] - reference[3])
+    later = twin > reference[4]
+    shift[later] += second - 2 * ramp * (twin[later] - reference[4])
+    return reference, twin + shift, twin
+
+
+def test_kick_shifts_are_read_a_reference_period_after_each_comparison():
+    reference, edges, twin = _kick_edges()
+    ramp = 2e-12 / 1e-9
+    shifts = model.kick_shifts(reference, edges, twin, 2)
+    assert shifts == pytest.approx([-15e-12 + ramp * 8e-9, 14e-12 - 2 * ramp * 8e-9], abs=0.01e-12)
+    reference, edges, twin = _kick_edges(first=14e-12, second=-15e-12)
+    shifts = model.kick_shifts(reference, edges, twin, 2)
+    assert shifts == pytest.approx([14e-12 + ramp * 8e-9, -15e-12 - 2 * ramp * 8e-9], abs=0.01e-12)
+
+
+def test_kick_shifts_fail_on_missing_or_unpaired_edges():
+    reference, edges, twin = _kick_edges()
+    with pytest.raises(model.BenchError):
+        model.kick_shifts(reference[:-1], edges, twin, 2)
+    with pytest.raises(model.BenchError):
+        model.kick_shifts(reference, edges[:20], twin, 2)
+    early = edges.copy()
+    early[5] += 2e-12
+    with pytest.raises(model.BenchError):
+        model.kick_shifts(reference, early, twin, 2)
+
+
+def test_loop_kick_resistance_from_each_side_less_pump_one_ramp(monkeypatch):
+    monkeypatch.setattr(model, "ring_gain", lambda params, band, vctrl: -2e9)
+    currents = {"up": 20e-6, "dn": 25e-6}
+    monkeypatch.setattr(model, "pump_current", lambda params, pump, band, ratio, vctrl, side="mean": currents[side])
+    params, period = {"c1_f": 20e-12}, 1e-9
+    # up: pump 1 takes 0.5 fC from vctrl, the ring speeds up 50 kHz and its edges come 0.4 ps early a period
+    charges = [-0.5e-15, 0.6e-15]
+    ramps = [-0.4e-12, 0.48e-12]
+    kicks = [-2000 * 2e9 * 20e-6 * period * 100e-12, 1600 * 2e9 * 25e-6 * period * 100e-12]
+    shifts = [kick + ramp for kick, ramp in zip(kicks, ramps)]
+    mean, values = model.fit_loop_kick((100e-12, -100e-12), shifts, charges, params, 5, 0.8, period)
+    assert values == pytest.approx([2000, 1600])
+    assert mean == pytest.approx(1800)
+    with pytest.raises(model.BenchError):
+        model.fit_loop_kick((100e-12, -100e-12), [-s for s in shifts], charges, params, 5, 0.8, period)
+
+
+def test_kick_sides_put_the_dn_ratio_on_pump_two_in_either_order():
+    found = model.kick_sides((100e-12, -100e-12), [3000.0, 2250.0], {"cp2_dn_scale": 0.9})
+    assert found == pytest.approx({"kick_r_ohm": 3000.0, "cp2_dn_scale": 0.675})
+    found = model.kick_sides((-100e-12, 100e-12), [2250.0, 3000.0], {"cp2_dn_scale": 0.9})
+    assert found == pytest.approx({"kick_r_ohm": 3000.0, "cp2_dn_scale": 0.675})
+    with pytest.raises(model.BenchError):
+        model.kick_sides((100e-12, 50e-12), [3000.0, 2250.0], {"cp2_dn_scale": 0.9})

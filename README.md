@@ -99,9 +99,9 @@ The table below is written by `scripts/results_table.py` from the table of the r
 
 The lock bench (`benches/lock.py`) follows the sequencer's order on transistors. It reads the preset level from the pump, picks the band nearest 1 GHz at that level and the vctrl for 1 GHz from short runs of the ring as loaded in the top, and fits the real-number model from its own block runs at the corner. The start vctrl is then read from the whole `lobrin_pll`: two short runs with the reference on the feedback's own period, and a correction by the frequency error over the ring's gain. The loop starts with the PFD cleared and a 1 ns phase error, injection off, and acquires for 0.8 us, then in 0.1 us steps up to 1.4 us until the offset drifts by less than 5 ps over 34 cycles. The pulses of its last eight cycles, which run while the pair is off, show where the pulse sits against A's falling crossing, and the delay code that moves it onto the zero-push point of the model's push curve is the first guess. Three runs of eight cycles from the acquisition's end, with the pair on at that code and 8 codes either side, show how far the ring moves at each, and the code where a straight line through the moves crosses zero is kept. Injection then goes on for 34 reference cycles, in two runs of 16 and 18, and the last 16 reference cycles give lock_error_ps and quiet_jitter_pp_ps, and power_mw when that window is locked.
 
-Each run ends three quarters of a reference period after an edge and prints every node of the top at its last point, so later runs start from there. The ripple and step runs take about 49 of the 105 CPU minutes of a whole tt run on this machine at acd465c (ripple pair 27.0, step pairs 11.5 and 10.1), and would lengthen CI, which already takes 86 minutes, so `signoff run` leaves them out and `make lock` (with `CORNER=ss` or `ff` for the other corners) runs them, with `LOBRIN_LOCK_FULL=1`. The specification's split, with a behavioural ring and divider for the settling, was tried and did not serve (see `doc/failures.md`), so ripple_jitter and model_agreement stay on the pending list with the figures of that run. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step. From the snapshot 16 cycles after injection goes on, beside the rest of the injection run, the ripple run (20 mV pp at 20 MHz on vdd for 304 ns), the step with injection on and the twin of both run side by side. The ripple run and its twin each take their first 12 cycles at 50 steps a cycle and the rest, which holds the jitter window, at 200 from that point. Every figure taken from them is a difference from the twin: ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges over the last 200 ns, and model_error_pct the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles.
+Each run ends three quarters of a reference period after an edge and prints every node of the top at its last point, so later runs start from there. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step. From the snapshot 16 cycles after injection goes on, beside the rest of the injection run, the ripple run (20 mV pp at 20 MHz on vdd for 304 ns) and its twin run side by side. The ripple run and its twin each take their first 12 cycles at 50 steps a cycle and the rest, which holds the jitter window, at 200 from that point. Every figure taken from them is a difference from the twin: ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges over the last 200 ns, and model_error_pct the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles. `make lock` (with `CORNER=ss` or `ff` for the other corners) also runs the step with injection on and its twin, with `LOBRIN_LOCK_FULL=1`, and model_error_pct is then the larger of the two steps.
 
-The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse is longer than 1.5 ns, when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when a twin wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple window 200. Every loop run leaves device bypass off. It moved the injected ring's mean period by about 0.5 %, and it let the delay line's bias settle about 20 mV off, which moved the pulse by hundreds of ps.
+The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse differs by more than 100 ps from the start error at the PFD inputs plus the reset pulse that the same run shows (the median of the narrower of up and dn over the next four comparisons), when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when a twin wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple window 200. Every loop run leaves device bypass off. It moved the injected ring's mean period by about 0.5 %, and it let the delay line's bias settle about 20 mV off, which moved the pulse by hundreds of ps.
 
 ![Lock transient at tt from the fresh-clone CI run at commit acd465c, schematic: start runs, acquisition with injection off to 0.99 us after the phase error, three probe runs (not drawn), then injection on for 34 reference cycles in two runs](doc/plots/lock_transient.png)
 
