@@ -70,6 +70,7 @@ Cd1 o2p 0 10f $ output buffer and divider inputs
 Cd2 o2n 0 10f
 Cd3 o3p 0 10f
 Cd4 o3n 0 10f
+Ikick o1p 0 dc 0 pwl(0 0 1 0)
 Xvmon vdd 0 vctrl vlow vhigh pd lobrin_vmon
 Cw_vctrl vctrl 0 15f $ route, as in the top
 Cw_vbn vbn 0 20f $ route, as in the top
@@ -262,5 +263,30 @@ alter vusrc dc=$supply
 alter @vusrc[pulse] = [ $supply $supply 1 60e-12 60e-12 200e-12 8e-9 ]
 tran 100u $window_stop 0 2m
 wrdata cp_up_held.txt v(vforce) i(vring) i(vam1) i(vam2) v(xcp.tap)
+
+* RING FREQUENCY OVER VCTRL
+* The ring's tuning gain sets the window's top. vforce steps in 25 mV levels of 40 ns from 50 mV under
+* the preset level to 0.1 V under the supply, and a 40 fC kick on o1p starts the ring. The pumps stay
+* on vheld from the last level run, so vforce alone sets vctrl.
+delete all
+save v(vforce) v(o1p) v(o1n)
+option method=trap
+let count = floor(($supply - 0.1 - $preset_level + 0.05)/0.025 + 1e-6) + 1
+set levels = ( )
+let k = 0
+while k < count
+  let level = $preset_level - 0.05 + 0.025*k
+  let t0 = k*40n + 0.1n
+  let t1 = (k + 1)*40n
+  set levels = ( $levels $&t0 $&level $&t1 $&level )
+  let k = k + 1
+end
+let stop = k*40n
+set ring_stop = $&stop
+alter @vforce[pwl] = [ 0 $preset_level $levels ]
+alter @ikick[pwl] = [ 0 0 0.1e-9 0 0.2e-9 200e-6 0.3e-9 200e-6 0.4e-9 0 ]
+tran 20p $ring_stop 0 20p
+let a = v(o1p) - v(o1n)
+wrdata ring_levels.txt v(vforce) a
 .endc
 .end

@@ -228,3 +228,8 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - medium
      - ``make check`` runs ``signoff run`` on every configuration and the tests every time, and fails if either fails.
      - CI log.
+   * - R37
+     - The tuning window reached the supply, but the ring stops tuning well below it. At 85 % of the window (1.53 V at tt) the ring's tail carried about 5 % of its preset current, so vhigh was held at 1.09 V (vmon_high_error about -35 points) and cp_mismatch was read where the ring no longer runs (9.4 to 12.2 %).
+     - medium
+     - The window's top is the lowest of the pumps' 90 % edge, the point where the ring's tuning gain falls to a quarter of its gain at the preset, and the point where a pump's current falls to 5 % of its preset value. The cp and vmon benches and the model bench add a short ring run in band 3 for the gain. The monitor's ladder was rebuilt so that vlow sits at 15 % and vhigh at 85 % of that window.
+     - tests in ``tests/test_cpwindow.py`` and ``tests/test_vmontrip.py`` with known gain and current tops, either order, a stopped ring and a record with no top, which must fail. vmon and cp benches at tt, ss and ff: the ring sets the top at 1.351, 1.306 and 1.413 V, vmon_low_error +0.71, -0.75 and +0.07 points, vmon_high_error +0.90, -1.01 and +0.83 points, cp_mismatch 3.76 and 4.43 % at tt and ss, and 6.11 % at ff, a miss of pump 2 that stays on the pending list. The model sets and the logic bench's band-step case are not refitted on this window yet.

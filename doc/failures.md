@@ -14,7 +14,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **vbp parted from vctrl by 19 mV.** The cascode gate diodes of both pumps return their current to vbp, and the larger pump 2 reference raised that current to about 7 uA. Fix: the gate current is a sixteenth of each reference, leaving 8 to 10 mV at the three corners.
 - **Loop settled slowly.** With the kick fix in, the tt lock run started 1.05 ns late, overshot to +0.4 ns and came down at about 0.3 ps a nanosecond, with 146 ps left at the end of a 1 us window. With injection on, the ring's phase follows the pulses and the offset decays only as pump 1 walks vctrl. Fix: the lock bench follows the sequencer. It acquires with injection off, places the pulse on the zero-push point from the last pulses of that run, and only then turns injection on (see the next notes).
 - **Pump offset of -37 to -47 ps.** cp_offset read -45.8, -37.1 and -47.2 ps at tt, ss and ff after pump 2 went to 8 units. Three causes, found with ammeters on the pump 1 switches. Pump 2 shared its unit gate lines with pump 1, and its sink switch, at the source of its legs, swings by about 0.33 V each pulse, which pulled the shared gate from 0.92 to 0.83 V and pump 1's sink current from 9 to 2 uA within the pulse. Pump 1's source was switched at the source of its mirror device, so every pulse first had to build that device's channel, and it delivered 1.06 fC of about 1.58. At ss the 0.15 um preset PMOS leaked 6 nA into vctrl. Fix: pump 2 has its own gate switches, pump 1's source is steered at its drain like the sink, with each dump gate one inverter after its own switch gate, and the preset PMOS is 0.3 um long. The mirrors went to 1 um length, which also brought pump 2's mismatch from 13 to under 5 %, and the gate branches into vbp were lengthened so they carry less than before. cp_offset is now -9.2, +9.2 and -9.0 ps and cp_mismatch 3.9, 4.9 and 4.3 % at tt, ss and ff. The margins are thin: the offset moves by up to 6 ps with the time step, and about 4 ps for each 0.1 um of the y1 follower. Attempts that failed: the source dump gated from son2 (+65 ps), a narrower y1 follower (-77 to -136 ps), a shorter pump 1 reference cascode (pump 1 mismatch 40 %) and a 4.4 % trim of the source mirror (pump 1 mismatch 6.8 % at ss).
-- **Window sweeps found no upper edge with the new pump.** With the pump mirrors at 1 um length both pumps hold 90 % of their current up to about 0.08 V under the supply, so the sweeps, which stopped at 1.2 V in the cp bench and 0.1 V under the supply elsewhere, ended inside the window. The cp post took the sweep's end as the edge and met cp_mismatch over a window cut at 1.2 V, and the ring, monitor and injection posts stopped with no value. Fix: every window sweep starts at the supply, where a source pump gives nothing, and one window function (`hold_window`) serves the cp, ring, vmon, inj and model benches and fails when a side has no edge. band_cover and band_overlap are measured again and met at every corner. The honest window reaches 1.72 V at tt, past the point where the ring stops near 1.1 V, so the monitor trips (0.548 and 1.092 V at tt) sit at 5.9 and 49.7 % of it and cp_mismatch reads 9.42 % at the window top, where the sources carry about 5 % of their current (open, see the pending list). Bounding the window by the ring's running range as well is the next step.
+- **Window sweeps found no upper edge with the new pump.** With the pump mirrors at 1 um length both pumps hold 90 % of their current up to about 0.08 V under the supply, so the sweeps, which stopped at 1.2 V in the cp bench and 0.1 V under the supply elsewhere, ended inside the window. The cp post took the sweep's end as the edge and met cp_mismatch over a window cut at 1.2 V, and the ring, monitor and injection posts stopped with no value. Fix: every window sweep starts at the supply, where a source pump gives nothing, and one window function (`hold_window`) serves the cp, ring, vmon, inj and model benches and fails when a side has no edge. band_cover and band_overlap are measured again and met at every corner. The honest window reaches 1.72 V at tt, past the point where the ring stops near 1.1 V, so the monitor trips (0.548 and 1.092 V at tt) sit at 5.9 and 49.7 % of it and cp_mismatch reads 9.42 % at the window top, where the sources carry about 5 % of their current (open, see the pending list). The window's top is now bounded by the ring's tuning gain as well (Monitor).
 - **Damping fell with the new pump.** The kick bench, started with the pumps running, read 1.08, 1.28 and 1.05 at tt, ss and ff on the previous pump, and 0.72, 0.89 and 0.62 after the mirrors went to 1 um and pump 2 got its own gate lines. Cause: pump 2 was switched at the sources of its devices, so each pulse first rebuilt the mirror's channel and pm2 jumped by 61 mV, and the charge per unit of error was 59 % of the DC current. Fix: pump 2 steered at its drains (next note). The kick bench now reads 1.11, 1.16 and 1.33.
 - **Pump 2 leaked into rep.** With its switches at the sources, pump 2 pulled 9.0 to 9.5 fC a cycle out of rep at zero phase error, which moved the ring by about -7.6 MHz against the fixture, and its gate line gn2_a dropped by 136 mV during a pulse. Fix: switches between the mirror outputs and p2, dump switches into y2, held at the rep level by a follower, and mirror and sink units that conduct all the time. The pumps bench, driven by the real PFD, reads 0.31, 0.34 and 0.08 fC at zero error at tt, ss and ff, and gate lines moving by at most 8.6 mV. Steps on the way:
   - A full-current reference and dump legs at twice the pump current drew 0.298 mW at tt and 0.461 at ff. The reference and the dump legs now run at an eighth of the pump current, with the output mirror eight times the diode.
@@ -67,10 +67,12 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 
 ## Monitor
 
-- **Trips set for an old window.** The ladder put vlow and vhigh at 13/43 and 26/43 of vdd, 0.548 and 1.092 V at tt, for a window that the pumps once ended at about 1.2 V. Against the window that reaches nearly to the supply they sat at 5.9 and 49.7 %. Fix for vlow: a new ladder and a tracking tap, below. vhigh stays where it was (open, last note).
+- **Trips set for an old window.** The ladder put vlow and vhigh at 13/43 and 26/43 of vdd, 0.548 and 1.092 V at tt, for a window that the pumps once ended at about 1.2 V. Against the window that reaches nearly to the supply they sat at 5.9 and 49.7 %. Fix for vlow: a new ladder and a tracking tap, below. vhigh stayed where it was until the window's top was bounded by the ring (below).
 - **A ladder alone could not place vlow.** At 0.371 and 0.847 of vdd, low_error read +0.86, -2.24 and +2.22 points at tt, ss and ff, because the window's low edge stays near 0.48 V while a ladder tap moves with vdd. Fix: vref_low is pulled a quarter of the way toward a strongly inverted NMOS diode fed from a copy of the bias, whose voltage rises at ss and falls at ff. A first cut left -2.14 points at ss, and the bottom section went from 13.13 to 13.52 units to centre the spread. low_error now reads +1.02, -0.93 and +1.48 points.
-- **vhigh at 85 % of the window flags only where the ring has stopped (open).** The window's top is where the pumps' current falls under 90 % of what they give with their output at mid-supply, and both currents are then small. At 85 % of it (1.527 V at tt, 1.454 at ss, 1.601 at ff) the ring's tail carries about 5 % of its preset current and band 3 runs at 72 to 135 MHz. Attempt: an NMOS pair under its PMOS mirror had no headroom at 0.27 V under vdd, so matched source followers shifted both inputs down first, and vmon_high_error was met at every corner (-0.32, +0.43 and -0.41 points). The model's ring, which can only be read up to about 1.13 V at tt, then held a flat frequency over the 0.4 V below that trip, and the logic bench's band_step_down needed a ring 2.4 times faster for the step, which slipped the count and restarted the band search instead. The followers were taken out and vhigh stays at 1.09 V at tt (49 % of the window), where the band step works, so vmon_high_error stays pending at -35.3 points. Bounding the window's top where one cell's tail falls to half its preset value would put it near 1.01 V at tt, but every window figure (band_cover, band_overlap, cp_mismatch, inj_share and the monitor rows) is judged on the shared window, so that change waits for a pass over all of them.
-- **Power-down current.** The diode tap leaks the ladder in power-down, 1.6 to 3.0 uA at ss, ff and tt. There is no row for it. A switch under the diode would remove it.
+- **vhigh at 85 % of the window flags only where the ring has stopped.** The window's top is where the pumps' current falls under 90 % of what they give with their output at mid-supply, and both currents are then small. At 85 % of it (1.527 V at tt, 1.454 at ss, 1.601 at ff) the ring's tail carries about 5 % of its preset current and band 3 runs at 72 to 135 MHz. Attempt: an NMOS pair under its PMOS mirror had no headroom at 0.27 V under vdd, so matched source followers shifted both inputs down first, and vmon_high_error was met at every corner (-0.32, +0.43 and -0.41 points). The model's ring, which can only be read up to about 1.13 V at tt, then held a flat frequency over the 0.4 V below that trip, and the logic bench's band_step_down needed a ring 2.4 times faster for the step, which slipped the count and restarted the band search instead. The followers were taken out and vhigh stays at 1.09 V at tt (49 % of the window), where the band step works, so vmon_high_error stays pending at -35.3 points. Bounding the window's top where one cell's tail falls to half its preset value would put it near 1.01 V at tt, but every window figure (band_cover, band_overlap, cp_mismatch, inj_share and the monitor rows) is judged on the shared window, so that change waits for a pass over all of them. Fixed by bounding the window's top by the ring's tuning gain, next note.
+- **Window's top where the ring no longer tunes.** The window now ends at the lowest of three points: the pumps' 90 % edge, the point above the preset where the ring's tuning gain falls to a quarter of its gain at the preset, and the point where a pump's current falls to 5 % of its preset value. The gain comes from a ring run that the cp and vmon benches and the model bench add (band 3, 25 mV levels of 40 ns from 50 mV under the preset to 0.1 V under the supply). In the vmon bench the ring sets the top at every corner: 1.351 V at tt, 1.306 at ss and 1.413 at ff, against pump edges of 1.718, 1.617 and 1.806 V and current tops of 1.528, 1.656 and 1.817 V. At ff the currents level off near 6 % of their preset value, and only pump 1's source falls to 5 % in the last 70 mV under the supply. cp_mismatch is read over this window, and reads 3.76, 4.43 and 6.11 % at tt, ss and ff. At ff pump 2's sink gives more than its source by a share that grows from 1 % at the low edge to 6.1 % at the top and passes 5 % at 1.21 V (open). The ring run took the vmon bench from about 15 s to 3 to 3.4 CPU minutes a corner on this machine, and the cp bench to about 4.4.
+- **One ladder could not place both trips on the new window.** Against the window above, vlow must trip near 0.61 V at every corner (0.606, 0.618 and 0.616 V at tt, ss and ff), while vhigh must follow vdd (1.219, 1.183 and 1.272 V). The old ladder hung vref_high off vref_low with 1.9 uA in the chain, so vref_low moved with vdd, and a least-squares fit of that network left up to 2.1 points at ss. Fix: XRl2 and XRl3 went to 180 units in all, so the chain carries about 0.5 uA and vref_high sits at about 0.51 of the way from vref_low to vdd, and vref_low hangs mostly on the diode through XRl1 and XRt (21.13 and 16.87 units). With the diode at its old size and twice the load, dref fell to 0.94 V and dropped 7 mV at ss. The diode's feed went to 6 uA and its width to 0.68 um, which holds dref at 0.985 to 0.988 V and leaves the low trip's error even over the corners.
+- **Power-down current.** The diode tap leaks the ladder in power-down, 1.15, 1.24 and 2.51 uA at ss, ff and tt with the new ladder. There is no row for it. A switch under the diode would remove it.
 
 ## Reference buffer and PFD
 
