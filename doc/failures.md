@@ -83,7 +83,10 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 
 - **One pulse removed too little of a phase offset.** The pair steered a third of a ring tail to vdd between pulses, so output A saw a 0-to-Iinj step and one pulse removed 0.64 of a small offset at the window centre, 0.42 at the fast end and 0.56 at the slow end (inj bench, tt), against 0.5 at every point. It also drew its tail all the time. Fix: the tail is switched by the pulse and has no idle path, at a quarter of a ring tail. A full and a half ring tail removed more than the whole offset (1.41 and 1.22 at the centre). The least share is now 0.75, 0.62 and 0.78 at tt, ss and ff.
 - **Zero-push point earlier than planned.** A pulse centred a quarter period after A's falling crossing still pushes the ring late, by about 73 ps at the window centre at tt and about 200 ps at the slow end. The pulse position with no push is 9 to 14 % of a period earlier with the new pair. The inj bench measures the share around the position it finds, and the lock bench places the pulse on the zero-push point of the model's push curve at the corner.
-- **Injection calibration bench over its time and short of lock (open).** A first injcal bench took, for each mismatch sample, the delay curve at 16 codes and the detector's decision on the open top, ran the logic's search on the detector decision predicted from them, and then ran the loop in lock at the chosen code for 24 reference cycles. It read a timing error of 42.2 and 46.4 ps for two samples at tt, and 134.6 ps for one at ss, where 24 cycles after preset release are too few for the loop to settle (57 ps of feedback lag left). At ff its operating point needed true gmin stepping and came up with vdd_inj low. Each sample took 12 to 14.5 CPU minutes against the 3 of the plan, about 300 CPU minutes for 8 samples at three corners. It is not in the sign-off configuration, and injection_timing stays pending. Next attempt: start the loop run from the lock bench's snapshot of the locked top instead of preset release, and share the open runs that mismatch does not bear on.
+- **Injection calibration bench over its time and short of lock.** A first injcal bench took, for each mismatch sample, the delay curve at 16 codes and the detector's decision on the open top, ran the logic's search on the detector decision predicted from them, and then ran the loop in lock at the chosen code for 24 reference cycles. It read a timing error of 42.2 and 46.4 ps for two samples at tt, and 134.6 ps for one at ss, where 24 cycles after preset release are too few for the loop to settle (57 ps of feedback lag left). At ff its operating point needed true gmin stepping and came up with vdd_inj low. Each sample took 12 to 14.5 CPU minutes against the 3 of the plan. Fix: the bench no longer acquires lock. One ngspice process a sample holds the top's ring, delay line, pulse generator, pair and detector, finds the band and vctrl for 1 GHz, runs the logic's scan and bisection with the code changed between reference edges and det read before each edge, and then turns the pair on at the chosen code. The ring is held to the reference by an ideal loop (next note). A sample takes 3.0 to 3.6 CPU minutes on this machine.
+- **Ring wandered against the reference during calibration.** In the first run of the new bench, vctrl was a fixed source. The pulse generator and the delay line load vbn and vbp, so the ring's period moved by about 1.5 ps as the codes changed, and over one calibration the ring drifted 380 ps against the reference. The bisection then chased a moving crossing and read -136 and -257 ps at tt. Fix: an ideal loop (a mixer against a sine on the ring's period, with proportional and integral paths into vctrl, designed to cross over near 20 MHz) holds the ring on the reference while the pair is off. The ring then stays within about 15 ps of its place over the whole calibration at tt.
+- **Injected ring settled off the zero-push point.** When the pair went on, the hold loop was opened with vctrl frozen at its instantaneous value. That value carried the mixer's 2 GHz ripple through the proportional path, and the free ring then ran 3 ps a cycle slow, so the pulse settled about 25 ps from the point where it no longer pushes. Fix: vctrl is frozen at the integrator's level.
+- **Preset level at a false operating point.** The band search starts at the preset level, taken from an operating point of the pump and bias. In one mismatch sample at ss it solved at -0.22 V with the idle preset ladder's taps away from the supply, and the vctrl search failed. With the ladder nodes set to the supply, one sample at ff overflowed the kit's poly resistor model during gmin stepping. Fix: the ladder's node set and source stepping in place of gmin stepping, which give the same level as the good solutions in six samples at tt, ss and ff.
 - **Phase rings after a pulse at ss.** Switching the tail kicks vbn, and at ss the ring's phase rings for several cycles after a pulse, about ±7 ps at the centre and ±25 ps at the slow end. The inj bench averages three cycles after skipping 2.5. An RC filter on the tail gate, as in the pulse generator, is the next attempt.
 
 ## Delay and pulse generator
