@@ -90,6 +90,10 @@ option method=trap
 * A failed operating point falls back to a transient, which the default runs for 10 us with the ring
 * oscillating. A short one is enough to settle the bias, and it fails fast where it cannot.
 optran 1 1 1 20p 20n 0
+* Every vctrl level of the band sweeps lasts 12 ns, so that the 10.4 ns after settling hold two periods of a
+* 200 MHz ring, the slowest that the post reads. With 6 ns levels a ring near 300 MHz showed one rising
+* crossing or two, as its phase fell, and read as stopped in one band while a slower band ran.
+set level_time = 12n
 .endc
 
 .control
@@ -189,12 +193,12 @@ alter Vdnb dc=$supply
 
 .control
 * BAND SWEEP
-* At the corner temperature every band in bands steps through the nine vctrl levels, 0.45 to 1.25 V,
-* 6 ns each. At the other extremes every band runs only the two levels either side of the preset level,
+* At the corner temperature every band in bands steps through the nine vctrl levels, 0.45 to 1.25 V, each
+* for level_time. At the other extremes every band runs only the two levels either side of the preset level,
 * which is all that the band search reads. A band that still runs at 1.25 V is listed in extend, as
-* (temperature + 100)*10 + band, for the further levels below. For the ripple run the point nearest
-* 1 GHz at the corner temperature is kept, on the levels either side of the preset level. Every run
-* also writes the idle ladder tap against the supply, for the same check as the window sweep.
+* (temperature + 100)*10 + band, for the further levels below. For the ripple run the point nearest 1 GHz at
+* the corner temperature is kept, on the levels either side of the preset level. Every run also writes the
+* idle ladder tap against the supply, for the same check as the window sweep.
 set appendwrite
 set extend = ( )
 set best_error = 1e12
@@ -208,15 +212,31 @@ let below = floor(($preset - 0.45)/0.1)
 let below = (below lt 0) ? 0 : below
 let below = (below gt 7) ? 7 : below
 option temp=$t
+let base = 0.45 + 0.1*below
+let count = 2
 if $first = 1
-  alter @vc[pwl] = [ 0n 0.45 5.9n 0.45 6n 0.55 11.9n 0.55 12n 0.65 17.9n 0.65 18n 0.75 23.9n 0.75 24n 0.85 29.9n 0.85 30n 0.95 35.9n 0.95 36n 1.05 41.9n 1.05 42n 1.15 47.9n 1.15 48n 1.25 53.9n 1.25 ]
-  alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 12.1n 0 12.15n 200u 12.25n 200u 12.3n 0 18.1n 0 18.15n 200u 18.25n 200u 18.3n 0 24.1n 0 24.15n 200u 24.25n 200u 24.3n 0 30.1n 0 30.15n 200u 30.25n 200u 30.3n 0 36.1n 0 36.15n 200u 36.25n 200u 36.3n 0 42.1n 0 42.15n 200u 42.25n 200u 42.3n 0 48.1n 0 48.15n 200u 48.25n 200u 48.3n 0 ]
-else
-  let low_level = 0.45 + 0.1*below
-  let high_level = low_level + 0.1
-  alter @vc[pwl] = [ 0 $&low_level 5.9n $&low_level 6n $&high_level 11.9n $&high_level ]
-  alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 ]
+  let base = 0.45
+  let count = 9
 end
+set levels = ( )
+set kicks = ( )
+let slot = 0
+while slot < count
+  let level = base + 0.1*slot
+  let t0 = slot*$level_time
+  let t1 = t0 + $level_time - 0.1n
+  let k0 = t0 + 0.1n
+  let k1 = t0 + 0.15n
+  let k2 = t0 + 0.25n
+  let k3 = t0 + 0.3n
+  set levels = ( $levels $&t0 $&level $&t1 $&level )
+  set kicks = ( $kicks $&k0 0 $&k1 200u $&k2 200u $&k3 0 )
+  let slot = slot + 1
+end
+let stop = count*$level_time
+set sweep_stop = $&stop
+alter @vc[pwl] = [ $levels ]
+alter @ikick[pwl] = [ 0 0 $kicks ]
 save v(o1p) v(o1n) v(vcs) v(xcp.tap) v(vdd)
 foreach band $bands
   let k = $band
@@ -226,11 +246,7 @@ foreach band $bands
   alter Vb0 dc=$&bit0
   alter Vb1 dc=$&bit1
   alter Vb2 dc=$&bit2
-  if $first = 1
-    tran 20p 54n
-  else
-    tran 20p 12n
-  end
+  tran 20p $sweep_stop
   let diff = v(o1p) - v(o1n)
   let tempc = 0*time + $t
   let bandc = 0*time + $band
@@ -246,8 +262,8 @@ foreach band $bands
       let level = 0.45 + 0.1*(below + $step)
     end
     if $step < 9 - 7*(1 - $first)
-      let t0 = $step*6n + 1.5n
-      let t1 = $step*6n + 5.9n
+      let t0 = $step*$level_time + 1.5n
+      let t1 = ($step + 1)*$level_time - 0.1n
       let tr1 = 0
       let tr2 = 0
       meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
@@ -273,8 +289,8 @@ foreach band $bands
   * two that the post needs, so every band that the post reads as running at its last level is run
   * further. With two here, a band near 370 MHz at ff was left unextended while the post read it running.
   if $first = 1
-    let t0 = 8*6n + 1.5n
-    let t1 = 8*6n + 5.9n
+    let t0 = 8*$level_time + 1.5n
+    let t1 = 9*$level_time - 0.1n
     let tr1 = 0
     meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
     if tr1 > 0
@@ -311,8 +327,8 @@ let slot = 0
 foreach step 0 1 2 3 4 5 6 7 8
   if $step < $level_below or $step > $level_above
     let level = 0.45 + 0.1*$step
-    let t0 = slot*6n
-    let t1 = slot*6n + 5.9n
+    let t0 = slot*$level_time
+    let t1 = t0 + $level_time - 0.1n
     set others = ( $others $&t0 $&level $&t1 $&level )
     let k0 = t0 + 0.1n
     let k1 = t0 + 0.15n
@@ -322,7 +338,7 @@ foreach step 0 1 2 3 4 5 6 7 8
     let slot = slot + 1
   end
 end
-let stop = slot*6n
+let stop = slot*$level_time
 set others_stop = $&stop
 let last = slot - 1
 set last_slot = $&last
@@ -344,8 +360,8 @@ foreach band $bands
   let bandc = 0*time + $band
   let ladder = v(xcp.tap) - v(vdd)
   wrdata $output diff v(vcs) tempc bandc ladder
-  let t0 = $last_slot*6n + 1.5n
-  let t1 = $last_slot*6n + 5.9n
+  let t0 = $last_slot*$level_time + 1.5n
+  let t1 = ($last_slot + 1)*$level_time - 0.1n
   let tr1 = 0
   meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
   if tr1 > 0
@@ -380,23 +396,32 @@ foreach key $extend
   while $running = 1 and $next < $supply + 1e-6
     if $next + 0.1 < $supply + 1e-6
       let second = $next + 0.1
-      alter @vc[pwl] = [ 0 $next 5.9n $next 6n $&second 11.9n $&second ]
-      alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 6.1n 0 6.15n 200u 6.25n 200u 6.3n 0 ]
+      let t1 = $level_time - 0.1n
+      let t2 = $level_time
+      let t3 = 2*$level_time - 0.1n
+      let k0 = t2 + 0.1n
+      let k1 = t2 + 0.15n
+      let k2 = t2 + 0.25n
+      let k3 = t2 + 0.3n
+      let stop = 2*$level_time
+      set further_stop = $&stop
+      alter @vc[pwl] = [ 0 $next $&t1 $next $&t2 $&second $&t3 $&second ]
+      alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 $&k0 0 $&k1 200u $&k2 200u $&k3 0 ]
       set last_slot = 1
-      tran 20p 12n
+      tran 20p $further_stop
     else
       alter @vc[pwl] = [ 0 $next 1 $next ]
       alter @ikick[pwl] = [ 0 0 0.1n 0 0.15n 200u 0.25n 200u 0.3n 0 ]
       set last_slot = 0
-      tran 20p 6n
+      tran 20p $level_time
     end
     let diff = v(o1p) - v(o1n)
     let tempc = 0*time + $t
     let bandc = 0*time + $band
     let ladder = v(xcp.tap) - v(vdd)
     wrdata $further_output diff v(vcs) tempc bandc ladder
-    let t0 = $last_slot*6n + 1.5n
-    let t1 = $last_slot*6n + 5.9n
+    let t0 = $last_slot*$level_time + 1.5n
+    let t1 = ($last_slot + 1)*$level_time - 0.1n
     let tr1 = 0
     meas tran tr1 when diff=0 rise=1 from=$&t0 to=$&t1 > /dev/null
     let still = (tr1 gt 0) ? 1 : 0

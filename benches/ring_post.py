@@ -15,6 +15,7 @@ MONITOR_ERROR = 0.02      # comparator error, share of the window
 RIPPLE_HZ = 20e6
 RIPPLE_PP_V = 0.02
 SETTLE_S = 1.5e-9         # left out at the start of each vctrl level
+LEAST_MHZ = 200.0         # a slower ring reads as stopped
 RIPPLE_SETTLE_S = 20e-9
 LEAST_SWING_V = 0.05      # a smaller differential swing counts as stopped
 
@@ -43,15 +44,23 @@ def rising_crossings(time, signal):
     return t0 - s0 * (t1 - t0) / (s1 - s0)
 
 
-def oscillation_mhz(time, signal, settle=SETTLE_S):
-    """Frequency after start-up in MHz, or 0 when the ring has stopped."""
+def oscillation_mhz(time, signal, settle=SETTLE_S, least=LEAST_MHZ):
+    """Frequency after start-up in MHz, or 0 when the ring has stopped or runs slower than least.
+
+    The record after settle must hold two periods at least, or a ring just above least could show one
+    rising crossing and read as stopped while a slower one showed two.
+    """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     edges = rising_crossings(time, signal)
+    if time[-1] - settle < 2e-6 / least:
+        raise DataError(f"{(time[-1] - settle) * 1e9:.2f} ns after settling is too short to read {least:g} MHz")
     edges = edges[edges >= settle]
     if edges.size < 2:
         return 0.0
     period = (edges[-1] - edges[0]) / (edges.size - 1)
+    if 1e-6 / period < least:
+        return 0.0
     tail = signal[time >= time[-1] - 2 * period]
     if tail.max() - tail.min() < LEAST_SWING_V:
         return 0.0

@@ -228,3 +228,8 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - medium
      - ``make check`` runs ``signoff run`` on every configuration and the tests every time, and fails if either fails.
      - CI log.
+   * - R35
+     - ring_band_order read 0 at ss. At -40 C band 5 gave 0 MHz at the preset, between band 4 at 361 and band 6 at 568 MHz, in runs that start from the bench's short transient operating point. A differential ring that can rest in a latched state at slow and cold would not start in that band.
+     - high
+     - Runs of 100 ns at -40 C at ss, one from the bench's kick and one with no kick, show band 5 starting within 2 ns and running at 321 MHz at 0.85 V, so the ring does not stop and gets no start-up path. The bench's 6 ns levels read a ring slower than about 455 MHz as running or stopped as its phase fell. Every band-sweep level now lasts 12 ns, the post reads a ring under 200 MHz as stopped, and a level too short to read 200 MHz fails.
+     - ring bench ``band_order_ok`` 1 at tt, ss and ff, and 0 at each with band_bank_swap patched in. ``tests/test_ring_post.py``: a 300 MHz ring at twelve phases, 190 and 210 MHz at six phases, a 6 ns level that must fail, and the band order of the -40 C figures at ss with bands 5 and 6 in both orders.

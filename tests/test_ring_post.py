@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import ring_post as rp  # noqa: E402
 
 
-def sine(freq, stop=10e-9, step=5e-12, amplitude=0.3, phase=0.0):
+def sine(freq, stop=12e-9, step=5e-12, amplitude=0.3, phase=0.0):
     t = np.arange(0.0, stop, step)
     return t, amplitude * np.sin(2 * np.pi * freq * t + phase)
 
@@ -34,6 +34,43 @@ def test_stopped_ring_reads_zero():
     decay = x * np.exp(-t / 0.5e-9)
     assert rp.oscillation_mhz(t, decay) == 0.0
     assert rp.oscillation_mhz(t, np.full_like(t, 0.4)) == 0.0
+
+
+@pytest.mark.parametrize("phase", np.linspace(0.0, 2 * np.pi, 12, endpoint=False))
+def test_slow_ring_reads_at_every_phase(phase):
+    # 300 MHz showed one rising crossing or two in a 6 ns level, as its phase fell
+    t, x = sine(300e6, phase=phase)
+    assert rp.oscillation_mhz(t, x) == pytest.approx(300.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+def test_ring_below_the_least_frequency_reads_stopped(phase):
+    t, x = sine(190e6, stop=40e-9, phase=phase)
+    assert rp.oscillation_mhz(t, x) == 0.0
+    t, x = sine(210e6, phase=phase)
+    assert rp.oscillation_mhz(t, x) == pytest.approx(210.0, rel=1e-3)
+
+
+def test_level_too_short_for_the_least_frequency_raises():
+    t, x = sine(1e9, stop=11e-9)
+    with pytest.raises(rp.DataError, match="too short"):
+        rp.oscillation_mhz(t, x)
+    with pytest.raises(rp.DataError, match="too short"):
+        rp.sweep_curves(staircase(27.0, 0, [1500e6, 1200e6], step=6e-9))
+
+
+def test_band_order_from_levels_with_slow_bands():
+    # bands 0 to 7 at two levels either side of the preset, as the -40 C run at ss: band 5 near 320 MHz at the
+    # upper level, bands 0 to 2 under the least frequency there
+    upper = [147e6, 164e6, 187e6, 216e6, 261e6, 321e6, 414e6, 573e6]
+    lower = [219e6, 246e6, 281e6, 326e6, 385e6, 474e6, 619e6, 836e6]
+    data = np.vstack([staircase(-40.0, band, [lower[band], upper[band]]) for band in range(8)])
+    data[:, 2] += 0.3
+    curves = rp.sweep_curves(data)
+    assert [curves[(-40.0, band)][1][1] > 0 for band in range(8)] == [False] * 3 + [True] * 5
+    assert rp.band_order(curves, 0.77) == 1.0
+    swapped = {(-40.0, band): curves[(-40.0, 5 if band == 6 else 6 if band == 5 else band)] for band in range(8)}
+    assert rp.band_order(swapped, 0.77) == 0.0
 
 
 def test_garbled_waveform_raises():
@@ -318,7 +355,7 @@ def test_read_columns_garbled_raises(tmp_path):
         rp.read_columns(str(tmp_path / "missing.txt"))
 
 
-def staircase(temp, band, freqs, step=6e-9, dt=5e-12, ladder=-1e-5):
+def staircase(temp, band, freqs, step=12e-9, dt=5e-12, ladder=-1e-5):
     """A run whose vctrl steps through 0.45, 0.55, ... with the given frequency on each level."""
     rows = []
     for k, f in enumerate(freqs):

@@ -1,4 +1,5 @@
 import json
+import re
 import stat
 import sys
 import threading
@@ -10,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import ring  # noqa: E402
+import ring_post  # noqa: E402
 from ring import BenchError  # noqa: E402
 
 
@@ -40,6 +42,18 @@ def test_deck_holds_values_and_its_blocks_in_order():
     assert control.count(".control") == 1 and lines[-2:] == [".endc", ".end"]
     with pytest.raises(BenchError, match="no NOISE block"):
         ring.build_deck(circuit, blocks, ["BAND SWEEP", "NOISE"], {}, "/h.spice", "/n.spice")
+
+
+def test_levels_hold_two_periods_of_the_least_frequency():
+    _, blocks = ring.split_template(ring.TEMPLATE.read_text())
+    found = re.findall(r"^set level_time = (\d+)n$", blocks["SETTINGS"], re.M)
+    assert len(found) == 1
+    flat = float(found[0]) * 1e-9 - 0.1e-9
+    assert flat - ring_post.SETTLE_S >= 2e-6 / ring_post.LEAST_MHZ
+    # kick edges, settling and the ramp are the only fixed times left in the sweeps
+    for part in ("BAND SWEEP", "OTHER LEVELS", "FURTHER LEVELS"):
+        times = set(re.findall(r"(?<![\w.])(\d+\.?\d*)n\b", blocks[part]))
+        assert times <= {"0.1", "0.15", "0.25", "0.3", "1.5"}, part
 
 
 @pytest.mark.parametrize("text", [

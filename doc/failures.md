@@ -25,8 +25,22 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
   - The pulse generator's filter resistor overflowed the kit model in the pumps bench's operating points, so the pulse generator is left out of that bench. It loads vbn through 260 kOhm and vbp with two small gates.
   - At 20 ps steps the charge slopes moved by up to 4 % against a 5 ps run, so the pumps bench runs at 10 ps.
 - **cp bench at 15 to 28 CPU minutes.** With its six DC sweeps starting at the supply, nearly every point was solved cold. Fix: the sweeps are slow transients of 20 mV levels, as in the vmon bench, which give the same window at tt to within 1 mV and take the bench to 3.0 to 3.9 CPU minutes a corner.
-- **Ring and delay benches at ss lose their operating points.** With the new pump 2, the ring bench's runs at -40 C at the ss corner, taken with preset held and every pump unit off, fail gmin and source stepping on the clock buffers' AC-coupled gates (xclk.g1, xdivb.g2) and fall into ngspice's transient operating point, which by default runs 10 us with the ring oscillating and did not end in 30 minutes. The failure followed small changes of the pump: with the one-unit group's eighth of the reference as one L = 0.6 um unit the bench ran through, as eight units in series or one unit at eight times the length it did not, and node sets on the buffer gates or the series nodes, `rshunt` and a larger `gmin` did not help. Fix: the ring bench limits the transient operating point to 20 ns, which settles the bias and ends at once, and band_cover, band_overlap and the ring rows are measured at ss again. At -40 C band 5 then reads 0 MHz at the preset between bands 4 and 6, so ring_band_order reads 0 at ss (open). The dly bench at ss still stopped on a time step too small in the pulse generator (next note).
+- **Ring and delay benches at ss lose their operating points.** With the new pump 2, the ring bench's runs at -40 C at the ss corner, taken with preset held and every pump unit off, fail gmin and source stepping on the clock buffers' AC-coupled gates (xclk.g1, xdivb.g2) and fall into ngspice's transient operating point, which by default runs 10 us with the ring oscillating and did not end in 30 minutes. The failure followed small changes of the pump: with the one-unit group's eighth of the reference as one L = 0.6 um unit the bench ran through, as eight units in series or one unit at eight times the length it did not, and node sets on the buffer gates or the series nodes, `rshunt` and a larger `gmin` did not help. Fix: the ring bench limits the transient operating point to 20 ns, which settles the bias and ends at once, and band_cover, band_overlap and the ring rows are measured at ss again. At -40 C band 5 then read 0 MHz at the preset between bands 4 and 6, so ring_band_order read 0 at ss (next notes but one). The dly bench at ss still stopped on a time step too small in the pulse generator (next note).
 - **Ring bench's ss band figures depend on a failed operating point (open).** Band 6 at -40 C at ss fails every operating-point method from a cold start, and ngspice falls back to its short transient, whose end depends on the run before it. When the ring bench was split into runs side by side, a version that started that band from another state printed band_order_ok = 1 and temp_hold_margin_pct = -61.66, against 0 and -53.19 from the single deck. Fix for now: each temperature extreme runs its eight bands in order in one deck, and the later decks start from the pump settings that the window sweep leaves, so every printed figure matches the single deck at tt, ss and ff. The figures at ss still rest on that fall-back.
+- **Band 5 read as stopped at -40 C at ss.** ring_band_order read 0 at ss because band 5 gave 0 MHz at 0.85 V, the level above the preset (0.770 V), while bands 4 and 6 ran there. The ring had not stopped. The bench's -40 C deck at ss was run by hand with each band held 20 or 30 ns at 0.75 V and then 20 or 70 ns at 0.85 V, from the bench's 200 uA kick at 0.1 ns. Band 5 ran at 473.5 and 321.0 MHz. Without the kick it ran at 480.0 and 323.5 MHz, with its first crossing at 1.76 ns, and kept about 1.07 V pp of differential swing to the end of 100 ns. Cause: each vctrl level lasted 6 ns and the post reads the rising crossings from 1.5 ns into a level, so a ring slower than about 455 MHz showed one crossing or two as its phase fell. Band 5's only crossing at 0.85 V came at 9.23 ns of a 12 ns run, while band 4, at 246 MHz, happened to show two. Fix: every level of the band sweeps lasts 12 ns, which holds two periods of a 200 MHz ring after settling, and the post reads a ring under 200 MHz as stopped and fails a level too short to read it. A band can then read as stopped only when it runs slower than every band that reads as running. The ring circuit is unchanged. With 12 ns levels the ring bench takes 7.1 CPU minutes at ss against 5.0.
+
+  | band | hand run, 0.75 V | hand run, 0.85 V | bench, 0.75 V | bench, 0.85 V | bench at the preset |
+  |---|---|---|---|---|---|
+  | 0 | 218.5 | 147.1 | 205.9 | under 200 | under 200 |
+  | 1 | 245.8 | 163.6 | 237.2 | under 200 | under 200 |
+  | 2 | 280.6 | 186.7 | 270.8 | under 200 | under 200 |
+  | 3 | 325.9 | 215.7 | 318.3 | 218.3 | 298.5 |
+  | 4 | 385.1 | 260.8 | 386.8 | 251.6 | 360.0 |
+  | 5 | 473.5 | 321.0 | 472.6 | 309.8 | 440.3 |
+  | 6 | 619.3 | 414.5 | 618.7 | 404.4 | 576.3 |
+  | 7 | 835.9 | 572.7 | 839.1 | 565.7 | 784.9 |
+
+  Ring frequency in MHz at -40 C at ss, schematic with estimated wire loads. The hand run holds each level 20 ns or more and reads from 5 ns after its start. The bench columns are from the ring bench at ss with 12 ns levels. The bench reads up to 4 % lower at 0.85 V than the hand run, which was not traced.
 - **Static offset from the feedback edge.** With the pumps driven by the real PFD, pump 1 read -27.8, -24.6 and -13.3 ps at tt, ss and ff against -43 ps in the tt loop. The divider's output stage (0.84/1.68 um into the PFD, the logic and the route) gave fb a slower edge than ref_pfd, so at zero error the PFD held up 416 ps against dn 385 ps, and the PFD's charge curve had a kink near balance, which also took pump 1's up slope to 0.85 to 0.89 of its DC current. Fix: the divider's output stage at the reference buffer's PFD stage sizes (2/4 um). The pumps bench then read -8.4 ps and a slope error of 7.8 % at tt, and the cp bench -10.3 ps at tt, so the y1 follower went 0.1 um wider, which gives -6.9, +5.3 and +3.1 ps at tt, ss and ff. The old pump 2 added about -5 ps. The rest of the gap to the loop's -43 ps was not traced.
 - **Lock regressed on the new circuits .** In the sign-off run of this tree, with the new pump and delay line, the lock bench read 306.6, 133.6 and 145.5 ps at tt, ss and ff. The acquisition with injection off had not settled after 0.9 us (still moving 6 ps a cycle at tt, 227 ps off at ff), so the pulse was placed from moving positions, and once the pair was on the ring followed the pulse and left the offset for pump 1 to walk out. A development run of the same bench on the previous circuits read 26.9 ps at tt (0.6 us acquisition) and 11.0 ps at ff (with a second placement in lock). The review of the corner loop traced most of it to the bench: the start was a phase step plus a frequency step (next note), and the step and ripple figures counted settling as error.
 - **Start of the lock run was a frequency step.** fb was high at the operating point, so the PFD's fb latch started set and dn rose at once and stayed for 8.2 ns, and the start vctrl came from a ring fixture without pumps, 3.0 mV above what the top needs at tt. Fix: both PFD latches start cleared, and the start vctrl is read from the top by two short runs with the reference on the feedback's period and a correction by the frequency error over the ring's gain. The first dn pulse is now 1.41 ns for a 1.05 ns error, and the top runs 0.046 % from the fixture. The first bench code for that correction took the ring's gain as positive, and it is -2.2 GHz/V.
