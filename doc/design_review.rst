@@ -244,3 +244,8 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - medium
      - The window's top is the lowest of the pumps' 90 % edge, the point where the ring's tuning gain falls to a quarter of its gain at the preset, and the point where a pump's current falls to 5 % of its preset value. The cp and vmon benches and the model bench add a short ring run in band 3 for the gain. The monitor's ladder was rebuilt so that vlow sits at 15 % and vhigh at 85 % of that window.
      - tests in ``tests/test_cpwindow.py`` and ``tests/test_vmontrip.py`` with known gain and current tops, either order, a stopped ring and a record with no top, which must fail. vmon and cp benches at tt, ss and ff: the ring sets the top at 1.351, 1.306 and 1.413 V, vmon_low_error +0.71, -0.75 and +0.07 points, vmon_high_error +0.90, -1.01 and +0.83 points, cp_mismatch 3.76 and 4.43 % at tt and ss, and 6.11 % at ff, a miss of pump 2 that stays on the pending list. The model sets and the logic bench's band-step case are not refitted on this window yet.
+   * - R35
+     - ring_band_order read 0 at ss. At -40 C band 5 gave 0 MHz at the preset, between band 4 at 361 and band 6 at 568 MHz, in runs that start from the bench's short transient operating point. A differential ring that can rest in a latched state at slow and cold would not start in that band.
+     - high
+     - Runs of 100 ns at -40 C at ss, one from the bench's kick and one with no kick, show band 5 starting within 2 ns and running at 321 MHz at 0.85 V, so the ring does not stop and gets no start-up path. The bench's 6 ns levels read a ring slower than about 455 MHz as running or stopped as its phase fell. Every band-sweep level now lasts 12 ns, the post reads a ring under 200 MHz as stopped, and a level too short to read 200 MHz fails.
+     - ring bench ``band_order_ok`` 1 at tt, ss and ff, and 0 at each with band_bank_swap patched in. ``tests/test_ring_post.py``: a 300 MHz ring at twelve phases, 190 and 210 MHz at six phases, a 6 ns level that must fail, and the band order of the -40 C figures at ss with bands 5 and 6 in both orders.
