@@ -197,6 +197,44 @@ wrdata cp_charge.txt charge_fc
 let held_v = v(vheld)[0]
 wrdata cp_held.txt held_v
 
+* LOCKED PULSES AT THE LOCK POINTS
+* Pump 1 carries one unit in bands 0 to 3 at N = 8, where the loop locks at ff, and two in band 3 at
+* N = 7, so the same charge counts twice as much there. The same locked run is repeated in band 2 at
+* N = 6, 7 and 8 and in band 5 at N = 8, which stands for every upper band since pump 1 sees only
+* band2 and div1. Each configuration is coded as ten times the band plus N, names its own measure,
+* and takes one row of cp_lock.txt.
+set wr_singlescale
+set appendwrite
+foreach config 26 27 28 58
+  let band = floor($config / 10)
+  let ratio = $config - 10 * band
+  let level0 = (band - 2 * floor(band / 2)) * $supply
+  let level1 = (floor(band / 2) - 2 * floor(band / 4)) * $supply
+  let level2 = floor(band / 4) * $supply
+  let level3 = (ratio eq 7) * $supply
+  let level4 = (ratio eq 8) * $supply
+  alter vb0 dc=$&level0
+  alter vb1 dc=$&level1
+  alter vb2 dc=$&level2
+  alter vd0 dc=$&level3
+  alter vd1 dc=$&level4
+  tran 10p 92n 0 10p
+  meas tran lock$config avg i(vam1) from=8n to=88n
+  let charge_fc = lock$config * 8n * 1e15
+  set charge = "$&charge_fc"
+  * a plot of its own, since in the transient's plot wrdata writes a row for every time point
+  setplot new
+  let code = $config
+  let charge_fc = $charge
+  wrdata cp_lock.txt code charge_fc
+end
+unset appendwrite
+alter vb0 dc=$supply
+alter vb1 dc=$supply
+alter vb2 dc=0
+alter vd0 dc=$supply
+alter vd1 dc=0
+
 * CURRENTS OVER VCTRL
 * Both pumps idle, static up, then static dn, first with the outputs on vctrl and then on vheld, so that each
 * current can be compared with the one the pump gives at a comfortable output level. Each is a slow

@@ -101,6 +101,19 @@ def read_levels(path, supply, watch=(3, 4)):
     return rows[:, 1], -rows[:, 2] / RING_CELLS, rows[:, 3], rows[:, 4]
 
 
+def read_lock_charges(path):
+    """Pump 1 charge per period in fC for each configuration code (ten times the band plus N)."""
+    data = _load(path)
+    if data.shape[1] != 3:
+        raise WindowError(f"{path}: expected 3 columns, found {data.shape[1]}")
+    charges = {}
+    for code, charge in data[:, 1:]:
+        if code != round(code) or int(round(code)) in charges:
+            raise WindowError(f"{path}: configuration {code:g} is not a whole code or appears twice")
+        charges[int(round(code))] = float(charge)
+    return charges
+
+
 def read_first(path):
     """Read the value in the first row of a two-column wrdata file."""
     data = _load(path)
@@ -175,6 +188,39 @@ def worst_mismatch(vctrl, up, dn, low, high):
     return float(np.max(np.abs(up[inside] - dn[inside]) / mean) * 100)
 
 
+# OFFSET
+
+LOCK_CONFIGS = (26, 27, 28, 58)   # band 2 at N = 6, 7 and 8, band 5 at N = 8
+REFERENCE_CONFIG = 37             # band 3 at N = 7, where the current sweeps run
+
+
+def pump1_units(config):
+    """Units of pump 1: one, plus one in bands 4 to 7, plus one at N = 6 or 7."""
+    band, ratio = divmod(config, 10)
+    if not 0 <= band <= 7 or ratio not in (6, 7, 8):
+        raise WindowError(f"configuration {config} is not a band and divide ratio")
+    return 1 + (band >= 4) + (ratio != 8)
+
+
+def lock_offsets(charges, i1_reference, configs=LOCK_CONFIGS):
+    """Offset in ps at each configuration, and the largest in magnitude among configs.
+
+    charges maps a configuration to pump 1's charge per period in C. The pump current of each
+    configuration is i1_reference, measured at REFERENCE_CONFIG, scaled by its units.
+    """
+    if not i1_reference > 0:
+        raise WindowError(f"pump 1 current of {i1_reference:g} A at the reference configuration")
+    missing = [config for config in configs if config not in charges]
+    if missing:
+        raise WindowError(f"no locked run at configuration {missing[0]}")
+    offsets = {}
+    for config, charge in charges.items():
+        current = i1_reference * pump1_units(config) / pump1_units(REFERENCE_CONFIG)
+        offsets[config] = charge / current * 1e12
+    worst = max(configs, key=lambda config: abs(offsets[config]))
+    return offsets, offsets[worst]
+
+
 # REPORT
 
 def pump_window(folder, centre, reader):
@@ -209,7 +255,8 @@ def pump_window(folder, centre, reader):
 
 def report(folder, supply):
     preset = read_first(os.path.join(folder, "cp_preset.txt"))
-    charge = read_first(os.path.join(folder, "cp_charge.txt")) * 1e-15
+    charges = {config: charge * 1e-15 for config, charge in read_lock_charges(os.path.join(folder, "cp_lock.txt")).items()}
+    charges[REFERENCE_CONFIG] = read_first(os.path.join(folder, "cp_charge.txt")) * 1e-15
     held = read_first(os.path.join(folder, "cp_held.txt"))
 
     # The tail figure comes from i(vring), so its column must settle as well as the pumps'.
@@ -234,8 +281,10 @@ def report(folder, supply):
         "i1_ua": np.interp(middle, vctrl, i1) * 1e6,
         "i2_ua": np.interp(middle, vctrl, i2) * 1e6,
         "tail_ua": np.interp(middle, vctrl, tail) * 1e6,
-        "offset_ps": charge / np.interp(held, vctrl, i1) * 1e12,
     }
+    offsets, figures["offset_ps"] = lock_offsets(charges, float(np.interp(held, vctrl, i1)))
+    for config, offset in sorted(offsets.items()):
+        figures[f"offset_b{config // 10}_n{config % 10}_ps"] = offset
     figures["mismatch_pct"] = max(figures["mismatch1_pct"], figures["mismatch2_pct"])
     return figures
 

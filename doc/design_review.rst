@@ -228,3 +228,8 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - medium
      - ``make check`` runs ``signoff run`` on every configuration and the tests every time, and fails if either fails.
      - CI log.
+   * - R33
+     - At ff the loop held a static offset of 44.6 ps with injection off while cp_offset read +3.1 ps. The cp bench ran band 3 at N = 7, where pump 1 carries two units, and the loop locks in band 2 at N = 8 on one. There pump 1's dump node sat 25 mV above vctrl, and the bench read 49.98 ps.
+     - high
+     - cp_offset is the worst of band 2 at N = 6, 7 and 8 and band 5 at N = 8, which covers the lock bands at every corner since pump 1 sees only band2 and div1. An amplifier holds the dump node y1 at vctrl in every band and at every N, and wider son and sond drivers make the sink let go of vctrl with the source.
+     - cp bench cp_offset -7.06, +3.64 and +6.11 ps at tt, ss and ff, +2.25 ps in band 2 at N = 8 at ff. ``tests/test_cpwindow.py``: unit counts, offsets with known charges, the worst in either order, missing and repeated configurations. The lock bench has not been run on the new pump.

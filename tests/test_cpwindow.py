@@ -174,14 +174,21 @@ def tail_at(v):
     return 1e-3 * np.exp(-TAIL_SLOPE * (v - 0.3))
 
 
-def synthetic_bench(folder, charge_fc=-1.0, knee_source=KNEE_SOURCE, tap=None):
+def write_lock(path, charges):
+    np.savetxt(path, [[0.0, code, charge] for code, charge in charges.items()])
+
+
+LOCK = {26: -0.4, 27: -0.4, 28: -0.5, 58: -0.9}   # fC
+
+
+def synthetic_bench(folder, charge_fc=-1.0, knee_source=KNEE_SOURCE, tap=None, lock=None):
     """Sweeps with known edges.
 
     Sinks fall below 0.505 V and reach 90% at 0.455 V, sources fall above 1.105 V and reach
     90% at 1.155 V. The ring tail is exp(-4 v), 1 mA at 0.3 V. Pump 1 sinks 1% and sources
     1.02% of the tail, pump 2 sources on up and sinks on dn at 10% each way, and pump 2 has 2 uA of
     idle current into its output. With tap given, each sweep is a record of levels carrying the
-    ladder tap, as the benches write it.
+    ladder tap, as the benches write it. lock gives pump 1's charge at each lock configuration.
     """
     tail = tail_at(VCTRL)
     sink = falling_below(VCTRL, KNEE_SINK)
@@ -198,6 +205,7 @@ def synthetic_bench(folder, charge_fc=-1.0, knee_source=KNEE_SOURCE, tap=None):
     write_level(folder / "cp_preset.txt", PRESET)
     write_level(folder / "cp_held.txt", PRESET)
     write_level(folder / "cp_charge.txt", charge_fc)
+    write_lock(folder / "cp_lock.txt", LOCK if lock is None else lock)
 
 
 def test_report_without_an_upper_edge_fails(tmp_path, monkeypatch, capsys):
@@ -226,7 +234,13 @@ def test_report_on_synthetic_levels(tmp_path):
     assert figures["i1_ua"] == pytest.approx(0.0101 * tail_at(middle) * 1e6, rel=2e-3)
     assert figures["i2_ua"] == pytest.approx(0.1 * tail_at(middle) * 1e6, rel=2e-3)
     assert figures["tail_ua"] == pytest.approx(tail_at(middle) * 1e6, rel=2e-3)
-    assert figures["offset_ps"] == pytest.approx(-1e-15 / (0.0101 * tail_at(PRESET)) * 1e12, rel=1e-3)
+    # band 2 at N = 8 runs on one unit, half the two of band 3 at N = 7
+    reference = 0.0101 * tail_at(PRESET)
+    assert figures["offset_b3_n7_ps"] == pytest.approx(-1e-15 / reference * 1e12, rel=1e-3)
+    assert figures["offset_b2_n8_ps"] == pytest.approx(-0.5e-15 / (reference / 2) * 1e12, rel=1e-3)
+    assert figures["offset_b2_n6_ps"] == pytest.approx(-0.4e-15 / reference * 1e12, rel=1e-3)
+    assert figures["offset_b5_n8_ps"] == pytest.approx(-0.9e-15 / reference * 1e12, rel=1e-3)
+    assert figures["offset_ps"] == figures["offset_b2_n8_ps"]
 
 
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
@@ -243,9 +257,54 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_offset_follows_the_sign_of_the_charge(tmp_path):
-    synthetic_bench(tmp_path, charge_fc=0.5, tap=SUPPLY)
+    synthetic_bench(tmp_path, tap=SUPPLY, lock={26: 0.1, 27: 0.2, 28: 0.25, 58: 0.3})
     figures = cpwindow.report(str(tmp_path), SUPPLY)
     assert figures["offset_ps"] == pytest.approx(0.5e-15 / (0.0101 * tail_at(PRESET)) * 1e12, rel=1e-3)
+
+
+def test_offset_takes_the_largest_magnitude_in_either_order():
+    # band 3 at N = 7 carries the reference current and stays out of the worst
+    charges = {26: 0.2e-15, 27: -0.45e-15, 28: 0.25e-15, 58: -0.1e-15, 37: 5e-15}
+    offsets, worst = cpwindow.lock_offsets(charges, 1e-6)
+    assert offsets[26] == pytest.approx(200.0)
+    assert offsets[27] == pytest.approx(-450.0)
+    assert offsets[28] == pytest.approx(500.0)
+    assert offsets[58] == pytest.approx(-100.0)
+    assert offsets[37] == pytest.approx(5000.0)
+    assert worst == pytest.approx(500.0)
+    charges.update({27: 0.6e-15, 28: -0.35e-15})
+    assert cpwindow.lock_offsets(charges, 1e-6)[1] == pytest.approx(-700.0)
+    charges.update({58: 1.5e-15})
+    assert cpwindow.lock_offsets(charges, 1e-6)[1] == pytest.approx(1500.0)
+
+
+def test_pump1_units_follow_band_and_ratio():
+    assert [cpwindow.pump1_units(config) for config in (28, 26, 27, 58, 37, 76)] == [1, 2, 2, 2, 2, 3]
+    for config in (29, 85, 5):
+        with pytest.raises(WindowError):
+            cpwindow.pump1_units(config)
+
+
+def test_missing_or_garbled_lock_runs_fail(tmp_path):
+    with pytest.raises(WindowError, match="configuration 58"):
+        cpwindow.lock_offsets({26: 0.0, 27: 0.0, 28: 0.0}, 1e-6)
+    with pytest.raises(WindowError, match="current"):
+        cpwindow.lock_offsets(dict.fromkeys((26, 27, 28, 58), 0.0), 0.0)
+    synthetic_bench(tmp_path, tap=SUPPLY, lock={26: 0.1, 27: 0.1, 28: 0.1})
+    with pytest.raises(WindowError, match="configuration 58"):
+        cpwindow.report(str(tmp_path), SUPPLY)
+    np.savetxt(tmp_path / "cp_lock.txt", [[0.0, 26, 0.1], [0.0, 26, 0.2], [0.0, 28, 0.1], [0.0, 58, 0.1]])
+    with pytest.raises(WindowError, match="twice"):
+        cpwindow.report(str(tmp_path), SUPPLY)
+    np.savetxt(tmp_path / "cp_lock.txt", [[0.0, 0.1], [0.0, 0.2]])
+    with pytest.raises(WindowError, match="3 columns"):
+        cpwindow.report(str(tmp_path), SUPPLY)
+    (tmp_path / "cp_lock.txt").write_text("Error: simulation aborted\n")
+    with pytest.raises(WindowError):
+        cpwindow.report(str(tmp_path), SUPPLY)
+    (tmp_path / "cp_lock.txt").unlink()
+    with pytest.raises(WindowError):
+        cpwindow.report(str(tmp_path), SUPPLY)
 
 
 def test_missing_or_garbled_files_fail(tmp_path):

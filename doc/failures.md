@@ -35,6 +35,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Acquisition tail slower than its window.** At tt the offset overshot to +181 ps at about 0.25 us, still drifted 5.75 ps a cycle at 0.6 us and 0.91 at 0.8 us, and crept on toward about +2 ps near 1.07 us. A 1 ps a cycle drift leaves about 34 ps over a twin's window against the 5 ps wander limit. Fix: the acquisition goes on in 0.1 us runs from its snapshot until the drift is under 5 ps over 34 cycles, up to 1.4 us.
 - **A new delay code kicks the ring with injection off.** The delay line and the pulse generator load vbn and vbp, so the pulse's timing against the ring moves the ring. From one snapshot, with code 189 the offset went from -25 to +26 ps within 12 cycles, and with the acquisition's code 81 it moved smoothly from -25 to +2 ps. The injection-off step keeps the acquisition's code (open as a design matter).
 - **Loop offset at ff far from the pump's (open).** In the fresh-clone CI run at 78307b6 the acquisition with injection off settled at 2.7 ps at ss, against a cp_offset of +5.3 ps, but at 164.0 ps at ff, against +3.1 ps. With the delay line repaired and bypass off, development runs settle at -7.0 ps at tt (cp_offset -6.9), 5.8 ps at ss and 44.6 ps at ff, so about 40 ps at ff was not traced. The model bench's PFD-driven charge fit now shows its source: at the ff lock point pump 1 delivers +0.266 fC at zero error, about 47 ps over its slope (Logic and model, below), which the cp bench's fixture does not show. At ss the first dn pulse is 1.555 ns, over the 1.5 ns gate, for a start error of 1.054 ns, because the PFD's reset pulse at ss is about 0.5 ns (0.38 ns at tt). With the pulse now placed where the ring holds still, the injected loop keeps the acquisition's offset, so lock_error reads 49.05 ps at ff against 50, almost all of it this offset. The PFD's reset pulse, and with it the first dn pulse's excess over the start error, would have to be under 0.45 ns at ss for the start gate to pass there, and it is 0.50 ns.
+- **Pump 1's offset at the lock point.** The cp bench read pump 1 in band 3 at N = 7, where it carries two units, and met cp_offset with +3.1 ps at ff, while the loop locks there in band 2 at N = 8 on one unit. Read at that configuration and the preset level, the same bench gave +0.269 fC and 49.98 ps at ff, against the 44.6 ps the acquisition settled at. Two causes, found with short locked runs at tt, ss and ff. Between pulses the dump node y1 sat 20 to 28 mV above vctrl on one unit, 7 to 14 mV on two and -4 to +2 mV on three, because the follower XMk1d carries 2 I1 a unit while the diode XMj1 that sets its gate carries a fixed current. The o1 and d1n nodes (about 14 fF) then carry that step into vctrl at every pulse, 13.6 aC a mV at ff. Against it, the sink steered its current 12, 23 and 42 ps longer than the source at ff, tt and ss, because son fell through a 1 um pull-down, worth about -12, -22 and -32 ps. The follower's width had balanced the two terms on two units only. Fix: a five-transistor amplifier with an lvt mirror drives XMk1d's gate and holds y1 within 2.5 mV of vctrl in every band and at every N, and the son pull-down and sond pull-up are three and two times wider, so the sink lets go of vctrl with the source. cp_offset, now the worst of band 2 at N = 6, 7 and 8 and band 5 at N = 8, reads -7.06, +3.64 and +6.11 ps at tt, ss and ff, and +2.25 ps in band 2 at N = 8 at ff. The amplifier adds one unit of current, so cp_power reads 0.2456 mW at ff against 0.25. Tried on the way: the amplifier alone (-18 ps at ff on one unit, -26 to -35 ps at tt and ss), a standard-threshold mirror in it (5 to 8 mV of systematic offset) and son's pull-down at 2 um (-14.2 ps at tt on one unit). In the pumps bench (band 3, N = 7) pump 1's zero charge is -0.25, -0.63 and +4.0 ps, and pump_charge_slope, which missed at ss with 11.49 %, reads 4.58, 5.98 and 5.15 % at tt, ss and ff. The lock bench has not been run with the new pump yet.
 - **Pulse placed about 100 ps from the loop's zero-push point.** The pulse went onto the zero of the model's push curve, which comes from a ring fixture driven by single pulses. In the development runs the pair, once on, pulled the ring by 34, 93 and 90 ps at tt, ss and ff within eight cycles, and in lock the pulse sat 76.5, 116.2 and 103.3 ps from the model's zero. Pump 1 walks such a pull back at only 0.1 to 0.27 ps a cycle, so lock_error read 38.0 ps at tt and 30.6 at ff but 84.6 at ss at the end of a 0.5 us window. Fix: the model's code is only the first guess. Three runs of eight cycles with the pair on, at that code and 8 codes either side, show the ring's move at each, and the code where a line through the moves crosses zero is kept. At tt the moves were -102.6, -35.8 and +31.6 ps at codes 143, 151 and 159, so the ring follows the pulse by about 8.4 ps a code, code 155 was kept, and the offset stayed between -4 and -10 ps after the pair went on. In the CI run at 88f854d lock_error read 10.23, 1.11 and 49.05 ps at tt, ss and ff, and the injection run is now 34 cycles. With the refitted push curve the model's first guess now lands where the ring holds still: in the CI run at acd465c the ring moved -3.2, +1.1 and -0.3 ps at the first code at tt, ss and ff, the same codes were kept, and lock_error read 10.23, 1.11 and 44.13 ps. At ss the run still fails its start gate (see the ff offset note).
 - **Injection-on runs depended on the simulator.** From one locked snapshot a 20 ps run and a 5 ps run parted by up to 149 ps in ten cycles. Most of it was ngspice's device bypass, which moved the injected ring's mean period by up to 0.5 % (997.5 ps at 5 ps, 1000 ps at 20 ps). With bypass off every step gives about 1003 ps, and 2.5, 10 and 20 ps part from 5 ps by 0.8, 3.7 and 18.8 ps. Fix: every run with the pair on leaves bypass off. The inject and injection-on step runs stay at 20 ps, because 5 ps takes three times the CPU and puts CI past its time, so their figures carry up to about 19 ps of that error over ten cycles (open). A ripple run split into a 20 ps part and a 5 ps part from a snapshot was tried, and parted from an unbroken run by up to 4.9 ps while the ring slipped against the pulse, so it is one run at 5 ps.
 - **The ring is not held by injection.** In the tt development run on the new pump 2 the acquisition settled (34.6 ps, 0.91 ps a cycle), the pulse was placed at code 189, and with the pair on the offset walked from -25 to -330 ps over 0.5 us while vctrl climbed from 827.0 to 832.0 mV. The ring was held. The pulse itself moved 334 ps earlier against the reference at a fixed code, because the delay line's bias was still settling from the code change and from the bypassed acquisition (see the delay line's note under Delay and pulse generator), and the ring followed it. With the delay line fixed and bypass off, the tt development run acquired to 7.1 ps, the pair moved the offset to -41 ps within four cycles, and pump 1 walked it back at about 0.1 ps a cycle to 38.0 ps at the end of the lock window. The pulse sits 76.5 ps from the model's zero-push point in lock, so the model's zero and the loop's differ by about that much (open, with the detector zero of the model's review).
