@@ -249,3 +249,8 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - high
      - Runs of 100 ns at -40 C at ss, one from the bench's kick and one with no kick, show band 5 starting within 2 ns and running at 321 MHz at 0.85 V, so the ring does not stop and gets no start-up path. The bench's 6 ns levels read a ring slower than about 455 MHz as running or stopped as its phase fell. Every band-sweep level now lasts 12 ns, the post reads a ring under 200 MHz as stopped, and a level too short to read 200 MHz fails.
      - ring bench ``band_order_ok`` 1 at tt, ss and ff, and 0 at each with band_bank_swap patched in. ``tests/test_ring_post.py``: a 300 MHz ring at twelve phases, 190 and 210 MHz at six phases, a 6 ns level that must fail, and the band order of the -40 C figures at ss with bands 5 and 6 in both orders.
+   * - R33
+     - At ff the loop held a static offset of 44.6 ps with injection off while cp_offset read +3.1 ps. The cp bench ran band 3 at N = 7, where pump 1 carries two units, and the loop locks in band 2 at N = 8 on one. There pump 1's dump node sat 25 mV above vctrl, and the bench read 49.98 ps.
+     - high
+     - cp_offset is the worst of band 2 at N = 6, 7 and 8 and band 5 at N = 8, which covers the lock bands at every corner since pump 1 sees only band2 and div1. An amplifier holds the dump node y1 at vctrl in every band and at every N, and wider son and sond drivers make the sink let go of vctrl with the source.
+     - cp bench cp_offset -7.06, +3.64 and +6.11 ps at tt, ss and ff, +2.25 ps in band 2 at N = 8 at ff. ``tests/test_cpwindow.py``: unit counts, offsets with known charges, the worst in either order, missing and repeated configurations. The lock bench has not been run on the new pump.
