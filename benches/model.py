@@ -883,19 +883,19 @@ def fit_kick(short, long, params, band, vctrl, tau):
     return {"kick_r_ohm": float(growth / period / (gain * current * width)), "kick_tau_s": float(tau)}, float(fixed)
 
 
-KICK_ERRORS = (100e-12, -100e-12)  # phase errors at the PFD of the loop kick run, fb less reference
-KICK_SPACING = 16e-9               # two reference periods between its comparisons, the bias rings for about 6 ns
-KICK_READ = (5e-9, 11e-9)          # each comparison's shift is a line over this span after it, read at TREF
+KICK_ERRORS = (100e-12, -100e-12)  # phase errors at the PFD of the loop kick runs, fb less reference
+KICK_SPACING = 16e-9               # two reference periods from the comparison to the run's end, the bias rings for about 6 ns
+KICK_READ = (5e-9, 14e-9)          # the shift is a line over this span after the comparison, read at TREF
 
 
-def loop_kick_run(corner, band, vctrl, errors, name):
+def loop_kick_run(corner, band, vctrl, error, name):
     """Ring edges with the PFD driving both pumps as in the top: pump 1 into the filter, pump 2 into
-    the bias replica, comparisons at `errors` after three at zero, KICK_SPACING apart.
+    the bias replica, one comparison at `error` after three at zero, KICK_SPACING apart.
 
     Returns the reference edges at the PFD and A's falling crossings. Device bypass is off, as in the
     loop runs, since it moved this step by about a tenth at tt.
     """
-    errors = (0.0,) * CHARGE_SETTLE + tuple(errors)
+    errors = (0.0,) * CHARGE_SETTLE + (error,)
     rises = [CHARGE_FIRST + k * KICK_SPACING for k in range(len(errors))]
     stop = rises[-1] + KICK_SPACING
     body = (supply_and_controls(band, 8)
@@ -918,35 +918,29 @@ def loop_kick_run(corner, band, vctrl, errors, name):
             measure.crossings(time_s, wave["a"], 0.0, "fall"))
 
 
-def kick_shifts(reference, edges, twin, count, settle=CHARGE_SETTLE, read=KICK_READ):
-    """Move of A's edges that each of the last `count` comparisons adds one reference period after it,
-    in seconds, positive when the edges come later, from the run with the errors against its twin.
+def kick_shift(reference, edges, twin, settle=CHARGE_SETTLE, read=KICK_READ):
+    """Move of A's edges one reference period after the last comparison, in seconds, positive when
+    the edges come later, from the run with the error against its twin at zero error.
 
-    The bias rings for several ns after a comparison, with crossings alternating by a few ps, so each
-    comparison's shift is a line through the crossings over `read` after it, taken at TREF, less the
-    previous comparison's line carried to the same time.
+    The bias rings for several ns after a comparison, with crossings alternating by a few ps, so the
+    shift is a line through the crossings over `read` after the comparison, taken at TREF.
     """
     reference = np.asarray(reference, dtype=float)
-    if reference.size != settle + count:
-        raise BenchError(f"{reference.size} reference edges in the kick run, {settle + count} expected")
+    if reference.size != settle + 1:
+        raise BenchError(f"{reference.size} reference edges in the kick run, {settle + 1} expected")
+    if not read[0] < TREF < read[1]:
+        raise BenchError("the kick is read outside its span")
     paired = min(edges.size, twin.size)
     if paired < 10 or abs(edges.size - twin.size) > 1:
         raise BenchError(f"ring edges of the kick run and its twin do not pair ({edges.size}, {twin.size})")
     times, shifts = twin[:paired], edges[:paired] - twin[:paired]
-    if np.max(np.abs(shifts[times < reference[settle]])) > 0.5e-12:
-        raise BenchError("the kick run and its twin differ before the first error")
-    lines = [np.zeros(2)]
-    for at in reference[settle:]:
-        inside = (times > at + read[0]) & (times < at + read[1])
-        if np.count_nonzero(inside) < 4:
-            raise BenchError(f"fewer than four ring edges after the comparison at {at * 1e9:.2f} ns")
-        lines.append(np.polyfit(times[inside] - at, shifts[inside], 1))
-    found = []
-    for k in range(count):
-        at = reference[settle + k]
-        before = np.polyval(lines[k], at + TREF - reference[settle + k - 1]) if k else 0.0
-        found.append(float(np.polyval(lines[k + 1], TREF) - before))
-    return np.array(found)
+    at = reference[settle]
+    if np.max(np.abs(shifts[times < at])) > 0.5e-12:
+        raise BenchError("the kick run and its twin differ before the error")
+    inside = (times > at + read[0]) & (times < at + read[1])
+    if np.count_nonzero(inside) < 4:
+        raise BenchError("fewer than four ring edges after the comparison")
+    return float(np.polyval(np.polyfit(times[inside] - at, shifts[inside], 1), TREF))
 
 
 def fit_loop_kick(errors, shifts, charges, params, band, vctrl, period):
@@ -1267,12 +1261,15 @@ def det_estimate(points):
     return float(measure.wrap(estimate, 1.0))
 
 
-def det_flip(points):
+def det_flip(points, confusion=0.0):
     """Position where det changes from 1 to 0, midway between the two pulses either side, and their gap
     in cycles.
 
-    The pulses, of one or more fine runs, must read 1 up to the change and 0 after it. When all
-    read alike, Unbracketed says which way the change lies.
+    The pulses, of one or more fine runs, must read 1 up to the change and 0 after it. Near its zero
+    the detector may read either way within its resolution, so 1s and 0s may mix over a span of at
+    most `confusion` cycles, from the first 0 to the last 1, and the change is then midway across
+    that span, which is returned as the gap. When all read alike, Unbracketed says which way the
+    change lies.
     """
     reference = points[0, 0]
     position = reference + measure.wrap(points[:, 0] - reference, 1.0)
@@ -1283,11 +1280,15 @@ def det_flip(points):
     if np.all(bit == 0):
         raise Unbracketed(f"det reads 0 for every pulse from {position[0]:.4f} to {position[-1]:.4f} cycles", -1)
     ones = int(np.count_nonzero(bit))
-    if not (np.all(bit[:ones] == 1) and np.all(bit[ones:] == 0)):
+    if np.all(bit[:ones] == 1) and np.all(bit[ones:] == 0):
+        return (float(measure.wrap((position[ones - 1] + position[ones]) / 2, 1.0)),
+                float(position[ones] - position[ones - 1]))
+    first_zero = position[np.nonzero(bit == 0)[0][0]]
+    last_one = position[np.nonzero(bit == 1)[0][-1]]
+    if last_one - first_zero > confusion:
         raise BenchError("det does not change once from 1 to 0 across the fine runs, it reads "
                          + " ".join(str(int(b)) for b in bit))
-    return (float(measure.wrap((position[ones - 1] + position[ones]) / 2, 1.0)),
-            float(position[ones] - position[ones - 1]))
+    return float(measure.wrap((first_zero + last_one) / 2, 1.0)), float(last_one - first_zero)
 
 
 def fine_edges(falls, positions, delay):
@@ -1334,7 +1335,7 @@ def detector_zero(corner, band, vctrl, period):
         miss = measure.wrap(points[:, 0] - placed, 1.0)
         fine = np.vstack([fine, points])
         try:
-            target, gap = det_flip(fine)
+            target, gap = det_flip(fine, DET_RESOLUTION / period)
         except Unbracketed as side:
             reached = points[:, 0].max() if side.shift > 0 else points[:, 0].min()
             target = reached + side.shift * DET_FINE / 2 * DET_FINE_STEP / period
@@ -1898,8 +1899,9 @@ def fit_corner(corner, workers=WORKERS):
         push = start(push_runs, corner, band_fast, vctrl_fast, period)
         detector = start(detector_zero, corner, band_fast, vctrl_fast, period)
         charge = start(pump_charge_run, corner, band_fast, vctrl_fast)
-        loop_kick = start(loop_kick_run, corner, band_fast, vctrl_fast, KICK_ERRORS, "loop_kick")
-        loop_twin = start(loop_kick_run, corner, band_fast, vctrl_fast, (0.0,) * len(KICK_ERRORS), "loop_twin")
+        loop_kicks = [start(loop_kick_run, corner, band_fast, vctrl_fast, error, f"loop_kick_{k}")
+                      for k, error in enumerate(KICK_ERRORS)]
+        loop_twin = start(loop_kick_run, corner, band_fast, vctrl_fast, 0.0, "loop_twin")
         delays = []
         for vctrl, name, probes in ((vctrl_fast, "delay_fast", DELAY_CODES),
                                     (min(vctrl_fast + 0.15, top), "delay_slow", (0, 128, 255))):
@@ -1936,12 +1938,14 @@ def fit_corner(corner, workers=WORKERS):
         # about a quarter less than single up pulses do, so the proportional path takes its
         # resistance from them. The single pulses still give the kick's time constant.
         checks["kick_pulse_r_ohm"] = params["kick_r_ohm"]
-        reference, edges = result(loop_kick)
         _, twin = result(loop_twin)
-        try:
-            shifts = kick_shifts(reference, edges, twin, len(KICK_ERRORS))
-        except BenchError as failure:
-            raise BenchError(f"loop kick: {failure}") from failure
+        shifts = []
+        for run in loop_kicks:
+            reference, edges = result(run)
+            try:
+                shifts.append(kick_shift(reference, edges, twin))
+            except BenchError as failure:
+                raise BenchError(f"loop kick: {failure}") from failure
         zero, up, dn = fits[1]
         charges = [(up if error > 0 else dn) * error for error in KICK_ERRORS]
         _, checks["loop_kick_r_ohm"] = fit_loop_kick(KICK_ERRORS, shifts, charges, params, band_fast, vctrl_fast,

@@ -479,6 +479,20 @@ def test_det_flip_says_which_way_or_fails():
     points[0, 1] = 0
     with pytest.raises(BenchError, match="does not change once"):
         model.det_flip(points)
+    with pytest.raises(BenchError, match="does not change once"):
+        model.det_flip(points, confusion=0.008)
+
+
+def test_det_flip_takes_a_mixed_span_within_the_resolution_in_either_order():
+    positions = -0.1 + 0.003 * np.arange(7)
+    points = fine_points(positions, -0.0875)
+    # reads 1 1 1 1 0 1 0: the first 0 at -0.088, the last 1 at -0.085
+    points[4, 1], points[5, 1] = 0, 1
+    for rows in (points, points[::-1]):
+        zero, gap = model.det_flip(rows, confusion=0.006)
+        assert zero == pytest.approx(-0.0865, abs=1e-9) and gap == pytest.approx(0.003, abs=1e-9)
+    with pytest.raises(BenchError, match="does not change once"):
+        model.det_flip(points, confusion=0.002)
 
 
 def test_fine_edges_place_the_centres():
@@ -819,39 +833,38 @@ def test_model_zeros_in_the_frame_after_a_fall(tmp_path):
 
 # PROPORTIONAL KICK FROM THE LOOP'S OWN COMPARISONS
 
-def _kick_edges(first=-15e-12, second=14e-12, ramp=2e-12 / 1e-9):
+def _kick_edges(step=-15e-12, ramp=2e-12 / 1e-9, alternate=0.0):
     """Reference edges 16 ns apart and A's crossings each ns, with a step and a frequency ramp after
-    each of the last two comparisons."""
-    reference = 4e-9 + 16e-9 * np.arange(5)
-    twin = np.arange(0.3e-9, 84e-9, 1e-9)
+    the last comparison, and crossings alternating by `alternate` either way after it."""
+    reference = 4e-9 + 16e-9 * np.arange(4)
+    twin = np.arange(0.3e-9, 68e-9, 1e-9)
     shift = np.zeros_like(twin)
     after = twin > reference[3]
-    shift[after] += first + ramp * (twin[after] - reference[3])
-    later = twin > reference[4]
-    shift[later] += second - 2 * ramp * (twin[later] - reference[4])
+    shift[after] += step + ramp * (twin[after] - reference[3]) + alternate * (-1) ** np.arange(np.count_nonzero(after))
     return reference, twin + shift, twin
 
 
-def test_kick_shifts_are_read_a_reference_period_after_each_comparison():
-    reference, edges, twin = _kick_edges()
-    ramp = 2e-12 / 1e-9
-    shifts = model.kick_shifts(reference, edges, twin, 2)
-    assert shifts == pytest.approx([-15e-12 + ramp * 8e-9, 14e-12 - 2 * ramp * 8e-9], abs=0.01e-12)
-    reference, edges, twin = _kick_edges(first=14e-12, second=-15e-12)
-    shifts = model.kick_shifts(reference, edges, twin, 2)
-    assert shifts == pytest.approx([14e-12 + ramp * 8e-9, -15e-12 - 2 * ramp * 8e-9], abs=0.01e-12)
+@pytest.mark.parametrize("step, ramp", [(-15e-12, 2e-3), (14e-12, -2e-3), (14e-12, 0.0)])
+def test_kick_shift_is_read_a_reference_period_after_the_comparison(step, ramp):
+    reference, edges, twin = _kick_edges(step, ramp)
+    assert model.kick_shift(reference, edges, twin) == pytest.approx(step + ramp * 8e-9, abs=0.01e-12)
 
 
-def test_kick_shifts_fail_on_missing_or_unpaired_edges():
+def test_kick_shift_is_steady_against_alternating_crossings():
+    reference, edges, twin = _kick_edges(14e-12, 0.0, alternate=3e-12)
+    assert model.kick_shift(reference, edges, twin) == pytest.approx(14e-12, abs=1.5e-12)
+
+
+def test_kick_shift_fails_on_missing_or_unpaired_edges():
     reference, edges, twin = _kick_edges()
     with pytest.raises(model.BenchError):
-        model.kick_shifts(reference[:-1], edges, twin, 2)
+        model.kick_shift(reference[:-1], edges, twin)
     with pytest.raises(model.BenchError):
-        model.kick_shifts(reference, edges[:20], twin, 2)
+        model.kick_shift(reference, edges[:20], twin)
     early = edges.copy()
     early[5] += 2e-12
     with pytest.raises(model.BenchError):
-        model.kick_shifts(reference, early, twin, 2)
+        model.kick_shift(reference, early, twin)
 
 
 def test_loop_kick_resistance_from_each_side_less_pump_one_ramp(monkeypatch):
