@@ -1383,7 +1383,9 @@ def delay_run(corner, band, vctrl, name, codes_run=DELAY_CODES, hold=DELAY_HOLD)
             + "Xpgen vdd vdd_inj 0 dly_out pulse pulseb vbn vbp band0 band1 band2 pd lobrin_pgen\n"
             + "Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj\nRo1p o1p vdd 2k\nRo1n o1n vdd 2k\n"
             + "Cw_ref_pfd ref_pfd 0 10f $ wire, estimate\nCw_ref_dly ref_dly 0 10f $ wire, estimate\n"
-            + "Cw_pulse pulse 0 8f $ wire, estimate\nCw_pulseb pulseb 0 8f $ wire, estimate\n")
+            + "Cw_pulse pulse 0 8f $ wire, estimate\nCw_pulseb pulseb 0 8f $ wire, estimate\n"
+            # gmin stepping from zero overflows the kit's resistor model in the filtered bias at ss
+            + ".nodeset v(xpgen.vbf)=0.7\n")
     control = f"tran 10p {stop * 1e9:.3f}n 0 10p\nwrdata {name}.dat v(ref) v(pulse)"
     run_deck(corner, name, "pulse delay against code", body, control, "v(ref) v(pulse)")
     time_s, wave = columns(corner, name, f"{name}.dat", ["ref", "pulse"], stop)
@@ -1967,6 +1969,7 @@ def fit_corner(corner, workers=WORKERS):
 
         # DETECTOR
         params["det_zero_cycles"], checks["det_estimate_cycles"], checks["det_points"] = result(detector)
+        checks["det_gap_cycles"] = det_flip(checks["det_points"], DET_RESOLUTION / period)[1]
 
         # DELAY AND PFD
         delay_points = []
@@ -2027,7 +2030,7 @@ def main():
         print(f"cp{pump}_zero_fc = {zero * 1e15:.4g}")
     print(f"det_estimate_cycles = {checks['det_estimate_cycles']:.5f}")
     print(f"det_fine_pulses = {len(checks['det_points'])}")
-    print(f"det_gap_ps = {det_flip(checks['det_points'])[1] * 1e3:.3g}")
+    print(f"det_gap_ps = {checks['det_gap_cycles'] * 1e3:.3g}")
     # at 1 GHz a cycle is 1000 ps
     print(f"det_push_gap_ps = {measure.wrap(params['det_zero_cycles'] - params['push_zero_cycles'], 1.0) * 1e3:.3g}")
     print(f"det_cpu_min = {sum(t for run, t in corner.cpu.items() if run.startswith('det_')) / 60:.3g}")

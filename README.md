@@ -109,7 +109,7 @@ The bench fails when an operating point needs true gmin stepping, source steppin
 
 ### Model and logic benches
 
-The model bench fits each block of the real-number model from short transistor runs at the corner: the pumps from DC sweeps scaled to their charge in PFD-driven comparisons at the lock point (offset and up/dn mismatch included), the ring from 30 mV below the lower of the window's edge and the vlow trip up to the highest level at which every band runs, the injection's push curve and the detector's own zero at the 1 GHz lock point, and the delay line as a fixed part and a step per code, which must move less than 0.5 ps per mV of vctrl between two levels. It fails when a monitor trip lies outside the pump window. The logic bench runs the control logic around the model on the sets that `make model-sets` writes, the calibration sweep on all three and every other case on tt.
+The model bench fits each block of the real-number model from short transistor runs at the corner: the pumps from DC sweeps scaled to their charge in PFD-driven comparisons at the lock point (offset and up/dn mismatch included), the ring from 30 mV below the lower of the window's edge and the vlow trip up to the highest level at which every band runs, the proportional kick from PFD-driven comparisons of +100 and -100 ps with the ring on the filter and the bias replica, each side read one reference period after its comparison (the single up pulses of the kick run now give only its time constant), the injection's push curve and the detector's own zero at the 1 GHz lock point, and the delay line as a fixed part and a step per code, which must move less than 0.5 ps per mV of vctrl between two levels. It fails when a monitor trip lies outside the pump window. The logic bench runs the control logic around the model on the sets that `make model-sets` writes, the calibration sweep on all three and every other case on tt.
 
 One test is a listed miss, which pytest reports as an expected failure and which fails if it ever passes: at ss the detector's zero lies 37.6 ps after the push curve's zero at the lock point, against 20 allowed (13.9 at tt, -1.6 at ff). The logic bench has no listed miss.
 
