@@ -890,7 +890,7 @@ KICK_READ = (5e-9, 14e-9)          # the shift is a line over this span after th
 
 def loop_kick_run(corner, band, vctrl, error, name):
     """Ring edges with the PFD driving both pumps as in the top: pump 1 into the filter, pump 2 into
-    the bias replica, one comparison at `error` after three at zero, KICK_SPACING apart.
+    the bias replica, the ring loaded by the injection pair alone, one comparison at `error` after three at zero, KICK_SPACING apart.
 
     Returns the reference edges at the PFD and A's falling crossings. Device bypass is off, as in the
     loop runs, since it moved this step by about a tenth at tt.
@@ -907,7 +907,9 @@ def loop_kick_run(corner, band, vctrl, error, name):
             + "Xpfd vdd 0 ref_pfd fb up upb dn dnb lobrin_pfd\n"
             + "Xcp vdd 0 up upb dn dnb vctrl vbp vbn rep band0 band1 band2 div0 div1 preset pd lobrin_cp\n"
             + "Xlf vdd vctrl lobrin_lf\nCvmon vctrl 0 60f $ vmon comparator gates and wire, estimate\n"
-            + RING + top_loads(PAIR_OFF).replace(" fb pd lobrin_div", " div_out pd lobrin_div") + RING_START
+            # with the buffers, divider and detector on the ring the operating point fails every
+            # stepping method at tt, so the ring carries only the pair and the bias routes here
+            + RING + PAIR_OFF + "Cwn vbn 0 20f $ route across the macro, estimate\nCwp vbp 0 20f\n" + RING_START
             + f".ic v(vctrl)={vctrl:.5f}\n.options bypass=0\n"
             + ".nodeset v(xcp.l1)={vdd} v(xcp.l2)={vdd} v(xcp.tap)={vdd} v(xcp.l4)={vdd} "
             + "v(xcp.l5)={vdd} v(xcp.lb)={vdd}\n")
