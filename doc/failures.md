@@ -71,7 +71,8 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
   - The whole lock run stays on transistors. The time went instead into the monitor's ladder (next note), the ring runs of the lock bench side by side, the ring bench's parts side by side, and a 34-cycle injection run once the pulse was placed by probe runs. The fresh-clone CI run at 88f854d took 56 minutes, with the lock bench at 40 to 42 minutes of wall time and the fault run at 12.8. The ripple and step runs stay out of CI.
 - **The monitor's ladder cost a quarter of every loop run.** The kit's poly resistor is a subcircuit whose body resistance is an expression of its own terminal voltages, evaluated at every iteration, and the monitor's ladder had 43 of them in series. A 40 ns run of the whole top took 72.4 CPU seconds with it and 53.5 with the ladder as three devices of 13, 13 and 17 units. The trips moved by under 0.1 mV in the vmon bench at tt.
 - **Start gate held the reset pulse fixed.** The lock bench failed a clean ss start whose first dn pulse was 1555.3 ps against a fixed 1500, because the PFD's reset pulse at ss (514 ps) is longer than at tt (390 ps). Fix: the first dn pulse is held within 100 ps of the start error at the PFD inputs plus the reset pulse that the same run shows (R32). Excess -11.9 ps at tt and -12.9 ps at ss in development runs.
-- **Model's proportional path too strong with injection off.** After the refit the model still missed the transistors' phase step with injection off by 20.4 % at tt and 25.3 % at ss. Fitting the sampled second-order loop to both step responses at tt gave the same integral gain within 6 % but a proportional kick of 0.105 of the error a comparison on transistors against 0.175 in the model (damping 0.78 against 1.27), so the kick carried the difference (R36). The kick was fitted from single up pulses of 0.44 and 0.94 ns into idle pumps, which read 3546 ohm at tt. The loop's own comparisons, with up and dn overlapping for the reset pulse, step the ring less, and not equally on the two sides: 2970 ohm on up and 2218 on dn at tt, 3861 and 6237 at ss, 2321 and 1953 at ff. Fix: a PFD-driven run with the ring on the filter and the bias replica, at +100 and -100 ps of error, each side read one reference period after its comparison, less pump 1's ramp. kick_r_ohm takes the up side and pump 2's dn scale the ratio of the dn side to it. model_error_pct at tt went from 20.4 to 3.95 % in a development run of the lock bench.
+- **Model's proportional path too strong with injection off.** After the refit the model still missed the transistors' phase step with injection off by 20.4 % at tt and 25.3 % at ss. Fitting the sampled second-order loop to both step responses at tt gave the same integral gain within 6 % but a proportional kick of 0.105 of the error a comparison on transistors against 0.175 in the model (damping 0.78 against 1.27), so the kick carried the difference (R36). The kick was fitted from single up pulses of 0.44 and 0.94 ns into idle pumps, which read 3546 ohm at tt. The loop's own comparisons, with up and dn overlapping for the reset pulse, step the ring less. Fix: PFD-driven runs with the ring on the filter and the bias replica at +100 and -100 ps of error, each against a common twin and read one reference period after its comparison, less pump 1's ramp. kick_r_ohm takes the up side and pump 2's dn scale the ratio of the dn side to it. At 74f1473 the two sides read 2778 and 2979 ohm at tt, 3895 and 3904 at ss, 2374 and 2113 at ff, and peaking rose to 1.386, 0.994 and 1.254 dB, still within 2.
+  - First tries of the read. A single run with both errors, the second read against the first's line carried 24 ns, read the dn side at ss as 6237 ohm, because the bias rings for about 6 ns and the carried line took the ringing's slope. A run with the ring's buffers, divider and detector as loads failed every operating point method at tt after the pump change, so the kick runs load the ring with the pair alone.
 
 ## Ring and bias
 
