@@ -70,7 +70,6 @@ Cd1 o2p 0 10f $ output buffer and divider inputs
 Cd2 o2n 0 10f
 Cd3 o3p 0 10f
 Cd4 o3n 0 10f
-Ikick o1p 0 dc 0 pwl(0 0 1 0)
 Xvmon vdd 0 vctrl vlow vhigh pd lobrin_vmon
 Cw_vctrl vctrl 0 15f $ route, as in the top
 Cw_vbn vbn 0 20f $ route, as in the top
@@ -198,44 +197,6 @@ wrdata cp_charge.txt charge_fc
 let held_v = v(vheld)[0]
 wrdata cp_held.txt held_v
 
-* LOCKED PULSES AT THE LOCK POINTS
-* Pump 1 carries one unit in bands 0 to 3 at N = 8, where the loop locks at ff, and two in band 3 at
-* N = 7, so the same charge counts twice as much there. The same locked run is repeated in band 2 at
-* N = 6, 7 and 8 and in band 5 at N = 8, which stands for every upper band since pump 1 sees only
-* band2 and div1. Each configuration is coded as ten times the band plus N, names its own measure,
-* and takes one row of cp_lock.txt.
-set wr_singlescale
-set appendwrite
-foreach config 26 27 28 58
-  let band = floor($config / 10)
-  let ratio = $config - 10 * band
-  let level0 = (band - 2 * floor(band / 2)) * $supply
-  let level1 = (floor(band / 2) - 2 * floor(band / 4)) * $supply
-  let level2 = floor(band / 4) * $supply
-  let level3 = (ratio eq 7) * $supply
-  let level4 = (ratio eq 8) * $supply
-  alter vb0 dc=$&level0
-  alter vb1 dc=$&level1
-  alter vb2 dc=$&level2
-  alter vd0 dc=$&level3
-  alter vd1 dc=$&level4
-  tran 10p 92n 0 10p
-  meas tran lock$config avg i(vam1) from=8n to=88n
-  let charge_fc = lock$config * 8n * 1e15
-  set charge = "$&charge_fc"
-  * a plot of its own, since in the transient's plot wrdata writes a row for every time point
-  setplot new
-  let code = $config
-  let charge_fc = $charge
-  wrdata cp_lock.txt code charge_fc
-end
-unset appendwrite
-alter vb0 dc=$supply
-alter vb1 dc=$supply
-alter vb2 dc=0
-alter vd0 dc=$supply
-alter vd1 dc=0
-
 * CURRENTS OVER VCTRL
 * Both pumps idle, static up, then static dn, first with the outputs on vctrl and then on vheld, so that each
 * current can be compared with the one the pump gives at a comfortable output level. Each is a slow
@@ -301,30 +262,5 @@ alter vusrc dc=$supply
 alter @vusrc[pulse] = [ $supply $supply 1 60e-12 60e-12 200e-12 8e-9 ]
 tran 100u $window_stop 0 2m
 wrdata cp_up_held.txt v(vforce) i(vring) i(vam1) i(vam2) v(xcp.tap)
-
-* RING FREQUENCY OVER VCTRL
-* The ring's tuning gain sets the window's top. vforce steps in 25 mV levels of 40 ns from 50 mV under
-* the preset level to 0.1 V under the supply, and a 40 fC kick on o1p starts the ring. The pumps stay
-* on vheld from the last level run, so vforce alone sets vctrl.
-delete all
-save v(vforce) v(o1p) v(o1n)
-option method=trap
-let count = floor(($supply - 0.1 - $preset_level + 0.05)/0.025 + 1e-6) + 1
-set levels = ( )
-let k = 0
-while k < count
-  let level = $preset_level - 0.05 + 0.025*k
-  let t0 = k*40n + 0.1n
-  let t1 = (k + 1)*40n
-  set levels = ( $levels $&t0 $&level $&t1 $&level )
-  let k = k + 1
-end
-let stop = k*40n
-set ring_stop = $&stop
-alter @vforce[pwl] = [ 0 $preset_level $levels ]
-alter @ikick[pwl] = [ 0 0 0.1e-9 0 0.2e-9 200e-6 0.3e-9 200e-6 0.4e-9 0 ]
-tran 20p $ring_stop 0 20p
-let a = v(o1p) - v(o1n)
-wrdata ring_levels.txt v(vforce) a
 .endc
 .end

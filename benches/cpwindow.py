@@ -12,11 +12,6 @@ LADDER_TOLERANCE = 0.01   # V, idle preset tap against the supply
 SETTLE_REL = 1e-3         # last step of a level against its value
 SETTLE_FLOOR = 1e-10      # A, added to the settling limit
 TOP_TOLERANCE = 1e-3      # V, top level against the supply
-GAIN_SHARE = 0.25         # ring tuning gain at the window's top against its gain at the preset
-CURRENT_SHARE = 0.05      # pump current at the window's top against its current at the preset
-RING_SETTLE = 5e-9        # s, left out at the start of each ring level
-RING_SWING = 0.1          # V, least swing of A for a running ring
-RING_FILE = "ring_levels.txt"
 
 
 class WindowError(ValueError):
@@ -106,19 +101,6 @@ def read_levels(path, supply, watch=(3, 4)):
     return rows[:, 1], -rows[:, 2] / RING_CELLS, rows[:, 3], rows[:, 4]
 
 
-def read_lock_charges(path):
-    """Pump 1 charge per period in fC for each configuration code (ten times the band plus N)."""
-    data = _load(path)
-    if data.shape[1] != 3:
-        raise WindowError(f"{path}: expected 3 columns, found {data.shape[1]}")
-    charges = {}
-    for code, charge in data[:, 1:]:
-        if code != round(code) or int(round(code)) in charges:
-            raise WindowError(f"{path}: configuration {code:g} is not a whole code or appears twice")
-        charges[int(round(code))] = float(charge)
-    return charges
-
-
 def read_first(path):
     """Read the value in the first row of a two-column wrdata file."""
     data = _load(path)
@@ -193,145 +175,6 @@ def worst_mismatch(vctrl, up, dn, low, high):
     return float(np.max(np.abs(up[inside] - dn[inside]) / mean) * 100)
 
 
-# RING
-
-def read_ring(path, settle=RING_SETTLE, swing=RING_SWING):
-    """vctrl and ring frequency at each flat level of a transient of time, vctrl and A.
-
-    The frequency comes from every zero crossing of A after settle, and is 0 at a level where the
-    ring makes fewer than two whole half periods or swings less than swing. Levels must rise.
-    """
-    data = _load(path)
-    if data.shape[1] != 3 or data.shape[0] < 3:
-        raise WindowError(f"{path}: expected 3 columns and 3 or more rows, found {data.shape}")
-    time, vctrl, a = data.T
-    if np.any(np.diff(time) <= 0):
-        raise WindowError(f"{path}: time does not increase")
-    flat = np.abs(np.diff(vctrl)) < 1e-7
-    levels, frequencies = [], []
-    start = 0
-    for index in range(len(data)):
-        if index < len(flat) and flat[index]:
-            continue
-        if index - start >= 2:
-            inside = slice(start, index + 1)
-            keep = time[inside] >= time[start] + settle
-            t, wave = time[inside][keep], a[inside][keep]
-            if t.size >= 3:
-                change = np.nonzero(np.signbit(wave[1:]) != np.signbit(wave[:-1]))[0]
-                edges = t[change] - wave[change] * (t[change + 1] - t[change]) / (wave[change + 1] - wave[change])
-                running = edges.size >= 3 and np.ptp(wave) >= swing
-                levels.append(vctrl[start])
-                frequencies.append((edges.size - 1) / (edges[-1] - edges[0]) / 2 if running else 0.0)
-        start = index + 1
-    levels = np.array(levels)
-    if levels.size < 3:
-        raise WindowError(f"{path}: fewer than three ring levels")
-    if np.any(np.diff(levels) <= 0):
-        raise WindowError(f"{path}: the ring levels do not rise")
-    return levels, np.array(frequencies)
-
-
-def gain_top(vctrl, frequency, preset, share=GAIN_SHARE):
-    """vctrl above preset where the ring's tuning gain falls to share of its gain at preset.
-
-    The gain is the slope between neighbouring levels, placed at their middle, and the crossing is
-    interpolated between middles. A ring that stops before its gain has fallen ends the window at
-    its last running level. The gain at preset must be negative, and a record whose gain never falls
-    far enough fails, since the top would be where the record happens to end.
-    """
-    vctrl = np.asarray(vctrl, dtype=float)
-    frequency = np.asarray(frequency, dtype=float)
-    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 3:
-        raise WindowError("a ring record needs three levels or more, each with a frequency")
-    if not np.all(np.isfinite(frequency)) or np.any(np.diff(vctrl) <= 0):
-        raise WindowError("the ring levels are not finite and rising")
-    middle = (vctrl[1:] + vctrl[:-1]) / 2
-    gain = np.diff(frequency) / np.diff(vctrl)
-    if not middle[0] <= preset <= middle[-1]:
-        raise WindowError(f"the ring levels do not reach either side of the preset {preset:.3f} V")
-    below = int(np.searchsorted(vctrl, preset, side="right")) - 1
-    if not np.all(frequency[max(below - 1, 0):below + 2] > 0):
-        raise WindowError(f"the ring does not run at the preset {preset:.3f} V")
-    at_preset = float(np.interp(preset, middle, gain))
-    if not at_preset < 0:
-        raise WindowError(f"the ring's frequency does not fall with vctrl at the preset {preset:.3f} V")
-    limit = share * at_preset
-    inside, inside_gain = preset, at_preset
-    for index in range(len(middle)):
-        if middle[index] <= preset:
-            continue
-        if frequency[index + 1] <= 0:
-            return float(vctrl[index])
-        if gain[index] > limit:
-            return float(inside + (limit - inside_gain) * (middle[index] - inside) / (gain[index] - inside_gain))
-        inside, inside_gain = middle[index], gain[index]
-    raise WindowError(f"the ring's gain stays above {share:g} of its value at the preset up to "
-                      f"{vctrl[-1]:.3f} V, where the record ends")
-
-
-def current_top(vctrl, currents, preset, share=CURRENT_SHARE):
-    """vctrl above preset where the first of currents falls to share of its value at preset, interpolated.
-
-    A current that keeps share up to the end of the sweep does not bound the window, and with none
-    falling that far the result is None. The pumps' hold edge always lies inside the sweep, so the
-    window keeps a top of its own.
-    """
-    vctrl = np.asarray(vctrl, dtype=float)
-    currents = list(currents)
-    if not currents:
-        raise WindowError("no pump current")
-    tops = []
-    for current in currents:
-        current = np.asarray(current, dtype=float)
-        if current.shape != vctrl.shape or not np.all(np.isfinite(current)):
-            raise WindowError("every pump current must be sampled on vctrl")
-        limit = share * float(np.interp(preset, vctrl, current))
-        if not limit > 0:
-            raise WindowError(f"a pump gives no current at the preset {preset:.3f} V")
-        low = np.nonzero((vctrl > preset) & (current <= limit))[0]
-        if low.size == 0:
-            continue
-        index = low[0]
-        before = max(vctrl[index - 1], preset)
-        level = float(np.interp(before, vctrl, current))
-        tops.append(before + (limit - level) * (vctrl[index] - before) / (current[index] - level))
-    return float(min(tops)) if tops else None
-
-
-# OFFSET
-
-LOCK_CONFIGS = (26, 27, 28, 58)   # band 2 at N = 6, 7 and 8, band 5 at N = 8
-REFERENCE_CONFIG = 37             # band 3 at N = 7, where the current sweeps run
-
-
-def pump1_units(config):
-    """Units of pump 1: one, plus one in bands 4 to 7, plus one at N = 6 or 7."""
-    band, ratio = divmod(config, 10)
-    if not 0 <= band <= 7 or ratio not in (6, 7, 8):
-        raise WindowError(f"configuration {config} is not a band and divide ratio")
-    return 1 + (band >= 4) + (ratio != 8)
-
-
-def lock_offsets(charges, i1_reference, configs=LOCK_CONFIGS):
-    """Offset in ps at each configuration, and the largest in magnitude among configs.
-
-    charges maps a configuration to pump 1's charge per period in C. The pump current of each
-    configuration is i1_reference, measured at REFERENCE_CONFIG, scaled by its units.
-    """
-    if not i1_reference > 0:
-        raise WindowError(f"pump 1 current of {i1_reference:g} A at the reference configuration")
-    missing = [config for config in configs if config not in charges]
-    if missing:
-        raise WindowError(f"no locked run at configuration {missing[0]}")
-    offsets = {}
-    for config, charge in charges.items():
-        current = i1_reference * pump1_units(config) / pump1_units(REFERENCE_CONFIG)
-        offsets[config] = charge / current * 1e12
-    worst = max(configs, key=lambda config: abs(offsets[config]))
-    return offsets, offsets[worst]
-
-
 # REPORT
 
 def pump_window(folder, centre, reader):
@@ -364,30 +207,9 @@ def pump_window(folder, centre, reader):
     return vctrl, sweeps["up"][1], on_vctrl, hold_window(vctrl, ratios, centre)
 
 
-def tuning_window(folder, preset, reader, ring_file=RING_FILE):
-    """pump_window() with its top brought down to where the ring's gain or the pump currents fail.
-
-    The top is the lowest of the pumps' hold edge, the ring's gain_top() and the pumps' current_top().
-    Returns what pump_window() returns, and the tops by name (hold, ring and, where the pumps fall
-    that far, current).
-    """
-    vctrl, tail, on_vctrl, (low, high) = pump_window(folder, preset, reader)
-    path = os.path.join(folder, ring_file)
-    try:
-        ring = gain_top(*read_ring(path), preset)
-    except WindowError as error:
-        raise WindowError(f"{path}: {error}") from error
-    tops = {"hold": high, "ring": ring}
-    current = current_top(vctrl, on_vctrl.values(), preset)
-    if current is not None:
-        tops["current"] = current
-    return vctrl, tail, on_vctrl, (low, min(tops.values())), tops
-
-
 def report(folder, supply):
     preset = read_first(os.path.join(folder, "cp_preset.txt"))
-    charges = {config: charge * 1e-15 for config, charge in read_lock_charges(os.path.join(folder, "cp_lock.txt")).items()}
-    charges[REFERENCE_CONFIG] = read_first(os.path.join(folder, "cp_charge.txt")) * 1e-15
+    charge = read_first(os.path.join(folder, "cp_charge.txt")) * 1e-15
     held = read_first(os.path.join(folder, "cp_held.txt"))
 
     # The tail figure comes from i(vring), so its column must settle as well as the pumps'.
@@ -398,7 +220,7 @@ def report(folder, supply):
             raise WindowError(f"{path}: the levels end at {top:.3f} V, not at the supply {supply:.3f} V")
         return levels
 
-    vctrl, tail, on_vctrl, (low, high), tops = tuning_window(folder, preset, reader)
+    vctrl, tail, on_vctrl, (low, high) = pump_window(folder, preset, reader)
     middle = (low + high) / 2
 
     i1 = (on_vctrl["up1"] + on_vctrl["dn1"]) / 2
@@ -406,21 +228,15 @@ def report(folder, supply):
     figures = {
         "window_low_v": low,
         "window_high_v": high,
-        "hold_top_v": tops["hold"],
-        "ring_top_v": tops["ring"],
         "preset_pct": (preset - low) / (high - low) * 100,
         "mismatch1_pct": worst_mismatch(vctrl, on_vctrl["up1"], on_vctrl["dn1"], low, high),
         "mismatch2_pct": worst_mismatch(vctrl, on_vctrl["up2"], on_vctrl["dn2"], low, high),
         "i1_ua": np.interp(middle, vctrl, i1) * 1e6,
         "i2_ua": np.interp(middle, vctrl, i2) * 1e6,
         "tail_ua": np.interp(middle, vctrl, tail) * 1e6,
+        "offset_ps": charge / np.interp(held, vctrl, i1) * 1e12,
     }
-    offsets, figures["offset_ps"] = lock_offsets(charges, float(np.interp(held, vctrl, i1)))
-    for config, offset in sorted(offsets.items()):
-        figures[f"offset_b{config // 10}_n{config % 10}_ps"] = offset
     figures["mismatch_pct"] = max(figures["mismatch1_pct"], figures["mismatch2_pct"])
-    if "current" in tops:
-        figures["current_top_v"] = tops["current"]
     return figures
 
 

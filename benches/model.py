@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from cpwindow import WindowError, check_idle_ladder, current_top, gain_top, hold_window, read_ring  # noqa: E402
+from cpwindow import WindowError, check_idle_ladder, hold_window  # noqa: E402
 from kick_post import kick as kick_figures  # noqa: E402
 from corner import BenchError, Corner, codes, logic  # noqa: E402
 
@@ -29,8 +29,6 @@ SWEEP = (0.4, 0.05)              # lowest vctrl and step of the pump and tail sw
 RING_LEVEL = 12e-9               # each vctrl level of a band run, long enough for the slowest band at ss
 RING_LEVELS = 6                  # vctrl levels of the ring fit
 RING_SETTLE = 1.5e-9             # left out at the start of each level
-GAIN_LEVEL = 40e-9               # each vctrl level of the ring gain run, as in the cp and vmon benches
-GAIN_STEP = 0.025                # V, between those levels
 KICK_PULSE = 15e-9               # up pulse start in the kick runs
 KICK_SETTLED = 14e-9             # the kick's frequency step is read from here after the pulse
 KICK_STOP = 42e-9
@@ -320,52 +318,12 @@ def tuning_window(table, centre):
         raise BenchError(f"tuning window: {failure}") from failure
 
 
-def gain_run(corner, preset):
-    """vctrl and ring frequency in band 3 at N = 7, from 50 mV under preset to 0.1 V under the supply."""
-    count = int(math.floor((corner.vdd - 0.1 - preset + 0.05) / GAIN_STEP + 1e-6)) + 1
-    levels = [preset - 0.05 + GAIN_STEP * k for k in range(count)]
-    pwl = [f"0 {preset:.4f}"]
-    for k, level in enumerate(levels):
-        pwl += [f"{(k * GAIN_LEVEL + 0.1e-9) * 1e9:.3f}n {level:.4f}", f"{(k + 1) * GAIN_LEVEL * 1e9:.3f}n {level:.4f}"]
-    body = (supply_and_controls(3, 7) + f"Vctrl vctrl 0 pwl({' '.join(pwl)})\n" + RING
-            + top_loads(PAIR_OFF) + RING_START)
-    control = (transient(count * GAIN_LEVEL) + "\nlet a = v(o1p) - v(o1n)\nset wr_singlescale\n"
-               "wrdata ring_gain.txt v(vctrl) a")
-    run_deck(corner, "gain", "ring frequency over the window's top", body, control, "v(vctrl) v(o1p) v(o1n)")
-    try:
-        return read_ring(str(corner.folder / "ring_gain.txt"))
-    except WindowError as failure:
-        raise BenchError(f"gain: {failure}") from failure
-
-
-def window(table, centre, ring):
-    """tuning_window() with its top brought down to the ring's gain top or the pumps' current top.
-
-    ring is the levels and frequencies of gain_run(). The current top is read on the band 7 sweep
-    at N = 7, without its false DC points. Returns (low, high) and the tops by name.
-    """
-    low, high = tuning_window(table, centre)
-    at, mid = table["7_7"], table["mid"]
-    names = ("sink1", "source1", "source2", "sink2")
-    with np.errstate(divide="ignore", invalid="ignore"):
-        ratios = np.array([at[name] / mid[name] for name in names])
-    keep = steady(np.where(np.isfinite(ratios), ratios, 0.0).min(axis=0), 0.5)
-    try:
-        tops = {"hold": high, "ring": gain_top(*ring, centre)}
-        current = current_top(at["vctrl"][keep], [at[name][keep] for name in names], centre)
-    except WindowError as failure:
-        raise BenchError(f"window top: {failure}") from failure
-    if current is not None:
-        tops["current"] = current
-    return low, min(tops.values()), tops
-
-
 def monitor_trips(corner):
     """vctrl where vlow falls and where vhigh rises, from a sweep of lobrin_vmon."""
     body = ("Vdd vdd 0 {vdd}\n" + logic("pd", 0) + "Vc vctrl 0 0.8\n"
             + "Xvmon vdd 0 vctrl vlow vhigh pd lobrin_vmon\nClow vlow 0 2f\nChigh vhigh 0 2f\n"
             + ".options rshunt=1e12\n")
-    # the sweep reaches well past the vhigh trip at every corner
+    # vhigh sits at 85 % of a window that reaches nearly to the supply
     top = round(corner.vdd - 0.05, 2)
     run_deck(corner, "vmon", "monitor trip points", body,
              f"dc Vc 0.35 {top:.2f} 0.01\nwrdata vmon.dat v(vlow) v(vhigh)", "v(vlow) v(vhigh)", klu=False)
@@ -1871,11 +1829,10 @@ def fit_corner(corner, workers=WORKERS):
 
         params.update(fit_filter(result(capacitance)))
         params.update(fit_preset(*result(preset), corner.vdd))
-        gain = start(gain_run, corner, params["preset_v"])
 
         # WINDOW, MONITOR, TAIL AND PUMPS
         table = pump_table(result(sweeps))
-        low, high, checks["window_tops"] = window(table, params["preset_v"], result(gain))
+        low, high = tuning_window(table, params["preset_v"])
         params["window_low_v"], params["window_high_v"] = low, high
         trips = result(monitor)
         check_trips(trips, low, high, corner_name())
@@ -2018,8 +1975,6 @@ def main():
         side = "up" if error > 0 else "dn"
         print(f"loop_kick_{side}_shift_ps = {step * 1e12:.4g}")
         print(f"loop_kick_{side}_r_ohm = {value:.5g}")
-    for name, top in checks["window_tops"].items():
-        print(f"window_{name}_top_v = {top:.4f}")
     print(f"fit_low_v = {checks['fit_range'][0]:.4f}")
     print(f"fit_high_v = {checks['fit_range'][1]:.4f}")
     print(f"vlow_trip_v = {checks['trips'][0]:.4f}")

@@ -29,18 +29,11 @@ XMd1p dnb dsrc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.3
 XMd2n dn dnb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMd2p dn dnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* PUMPS, BIAS, RING AND MONITOR
-* The pumps, bias and ring are here to find the tuning window, as in the cp bench. The ring's
-* supply stays at 0 V until its own run at the end, so the slow runs see only its gates.
+* PUMPS, BIAS AND MONITOR
+* The pumps and bias are here to find the tuning window, as in the cp bench. The ring only
+* loads vbn and vbp with gates, which a DC sweep does not see, so it is left out.
 Xcp vdd 0 up upb dn dnb p1 vbp vbn p2 band0 band1 band2 div0 div1 preset pd lobrin_cp
 Xbias vdd 0 vctrl vbn vbp rep pd lobrin_bias
-Vring vdd_ring 0 0
-Xring vdd_ring 0 vbn vbp band0 band1 band2 o1p o1n o2p o2n o3p o3n lobrin_ring
-Cd1 o2p 0 10f $ output buffer and divider inputs, as in the cp bench
-Cd2 o2n 0 10f
-Cd3 o3p 0 10f
-Cd4 o3n 0 10f
-Ikick o1p 0 dc 0 pwl(0 0 1 0)
 Xvmon vdd_vm 0 vctrl vlow vhigh pdvm lobrin_vmon
 
 * LOGIC LOADS
@@ -164,30 +157,5 @@ wrdata cp_off_held.txt v(vsource) i(vdd) i(vam1) i(vam2) v(xcp.tap)
 alter vusrc dc=$supply
 tran 100u $window_stop 0 2m
 wrdata cp_up_held.txt v(vsource) i(vdd) i(vam1) i(vam2) v(xcp.tap)
-
-* RING FREQUENCY OVER VCTRL
-* As in the cp bench: 25 mV levels of 40 ns from 50 mV under the preset level to 0.1 V under the
-* supply, with a 40 fC kick on o1p to start the ring. The pumps stay on vheld.
-delete all
-save v(vsource) v(o1p) v(o1n)
-option method=trap
-alter vring dc=$supply
-let count = floor(($supply - 0.1 - $preset + 0.05)/0.025 + 1e-6) + 1
-set levels = ( )
-let k = 0
-while k < count
-  let level = $preset - 0.05 + 0.025*k
-  let t0 = k*40n + 0.1n
-  let t1 = (k + 1)*40n
-  set levels = ( $levels $&t0 $&level $&t1 $&level )
-  let k = k + 1
-end
-let stop = k*40n
-set ring_stop = $&stop
-alter @vforce[pwl] = [ 0 $preset $levels ]
-alter @ikick[pwl] = [ 0 0 0.1e-9 0 0.2e-9 200e-6 0.3e-9 200e-6 0.4e-9 0 ]
-tran 20p $ring_stop 0 20p
-let a = v(o1p) - v(o1n)
-wrdata ring_levels.txt v(vsource) a
 .endc
 .end

@@ -1,11 +1,11 @@
-"""Trip points of the vctrl monitor as a share of the tuning window."""
+"""Trip points of the vctrl monitor as a share of the pump tuning window."""
 
 import os
 import sys
 
 import numpy as np
 
-from cpwindow import WindowError, check_idle_ladder, read_first, read_levels, tuning_window
+from cpwindow import WindowError, check_idle_ladder, pump_window, read_first, read_levels
 
 PRESET = "vmon_preset.txt"
 RAMP = "vmon_ramp.txt"
@@ -69,7 +69,7 @@ def read_preset(path, supply):
 
 def report(folder, supply):
     preset = read_preset(os.path.join(folder, PRESET), supply)
-    _, _, _, (low, high), tops = tuning_window(folder, preset, reader=lambda path: read_levels(path, supply))
+    _, _, _, (low, high) = pump_window(folder, preset, reader=lambda path: read_levels(path, supply))
     level = supply / 2
     v, vlow, vhigh, tap = read_ramp(os.path.join(folder, RAMP))
     try:
@@ -78,10 +78,7 @@ def report(folder, supply):
         raise WindowError(f"{RAMP}: {error}") from error
     trips = {"low": fine_trip(v, vlow, level, rising=False), "high": fine_trip(v, vhigh, level, rising=True)}
 
-    figures = {"window_low_v": low, "window_high_v": high, "hold_top_v": tops["hold"], "ring_top_v": tops["ring"],
-               "preset_pct": (preset - low) / (high - low) * 100}
-    if "current" in tops:
-        figures["current_top_v"] = tops["current"]
+    figures = {"window_low_v": low, "window_high_v": high, "preset_pct": (preset - low) / (high - low) * 100}
     for name, target in TARGETS.items():
         share = (trips[name] - low) / (high - low) * 100
         figures[f"{name}_trip_v"] = trips[name]

@@ -32,7 +32,7 @@ XCg2n gn2_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Every switch gate is one inverter from a PFD output, so the four delays match. Each dump gate is
 * one inverter after its switch gate, so the dump lets go after the switch takes the current, and the
 * charge of a pulse is timed by the switch gate alone.
-XMuin son upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.87 ps=7.74 $ fast fall, so the sink lets go of vctrl with the source
+XMuin son upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, as the dn side
 XMuip son upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16 $ fast rise at ss, where the sink switch needs son near vdd
 XMdin sopb dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.87 ps=7.74 $ three times son for its heavier load
 XMdip sopb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
@@ -45,7 +45,7 @@ Cwson2 son2 vss 3f $ wire, estimate
 Cwsonb sonb vss 3f $ wire, estimate
 Cwsopb sopb vss 3f $ wire, estimate
 XMudn sond son vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink dump gate
-XMudp sond son vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fast rise, as XMuin
+XMudp sond son vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMddn sopd sopb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source dump gate
 XMddp sopd sopb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwsond sond vss 3f $ wire, estimate
@@ -59,14 +59,14 @@ Cwsopd2 sopd2 vss 3f $ wire, estimate
 
 * PUMP 1 SINK
 * One unit carries about 0.0044 of a ring tail (0.42 um in a series pair against 48 um, both at 0.6 um length).
-* The sink current is steered, not switched. Between pulses it flows from y1, which the dump level
-* amplifier holds at vctrl, so d1n and o1 stay at their pulse levels and share no charge with vctrl.
+* The sink current is steered, not switched. Between pulses it flows from y1, which XMk1d holds within
+* 10 mV of vctrl, so d1n stays at the vctrl level and shares little charge with vctrl at the next pulse.
 xs1a vss d1n vss gn_a lobrin_cp_unit k=1 $ base
 xs1b vss d1n vss gn_b lobrin_cp_unit k=1 $ bands 4 to 7
 xs1n vss d1n vss gn_n lobrin_cp_unit k=1 $ N = 6 or 7
 XMs1n vctrl son d1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ standard threshold, since an lvt switch leaks into vctrl when hot, narrow for little channel charge
 XMs1d y1 sond d1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equal to XMs1n
-XMk1d vdd g1d y1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt and wide, so g1d sits low enough for XMpb1
+XMk1d vdd g1 y1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.7 nf=2 ad=0.54 as=1.07 pd=4.28 ps=8.56 $ sets y1 against vctrl, and the offset moves by about 4 ps for each 0.1 um
 * Both dumps meet at y1, and the legs below draw 2 I1 from it at all times, so XMk1d carries 2 I1
 * between pulses and during locked pulses, and never less than I1. Without them y1 floats up during
 * every up pulse and is still settling at the next one, so d1n starts above vctrl and kicks charge into it.
@@ -74,23 +74,8 @@ xy1a vss y1 vss gn_a lobrin_cp_unit k=2
 xy1b vss y1 vss gn_b lobrin_cp_unit k=2
 xy1n vss y1 vss gn_n lobrin_cp_unit k=2
 Cwy1 y1 vss 3f $ wire, estimate
-XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, since the XMj1 diode alone lets the y1 steps move g1
 Cwd1n d1n vss 2f $ wire, estimate
-
-* PUMP 1 DUMP LEVEL
-* The o1 and d1n nodes carry about 14 fF, so each mV of y1 against vctrl moves 14 aC a period into
-* vctrl, 2.6 ps of offset on one unit at ff. A follower from g1 left y1 20 to 28 mV above vctrl on one
-* unit and 7 to 14 mV on two, since XMj1 carries a nearly fixed current while XMk1d carries 2 I1 a unit.
-* The amplifier drives XMk1d's gate instead and holds y1 within 3 mV of vctrl in every band and
-* at every N. Its lvt mirror puts ma1 near g1d, which keeps its systematic offset down.
-XMa1 ma1 vctrl ta1 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, for gain
-XMb1 g1d y1 ta1 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpa1 ma1 ma1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMpb1 g1d ma1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xta1 vss ta1 vss gn_a lobrin_cp_unit k=1 $ one unit, within the pump's power at ff
-XCg1d g1d vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, the amplifier's dominant pole
-Cwa1 ma1 vss 2f $ wire, estimate
-Cwg1d g1d vss 3f $ wire, estimate
 
 * PUMP 1 SOURCE
 * The reference legs copy the sink legs. The source is steered as the sink is, so XMo1 never turns off.

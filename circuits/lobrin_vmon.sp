@@ -4,23 +4,23 @@
 XMpi pdb pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum logic size
 XMni pdb pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* THRESHOLD LADDERS
-* vref_low is set by XRl1 and XRt from the diode dref, which stays near 0.98 V over the corners, since the
-* window's low edge does not follow vdd. vref_high divides vdd against vref_low at about 0.51, as the
-* window's top moves with vdd. XRl2 and XRl3 are long so that their current, which follows vdd, moves
-* vref_low by only a few mV.
-XRl1 lb vref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=62.23 $ 21.13 units of 2.945 um, and with XRt sets vref_low near 0.61 V
-XRl2 vref_low vref_high vss sky130_fd_pr__res_xhigh_po_0p35 l=271.53 $ 92.2 units
-XRl3 vref_high vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=258.57 $ 87.8 units, about 0.5 uA in the chain
+* THRESHOLD LADDER
+* Three sections of 13.52, 10.92 and 18.56 units of 2.94 um effective length, about 1.9 uA in all.
+* vref_low sits at 15 % of the tuning window with XRt's pull. vref_high stays at 1.09 V at tt, 49 % of the
+* window, because the window's top runs on to where the ring's tail carries about 5 % of its preset
+* current, and a trip at 85 % would flag only after the ring had all but stopped.
+XRl1 lb vref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=39.82 $ 13.52 units, with XRt's pull sets vref_low
+XRl2 vref_low vref_high vss sky130_fd_pr__res_xhigh_po_0p35 l=32.14 $ 10.92 units
+XRl3 vref_high vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=54.62 $ 18.56 units
 XMle lb pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drop under 1 mV at 2 uA
 
 * LOW EDGE TRACKING
-* The window's low edge is 0.475 V at tt and ff but 0.497 V at ss, so vref_low hangs mostly on a long,
-* strongly inverted NMOS diode, whose voltage rises at ss and 125 C and falls at ff and -40 C. Its width
-* sets that trend against the chain current's and the load of XRt.
-XMdp dref pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XMbp, 6 uA, so XRt's 1.1 uA moves dref little
-XMdd dref dref vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.68 nf=1 ad=0.197 as=0.197 pd=1.94 ps=1.94 $ narrow and long for strong inversion
-XRt dref vref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=49.68 $ 16.87 units
+* The window's low edge stays near 0.48 V over the corners while vdd moves by 10 %, so a ladder alone
+* leaves vref_low 2.2 points off at ss and ff. XRt pulls vref_low a quarter of the way toward a long,
+* strongly inverted NMOS diode, whose voltage rises at ss and 125 C and falls at ff and -40 C.
+XMdp dref pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMbp, 3 uA
+XMdd dref dref vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long for strong inversion
+XRt dref vref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=80.92 $ 27.5 units
 
 * BIAS
 * About 3 uA from a 400 kOhm resistor into an NMOS diode, copied to a PMOS diode for the low comparator.

@@ -174,47 +174,14 @@ def tail_at(v):
     return 1e-3 * np.exp(-TAIL_SLOPE * (v - 0.3))
 
 
-def ring_curve(v, top, preset=PRESET):
-    """A ring whose gain is -2 GHz/V at preset and falls linearly to a quarter of that at top."""
-    x = np.asarray(v, dtype=float) - preset
-    return 1e9 - 2e9 * x + 0.75e9 / (top - preset) * x * x
-
-
-def ring_record(levels, frequencies, length=20e-9, step=50e-12, ramp=0.1e-9):
-    """A transient of time, vctrl and A, with A a 0.8 V sine at each level's frequency, 0 V where it is 0."""
-    rows = []
-    phase = 0.0
-    for index, (level, frequency) in enumerate(zip(levels, frequencies)):
-        start = index * length
-        for time in np.arange(start, start + length - ramp, step):
-            phase += 2 * np.pi * frequency * step
-            rows.append([time, level, 0.4 * np.sin(phase + 0.1)])
-        if index + 1 < len(levels):
-            rows.append([start + length - ramp / 2, (level + levels[index + 1]) / 2, 0.0])
-    return np.array(rows)
-
-
-def write_ring(folder, top, preset=PRESET, stop=None):
-    levels = np.round(np.arange(preset - 0.05, (stop or top + 0.1) + 1e-9, 0.025), 6)
-    np.savetxt(folder / cpwindow.RING_FILE, ring_record(levels, ring_curve(levels, top, preset)))
-
-
-def write_lock(path, charges):
-    np.savetxt(path, [[0.0, code, charge] for code, charge in charges.items()])
-
-
-LOCK = {26: -0.4, 27: -0.4, 28: -0.5, 58: -0.9}   # fC
-
-
-def synthetic_bench(folder, charge_fc=-1.0, knee_source=KNEE_SOURCE, tap=None, ring_top=1.2, lock=None):
+def synthetic_bench(folder, charge_fc=-1.0, knee_source=KNEE_SOURCE, tap=None):
     """Sweeps with known edges.
 
     Sinks fall below 0.505 V and reach 90% at 0.455 V, sources fall above 1.105 V and reach
     90% at 1.155 V. The ring tail is exp(-4 v), 1 mA at 0.3 V. Pump 1 sinks 1% and sources
     1.02% of the tail, pump 2 sources on up and sinks on dn at 10% each way, and pump 2 has 2 uA of
     idle current into its output. With tap given, each sweep is a record of levels carrying the
-    ladder tap, as the benches write it. The ring's gain falls to a quarter at ring_top, above the
-    pumps' edge unless moved. lock gives pump 1's charge at each lock configuration.
+    ladder tap, as the benches write it.
     """
     tail = tail_at(VCTRL)
     sink = falling_below(VCTRL, KNEE_SINK)
@@ -231,8 +198,6 @@ def synthetic_bench(folder, charge_fc=-1.0, knee_source=KNEE_SOURCE, tap=None, r
     write_level(folder / "cp_preset.txt", PRESET)
     write_level(folder / "cp_held.txt", PRESET)
     write_level(folder / "cp_charge.txt", charge_fc)
-    write_ring(folder, ring_top)
-    write_lock(folder / "cp_lock.txt", LOCK if lock is None else lock)
 
 
 def test_report_without_an_upper_edge_fails(tmp_path, monkeypatch, capsys):
@@ -261,13 +226,7 @@ def test_report_on_synthetic_levels(tmp_path):
     assert figures["i1_ua"] == pytest.approx(0.0101 * tail_at(middle) * 1e6, rel=2e-3)
     assert figures["i2_ua"] == pytest.approx(0.1 * tail_at(middle) * 1e6, rel=2e-3)
     assert figures["tail_ua"] == pytest.approx(tail_at(middle) * 1e6, rel=2e-3)
-    # band 2 at N = 8 runs on one unit, half the two of band 3 at N = 7
-    reference = 0.0101 * tail_at(PRESET)
-    assert figures["offset_b3_n7_ps"] == pytest.approx(-1e-15 / reference * 1e12, rel=1e-3)
-    assert figures["offset_b2_n8_ps"] == pytest.approx(-0.5e-15 / (reference / 2) * 1e12, rel=1e-3)
-    assert figures["offset_b2_n6_ps"] == pytest.approx(-0.4e-15 / reference * 1e12, rel=1e-3)
-    assert figures["offset_b5_n8_ps"] == pytest.approx(-0.9e-15 / reference * 1e12, rel=1e-3)
-    assert figures["offset_ps"] == figures["offset_b2_n8_ps"]
+    assert figures["offset_ps"] == pytest.approx(-1e-15 / (0.0101 * tail_at(PRESET)) * 1e12, rel=1e-3)
 
 
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
@@ -284,54 +243,9 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_offset_follows_the_sign_of_the_charge(tmp_path):
-    synthetic_bench(tmp_path, tap=SUPPLY, lock={26: 0.1, 27: 0.2, 28: 0.25, 58: 0.3})
+    synthetic_bench(tmp_path, charge_fc=0.5, tap=SUPPLY)
     figures = cpwindow.report(str(tmp_path), SUPPLY)
     assert figures["offset_ps"] == pytest.approx(0.5e-15 / (0.0101 * tail_at(PRESET)) * 1e12, rel=1e-3)
-
-
-def test_offset_takes_the_largest_magnitude_in_either_order():
-    # band 3 at N = 7 carries the reference current and stays out of the worst
-    charges = {26: 0.2e-15, 27: -0.45e-15, 28: 0.25e-15, 58: -0.1e-15, 37: 5e-15}
-    offsets, worst = cpwindow.lock_offsets(charges, 1e-6)
-    assert offsets[26] == pytest.approx(200.0)
-    assert offsets[27] == pytest.approx(-450.0)
-    assert offsets[28] == pytest.approx(500.0)
-    assert offsets[58] == pytest.approx(-100.0)
-    assert offsets[37] == pytest.approx(5000.0)
-    assert worst == pytest.approx(500.0)
-    charges.update({27: 0.6e-15, 28: -0.35e-15})
-    assert cpwindow.lock_offsets(charges, 1e-6)[1] == pytest.approx(-700.0)
-    charges.update({58: 1.5e-15})
-    assert cpwindow.lock_offsets(charges, 1e-6)[1] == pytest.approx(1500.0)
-
-
-def test_pump1_units_follow_band_and_ratio():
-    assert [cpwindow.pump1_units(config) for config in (28, 26, 27, 58, 37, 76)] == [1, 2, 2, 2, 2, 3]
-    for config in (29, 85, 5):
-        with pytest.raises(WindowError):
-            cpwindow.pump1_units(config)
-
-
-def test_missing_or_garbled_lock_runs_fail(tmp_path):
-    with pytest.raises(WindowError, match="configuration 58"):
-        cpwindow.lock_offsets({26: 0.0, 27: 0.0, 28: 0.0}, 1e-6)
-    with pytest.raises(WindowError, match="current"):
-        cpwindow.lock_offsets(dict.fromkeys((26, 27, 28, 58), 0.0), 0.0)
-    synthetic_bench(tmp_path, tap=SUPPLY, lock={26: 0.1, 27: 0.1, 28: 0.1})
-    with pytest.raises(WindowError, match="configuration 58"):
-        cpwindow.report(str(tmp_path), SUPPLY)
-    np.savetxt(tmp_path / "cp_lock.txt", [[0.0, 26, 0.1], [0.0, 26, 0.2], [0.0, 28, 0.1], [0.0, 58, 0.1]])
-    with pytest.raises(WindowError, match="twice"):
-        cpwindow.report(str(tmp_path), SUPPLY)
-    np.savetxt(tmp_path / "cp_lock.txt", [[0.0, 0.1], [0.0, 0.2]])
-    with pytest.raises(WindowError, match="3 columns"):
-        cpwindow.report(str(tmp_path), SUPPLY)
-    (tmp_path / "cp_lock.txt").write_text("Error: simulation aborted\n")
-    with pytest.raises(WindowError):
-        cpwindow.report(str(tmp_path), SUPPLY)
-    (tmp_path / "cp_lock.txt").unlink()
-    with pytest.raises(WindowError):
-        cpwindow.report(str(tmp_path), SUPPLY)
 
 
 def test_missing_or_garbled_files_fail(tmp_path):
@@ -444,124 +358,3 @@ def test_false_ladder_sample_fails_and_names_the_worst(tmp_path):
     synthetic_bench(tmp_path)
     with pytest.raises(WindowError):
         cpwindow.read_levels(str(tmp_path / "cp_up.txt"), 1.8)
-
-
-# RING GAIN AND PUMP CURRENTS
-
-RING_LEVELS = np.round(np.arange(0.65, 1.3001, 0.025), 6)
-
-
-def test_ring_top_where_the_gain_falls_to_a_quarter():
-    # the gain is exactly linear, so the slopes at the middles interpolate to the crossing exactly
-    for top in (1.1, 0.95):
-        assert cpwindow.gain_top(RING_LEVELS, ring_curve(RING_LEVELS, top), PRESET) == pytest.approx(top, abs=1e-9)
-    # the gain falls by three quarters over 0.4 V, so by half over two thirds of that
-    assert cpwindow.gain_top(RING_LEVELS, ring_curve(RING_LEVELS, 1.1), PRESET, share=0.5) == pytest.approx(
-        PRESET + 0.4 * 2 / 3, abs=1e-9)
-
-
-def test_stopped_ring_ends_the_window_at_its_last_running_level():
-    frequency = ring_curve(RING_LEVELS, 1.1)
-    frequency[RING_LEVELS >= 0.95] = 0
-    assert cpwindow.gain_top(RING_LEVELS, frequency, PRESET) == pytest.approx(0.925)
-
-
-def test_ring_record_without_a_top_or_of_the_wrong_sign_fails():
-    with pytest.raises(WindowError, match="record ends"):
-        cpwindow.gain_top(RING_LEVELS, ring_curve(RING_LEVELS, 1.5), PRESET)
-    with pytest.raises(WindowError, match="does not fall"):
-        cpwindow.gain_top(RING_LEVELS, 2e9 - ring_curve(RING_LEVELS, 1.1), PRESET)
-    with pytest.raises(WindowError, match="either side"):
-        cpwindow.gain_top(RING_LEVELS, ring_curve(RING_LEVELS, 1.1, preset=0.6), 0.6)
-    stopped = ring_curve(RING_LEVELS, 1.1)
-    stopped[RING_LEVELS <= 0.725] = 0
-    with pytest.raises(WindowError, match="does not run"):
-        cpwindow.gain_top(RING_LEVELS, stopped, PRESET)
-    with pytest.raises(WindowError):
-        cpwindow.gain_top(RING_LEVELS[::-1], ring_curve(RING_LEVELS, 1.1)[::-1], PRESET)
-    with pytest.raises(WindowError):
-        cpwindow.gain_top(RING_LEVELS, ring_curve(RING_LEVELS, 1.1)[:-1], PRESET)
-
-
-def test_ring_record_gives_the_frequency_of_each_level(tmp_path):
-    levels = np.array([0.65, 0.675, 0.7, 0.725])
-    frequencies = np.array([900e6, 800e6, 0.0, 150e6])
-    np.savetxt(tmp_path / "ring.txt", ring_record(levels, frequencies))
-    read_levels, read_frequencies = cpwindow.read_ring(str(tmp_path / "ring.txt"))
-    assert read_levels == pytest.approx(levels)
-    assert read_frequencies == pytest.approx(frequencies, rel=2e-3)
-    assert read_frequencies[2] == 0
-
-
-def test_garbled_ring_record_fails(tmp_path):
-    path = tmp_path / "ring.txt"
-    record = ring_record(RING_LEVELS[:4], np.full(4, 500e6))
-    for bad in (record[:, :2], record[::-1], record[:20]):
-        np.savetxt(path, bad)
-        with pytest.raises(WindowError):
-            cpwindow.read_ring(str(path))
-    path.write_text("Error: simulation aborted\n")
-    with pytest.raises(WindowError):
-        cpwindow.read_ring(str(path))
-    with pytest.raises(WindowError):
-        cpwindow.read_ring(str(tmp_path / "none.txt"))
-
-
-def test_current_top_takes_the_first_pump_in_either_order():
-    early = np.exp(-6 * (VCTRL - PRESET))      # 5 % at 0.7 + ln(20)/6
-    late = np.exp(-3 * (VCTRL - PRESET))       # 5 % at 0.7 + ln(20)/3
-    for currents in ((early, late), (late, early)):
-        top = cpwindow.current_top(VCTRL, currents, PRESET)
-        assert top == pytest.approx(PRESET + np.log(20) / 6, abs=2e-3)
-    assert cpwindow.current_top(VCTRL, [late], PRESET, share=0.5) == pytest.approx(PRESET + np.log(2) / 3, abs=2e-3)
-
-
-def test_current_top_without_a_fall_is_none_and_bad_currents_fail():
-    assert cpwindow.current_top(VCTRL, [np.ones_like(VCTRL)], PRESET) is None
-    with pytest.raises(WindowError):
-        cpwindow.current_top(VCTRL, [np.where(VCTRL < 0.9, 0.0, 1.0)], PRESET)
-    with pytest.raises(WindowError):
-        cpwindow.current_top(VCTRL, [np.ones(5)], PRESET)
-    with pytest.raises(WindowError):
-        cpwindow.current_top(VCTRL, [], PRESET)
-
-
-def test_window_top_is_the_lowest_of_the_three(tmp_path):
-    # the ring's top under the pumps' edge at 1.155 V sets the window and the mismatch range
-    synthetic_bench(tmp_path, tap=SUPPLY, ring_top=1.0)
-    figures = cpwindow.report(str(tmp_path), SUPPLY)
-    assert figures["window_high_v"] == pytest.approx(1.0, abs=2e-3)
-    assert figures["ring_top_v"] == pytest.approx(1.0, abs=2e-3)
-    assert figures["hold_top_v"] == pytest.approx(1.155, abs=1e-6)
-    # the sink of pump 1 holds 91 % at 0.46 V, and no source falls until 1.105 V
-    assert figures["mismatch1_pct"] == pytest.approx(200 * (0.0102 - 0.0091) / (0.0102 + 0.0091), rel=1e-6)
-
-
-def test_missing_ring_record_fails_the_report(tmp_path):
-    synthetic_bench(tmp_path, tap=SUPPLY)
-    (tmp_path / cpwindow.RING_FILE).unlink()
-    with pytest.raises(WindowError):
-        cpwindow.report(str(tmp_path), SUPPLY)
-    # a ring record that ends before the gain has fallen
-    synthetic_bench(tmp_path, tap=SUPPLY)
-    write_ring(tmp_path, 1.2, stop=1.1)
-    with pytest.raises(WindowError, match="record ends"):
-        cpwindow.report(str(tmp_path), SUPPLY)
-
-
-def test_model_window_takes_the_lowest_top_in_either_order():
-    far = (falling_below(VCTRL, 0.505), falling_above(VCTRL, 1.105))
-    held = {name: np.ones_like(VCTRL) for name in ("sink1", "source1", "source2", "sink2")}
-    at = {"sink1": far[0], "source1": far[1], "source2": far[1], "sink2": far[0]}
-    table = {"7_7": {"vctrl": VCTRL, **at}, "mid": {"vctrl": VCTRL, **held}}
-    for top, high in ((1.0, 1.0), (1.25, 1.155)):
-        low, found, tops = model.window(table, PRESET, (RING_LEVELS, ring_curve(RING_LEVELS, top)))
-        assert (low, found) == pytest.approx((0.455, high), abs=1e-9)
-        assert tops["ring"] == pytest.approx(top, abs=1e-9)
-        assert "current" not in tops
-    # a sink whose current falls with its held reference keeps its ratio, and sets the top at 5 %
-    table["7_7"]["sink2"] = table["mid"]["sink2"] = np.exp(-30 * (VCTRL - PRESET))
-    low, found, tops = model.window(table, PRESET, (RING_LEVELS, ring_curve(RING_LEVELS, 1.0)))
-    assert found == pytest.approx(PRESET + np.log(20) / 30, abs=2e-3) and tops["current"] == found
-    with pytest.raises(BenchError, match="record ends"):
-        model.window(table, PRESET, (RING_LEVELS, ring_curve(RING_LEVELS, 1.5)))

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 
 import vmontrip  # noqa: E402
 from cpwindow import WindowError  # noqa: E402
-from test_cpwindow import PRESET, synthetic_bench, write_level, write_ring  # noqa: E402
+from test_cpwindow import PRESET, synthetic_bench, write_level  # noqa: E402
 from vmontrip import fine_trip, trip  # noqa: E402
 
 VDD = 1.8
@@ -20,8 +20,6 @@ def bench(folder, preset=PRESET, **options):
     """The synthetic pump records with the idle ladder at the supply, and the preset level."""
     synthetic_bench(folder, tap=VDD, **options)
     write_level(folder / vmontrip.PRESET, preset)
-    if 0.5 < preset < 1.1:
-        write_ring(folder, 1.2, preset=preset)
 
 
 def flags(v, low_trip, high_trip):
@@ -162,21 +160,3 @@ def test_missing_or_garbled_files_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(WindowError):
         vmontrip.main()
-
-
-def test_ring_top_under_the_pumps_edge_sets_the_shares(tmp_path):
-    bench(tmp_path)
-    write_ring(tmp_path, 1.0)
-    write_ramp(tmp_path, LOW + 0.15 * (1.0 - LOW), LOW + 0.85 * (1.0 - LOW))
-    figures = vmontrip.report(str(tmp_path), VDD)
-    assert figures["window_high_v"] == pytest.approx(1.0, abs=2e-3)
-    assert figures["hold_top_v"] == pytest.approx(HIGH, abs=1e-6)
-    assert figures["low_error_pct"] == pytest.approx(0, abs=0.3)
-    assert figures["high_error_pct"] == pytest.approx(0, abs=0.3)
-    # the same trips against the pumps' edge alone read some 19 points lower at the top
-    bench(tmp_path)
-    assert vmontrip.report(str(tmp_path), VDD)["high_error_pct"] == pytest.approx(
-        (0.85 * (1.0 - LOW)) / (HIGH - LOW) * 100 - 85, abs=0.3)
-    (tmp_path / "ring_levels.txt").unlink()
-    with pytest.raises(WindowError):
-        vmontrip.report(str(tmp_path), VDD)
