@@ -243,7 +243,7 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - The tuning window reached the supply, but the ring stops tuning well below it. At 85 % of the window (1.53 V at tt) the ring's tail carried about 5 % of its preset current, so vhigh was held at 1.09 V (vmon_high_error about -35 points) and cp_mismatch was read where the ring no longer runs (9.4 to 12.2 %).
      - medium
      - The window's top is the lowest of the pumps' 90 % edge, the point where the ring's tuning gain falls to a quarter of its gain at the preset, and the point where a pump's current falls to 5 % of its preset value. The cp and vmon benches and the model bench add a short ring run in band 3 for the gain. The monitor's ladder was rebuilt so that vlow sits at 15 % and vhigh at 85 % of that window.
-     - tests in ``tests/test_cpwindow.py`` and ``tests/test_vmontrip.py`` with known gain and current tops, either order, a stopped ring and a record with no top, which must fail. vmon and cp benches at tt, ss and ff: the ring sets the top at 1.351, 1.306 and 1.413 V, vmon_low_error +0.71, -0.75 and +0.07 points, vmon_high_error +0.90, -1.01 and +0.83 points, cp_mismatch 3.76 and 4.43 % at tt and ss, and 6.11 % at ff, a miss of pump 2 that stays on the pending list. The model sets and the logic bench's band-step case are not refitted on this window yet.
+     - tests in ``tests/test_cpwindow.py`` and ``tests/test_vmontrip.py`` with known gain and current tops, either order, a stopped ring and a record with no top, which must fail. vmon and cp benches at tt, ss and ff: the ring sets the top at 1.351, 1.306 and 1.413 V, vmon_low_error +0.71, -0.75 and +0.07 points, vmon_high_error +0.90, -1.01 and +0.83 points, cp_mismatch 3.76 and 4.43 % at tt and ss, and 6.11 % at ff, a miss of pump 2 that stays on the pending list. Taken out again at 120daa2: on model sets refitted with this window at 74f1473 the logic bench's band_step_down took two steps and ended in band 3 (1 failure), so vmon_high_error and cp_mismatch stay pending (attempt 2 of the failure notes).
    * - R35
      - ring_band_order read 0 at ss. At -40 C band 5 gave 0 MHz at the preset, between band 4 at 361 and band 6 at 568 MHz, in runs that start from the bench's short transient operating point. A differential ring that can rest in a latched state at slow and cold would not start in that band.
      - high
@@ -253,4 +253,10 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - At ff the loop held a static offset of 44.6 ps with injection off while cp_offset read +3.1 ps. The cp bench ran band 3 at N = 7, where pump 1 carries two units, and the loop locks in band 2 at N = 8 on one. There pump 1's dump node sat 25 mV above vctrl, and the bench read 49.98 ps.
      - high
      - cp_offset is the worst of band 2 at N = 6, 7 and 8 and band 5 at N = 8, which covers the lock bands at every corner since pump 1 sees only band2 and div1. An amplifier holds the dump node y1 at vctrl in every band and at every N, and wider son and sond drivers make the sink let go of vctrl with the source.
-     - cp bench cp_offset -7.06, +3.64 and +6.11 ps at tt, ss and ff, +2.25 ps in band 2 at N = 8 at ff. ``tests/test_cpwindow.py``: unit counts, offsets with known charges, the worst in either order, missing and repeated configurations. The lock bench has not been run on the new pump.
+     - cp bench cp_offset -7.06, +3.64 and +6.11 ps at tt, ss and ff, +2.25 ps in band 2 at N = 8 at ff. Lock bench at 74f1473 with this pump: ff settled at 13.85 ps (44.6 before), but ss settled 33.18 ps off with a twin wandering 15.42 ps against 5, so the bench failed at ss. Taken out again at 120daa2 with its cp bench read, since cp_offset read at the lock configuration without it misses. Open, attempt 1 in the failure notes.
+   * - R36
+     - model_agreement missed with injection off at tt and ss (20.4 and 25.3 %) in whole make lock runs, while each of the model's fits agreed with its own bench.
+     - medium
+     - A sampled second-order loop fitted to both step responses at tt gave the same integral gain within 6 % and a proportional kick of 0.105 of the error a comparison on transistors against 0.175 in the model, so the kick carries the difference. The model's kick now comes from PFD-driven comparisons of +100 and -100 ps with the ring on the filter and the bias replica, each against a common twin, read one reference period after the comparison less pump 1's ramp. kick_r_ohm takes the up side and pump 2's dn scale the ratio of the dn side to it. The single up pulses give only the kick's time constant.
+     - ``tests/test_model.py``: the shift read at a reference period with a known step and ramp in both signs, alternating crossings, missing and unpaired edges; the resistance of each side with pump 1's ramp taken out, and the sides in either order. Lock bench development runs: model_error_pct 3.95 % at tt (at 86ba7b5) and 10.3 % at ff (at 74f1473, with the pump of R33). The CI run gives every corner.
+

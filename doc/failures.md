@@ -49,7 +49,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Acquisition tail slower than its window.** At tt the offset overshot to +181 ps at about 0.25 us, still drifted 5.75 ps a cycle at 0.6 us and 0.91 at 0.8 us, and crept on toward about +2 ps near 1.07 us. A 1 ps a cycle drift leaves about 34 ps over a twin's window against the 5 ps wander limit. Fix: the acquisition goes on in 0.1 us runs from its snapshot until the drift is under 5 ps over 34 cycles, up to 1.4 us.
 - **A new delay code kicks the ring with injection off.** The delay line and the pulse generator load vbn and vbp, so the pulse's timing against the ring moves the ring. From one snapshot, with code 189 the offset went from -25 to +26 ps within 12 cycles, and with the acquisition's code 81 it moved smoothly from -25 to +2 ps. The injection-off step keeps the acquisition's code (open as a design matter).
 - **Loop offset at ff far from the pump's (open).** In the fresh-clone CI run at 78307b6 the acquisition with injection off settled at 2.7 ps at ss, against a cp_offset of +5.3 ps, but at 164.0 ps at ff, against +3.1 ps. With the delay line repaired and bypass off, development runs settle at -7.0 ps at tt (cp_offset -6.9), 5.8 ps at ss and 44.6 ps at ff, so about 40 ps at ff was not traced. The model bench's PFD-driven charge fit now shows its source: at the ff lock point pump 1 delivers +0.266 fC at zero error, about 47 ps over its slope (Logic and model, below), which the cp bench's fixture does not show. At ss the first dn pulse is 1.555 ns, over the 1.5 ns gate, for a start error of 1.054 ns, because the PFD's reset pulse at ss is about 0.5 ns (0.38 ns at tt). With the pulse now placed where the ring holds still, the injected loop keeps the acquisition's offset, so lock_error reads 49.05 ps at ff against 50, almost all of it this offset. The PFD's reset pulse, and with it the first dn pulse's excess over the start error, would have to be under 0.45 ns at ss for the start gate to pass there, and it is 0.50 ns.
-- **Pump 1's offset at the lock point.** The cp bench read pump 1 in band 3 at N = 7, where it carries two units, and met cp_offset with +3.1 ps at ff, while the loop locks there in band 2 at N = 8 on one unit. Read at that configuration and the preset level, the same bench gave +0.269 fC and 49.98 ps at ff, against the 44.6 ps the acquisition settled at. Two causes, found with short locked runs at tt, ss and ff. Between pulses the dump node y1 sat 20 to 28 mV above vctrl on one unit, 7 to 14 mV on two and -4 to +2 mV on three, because the follower XMk1d carries 2 I1 a unit while the diode XMj1 that sets its gate carries a fixed current. The o1 and d1n nodes (about 14 fF) then carry that step into vctrl at every pulse, 13.6 aC a mV at ff. Against it, the sink steered its current 12, 23 and 42 ps longer than the source at ff, tt and ss, because son fell through a 1 um pull-down, worth about -12, -22 and -32 ps. The follower's width had balanced the two terms on two units only. Fix: a five-transistor amplifier with an lvt mirror drives XMk1d's gate and holds y1 within 2.5 mV of vctrl in every band and at every N, and the son pull-down and sond pull-up are three and two times wider, so the sink lets go of vctrl with the source. cp_offset, now the worst of band 2 at N = 6, 7 and 8 and band 5 at N = 8, reads -7.06, +3.64 and +6.11 ps at tt, ss and ff, and +2.25 ps in band 2 at N = 8 at ff. The amplifier adds one unit of current, so cp_power reads 0.2456 mW at ff against 0.25. Tried on the way: the amplifier alone (-18 ps at ff on one unit, -26 to -35 ps at tt and ss), a standard-threshold mirror in it (5 to 8 mV of systematic offset) and son's pull-down at 2 um (-14.2 ps at tt on one unit). In the pumps bench (band 3, N = 7) pump 1's zero charge is -0.25, -0.63 and +4.0 ps, and pump_charge_slope, which missed at ss with 11.49 %, reads 4.58, 5.98 and 5.15 % at tt, ss and ff. The lock bench has not been run with the new pump yet.
+- **Pump 1's offset at the lock point.** The cp bench read pump 1 in band 3 at N = 7, where it carries two units, and met cp_offset with +3.1 ps at ff, while the loop locks there in band 2 at N = 8 on one unit. Read at that configuration and the preset level, the same bench gave +0.269 fC and 49.98 ps at ff, against the 44.6 ps the acquisition settled at. Two causes, found with short locked runs at tt, ss and ff. Between pulses the dump node y1 sat 20 to 28 mV above vctrl on one unit, 7 to 14 mV on two and -4 to +2 mV on three, because the follower XMk1d carries 2 I1 a unit while the diode XMj1 that sets its gate carries a fixed current. The o1 and d1n nodes (about 14 fF) then carry that step into vctrl at every pulse, 13.6 aC a mV at ff. Against it, the sink steered its current 12, 23 and 42 ps longer than the source at ff, tt and ss, because son fell through a 1 um pull-down, worth about -12, -22 and -32 ps. The follower's width had balanced the two terms on two units only. Fix: a five-transistor amplifier with an lvt mirror drives XMk1d's gate and holds y1 within 2.5 mV of vctrl in every band and at every N, and the son pull-down and sond pull-up are three and two times wider, so the sink lets go of vctrl with the source. cp_offset, now the worst of band 2 at N = 6, 7 and 8 and band 5 at N = 8, reads -7.06, +3.64 and +6.11 ps at tt, ss and ff, and +2.25 ps in band 2 at N = 8 at ff. The amplifier adds one unit of current, so cp_power reads 0.2456 mW at ff against 0.25. Tried on the way: the amplifier alone (-18 ps at ff on one unit, -26 to -35 ps at tt and ss), a standard-threshold mirror in it (5 to 8 mV of systematic offset) and son's pull-down at 2 um (-14.2 ps at tt on one unit). In the pumps bench (band 3, N = 7) pump 1's zero charge is -0.25, -0.63 and +4.0 ps, and pump_charge_slope, which missed at ss with 11.49 %, reads 4.58, 5.98 and 5.15 % at tt, ss and ff. In the lock bench at 74f1473 the loop with this pump settled at 13.85 ps at ff, but at ss it settled 33.18 ps off with injection off, and the twin of the phase step wandered 15.42 ps against the 5 allowed, so the run failed. The pump and its cp bench read were taken out again at 120daa2, and the ss settling is not traced yet (open, attempt 1 on pump 1's offset).
 - **Pulse placed about 100 ps from the loop's zero-push point.** The pulse went onto the zero of the model's push curve, which comes from a ring fixture driven by single pulses. In the development runs the pair, once on, pulled the ring by 34, 93 and 90 ps at tt, ss and ff within eight cycles, and in lock the pulse sat 76.5, 116.2 and 103.3 ps from the model's zero. Pump 1 walks such a pull back at only 0.1 to 0.27 ps a cycle, so lock_error read 38.0 ps at tt and 30.6 at ff but 84.6 at ss at the end of a 0.5 us window. Fix: the model's code is only the first guess. Three runs of eight cycles with the pair on, at that code and 8 codes either side, show the ring's move at each, and the code where a line through the moves crosses zero is kept. At tt the moves were -102.6, -35.8 and +31.6 ps at codes 143, 151 and 159, so the ring follows the pulse by about 8.4 ps a code, code 155 was kept, and the offset stayed between -4 and -10 ps after the pair went on. In the CI run at 88f854d lock_error read 10.23, 1.11 and 49.05 ps at tt, ss and ff, and the injection run is now 34 cycles. With the refitted push curve the model's first guess now lands where the ring holds still: in the CI run at acd465c the ring moved -3.2, +1.1 and -0.3 ps at the first code at tt, ss and ff, the same codes were kept, and lock_error read 10.23, 1.11 and 44.13 ps. At ss the run still fails its start gate (see the ff offset note).
 - **Injection-on runs depended on the simulator.** From one locked snapshot a 20 ps run and a 5 ps run parted by up to 149 ps in ten cycles. Most of it was ngspice's device bypass, which moved the injected ring's mean period by up to 0.5 % (997.5 ps at 5 ps, 1000 ps at 20 ps). With bypass off every step gives about 1003 ps, and 2.5, 10 and 20 ps part from 5 ps by 0.8, 3.7 and 18.8 ps. Fix: every run with the pair on leaves bypass off. The inject and injection-on step runs stay at 20 ps, because 5 ps takes three times the CPU and puts CI past its time, so their figures carry up to about 19 ps of that error over ten cycles (open). A ripple run split into a 20 ps part and a 5 ps part from a snapshot was tried, and parted from an unbroken run by up to 4.9 ps while the ring slipped against the pulse, so it is one run at 5 ps.
 - **The ring is not held by injection.** In the tt development run on the new pump 2 the acquisition settled (34.6 ps, 0.91 ps a cycle), the pulse was placed at code 189, and with the pair on the offset walked from -25 to -330 ps over 0.5 us while vctrl climbed from 827.0 to 832.0 mV. The ring was held. The pulse itself moved 334 ps earlier against the reference at a fixed code, because the delay line's bias was still settling from the code change and from the bypassed acquisition (see the delay line's note under Delay and pulse generator), and the ring followed it. With the delay line fixed and bypass off, the tt development run acquired to 7.1 ps, the pair moved the offset to -41 ps within four cycles, and pump 1 walked it back at about 0.1 ps a cycle to 38.0 ps at the end of the lock window. The pulse sits 76.5 ps from the model's zero-push point in lock, so the model's zero and the loop's differ by about that much (open, with the detector zero of the model's review).
@@ -71,7 +71,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
   - The whole lock run stays on transistors. The time went instead into the monitor's ladder (next note), the ring runs of the lock bench side by side, the ring bench's parts side by side, and a 34-cycle injection run once the pulse was placed by probe runs. The fresh-clone CI run at 88f854d took 56 minutes, with the lock bench at 40 to 42 minutes of wall time and the fault run at 12.8. The ripple and step runs stay out of CI.
 - **The monitor's ladder cost a quarter of every loop run.** The kit's poly resistor is a subcircuit whose body resistance is an expression of its own terminal voltages, evaluated at every iteration, and the monitor's ladder had 43 of them in series. A 40 ns run of the whole top took 72.4 CPU seconds with it and 53.5 with the ladder as three devices of 13, 13 and 17 units. The trips moved by under 0.1 mV in the vmon bench at tt.
 - **Start gate held the reset pulse fixed.** The lock bench failed a clean ss start whose first dn pulse was 1555.3 ps against a fixed 1500, because the PFD's reset pulse at ss (514 ps) is longer than at tt (390 ps). Fix: the first dn pulse is held within 100 ps of the start error at the PFD inputs plus the reset pulse that the same run shows (R32). Excess -11.9 ps at tt and -12.9 ps at ss in development runs.
-- **Model's proportional path too strong with injection off.** After the refit the model still missed the transistors' phase step with injection off by 20.4 % at tt and 25.3 % at ss. Fitting the sampled second-order loop to both step responses at tt gave the same integral gain within 6 % but a proportional kick of 0.105 of the error a comparison on transistors against 0.175 in the model (damping 0.78 against 1.27), so the kick carried the difference (R36). The kick was fitted from single up pulses of 0.44 and 0.94 ns into idle pumps, which read 3546 ohm at tt. The loop's own comparisons, with up and dn overlapping for the reset pulse, step the ring less. Fix: PFD-driven runs with the ring on the filter and the bias replica at +100 and -100 ps of error, each against a common twin and read one reference period after its comparison, less pump 1's ramp. kick_r_ohm takes the up side and pump 2's dn scale the ratio of the dn side to it. At 74f1473 the two sides read 2778 and 2979 ohm at tt, 3895 and 3904 at ss, 2374 and 2113 at ff, and peaking rose to 1.386, 0.994 and 1.254 dB, still within 2.
+- **Model's proportional path too strong with injection off.** After the refit the model still missed the transistors' phase step with injection off by 20.4 % at tt and 25.3 % at ss. Fitting the sampled second-order loop to both step responses at tt gave the same integral gain within 6 % but a proportional kick of 0.105 of the error a comparison on transistors against 0.175 in the model (damping 0.78 against 1.27), so the kick carried the difference (R36). The kick was fitted from single up pulses of 0.44 and 0.94 ns into idle pumps, which read 3546 ohm at tt. The loop's own comparisons, with up and dn overlapping for the reset pulse, step the ring less. Fix: PFD-driven runs with the ring on the filter and the bias replica at +100 and -100 ps of error, each against a common twin and read one reference period after its comparison, less pump 1's ramp. kick_r_ohm takes the up side and pump 2's dn scale the ratio of the dn side to it. At 120daa2 the two sides read 2720 and 2834 ohm at tt, 3872 and 3835 at ss, 2463 and 2050 at ff, and the model's peaking rose to 1.426, 0.967 and 1.197 dB (0.978, 0.647 and 1.793 before), still within 2.
   - First tries of the read. A single run with both errors, the second read against the first's line carried 24 ns, read the dn side at ss as 6237 ohm, because the bias rings for about 6 ns and the carried line took the ringing's slope. A run with the ring's buffers, divider and detector as loads failed every operating point method at tt after the pump change, so the kick runs load the ring with the pair alone.
 
 ## Ring and bias
@@ -88,7 +88,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Trips set for an old window.** The ladder put vlow and vhigh at 13/43 and 26/43 of vdd, 0.548 and 1.092 V at tt, for a window that the pumps once ended at about 1.2 V. Against the window that reaches nearly to the supply they sat at 5.9 and 49.7 %. Fix for vlow: a new ladder and a tracking tap, below. vhigh stayed where it was until the window's top was bounded by the ring (below).
 - **A ladder alone could not place vlow.** At 0.371 and 0.847 of vdd, low_error read +0.86, -2.24 and +2.22 points at tt, ss and ff, because the window's low edge stays near 0.48 V while a ladder tap moves with vdd. Fix: vref_low is pulled a quarter of the way toward a strongly inverted NMOS diode fed from a copy of the bias, whose voltage rises at ss and falls at ff. A first cut left -2.14 points at ss, and the bottom section went from 13.13 to 13.52 units to centre the spread. low_error now reads +1.02, -0.93 and +1.48 points.
 - **vhigh at 85 % of the window flags only where the ring has stopped.** The window's top is where the pumps' current falls under 90 % of what they give with their output at mid-supply, and both currents are then small. At 85 % of it (1.527 V at tt, 1.454 at ss, 1.601 at ff) the ring's tail carries about 5 % of its preset current and band 3 runs at 72 to 135 MHz. Attempt: an NMOS pair under its PMOS mirror had no headroom at 0.27 V under vdd, so matched source followers shifted both inputs down first, and vmon_high_error was met at every corner (-0.32, +0.43 and -0.41 points). The model's ring, which can only be read up to about 1.13 V at tt, then held a flat frequency over the 0.4 V below that trip, and the logic bench's band_step_down needed a ring 2.4 times faster for the step, which slipped the count and restarted the band search instead. The followers were taken out and vhigh stays at 1.09 V at tt (49 % of the window), where the band step works, so vmon_high_error stays pending at -35.3 points. Bounding the window's top where one cell's tail falls to half its preset value would put it near 1.01 V at tt, but every window figure (band_cover, band_overlap, cp_mismatch, inj_share and the monitor rows) is judged on the shared window, so that change waits for a pass over all of them. Fixed by bounding the window's top by the ring's tuning gain, next note.
-- **Window's top where the ring no longer tunes.** The window now ends at the lowest of three points: the pumps' 90 % edge, the point above the preset where the ring's tuning gain falls to a quarter of its gain at the preset, and the point where a pump's current falls to 5 % of its preset value. The gain comes from a ring run that the cp and vmon benches and the model bench add (band 3, 25 mV levels of 40 ns from 50 mV under the preset to 0.1 V under the supply). In the vmon bench the ring sets the top at every corner: 1.351 V at tt, 1.306 at ss and 1.413 at ff, against pump edges of 1.718, 1.617 and 1.806 V and current tops of 1.528, 1.656 and 1.817 V. At ff the currents level off near 6 % of their preset value, and only pump 1's source falls to 5 % in the last 70 mV under the supply. cp_mismatch is read over this window, and reads 3.76, 4.43 and 6.11 % at tt, ss and ff. At ff pump 2's sink gives more than its source by a share that grows from 1 % at the low edge to 6.1 % at the top and passes 5 % at 1.21 V (open). The ring run took the vmon bench from about 15 s to 3 to 3.4 CPU minutes a corner on this machine, and the cp bench to about 4.4.
+- **Window's top where the ring no longer tunes.** The window now ends at the lowest of three points: the pumps' 90 % edge, the point above the preset where the ring's tuning gain falls to a quarter of its gain at the preset, and the point where a pump's current falls to 5 % of its preset value. The gain comes from a ring run that the cp and vmon benches and the model bench add (band 3, 25 mV levels of 40 ns from 50 mV under the preset to 0.1 V under the supply). In the vmon bench the ring sets the top at every corner: 1.351 V at tt, 1.306 at ss and 1.413 at ff, against pump edges of 1.718, 1.617 and 1.806 V and current tops of 1.528, 1.656 and 1.817 V. At ff the currents level off near 6 % of their preset value, and only pump 1's source falls to 5 % in the last 70 mV under the supply. cp_mismatch is read over this window, and reads 3.76, 4.43 and 6.11 % at tt, ss and ff. At ff pump 2's sink gives more than its source by a share that grows from 1 % at the low edge to 6.1 % at the top and passes 5 % at 1.21 V (open). The ring run took the vmon bench from about 15 s to 3 to 3.4 CPU minutes a corner on this machine, and the cp bench to about 4.4. On model sets refitted at 74f1473 with this window, the logic bench's band_step_down case stepped twice and ended in band 3 (the case needs a ring 2.36 times faster at the new vhigh trip), so the window, the new ladder and the ring runs were taken out again at 120daa2 (open, attempt 2 on vmon_high_error).
 - **One ladder could not place both trips on the new window.** Against the window above, vlow must trip near 0.61 V at every corner (0.606, 0.618 and 0.616 V at tt, ss and ff), while vhigh must follow vdd (1.219, 1.183 and 1.272 V). The old ladder hung vref_high off vref_low with 1.9 uA in the chain, so vref_low moved with vdd, and a least-squares fit of that network left up to 2.1 points at ss. Fix: XRl2 and XRl3 went to 180 units in all, so the chain carries about 0.5 uA and vref_high sits at about 0.51 of the way from vref_low to vdd, and vref_low hangs mostly on the diode through XRl1 and XRt (21.13 and 16.87 units). With the diode at its old size and twice the load, dref fell to 0.94 V and dropped 7 mV at ss. The diode's feed went to 6 uA and its width to 0.68 um, which holds dref at 0.985 to 0.988 V and leaves the low trip's error even over the corners.
 - **Power-down current.** The diode tap leaks the ladder in power-down, 1.15, 1.24 and 2.51 uA at ss, ff and tt with the new ladder. There is no row for it. A switch under the diode would remove it.
 
