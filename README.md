@@ -18,21 +18,21 @@ The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file
 ## Results
 
 <!-- results begin -->
-The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit acd465c, 86 minutes on 8 cores, which ended in SIGNOFF OPEN with every miss on the pending list, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
+The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 4b454fb, on 8 cores, whose spec stage ended in SIGNOFF OPEN with every miss on the pending list, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 750, 875 and 1000 MHz each inside a band: least distance to that band's nearer edge, in % of its span | at least 0 | 34.16 | % | ff | 34.16 | 45.38 | met on the schematic |
-| overlap of adjacent bands, in % of the narrower band's span | at least 10 | 71.08 | % | ss | 71.08 | 87.08 | met on the schematic |
+| 750, 875 and 1000 MHz each inside a band: least distance to that band's nearer edge, in % of its span | at least 0 | 39.6 | % | ff | 39.6 | 47.97 | met on the schematic |
+| overlap of adjacent bands, in % of the narrower band's span | at least 10 | 89.52 | % | ss | 89.52 | 97.13 | met on the schematic |
 | injection timing error after calibration, transistors with mismatch | at most 60 |  | ps |  |  |  | not measured |
 | locked on transistors at typical: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 10.23 | ps | tt | 10.23 | 10.23 | met on the schematic |
-| locked on transistors: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 |  | ps |  |  |  | not measured |
-| deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 |  | ps |  |  |  | not measured |
-| the same ripple test, stretch | at most 10 |  | ps |  |  |  | not measured (stretch) |
+| locked on transistors: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 44.13 | ps | ff | 1.11 | 44.13 | met on the schematic |
+| deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 | 17.15 | ps | ss | 5.53 | 17.15 | met on the schematic |
+| the same ripple test, stretch | at most 10 | 17.15 | ps | ss | 5.53 | 17.15 | missed on the schematic (stretch) |
 | supply power at 1 GHz, locked, transistors | at most 12 | 7.36 | mW | tt | 7.36 | 7.36 | met on the schematic |
-| model against transistors on the response to a reference phase step | at most 20 |  | % |  |  |  | not measured |
-| reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 | 3.964 | MHz | ff | 3.964 | 5.33 | met on the schematic |
-| reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 | 1.793 | dB | ff | 0.6467 | 1.793 | met on the schematic |
+| model against transistors on the response to a reference phase step | at most 20 | 23.8 | % | ff | 12.2 | 23.8 | missed on the schematic |
+| reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 | 3.232 | MHz | ss | 3.232 | 4.977 | met on the schematic |
+| reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 | 1.426 | dB | tt | 0.9672 | 1.426 | met on the schematic |
 | integrated rms jitter at 1 GHz, 10 kHz to 62.5 MHz, injection on, estimate from the ISF and .noise | at most 8 |  | ps |  |  |  | not measured |
 | the same estimate, stretch | at most 6 |  | ps |  |  |  | not measured (stretch) |
 | lock from power-up with band search and timing calibration, worst of N = 6, 7 and 8 | at most 25 | 17.31 | us | ss | 16.61 | 17.31 | met on the schematic |
@@ -72,10 +72,10 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | monitor supply power, pumps idle | at most 0.06 | 0.028274 | mW | ff | 0.018179 | 0.028274 | met on the schematic |
 | damping of the loop at N = 8 from the ring's phase step and frequency step after one 0.5 ns up pulse, band nearest 1 GHz at the preset | at least 1 | 1.107 |  | tt | 1.107 | 1.327 | met on the schematic |
 | ring frequency change for 1 % of supply, 20 mV pp at 20 MHz on vdd, vctrl on C1, near 1 GHz | at most 0.06 | 0.1397 | %/% | ss | 0.03869 | 0.1397 | missed on the schematic |
-| least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 | 35.67 | % | ss | 35.67 | 54.87 | met on the schematic |
-| 1 when the ring frequency at the preset level rises strictly with the band code, at the corner temperature and at -40 and 125 C, as the band search's successive approximation needs. Bands too slow to read count as slowest and may hold only the lowest codes | at least 1 | 0 |  | ss | 0 | 1 | missed on the schematic |
-| band picked at one temperature extreme holds each target inside its vmon range at the other, least margin in % of span | at least 0 | -53.19 | % | ss | -53.19 | 15.56 | missed on the schematic |
-| target inside the vmon range of the band the search picks (mid-window frequency nearest), in % of span | at least 0 | 4.601 | % | ss | 4.601 | 23.6 | met on the schematic |
+| least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 | 57.33 | % | ss | 57.33 | 64.78 | met on the schematic |
+| 1 when the ring frequency at the preset level rises strictly with the band code, at the corner temperature and at -40 and 125 C, as the band search's successive approximation needs. Bands too slow to read count as slowest and may hold only the lowest codes | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| band picked at one temperature extreme holds each target inside its vmon range at the other, least margin in % of span | at least 0 | -24.9 | % | ss | -24.9 | 15.6 | missed on the schematic |
+| target inside the vmon range of the band the search picks (mid-window frequency nearest), in % of span | at least 0 | 10.1 | % | ss | 10.1 | 19.4 | met on the schematic |
 | ring supply power near 1 GHz in the band nearest 1 GHz | at most 4.5 | 5.7581 | mW | tt | 5.7581 | 5.7581 | missed on the schematic |
 | replica bias loop gain at 20 MHz, least over vctrl 0.7 to 1.0 V | at least 20 | 29.279 |  | ss | 29.279 | 36.655 | met on the schematic |
 | replica bias supply power at vctrl 0.75 V | at most 1.1 | 0.98295 | mW | tt | 0.98295 | 0.98295 | met on the schematic |
@@ -103,7 +103,7 @@ Each run ends three quarters of a reference period after an edge and prints ever
 
 The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse differs by more than 100 ps from the start error at the PFD inputs plus the reset pulse that the same run shows (the median of the narrower of up and dn over the next four comparisons), when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when a twin wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple window 200. Every loop run leaves device bypass off. It moved the injected ring's mean period by about 0.5 %, and it let the delay line's bias settle about 20 mV off, which moved the pulse by hundreds of ps.
 
-![Lock transient at tt from the fresh-clone CI run at commit acd465c, schematic: start runs, acquisition with injection off to 0.99 us after the phase error, three probe runs (not drawn), then injection on for 34 reference cycles in two runs](doc/plots/lock_transient.png)
+![Lock transient at tt from the fresh-clone CI run at commit 4b454fb (the same transient as at acd465c), schematic: start runs, acquisition with injection off to 0.99 us after the phase error, three probe runs (not drawn), then injection on for 34 reference cycles in two runs](doc/plots/lock_transient.png)
 
 ![Ring tuning curves at tt process, schematic with estimated wire loads, from the ring bench at commit 393bc2c, before the pump 2 change](doc/plots/ring_tuning.png)
 
@@ -113,15 +113,20 @@ The model bench fits each block of the real-number model from short transistor r
 
 One test is a listed miss, which pytest reports as an expected failure and which fails if it ever passes: at ss the detector's zero lies 37.6 ps after the push curve's zero at the lock point, against 20 allowed (13.9 at tt, -1.6 at ff). The logic bench has no listed miss.
 
+### Injection calibration
+
+The injcal bench runs the control logic's scan, pick and bisection on the transistors of the top at each of 8 mismatch samples a corner, with one detector decision a code step standing for the logic's 15-sample vote and the ring held to the reference by an ideal loop. The figure is the calibrated pulse against the point where the injected ring settles in the same sample. In the CI run at 4b454fb 22 of the 24 samples were within 22.15 ps of that point (worst -22.15 ps at tt, +17.16 at ss, -19.11 at ff). Sample 7 at tt and at ss stopped in calibration, so injection_timing reads as not measured and stays on the pending list.
+
 ### Run times
 
 CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8-core machine with other runs beside it, so they vary by about a quarter:
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | 60.5 to 65.6 in the fresh-clone CI run at acd465c (at tt: blocks 9.4, start 2.4, acquisition 21.0 for 0.99 us, probes 4.9, injection 5.7, model fit 17.2), 62 to 65 of wall time beside other runs; the whole bench of `make lock` took 104.6 at tt, 102.8 at ss and 109.2 at ff at acd465c, of which the ripple pair took 25 to 27 and each step pair 9 to 12, 57 of wall time with the three corners side by side |
-| model | 17.1 to 21.1 in the fresh-clone CI run at acd465c (block fits with the detector zero, the second push run, the six-cycle delay reads and the pump charges, then transfer function, phase step and lock from power-up in Icarus), 25 to 27 of wall time beside other runs, 10 to 11 with only its three corners running |
-| ring | 6.4 to 11.4 as separate runs three at once, 3.0 to 4.4 of wall time (as one deck 6.8 to 9.4, the same in wall time) |
+| lock | 29.5 to 31.9 in the fresh-clone CI run at 2568041, with the ripple run, the step with injection off and both twins (at tt in a development run at 86ba7b5: blocks 3.5, start 1.0, acquisition 7.5, probes 1.6, injection 2.4, step pair 4.9, ripple pair 10.9, model fit 6.2), about 21 minutes of wall time alone; the step with injection on adds about 10 in `make lock` |
+| model | 5.1 to 6.8 in development runs at 120daa2 (block fits with the loop kick runs, then transfer function, phase step and lock from power-up in Icarus), about 4 minutes of wall time alone on three workers |
+| injcal | 2.4 to 3.5 a mismatch sample in the CI run at 2568041, 24 samples in all |
+| ring | 7.1 to 11.6 in development runs with 12 ns band levels, the same in wall time |
 | inj | 7.9 to 11.1 |
 | dly | about 10 |
 | cp | 3.0 to 3.9 |
@@ -132,7 +137,7 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 | logic | 9.5 CPU minutes in all in a development run on the committed sets, 3.4 minutes of wall time on three workers, 8.4 in the CI run at acd465c, no corners |
 | rail, refbuf, pfd, bias, div, d2c | under 1 each |
 
-The whole CI run took 86 minutes at acd465c against 56 at 88f854d. The model's refit roughly doubled the CPU of the model bench and of the lock bench's own fit, and with that load beside it the lock bench's serial acquisition, which sets the length of CI, ran about 20 minutes longer. Outside `make lock` the lock bench uses only the zero of the model's push curve, so fitting only what it uses is the next cut.
+The whole fresh-clone CI run at 4b454fb took 41.4 minutes of wall time on this machine (spec stage 1986 s, faults 461 s), against 86 at acd465c with the ripple and step runs, the 24 injcal samples and the ring bench's 12 ns levels in. The lock bench took 29.5 to 31.9 CPU minutes a corner in the CI run at 2568041, against 60.5 to 65.6 at acd465c. Where the rest of the difference comes from was not measured. Its CPU total printed as 0.0 minutes, because `times` ran in a subshell, and that line of `.ci/run` was mended after the run.
 
 ## Use
 

@@ -107,6 +107,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Ring wandered against the reference during calibration.** In the first run of the new bench, vctrl was a fixed source. The pulse generator and the delay line load vbn and vbp, so the ring's period moved by about 1.5 ps as the codes changed, and over one calibration the ring drifted 380 ps against the reference. The bisection then chased a moving crossing and read -136 and -257 ps at tt. Fix: an ideal loop (a mixer against a sine on the ring's period, with proportional and integral paths into vctrl, designed to cross over near 20 MHz) holds the ring on the reference while the pair is off. The ring then stays within about 15 ps of its place over the whole calibration at tt.
 - **Injected ring settled off the zero-push point.** When the pair went on, the hold loop was opened with vctrl frozen at its instantaneous value. That value carried the mixer's 2 GHz ripple through the proportional path, and the free ring then ran 3 ps a cycle slow, so the pulse settled about 25 ps from the point where it no longer pushes. Fix: vctrl is frozen at the integrator's level.
 - **Preset level at a false operating point.** The band search starts at the preset level, taken from an operating point of the pump and bias. In one mismatch sample at ss it solved at -0.22 V with the idle preset ladder's taps away from the supply, and the vctrl search failed. With the ladder nodes set to the supply, one sample at ff overflowed the kit's poly resistor model during gmin stepping. Fix: the ladder's node set and source stepping in place of gmin stepping, which give the same level as the good solutions in six samples at tt, ss and ff.
+- **Two injcal samples stop in calibration (open).** In the CI run at 2568041, 22 of the 24 mismatch samples calibrated within 22.15 ps of their zero-push point (worst -22.15 ps at tt, +17.16 at ss, -19.11 at ff), at 2.4 to 3.5 CPU minutes a sample. Sample 7 at tt and at ss stopped in the calibration run, because the pulses did not follow the reference edges one to one, so injection_timing has no value there and stays pending. The cause is not traced yet.
 - **Phase rings after a pulse at ss.** Switching the tail kicks vbn, and at ss the ring's phase rings for several cycles after a pulse, about ±7 ps at the centre and ±25 ps at the slow end. The inj bench averages three cycles after skipping 2.5. An RC filter on the tail gate, as in the pulse generator, is the next attempt.
 
 ## Delay and pulse generator
