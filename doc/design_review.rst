@@ -237,7 +237,7 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - ripple_jitter and model_agreement were measured only in ``make lock``, so CI never judged two rows of the specification.
      - high
      - The lock bench runs the ripple run, the step with injection off and both twins in CI, from snapshots side by side, with the ripple pair first. The step with injection on stays in ``make lock``. ``.ci/run`` prints its own wall and CPU time at the end.
-     - lock bench development run at tt: 38.1 CPU minutes and about 21 minutes of wall time with the ripple and the step, ripple_jitter 10.55 ps, model_error_pct 20.4 %, the same figures as the whole make lock run at acd465c. The CI run gives every corner.
+     - lock bench development run at tt: 38.1 CPU minutes and about 21 minutes of wall time with the ripple and the step, ripple_jitter 10.55 ps, model_error_pct 20.4 %, the same figures as the whole make lock run at acd465c. Fresh-clone CI run at 4b454fb: ripple_jitter 10.55, 17.15 and 5.53 ps pp at tt, ss and ff, model_error_pct measured at every corner, 41.4 minutes of wall time in all.
 
    * - R37
      - The tuning window reached the supply, but the ring stops tuning well below it. At 85 % of the window (1.53 V at tt) the ring's tail carried about 5 % of its preset current, so vhigh was held at 1.09 V (vmon_high_error about -35 points) and cp_mismatch was read where the ring no longer runs (9.4 to 12.2 %).
@@ -258,5 +258,5 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - model_agreement missed with injection off at tt and ss (20.4 and 25.3 %) in whole make lock runs, while each of the model's fits agreed with its own bench.
      - medium
      - A sampled second-order loop fitted to both step responses at tt gave the same integral gain within 6 % and a proportional kick of 0.105 of the error a comparison on transistors against 0.175 in the model, so the kick carries the difference. The model's kick now comes from PFD-driven comparisons of +100 and -100 ps with the ring on the filter and the bias replica, each against a common twin, read one reference period after the comparison less pump 1's ramp. kick_r_ohm takes the up side and pump 2's dn scale the ratio of the dn side to it. The single up pulses give only the kick's time constant.
-     - ``tests/test_model.py``: the shift read at a reference period with a known step and ramp in both signs, alternating crossings, missing and unpaired edges; the resistance of each side with pump 1's ramp taken out, and the sides in either order. Lock bench development runs: model_error_pct 3.95 % at tt (at 86ba7b5) and 10.3 % at ff (at 74f1473, with the pump of R33). The CI run gives every corner.
+     - ``tests/test_model.py``: the shift read at a reference period with a known step and ramp in both signs, alternating crossings, missing and unpaired edges; the resistance of each side with pump 1's ramp taken out, and the sides in either order. Fresh-clone CI run at 4b454fb: model_error_pct 12.2 % at tt and 16.4 % at ss, met, and 23.8 % at ff, which stays pending (20.4, 25.3 and 12.1 before).
 
