@@ -470,6 +470,17 @@ FB_DRIVER = (
     "Cw_fb fb 0 15f $ wire, estimate\n")
 
 
+def pfd_drive(rises, errors):
+    """The reference through its buffer and fb through the divider's output stage into the PFD, fb
+    `error` after each reference rise."""
+    return (edge_source("src", "src", rises) + "Rsrc src ref 50\n"
+            + "Xrail vdd 0 vdd_inj lobrin_rail\nXrefbuf vdd_inj 0 ref ref_pfd ref_dly lobrin_refbuf\n"
+            + "Cw_ref_pfd ref_pfd 0 10f $ wire, estimate\nCw_ref_dly ref_dly 0 10f $ wire, estimate\n"
+            + edge_source("fbsrc", "fbsrc", [rise + error + FB_LEAD for rise, error in zip(rises, errors)])
+            + FB_DRIVER
+            + "Xpfd vdd 0 ref_pfd fb up upb dn dnb lobrin_pfd\n")
+
+
 def pump_charge_run(corner, band, vctrl):
     """Phase error at the PFD inputs and the charge of each pump, for one comparison at each error.
 
@@ -481,12 +492,7 @@ def pump_charge_run(corner, band, vctrl):
     rises = [CHARGE_FIRST + k * CHARGE_SPACING for k in range(len(errors))]
     stop = rises[-1] + CHARGE_SPACING
     body = (supply_and_controls(band, 8)
-            + edge_source("src", "src", rises) + "Rsrc src ref 50\n"
-            + "Xrail vdd 0 vdd_inj lobrin_rail\nXrefbuf vdd_inj 0 ref ref_pfd ref_dly lobrin_refbuf\n"
-            + "Cw_ref_pfd ref_pfd 0 10f $ wire, estimate\nCw_ref_dly ref_dly 0 10f $ wire, estimate\n"
-            + edge_source("fbsrc", "fbsrc", [rise + error + FB_LEAD for rise, error in zip(rises, errors)])
-            + FB_DRIVER
-            + "Xpfd vdd 0 ref_pfd fb up upb dn dnb lobrin_pfd\n"
+            + pfd_drive(rises, errors)
             + "Xcp vdd 0 up upb dn dnb p1 vbp vbn p2 band0 band1 band2 div0 div1 preset pd lobrin_cp\n"
             + f"Vctrl vctrl 0 {vctrl:.5f}\nVq1 p1 vctrl 0\nVq2 p2 hold2 0\nVhold2 hold2 0 {vctrl:.5f}\n"
             + RING + PAIR_OFF + "Cwn vbn 0 20f $ route across the macro, estimate\nCwp vbp 0 20f\n" + RING_START
@@ -848,7 +854,8 @@ KICK_READ = (5e-9, 14e-9)          # the shift is a line over this span after th
 
 def loop_kick_run(corner, band, vctrl, error, name):
     """Ring edges with the PFD driving both pumps as in the top: pump 1 into the filter, pump 2 into
-    the bias replica, the ring loaded by the injection pair alone, one comparison at `error` after three at zero, KICK_SPACING apart.
+    the bias replica, the ring loaded by the injection pair alone, one comparison at `error` after
+    three at zero, KICK_SPACING apart.
 
     Returns the reference edges at the PFD and A's falling crossings. Device bypass is off, as in the
     loop runs, since it moved this step by about a tenth at tt.
@@ -857,12 +864,7 @@ def loop_kick_run(corner, band, vctrl, error, name):
     rises = [CHARGE_FIRST + k * KICK_SPACING for k in range(len(errors))]
     stop = rises[-1] + KICK_SPACING
     body = (supply_and_controls(band, 8)
-            + edge_source("src", "src", rises) + "Rsrc src ref 50\n"
-            + "Xrail vdd 0 vdd_inj lobrin_rail\nXrefbuf vdd_inj 0 ref ref_pfd ref_dly lobrin_refbuf\n"
-            + "Cw_ref_pfd ref_pfd 0 10f $ wire, estimate\nCw_ref_dly ref_dly 0 10f $ wire, estimate\n"
-            + edge_source("fbsrc", "fbsrc", [rise + error + FB_LEAD for rise, error in zip(rises, errors)])
-            + FB_DRIVER
-            + "Xpfd vdd 0 ref_pfd fb up upb dn dnb lobrin_pfd\n"
+            + pfd_drive(rises, errors)
             + "Xcp vdd 0 up upb dn dnb vctrl vbp vbn rep band0 band1 band2 div0 div1 preset pd lobrin_cp\n"
             + "Xlf vdd vctrl lobrin_lf\nCvmon vctrl 0 60f $ vmon comparator gates and wire, estimate\n"
             # with the buffers, divider and detector on the ring the operating point fails every
