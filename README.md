@@ -126,7 +126,7 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 | lock | 29.5 to 31.9 in the fresh-clone CI run at 2568041, with the ripple run, the step with injection off and both twins (at tt in a development run at 86ba7b5: blocks 3.5, start 1.0, acquisition 7.5, probes 1.6, injection 2.4, step pair 4.9, ripple pair 10.9, model fit 6.2), about 21 minutes of wall time alone; the step with injection on adds about 10 in `make lock` |
 | model | 5.1 to 6.8 in development runs at 120daa2 (block fits with the loop kick runs, then transfer function, phase step and lock from power-up in Icarus), about 4 minutes of wall time alone on three workers |
 | injcal | 2.4 to 3.5 a mismatch sample in the CI run at 2568041, 24 samples in all |
-| ring | 7.1 to 11.6 in development runs with 12 ns band levels, the same in wall time |
+| ring | 7.1 to 11.6 in development runs with 12 ns band levels on the branch merged at 60bddc9, the same in wall time |
 | inj | 7.9 to 11.1 |
 | dly | about 10 |
 | cp | 3.0 to 3.9 |
