@@ -75,7 +75,7 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | least overlap of the vmon ranges (15 to 85 % of the window, less 2 % comparator error) of adjacent bands near a target, in % of the narrower span | at least 0 | 57.33 | % | ss | 57.33 | 64.78 | met on the schematic |
 | 1 when the ring frequency at the preset level rises strictly with the band code, at the corner temperature and at -40 and 125 C, as the band search's successive approximation needs. Bands too slow to read count as slowest and may hold only the lowest codes | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | band picked at one temperature extreme holds each target inside its vmon range at the other, least margin in % of span | at least 0 | -24.9 | % | ss | -24.9 | 15.6 | missed on the schematic |
-| target inside the vmon range of the band the search picks (mid-window frequency nearest), in % of span | at least 0 | 10.1 | % | ss | 10.1 | 19.4 | met on the schematic |
+| target inside the vmon range of the band whose frequency at the preset is nearest the target, in % of span. For 1 GHz that is one band above the one the search picks at tt and ff (5 against 4 at tt, 2 against 1 at ff in the model sets) | at least 0 | 10.1 | % | ss | 10.1 | 19.4 | met on the schematic |
 | ring supply power near 1 GHz in the band nearest 1 GHz | at most 4.5 | 5.7581 | mW | tt | 5.7581 | 5.7581 | missed on the schematic |
 | replica bias loop gain at 20 MHz, least over vctrl 0.7 to 1.0 V | at least 20 | 29.279 |  | ss | 29.279 | 36.655 | met on the schematic |
 | replica bias supply power at vctrl 0.75 V | at most 1.1 | 0.98295 | mW | tt | 0.98295 | 0.98295 | met on the schematic |
@@ -94,6 +94,8 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | input offset of the detector on the cell 2 inputs, from a staircase of 1 mV steps up and down | at most 10 | 9.5 | mV | tt sample 7 | 0.5 | 9.5 | met on the schematic |
 | detector supply power at 125 MHz with the ring running near 1 GHz | at most 0.1 | 0.1023 | mW | tt | 0.1023 | 0.1023 | missed on the schematic |
 <!-- results end -->
+
+The power row's 7.36 mW was taken in band 5, the lock bench's band in that run. The search picks band 4 at tt.
 
 ### Lock run
 
