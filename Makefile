@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check signoff test lock tuning behavioural model-sets clean
+.PHONY: all check signoff test lock lock-ss-cold tuning behavioural model-sets clean
 
 all: check
 
@@ -30,6 +30,10 @@ CORNER ?= tt
 lock:
 	LOBRIN_LOCK_FULL=1 signoff sim signoff/lobrin.toml lock --corner $(CORNER)
 	$(PYTHON) benches/plot_lock.py build/signoff/lobrin.sim.lock/spec/lock/$(CORNER) doc/plots/lock_transient.png
+
+# The lock bench once at slow process and supply but cold, where the ripple row was seen to miss
+lock-ss-cold:
+	signoff sim signoff/lobrin.toml lock --corner ss --at temp=-40
 
 tuning:
 	signoff sim signoff/lobrin.toml ring --corner tt

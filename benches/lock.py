@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model  # noqa: E402
+import injcal  # noqa: E402
 from corner import BenchError, Corner, codes, logic  # noqa: E402
 
 FREF = 125e6
@@ -23,30 +24,35 @@ PHASE_ERROR = 1e-9       # reference lags feedback at the first comparison
 ACQUIRE = 0.8e-6         # injection off, from the phase error, until the pulse can be placed
 ACQUIRE_MORE = 0.1e-6    # added from the snapshot while the offset still drifts
 ACQUIRE_LIMIT = 1.4e-6
-INJECT = 0.272e-6        # injection on at the placed code, up to the lock window's end
-INJECT_LEAD = 16         # reference cycles with the pair on before the snapshot that the later runs start from
-RIPPLE = 300e-9          # 20 mV pp, 20 MHz on vdd, from the locked state
-RIPPLE_TAIL = 200e-9     # ripple jitter is taken over the end of the ripple
+CAL_HOLD = 6             # reference cycles at each calibration code, the delay settles within five
+INJECT_FIRST = 50        # reference cycles of the first run with the pair on at the calibrated code
+INJECT_MORE = 25         # added from the snapshot while the tail after injection-on still drifts
+INJECT_RUNS = 8          # runs with the pair on at most, 1.8 us in all
+RIPPLE_AFTER = 4         # runs with the pair on, 1 us, after which the ripple pair starts beside the rest
+INJECT_SETTLED = 24      # last reference cycles whose offset drift shows the tail has settled
 RIPPLE_LEAD = 12         # reference cycles of the ripple's lead-in, at the settling step
+RIPPLE_CYCLES = 114      # reference cycles of the jitter window, 0.91 us
+RIPPLE_SPAN = 0.9e-6     # least span of clk_out's edges in the jitter window
 RIPPLE_HZ = 20e6
 RESUME = TREF / 4        # runs stop three quarters of a period after a reference edge, with the pulse over
 PHASE_STEP = 100e-12     # reference phase step against the model
 STEP_BEFORE = 2          # reference cycles before the step
 STEP_AFTER = 32          # reference cycles compared after it
-CAL_PULSES = 8           # pulses read at the end of the acquisition to place the pulse
-PROBE_CYCLES = 8         # reference cycles with the pair on from the acquisition's end, at each probe code
-PROBE_SPAN = 8           # probe codes either side of the code from the model's push curve
-PROBE_READ = 3           # last cycles of a probe whose offsets give the ring's move
 ALIGN_CYCLES = 3         # reference edges on the fixture's feedback period, from the cold start
 ZERO_CYCLES = 5          # reference edges on the top's own feedback period
 TOP_NODES = ("clk_out", "fb", "det", "vlow", "vhigh")
-WAVES = ["ref", "ref_pfd", "fb", "clk", "vctrl", "vbp", "vdd_inj", "i", "v", "o1p", "o1n", "pulse", "up", "dn"]
+WAVES = ["ref", "ref_pfd", "fb", "clk", "vctrl", "vbp", "vdd_inj", "i", "v", "o1p", "o1n", "pulse", "up", "dn",
+         "det"]
 STEP = "20p"             # 50 points a cycle at 1 GHz while settling
-JITTER_STEP = "5p"       # 200 points a cycle in the ripple run and its twin
+JITTER_STEP = "5p"       # 200 points a cycle in the ripple window
 INJECT_STEP = "20p"      # pair on, up to 19 ps of offset error in ten cycles against 5 ps at a third of its CPU
 WORKERS = 4              # ngspice runs at once
 # The step with injection on and its twin run only when this is set (make lock)
 FULL = os.environ.get("LOBRIN_LOCK_FULL") == "1"
+# The ripple's twin shows steady lock by its offsets, at the settling step. make lock runs it at the
+# jitter step, which gives its own jitter and the ripple's part alone, at about 40 more CPU minutes
+# a corner.
+TWIN_STEP = JITTER_STEP if FULL else INJECT_STEP
 RING_RUN = 40e-9         # long enough for eight cycles of the slowest band at ss
 BIAS_PART = 10e-3        # vbp and vctrl may part by this much at the start
 RAIL_DROP = 0.3          # vdd_inj below vdd by more than this at the start means the rail is off
@@ -128,13 +134,28 @@ def ring_table(corner, points, pool, name):
     return table
 
 
+def search_band(at_preset):
+    """Band that the band search's successive approximation leaves. A bit is kept while the divided
+    ring's count stays at most the expected one, that is while the ring at the preset level runs at
+    or below the target, so the search keeps the fastest such band."""
+    if len(at_preset) != 8:
+        raise BenchError(f"{len(at_preset)} band frequencies, 8 expected")
+    band = 0
+    for bit in (4, 2, 1):
+        if not np.isfinite(at_preset[band | bit]):
+            raise BenchError(f"band {band | bit} has no frequency at the preset level")
+        if at_preset[band | bit] <= TARGET:
+            band |= bit
+    return band
+
+
 def choose_band(corner, level, pool):
-    """Band whose preset frequency is nearest the target, then vctrl for the target by secant steps.
+    """Band as the band search picks it at the preset level, then vctrl for the target by secant steps.
 
     Returns the band, that vctrl, the frequency there and the ring gain in Hz/V of the last step.
     """
     at_preset = ring_table(corner, [(band, level) for band in range(8)], pool, "ring_bands")
-    band = min(range(8), key=lambda b: abs(at_preset[(b, level)] - TARGET))
+    band = search_band([at_preset[(b, level)] for b in range(8)])
     low, high = level - 0.1, level + 0.1
     table = ring_table(corner, [(band, low), (band, high)], pool, "ring_sides")
     f_low, f_high = table[(band, low)], table[(band, high)]
@@ -174,7 +195,8 @@ def feedback_path(corner, band, vctrl):
 
 def injection_path(corner, band, vctrl):
     """Pulse centre after the reference at several delay codes, and the PFD input's delay."""
-    probes = [0, 64, 128, 192, 255]
+    # 247 is the top code that calibration keeps, and at slow and cold code 255 gives no pulse
+    probes = [0, 64, 128, 192, 247]
     lines = ["set num_threads=1"]
     # The delay line's bias settles over about five reference cycles from its operating point, and
     # the first pulse comes up to 130 ps early at the top codes, so the sixth is read.
@@ -233,7 +255,7 @@ def reference_source(corner, edges):
 
 def probe_list():
     return ("v(ref) v(xpll.ref_pfd) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.vbp) v(xpll.vdd_inj) i(Vdd) v(vdd) "
-            "v(xpll.o1p) v(xpll.o1n) v(xpll.pulse) v(xpll.up) v(xpll.dn)")
+            "v(xpll.o1p) v(xpll.o1n) v(xpll.pulse) v(xpll.up) v(xpll.dn) v(det)")
 
 
 def loop_deck(corner, band, code, edges, stop, inject, start, ripple=False, snapshot=(), name="loop",
@@ -389,86 +411,36 @@ def run_end(edges):
     return float(edges[-1] + TREF - RESUME)
 
 
-# PULSE PLACEMENT
+# CALIBRATION ON THE TRANSISTOR DETECTOR
 
-def pulse_positions(time, a, pulse, level):
-    """Each pulse centre less a quarter period after A's falling crossing before it, in ring periods
-    folded into half a period either side, as the injection push curve is taken."""
-    rises = measure.crossings(time, pulse, level, "rise")
-    ends = measure.crossings(time, pulse, level, "fall")
-    falls = measure.crossings(time, a, 0.0, "fall")
-    positions = []
-    for rise in rises:
-        end = ends[ends > rise]
-        if end.size == 0:
-            continue
-        centre = (rise + end[0]) / 2
-        before = falls[falls < centre]
-        if before.size < 2:
-            continue
-        period = before[-1] - before[-2]
-        positions.append(float(measure.wrap((centre - before[-1]) / period - 0.25, 1.0)))
-    if not positions:
-        raise BenchError("no pulse could be placed against the ring")
-    return np.array(positions)
+def detector_vote(level, vdd):
+    """det at the end of a calibration run as the logic samples it, 1 while the pulse is early. A level
+    between the logic thresholds is not a decision."""
+    if not np.isfinite(level):
+        raise BenchError(f"det reads {level}")
+    if level > 0.8 * vdd:
+        return 1
+    if level < 0.2 * vdd:
+        return 0
+    raise BenchError(f"det sits at {level:.3f} V, between the logic levels")
 
 
-def mean_position(positions):
-    """Circular mean of positions in ring periods, which fails when they spread over the period."""
-    positions = np.asarray(positions, dtype=float)
-    if positions.size == 0:
-        raise BenchError("no pulse positions")
-    vector = np.mean(np.exp(2j * np.pi * positions))
-    if abs(vector) < 0.95:
-        raise BenchError(f"the pulse positions spread over the ring period: {np.round(positions, 3)}")
-    return float(np.angle(vector) / (2 * np.pi))
+def snapshot_level(snapshot, node):
+    """Voltage of one node in a snapshot's initial conditions."""
+    found = re.findall(rf"^\.ic v\({re.escape(node)}\)=(\S+)$", snapshot, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the snapshot holds {len(found)} lines for {node}, one expected")
+    return float(found[0])
 
 
-def recentred_code(code, position, zero, period, probes, centre, margin=8):
-    """Delay code that moves a pulse at `position` to the zero-push point, and the residual in seconds.
-
-    The pulse may land a whole ring period later or earlier. Codes within `margin` of either end
-    are used only when no other code reaches.
-    """
-    every = np.arange(256)
-    delay = np.interp(every, probes, centre)
-    wanted = np.interp(code, probes, centre) + measure.wrap(zero - position, 1.0) * period
-    for low, high in ((margin, 255 - margin), (0, 255)):
-        choices = []
-        for turn in range(-4, 5):
-            target = wanted + turn * period
-            if delay[low] - period / 512 <= target <= delay[high] + period / 512:
-                best = int(np.argmin(np.abs(delay - target)))
-                choices.append((abs(best - 127.5), best, float(delay[best] - target)))
-        if choices:
-            _, best, residual = min(choices)
-            return best, residual
-    raise BenchError(f"no delay code reaches the zero-push point, {wanted * 1e12:.0f} ps after the reference")
-
-
-def probe_codes(code, span=PROBE_SPAN, margin=8):
-    """Three delay codes around `code`, kept `margin` codes inside the line's ends."""
-    centre = int(np.clip(code, margin + span, 255 - margin - span))
-    return [centre - span, centre, centre + span]
-
-
-def still_code(codes, moves):
-    """Delay code at which the ring does not move when the pair goes on, from a straight line through
-    the ring's moves at the probe codes. A later pulse pulls the ring later, so the moves must grow
-    with the code."""
-    codes, moves = np.asarray(codes, dtype=float), np.asarray(moves, dtype=float)
-    if codes.size < 2 or codes.size != moves.size or not np.all(np.isfinite(moves)):
-        raise BenchError(f"probe moves {moves} at codes {codes}")
-    slope, intercept = np.polyfit(codes, moves, 1)
-    if not slope > 0:
-        raise BenchError(f"the ring's move does not grow with the delay code: {np.round(moves * 1e12, 1)} ps "
-                         f"at codes {codes.astype(int)}")
-    zero = -intercept / slope
-    reach = codes.max() - codes.min()
-    if not codes.min() - reach <= zero <= codes.max() + reach:
-        raise BenchError(f"the code where the ring holds still, {zero:.0f}, is beyond the probes at "
-                         f"{codes.astype(int)}")
-    return int(round(float(np.clip(zero, 0, 255))))
+def jitter_window(edges, start, stop, span=RIPPLE_SPAN):
+    """clk_out's edges in [start, stop), which must span at least `span`."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size < 2 or inside[-1] - inside[0] < span:
+        reach = inside[-1] - inside[0] if inside.size >= 2 else 0.0
+        raise BenchError(f"the jitter window's edges span {reach * 1e9:.3f} ns, {span * 1e9:.0f} needed")
+    return inside
 
 
 # START FROM THE TOP
@@ -736,13 +708,6 @@ def model_moves(params, parameters, band, code, vctrl, inject):
 
 # MAIN
 
-def ring_position(corner, time, wave, edges):
-    """Mean place of the pulses after the last CAL_PULSES reference edges against the ring, in periods."""
-    late = time > edges[-CAL_PULSES] - TREF / 4
-    return mean_position(pulse_positions(time[late], wave["o1p"][late] - wave["o1n"][late], wave["pulse"][late],
-                                         corner.vdd / 2))
-
-
 def edges_of(corner, time, wave):
     half = corner.vdd / 2
     return (measure.crossings(time, wave["ref_pfd"], half, "rise"), measure.crossings(time, wave["fb"], half, "rise"),
@@ -777,6 +742,7 @@ def run_bench(corner, notes, failures):
 
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     fitter = ThreadPoolExecutor(max_workers=1)
+    chain = ["align", "zero", "acquire"]
 
     # BLOCK RUNS
     level = preset_level(corner)
@@ -785,12 +751,13 @@ def run_bench(corner, notes, failures):
     paths = pool.submit(feedback_path, corner, band, fixture_vctrl)
     probes, centre, pfd = injection_path(corner, band, fixture_vctrl)
     path, period = paths.result()
-    code, residual = choose_code(path, period, probes, centre, pfd)
+    code, _ = choose_code(path, period, probes, centre, pfd)
     notes.append(f"preset {level:.3f} V, band {band}, fixture vctrl {fixture_vctrl:.4f} V at "
-                 f"{fixture_frequency / 1e6:.2f} MHz, ring gain {gain / 1e9:.3f} GHz/V, first code {code}, "
+                 f"{fixture_frequency / 1e6:.2f} MHz, ring gain {gain / 1e9:.3f} GHz/V, acquisition code {code}, "
                  f"ring period {period * 1e12:.1f} ps")
     notes.append("band frequencies at preset (MHz): "
                  + " ".join(f"{at_preset[(b, level)] / 1e6:.0f}" for b in range(8)))
+    print(f"band = {band}")
 
     # START FROM THE TOP
     guess, nodes = operating_guess(corner, band, fixture_vctrl, code)
@@ -838,6 +805,7 @@ def run_bench(corner, notes, failures):
         text = corner.run(f"acquire_{more}", loop_deck(corner, band, code, edges, run_end(edges), 0,
                                                        read_snapshot(text, nodes), snapshot=nodes,
                                                        name=f"acquire_{more}"))
+        chain.append(f"acquire_{more}")
         time, wave = measure.read_wrdata(corner.folder / f"acquire_{more}.dat", WAVES)
         reference, feedback, _ = edges_of(corner, time, wave)
         history += list(measure.offsets(reference, feedback))
@@ -848,105 +816,123 @@ def run_bench(corner, notes, failures):
     print(f"acquired_drift_ps = {slope * 1e12:.3f}")
     failures += start_failures(excess, move, slope)
     unlocked = read_snapshot(text, nodes)
+    # the loop settle would step the band here, which this bench does not follow
+    trips = [node for node in ("vlow", "vhigh") if snapshot_level(unlocked, node) > half]
+    print(f"monitor_trips = {len(trips)}")
+    if trips:
+        notes.append(f"{' and '.join(trips)} set at the acquisition's end, where the logic would step the band")
 
-    # PULSE ON THE ZERO-PUSH POINT
-    # The pulses of the last cycles, which run while the pair is off, show where the ring sits.
-    position = ring_position(corner, time, wave, edges)
-    params, parameters, model_cpu = fitted.result()
-    zero, _ = model.zero_push(params)
     acquire_code = code
-    code, residual = recentred_code(code, position, zero, period, probes, centre)
-    notes.append(f"pulse at {position * 100:.1f} % of the period against the zero-push point at {zero * 100:.1f} %, "
-                 f"code {code}, residual {residual * 1e12:.1f} ps")
 
-    # The model's push curve misses the pair's own turn-on, which pulled the ring 34 to 93 ps at the
-    # three corners. Short runs with the pair on at three codes around the model's code show how far
-    # the ring moves at each, and the code where it holds still is kept.
-    tried = probe_codes(code)
-    probe_edges = resumed_edges(PROBE_CYCLES)
-    probe_runs = [pool.submit(corner.run, f"probe_{k}", loop_deck(corner, band, tried_code, probe_edges,
-                                                                   run_end(probe_edges), 1, unlocked,
-                                                                   name=f"probe_{k}", step=INJECT_STEP))
-                  for k, tried_code in enumerate(tried)]
-    settled = float(np.mean(history[-PROBE_READ:]))
-    moves = []
-    for k, run in enumerate(probe_runs):
-        run.result()
-        probe_time, probe_wave = measure.read_wrdata(corner.folder / f"probe_{k}.dat", WAVES)
-        probe_reference, probe_feedback, _ = edges_of(corner, probe_time, probe_wave)
-        moves.append(float(np.mean(measure.offsets(probe_reference, probe_feedback)[-PROBE_READ:])) - settled)
-    code = still_code(tried, moves)
-    notes.append("ring moves with the pair on at codes " + ", ".join(
-        f"{tried_code}: {move * 1e12:.1f} ps" for tried_code, move in zip(tried, moves)) + f"; code {code} kept")
-    print(f"band = {band}")
+    # CALIBRATION, INJECTION OFF
+    # The control logic's scan, pick and bisection, one detector decision a code. Each decision is a
+    # run of CAL_HOLD cycles from the acquisition's end at its code, with det read at the run's end,
+    # where the last pulse is over. The scan codes run side by side.
+    hold_edges = resumed_edges(CAL_HOLD)
+    reads = {}
+
+    def submit_read(cal_code):
+        if cal_code not in reads:
+            name = f"cal_{cal_code}"
+            reads[cal_code] = pool.submit(corner.run, name, loop_deck(corner, band, cal_code, hold_edges,
+                                                                      run_end(hold_edges), 0, unlocked,
+                                                                      snapshot=nodes, name=name))
+        return reads[cal_code]
+
+    def read(cal_code):
+        submit_read(cal_code).result()
+        _, read_wave = measure.read_wrdata(corner.folder / f"cal_{cal_code}.dat", WAVES)
+        return detector_vote(read_wave["det"][-1], corner.vdd)
+
+    for scan_code in injcal.SCAN_CODES:
+        submit_read(scan_code)
+    try:
+        code, votes = injcal.calibrate(read)
+    finally:
+        for future in reads.values():
+            future.exception()
+    notes.append("calibration votes (code: det) " + ", ".join(f"{vote_code}: {bit}" for vote_code, bit in votes))
     print(f"delay_code = {code}")
+    chain.append(f"cal_{code}")
 
-    # INJECTION ON, AND THE STEP WITH IT OFF
-    # The code is not moved again in lock: with the pair on, the ring follows the pulse at once and
-    # pump 1 takes microseconds to walk the offset that a move leaves at the PFD.
-    # The step with the pair off keeps the acquisition's code. The delay line and pulse generator
-    # load vbn and vbp at the pulse, so a new code kicks the ring even with the pair off.
-    # The ripple and step runs start from a snapshot INJECT_LEAD cycles after the pair is on, beside
-    # the rest of the injection run, whose end gives the lock window.
-    lead_edges = resumed_edges(INJECT_LEAD)
-    inject_edges = resumed_edges(int(np.ceil(INJECT / TREF)) - INJECT_LEAD)
+    # THE STEP WITH INJECTION OFF, BESIDE THE INJECTION RUNS
+    # It keeps the acquisition's code. The delay line and pulse generator load vbn and vbp at the
+    # pulse, so a new code kicks the ring even with the pair off.
     step_edges = resumed_edges(STEP_BEFORE + STEP_AFTER, STEP_BEFORE, PHASE_STEP)
     twin_edges = resumed_edges(STEP_BEFORE + STEP_AFTER)
-    runs = {"inject_lead": pool.submit(corner.run, "inject_lead",
-                                       loop_deck(corner, band, code, lead_edges, run_end(lead_edges), 1, unlocked,
-                                                 snapshot=nodes, name="inject_lead", step=INJECT_STEP))}
-    runs["step_off"] = pool.submit(corner.run, "step_off", loop_deck(corner, band, acquire_code, step_edges,
-                                                                     run_end(step_edges), 0, unlocked,
-                                                                     name="step_off"))
-    runs["twin_off"] = pool.submit(corner.run, "twin_off", loop_deck(corner, band, acquire_code, twin_edges,
-                                                                     run_end(step_edges), 0, unlocked,
-                                                                     name="twin_off"))
-    locked = read_snapshot(runs["inject_lead"].result(), nodes)
+    runs = {name: pool.submit(corner.run, name, loop_deck(corner, band, acquire_code, edges_now, run_end(step_edges),
+                                                            0, unlocked, name=name))
+            for name, edges_now in (("step_off", step_edges), ("twin_off", twin_edges))}
 
-    # RIPPLE AND THE STEP WITH INJECTION ON, FROM LOCK
-    def ripple_run(name, ripple):
-        """The lead-in at the settling step, then the jitter window at the jitter step from its snapshot.
-        Both twins take the same two runs, so the restart cancels in their difference."""
+    # RIPPLE AND ITS TWIN, FROM LOCK WITH INJECTION ON
+    def ripple_run(name, ripple, start):
+        """The lead-in at the settling step, then the jitter window from its snapshot, at the jitter step
+        with the ripple and at TWIN_STEP without it."""
         ripple_lead = resumed_edges(RIPPLE_LEAD)
-        lead = corner.run(f"{name}_lead", loop_deck(corner, band, code, ripple_lead, run_end(ripple_lead), 1, locked,
+        lead = corner.run(f"{name}_lead", loop_deck(corner, band, code, ripple_lead, run_end(ripple_lead), 1, start,
                                                      ripple=ripple, snapshot=nodes, name=f"{name}_lead"))
         phase = (360.0 * RIPPLE_HZ * run_end(ripple_lead)) % 360.0
-        window_edges = resumed_edges(int(np.ceil(RIPPLE / TREF)) - RIPPLE_LEAD)
+        window_edges = resumed_edges(RIPPLE_CYCLES)
         return corner.run(name, loop_deck(corner, band, code, window_edges, run_end(window_edges), 1,
-                                          read_snapshot(lead, nodes), ripple=ripple, name=name, step=JITTER_STEP,
-                                          ripple_phase=phase))
+                                          read_snapshot(lead, nodes), ripple=ripple, name=name,
+                                          step=JITTER_STEP if ripple else TWIN_STEP, ripple_phase=phase))
 
-    # the ripple twins are the longest runs, so they go first
-    runs["ripple"] = pool.submit(ripple_run, "ripple", True)
-    runs["twin_ripple"] = pool.submit(ripple_run, "twin_ripple", False)
-    runs["inject"] = pool.submit(corner.run, "inject", loop_deck(corner, band, code, inject_edges,
-                                                                 run_end(inject_edges), 1, locked, name="inject",
-                                                                 step=INJECT_STEP))
-    if FULL:
-        deck = {
-            "step_on": loop_deck(corner, band, code, step_edges, run_end(step_edges), 1, locked, name="step_on",
-                                 step=INJECT_STEP),
-            "twin_on": loop_deck(corner, band, code, twin_edges, run_end(step_edges), 1, locked, name="twin_on",
-                                 step=INJECT_STEP),
-        }
-        runs.update({name: pool.submit(corner.run, name, text) for name, text in deck.items()})
+    def start_ripple(start):
+        runs["ripple"] = pool.submit(ripple_run, "ripple", True, start)
+        runs["twin_ripple"] = pool.submit(ripple_run, "twin_ripple", False, start)
+
+    # INJECTION ON AT THE CALIBRATED CODE
+    # The pair pulls the ring onto the pulse at once, and pump 1 then takes microseconds to walk away
+    # the offset that this leaves at the PFD, because the ring's phase follows the pulse. Runs follow
+    # from the snapshot until that tail drifts by less than the twin may wander over the jitter
+    # window, INJECT_RUNS at most. The ripple pair starts from the settled snapshot, or after
+    # RIPPLE_AFTER runs beside the rest, which then give the lock window alone.
+    locked = read_snapshot(reads[code].result(), nodes)
+    settled_drift = TWIN_WANDER / RIPPLE_CYCLES
+    lock_history = []
+    settled = ripple_settled = False
+    for run in range(INJECT_RUNS):
+        name = f"inject_{run}"
+        inject_edges = resumed_edges(INJECT_FIRST if run == 0 else INJECT_MORE)
+        text = corner.run(name, loop_deck(corner, band, code, inject_edges, run_end(inject_edges), 1, locked,
+                                          snapshot=nodes, name=name, step=INJECT_STEP))
+        chain.append(name)
+        locked = read_snapshot(text, nodes)
+        time, wave = measure.read_wrdata(corner.folder / f"{name}.dat", WAVES)
+        reference, feedback, output = edges_of(corner, time, wave)
+        lock_history += list(measure.offsets(reference, feedback))
+        inject_drift = drift(lock_history[-INJECT_SETTLED:]) if len(lock_history) >= INJECT_SETTLED else np.inf
+        settled = abs(inject_drift) <= settled_drift
+        if "ripple" not in runs and (settled or run + 1 == RIPPLE_AFTER):
+            ripple_settled = settled
+            print(f"ripple_start_us = {len(lock_history) * TREF * 1e6:.3f}")
+            start_ripple(locked)
+        if settled:
+            break
+    print(f"inject_us = {len(lock_history) * TREF * 1e6:.3f}")
+    print(f"inject_drift_ps = {inject_drift * 1e12:.4f}")
+    if not ripple_settled:
+        notes.append(f"the tail after injection-on still drifted more than {settled_drift * 1e12:.3f} ps a cycle "
+                     f"when the ripple pair started, so the loop was not in steady lock")
+    (corner.folder / "lock_chain.txt").write_text("\n".join(chain) + "\n")
 
     # LOCK WINDOW
-    runs["inject"].result()
-    time, wave = measure.read_wrdata(corner.folder / "inject.dat", WAVES)
-    take("pulse_error_ps", lambda: measure.wrap(ring_position(corner, time, wave, inject_edges) - zero, 1.0) * period)
-    reference, feedback, output = edges_of(corner, time, wave)
     window = reference[-17:]
-    quiet = output[(output >= window[0]) & (output < window[-1])]
-    print(f"output_cycles = {quiet.size}")
+    print(f"output_cycles = {measure.count_between(output, window[0], window[-1])}")
     take("lock_error_ps", lambda: measure.lock_error(reference, feedback, output, RATIO))
     take("power_mw", lambda: measure.locked_power(time, wave["v"], -wave["i"], reference, feedback, output, RATIO,
                                                   LOCK_LIMIT), scale=1e3, digits=3)
-    take("quiet_jitter_pp_ps", lambda: measure.peak_to_peak(measure.tie(quiet, TOUT)))
 
+    # THE STEP WITH INJECTION ON, FROM THE INJECTION'S END
+    if FULL:
+        for name, edges_now in (("step_on", step_edges), ("twin_on", twin_edges)):
+            runs[name] = pool.submit(corner.run, name, loop_deck(corner, band, code, edges_now, run_end(step_edges),
+                                                                 1, locked, name=name, step=INJECT_STEP))
+    params, parameters, model_cpu = fitted.result()
     for run in runs.values():
         run.result()
-    ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire_code, start_vctrl, step_edges)
+    ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire_code, start_vctrl, step_edges,
+                     ripple_settled)
     if not FULL:
         notes.append("step with injection on left out: LOBRIN_LOCK_FULL is not 1")
     cpu_figures(corner, more, model_cpu)
@@ -954,17 +940,41 @@ def run_bench(corner, notes, failures):
     fitter.shutdown()
 
 
-def ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire_code, start_vctrl, step_edges):
-    """Ripple jitter and the model's agreement, each a difference from its twin."""
+def ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire_code, start_vctrl, step_edges,
+                     settled):
+    """Jitter of clk_out with the ripple on and without it, and the model's agreement as a difference
+    from its twin.
+
+    The twin without ripple is not subtracted. It shows whether the loop is in steady lock over the
+    window, and where the tail after injection-on had not settled or the twin wanders, the ripple row
+    is left unmeasured, so it fails, while the TIE read over the window is still printed.
+    """
     time, wave = measure.read_wrdata(corner.folder / "ripple.dat", WAVES)
     twin_time, twin_wave = measure.read_wrdata(corner.folder / "twin_ripple.dat", WAVES)
-    end = min(time[-1], twin_time[-1])
+    start, end = RESUME, min(time[-1], twin_time[-1])
     _, _, ripple_output = edges_of(corner, time, wave)
     reference, feedback, twin_output = edges_of(corner, twin_time, twin_wave)
-    take("ripple_jitter_pp_ps", lambda: measure.peak_to_peak(
-        measure.edge_differences(ripple_output, twin_output, end - RIPPLE_TAIL, stop=end - TOUT / 2)))
-    wanders = {"twin_ripple": take("twin_ripple_wander_ps", lambda: wander(reference, feedback, end - RIPPLE_TAIL,
-                                                                           end))}
+    ripple = take("ripple_tie_pp_ps", lambda: measure.peak_to_peak(
+        measure.tie_detrended(jitter_window(ripple_output, start, end), TOUT)))
+    if TWIN_STEP == JITTER_STEP:
+        take("quiet_jitter_pp_ps", lambda: measure.peak_to_peak(
+            measure.tie_detrended(jitter_window(twin_output, start, end), TOUT)))
+        take("ripple_twin_difference_pp_ps", lambda: measure.peak_to_peak(
+            measure.edge_differences(ripple_output, twin_output, start, stop=end - TOUT / 2)))
+    twin_wander = take("twin_ripple_wander_ps", lambda: wander(reference, feedback, start, end))
+
+    def steady_ripple():
+        if not settled:
+            raise BenchError("the tail after injection-on had not settled")
+        wandered = over_limit("twin_ripple_wander_ps", twin_wander, TWIN_WANDER, 1e12, "ps")
+        if wandered:
+            raise BenchError(wandered)
+        if ripple is None:
+            raise BenchError("no TIE with the ripple on")
+        return ripple
+
+    take("ripple_jitter_pp_ps", steady_ripple)
+    wanders = {}
 
     # MODEL AGAINST TRANSISTORS
     errors = []
@@ -997,8 +1007,8 @@ def cpu_figures(corner, more, model_cpu):
         "blocks": ["preset", "ring_*", "path", "inject_path"],
         "start": ["guess", "first", "align", "zero"],
         "acquire": ["acquire"] + [f"acquire_{k}" for k in range(1, more + 1)],
-        "probe": ["probe_*"],
-        "inject": ["inject_lead", "inject"],
+        "calibrate": ["cal_*"],
+        "inject": [f"inject_{k}" for k in range(INJECT_RUNS)],
         "step_off": ["step_off", "twin_off"],
         "ripple": ["ripple_lead", "ripple", "twin_ripple_lead", "twin_ripple"],
         "step_on": ["step_on", "twin_on"],

@@ -128,6 +128,17 @@ def tie(edges, period):
     return error - error.mean()
 
 
+def tie_detrended(edges, period):
+    """Time interval error against an ideal clock of `period` with its mean and straight line removed,
+    so a small offset of the clock's frequency from the ideal one drops out."""
+    error = tie(edges, period)
+    if error.size < 3:
+        raise MeasureError("need three or more edges to remove a straight line")
+    cycle = np.arange(error.size)
+    slope, intercept = np.polyfit(cycle, error, 1)
+    return error - (slope * cycle + intercept)
+
+
 def edge_differences(edges, twin, start, stop=None, count=None):
     """Each edge of `twin` from `start` on, the first `count` of them or those before `stop`, taken
     from the nearest edge of `edges`.

@@ -14,9 +14,11 @@ import measure  # noqa: E402
 
 
 def segments(folder):
-    """Runs of the loop in order, each starting where the one before stopped."""
-    more = sorted(folder.glob("acquire_*.dat"), key=lambda path: int(path.stem.split("_")[1]))
-    return ["align", "zero", "acquire"] + [path.stem for path in more] + ["inject_lead", "inject"]
+    """Runs of the loop in order, each starting where the one before stopped, as the bench lists them."""
+    chain = folder / "lock_chain.txt"
+    if not chain.is_file():
+        sys.exit(f"{chain} is missing, so the lock run did not reach injection")
+    return chain.read_text().split()
 
 
 def main(folder, target):

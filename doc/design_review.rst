@@ -259,4 +259,8 @@ A review of the corner loop found thirteen more cases, from the circuits, the be
      - medium
      - A sampled second-order loop fitted to both step responses at tt gave the same integral gain within 6 % and a proportional kick of 0.105 of the error a comparison on transistors against 0.175 in the model, so the kick carries the difference. The model's kick now comes from PFD-driven comparisons of +100 and -100 ps with the ring on the filter and the bias replica, each against a common twin, read one reference period after the comparison less pump 1's ramp. kick_r_ohm takes the up side and pump 2's dn scale the ratio of the dn side to it. The single up pulses give only the kick's time constant.
      - ``tests/test_model.py``: the shift read at a reference period with a known step and ramp in both signs, alternating crossings, missing and unpaired edges; the resistance of each side with pump 1's ramp taken out, and the sides in either order. Fresh-clone CI run at 4b454fb: model_error_pct 12.2 % at tt and 16.4 % at ss, met, and 23.8 % at ff, which stays pending (20.4, 25.3 and 12.1 before).
-
+   * - R38
+     - ripple_jitter was a twin difference that hid injection's per-reference pattern, off the search's band and calibrated code.
+     - high
+     - clk_out TIE with ripple on, search's band, calibrated code, steady lock.
+     - lock bench at tt, ss and ff, and make lock-ss-cold.

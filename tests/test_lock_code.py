@@ -122,63 +122,60 @@ def test_resumed_run_places_its_edges_and_the_step():
     assert lock.run_end(edges) == pytest.approx(26.1e-9 + 6e-9)
 
 
-# PULSE PLACEMENT
+# BAND SEARCH AND CALIBRATION
 
-def _ring_and_pulses(position, period=1e-9, count=6):
-    time = np.arange(0, 40e-9, 1e-12)
-    a = np.cos(2 * np.pi * time / period)  # A falls through zero a quarter period after each maximum
-    fall = period / 4
-    pulse = np.zeros_like(time)
-    for k in range(count):
-        centre = fall + (3 + 5 * k) * period + (0.25 + position) * period
-        pulse[np.abs(time - centre) < 0.2 * period] = 1.8
-    return time, a, pulse
+TT_PRESET = [508.5e6, 567.4e6, 644.6e6, 742.3e6, 872.8e6, 1050.8e6, 1300.1e6, 1622.6e6]
 
 
-@pytest.mark.parametrize("position", [-0.14, 0.0, 0.3])
-def test_pulse_position_is_read_against_a_quarter_period_after_a(position):
-    time, a, pulse = _ring_and_pulses(position)
-    found = lock.pulse_positions(time, a, pulse, 0.9)
-    assert found.size == 6
-    assert found == pytest.approx(position, abs=2e-3)
+def test_search_keeps_the_fastest_band_at_or_below_the_target():
+    # band 5 lies nearer the target, but above it
+    assert lock.search_band(TT_PRESET) == 4
+    assert lock.search_band([f * 0.95 for f in TT_PRESET]) == 5
+    assert lock.search_band([f + 127.1e6 for f in TT_PRESET]) == 4
+    assert lock.search_band([1e8 * (b + 1) for b in range(8)]) == 7
+    assert lock.search_band([2e9 + b for b in range(8)]) == 0
 
 
-def test_pulse_position_without_pulses_fails():
-    time, a, _ = _ring_and_pulses(0.0)
+def test_search_takes_a_band_at_exactly_the_target():
+    table = list(TT_PRESET)
+    table[5] = lock.TARGET
+    assert lock.search_band(table) == 5
+
+
+def test_search_of_a_short_or_garbled_table_fails():
     with pytest.raises(lock.BenchError):
-        lock.pulse_positions(time, a, np.zeros_like(time), 0.9)
-
-
-def test_mean_position_wraps_and_rejects_a_spread():
-    assert lock.mean_position([0.49, -0.49]) == pytest.approx(0.5, abs=0.011) or \
-        lock.mean_position([0.49, -0.49]) == pytest.approx(-0.5, abs=0.011)
-    assert lock.mean_position([-0.15, -0.13]) == pytest.approx(-0.14, abs=1e-3)
+        lock.search_band(TT_PRESET[:7])
+    table = list(TT_PRESET)
+    table[4] = float("nan")
     with pytest.raises(lock.BenchError):
-        lock.mean_position([0.0, 0.25, 0.5, -0.25])
+        lock.search_band(table)
+
+
+def test_detector_vote_reads_logic_levels_and_fails_between():
+    assert lock.detector_vote(1.78, 1.8) == 1
+    assert lock.detector_vote(0.02, 1.8) == 0
+    assert lock.detector_vote(1.60, 1.71) == 1
+    for level in (0.9, float("nan")):
+        with pytest.raises(lock.BenchError):
+            lock.detector_vote(level, 1.8)
+
+
+def test_snapshot_level_reads_one_node():
+    snapshot = ".ic v(xpll.vctrl)=0.8125\n.ic v(vlow)=1.79\n.ic v(vhigh)=0.003\n"
+    assert lock.snapshot_level(snapshot, "vlow") == pytest.approx(1.79)
+    assert lock.snapshot_level(snapshot, "vhigh") == pytest.approx(0.003)
     with pytest.raises(lock.BenchError):
-        lock.mean_position([])
+        lock.snapshot_level(snapshot, "det")
 
 
-def test_recentred_code_moves_the_pulse_by_the_missing_share():
-    centre = 1e-9 + PROBES * 5e-12
-    # the pulse is 0.1 period late, so it must come 100 ps earlier: 20 codes
-    code, residual = lock.recentred_code(128, -0.04, -0.14, 1e-9, PROBES, centre)
-    assert code == 108
-    assert residual == pytest.approx(0, abs=1e-15)
-    code, _ = lock.recentred_code(128, -0.24, -0.14, 1e-9, PROBES, centre)
-    assert code == 148
-
-
-def test_recentred_code_takes_the_turn_nearest_the_middle():
-    centre = 1e-9 + PROBES * 5e-12  # 1.275 ns over the codes, more than a period
-    code, _ = lock.recentred_code(20, 0.3, 0.2, 1e-9, PROBES, centre)
-    assert code == 200  # code 0 is inside the end margin, so a period later is taken
-
-
-def test_recentred_code_fails_when_no_code_reaches():
-    centre = 1e-9 + PROBES * 1e-12  # 255 ps of span
+def test_jitter_window_keeps_its_edges_and_needs_its_span():
+    edges = 2e-9 + np.arange(920) * 1e-9
+    inside = lock.jitter_window(edges, 2e-9, 912e-9)
+    assert inside.size == 910 and inside[0] == pytest.approx(2e-9) and inside[-1] == pytest.approx(911e-9)
     with pytest.raises(lock.BenchError):
-        lock.recentred_code(128, 0.0, 0.45, 1e-9, PROBES, centre)
+        lock.jitter_window(edges, 2e-9, 800e-9)
+    with pytest.raises(lock.BenchError):
+        lock.jitter_window([], 0.0, 1e-6)
 
 
 # REFERENCE PHASE STEP
@@ -511,38 +508,3 @@ def test_bench_without_failures_passes(monkeypatch, tmp_path):
     assert lock.main() == 0
 
 
-def test_probe_codes_sit_around_the_code_and_inside_the_line():
-    assert lock.probe_codes(100) == [92, 100, 108]
-    assert lock.probe_codes(3) == [8, 16, 24]
-    assert lock.probe_codes(254) == [231, 239, 247]
-
-
-def test_still_code_is_where_the_line_through_the_moves_crosses_zero():
-    codes = [92, 100, 108]
-    moves = [(code - 97.0) * 6e-12 for code in codes]
-    assert lock.still_code(codes, moves) == 97
-    moves = [(code - 104.6) * 3e-12 for code in codes]
-    assert lock.still_code(codes, moves) == 105
-
-
-def test_still_code_takes_the_moves_in_their_order():
-    # the same moves with the codes listed the other way must give the same code
-    assert lock.still_code([108, 100, 92], [66e-12, 18e-12, -30e-12]) == lock.still_code(
-        [92, 100, 108], [-30e-12, 18e-12, 66e-12]) == 97
-
-
-def test_still_code_fails_on_a_move_that_falls_with_the_code():
-    with pytest.raises(lock.BenchError, match="does not grow"):
-        lock.still_code([92, 100, 108], [30e-12, 0.0, -30e-12])
-
-
-def test_still_code_fails_beyond_the_probes_reach():
-    with pytest.raises(lock.BenchError, match="beyond the probes"):
-        lock.still_code([92, 100, 108], [100e-12, 101e-12, 102e-12])
-
-
-def test_still_code_fails_on_a_missing_move():
-    with pytest.raises(lock.BenchError):
-        lock.still_code([92, 100, 108], [1e-12, float("nan"), 2e-12])
-    with pytest.raises(lock.BenchError):
-        lock.still_code([92, 100], [1e-12])

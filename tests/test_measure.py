@@ -168,6 +168,35 @@ def test_tie_rejects_a_missing_edge():
         measure.peak_to_peak([])
 
 
+def test_detrended_tie_removes_a_frequency_offset_and_keeps_the_tone():
+    # a clock 0.01 % slow with 5 ps of sine on its edges, 18 whole tone periods
+    k = np.arange(900)
+    edges = k * 1.0001e-9 + 5e-12 * np.sin(2 * np.pi * k / 50)
+    assert measure.peak_to_peak(measure.tie_detrended(edges, 1e-9)) == pytest.approx(10e-12, rel=0.02)
+    assert measure.peak_to_peak(measure.tie(edges, 1e-9)) > 80e-12
+
+
+def test_detrended_tie_of_a_clean_clock_is_zero_and_keeps_a_single_late_edge():
+    edges = np.arange(100) * 1e-9
+    assert measure.peak_to_peak(measure.tie_detrended(edges, 1e-9)) == pytest.approx(0, abs=1e-18)
+    late = edges.copy()
+    late[40] += 20e-12
+    error = measure.tie_detrended(late, 1e-9)
+    assert measure.peak_to_peak(error) == pytest.approx(20e-12, rel=0.02)
+    assert int(np.argmax(error)) == 40
+
+
+def test_detrended_tie_rejects_missing_short_and_garbled_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.tie_detrended(np.delete(np.arange(20) * 1e-9, 7), 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tie_detrended([0.0, 1e-9], 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tie_detrended(np.arange(20)[::-1] * 1e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tie_detrended(np.arange(20) * 1e-9, 0.0)
+
+
 # POWER
 
 def test_average_power_of_known_waveform():

@@ -99,11 +99,13 @@ The power row's 7.36 mW was taken in band 5, the lock bench's band in that run. 
 
 ### Lock run
 
-The lock bench (`benches/lock.py`) follows the sequencer's order on transistors. It reads the preset level from the pump, picks the band nearest 1 GHz at that level and the vctrl for 1 GHz from short runs of the ring as loaded in the top, and fits the real-number model from its own block runs at the corner. The start vctrl is then read from the whole `lobrin_pll`: two short runs with the reference on the feedback's own period, and a correction by the frequency error over the ring's gain. The loop starts with the PFD cleared and a 1 ns phase error, injection off, and acquires for 0.8 us, then in 0.1 us steps up to 1.4 us until the offset drifts by less than 5 ps over 34 cycles. The pulses of its last eight cycles, which run while the pair is off, show where the pulse sits against A's falling crossing, and the delay code that moves it onto the zero-push point of the model's push curve is the first guess. Three runs of eight cycles from the acquisition's end, with the pair on at that code and 8 codes either side, show how far the ring moves at each, and the code where a straight line through the moves crosses zero is kept. Injection then goes on for 34 reference cycles, in two runs of 16 and 18, and the last 16 reference cycles give lock_error_ps and quiet_jitter_pp_ps, and power_mw when that window is locked.
+The lock bench (`benches/lock.py`) follows the sequencer's order on transistors. It reads the preset level from the pump and picks the band as the band search does, which keeps the fastest band whose frequency at that level is at or below 1 GHz (band 4 at tt, 6 at ss and 1 at ff). It finds the vctrl for 1 GHz from short runs of the ring as loaded in the top, and fits the real-number model from its own block runs at the corner. The start vctrl is then read from the whole `lobrin_pll`: two short runs with the reference on the feedback's own period, and a correction by the frequency error over the ring's gain. The loop starts with the PFD cleared and a 1 ns phase error, injection off, and acquires for 0.8 us, then in 0.1 us steps up to 1.4 us until the offset drifts by less than 5 ps over 34 cycles.
 
-Each run ends three quarters of a reference period after an edge and prints every node of the top at its last point, so later runs start from there. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step. From the snapshot 16 cycles after injection goes on, beside the rest of the injection run, the ripple run (20 mV pp at 20 MHz on vdd for 304 ns) and its twin run side by side. The ripple run and its twin each take their first 12 cycles at 50 steps a cycle and the rest, which holds the jitter window, at 200 from that point. Every figure taken from them is a difference from the twin: ripple_jitter_pp_ps is the peak-to-peak difference of clk_out's edges over the last 200 ns, and model_error_pct the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles. `make lock` (with `CORNER=ss` or `ff` for the other corners) also runs the step with injection on and its twin, with `LOBRIN_LOCK_FULL=1`, and model_error_pct is then the larger of the two steps.
+The control logic's calibration then runs on the transistor detector, as the logic does it: det at every 32nd code and at 255, the first 1-to-0 change at least 8 codes from either end, and five bisection steps, with one detector decision a code in place of the logic's vote of 15. Each decision is a run of six reference cycles at its code from the acquisition's end with injection off, and det is read at its end. Injection goes on at the calibrated code for 50 reference cycles, then for 25 more at a time, at most 225 cycles (1.8 us), until the reference-to-feedback offset drifts by less than 5 ps over the jitter window. The last 16 reference cycles give lock_error_ps, and power_mw when that window is locked. The logic's tracking, one code step per 64 votes, is not run.
 
-The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse differs by more than 100 ps from the start error at the PFD inputs plus the reset pulse that the same run shows (the median of the narrower of up and dn over the next four comparisons), when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when a twin wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple window 200. Every loop run leaves device bypass off. It moved the injected ring's mean period by about 0.5 %, and it let the delay line's bias settle about 20 mV off, which moved the pulse by hundreds of ps.
+The ripple run (20 mV pp at 20 MHz on vdd) and its twin without ripple start from the snapshot where the tail has settled, or after 125 cycles (1 us) with the pair on beside the injection runs that remain. They run side by side, each with 12 cycles of lead-in at 50 steps a cycle and then 114 reference cycles (0.91 us), the ripple run at 200 steps a cycle and the twin at 50. ripple_tie_pp_ps is the peak-to-peak time interval error of clk_out's rising edges over those 0.91 us against an ideal 1 ns clock, with its mean and straight line removed. The twin is not subtracted. It shows whether the loop has settled, and ripple_jitter_pp_ps, the figure of the ripple rows, is ripple_tie_pp_ps printed only when the tail after injection-on had settled where the pair started and the twin's offset wanders by at most 5 ps over the window. Otherwise that row reads as not measured, so it fails. `make lock` runs the twin at 200 steps a cycle too, and prints quiet_jitter_pp_ps, the twin's own figure, and ripple_twin_difference_pp_ps, the peak-to-peak difference of the two runs' edges, which gives the part of the ripple alone. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step, and model_error_pct is the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles. `make lock` (with `CORNER=ss` or `ff` for the other corners) also runs the step with injection on and its twin from the injection's end, with `LOBRIN_LOCK_FULL=1`, and model_error_pct is then the larger of the two steps. `make lock-ss-cold` runs the bench once at ss process and supply at -40 C.
+
+The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse differs by more than 100 ps from the start error at the PFD inputs plus the reset pulse that the same run shows (the median of the narrower of up and dn over the next four comparisons), when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when the twin of a phase step wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple window 200. Every loop run leaves device bypass off. It moved the injected ring's mean period by about 0.5 %, and it let the delay line's bias settle about 20 mV off, which moved the pulse by hundreds of ps.
 
 ![Lock transient at tt from the fresh-clone CI run at commit 4b454fb (the same transient as at acd465c), schematic: start runs, acquisition with injection off to 0.99 us after the phase error, three probe runs (not drawn), then injection on for 34 reference cycles in two runs](doc/plots/lock_transient.png)
 
@@ -125,7 +127,7 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | 29.5 to 31.9 in the fresh-clone CI run at 2568041, with the ripple run, the step with injection off and both twins (at tt in a development run at 86ba7b5: blocks 3.5, start 1.0, acquisition 7.5, probes 1.6, injection 2.4, step pair 4.9, ripple pair 10.9, model fit 6.2), about 21 minutes of wall time alone; the step with injection on adds about 10 in `make lock` |
+| lock | 168.6 at ss in a development run with the ripple pair after 1.8 us of injection, its twin at 200 steps a cycle and three other lock runs beside it (blocks 5.5, start 1.7, acquisition 17.5, calibration 9.5, injection 26.4, step pair 7.1, ripple pair 90.4, model fit 10.3), 107 minutes of wall time. CI runs the twin at 50 steps a cycle, about 40 CPU minutes less. The step with injection on adds about 10 in `make lock` |
 | model | 5.1 to 6.8 in development runs at 120daa2 (block fits with the loop kick runs, then transfer function, phase step and lock from power-up in Icarus), about 4 minutes of wall time alone on three workers |
 | injcal | 2.4 to 3.5 a mismatch sample in the CI run at 2568041, 24 samples in all |
 | ring | 7.1 to 11.6 in development runs with 12 ns band levels on the branch merged at 60bddc9, the same in wall time |
@@ -149,6 +151,7 @@ Three commands on a fresh clone:
 |---|---|
 | `make lock` | the whole lock run on transistors, with the ripple and step runs that the CI run leaves out, at `CORNER` (tt unless given); prints its figures and writes `doc/plots/lock_transient.png` |
 | `make check` | the test command: every configuration in `signoff/` through `signoff run`, then the project's own tests |
+| `make lock-ss-cold` | the lock bench once at ss process and supply (1.71 V) at -40 C |
 | `make model-sets` | fits the model at tt, ss and ff and writes the logic bench's parameter sets in `tests/cases/` |
 
 `.ci/run` installs what these need and calls `make check`.
