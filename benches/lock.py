@@ -28,9 +28,8 @@ CAL_HOLD = 6             # reference cycles at each calibration code, the delay 
 INJECT_FIRST = 50        # reference cycles of the first run with the pair on at the calibrated code
 INJECT_MORE = 25         # added from the snapshot while the tail after injection-on still drifts
 INJECT_RUNS = 8          # runs with the pair on at most, 1.8 us in all
-RIPPLE_AFTER = 4         # runs with the pair on, 1 us, after which the ripple pair starts beside the rest
+RIPPLE_AFTER = 2         # runs with the pair on, 0.6 us, after which the ripple pair starts beside the rest
 INJECT_SETTLED = 24      # last reference cycles whose offset drift shows the tail has settled
-RIPPLE_LEAD = 12         # reference cycles of the ripple's lead-in, at the settling step
 RIPPLE_CYCLES = 114      # reference cycles of the jitter window, 0.91 us
 RIPPLE_SPAN = 0.9e-6     # least span of clk_out's edges in the jitter window
 RIPPLE_HZ = 20e6
@@ -259,13 +258,13 @@ def probe_list():
 
 
 def loop_deck(corner, band, code, edges, stop, inject, start, ripple=False, snapshot=(), name="loop",
-              guess_run=False, step=STEP, ripple_phase=0.0):
+              guess_run=False, step=STEP):
     """The transistor top with its controls as sources.
 
     A run that takes a snapshot writes every node in `snapshot` at its last point, so that a later
     run can start from there. `start` holds the initial conditions or node sets.
     """
-    supply = "Vdd vdd_dc 0 {vdd}\n" + (f"Vripple vdd vdd_dc sin(0 10m {RIPPLE_HZ:g} 0 0 {ripple_phase:.4f})\n"
+    supply = "Vdd vdd_dc 0 {vdd}\n" + (f"Vripple vdd vdd_dc sin(0 10m {RIPPLE_HZ:g} 0 0 0)\n"
                                        if ripple else "Vtie vdd vdd_dc 0\n")
     controls = (codes("band", band, 3) + codes("dly", code, 8) + logic("inj_en", inject) + logic("div0", 0)
                 + logic("div1", 1) + logic("preset", 0) + logic("pd", 0))
@@ -742,7 +741,7 @@ def run_bench(corner, notes, failures):
 
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     fitter = ThreadPoolExecutor(max_workers=1)
-    chain = ["align", "zero", "acquire"]
+    chainer = ThreadPoolExecutor(max_workers=1)
 
     # BLOCK RUNS
     level = preset_level(corner)
@@ -797,15 +796,101 @@ def run_bench(corner, notes, failures):
     history = list(measure.offsets(reference, feedback))
     slope = drift(history[-SETTLED_CYCLES:])
     acquire_time = run_end(edges)
+    acquired = read_snapshot(text, nodes)
+    acquire_code = code
+
+    # CALIBRATION AND INJECTION, BESIDE THE REST OF THE ACQUISITION
+    # The control logic's scan, pick and bisection, one detector decision a code. Each decision is a
+    # run of CAL_HOLD cycles at its code from the end of the first acquisition run, with det read
+    # at the run's end, where the last pulse is over. A drift of a few tenths of a ps a cycle left
+    # there moves the ring by about a ps over a read, well inside a code step. The scan codes run side
+    # by side, and the chain runs beside the acquisition's later runs, which only the step with
+    # injection off needs.
+    hold_edges = resumed_edges(CAL_HOLD)
+    reads = {}
+
+    def submit_read(cal_code):
+        if cal_code not in reads:
+            name = f"cal_{cal_code}"
+            reads[cal_code] = pool.submit(corner.run, name, loop_deck(corner, band, cal_code, hold_edges,
+                                                                      run_end(hold_edges), 0, acquired,
+                                                                      snapshot=nodes, name=name))
+        return reads[cal_code]
+
+    def read(cal_code):
+        submit_read(cal_code).result()
+        _, read_wave = measure.read_wrdata(corner.folder / f"cal_{cal_code}.dat", WAVES)
+        return detector_vote(read_wave["det"][-1], corner.vdd)
+
+    def ripple_run(name, ripple, start):
+        """The jitter window from the snapshot, at the jitter step with the ripple and at TWIN_STEP
+        without it."""
+        window_edges = resumed_edges(RIPPLE_CYCLES)
+        return corner.run(name, loop_deck(corner, band, calibrated, window_edges, run_end(window_edges), 1, start,
+                                          ripple=ripple, name=name, step=JITTER_STEP if ripple else TWIN_STEP))
+
+    # The pair pulls the ring onto the pulse at once, and pump 1 then takes microseconds to walk away
+    # the offset that this leaves at the PFD, because the ring's phase follows the pulse. Runs follow
+    # from the snapshot until that tail drifts by less than the twin may wander over the jitter
+    # window, INJECT_RUNS at most. The ripple pair starts from the settled snapshot, or after
+    # RIPPLE_AFTER runs beside the rest, which then give the lock window alone.
+    def calibrate_and_inject():
+        nonlocal calibrated
+        for scan_code in injcal.SCAN_CODES:
+            submit_read(scan_code)
+        try:
+            calibrated, votes = injcal.calibrate(read)
+        finally:
+            for future in reads.values():
+                future.exception()
+        notes.append("calibration votes (code: det) " + ", ".join(f"{code}: {bit}" for code, bit in votes))
+        print(f"delay_code = {calibrated}")
+        locked = read_snapshot(reads[calibrated].result(), nodes)
+        settled_drift = TWIN_WANDER / RIPPLE_CYCLES
+        offsets, names = [], [f"cal_{calibrated}"]
+        settled = ripple_settled = False
+        for run in range(INJECT_RUNS):
+            name = f"inject_{run}"
+            inject_edges = resumed_edges(INJECT_FIRST if run == 0 else INJECT_MORE)
+            text = corner.run(name, loop_deck(corner, band, calibrated, inject_edges, run_end(inject_edges), 1,
+                                              locked, snapshot=nodes, name=name, step=INJECT_STEP))
+            names.append(name)
+            locked = read_snapshot(text, nodes)
+            time, wave = measure.read_wrdata(corner.folder / f"{name}.dat", WAVES)
+            reference, feedback, output = edges_of(corner, time, wave)
+            offsets += list(measure.offsets(reference, feedback))
+            inject_drift = drift(offsets[-INJECT_SETTLED:]) if len(offsets) >= INJECT_SETTLED else np.inf
+            settled = abs(inject_drift) <= settled_drift
+            if "ripple" not in runs and (settled or run + 1 == RIPPLE_AFTER):
+                ripple_settled = settled
+                print(f"ripple_start_us = {len(offsets) * TREF * 1e6:.3f}")
+                runs["ripple"] = pool.submit(ripple_run, "ripple", True, locked)
+                runs["twin_ripple"] = pool.submit(ripple_run, "twin_ripple", False, locked)
+            if settled:
+                break
+        print(f"inject_us = {len(offsets) * TREF * 1e6:.3f}")
+        print(f"inject_drift_ps = {inject_drift * 1e12:.4f}")
+        if not ripple_settled:
+            notes.append(f"the tail after injection-on still drifted more than {settled_drift * 1e12:.3f} ps a "
+                         f"cycle when the ripple pair started, so the loop was not in steady lock")
+        return locked, ripple_settled, names, (time, wave, reference, feedback, output)
+
+    calibrated = None
+    runs = {}
+    chain = chainer.submit(calibrate_and_inject)
+
+    # REST OF THE ACQUISITION
+    # The loop's tail is slow. Runs of ACQUIRE_MORE follow from the snapshot until the drift is
+    # small enough for a twin of the step runs to stay inside TWIN_WANDER, up to ACQUIRE_LIMIT in
+    # all. That is well below SETTLED_DRIFT, which alone fails the start.
     more = 0
     target = TWIN_WANDER / (STEP_BEFORE + STEP_AFTER)
     while abs(slope) > target and acquire_time + ACQUIRE_MORE <= ACQUIRE_LIMIT + TREF / 2:
         more += 1
         edges = resumed_edges(int(round(ACQUIRE_MORE / TREF)))
-        text = corner.run(f"acquire_{more}", loop_deck(corner, band, code, edges, run_end(edges), 0,
+        text = corner.run(f"acquire_{more}", loop_deck(corner, band, acquire_code, edges, run_end(edges), 0,
                                                        read_snapshot(text, nodes), snapshot=nodes,
                                                        name=f"acquire_{more}"))
-        chain.append(f"acquire_{more}")
         time, wave = measure.read_wrdata(corner.folder / f"acquire_{more}.dat", WAVES)
         reference, feedback, _ = edges_of(corner, time, wave)
         history += list(measure.offsets(reference, feedback))
@@ -822,101 +907,18 @@ def run_bench(corner, notes, failures):
     if trips:
         notes.append(f"{' and '.join(trips)} set at the acquisition's end, where the logic would step the band")
 
-    acquire_code = code
-
-    # CALIBRATION, INJECTION OFF
-    # The control logic's scan, pick and bisection, one detector decision a code. Each decision is a
-    # run of CAL_HOLD cycles from the acquisition's end at its code, with det read at the run's end,
-    # where the last pulse is over. The scan codes run side by side.
-    hold_edges = resumed_edges(CAL_HOLD)
-    reads = {}
-
-    def submit_read(cal_code):
-        if cal_code not in reads:
-            name = f"cal_{cal_code}"
-            reads[cal_code] = pool.submit(corner.run, name, loop_deck(corner, band, cal_code, hold_edges,
-                                                                      run_end(hold_edges), 0, unlocked,
-                                                                      snapshot=nodes, name=name))
-        return reads[cal_code]
-
-    def read(cal_code):
-        submit_read(cal_code).result()
-        _, read_wave = measure.read_wrdata(corner.folder / f"cal_{cal_code}.dat", WAVES)
-        return detector_vote(read_wave["det"][-1], corner.vdd)
-
-    for scan_code in injcal.SCAN_CODES:
-        submit_read(scan_code)
-    try:
-        code, votes = injcal.calibrate(read)
-    finally:
-        for future in reads.values():
-            future.exception()
-    notes.append("calibration votes (code: det) " + ", ".join(f"{vote_code}: {bit}" for vote_code, bit in votes))
-    print(f"delay_code = {code}")
-    chain.append(f"cal_{code}")
-
-    # THE STEP WITH INJECTION OFF, BESIDE THE INJECTION RUNS
+    # THE STEP WITH INJECTION OFF
     # It keeps the acquisition's code. The delay line and pulse generator load vbn and vbp at the
     # pulse, so a new code kicks the ring even with the pair off.
     step_edges = resumed_edges(STEP_BEFORE + STEP_AFTER, STEP_BEFORE, PHASE_STEP)
     twin_edges = resumed_edges(STEP_BEFORE + STEP_AFTER)
-    runs = {name: pool.submit(corner.run, name, loop_deck(corner, band, acquire_code, edges_now, run_end(step_edges),
-                                                            0, unlocked, name=name))
-            for name, edges_now in (("step_off", step_edges), ("twin_off", twin_edges))}
-
-    # RIPPLE AND ITS TWIN, FROM LOCK WITH INJECTION ON
-    def ripple_run(name, ripple, start):
-        """The lead-in at the settling step, then the jitter window from its snapshot, at the jitter step
-        with the ripple and at TWIN_STEP without it."""
-        ripple_lead = resumed_edges(RIPPLE_LEAD)
-        lead = corner.run(f"{name}_lead", loop_deck(corner, band, code, ripple_lead, run_end(ripple_lead), 1, start,
-                                                     ripple=ripple, snapshot=nodes, name=f"{name}_lead"))
-        phase = (360.0 * RIPPLE_HZ * run_end(ripple_lead)) % 360.0
-        window_edges = resumed_edges(RIPPLE_CYCLES)
-        return corner.run(name, loop_deck(corner, band, code, window_edges, run_end(window_edges), 1,
-                                          read_snapshot(lead, nodes), ripple=ripple, name=name,
-                                          step=JITTER_STEP if ripple else TWIN_STEP, ripple_phase=phase))
-
-    def start_ripple(start):
-        runs["ripple"] = pool.submit(ripple_run, "ripple", True, start)
-        runs["twin_ripple"] = pool.submit(ripple_run, "twin_ripple", False, start)
-
-    # INJECTION ON AT THE CALIBRATED CODE
-    # The pair pulls the ring onto the pulse at once, and pump 1 then takes microseconds to walk away
-    # the offset that this leaves at the PFD, because the ring's phase follows the pulse. Runs follow
-    # from the snapshot until that tail drifts by less than the twin may wander over the jitter
-    # window, INJECT_RUNS at most. The ripple pair starts from the settled snapshot, or after
-    # RIPPLE_AFTER runs beside the rest, which then give the lock window alone.
-    locked = read_snapshot(reads[code].result(), nodes)
-    settled_drift = TWIN_WANDER / RIPPLE_CYCLES
-    lock_history = []
-    settled = ripple_settled = False
-    for run in range(INJECT_RUNS):
-        name = f"inject_{run}"
-        inject_edges = resumed_edges(INJECT_FIRST if run == 0 else INJECT_MORE)
-        text = corner.run(name, loop_deck(corner, band, code, inject_edges, run_end(inject_edges), 1, locked,
-                                          snapshot=nodes, name=name, step=INJECT_STEP))
-        chain.append(name)
-        locked = read_snapshot(text, nodes)
-        time, wave = measure.read_wrdata(corner.folder / f"{name}.dat", WAVES)
-        reference, feedback, output = edges_of(corner, time, wave)
-        lock_history += list(measure.offsets(reference, feedback))
-        inject_drift = drift(lock_history[-INJECT_SETTLED:]) if len(lock_history) >= INJECT_SETTLED else np.inf
-        settled = abs(inject_drift) <= settled_drift
-        if "ripple" not in runs and (settled or run + 1 == RIPPLE_AFTER):
-            ripple_settled = settled
-            print(f"ripple_start_us = {len(lock_history) * TREF * 1e6:.3f}")
-            start_ripple(locked)
-        if settled:
-            break
-    print(f"inject_us = {len(lock_history) * TREF * 1e6:.3f}")
-    print(f"inject_drift_ps = {inject_drift * 1e12:.4f}")
-    if not ripple_settled:
-        notes.append(f"the tail after injection-on still drifted more than {settled_drift * 1e12:.3f} ps a cycle "
-                     f"when the ripple pair started, so the loop was not in steady lock")
-    (corner.folder / "lock_chain.txt").write_text("\n".join(chain) + "\n")
+    for name, edges_now in (("step_off", step_edges), ("twin_off", twin_edges)):
+        runs[name] = pool.submit(corner.run, name, loop_deck(corner, band, acquire_code, edges_now,
+                                                             run_end(step_edges), 0, unlocked, name=name))
 
     # LOCK WINDOW
+    locked, ripple_settled, names, (time, wave, reference, feedback, output) = chain.result()
+    (corner.folder / "lock_chain.txt").write_text("\n".join(["align", "zero", "acquire"] + names) + "\n")
     window = reference[-17:]
     print(f"output_cycles = {measure.count_between(output, window[0], window[-1])}")
     take("lock_error_ps", lambda: measure.lock_error(reference, feedback, output, RATIO))
@@ -926,24 +928,26 @@ def run_bench(corner, notes, failures):
     # THE STEP WITH INJECTION ON, FROM THE INJECTION'S END
     if FULL:
         for name, edges_now in (("step_on", step_edges), ("twin_on", twin_edges)):
-            runs[name] = pool.submit(corner.run, name, loop_deck(corner, band, code, edges_now, run_end(step_edges),
-                                                                 1, locked, name=name, step=INJECT_STEP))
+            runs[name] = pool.submit(corner.run, name, loop_deck(corner, band, calibrated, edges_now,
+                                                                 run_end(step_edges), 1, locked, name=name,
+                                                                 step=INJECT_STEP))
+    for name in ("ripple", "twin_ripple"):
+        runs[name].result()
+    ripple_figures(corner, take, ripple_settled)
     params, parameters, model_cpu = fitted.result()
     for run in runs.values():
         run.result()
-    ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire_code, start_vctrl, step_edges,
-                     ripple_settled)
+    step_figures(corner, take, gate, params, parameters, band, calibrated, acquire_code, start_vctrl, step_edges)
     if not FULL:
         notes.append("step with injection on left out: LOBRIN_LOCK_FULL is not 1")
     cpu_figures(corner, more, model_cpu)
     pool.shutdown()
     fitter.shutdown()
+    chainer.shutdown()
 
 
-def ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire_code, start_vctrl, step_edges,
-                     settled):
-    """Jitter of clk_out with the ripple on and without it, and the model's agreement as a difference
-    from its twin.
+def ripple_figures(corner, take, settled):
+    """Jitter of clk_out with the ripple on, and without it where the twin ran at the jitter step.
 
     The twin without ripple is not subtracted. It shows whether the loop is in steady lock over the
     window, and where the tail after injection-on had not settled or the twin wanders, the ripple row
@@ -974,6 +978,10 @@ def ripple_and_steps(corner, take, gate, params, parameters, band, code, acquire
         return ripple
 
     take("ripple_jitter_pp_ps", steady_ripple)
+
+
+def step_figures(corner, take, gate, params, parameters, band, code, acquire_code, start_vctrl, step_edges):
+    """The model's agreement on each phase step, as a difference from its twin."""
     wanders = {}
 
     # MODEL AGAINST TRANSISTORS
@@ -1010,7 +1018,7 @@ def cpu_figures(corner, more, model_cpu):
         "calibrate": ["cal_*"],
         "inject": [f"inject_{k}" for k in range(INJECT_RUNS)],
         "step_off": ["step_off", "twin_off"],
-        "ripple": ["ripple_lead", "ripple", "twin_ripple_lead", "twin_ripple"],
+        "ripple": ["ripple", "twin_ripple"],
         "step_on": ["step_on", "twin_on"],
     }
     for stage, names in stages.items():

@@ -453,15 +453,7 @@ def test_loop_deck_ties_vdd_without_ripple():
     edges = lock.resumed_edges(2)
     assert "Vtie vdd vdd_dc 0" in lock.loop_deck(Corner(), 5, 100, edges, lock.run_end(edges), 1, "")
     deck = lock.loop_deck(Corner(), 5, 100, edges, lock.run_end(edges), 1, "", ripple=True)
-    assert "Vtie" not in deck and "Vripple vdd vdd_dc sin(0 10m 2e+07 0 0 0.0000)" in deck
-    later = lock.loop_deck(Corner(), 5, 100, edges, lock.run_end(edges), 1, "", ripple=True, ripple_phase=331.2)
-    assert "sin(0 10m 2e+07 0 0 331.2000)" in later
-
-
-def test_ripple_lead_in_ends_on_the_phase_the_window_starts_from():
-    lead = lock.run_end(lock.resumed_edges(lock.RIPPLE_LEAD))
-    assert lead == pytest.approx(lock.RIPPLE_LEAD * lock.TREF)
-    assert (360 * lock.RIPPLE_HZ * lead) % 360 == pytest.approx(331.2)
+    assert "Vtie" not in deck and "Vripple vdd vdd_dc sin(0 10m 2e+07 0 0 0)" in deck
 
 
 def test_loop_runs_keep_device_bypass_off():

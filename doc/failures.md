@@ -74,7 +74,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Model's proportional path too strong with injection off.** After the refit the model still missed the transistors' phase step with injection off by 20.4 % at tt and 25.3 % at ss. Fitting the sampled second-order loop to both step responses at tt gave the same integral gain within 6 % but a proportional kick of 0.105 of the error a comparison on transistors against 0.175 in the model (damping 0.78 against 1.27), so the kick carried the difference (R36). The kick was fitted from single up pulses of 0.44 and 0.94 ns into idle pumps, which read 3546 ohm at tt. The loop's own comparisons, with up and dn overlapping for the reset pulse, step the ring less. Fix: PFD-driven runs with the ring on the filter and the bias replica at +100 and -100 ps of error, each against a common twin and read one reference period after its comparison, less pump 1's ramp. kick_r_ohm takes the up side and pump 2's dn scale the ratio of the dn side to it. At 120daa2 the two sides read 2720 and 2834 ohm at tt, 3872 and 3835 at ss, 2463 and 2050 at ff, and the model's peaking rose to 1.426, 0.967 and 1.197 dB (0.978, 0.647 and 1.793 before), still within 2.
   - First tries of the read. A single run with both errors, the second read against the first's line carried 24 ns, read the dn side at ss as 6237 ohm, because the bias rings for about 6 ns and the carried line took the ringing's slope. A run with the ring's buffers, divider and detector as loads failed every operating point method at tt after the pump change, so the kick runs load the ring with the pair alone.
 - **Ripple jitter read as a difference from a twin.** ripple_jitter_pp_ps was the peak-to-peak difference of clk_out's edges from a twin without ripple, 16 cycles after injection went on, in the band nearest 1 GHz at the preset and at the code where three probe runs found the ring still. The difference removed the pattern that the injected clock repeats every reference period and the tail after injection-on, and neither the band nor the code was the one the logic reaches. It read 10.55, 17.15 and 5.53 ps at tt, ss and ff in the CI run at 4b454fb. Fix, in the lock bench: the band as the search picks it, the logic's scan, pick and bisection on the transistor detector, injection on at that code until its tail settles, and the figure the TIE of clk_out with the ripple on over 0.91 us, mean and straight line removed. The twin without ripple only shows whether the loop is in steady lock. A development run at ss read 68.71 ps with the ripple on, 53.37 without it and 20.31 for the ripple's part alone (the two runs' difference), at the calibrated code 14 in band 6. The row is missed and stands on the pending list.
-- **Injection-on leaves a microsecond tail.** With the pair turned on at the calibrated code the ring moved about 60 ps later at the PFD at ss and 40 ps at tt, and pump 1 walked the offset back with a time constant near 1 us at tt and 2 us at ss, because the ring's phase follows the pulse and only its frequency answers the pump. After 1.8 us the offset still drifted by 0.096 ps a cycle at ss (32.5 ps left) and 0.075 at tt, against the 0.044 at which the twin stays within 5 ps over the jitter window. ff settled in 0.6 us and ss at -40 C in 0.6 us. A run long enough for tt and ss to settle (about 4 us with the pair on) would take the lock bench past the CI budget, so in CI the ripple pair starts after 1 us and the row reads as not measured where the tail has not settled. The move on injection-on is the gap between the detector's zero and the zero-push point (next note).
+- **Injection-on leaves a microsecond tail.** With the pair turned on at the calibrated code the ring moved about 60 ps later at the PFD at ss and 40 ps at tt, and pump 1 walked the offset back with a time constant near 1 us at tt and 2 us at ss, because the ring's phase follows the pulse and only its frequency answers the pump. After 1.8 us the offset still drifted by 0.096 ps a cycle at ss (32.5 ps left) and 0.075 at tt, against the 0.044 at which the twin stays within 5 ps over the jitter window. ff settled in 0.6 us and ss at -40 C in 0.6 us. A run long enough for tt and ss to settle (about 4 us with the pair on) would take the lock bench past the CI budget, so the ripple pair starts after 0.6 us with the pair on and the row reads as not measured where the tail has not settled by then. The move on injection-on is the gap between the detector's zero and the zero-push point (next note).
 - **Pattern of the injected clock at ss (open).** At ss clk_out's TIE without ripple is 53 ps pp, against 7 ps with injection off. The pulse starts about 70 ps before A's falling crossing and lasts 519 ps, so A's fall comes 39 ps early and the pair drives A about 26 % below its normal low level (-0.624 against -0.496 V). The ring's periods then alternate (about +45, -18, +16 and -7 ps) over the next cycles while that excess swing decays, and the loop detunes the ring against the pair because the detector's zero sits about 60 ps from the zero-push point (the listed test miss reads 37.6 ps at ss on the model bench's fixture). Two parts to mend, neither started: the detector's decision against the zero-push point, and the pair's overdrive of A's low half. No circuit attempt has been run in the loop yet.
 - **Ripple's own part at ss (open).** The ripple alone moved clk_out by 20.31 ps pp at ss in the same run. The ring's supply sensitivity (0.14 %/% at ss, ring_supply_sensitivity) and the clock buffer's (0.31 ps/mV at ss, d2c_supply, about 6 ps of the 20) add. Attempt 1, on the buffer alone: a DC-coupled low-threshold PMOS pair with its sources at vdd in place of the AC-coupled self-biased inverters read d2c_supply 0.088, 0.119 and 0.065 ps/mV at tt, ss and ff with every d2c and div row still met, at about 150 ps more delay. It is kept on branch d2c-dc-coupled and is not merged, because it was not run in the loop, and its delay now follows the ring's levels against vdd (about 0.6 ps per mV of the ring's top at tt).
 
