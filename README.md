@@ -141,7 +141,7 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 | logic | 9.5 CPU minutes in all in a development run on the committed sets, 3.4 minutes of wall time on three workers, 8.4 in the CI run at acd465c, no corners |
 | rail, refbuf, pfd, bias, div, d2c | under 1 each |
 
-The whole fresh-clone CI run at 4b454fb took 41.4 minutes of wall time on this machine (spec stage 1986 s, faults 461 s), against 86 at acd465c with the ripple and step runs, the 24 injcal samples and the ring bench's 12 ns levels in. The lock bench took 29.5 to 31.9 CPU minutes a corner in the CI run at 2568041, against 60.5 to 65.6 at acd465c. Where the rest of the difference comes from was not measured. Its CPU total printed as 0.0 minutes, because `times` ran in a subshell, and that line of `.ci/run` was mended after the run.
+The whole fresh-clone CI run at 4b454fb took 41.4 minutes of wall time on this machine (spec stage 1986 s, faults 461 s), against 86 at acd465c with the ripple and step runs, the 24 injcal samples and the ring bench's 12 ns levels in. The lock bench took 29.5 to 31.9 CPU minutes a corner in the CI run at 2568041, against 60.5 to 65.6 at acd465c. Where the rest of the difference comes from was not measured. Its CPU total printed as 0.0 minutes, because `times` ran in a subshell, and that line of `.ci/run` was mended after the run. The current lock bench, with calibration, up to 1.8 us of injection and the 0.91 us ripple window, has not finished a whole CI run yet. In the fresh-clone run at 0b9a435 it started 26 minutes into the spec stage, behind the ring bench and the 24 injcal samples, and took about 30 minutes at ss to reach calibration beside the other benches, so the CI run is expected near its two-hour limit.
 
 ## Use
 
