@@ -14,6 +14,7 @@ class BenchError(RuntimeError):
 ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", re.I | re.M)
 # the loop must start from a physical operating point, which these fall-backs do not give
 HARD_START = re.compile(r"starting true gmin stepping|starting source stepping|transient op started", re.I)
+FIRST_PRIORITY = -10
 
 
 def environment():
@@ -42,13 +43,21 @@ class Corner:
     def preamble(self, title):
         return f"{title}\n.include {self.header}\n.include {self.netlist}\n"
 
-    def run(self, name, deck, physical_start=False):
+    def run(self, name, deck, physical_start=False, first=False):
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         path.write_text(deck)
         # wait4 gives this run's own CPU time, which getrusage cannot split between parallel runs
         process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(path)], cwd=self.folder,
                                    stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        if first:
+            # The lock bench's runs up to its ripple window set the length of the CI run, so they go
+            # ahead of the rest where the user may raise a priority (root), and run at the normal one
+            # elsewhere.
+            try:
+                os.setpriority(os.PRIO_PROCESS, process.pid, FIRST_PRIORITY)
+            except (PermissionError, ProcessLookupError):
+                pass
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu[name] = self.cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime

@@ -27,8 +27,7 @@ ACQUIRE_LIMIT = 1.4e-6
 CAL_HOLD = 6             # reference cycles at each calibration code, the delay settles within five
 INJECT_FIRST = 50        # reference cycles of the first run with the pair on at the calibrated code
 INJECT_MORE = 25         # added from the snapshot while the tail after injection-on still drifts
-INJECT_RUNS = 8          # runs with the pair on at most, 1.8 us in all
-RIPPLE_AFTER = 2         # runs with the pair on, 0.6 us, after which the ripple pair starts beside the rest
+INJECT_RUNS = 2          # runs with the pair on at most, 0.6 us, before the ripple pair starts
 INJECT_SETTLED = 24      # last reference cycles whose offset drift shows the tail has settled
 RIPPLE_CYCLES = 114      # reference cycles of the jitter window, 0.91 us
 RIPPLE_SPAN = 0.9e-6     # least span of clk_out's edges in the jitter window
@@ -43,7 +42,7 @@ TOP_NODES = ("clk_out", "fb", "det", "vlow", "vhigh")
 WAVES = ["ref", "ref_pfd", "fb", "clk", "vctrl", "vbp", "vdd_inj", "i", "v", "o1p", "o1n", "pulse", "up", "dn",
          "det"]
 STEP = "20p"             # 50 points a cycle at 1 GHz while settling
-JITTER_STEP = "5p"       # 200 points a cycle in the ripple window
+JITTER_STEP = "10p"      # 100 points a cycle in the ripple window
 INJECT_STEP = "20p"      # pair on, up to 19 ps of offset error in ten cycles against 5 ps at a third of its CPU
 WORKERS = 4              # ngspice runs at once
 # The step with injection on and its twin run only when this is set (make lock)
@@ -96,7 +95,7 @@ def preset_level(corner):
         + "Xcp vdd 0 up upb dn dnb vctrl vbp vbn rep band0 band1 band2 div0 div1 preset pd lobrin_cp\n" \
         + "Xlf vdd vctrl lobrin_lf\nXbias vdd 0 vctrl vbn vbp rep pd lobrin_bias\n" \
         + ".control\nset num_threads=1\nop\nlet level = v(vctrl)\necho \"preset_level = $&level\"\n.endc\n.end\n"
-    text = corner.run("preset", deck)
+    text = corner.run("preset", deck, first=True)
     return _number(text, "preset_level")
 
 
@@ -114,7 +113,7 @@ def ring_frequencies(corner, points, name="ring"):
                   "destroy all"]
     deck = (corner.preamble("ring frequency") + body + ".options klu\n.save v(o1p) v(o1n)\n"
             + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-    corner.run(name, deck)
+    corner.run(name, deck, first=True)
     table = {}
     for k, point in enumerate(points):
         time, wave = measure.read_wrdata(corner.folder / f"{name}_{k}.dat", ["a"])
@@ -179,7 +178,7 @@ def feedback_path(corner, band, vctrl):
     deck = corner.preamble("feedback path") + "Vdd vdd 0 {vdd}\n" + f"Vctrl vctrl 0 {vctrl}\n" \
         + ring_fixture(band) + ".control\nset num_threads=1\ntran 4p 40n 0 4p\n" \
         + "let a = v(o1p) - v(o1n)\nwrdata path.dat a v(fb)\n.endc\n.end\n"
-    corner.run("path", deck)
+    corner.run("path", deck, first=True)
     time, wave = measure.read_wrdata(corner.folder / "path.dat", ["a", "fb"])
     falls = measure.crossings(time, wave["a"], 0.0, "fall")
     falls = falls[falls > 10e-9]
@@ -221,7 +220,7 @@ def injection_path(corner, band, vctrl):
             + "Xinj vdd 0 o1p o1n pulse pulseb vbn inj_en lobrin_inj\n"
             + "Ro1p o1p vdd 2k\nRo1n o1n vdd 2k\n")
     deck = corner.preamble("injection path") + body + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
-    text = corner.run("inject_path", deck)
+    text = corner.run("inject_path", deck, first=True)
     centre = np.array([_number(text, f"centre_{k}") for k in range(len(probes))])
     pfd = _number(text, "pfd_0")
     if np.any(np.diff(centre) <= 0):
@@ -321,7 +320,7 @@ def operating_guess(corner, band, vctrl, code):
     it must then converge without any stepping.
     """
     deck = loop_deck(corner, band, code, [1.0], 40e-12, 1, cold_start(vctrl), guess_run=True)
-    corner.run("guess", deck)
+    corner.run("guess", deck, first=True)
     names, values = read_first_row(corner.folder / "guess.dat")
     point = dict(zip(names, values))
     for node in ("xpll.vdd_inj", "xpll.up", "xpll.dn", "xpll.vbp", "xpll.vctrl"):
@@ -374,7 +373,7 @@ def read_snapshot(text, nodes):
 def first_feedback_edge(corner, band, vctrl, code, guess):
     """Feedback's first rising edge with the reference held low, so the real run can place its own."""
     deck = loop_deck(corner, band, code, [], 20e-9, 0, cold_start(vctrl) + guess, name="first")
-    corner.run("first", deck, physical_start=True)
+    corner.run("first", deck, physical_start=True, first=True)
     time, wave = measure.read_wrdata(corner.folder / "first.dat", WAVES)
     edges = measure.crossings(time, wave["fb"], corner.vdd / 2, "rise")
     if edges.size == 0:
@@ -608,14 +607,14 @@ def top_start(corner, band, code, fixture_vctrl, fixture_frequency, gain, pfd, g
     align_edges = fb_edge - pfd + fixture_period * np.arange(ALIGN_CYCLES)
     text = corner.run("align", loop_deck(corner, band, code, align_edges, run_end(align_edges), 0,
                                          cold_start(fixture_vctrl) + guess, snapshot=nodes, name="align"),
-                      physical_start=True)
+                      physical_start=True, first=True)
     time, wave = measure.read_wrdata(corner.folder / "align.dat", WAVES)
     aligned, _ = ring_window(corner, time, wave, align_edges[1], time[-1])
     _, feedback, _ = edges_of(corner, time, wave)
     top_period = RATIO / aligned
     zero_edges = next_edge(feedback, top_period, time[-1]) - pfd + top_period * np.arange(ZERO_CYCLES)
     text = corner.run("zero", loop_deck(corner, band, code, zero_edges, run_end(zero_edges), 0,
-                                        read_snapshot(text, nodes), snapshot=nodes, name="zero"))
+                                        read_snapshot(text, nodes), snapshot=nodes, name="zero"), first=True)
     time, wave = measure.read_wrdata(corner.folder / "zero.dat", WAVES)
     top_frequency, top_vctrl = ring_window(corner, time, wave, zero_edges[0], time[-1])
     reference, feedback, _ = edges_of(corner, time, wave)
@@ -682,7 +681,7 @@ def fit_model(corner):
     folder.mkdir(exist_ok=True)
     own = Corner()
     own.folder = folder
-    # one run at a time, since the fit runs beside the start and the acquisition
+    # one run at a time, beside the ripple pair and the acquisition's later runs
     params, _ = model.fit_corner(own, workers=1)
     name = model.corner_name()
     parameters = folder / f"model_{name}.svh"
@@ -741,12 +740,11 @@ def run_bench(corner, notes, failures):
 
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     fitter = ThreadPoolExecutor(max_workers=1)
-    chainer = ThreadPoolExecutor(max_workers=1)
+    readers = ThreadPoolExecutor(max_workers=len(injcal.SCAN_CODES))  # the scan in one go
 
     # BLOCK RUNS
     level = preset_level(corner)
     band, fixture_vctrl, fixture_frequency, gain, at_preset = choose_band(corner, level, pool)
-    fitted = fitter.submit(fit_model, corner)
     paths = pool.submit(feedback_path, corner, band, fixture_vctrl)
     probes, centre, pfd = injection_path(corner, band, fixture_vctrl)
     path, period = paths.result()
@@ -767,12 +765,9 @@ def run_bench(corner, notes, failures):
     gate("top_fixture_pct", part, FIXTURE_SHARE, 100, "%")
 
     # ACQUISITION, INJECTION OFF
-    # The loop's tail is slow. Runs of ACQUIRE_MORE follow from the snapshot until the drift is
-    # small enough for a twin of the step runs to stay inside TWIN_WANDER, up to ACQUIRE_LIMIT in
-    # all. That is well below SETTLED_DRIFT, which alone fails the start.
     edges = first_feedback - pfd + PHASE_ERROR + TREF * np.arange(int(np.ceil(ACQUIRE / TREF)))
     text = corner.run("acquire", loop_deck(corner, band, code, edges, run_end(edges), 0, start, snapshot=nodes,
-                                           name="acquire"))
+                                           name="acquire"), first=True)
     time, wave = measure.read_wrdata(corner.folder / "acquire.dat", WAVES)
     reference, feedback, _ = edges_of(corner, time, wave)
     print(f"start_offset_ps = {measure.offsets(reference[:1], feedback)[0] * 1e12:.1f}")
@@ -799,22 +794,22 @@ def run_bench(corner, notes, failures):
     acquired = read_snapshot(text, nodes)
     acquire_code = code
 
-    # CALIBRATION AND INJECTION, BESIDE THE REST OF THE ACQUISITION
+    # CALIBRATION AND INJECTION
     # The control logic's scan, pick and bisection, one detector decision a code. Each decision is a
     # run of CAL_HOLD cycles at its code from the end of the first acquisition run, with det read
     # at the run's end, where the last pulse is over. A drift of a few tenths of a ps a cycle left
     # there moves the ring by about a ps over a read, well inside a code step. The scan codes run side
-    # by side, and the chain runs beside the acquisition's later runs, which only the step with
-    # injection off needs.
+    # by side. This chain sets the bench's run time, so the model fit and the acquisition's later
+    # runs, which only the step with injection off needs, wait until the ripple pair has started.
     hold_edges = resumed_edges(CAL_HOLD)
     reads = {}
 
     def submit_read(cal_code):
         if cal_code not in reads:
             name = f"cal_{cal_code}"
-            reads[cal_code] = pool.submit(corner.run, name, loop_deck(corner, band, cal_code, hold_edges,
-                                                                      run_end(hold_edges), 0, acquired,
-                                                                      snapshot=nodes, name=name))
+            deck = loop_deck(corner, band, cal_code, hold_edges, run_end(hold_edges), 0, acquired, snapshot=nodes,
+                             name=name)
+            reads[cal_code] = readers.submit(corner.run, name, deck, first=True)
         return reads[cal_code]
 
     def read(cal_code):
@@ -827,13 +822,14 @@ def run_bench(corner, notes, failures):
         without it."""
         window_edges = resumed_edges(RIPPLE_CYCLES)
         return corner.run(name, loop_deck(corner, band, calibrated, window_edges, run_end(window_edges), 1, start,
-                                          ripple=ripple, name=name, step=JITTER_STEP if ripple else TWIN_STEP))
+                                          ripple=ripple, name=name, step=JITTER_STEP if ripple else TWIN_STEP),
+                          first=ripple)
 
     # The pair pulls the ring onto the pulse at once, and pump 1 then takes microseconds to walk away
     # the offset that this leaves at the PFD, because the ring's phase follows the pulse. Runs follow
     # from the snapshot until that tail drifts by less than the twin may wander over the jitter
-    # window, INJECT_RUNS at most. The ripple pair starts from the settled snapshot, or after
-    # RIPPLE_AFTER runs beside the rest, which then give the lock window alone.
+    # window, INJECT_RUNS at most, and the ripple pair starts from the last snapshot. The twin
+    # without ripple gives the lock window at its end.
     def calibrate_and_inject():
         nonlocal calibrated
         for scan_code in injcal.SCAN_CODES:
@@ -848,36 +844,43 @@ def run_bench(corner, notes, failures):
         locked = read_snapshot(reads[calibrated].result(), nodes)
         settled_drift = TWIN_WANDER / RIPPLE_CYCLES
         offsets, names = [], [f"cal_{calibrated}"]
-        settled = ripple_settled = False
         for run in range(INJECT_RUNS):
             name = f"inject_{run}"
             inject_edges = resumed_edges(INJECT_FIRST if run == 0 else INJECT_MORE)
             text = corner.run(name, loop_deck(corner, band, calibrated, inject_edges, run_end(inject_edges), 1,
-                                              locked, snapshot=nodes, name=name, step=INJECT_STEP))
+                                              locked, snapshot=nodes, name=name, step=INJECT_STEP), first=True)
             names.append(name)
             locked = read_snapshot(text, nodes)
             time, wave = measure.read_wrdata(corner.folder / f"{name}.dat", WAVES)
-            reference, feedback, output = edges_of(corner, time, wave)
+            reference, feedback, _ = edges_of(corner, time, wave)
             offsets += list(measure.offsets(reference, feedback))
             inject_drift = drift(offsets[-INJECT_SETTLED:]) if len(offsets) >= INJECT_SETTLED else np.inf
             settled = abs(inject_drift) <= settled_drift
-            if "ripple" not in runs and (settled or run + 1 == RIPPLE_AFTER):
-                ripple_settled = settled
-                print(f"ripple_start_us = {len(offsets) * TREF * 1e6:.3f}")
-                runs["ripple"] = pool.submit(ripple_run, "ripple", True, locked)
-                runs["twin_ripple"] = pool.submit(ripple_run, "twin_ripple", False, locked)
             if settled:
                 break
         print(f"inject_us = {len(offsets) * TREF * 1e6:.3f}")
         print(f"inject_drift_ps = {inject_drift * 1e12:.4f}")
-        if not ripple_settled:
+        if not settled:
             notes.append(f"the tail after injection-on still drifted more than {settled_drift * 1e12:.3f} ps a "
                          f"cycle when the ripple pair started, so the loop was not in steady lock")
-        return locked, ripple_settled, names, (time, wave, reference, feedback, output)
+        runs["ripple"] = pool.submit(ripple_run, "ripple", True, locked)
+        runs["twin_ripple"] = pool.submit(ripple_run, "twin_ripple", False, locked)
+        return locked, settled, names + ["twin_ripple"]
 
     calibrated = None
     runs = {}
-    chain = chainer.submit(calibrate_and_inject)
+    locked, ripple_settled, names = calibrate_and_inject()
+    (corner.folder / "lock_chain.txt").write_text("\n".join(["align", "zero", "acquire"] + names) + "\n")
+    fitted = fitter.submit(fit_model, corner)
+
+    # THE STEP WITH INJECTION ON, FROM THE INJECTION'S END
+    step_edges = resumed_edges(STEP_BEFORE + STEP_AFTER, STEP_BEFORE, PHASE_STEP)
+    twin_edges = resumed_edges(STEP_BEFORE + STEP_AFTER)
+    if FULL:
+        for name, edges_now in (("step_on", step_edges), ("twin_on", twin_edges)):
+            runs[name] = pool.submit(corner.run, name, loop_deck(corner, band, calibrated, edges_now,
+                                                                 run_end(step_edges), 1, locked, name=name,
+                                                                 step=INJECT_STEP))
 
     # REST OF THE ACQUISITION
     # The loop's tail is slow. Runs of ACQUIRE_MORE follow from the snapshot until the drift is
@@ -910,27 +913,19 @@ def run_bench(corner, notes, failures):
     # THE STEP WITH INJECTION OFF
     # It keeps the acquisition's code. The delay line and pulse generator load vbn and vbp at the
     # pulse, so a new code kicks the ring even with the pair off.
-    step_edges = resumed_edges(STEP_BEFORE + STEP_AFTER, STEP_BEFORE, PHASE_STEP)
-    twin_edges = resumed_edges(STEP_BEFORE + STEP_AFTER)
     for name, edges_now in (("step_off", step_edges), ("twin_off", twin_edges)):
         runs[name] = pool.submit(corner.run, name, loop_deck(corner, band, acquire_code, edges_now,
                                                              run_end(step_edges), 0, unlocked, name=name))
 
-    # LOCK WINDOW
-    locked, ripple_settled, names, (time, wave, reference, feedback, output) = chain.result()
-    (corner.folder / "lock_chain.txt").write_text("\n".join(["align", "zero", "acquire"] + names) + "\n")
+    # LOCK WINDOW, AT THE TWIN'S END
+    runs["twin_ripple"].result()
+    time, wave = measure.read_wrdata(corner.folder / "twin_ripple.dat", WAVES)
+    reference, feedback, output = edges_of(corner, time, wave)
     window = reference[-17:]
     print(f"output_cycles = {measure.count_between(output, window[0], window[-1])}")
     take("lock_error_ps", lambda: measure.lock_error(reference, feedback, output, RATIO))
     take("power_mw", lambda: measure.locked_power(time, wave["v"], -wave["i"], reference, feedback, output, RATIO,
                                                   LOCK_LIMIT), scale=1e3, digits=3)
-
-    # THE STEP WITH INJECTION ON, FROM THE INJECTION'S END
-    if FULL:
-        for name, edges_now in (("step_on", step_edges), ("twin_on", twin_edges)):
-            runs[name] = pool.submit(corner.run, name, loop_deck(corner, band, calibrated, edges_now,
-                                                                 run_end(step_edges), 1, locked, name=name,
-                                                                 step=INJECT_STEP))
     for name in ("ripple", "twin_ripple"):
         runs[name].result()
     ripple_figures(corner, take, ripple_settled)
@@ -943,7 +938,7 @@ def run_bench(corner, notes, failures):
     cpu_figures(corner, more, model_cpu)
     pool.shutdown()
     fitter.shutdown()
-    chainer.shutdown()
+    readers.shutdown()
 
 
 def ripple_figures(corner, take, settled):

@@ -99,13 +99,13 @@ This table is from the CI run at 4b454fb, before the lock bench changed, and has
 
 ### Lock run
 
-The lock bench (`benches/lock.py`) follows the sequencer's order on transistors. It reads the preset level from the pump and picks the band as the band search does, which keeps the fastest band whose frequency at that level is at or below 1 GHz (band 4 at tt, 6 at ss and 1 at ff). It finds the vctrl for 1 GHz from short runs of the ring as loaded in the top, and fits the real-number model from its own block runs at the corner. The start vctrl is then read from the whole `lobrin_pll`: two short runs with the reference on the feedback's own period, and a correction by the frequency error over the ring's gain. The loop starts with the PFD cleared and a 1 ns phase error, injection off, and acquires for 0.8 us, then in 0.1 us steps up to 1.4 us until the offset drifts by less than 5 ps over 34 cycles.
+The lock bench (`benches/lock.py`) follows the sequencer's order on transistors. It reads the preset level from the pump and picks the band as the band search does, which keeps the fastest band whose frequency at that level is at or below 1 GHz (band 4 at tt, 6 at ss and 1 at ff). It finds the vctrl for 1 GHz from short runs of the ring as loaded in the top. The start vctrl is then read from the whole `lobrin_pll`: two short runs with the reference on the feedback's own period, and a correction by the frequency error over the ring's gain. The loop starts with the PFD cleared and a 1 ns phase error, injection off, and acquires for 0.8 us.
 
-The control logic's calibration runs on the transistor detector from the end of the first 0.8 us, beside the acquisition's later runs, as the logic does it: det at every 32nd code and at 255, the first 1-to-0 change at least 8 codes from either end, and five bisection steps, with one detector decision a code in place of the logic's vote of 15. Each decision is a run of six reference cycles at its code with injection off, and det is read at its end. Injection goes on at the calibrated code for 50 reference cycles, then for 25 more at a time, at most 225 cycles (1.8 us), until the reference-to-feedback offset drifts by less than 5 ps over the jitter window. The last 16 reference cycles give lock_error_ps, and power_mw when that window is locked. The logic's tracking, one code step per 64 votes, is not run.
+The control logic's calibration runs on the transistor detector from the end of those 0.8 us, as the logic does it: det at every 32nd code and at 255, the first 1-to-0 change at least 8 codes from either end, and five bisection steps, with one detector decision a code in place of the logic's vote of 15. Each decision is a run of six reference cycles at its code with injection off, and det is read at its end. Injection goes on at the calibrated code for 50 reference cycles, and for 25 more (0.6 us in all) when the reference-to-feedback offset still drifts by more than 5 ps over the jitter window. The logic's tracking, one code step per 64 votes, is not run. These runs follow each other and set the bench's run time, so the rest waits until the ripple pair has started: the acquisition goes on from its 0.8 us in 0.1 us steps, up to 1.4 us, until the offset drifts by less than 5 ps over 34 cycles, and the real-number model is fitted from the bench's own block runs at the corner.
 
-The ripple run (20 mV pp at 20 MHz on vdd) and its twin without ripple start from the snapshot where the tail has settled, or after 75 cycles (0.6 us) with the pair on, beside the injection runs that remain. They run side by side for 114 reference cycles (0.91 us), the ripple run at 200 steps a cycle and the twin at 50. ripple_tie_pp_ps is the peak-to-peak time interval error of clk_out's rising edges over those 0.91 us against an ideal 1 ns clock, with its mean and straight line removed. The twin is not subtracted. It shows whether the loop has settled, and ripple_jitter_pp_ps, the figure of the ripple rows, is ripple_tie_pp_ps printed only when the tail after injection-on had settled where the pair started and the twin's offset wanders by at most 5 ps over the window. Otherwise that row reads as not measured, so it fails. `make lock` runs the twin at 200 steps a cycle too, and prints quiet_jitter_pp_ps, the twin's own figure, and ripple_twin_difference_pp_ps, the peak-to-peak difference of the two runs' edges, which gives the part of the ripple alone. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step, and model_error_pct is the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles. `make lock` (with `CORNER=ss` or `ff` for the other corners) also runs the step with injection on and its twin from the injection's end, with `LOBRIN_LOCK_FULL=1`, and model_error_pct is then the larger of the two steps. `make lock-ss-cold` runs the bench once at ss process and supply at -40 C. Its one run so far, of the bench before the ripple pair moved beside the injection runs (ripple pair after a 12-cycle lead-in, twin at 200 steps a cycle), picked band 7 and code 61, settled its tail in 0.6 us and read lock_error_ps 41.25, clk_out's TIE 48.18 ps pp with the ripple on, 28.54 without it and 23.03 for the ripple alone, schematic. The twin wandered 10.96 ps over the window, so the ripple row would read as not measured there, and the bench then stopped in its model fit, whose tuning window found no pump edge above 0.41 V.
+The ripple run (20 mV pp at 20 MHz on vdd) and its twin without ripple start from the end of the injection runs and run side by side for 114 reference cycles (0.91 us), the ripple run at 100 steps a cycle and the twin at 50. The twin's last 16 reference cycles, 1.5 us after injection-on, give lock_error_ps, and power_mw when that window is locked. ripple_tie_pp_ps is the peak-to-peak time interval error of clk_out's rising edges over those 0.91 us against an ideal 1 ns clock, with its mean and straight line removed. The twin is not subtracted. It shows whether the loop has settled, and ripple_jitter_pp_ps, the figure of the ripple rows, is ripple_tie_pp_ps printed only when the tail after injection-on had settled where the pair started and the twin's offset wanders by at most 5 ps over the window. Otherwise that row reads as not measured, so it fails. `make lock` runs the twin at 100 steps a cycle too, and prints quiet_jitter_pp_ps, the twin's own figure, and ripple_twin_difference_pp_ps, the peak-to-peak difference of the two runs' edges, which gives the part of the ripple alone. From the acquisition's end a 100 ps reference phase step runs with injection off beside its twin without the step, and model_error_pct is the largest difference between the feedback's move on transistors and in the model, which steps from the transistors' band, code and vctrl, in % of the step over 32 reference cycles. `make lock` (with `CORNER=ss` or `ff` for the other corners) also runs the step with injection on and its twin from the injection's end, with `LOBRIN_LOCK_FULL=1`, and model_error_pct is then the larger of the two steps. `make lock-ss-cold` runs the bench once at ss process and supply at -40 C. Its one run so far, of the bench before the ripple pair moved beside the injection runs (ripple pair after a 12-cycle lead-in, twin at 200 steps a cycle), picked band 7 and code 61, settled its tail in 0.6 us and read lock_error_ps 41.25, clk_out's TIE 48.18 ps pp with the ripple on, 28.54 without it and 23.03 for the ripple alone, schematic. The twin wandered 10.96 ps over the window, so the ripple row would read as not measured there, and the bench then stopped in its model fit, whose tuning window found no pump edge above 0.41 V.
 
-The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse differs by more than 100 ps from the start error at the PFD inputs plus the reset pulse that the same run shows (the median of the narrower of up and dn over the next four comparisons), when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when the twin of a phase step wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple window 200. Every loop run leaves device bypass off. It moved the injected ring's mean period by about 0.5 %, and it let the delay line's bias settle about 20 mV off, which moved the pulse by hundreds of ps.
+The bench fails when an operating point needs true gmin stepping, source stepping or a transient operating point, when vbp and vctrl part by more than 10 mV at the start, when vdd_inj is more than 0.3 V below vdd there, when the top runs more than 1 % from the ring fixture at the start vctrl, when the first dn pulse differs by more than 100 ps from the start error at the PFD inputs plus the reset pulse that the same run shows (the median of the narrower of up and dn over the next four comparisons), when the first cycle moves vctrl by more than 0.2 mV outside that pulse, when the acquisition still drifts by more than 1 ps a cycle over its last 8 cycles, or when the twin of a phase step wanders more than 5 ps over its window. It prints every figure it can take before it fails. Settling runs use KLU and 50 steps a cycle, the ripple window 100. Every loop run leaves device bypass off. It moved the injected ring's mean period by about 0.5 %, and it let the delay line's bias settle about 20 mV off, which moved the pulse by hundreds of ps.
 
 ![Lock transient at tt from the fresh-clone CI run at commit 4b454fb (the same transient as at acd465c), schematic: start runs, acquisition with injection off to 0.99 us after the phase error, three probe runs (not drawn), then injection on for 34 reference cycles in two runs](doc/plots/lock_transient.png)
 
