@@ -18,19 +18,19 @@ The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file
 ## Results
 
 <!-- results begin -->
-The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 4b454fb, on 8 cores, whose spec stage ended in SIGNOFF OPEN with every miss on the pending list, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
+The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 72635eb, on 8 cores, whose spec stage ended in SIGNOFF OPEN with every miss on the pending list after 111 minutes (the whole run went past the CI limit of two hours, see Run times), at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 750, 875 and 1000 MHz each inside a band: least distance to that band's nearer edge, in % of its span | at least 0 | 39.6 | % | ff | 39.6 | 47.97 | met on the schematic |
 | overlap of adjacent bands, in % of the narrower band's span | at least 10 | 89.52 | % | ss | 89.52 | 97.13 | met on the schematic |
 | injection timing error after calibration, transistors with mismatch | at most 60 |  | ps |  |  |  | not measured |
-| locked on transistors at typical: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 10.23 | ps | tt | 10.23 | 10.23 | met on the schematic |
-| locked on transistors: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 44.13 | ps | ff | 1.11 | 44.13 | met on the schematic |
-| deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 | 17.15 | ps | ss | 5.53 | 17.15 | met on the schematic |
-| the same ripple test, stretch | at most 10 | 17.15 | ps | ss | 5.53 | 17.15 | missed on the schematic (stretch) |
-| supply power at 1 GHz, locked, transistors | at most 12 | 7.36 | mW | tt | 7.36 | 7.36 | met on the schematic |
-| model against transistors on the response to a reference phase step | at most 20 | 23.8 | % | ff | 12.2 | 23.8 | missed on the schematic |
+| locked on transistors at typical: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 6.06 | ps | tt | 6.06 | 6.06 | met on the schematic |
+| locked on transistors: worst reference-to-feedback offset over the last 16 reference cycles | at most 50 | 33 | ps | ff | 6.06 | 33 | met on the schematic |
+| deterministic jitter at 1 GHz with 20 mV pp, 20 MHz on the supply, injection on, transistors | at most 20 |  | ps |  |  |  | not measured |
+| the same ripple test, stretch | at most 10 |  | ps |  |  |  | not measured (stretch) |
+| supply power at 1 GHz, locked, transistors | at most 12 | 8.834 | mW | tt | 8.834 | 8.834 | met on the schematic |
+| model against transistors on the response to a reference phase step | at most 20 | 18.4 | % | ff | 13.6 | 18.4 | met on the schematic |
 | reference-to-output -3 dB bandwidth, injection off, at N = 6, 7 and 8 | at least 3, at most 8 | 3.232 | MHz | ss | 3.232 | 4.977 | met on the schematic |
 | reference-to-output peaking, injection off, at N = 6, 7 and 8 | at most 2 | 1.426 | dB | tt | 0.9672 | 1.426 | met on the schematic |
 | integrated rms jitter at 1 GHz, 10 kHz to 62.5 MHz, injection on, estimate from the ISF and .noise | at most 8 |  | ps |  |  |  | not measured |
@@ -95,7 +95,7 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | detector supply power at 125 MHz with the ring running near 1 GHz | at most 0.1 | 0.1023 | mW | tt | 0.1023 | 0.1023 | missed on the schematic |
 <!-- results end -->
 
-This table is from the CI run at 4b454fb, before the lock bench changed, and has not yet been regenerated from a whole run of the current bench. Its ripple rows hold the twin difference that the bench no longer takes, and its power row was taken in band 5. With clk_out's TIE the ripple row fails (68.71 ps pp at ss in a development run of the lock bench, schematic, see the pending list). The power row now comes from band 4 at tt, the band the search picks (8.84 mW in a development run, schematic).
+The ripple row reads as not measured at every corner, so it fails. clk_out's TIE with the ripple on read 36.52 ps pp at tt, 52.74 at ss and 14.49 at ff in that run, but the tail after injection-on had not settled at tt and ss when the ripple pair started, and at ff the twin wandered 7.57 ps over the window (see the pending list). The power row is taken in band 4 at tt, the band the search picks. The injection timing row is pending because two of its 24 samples stop in calibration.
 
 ### Lock run
 
@@ -127,12 +127,12 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | 168.6 at ss in a development run with the ripple pair after 1.8 us of injection, its twin at 200 steps a cycle and three other lock runs beside it (blocks 5.5, start 1.7, acquisition 17.5, calibration 9.5, injection 26.4, step pair 7.1, ripple pair 90.4, model fit 10.3), 107 minutes of wall time. CI runs the twin at 50 steps a cycle, about 40 CPU minutes less. The step with injection on adds about 10 in `make lock` |
+| lock | 122.9, 126.6 and 128.7 at tt, ss and ff in the fresh-clone run at 72635eb (at ss: blocks 6.0, start 1.5, acquisition 23.8, calibration 12.9, injection 10.2, step pair 10.5, ripple pair 45.3, model fit 16.2), 73 to 76 minutes of wall time. A development run at ss with one other lock run beside it took 18.9 for the acquisition and 9.9 for the model fit. The step with injection on adds about 10 in `make lock`, and the twin at 100 steps a cycle about 15 |
 | model | 5.1 to 6.8 in development runs at 120daa2 (block fits with the loop kick runs, then transfer function, phase step and lock from power-up in Icarus), about 4 minutes of wall time alone on three workers |
-| injcal | 2.4 to 3.5 a mismatch sample in the CI run at 2568041, 24 samples in all |
+| injcal | 7.9 to 11.9 a mismatch sample in the fresh-clone run at 72635eb (2.4 to 3.5 in the CI run at 2568041), 24 samples in all, up to 15 minutes of wall time each |
 | ring | 7.1 to 11.6 in development runs with 12 ns band levels on the branch merged at 60bddc9, the same in wall time |
 | inj | 7.9 to 11.1 |
-| dly | about 10 |
+| dly | about 10, 29 minutes of wall time at ff in the fresh-clone run at 72635eb |
 | cp | 3.0 to 3.9 |
 | pumps | 3.2 to 3.3 |
 | kick | 3.2 to 5.0 |
@@ -141,7 +141,7 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 | logic | 9.5 CPU minutes in all in a development run on the committed sets, 3.4 minutes of wall time on three workers, 8.4 in the CI run at acd465c, no corners |
 | rail, refbuf, pfd, bias, div, d2c | under 1 each |
 
-The whole fresh-clone CI run at 4b454fb took 41.4 minutes of wall time on this machine (spec stage 1986 s, faults 461 s), against 86 at acd465c with the ripple and step runs, the 24 injcal samples and the ring bench's 12 ns levels in. The lock bench took 29.5 to 31.9 CPU minutes a corner in the CI run at 2568041, against 60.5 to 65.6 at acd465c. Where the rest of the difference comes from was not measured. Its CPU total printed as 0.0 minutes, because `times` ran in a subshell, and that line of `.ci/run` was mended after the run. The current lock bench, with calibration, up to 1.8 us of injection and the 0.91 us ripple window, has not finished a whole CI run yet. In the fresh-clone run at 0b9a435 it started 26 minutes into the spec stage, behind the ring bench and the 24 injcal samples, and took about 30 minutes at ss to reach calibration beside the other benches, so the CI run is expected near its two-hour limit.
+The whole fresh-clone CI run at 72635eb took 133.3 minutes of wall time and 967.3 CPU minutes on this machine (spec stage 6670 s, faults 1239 s, the project's tests 74 s), past the CI limit of two hours, although every miss of its spec stage stands on the pending list. At 8 cores 967 CPU minutes alone need 121 minutes. The lock bench took 378 of them and the 24 injcal samples 210, and the lock bench, dispatched 35 minutes into the spec stage behind the ring bench and the injcal samples, ended 73 to 76 minutes later. The run at 4b454fb, before the lock bench took the calibration and the ripple window on transistors, took 41.4 minutes. The CI budget is open until the CPU falls by about a third (failure notes).
 
 ## Use
 
