@@ -928,7 +928,7 @@ def run_bench(corner, notes, failures):
                                                   LOCK_LIMIT), scale=1e3, digits=3)
     for name in ("ripple", "twin_ripple"):
         runs[name].result()
-    ripple_figures(corner, take, ripple_settled)
+    ripple_figures(corner, take, ripple_settled, time[-1], (reference, feedback, output))
     params, parameters, model_cpu = fitted.result()
     for run in runs.values():
         run.result()
@@ -941,18 +941,18 @@ def run_bench(corner, notes, failures):
     readers.shutdown()
 
 
-def ripple_figures(corner, take, settled):
+def ripple_figures(corner, take, settled, twin_end, twin_edges):
     """Jitter of clk_out with the ripple on, and without it where the twin ran at the jitter step.
+    The twin's run end and its reference, feedback and output edges come from the lock window.
 
     The twin without ripple is not subtracted. It shows whether the loop is in steady lock over the
     window, and where the tail after injection-on had not settled or the twin wanders, the ripple row
     is left unmeasured, so it fails, while the TIE read over the window is still printed.
     """
     time, wave = measure.read_wrdata(corner.folder / "ripple.dat", WAVES)
-    twin_time, twin_wave = measure.read_wrdata(corner.folder / "twin_ripple.dat", WAVES)
-    start, end = RESUME, min(time[-1], twin_time[-1])
+    start, end = RESUME, min(time[-1], twin_end)
     _, _, ripple_output = edges_of(corner, time, wave)
-    reference, feedback, twin_output = edges_of(corner, twin_time, twin_wave)
+    reference, feedback, twin_output = twin_edges
     ripple = take("ripple_tie_pp_ps", lambda: measure.peak_to_peak(
         measure.tie_detrended(jitter_window(ripple_output, start, end), TOUT)))
     if TWIN_STEP == JITTER_STEP:
