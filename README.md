@@ -95,7 +95,7 @@ The table below is written by `scripts/results_table.py` from the table of the r
 | detector supply power at 125 MHz with the ring running near 1 GHz | at most 0.1 | 0.1023 | mW | tt | 0.1023 | 0.1023 | missed on the schematic |
 <!-- results end -->
 
-The ripple row reads as not measured at every corner, so it fails. clk_out's TIE with the ripple on read 36.52 ps pp at tt, 52.74 at ss and 14.49 at ff in that run, but the tail after injection-on had not settled at tt and ss when the ripple pair started, and at ff the twin wandered 7.57 ps over the window (see the pending list). The power row is taken in band 4 at tt, the band the search picks. The injection timing row is pending because two of its 24 samples stop in calibration.
+The ripple row reads as not measured at every corner, so it fails. clk_out's TIE with the ripple on read 36.52 ps pp at tt, 52.74 at ss and 14.49 at ff in that run, but the tail after injection-on had not settled at tt and ss when the ripple pair started, and at ff the twin wandered 7.57 ps over the window (see the pending list). Three recorded attempts on the circuit, the detector on the zero-push point, a DC-coupled clock buffer, and both, read 34.46 to 42.58 ps of TIE at ss in development runs and none settled in time, so the row stays unmet and none of them is merged (failure notes). At ss about 30 ps pp of the TIE is a pattern that repeats every reference cycle with or without the ripple. The power row is taken in band 4 at tt, the band the search picks. The injection timing row is pending because two of its 24 samples stop in calibration.
 
 ### Lock run
 
