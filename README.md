@@ -18,7 +18,7 @@ The blocks are hand-written SPICE subcircuits on the sky130A devices, one a file
 ## Results
 
 <!-- results begin -->
-The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit 72635eb, on 8 cores, whose spec stage ended in SIGNOFF OPEN with every miss on the pending list after 111 minutes (the whole run went past the CI limit of two hours, see Run times), at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
+The table below is written by `scripts/results_table.py` from the table of the run `.ci/run` (`make check`) in a fresh clone at commit d8501ff, on 8 cores, whose spec stage ended in SIGNOFF OPEN with every miss on the pending list after 44 minutes, and the whole run took 54.7 minutes, at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The bandwidth, peaking and lock time figures come from the real-number model, fitted at each corner to the schematic, and the logic bench's from the RTL around that model. Every other figure is from the schematic with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -127,12 +127,12 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 
 | Bench | CPU minutes a corner |
 |---|---|
-| lock | 122.9, 126.6 and 128.7 at tt, ss and ff in the fresh-clone run at 72635eb (at ss: blocks 6.0, start 1.5, acquisition 23.8, calibration 12.9, injection 10.2, step pair 10.5, ripple pair 45.3, model fit 16.2), 73 to 76 minutes of wall time. A development run at ss with one other lock run beside it took 18.9 for the acquisition and 9.9 for the model fit. The step with injection on adds about 10 in `make lock`, and the twin at 100 steps a cycle about 15 |
+| lock | 48.6, 49.4 and 50.5 at tt, ss and ff in the fresh-clone run at d8501ff (at ss: blocks 2.7, start 0.7, acquisition 9.2, calibration 5.3, injection 4.6, step pair 3.9, ripple pair 16.9, model fit 6.1), 122.9 to 128.7 for the same bench in the run at 72635eb. The step with injection on adds about 10 in `make lock`, and the twin at 100 steps a cycle about 15 |
 | model | 5.1 to 6.8 in development runs at 120daa2 (block fits with the loop kick runs, then transfer function, phase step and lock from power-up in Icarus), about 4 minutes of wall time alone on three workers |
-| injcal | 7.9 to 11.9 a mismatch sample in the fresh-clone run at 72635eb (2.4 to 3.5 in the CI run at 2568041), 24 samples in all, up to 15 minutes of wall time each |
+| injcal | 2.8 to 4.8 a mismatch sample in the fresh-clone run at d8501ff (7.9 to 11.9 in the run at 72635eb), 24 samples in all |
 | ring | 7.1 to 11.6 in development runs with 12 ns band levels on the branch merged at 60bddc9, the same in wall time |
 | inj | 7.9 to 11.1 |
-| dly | about 10, 29 minutes of wall time at ff in the fresh-clone run at 72635eb |
+| dly | about 10, 12 minutes of wall time at ff in the fresh-clone run at d8501ff (29 in the run at 72635eb) |
 | cp | 3.0 to 3.9 |
 | pumps | 3.2 to 3.3 |
 | kick | 3.2 to 5.0 |
@@ -141,7 +141,7 @@ CPU minutes a corner of each bench, one ngspice thread a run, measured on this 8
 | logic | 9.5 CPU minutes in all in a development run on the committed sets, 3.4 minutes of wall time on three workers, 8.4 in the CI run at acd465c, no corners |
 | rail, refbuf, pfd, bias, div, d2c | under 1 each |
 
-The whole fresh-clone CI run at 72635eb took 133.3 minutes of wall time and 967.3 CPU minutes on this machine (spec stage 6670 s, faults 1239 s, the project's tests 74 s), past the CI limit of two hours, although every miss of its spec stage stands on the pending list. At 8 cores 967 CPU minutes alone need 121 minutes. The lock bench took 378 of them and the 24 injcal samples 210, and the lock bench, dispatched 35 minutes into the spec stage behind the ring bench and the injcal samples, ended 73 to 76 minutes later. The run at 4b454fb, before the lock bench took the calibration and the ripple window on transistors, took 41.4 minutes. The CI budget is open until the CPU falls by about a third (failure notes).
+The whole fresh-clone CI run at d8501ff took 54.7 minutes of wall time and 392.8 CPU minutes on this machine (spec stage 2663 s, faults 575 s), with every miss of its spec stage on the pending list. The run at 72635eb, of the same benches and circuits with the same figures, took 133.3 minutes and 967.3 CPU minutes, because each run took about 2.5 times the CPU. That rise is not traced (failure notes), so the slower run is the one the CI limit is held against.
 
 ## Use
 
