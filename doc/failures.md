@@ -76,7 +76,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 - **Ripple jitter read as a difference from a twin.** ripple_jitter_pp_ps was the peak-to-peak difference of clk_out's edges from a twin without ripple, 16 cycles after injection went on, in the band nearest 1 GHz at the preset and at the code where three probe runs found the ring still. The difference removed the pattern that the injected clock repeats every reference period and the tail after injection-on, and neither the band nor the code was the one the logic reaches. It read 10.55, 17.15 and 5.53 ps at tt, ss and ff in the CI run at 4b454fb. Fix, in the lock bench: the band as the search picks it, the logic's scan, pick and bisection on the transistor detector, injection on at that code until its tail settles, and the figure the TIE of clk_out with the ripple on over 0.91 us, mean and straight line removed. The twin without ripple only shows whether the loop is in steady lock. A development run at ss read 68.71 ps with the ripple on, 53.37 without it and 20.31 for the ripple's part alone (the two runs' difference), at the calibrated code 14 in band 6. The row is missed and stands on the pending list.
 - **Injection-on leaves a microsecond tail.** With the pair turned on at the calibrated code the ring moved about 60 ps later at the PFD at ss and 40 ps at tt, and pump 1 walked the offset back with a time constant near 1 us at tt and 2 us at ss, because the ring's phase follows the pulse and only its frequency answers the pump. After 1.8 us the offset still drifted by 0.096 ps a cycle at ss (32.5 ps left) and 0.075 at tt, against the 0.044 at which the twin stays within 5 ps over the jitter window. ff settled in 0.6 us and ss at -40 C in 0.6 us. A run long enough for tt and ss to settle (about 4 us with the pair on) would take the lock bench past the CI budget, so the ripple pair starts after 0.6 us with the pair on and the row reads as not measured where the tail has not settled by then. The move on injection-on is the gap between the detector's zero and the zero-push point (next note).
 - **Pattern of the injected clock at ss (open).** At ss clk_out's TIE without ripple is 53 ps pp, against 7 ps with injection off. The pulse starts about 70 ps before A's falling crossing and lasts 519 ps, so A's fall comes 39 ps early and the pair drives A about 26 % below its normal low level (-0.624 against -0.496 V). The ring's periods then alternate (about +45, -18, +16 and -7 ps) over the next cycles while that excess swing decays. The detector's zero also sat 37.6 ps after the zero-push point on the model bench's fixture at ss. Attempt 2 in the loop moved the detector onto the zero-push point: the first local copy of the pulse at 2/1 um (3/1.5 before), so the window lags the pulse by about 60, 90 and 40 ps at tt, ss and ff, steering switches XI1 and XI2 at 3 um (1 before), and cell 3 at 0.30 of cell 2 (0.9 um pair, 0.75 um tail). The det bench kept every row (distance -17.97, -9.79 and -17.42 ps at tt, ss and ff, offset 9.5 to 10 mV, power 0.1026 mW at tt), and the model bench at ss read a gap of 20.1 ps. In a development run of the lock bench at ss on branch attempt-det (schematic) it locked at code 10 with lock_error 11.40 ps (24.86 at 72635eb) and read 42.58 ps of TIE with the ripple on, which folds into a 29.49 ps pattern and 21.68 ps of the rest. The twin without ripple folds into 30.15 and 2.65 ps, so the pattern does not come from the ripple and stays with the detector on the zero-push point. Its cause is the pair's disturbance of A's low half, which no code removes. The tail drifted 0.088 ps a cycle after 0.6 us and the twin wandered 5.78 ps, so the row read as not measured. The change is not merged.
-- **Ripple's own part at ss (open).** The ring's supply sensitivity (0.14 %/% at ss, ring_supply_sensitivity) and the clock buffer's (0.31 ps/mV at ss, d2c_supply) add. Attempt 1 replaced the buffer's AC-coupled self-biased inverters with a DC-coupled low-threshold PMOS pair with its sources at vdd, and read d2c_supply 0.088, 0.119 and 0.065 ps/mV at tt, ss and ff with every d2c and div row still met. In a development run of the lock bench at ss it read 34.46 ps of TIE with the ripple on at code 114 (52.74 at code 12 for the committed buffer in the same bench), a 22.79 ps pattern and 16.97 ps of the rest, and its step twin wandered 34.05 ps because the acquisition's drift test fell on the turn of its overshoot. Its branch was lost. Attempt 3 rebuilt it as two low-threshold PMOS of 2/0.35 um with their sources at vdd on inp and inn, into a 2/0.15 um NMOS mirror, without the first half's cross-coupled pair, and with pd opening the mirror's footer and pulling h2 up. It reads d2c_supply 0.046, 0.054 and 0.043 ps/mV at tt, ss and ff, with every d2c row and the div rows at ss met, at about 190 ps more delay. With attempt 2's detector, a development run of the lock bench at ss on branch attempt-d2c locked at code 107 with lock_error 5.55 ps and read 41.56 ps of TIE with the ripple on, a 32.34 ps pattern and 15.08 ps of the rest. The twin wandered 3.17 ps, but the tail drifted 0.0515 ps a cycle against 0.044, so the row read as not measured. The new buffer more than halves the ripple's part, and the pattern alone is past 20 ps. Neither change is merged, because the lock bench has not run with them at tt and ff. After three recorded attempts the row stays unmet, best 34.46 ps at ss (attempt 1). The next change is the injection pair, whose pull on A's low half makes the pattern.
+- **Ripple's own part at ss (open).** The ring's supply sensitivity (0.14 %/% at ss, ring_supply_sensitivity) and the clock buffer's (0.31 ps/mV at ss, d2c_supply) add. Attempt 1 replaced the buffer's AC-coupled self-biased inverters with a DC-coupled low-threshold PMOS pair with its sources at vdd, and read d2c_supply 0.088, 0.119 and 0.065 ps/mV at tt, ss and ff with every d2c and div row still met. In a development run of the lock bench at ss it read 34.46 ps of TIE with the ripple on at code 114 (52.74 at code 12 for the committed buffer in the same bench), a 22.79 ps pattern and 16.97 ps of the rest, and its step twin wandered 34.05 ps because the acquisition's drift test fell on the turn of its overshoot. Its branch was lost. Attempt 3 rebuilt it as two low-threshold PMOS of 2/0.35 um with their sources at vdd on inp and inn, into a 2/0.15 um NMOS mirror, without the first half's cross-coupled pair, and with pd opening the mirror's footer and pulling h2 up. It reads d2c_supply 0.046, 0.054 and 0.043 ps/mV at tt, ss and ff, with every d2c row and the div rows at ss met, at about 190 ps more delay. With attempt 2's detector, a development run of the lock bench at ss on branch attempt-d2c locked at code 107 with lock_error 5.55 ps and read 41.56 ps of TIE with the ripple on, a 32.34 ps pattern and 15.08 ps of the rest. The twin wandered 3.17 ps, but the tail drifted 0.0515 ps a cycle against 0.044, so the row read as not measured. The new buffer more than halves the ripple's part, and the pattern alone is past 20 ps. Neither change is merged. The lock bench started at tt and ff with both failed the operating points of its ring runs, the four band runs at ff and the second vctrl step at tt, through gmin and source stepping into ngspice's transient operating point, which runs the oscillating ring for 10 us. The runs were stopped after 28 minutes. Why the buffer stops those methods was not traced. The lock bench's ring runs do not bound the transient operating point, as the ring and injcal benches do. After three recorded attempts the row stays unmet, best 34.46 ps at ss (attempt 1). The next change is the injection pair, whose pull on A's low half makes the pattern.
 - **CI run past its two hours.** The CI run of 4bcef19 stopped at its 120-minute limit in the spec stage. The lock bench starts 26 minutes in, behind the ring bench and the 24 injcal samples (6.4 to 9.9 CPU minutes each in the fresh-clone run at 0b9a435), and at ss its runs follow each other: 0.8 us of acquisition, calibration, 0.6 us with the pair on and the 0.91 us ripple window at 200 steps a cycle, while the model fit, the later acquisition runs and injection runs up to 1.8 us ran beside them on the same cores. Fix: injection stops where the ripple pair starts, and lock_error and power come from the twin's last cycles. The model fit and the later acquisition runs wait until the ripple pair has started, the nine scan reads run at once, and the chain's runs take a raised priority where the user may set one. The ripple window runs at 100 steps a cycle. In a development run at ss it read 52.74 ps pp against 53.33 at 200 steps from the same snapshot, with the two TIE records within 1.88 ps pp of each other. A run of the same window at 50 steps a cycle, started by hand from that snapshot, lost the injection lock within six cycles, so 100 is the coarsest step kept. The fresh-clone run at 72635eb still went past two hours (open): 133.3 minutes, with a spec stage of 111 and a fault stage of 21. The lock bench was dispatched 35 minutes in and its ss ripple run ended 99 minutes in, but the run is bound by CPU more than by the chain: 967 CPU minutes in all, 121 minutes of 8 cores, of which the lock bench took 378 (127 a corner) and the injcal samples 210 (8 to 12 a sample), and under that load a run takes 1.3 to 1.7 times the CPU it takes with one other bench beside it. The raised priority also starved the block benches, whose slowest, dly at ff, took 29 minutes of wall time against its 30-minute limit, so dly, inj and det now carry their own limits. What remains is CPU: the lock bench fits the model at each corner from the same block runs as the model bench, and each injcal sample runs 0.8 us of the whole top. The project's CI run of 6358d43 passed in 115.5 minutes, with little margin. The CPU per run in the CI run is not explained by the number of runs a core: injcal at tt took 3.4 to 4.1 CPU minutes a sample with 16 samples at once on the 8 cores, and 3.2 to 3.6 with two, against 8 to 12 in the CI run, and the lock bench at ss alone took 45.0 and 46.7 CPU minutes and about 30 minutes of wall time in two development runs, against 126.6 in the CI run. A pool of simulation slots for the benches' runs was therefore not kept. The fresh-clone run at d8501ff, on the same benches and circuits, then took 54.7 minutes and 392.8 CPU minutes, with the lock bench at 48.6 to 50.5 CPU minutes a corner and injcal at 2.8 to 4.8 a sample, and printed the same figures as the run at 72635eb. The CPU of the run at 72635eb was about 2.5 times that, from a cause outside the benches that was not traced, so the budget is held against that run.
 - **Lock bench at ss and -40 C (open).** `make lock-ss-cold` first stopped in its block runs, because code 255 gives no pulse there (the delay line's crossing failure). The delay probe now reads code 247, the top code that calibration keeps. The next run locked in band 7 at code 61, but the twin wandered 10.96 ps over the jitter window although the tail's drift had passed its limit after 0.6 us, and the model fit stopped because no pump fell below 0.9 of its current before the window sweep ended at 0.41 V. Neither is mended yet.
 
@@ -151,6 +151,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 
 ## Logic and model
 
+- **make model-sets stopped after tt.** signoff sim exits 1 while a row of its bench is not measured, and the model bench's rms_jitter is pending, so the loop ended at its first corner without writing a set. Fix: each corner's set file must exist instead. Rerun on 91173ed, the three sets came out byte for byte as committed.
 - **Reference monitor blind at ref/2.** A single flop toggled by ref looks frozen to a monitor clocked by fb when fb runs at exactly half of ref, which the slowest band reaches at N = 8. Fix: the monitor watches a two-bit Gray count of ref edges.
 - **fb-domain flops never reset.** fb does not toggle while pd is held, so a reset synchronised to fb never arrived. Fix: the fb-domain reset follows the reference domain's.
 - **False unknown-input errors in the model.** In Icarus 13 an `if` or `assert` on `$isunknown` of a concatenation took its branch even when the function returned 0, so the model stopped the logic bench every few microseconds. Fix: the model tests its inputs with a reduction xor.
